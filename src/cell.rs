@@ -1,0 +1,256 @@
+// Cell descriptions from cells/<CELL>.toml.
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+pub const TIMING_TYPES: [&str; 3] = ["rising_edge", "falling_edge", "combinational"];
+pub const TIMING_SENSES: [&str; 3] = ["positive_unate", "negative_unate", "non_unate"];
+pub const STIMULI: [&str; 2] = ["flop", "inverter"];
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellSpec {
+    pub name: String,
+    pub family: String,
+    pub template: String,
+    pub deck: String,
+    #[serde(default)]
+    pub calibration: bool,
+    #[serde(rename = "pin")]
+    pub pins: Vec<PinSpec>,
+    #[serde(default)]
+    pub ff: Option<FfSpec>,
+    #[serde(default)]
+    pub latch: Option<LatchSpec>,
+    #[serde(rename = "arc")]
+    pub arcs: Vec<ArcSpec>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PinSpec {
+    pub name: String,
+    pub direction: String,
+    #[serde(default)]
+    pub clock: bool,
+    #[serde(default)]
+    pub function: Option<String>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FfSpec {
+    pub iq: String,
+    pub iqn: String,
+    pub clocked_on: String,
+    pub next_state: String,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LatchSpec {
+    pub iq: String,
+    pub iqn: String,
+    pub enable: String,
+    pub data_in: String,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcSpec {
+    pub related: String,
+    pub output: String,
+    #[serde(default)]
+    pub timing_type: Option<String>,
+    pub timing_sense: String,
+    #[serde(default)]
+    pub side: Vec<String>,
+    pub stimulus: String,
+}
+
+impl ArcSpec {
+    pub fn id(&self) -> String {
+        format!("{}->{}", self.related, self.output)
+    }
+}
+
+impl CellSpec {
+    pub fn pin(&self, name: &str) -> Option<&PinSpec> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn inputs(&self) -> impl Iterator<Item = &PinSpec> {
+        self.pins.iter().filter(|pin| pin.direction == "input")
+    }
+
+    /// Names that a function string may use: pins and the state variables.
+    fn known_names(&self) -> Vec<String> {
+        let mut names: Vec<String> = self.pins.iter().map(|pin| pin.name.clone()).collect();
+        if let Some(ff) = &self.ff {
+            names.push(ff.iq.clone());
+            names.push(ff.iqn.clone());
+        }
+        if let Some(latch) = &self.latch {
+            names.push(latch.iq.clone());
+            names.push(latch.iqn.clone());
+        }
+        names
+    }
+
+    fn check_function(&self, what: &str, function: &str) -> Result<()> {
+        let known = self.known_names();
+        for word in function
+            .split(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+            .filter(|word| !word.is_empty())
+        {
+            if !known.iter().any(|name| name == word) {
+                bail!(
+                    "cell {}: {what} \"{function}\" names {word}, which is no pin or state of the cell",
+                    self.name
+                );
+            }
+        }
+        Ok(())
+    }
+
+    pub fn validate(&self) -> Result<()> {
+        if self.pins.is_empty() {
+            bail!("cell {} has no pins", self.name);
+        }
+        for pin in &self.pins {
+            if pin.direction != "input" && pin.direction != "output" {
+                bail!(
+                    "cell {}: pin {} has direction {}, not input or output",
+                    self.name,
+                    pin.name,
+                    pin.direction
+                );
+            }
+            if let Some(function) = &pin.function {
+                self.check_function(&format!("function of {}", pin.name), function)?;
+            }
+        }
+        if let Some(ff) = &self.ff {
+            self.check_function("clocked_on", &ff.clocked_on)?;
+            self.check_function("next_state", &ff.next_state)?;
+        }
+        if let Some(latch) = &self.latch {
+            self.check_function("enable", &latch.enable)?;
+            self.check_function("data_in", &latch.data_in)?;
+        }
+        if self.ff.is_some() && self.latch.is_some() {
+            bail!("cell {} has both an ff and a latch group", self.name);
+        }
+        if self.arcs.is_empty() {
+            bail!("cell {} has no arcs", self.name);
+        }
+        for arc in &self.arcs {
+            for pin in [&arc.related, &arc.output].into_iter().chain(arc.side.iter()) {
+                if self.pin(pin).is_none() {
+                    bail!("cell {}: arc {} names pin {pin}, which the cell lacks", self.name, arc.id());
+                }
+            }
+            if self.pin(&arc.output).map(|p| p.direction.as_str()) != Some("output") {
+                bail!("cell {}: arc {} ends on a pin that is no output", self.name, arc.id());
+            }
+            if let Some(kind) = &arc.timing_type {
+                if !TIMING_TYPES.contains(&kind.as_str()) {
+                    bail!(
+                        "cell {}: arc {} has timing_type {kind}, known are {}",
+                        self.name,
+                        arc.id(),
+                        TIMING_TYPES.join(", ")
+                    );
+                }
+            }
+            if !TIMING_SENSES.contains(&arc.timing_sense.as_str()) {
+                bail!(
+                    "cell {}: arc {} has timing_sense {}, known are {}",
+                    self.name,
+                    arc.id(),
+                    arc.timing_sense,
+                    TIMING_SENSES.join(", ")
+                );
+            }
+            if !STIMULI.contains(&arc.stimulus.as_str()) {
+                bail!("cell {}: arc {} has stimulus {}, known are {}", self.name, arc.id(), arc.stimulus, STIMULI.join(", "));
+            }
+        }
+        Ok(())
+    }
+}
+
+pub fn parse(text: &str, origin: &Path) -> Result<CellSpec> {
+    let spec: CellSpec =
+        toml::from_str(text).with_context(|| format!("cell file {} is not valid", origin.display()))?;
+    spec.validate()
+        .with_context(|| format!("cell file {}", origin.display()))?;
+    Ok(spec)
+}
+
+pub fn path_of(cells_dir: &Path, cell: &str) -> PathBuf {
+    cells_dir.join(format!("{cell}.toml"))
+}
+
+pub fn load(cells_dir: &Path, cell: &str) -> Result<CellSpec> {
+    let path = path_of(cells_dir, cell);
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("unknown cell {cell}: there is no cell file {}", path.display()))?;
+    let spec = parse(&text, &path)?;
+    if spec.name != cell {
+        bail!("cell file {} describes {}, not {cell}", path.display(), spec.name);
+    }
+    Ok(spec)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> Result<CellSpec> {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cells");
+        let path = dir.join(name);
+        parse(&std::fs::read_to_string(&path).unwrap(), &path)
+    }
+
+    #[test]
+    fn shipped_cells_parse() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        for cell in ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"] {
+            let spec = load(&dir, cell).unwrap();
+            assert_eq!(spec.name, cell);
+        }
+    }
+
+    #[test]
+    fn unknown_cell_fails() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        let error = load(&dir, "NOCELLx1_ASAP7_75t_R").unwrap_err();
+        assert!(format!("{error:#}").contains("unknown cell NOCELLx1_ASAP7_75t_R"));
+    }
+
+    #[test]
+    fn missing_pin_fails() {
+        let error = case("missing_pin.toml").unwrap_err();
+        assert!(format!("{error:#}").contains("names D,"), "{error:#}");
+    }
+
+    #[test]
+    fn unknown_timing_type_fails() {
+        let error = case("unknown_timing_type.toml").unwrap_err();
+        assert!(format!("{error:#}").contains("timing_type rising"), "{error:#}");
+    }
+
+    #[test]
+    fn function_with_unknown_pin_fails() {
+        let error = case("unknown_function_pin.toml").unwrap_err();
+        assert!(format!("{error:#}").contains("names QX"), "{error:#}");
+    }
+
+    #[test]
+    fn garbled_file_fails() {
+        let error = case("garbled.toml").unwrap_err();
+        assert!(format!("{error:#}").contains("is not valid"), "{error:#}");
+    }
+}

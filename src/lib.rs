@@ -1,0 +1,15 @@
+pub mod cell;
+pub mod deck;
+pub mod edge;
+pub mod fit;
+pub mod flow;
+pub mod grid;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod ngspice;
+pub mod params;
+pub mod playback;
+pub mod pool;
+pub mod project;
+pub mod sweep;

@@ -1,0 +1,4 @@
+pub mod ffi;
+pub mod session;
+
+pub use session::{RunStats, Session};

@@ -1,0 +1,304 @@
+// Playback: the parameter file against fresh transistor runs at points the fit never saw.
+
+use crate::cell::CellSpec;
+use crate::edge::Edge;
+use crate::flow::{self, JobKind};
+use crate::kit::Corner;
+use crate::params::{self, ParamFile};
+use crate::pool;
+use crate::project::Project;
+use crate::sweep::PointSpec;
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+
+/// Extra points given with --points.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ExtraPoints {
+    #[serde(rename = "point", default)]
+    pub points: Vec<ExtraPoint>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ExtraPoint {
+    pub cell: String,
+    pub related: String,
+    pub output: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+}
+
+pub fn read_extra(path: &Path) -> Result<ExtraPoints> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read points file {}", path.display()))?;
+    let extra: ExtraPoints =
+        toml::from_str(&text).with_context(|| format!("points file {} does not parse", path.display()))?;
+    for point in &extra.points {
+        if !(point.slew_ps > 0.0 && point.load_ff > 0.0) {
+            bail!("points file {}: {} ps, {} fF is not a positive point", path.display(), point.slew_ps, point.load_ff);
+        }
+    }
+    Ok(extra)
+}
+
+/// One compared point of one arc edge.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Compared {
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub simulated_delay_ps: f64,
+    pub model_delay_ps: f64,
+    pub simulated_slew_ps: f64,
+    pub model_slew_ps: f64,
+    pub delay_ratio: f64,
+    pub slew_ratio: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArcVerdict {
+    pub corner: String,
+    pub cell: String,
+    pub related: String,
+    pub output: String,
+    pub output_edge: Edge,
+    pub in_library: bool,
+    pub worst_ratio: f64,
+    pub worst_what: String,
+    pub passed: bool,
+    pub points: Vec<Compared>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Report {
+    pub check: String,
+    pub bound: String,
+    pub corners: Vec<String>,
+    pub arcs: Vec<ArcVerdict>,
+    pub failures: Vec<String>,
+    pub passed: bool,
+}
+
+/// Compares one arc edge; the worst point names the greatest error over the bound.
+pub fn compare(points: &[Compared]) -> Result<(f64, String)> {
+    if points.is_empty() {
+        bail!("no points to compare");
+    }
+    let mut worst = -1.0;
+    let mut what = String::new();
+    for point in points {
+        for (ratio, kind, simulated, model) in [
+            (point.delay_ratio, "delay", point.simulated_delay_ps, point.model_delay_ps),
+            (point.slew_ratio, "slew", point.simulated_slew_ps, point.model_slew_ps),
+        ] {
+            if !ratio.is_finite() {
+                bail!("{kind} at {} ps, {} fF is not a finite comparison", point.slew_ps, point.load_ff);
+            }
+            if ratio > worst {
+                worst = ratio;
+                what = format!(
+                    "{kind} at {} ps, {} fF: {:.3} ps simulated, {:.3} ps modelled",
+                    point.slew_ps, point.load_ff, simulated, model
+                );
+            }
+        }
+    }
+    Ok((worst, what))
+}
+
+pub fn playback(
+    project: &Project,
+    corners: &[Corner],
+    cells: &[CellSpec],
+    extra: Option<&ExtraPoints>,
+    workers: usize,
+) -> Result<Report> {
+    let pending = project.pending()?;
+    let mut kinds = Vec::new();
+    let mut jobs = Vec::new();
+    let mut files = Vec::new();
+    for corner in corners {
+        let params = ParamFile::read(&project.params_file(&corner.name))?;
+        let prepared = flow::prepare(project, corner, cells)?;
+        let points_of = |spec: &CellSpec, arc: &crate::cell::ArcSpec| {
+            let mut points: Vec<PointSpec> = params
+                .arcs
+                .iter()
+                .find(|a| a.cell == spec.name && a.related == arc.related && a.output == arc.output)
+                .map(|a| a.unseen_points.iter().map(|p| PointSpec { slew_ps: p[0], load_ff: p[1] }).collect())
+                .unwrap_or_default();
+            if let Some(extra) = extra {
+                for point in &extra.points {
+                    if point.cell == spec.name && point.related == arc.related && point.output == arc.output {
+                        points.push(PointSpec { slew_ps: point.slew_ps, load_ff: point.load_ff });
+                    }
+                }
+            }
+            points
+        };
+        for (kind, job) in flow::corner_jobs(project, "playback", corner, cells, &prepared, &points_of, false)? {
+            if job.points.is_empty() {
+                bail!("{} at {}: the parameter file has no unseen points for this arc", job.cell, corner.name);
+            }
+            kinds.push(kind);
+            jobs.push(job);
+        }
+        files.push(params);
+    }
+    let results = pool::run(jobs, workers, &pool::current_exe()?, "playback")?;
+
+    let mut verdicts = Vec::new();
+    for (kind, result) in kinds.iter().zip(&results) {
+        let JobKind::Arc { cell, corner, related, output } = kind else { continue };
+        let params = files
+            .iter_mut()
+            .find(|p| p.corner == *corner)
+            .ok_or_else(|| anyhow!("no parameter file for {corner}"))?;
+        let tau = params.tau_ps;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let arc = params
+                .arcs
+                .iter_mut()
+                .find(|a| a.cell == *cell && a.related == *related && a.output == *output && a.output_edge == edge)
+                .ok_or_else(|| anyhow!("{cell} {related}->{output} {edge} is not in the parameter file of {corner}"))?;
+            let mut compared = Vec::new();
+            for record in &result.points {
+                let measured = record
+                    .edges
+                    .iter()
+                    .find(|e| e.output_edge == edge)
+                    .ok_or_else(|| anyhow!("{cell} at {corner}: no {edge} edge measured"))?;
+                let model_delay = arc.delay_ps(tau, record.slew_ps, record.load_ff);
+                let model_slew = arc.slew_ps(tau, record.slew_ps, record.load_ff);
+                compared.push(Compared {
+                    slew_ps: record.slew_ps,
+                    load_ff: record.load_ff,
+                    simulated_delay_ps: measured.delay_ps,
+                    model_delay_ps: model_delay,
+                    simulated_slew_ps: measured.slew_ps,
+                    model_slew_ps: model_slew,
+                    delay_ratio: params::ratio(measured.delay_ps, model_delay),
+                    slew_ratio: params::ratio(measured.slew_ps, model_slew),
+                });
+            }
+            let (worst, what) = compare(&compared)?;
+            arc.worst_unseen_ratio = Some(worst);
+            verdicts.push(ArcVerdict {
+                corner: corner.clone(),
+                cell: cell.clone(),
+                related: related.clone(),
+                output: output.clone(),
+                output_edge: edge,
+                in_library: !pending.cell_left_out(cell, corner),
+                worst_ratio: worst,
+                worst_what: what,
+                passed: worst <= 1.0,
+                points: compared,
+            });
+        }
+    }
+    for params in &files {
+        params.write(&project.params_file(&params.corner))?;
+    }
+
+    // a miss fails when the arc is in the library; a listed cell that now passes needs its row removed
+    let mut failures = Vec::new();
+    for corner in corners {
+        for spec in cells {
+            let arcs: Vec<&ArcVerdict> =
+                verdicts.iter().filter(|v| v.corner == corner.name && v.cell == spec.name).collect();
+            if arcs.is_empty() {
+                continue;
+            }
+            let listed = pending.cell_left_out(&spec.name, &corner.name);
+            for verdict in &arcs {
+                if !verdict.passed && !listed {
+                    failures.push(format!(
+                        "{} {}->{} {} at {}: worst {:.2} of the bound ({}), and the cell is in the library",
+                        verdict.cell, verdict.related, verdict.output, verdict.output_edge, verdict.corner,
+                        verdict.worst_ratio, verdict.worst_what
+                    ));
+                }
+            }
+            if listed && arcs.iter().all(|v| v.passed) {
+                failures.push(format!(
+                    "{} at {} passes every unseen point but is listed as left out; remove its pending row",
+                    spec.name, corner.name
+                ));
+            }
+        }
+    }
+
+    Ok(Report {
+        check: "playback".into(),
+        bound: "max(5 %, 2 ps)".into(),
+        corners: corners.iter().map(|c| c.name.clone()).collect(),
+        passed: failures.is_empty(),
+        arcs: verdicts,
+        failures,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(delay: (f64, f64), slew: (f64, f64)) -> Compared {
+        Compared {
+            slew_ps: 10.0,
+            load_ff: 1.44,
+            simulated_delay_ps: delay.0,
+            model_delay_ps: delay.1,
+            simulated_slew_ps: slew.0,
+            model_slew_ps: slew.1,
+            delay_ratio: params::ratio(delay.0, delay.1),
+            slew_ratio: params::ratio(slew.0, slew.1),
+        }
+    }
+
+    #[test]
+    fn worst_point_either_order() {
+        let small = point((100.0, 101.0), (50.0, 50.5));
+        let large = point((100.0, 106.0), (50.0, 50.0));
+        let (first, _) = compare(&[large.clone(), small.clone()]).unwrap();
+        let (last, what) = compare(&[small, large]).unwrap();
+        assert_eq!(first, last);
+        assert!((last - 6.0 / 5.0).abs() < 1e-12);
+        assert!(what.starts_with("delay"));
+    }
+
+    #[test]
+    fn slew_can_be_the_worst() {
+        let compared = [point((100.0, 100.0), (50.0, 53.0))];
+        let (worst, what) = compare(&compared).unwrap();
+        assert!((worst - 3.0 / 2.5).abs() < 1e-12);
+        assert!(what.starts_with("slew"));
+    }
+
+    #[test]
+    fn just_past_the_bound() {
+        // 5 % of 100 ps is 5 ps; 2 ps floor below 40 ps
+        assert!(params::ratio(100.0, 105.0) <= 1.0);
+        assert!(params::ratio(100.0, 105.01) > 1.0);
+        assert!(params::ratio(20.0, 22.0) <= 1.0);
+        assert!(params::ratio(20.0, 22.01) > 1.0);
+    }
+
+    #[test]
+    fn empty_or_garbled_fails() {
+        assert!(compare(&[]).is_err());
+        let mut bad = point((100.0, 100.0), (50.0, 50.0));
+        bad.delay_ratio = f64::NAN;
+        assert!(compare(&[bad]).is_err());
+    }
+
+    #[test]
+    fn extra_points_file() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/playback");
+        let extra = read_extra(&dir.join("points.toml")).unwrap();
+        assert_eq!(extra.points.len(), 2);
+        assert!(read_extra(&dir.join("points_negative.toml")).is_err());
+        assert!(read_extra(&dir.join("points_garbled.toml")).is_err());
+        assert!(read_extra(&dir.join("no_such_file.toml")).is_err());
+    }
+}

@@ -1,0 +1,529 @@
+// Points, stimulus timing and the per-point simulation loop of a worker.
+
+use crate::edge::{Edge, Thresholds};
+use crate::measure::{self, EdgeWindow};
+use crate::ngspice::Session;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::path::PathBuf;
+
+/// Fit set: slews by loads, fixed and disjoint from the unseen set.
+pub const FIT_SLEWS_PS: [f64; 4] = [5.0, 20.0, 80.0, 320.0];
+pub const FIT_LOADS_FF: [f64; 4] = [0.72, 2.88, 11.52, 46.08];
+
+/// Unseen set: grid points the fit never sees, points between grid points, and one point in the
+/// last interval of each axis.
+pub const UNSEEN_SLEWS_PS: [f64; 3] = [10.0, 56.6, 226.0];
+pub const UNSEEN_LOADS_FF: [f64; 3] = [1.44, 8.15, 32.6];
+
+/// Slews of the tau calibration rows.
+pub const CALIBRATION_SLEWS_PS: [f64; 2] = [5.0, 20.0];
+
+/// Input slew of the capacitance decks.
+pub const CAPACITANCE_SLEW_PS: f64 = 20.0;
+
+/// First clock edge, after the supply ramp of 20 ps.
+const FIRST_EDGE_PS: f64 = 60.0;
+
+/// Data edges are not swept; their full ramp is this long.
+const DATA_RAMP_PS: f64 = 25.0;
+
+/// Retry ladder, in order. Each rung keeps the changes of the ones before it.
+pub const RUNGS: [&str; 4] = ["nominal", "stop time nudged", "smaller maximum step", "gear"];
+
+/// Stop-time nudge of the first rung (ngspice can fail exactly at the stop time).
+const STOP_NUDGE_PS: f64 = 0.37;
+
+/// The run goes on this long past the last window, so the trace always covers it.
+const STOP_MARGIN_PS: f64 = 2.0;
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PointSpec {
+    pub slew_ps: f64,
+    pub load_ff: f64,
+}
+
+pub fn grid(slews: &[f64], loads: &[f64]) -> Vec<PointSpec> {
+    let mut points = Vec::new();
+    for &slew_ps in slews {
+        for &load_ff in loads {
+            points.push(PointSpec { slew_ps, load_ff });
+        }
+    }
+    points
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "kind", rename_all = "lowercase")]
+pub enum Stimulus {
+    /// Clocked cell: a cycle writing the opposite value before each measured edge.
+    Flop { clock: String, data: String, output: String, inverting: bool },
+    /// Single-input inverting cell.
+    Inverter { input: String, output: String },
+    /// One input pin ramped up and down, others held low.
+    Capacitance { pin: String },
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Job {
+    pub id: String,
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub settle_factor: f64,
+    pub deck: PathBuf,
+    pub run_dir: PathBuf,
+    pub osdi: PathBuf,
+    pub thresholds: Thresholds,
+    pub stimulus: Stimulus,
+    pub points: Vec<PointSpec>,
+    pub point_limit: usize,
+    #[serde(default)]
+    pub first_rung: usize,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct EdgeRecord {
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub delay_ps: f64,
+    pub slew_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PointRecord {
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub accepted_points: usize,
+    #[serde(default)]
+    pub edges: Vec<EdgeRecord>,
+    #[serde(default)]
+    pub capacitance_rise_ff: Option<f64>,
+    #[serde(default)]
+    pub capacitance_fall_ff: Option<f64>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct JobResult {
+    pub id: String,
+    pub cell: String,
+    pub corner: String,
+    pub rung: usize,
+    pub rung_name: String,
+    /// Why each lower rung failed.
+    #[serde(default)]
+    pub rung_failures: Vec<String>,
+    pub points: Vec<PointRecord>,
+}
+
+/// Time from an input edge until the output has settled, with a wide margin.
+///
+/// The measurement checks the settling, so a low estimate fails the point rather than handing a
+/// half-swung output to the fit.
+pub fn settle_ps(settle_factor: f64, slew_ps: f64, load_ff: f64) -> f64 {
+    let ramp = slew_ps / 0.8;
+    (ramp + settle_factor * (80.0 + 30.0 * load_ff)).max(150.0).ceil()
+}
+
+/// Corner slowness against tt at 0.70 V and 25 C, for the settle estimate only. It never goes
+/// below 1, because a fast corner's output slew at a heavy load shrinks less than its delay.
+pub fn settle_factor(process: &str, vdd: f64, temp: f64) -> f64 {
+    let process_factor = if process == "ss" { 1.6 } else { 1.0 };
+    let factor = process_factor * (0.70 / vdd).powi(3) * (1.0 + 0.004 * (temp - 25.0).abs());
+    factor.max(1.0)
+}
+
+/// One measured window of a plan.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Window {
+    pub input: String,
+    pub output: String,
+    pub edge: EdgeWindow,
+}
+
+/// Charge window of a capacitance plan.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ChargeWindow {
+    pub source: String,
+    pub edge: Edge,
+    pub start: f64,
+    pub end: f64,
+}
+
+/// Everything one point sends to the session.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Plan {
+    pub alters: Vec<String>,
+    pub saves: Vec<String>,
+    pub tran: String,
+    pub windows: Vec<Window>,
+    pub charges: Vec<ChargeWindow>,
+}
+
+fn ps(value: f64) -> String {
+    format!("{:.4}p", value)
+}
+
+fn pulse_alter(source: &str, vdd: f64, delay: f64, rise: f64, fall: f64, width: f64, period: f64) -> String {
+    format!(
+        "alter @{source}[pulse] = [ 0 {vdd} {} {} {} {} {} ]",
+        ps(delay),
+        ps(rise),
+        ps(fall),
+        ps(width),
+        ps(period)
+    )
+}
+
+fn tran(stop_ps: f64, settle: f64, rung: usize) -> String {
+    let mut stop = stop_ps + STOP_MARGIN_PS;
+    let mut max_step = (settle / 300.0).clamp(1.0, 10.0);
+    if rung >= 1 {
+        stop += STOP_NUDGE_PS;
+    }
+    if rung >= 2 {
+        max_step /= 4.0;
+    }
+    format!("tran 1p {} 0 {} uic", ps(stop), ps(max_step))
+}
+
+pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
+    if !(point.slew_ps > 0.0 && point.load_ff > 0.0) {
+        bail!("point {} ps, {} fF is not positive", point.slew_ps, point.load_ff);
+    }
+    let vdd = job.vdd;
+    let ramp = point.slew_ps / 0.8;
+    let settle = settle_ps(job.settle_factor, point.slew_ps, point.load_ff);
+    let load = format!("alter cload = {}f", point.load_ff);
+    let seconds = |value_ps: f64| value_ps * 1e-12;
+
+    match &job.stimulus {
+        Stimulus::Flop { clock, data, output, inverting } => {
+            let clock_source = format!("v{}", clock.to_lowercase());
+            let data_source = format!("v{}", data.to_lowercase());
+            let t0 = FIRST_EDGE_PS;
+
+            // clock edges at t0, t0 + 2H, t0 + 4H; data moves mid-way through each low phase
+            let alters = vec![
+                load,
+                pulse_alter(&clock_source, vdd, t0, ramp, ramp, settle - ramp, 2.0 * settle),
+                pulse_alter(
+                    &data_source,
+                    vdd,
+                    t0 + 1.5 * settle,
+                    DATA_RAMP_PS,
+                    DATA_RAMP_PS,
+                    2.0 * settle - DATA_RAMP_PS,
+                    4.0 * settle,
+                ),
+            ];
+
+            // the second edge stores a one, the third a zero
+            let (one, zero) = if *inverting { (Edge::Fall, Edge::Rise) } else { (Edge::Rise, Edge::Fall) };
+            let node = output.to_lowercase();
+            let clock_node = clock.to_lowercase();
+            let windows = vec![
+                Window {
+                    input: clock_node.clone(),
+                    output: node.clone(),
+                    edge: EdgeWindow {
+                        input_edge: Edge::Rise,
+                        output_edge: one,
+                        start: seconds(t0 + 2.0 * settle),
+                        end: seconds(t0 + 3.0 * settle),
+                    },
+                },
+                Window {
+                    input: clock_node.clone(),
+                    output: node.clone(),
+                    edge: EdgeWindow {
+                        input_edge: Edge::Rise,
+                        output_edge: zero,
+                        start: seconds(t0 + 4.0 * settle),
+                        end: seconds(t0 + 5.0 * settle),
+                    },
+                },
+            ];
+            Ok(Plan {
+                alters,
+                saves: vec![clock_node, data.to_lowercase(), node],
+                tran: tran(t0 + 5.0 * settle, settle, rung),
+                windows,
+                charges: Vec::new(),
+            })
+        }
+        Stimulus::Inverter { input, output } => {
+            let source = format!("v{}", input.to_lowercase());
+            let t0 = FIRST_EDGE_PS + settle;
+            let input_node = input.to_lowercase();
+            let node = output.to_lowercase();
+            let alters = vec![
+                load,
+                pulse_alter(&source, vdd, t0, ramp, ramp, settle - ramp, 4.0 * settle),
+            ];
+            let windows = vec![
+                Window {
+                    input: input_node.clone(),
+                    output: node.clone(),
+                    edge: EdgeWindow {
+                        input_edge: Edge::Rise,
+                        output_edge: Edge::Fall,
+                        start: seconds(t0),
+                        end: seconds(t0 + settle),
+                    },
+                },
+                Window {
+                    input: input_node.clone(),
+                    output: node.clone(),
+                    edge: EdgeWindow {
+                        input_edge: Edge::Fall,
+                        output_edge: Edge::Rise,
+                        start: seconds(t0 + settle),
+                        end: seconds(t0 + 2.0 * settle),
+                    },
+                },
+            ];
+            Ok(Plan {
+                alters,
+                saves: vec![input_node, node],
+                tran: tran(t0 + 2.0 * settle, settle, rung),
+                windows,
+                charges: Vec::new(),
+            })
+        }
+        Stimulus::Capacitance { pin } => {
+            let source = format!("v{}", pin.to_lowercase());
+            let t0 = FIRST_EDGE_PS + settle;
+            let alters = vec![pulse_alter(&source, vdd, t0, ramp, ramp, settle - ramp, 4.0 * settle)];
+            let branch = format!("{source}#branch");
+            let charges = vec![
+                ChargeWindow { source: branch.clone(), edge: Edge::Rise, start: seconds(t0), end: seconds(t0 + ramp) },
+                ChargeWindow {
+                    source: branch.clone(),
+                    edge: Edge::Fall,
+                    start: seconds(t0 + settle),
+                    end: seconds(t0 + settle + ramp),
+                },
+            ];
+            Ok(Plan {
+                alters,
+                saves: vec![pin.to_lowercase(), branch],
+                tran: tran(t0 + 2.0 * settle, settle, rung),
+                windows: Vec::new(),
+                charges,
+            })
+        }
+    }
+}
+
+/// Simulates and measures one point at one rung.
+pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -> Result<PointRecord> {
+    let plan = plan(job, point, rung)?;
+
+    // ngspice drops saves and options on reset, so both go in again after every reset
+    session.command("reset")?;
+    session.command(&format!("save {}", plan.saves.join(" ")))?;
+    if rung >= 3 {
+        session.command("option method=gear")?;
+    }
+    for alter in &plan.alters {
+        session.command(alter)?;
+    }
+
+    let mut needed = vec!["time".to_string()];
+    needed.extend(plan.saves.iter().cloned());
+    let stats = session.run(&plan.tran, job.point_limit, &needed)?;
+
+    // copy every vector out before the plot goes
+    let time = session.vector("time")?;
+    let mut record = PointRecord {
+        slew_ps: point.slew_ps,
+        load_ff: point.load_ff,
+        accepted_points: stats.accepted_points,
+        edges: Vec::new(),
+        capacitance_rise_ff: None,
+        capacitance_fall_ff: None,
+    };
+    for window in &plan.windows {
+        let input = session.vector(&window.input)?;
+        let output = session.vector(&window.output)?;
+        let result = measure::measure_edge(&time, &input, &output, job.vdd, &window.edge, &job.thresholds)
+            .with_context(|| {
+                format!(
+                    "{} {} edge of {} at {} ps, {} fF",
+                    window.output, window.edge.output_edge, job.cell, point.slew_ps, point.load_ff
+                )
+            })?;
+        record.edges.push(EdgeRecord {
+            input_edge: window.edge.input_edge,
+            output_edge: window.edge.output_edge,
+            delay_ps: result.delay * 1e12,
+            slew_ps: result.slew * 1e12,
+        });
+    }
+    for charge in &plan.charges {
+        let current = session.vector(&charge.source)?;
+        let farads = measure::capacitance(&time, &current, charge.start, charge.end, job.vdd)?;
+        match charge.edge {
+            Edge::Rise => record.capacitance_rise_ff = Some(farads * 1e15),
+            Edge::Fall => record.capacitance_fall_ff = Some(farads * 1e15),
+        }
+    }
+    session.command("destroy all")?;
+    Ok(record)
+}
+
+/// Runs a whole job, climbing the retry ladder for the whole sweep whenever one point fails.
+pub fn run_job(session: &Session, job: &Job, mut on_point: impl FnMut(usize, &PointRecord)) -> Result<JobResult> {
+    let deck = std::fs::read_to_string(&job.deck)
+        .with_context(|| format!("cannot read deck {}", job.deck.display()))?;
+    session.load_circuit(&deck)?;
+
+    let mut last_error: Option<anyhow::Error> = None;
+    let mut rung_failures = Vec::new();
+    for rung in job.first_rung..RUNGS.len() {
+        if let Some(error) = &last_error {
+            rung_failures.push(format!("{error:#}"));
+        }
+        let mut points = Vec::with_capacity(job.points.len());
+        let mut failed = false;
+        for (index, point) in job.points.iter().enumerate() {
+            match run_point(session, job, point, rung) {
+                Ok(record) => {
+                    on_point(index, &record);
+                    points.push(record);
+                }
+                Err(error) => {
+                    last_error = Some(error.context(format!(
+                        "{} at {}: point {} ps, {} fF failed at rung {} ({})",
+                        job.cell, job.corner, point.slew_ps, point.load_ff, rung, RUNGS[rung]
+                    )));
+                    let _ = session.command("destroy all");
+                    failed = true;
+                    break;
+                }
+            }
+        }
+        if !failed {
+            return Ok(JobResult {
+                id: job.id.clone(),
+                cell: job.cell.clone(),
+                corner: job.corner.clone(),
+                rung,
+                rung_name: RUNGS[rung].to_string(),
+                rung_failures,
+                points,
+            });
+        }
+    }
+    Err(last_error.unwrap_or_else(|| anyhow::anyhow!("{} at {}: no rung left", job.cell, job.corner)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn job(stimulus: Stimulus) -> Job {
+        Job {
+            id: "test".into(),
+            cell: "DFFHQNx1_ASAP7_75t_R".into(),
+            corner: "tt".into(),
+            vdd: 0.7,
+            settle_factor: 1.0,
+            deck: PathBuf::from("unused.sp"),
+            run_dir: PathBuf::from("unused"),
+            osdi: PathBuf::from("unused.osdi"),
+            thresholds: Thresholds {
+                input_rise: 50.0,
+                input_fall: 50.0,
+                output_rise: 50.0,
+                output_fall: 50.0,
+                slew_lower_rise: 10.0,
+                slew_lower_fall: 10.0,
+                slew_upper_rise: 90.0,
+                slew_upper_fall: 90.0,
+            },
+            stimulus,
+            points: Vec::new(),
+            point_limit: 1000,
+            first_rung: 0,
+        }
+    }
+
+    fn flop() -> Stimulus {
+        Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true }
+    }
+
+    #[test]
+    fn grids_are_disjoint() {
+        for slew in UNSEEN_SLEWS_PS {
+            assert!(!FIT_SLEWS_PS.contains(&slew));
+        }
+        for load in UNSEEN_LOADS_FF {
+            assert!(!FIT_LOADS_FF.contains(&load));
+        }
+        assert_eq!(grid(&FIT_SLEWS_PS, &FIT_LOADS_FF).len(), 16);
+    }
+
+    #[test]
+    fn flop_windows_follow_a_cycle_writing_the_opposite_value() {
+        let job = job(flop());
+        let point = PointSpec { slew_ps: 80.0, load_ff: 11.52 };
+        let plan = plan(&job, &point, 0).unwrap();
+        let settle = settle_ps(1.0, 80.0, 11.52);
+
+        // stored one: QN falls at the second clock edge; stored zero: QN rises at the third
+        assert_eq!(plan.windows[0].edge.output_edge, Edge::Fall);
+        assert_eq!(plan.windows[1].edge.output_edge, Edge::Rise);
+        let first = plan.windows[0].edge.start * 1e12;
+        assert!((first - (FIRST_EDGE_PS + 2.0 * settle)).abs() < 1e-6);
+
+        // windows do not overlap and each lasts one settle time
+        for window in &plan.windows {
+            assert!(((window.edge.end - window.edge.start) * 1e12 - settle).abs() < 1e-6);
+        }
+        assert!(plan.windows[0].edge.end <= plan.windows[1].edge.start);
+
+        // data moves half a settle time before each measured edge, outside both windows
+        let data = &plan.alters[2];
+        assert!(data.contains(&format!("{:.4}p", FIRST_EDGE_PS + 1.5 * settle)), "{data}");
+    }
+
+    #[test]
+    fn non_inverting_flop_swaps_edges() {
+        let mut stimulus = flop();
+        if let Stimulus::Flop { inverting, .. } = &mut stimulus {
+            *inverting = false;
+        }
+        let plan = plan(&job(stimulus), &PointSpec { slew_ps: 20.0, load_ff: 2.88 }, 0).unwrap();
+        assert_eq!(plan.windows[0].edge.output_edge, Edge::Rise);
+        assert_eq!(plan.windows[1].edge.output_edge, Edge::Fall);
+    }
+
+    #[test]
+    fn rungs_change_the_analysis() {
+        let job = job(flop());
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        let commands: Vec<String> = (0..RUNGS.len()).map(|rung| plan(&job, &point, rung).unwrap().tran).collect();
+        assert_ne!(commands[0], commands[1]);
+        assert_ne!(commands[1], commands[2]);
+        // gear goes in as an option line, so its tran command stays that of rung 2
+        assert_eq!(commands[2], commands[3]);
+    }
+
+    #[test]
+    fn settle_grows_with_slew_and_load() {
+        assert!(settle_ps(1.0, 320.0, 0.72) > settle_ps(1.0, 5.0, 0.72));
+        assert!(settle_ps(1.0, 5.0, 46.08) > settle_ps(1.0, 5.0, 0.72));
+        assert!(settle_factor("ss", 0.63, 100.0) > settle_factor("tt", 0.7, 25.0));
+        assert!(settle_factor("ff", 0.77, 0.0) >= 1.0);
+        assert!(settle_factor("tt", 0.8, 25.0) >= 1.0);
+    }
+
+    #[test]
+    fn bad_point_fails() {
+        let job = job(flop());
+        assert!(plan(&job, &PointSpec { slew_ps: 0.0, load_ff: 1.0 }, 0).is_err());
+        assert!(plan(&job, &PointSpec { slew_ps: 5.0, load_ff: -1.0 }, 0).is_err());
+    }
+}
