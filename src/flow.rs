@@ -370,6 +370,115 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
         cells: library_cells,
     };
     let text = liberty::write(&library)?;
-    write_if_changed(&project.lib_file(&corner.name), &text)?;
+    let path = project.lib_file(&corner.name);
+    write_if_changed(&path, &text)?;
+
+    // the written header must read back as the kit's
+    let written_header = kit::header::read_header(&path)?;
+    same_header(&written_header, &library.header)
+        .with_context(|| format!("{} does not carry the kit header", path.display()))?;
     Ok(written)
+}
+
+/// Compares the statements that the library takes from the kit header.
+pub fn same_header(written: &KitHeader, kit: &KitHeader) -> Result<()> {
+    let mut differences = Vec::new();
+    let units = [
+        ("time_unit", &written.time_unit, &kit.time_unit),
+        ("voltage_unit", &written.voltage_unit, &kit.voltage_unit),
+        ("current_unit", &written.current_unit, &kit.current_unit),
+        ("leakage_power_unit", &written.leakage_power_unit, &kit.leakage_power_unit),
+        ("pulling_resistance_unit", &written.pulling_resistance_unit, &kit.pulling_resistance_unit),
+    ];
+    for (name, a, b) in units {
+        if a != b {
+            differences.push(format!("{name} {a} against {b}"));
+        }
+    }
+    if written.capacitive_load_unit != kit.capacitive_load_unit {
+        differences.push(format!(
+            "capacitive_load_unit {:?} against {:?}",
+            written.capacitive_load_unit, kit.capacitive_load_unit
+        ));
+    }
+    if written.thresholds != kit.thresholds {
+        differences.push(format!("thresholds {:?} against {:?}", written.thresholds, kit.thresholds));
+    }
+    if written.slew_derate_from_library != kit.slew_derate_from_library {
+        differences.push(format!(
+            "slew_derate_from_library {} against {}",
+            written.slew_derate_from_library, kit.slew_derate_from_library
+        ));
+    }
+    for template in &kit.templates {
+        match written.template(&template.name) {
+            None => differences.push(format!("template {} is missing", template.name)),
+            Some(found) if found != template => differences.push(format!("template {} differs", template.name)),
+            Some(_) => {}
+        }
+    }
+    if written.templates.len() != kit.templates.len() {
+        differences.push(format!("{} templates against {}", written.templates.len(), kit.templates.len()));
+    }
+    if differences.is_empty() {
+        Ok(())
+    } else {
+        bail!("{}", differences.join("; "))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Kit;
+
+    fn written_header(kit_header: &KitHeader, dir: &Path) -> KitHeader {
+        let library = Library {
+            name: "aleff_test".into(),
+            comment: "header test".into(),
+            header: kit_header.clone(),
+            conditions: Conditions { corner: "tt".into(), process: 1.0, voltage: 0.7, temperature: 25.0 },
+            cells: Vec::new(),
+        };
+        let path = dir.join("header.lib");
+        std::fs::create_dir_all(dir).unwrap();
+        std::fs::write(&path, liberty::write(&library).unwrap()).unwrap();
+        kit::header::read_header(&path).unwrap()
+    }
+
+    #[test]
+    fn written_header_equals_the_kit_header() {
+        let kit = Kit::from_env().unwrap();
+        let dir = std::env::temp_dir().join(format!("aleff-flow-header-{}", std::process::id()));
+        for process in ["tt", "ff", "ss"] {
+            let mut header = kit.header("SEQ", process).unwrap();
+            for template in kit.header("INVBUF", process).unwrap().templates {
+                if header.template(&template.name).is_none() {
+                    header.templates.push(template);
+                }
+            }
+            let written = written_header(&header, &dir.join(process));
+            same_header(&written, &header).unwrap();
+        }
+    }
+
+    #[test]
+    fn changed_threshold_is_caught() {
+        let kit = Kit::from_env().unwrap();
+        let header = kit.header("SEQ", "tt").unwrap();
+        let dir = std::env::temp_dir().join(format!("aleff-flow-header-changed-{}", std::process::id()));
+        let written = written_header(&header, &dir);
+        let mut changed = header.clone();
+        changed.thresholds.slew_upper_rise = 80.0;
+        let error = same_header(&written, &changed).unwrap_err();
+        assert!(format!("{error}").contains("thresholds"), "{error}");
+
+        let mut grid = header.clone();
+        grid.templates[1].index_2.as_mut().unwrap()[6] = 50.0;
+        assert!(same_header(&written, &grid).is_err());
+
+        let mut unit = header;
+        unit.time_unit = "1ns".into();
+        assert!(same_header(&written, &unit).is_err());
+    }
 }

@@ -28,7 +28,9 @@ const FIRST_EDGE_PS: f64 = 60.0;
 /// Data edges are not swept; their full ramp is this long.
 const DATA_RAMP_PS: f64 = 25.0;
 
-/// Retry ladder, in order. Each rung keeps the changes of the ones before it.
+/// Retry ladder, in order. Every rung after the first keeps the nudged stop time. The smaller
+/// step is a quarter of the nominal one and gear runs at half of it, so each rung changes the
+/// accepted time points, which are bound by the maximum step on these decks.
 pub const RUNGS: [&str; 4] = ["nominal", "stop time nudged", "smaller maximum step", "gear"];
 
 /// Stop-time nudge of the first rung (ngspice can fail exactly at the stop time).
@@ -181,8 +183,11 @@ fn tran(stop_ps: f64, settle: f64, rung: usize) -> String {
     if rung >= 1 {
         stop += STOP_NUDGE_PS;
     }
-    if rung >= 2 {
+    if rung == 2 {
         max_step /= 4.0;
+    }
+    if rung == 3 {
+        max_step /= 2.0;
     }
     format!("tran 1p {} 0 {} uic", ps(stop), ps(max_step))
 }
@@ -507,8 +512,8 @@ mod tests {
         let commands: Vec<String> = (0..RUNGS.len()).map(|rung| plan(&job, &point, rung).unwrap().tran).collect();
         assert_ne!(commands[0], commands[1]);
         assert_ne!(commands[1], commands[2]);
-        // gear goes in as an option line, so its tran command stays that of rung 2
-        assert_eq!(commands[2], commands[3]);
+        assert_ne!(commands[2], commands[3]);
+        assert_ne!(commands[1], commands[3]);
     }
 
     #[test]
