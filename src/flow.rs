@@ -59,26 +59,75 @@ pub fn kit_header(project: &Project, corner: &Corner) -> Result<KitHeader> {
     Ok(header)
 }
 
-pub fn prepare(project: &Project, corner: &Corner, cells: &[CellSpec]) -> Result<Prepared> {
-    let dir = project.kit_dir(&corner.name);
-    let card_source = project.kit.model_card(&corner.process)?;
-    let card = std::fs::read_to_string(&card_source)
-        .with_context(|| format!("cannot read model card {}", card_source.display()))?;
-    let model_card = dir.join(format!("models_{}.pm", corner.process));
-    write_if_changed(&model_card, &kit::models::strip_card(&card))?;
+/// Kit inputs of a set of corners, read and checked with nothing written yet.
+pub struct KitInputs {
+    corners: Vec<Corner>,
+    netlist_source: PathBuf,
+    netlists: BTreeMap<String, String>,
+    cards: BTreeMap<String, String>,
+    headers: BTreeMap<String, KitHeader>,
+}
 
-    let netlist_path = project.kit.netlist();
-    let netlist = std::fs::read_to_string(&netlist_path)
-        .with_context(|| format!("cannot read kit netlist {}", netlist_path.display()))?;
+/// Reads the netlist of every cell and the model card and headers of every corner's process.
+/// A missing or unreadable input fails here, before any corner has a file under build/.
+pub fn read_kit(project: &Project, corners: &[Corner], cells: &[CellSpec]) -> Result<KitInputs> {
+    let netlist_source = project.kit.netlist();
+    let netlist = std::fs::read_to_string(&netlist_source)
+        .with_context(|| format!("cannot read kit netlist {}", netlist_source.display()))?;
     let mut netlists = BTreeMap::new();
     for spec in cells {
-        let text = kit::netlist::extract_cell(&netlist, &spec.name)?;
-        let path = dir.join(format!("{}.sp", spec.name));
-        write_if_changed(&path, &format!("* {} from {}\n{text}", spec.name, netlist_path.display()))?;
-        netlists.insert(spec.name.clone(), path);
+        let text = kit::netlist::extract_cell(&netlist, &spec.name)
+            .with_context(|| format!("kit netlist {}", netlist_source.display()))?;
+
+        // the decks take their node order from this line, spelled as the cell file spells it
+        deck::subckt_ports(&text, &spec.name)
+            .with_context(|| format!("kit netlist {}", netlist_source.display()))?;
+        netlists.insert(spec.name.clone(), text);
     }
-    let header = kit_header(project, corner)?;
-    Ok(Prepared { model_card, netlists, header })
+
+    let mut cards = BTreeMap::new();
+    let mut headers = BTreeMap::new();
+    for corner in corners {
+        if cards.contains_key(&corner.process) {
+            continue;
+        }
+        let card_source = project.kit.model_card(&corner.process)?;
+        let card = std::fs::read_to_string(&card_source)
+            .with_context(|| format!("corner {}: cannot read model card {}", corner.name, card_source.display()))?;
+        let header = kit_header(project, corner).with_context(|| format!("corner {}", corner.name))?;
+        cards.insert(corner.process.clone(), kit::models::strip_card(&card));
+        headers.insert(corner.process.clone(), header);
+    }
+    Ok(KitInputs { corners: corners.to_vec(), netlist_source, netlists, cards, headers })
+}
+
+/// Writes the model card and cell netlists of every corner that `inputs` was read for.
+pub fn write_kit(project: &Project, inputs: &KitInputs) -> Result<Vec<Prepared>> {
+    let mut prepared = Vec::new();
+    for corner in &inputs.corners {
+        let dir = project.kit_dir(&corner.name);
+        let model_card = dir.join(format!("models_{}.pm", corner.process));
+        write_if_changed(&model_card, &inputs.cards[&corner.process])?;
+
+        let mut netlists = BTreeMap::new();
+        for (cell, text) in &inputs.netlists {
+            let path = dir.join(format!("{cell}.sp"));
+            write_if_changed(&path, &format!("* {cell} from {}\n{text}", inputs.netlist_source.display()))?;
+            netlists.insert(cell.clone(), path);
+        }
+        prepared.push(Prepared { model_card, netlists, header: inputs.headers[&corner.process].clone() });
+    }
+    Ok(prepared)
+}
+
+/// Reads every corner's kit inputs, then writes them.
+pub fn prepare_all(project: &Project, corners: &[Corner], cells: &[CellSpec]) -> Result<Vec<Prepared>> {
+    write_kit(project, &read_kit(project, corners, cells)?)
+}
+
+pub fn prepare(project: &Project, corner: &Corner, cells: &[CellSpec]) -> Result<Prepared> {
+    let mut prepared = prepare_all(project, std::slice::from_ref(corner), cells)?;
+    Ok(prepared.remove(0))
 }
 
 fn nodes(netlist: &Path, cell: &str) -> Result<Vec<String>> {
@@ -208,12 +257,12 @@ pub fn corner_jobs(
 
 /// Simulates the fit set of every cell at every corner and stores the measurements.
 pub fn characterise(project: &Project, corners: &[Corner], cells: &[CellSpec], workers: usize) -> Result<()> {
+    let prepared = prepare_all(project, corners, cells)?;
     let mut kinds = Vec::new();
     let mut jobs = Vec::new();
-    for corner in corners {
-        let prepared = prepare(project, corner, cells)?;
+    for (corner, prepared) in corners.iter().zip(&prepared) {
         let fit_set = |_: &CellSpec, _: &crate::cell::ArcSpec| sweep::grid(&sweep::FIT_SLEWS_PS, &sweep::FIT_LOADS_FF);
-        for (kind, job) in corner_jobs(project, "characterise", corner, cells, &prepared, &fit_set, true)? {
+        for (kind, job) in corner_jobs(project, "characterise", corner, cells, prepared, &fit_set, true)? {
             kinds.push(kind);
             jobs.push(job);
         }
@@ -460,6 +509,181 @@ mod tests {
             let written = written_header(&header, &dir.join(process));
             same_header(&written, &header).unwrap();
         }
+    }
+
+    // partial kit tree in a temporary folder
+    struct PartialKit {
+        root: PathBuf,
+        project: Project,
+        cells: Vec<CellSpec>,
+    }
+
+    const SEQ_FF: &str = "asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib";
+
+    fn copy_tree(from: &Path, to: &Path) {
+        std::fs::create_dir_all(to).unwrap();
+        for entry in std::fs::read_dir(from).unwrap() {
+            let entry = entry.unwrap();
+            let target = to.join(entry.file_name());
+            if entry.file_type().unwrap().is_dir() {
+                copy_tree(&entry.path(), &target);
+            } else {
+                std::fs::copy(entry.path(), target).unwrap();
+            }
+        }
+    }
+
+    fn gzip(from: &Path, to: &Path) {
+        use std::io::Write;
+        let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::default());
+        encoder.write_all(&std::fs::read(from).unwrap()).unwrap();
+        std::fs::write(to, encoder.finish().unwrap()).unwrap();
+    }
+
+    // Everything tt and ff need except the files named in `left_out`.
+    fn partial_kit(tag: &str, left_out: &[&str]) -> PartialKit {
+        let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/partial");
+        let root = std::env::temp_dir().join(format!("aleff-flow-partial-{tag}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&root);
+        copy_tree(&cases.join("pdk"), &root.join("pdk"));
+        copy_tree(&cases.join("flow"), &root.join("flow"));
+
+        let cards = root.join("pdk/asap7/models/ngspice");
+        let liberty = root.join("flow/platforms/asap7/lib/NLDM");
+        std::fs::create_dir_all(&cards).unwrap();
+        for process in ["TT", "FF"] {
+            std::fs::copy(cases.join("added/model_card.pm"), cards.join(format!("7nm_{process}.pm"))).unwrap();
+            gzip(
+                &cases.join("added/invbuf_header.lib"),
+                &liberty.join(format!("asap7sc7p5t_INVBUF_RVT_{process}_nldm_220122.lib.gz")),
+            );
+        }
+        std::fs::copy(liberty.join("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"), liberty.join(SEQ_FF)).unwrap();
+        for name in left_out {
+            let path = [&cards, &liberty].iter().map(|dir| dir.join(name)).find(|path| path.is_file()).unwrap();
+            std::fs::remove_file(path).unwrap();
+        }
+
+        let checkout = root.join("checkout");
+        std::fs::create_dir_all(checkout.join("signoff")).unwrap();
+        std::fs::copy(
+            Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::project::LIMITS_FILE),
+            checkout.join(crate::project::LIMITS_FILE),
+        )
+        .unwrap();
+        let kit = Kit::with_roots(root.join("pdk"), root.join("flow"));
+        let project = Project::with_kit(&checkout, kit).unwrap();
+        let cells = vec![crate::cell::load(&cases.join("cells"), "TINY_ASAP7_75t_R").unwrap()];
+        PartialKit { root, project, cells }
+    }
+
+    // every file under a folder with its bytes, or None when the folder is absent
+    fn snapshot(dir: &Path) -> Option<BTreeMap<PathBuf, Vec<u8>>> {
+        fn walk(dir: &Path, base: &Path, files: &mut BTreeMap<PathBuf, Vec<u8>>) {
+            for entry in std::fs::read_dir(dir).unwrap() {
+                let path = entry.unwrap().path();
+                if path.is_dir() {
+                    walk(&path, base, files);
+                } else {
+                    files.insert(path.strip_prefix(base).unwrap().to_path_buf(), std::fs::read(&path).unwrap());
+                }
+            }
+        }
+        if !dir.exists() {
+            return None;
+        }
+        let mut files = BTreeMap::new();
+        walk(dir, dir, &mut files);
+        Some(files)
+    }
+
+    fn tt_and_ff(project: &Project) -> Vec<Corner> {
+        project.corners(&["tt".to_string(), "ff".to_string()]).unwrap()
+    }
+
+    #[test]
+    fn partial_kit_prepares_when_complete() {
+        let kit = partial_kit("complete", &[]);
+        let corners = tt_and_ff(&kit.project);
+        let prepared = prepare_all(&kit.project, &corners, &kit.cells).unwrap();
+        assert_eq!(prepared.len(), 2);
+        assert_eq!(prepared[1].model_card, kit.project.kit_dir("ff").join("models_ff.pm"));
+        let card = std::fs::read_to_string(&prepared[0].model_card).unwrap();
+        assert!(card.contains("bulkmod = 1") && !card.contains("version"), "{card}");
+        assert!(prepared[0].header.template("delay_2x2").is_some());
+        assert!(prepared[1].netlists["TINY_ASAP7_75t_R"].is_file());
+        std::fs::remove_dir_all(&kit.root).unwrap();
+    }
+
+    #[test]
+    fn missing_ff_header_writes_nothing() {
+        let kit = partial_kit("no-seq-ff", &[SEQ_FF]);
+        let corners = tt_and_ff(&kit.project);
+
+        // tt alone is complete
+        read_kit(&kit.project, &corners[..1], &kit.cells).unwrap();
+
+        // empty build folder
+        let build = kit.project.build();
+        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+        assert!(error.contains(SEQ_FF) && error.contains("corner ff"), "{error}");
+        assert_eq!(snapshot(&build), None);
+
+        // build folder from an earlier run
+        let stale = kit.project.kit_dir("tt").join("models_tt.pm");
+        std::fs::create_dir_all(stale.parent().unwrap()).unwrap();
+        std::fs::write(&stale, "* earlier card\n").unwrap();
+        std::fs::write(build.join("kit/tt/TINY_ASAP7_75t_R.sp"), "* earlier netlist\n").unwrap();
+        let before = snapshot(&build);
+        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+        assert!(error.contains(SEQ_FF), "{error}");
+        assert_eq!(snapshot(&build), before);
+
+        // playback prepares the same inputs
+        let error = format!("{:#}", crate::playback::playback(&kit.project, &corners, &kit.cells, None, 1).unwrap_err());
+        assert!(error.contains(SEQ_FF), "{error}");
+        assert_eq!(snapshot(&build), before);
+        std::fs::remove_dir_all(&kit.root).unwrap();
+    }
+
+    #[test]
+    fn every_missing_ff_input_writes_nothing() {
+        for name in ["7nm_FF.pm", "asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib.gz"] {
+            let kit = partial_kit("no-ff-input", &[name]);
+            let corners = tt_and_ff(&kit.project);
+            let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+            assert!(error.contains(name) && error.contains("corner ff"), "{error}");
+            assert_eq!(snapshot(&kit.project.build()), None, "{name}");
+            std::fs::remove_dir_all(&kit.root).unwrap();
+        }
+    }
+
+    #[test]
+    fn cell_missing_from_the_netlist_writes_nothing() {
+        let mut kit = partial_kit("no-cell", &[]);
+        let mut absent = kit.cells[0].clone();
+        absent.name = "NOCELL_ASAP7_75t_R".into();
+        kit.cells.push(absent);
+        let corners = tt_and_ff(&kit.project);
+        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+        assert!(error.contains("NOCELL_ASAP7_75t_R") && error.contains("asap7sc7p5t_28_R.sp"), "{error}");
+        assert_eq!(snapshot(&kit.project.build()), None);
+        std::fs::remove_dir_all(&kit.root).unwrap();
+    }
+
+    #[test]
+    fn playback_checks_extra_points_first() {
+        let kit = partial_kit("points", &[SEQ_FF]);
+        let corners = tt_and_ff(&kit.project);
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/playback/points.toml");
+        let extra = crate::playback::read_extra(&path).unwrap();
+        let error = format!(
+            "{:#}",
+            crate::playback::playback(&kit.project, &corners, &kit.cells, Some(&extra), 1).unwrap_err()
+        );
+        assert!(error.contains("points.toml") && error.contains("not among the cells of this run"), "{error}");
+        assert_eq!(snapshot(&kit.project.build()), None);
+        std::fs::remove_dir_all(&kit.root).unwrap();
     }
 
     #[test]

@@ -10,7 +10,7 @@ use crate::project::Project;
 use crate::sweep::PointSpec;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Extra points given with --points.
 #[derive(Clone, Debug, Deserialize)]
@@ -18,6 +18,8 @@ use std::path::Path;
 pub struct ExtraPoints {
     #[serde(rename = "point", default)]
     pub points: Vec<ExtraPoint>,
+    #[serde(skip)]
+    pub source: PathBuf,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -32,14 +34,46 @@ pub struct ExtraPoint {
 
 pub fn read_extra(path: &Path) -> Result<ExtraPoints> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read points file {}", path.display()))?;
-    let extra: ExtraPoints =
+    let mut extra: ExtraPoints =
         toml::from_str(&text).with_context(|| format!("points file {} does not parse", path.display()))?;
+    extra.source = path.to_path_buf();
     for point in &extra.points {
         if !(point.slew_ps > 0.0 && point.load_ff > 0.0) {
             bail!("points file {}: {} ps, {} fF is not a positive point", path.display(), point.slew_ps, point.load_ff);
         }
     }
     Ok(extra)
+}
+
+/// Fails unless every extra point names an arc of the cells being run, with cell and pin names
+/// compared exactly as the cell files spell them. `library` is the cell list of the limits file.
+/// Entries are counted from 1 in the message, in the order of the file.
+pub fn check_extra(extra: &ExtraPoints, cells: &[CellSpec], library: &[String]) -> Result<()> {
+    let mut unmatched = Vec::new();
+    for (index, point) in extra.points.iter().enumerate() {
+        let reason = match cells.iter().find(|spec| spec.name == point.cell) {
+            Some(spec) if spec.arcs.iter().any(|a| a.related == point.related && a.output == point.output) => continue,
+            Some(spec) => {
+                let arcs: Vec<String> = spec.arcs.iter().map(|a| a.id()).collect();
+                format!("the cell has no such arc, its arcs are {}", arcs.join(", "))
+            }
+            None if library.contains(&point.cell) => {
+                "the cell is in the library but not among the cells of this run".to_string()
+            }
+            None => "no cell of the library has this name".to_string(),
+        };
+        unmatched.push(format!(
+            "[[point]] {} (cell {}, related {}, output {}): {reason}",
+            index + 1,
+            point.cell,
+            point.related,
+            point.output
+        ));
+    }
+    if !unmatched.is_empty() {
+        bail!("points file {} has points that match no arc: {}", extra.source.display(), unmatched.join("; "));
+    }
+    Ok(())
 }
 
 /// One compared point of one arc edge.
@@ -113,13 +147,21 @@ pub fn playback(
     extra: Option<&ExtraPoints>,
     workers: usize,
 ) -> Result<Report> {
+    // every input is read and checked before the first file is written
+    if let Some(extra) = extra {
+        check_extra(extra, cells, &project.limits.cells)?;
+    }
+    let kit = flow::read_kit(project, corners, cells)?;
+    let mut files = corners
+        .iter()
+        .map(|corner| ParamFile::read(&project.params_file(&corner.name)))
+        .collect::<Result<Vec<_>>>()?;
     let pending = project.pending()?;
+    let prepared = flow::write_kit(project, &kit)?;
+
     let mut kinds = Vec::new();
     let mut jobs = Vec::new();
-    let mut files = Vec::new();
-    for corner in corners {
-        let params = ParamFile::read(&project.params_file(&corner.name))?;
-        let prepared = flow::prepare(project, corner, cells)?;
+    for ((corner, params), prepared) in corners.iter().zip(&files).zip(&prepared) {
         let points_of = |spec: &CellSpec, arc: &crate::cell::ArcSpec| {
             let mut points: Vec<PointSpec> = params
                 .arcs
@@ -136,14 +178,13 @@ pub fn playback(
             }
             points
         };
-        for (kind, job) in flow::corner_jobs(project, "playback", corner, cells, &prepared, &points_of, false)? {
+        for (kind, job) in flow::corner_jobs(project, "playback", corner, cells, prepared, &points_of, false)? {
             if job.points.is_empty() {
                 bail!("{} at {}: the parameter file has no unseen points for this arc", job.cell, corner.name);
             }
             kinds.push(kind);
             jobs.push(job);
         }
-        files.push(params);
     }
     let results = pool::run(jobs, workers, &pool::current_exe()?, "playback")?;
 
@@ -300,5 +341,63 @@ mod tests {
         assert!(read_extra(&dir.join("points_negative.toml")).is_err());
         assert!(read_extra(&dir.join("points_garbled.toml")).is_err());
         assert!(read_extra(&dir.join("no_such_file.toml")).is_err());
+    }
+
+    // extra points against the cells of a run
+    fn run_cells(names: &[&str]) -> (Vec<CellSpec>, Vec<String>) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let limits = crate::kit::read_limits(&root.join(crate::project::LIMITS_FILE)).unwrap();
+        let cells = names.iter().map(|name| crate::cell::load(&root.join("cells"), name).unwrap()).collect();
+        (cells, limits.cells)
+    }
+
+    fn extra_error(case: &str, names: &[&str]) -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/playback").join(case);
+        let extra = read_extra(&path).unwrap();
+        let (cells, library) = run_cells(names);
+        let error = check_extra(&extra, &cells, &library).unwrap_err();
+        let message = format!("{error:#}");
+        assert!(message.contains(case), "{message}");
+        message
+    }
+
+    #[test]
+    fn matching_points_pass() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/playback/points.toml");
+        let extra = read_extra(&path).unwrap();
+        let (cells, library) = run_cells(&["DFFHQNx1_ASAP7_75t_R"]);
+        check_extra(&extra, &cells, &library).unwrap();
+    }
+
+    #[test]
+    fn cell_without_suffix_fails() {
+        let message = extra_error("points_wrong_cell.toml", &["INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]);
+        assert!(message.contains("[[point]] 2 (cell DFFHQNx1, related CLK, output QN)"), "{message}");
+        assert!(message.contains("no cell of the library"), "{message}");
+        assert!(!message.contains("[[point]] 1"), "{message}");
+    }
+
+    #[test]
+    fn lower_case_pin_fails() {
+        let message = extra_error("points_lower_pin.toml", &["DFFHQNx1_ASAP7_75t_R"]);
+        assert!(message.contains("[[point]] 1 (cell DFFHQNx1_ASAP7_75t_R, related clk, output QN)"), "{message}");
+        assert!(message.contains("CLK->QN"), "{message}");
+    }
+
+    #[test]
+    fn unknown_output_pin_fails() {
+        let message = extra_error("points_wrong_output.toml", &["DFFHQNx1_ASAP7_75t_R"]);
+        assert!(message.contains("[[point]] 1 (cell DFFHQNx1_ASAP7_75t_R, related CLK, output Q)"), "{message}");
+    }
+
+    #[test]
+    fn library_cell_outside_the_run_fails() {
+        let message = extra_error("points_inverter.toml", &["DFFHQNx1_ASAP7_75t_R"]);
+        assert!(message.contains("[[point]] 1 (cell INVx1_ASAP7_75t_R, related A, output Y)"), "{message}");
+        assert!(message.contains("not among the cells of this run"), "{message}");
+
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/playback/points_inverter.toml");
+        let (cells, library) = run_cells(&["INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]);
+        check_extra(&read_extra(&path).unwrap(), &cells, &library).unwrap();
     }
 }

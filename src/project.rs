@@ -16,9 +16,15 @@ pub struct Project {
 }
 
 impl Project {
+    /// Opens a checkout with the kit named by PDK_ROOT and FLOW_HOME.
     pub fn open(root: &Path) -> Result<Project> {
+        Project::with_kit(root, Kit::from_env()?)
+    }
+
+    /// Opens a checkout with a kit at roots of the caller's choice.
+    pub fn with_kit(root: &Path, kit: Kit) -> Result<Project> {
+        kit.check()?;
         let limits = kit::read_limits(&root.join(LIMITS_FILE))?;
-        let kit = Kit::from_env()?;
         Ok(Project { root: root.to_path_buf(), limits, kit })
     }
 
