@@ -178,6 +178,7 @@ fn bench(project: &Project, options: &Options) -> Result<()> {
     let text = String::from_utf8_lossy(&output.stdout);
     let memory: Vec<u64> = text
         .lines()
+        .filter(|line| line.starts_with("point "))
         .map(|line| {
             let words: Vec<&str> = line.split_whitespace().collect();
             let at = words.iter().position(|w| *w == "rss_kb").context("bench line without rss_kb")?;

@@ -1,19 +1,25 @@
 // Worker processes: one libngspice session and one run folder each.
 
 use crate::ngspice::Session;
-use crate::sweep::{self, Job, JobResult};
+use crate::sweep::{self, Job, JobResult, RUNGS};
 use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
 use std::collections::VecDeque;
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Stdio};
 use std::sync::{Arc, Mutex};
 use std::thread;
+use std::time::{Duration, Instant};
 
 const JOB_FILE: &str = "job.json";
 const RESULT_FILE: &str = "result.json";
 const ERROR_FILE: &str = "error.txt";
 const LOG_FILE: &str = "ngspice.log";
+const POINT_FILE: &str = "point.json";
+
+/// Shortest gap between two progress lines printed while no job ends.
+pub const PROGRESS_EVERY: Duration = Duration::from_secs(10);
 
 /// Resident memory of this process in kB, from /proc.
 pub fn resident_kb() -> Result<u64> {
@@ -27,28 +33,92 @@ pub fn resident_kb() -> Result<u64> {
     bail!("/proc/self/status has no VmRSS line")
 }
 
+/// The point a worker is about to run, kept in its run folder, so a worker killed by a signal
+/// still names it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CurrentPoint {
+    pub cell: String,
+    pub corner: String,
+    pub index: usize,
+    pub total: usize,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub rung: usize,
+}
+
+impl std::fmt::Display for CurrentPoint {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        let rung = RUNGS.get(self.rung).copied().unwrap_or("unknown");
+        write!(
+            f,
+            "point {}/{} ({} ps, {} fF, rung {} {rung})",
+            self.index + 1,
+            self.total,
+            self.slew_ps,
+            self.load_ff,
+            self.rung
+        )
+    }
+}
+
+fn write_point(run_dir: &Path, current: &CurrentPoint) -> Result<()> {
+    let temporary = run_dir.join(format!("{POINT_FILE}.tmp"));
+    std::fs::write(&temporary, serde_json::to_string_pretty(current)?)
+        .with_context(|| format!("cannot write {}", temporary.display()))?;
+    std::fs::rename(&temporary, run_dir.join(POINT_FILE))
+        .with_context(|| format!("cannot move {} into place", temporary.display()))?;
+    Ok(())
+}
+
+fn say(line: &str) {
+    let mut stdout = std::io::stdout().lock();
+    let _ = writeln!(stdout, "{line}");
+    let _ = stdout.flush();
+}
+
 /// Entry point of `aleff worker`: runs one job in this process and writes its result.
+///
+/// Its stdout carries one line per event: `start` before a point, `point` after it, and `status`
+/// with ngspice's text for the running analysis.
 pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
     let text = std::fs::read_to_string(job_path)
         .with_context(|| format!("cannot read job {}", job_path.display()))?;
     let job: Job = serde_json::from_str(&text).with_context(|| format!("job {} does not parse", job_path.display()))?;
     let run_dir = job.run_dir.clone();
-    let _ = std::fs::remove_file(run_dir.join(ERROR_FILE));
-    let _ = std::fs::remove_file(run_dir.join(RESULT_FILE));
+    for name in [ERROR_FILE, RESULT_FILE, POINT_FILE] {
+        let _ = std::fs::remove_file(run_dir.join(name));
+    }
 
     let outcome = (|| -> Result<JobResult> {
         let session = Session::start(&run_dir.join(LOG_FILE), &job.osdi)?;
+        session.on_status(|status| say(&format!("status {}", status.replace(['\n', '\r'], " "))));
         let total = job.points.len();
-        let mut stdout = std::io::stdout();
-        let result = sweep::run_job(&session, &job, |index, record| {
+
+        // flush the log before each point, so a killed worker's log reaches the point it ran
+        let on_start = |index: usize, point: &sweep::PointSpec, rung: usize| -> Result<()> {
+            let current = CurrentPoint {
+                cell: job.cell.clone(),
+                corner: job.corner.clone(),
+                index,
+                total,
+                slew_ps: point.slew_ps,
+                load_ff: point.load_ff,
+                rung,
+            };
+            write_point(&run_dir, &current)?;
+            session.flush_log();
+            say(&format!("start {}/{total} {} ps {} fF rung {rung}", index + 1, point.slew_ps, point.load_ff));
+            Ok(())
+        };
+        let on_point = |index: usize, record: &sweep::PointRecord| {
             let mut line = format!("point {}/{} {} ps {} fF", index + 1, total, record.slew_ps, record.load_ff);
             if bench {
                 let memory = resident_kb().map(|kb| kb.to_string()).unwrap_or_else(|e| format!("error {e}"));
                 line.push_str(&format!(" rss_kb {memory} accepted {}", record.accepted_points));
             }
-            let _ = writeln!(stdout, "{line}");
-            let _ = stdout.flush();
-        });
+            say(&line);
+        };
+        let result = sweep::run_job(&session, &job, on_start, on_point);
         session.flush_log();
         result
     })();
@@ -68,24 +138,178 @@ pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
     }
 }
 
-struct Running {
-    job: Job,
-    child: Child,
-    reader: thread::JoinHandle<()>,
+/// Analysis name and percentage from an ngspice status text such as "tran: 42.3%".
+///
+/// Texts without a percentage, such as "--ready--" or a bare "tran" at 0 %, give None.
+pub fn analysis_percent(status: &str) -> Option<(&str, f64)> {
+    let (analysis, value) = status.trim().split_once(':')?;
+    if analysis.is_empty() || !analysis.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return None;
+    }
+    let percent: f64 = value.trim().strip_suffix('%')?.trim_end().parse().ok()?;
+    if !(0.0..=100.0).contains(&percent) {
+        return None;
+    }
+    Some((analysis, percent))
 }
 
-fn last_error_lines(run_dir: &Path) -> String {
-    let log = std::fs::read_to_string(run_dir.join(LOG_FILE)).unwrap_or_default();
-    let errors: Vec<&str> = log.lines().filter(|line| crate::ngspice::session::is_error_line(line)).collect();
-    match errors.last() {
-        Some(line) => format!("last ngspice error: {line}"),
-        None => "no ngspice error line in the log".to_string(),
+/// The point a running worker is on, as its stdout told the parent.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RunningPoint {
+    pub index: usize,
+    pub total: usize,
+    pub since: Instant,
+}
+
+/// What the parent knows of one running worker.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Progress {
+    pub point: Option<RunningPoint>,
+    /// Last status text of the running analysis, cleared when a point starts.
+    pub status: String,
+}
+
+fn point_number(word: Option<&str>) -> Result<(usize, usize)> {
+    let word = word.ok_or_else(|| anyhow!("no point number"))?;
+    let (index, total) = word.split_once('/').ok_or_else(|| anyhow!("point number '{word}' has no total"))?;
+    let index: usize = index.parse().with_context(|| format!("point number '{word}' does not parse"))?;
+    let total: usize = total.parse().with_context(|| format!("point number '{word}' does not parse"))?;
+    if index == 0 || index > total {
+        bail!("point number '{word}' is out of range");
+    }
+    Ok((index, total))
+}
+
+impl Progress {
+    /// Takes one stdout line of the worker, received at `now`.
+    pub fn read(&mut self, line: &str, now: Instant) -> Result<()> {
+        let (kind, rest) = line.split_once(' ').unwrap_or((line, ""));
+        match kind {
+            "start" => {
+                let (index, total) = point_number(rest.split_whitespace().next())?;
+                self.point = Some(RunningPoint { index, total, since: now });
+                self.status.clear();
+            }
+            "point" => {
+                point_number(rest.split_whitespace().next())?;
+                self.point = None;
+            }
+            "status" => self.status = rest.to_string(),
+            _ => bail!("worker line '{line}' is not start, point or status"),
+        }
+        Ok(())
     }
 }
 
-fn spawn(exe: &Path, job: &Job, status: Arc<Mutex<String>>) -> Result<Running> {
+/// Of the running jobs, the one whose current point has run longest.
+pub fn slowest<'a>(running: &'a [(&'a Job, Progress)]) -> Option<&'a (&'a Job, Progress)> {
+    running
+        .iter()
+        .filter(|(_, progress)| progress.point.is_some())
+        .min_by_key(|(_, progress)| progress.point.as_ref().map(|point| point.since))
+}
+
+pub fn progress_line(label: &str, done: usize, total: usize, running: &[(&Job, Progress)]) -> String {
+    let mut line = format!("{label}: {done}/{total} jobs done, {} running", running.len());
+    if let Some((job, progress)) = slowest(running) {
+        let point = progress.point.as_ref().expect("slowest has a point");
+        let status = match analysis_percent(&progress.status) {
+            Some((analysis, percent)) => format!("{analysis} {percent:.0}%"),
+            None if progress.status.is_empty() => "no status yet".to_string(),
+            None => progress.status.clone(),
+        };
+        line.push_str(&format!(
+            "; slowest {} {} point {}/{}: {status}",
+            job.cell, job.corner, point.index, point.total
+        ));
+    }
+    line
+}
+
+/// Lets a progress line through at most every `every`, and only when it differs from the last.
+pub struct Ticker {
+    every: Duration,
+    last_time: Instant,
+    last_line: String,
+}
+
+impl Ticker {
+    pub fn new(every: Duration, now: Instant) -> Ticker {
+        Ticker { every, last_time: now, last_line: String::new() }
+    }
+
+    pub fn due(&self, now: Instant, line: &str) -> bool {
+        now.duration_since(self.last_time) >= self.every && line != self.last_line
+    }
+
+    pub fn printed(&mut self, now: Instant, line: String) {
+        self.last_time = now;
+        self.last_line = line;
+    }
+}
+
+/// One `aleff worker` process and the thread that reads its stdout.
+pub struct Worker {
+    job: Job,
+    child: Child,
+    reader: thread::JoinHandle<()>,
+    progress: Arc<Mutex<Progress>>,
+}
+
+impl Worker {
+    pub fn job(&self) -> &Job {
+        &self.job
+    }
+
+    pub fn id(&self) -> u32 {
+        self.child.id()
+    }
+
+    pub fn progress(&self) -> Progress {
+        self.progress.lock().map(|progress| progress.clone()).unwrap_or_default()
+    }
+
+    /// True once the process has ended.
+    pub fn ended(&mut self) -> bool {
+        matches!(self.child.try_wait(), Ok(Some(_)))
+    }
+}
+
+/// Last line ngspice wrote to the log, leaving out the commands the session echoes.
+pub fn last_ngspice_line(log: &str) -> Option<&str> {
+    log.lines().map(str::trim).filter(|line| !line.is_empty() && !line.starts_with("aleff>")).last()
+}
+
+fn log_summary(run_dir: &Path) -> String {
+    let Ok(log) = std::fs::read_to_string(run_dir.join(LOG_FILE)) else {
+        return "no ngspice log".to_string();
+    };
+    let error = log.lines().map(str::trim).filter(|line| crate::ngspice::session::is_error_line(line)).last();
+    let last = last_ngspice_line(&log);
+    let mut summary = String::new();
+    if let Some(error) = error.filter(|error| Some(*error) != last) {
+        summary.push_str(&format!("last ngspice error: {error}; "));
+    }
+    match last {
+        Some(line) => summary.push_str(&format!("last ngspice line: {line}")),
+        None => summary.push_str("no ngspice line in the log"),
+    }
+    summary
+}
+
+/// Starts a worker on `job` in the job's run folder.
+pub fn spawn(exe: &Path, job: &Job) -> Result<Worker> {
     std::fs::create_dir_all(&job.run_dir)
         .with_context(|| format!("cannot create run folder {}", job.run_dir.display()))?;
+
+    // files of an earlier run would be read as this one's
+    for name in [ERROR_FILE, RESULT_FILE, POINT_FILE, LOG_FILE] {
+        let path = job.run_dir.join(name);
+        if path.exists() {
+            std::fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+        }
+    }
+
     let job_path = job.run_dir.join(JOB_FILE);
     std::fs::write(&job_path, serde_json::to_string_pretty(job)?)?;
     let mut child = Command::new(exe)
@@ -96,32 +320,43 @@ fn spawn(exe: &Path, job: &Job, status: Arc<Mutex<String>>) -> Result<Running> {
         .spawn()
         .with_context(|| format!("cannot start worker {}", exe.display()))?;
     let stdout = child.stdout.take().ok_or_else(|| anyhow!("worker has no stdout"))?;
-    let label = format!("{} {}", job.cell, job.corner);
+    let progress = Arc::new(Mutex::new(Progress::default()));
+    let shared = progress.clone();
+
+    // lines that do not parse only leave the progress as it was
     let reader = thread::spawn(move || {
         for line in BufReader::new(stdout).lines().map_while(|line| line.ok()) {
-            if let Ok(mut last) = status.lock() {
-                *last = format!("{label}: {line}");
+            if let Ok(mut progress) = shared.lock() {
+                let _ = progress.read(&line, Instant::now());
             }
         }
     });
-    Ok(Running { job: job.clone(), child, reader })
+    Ok(Worker { job: job.clone(), child, reader, progress })
 }
 
-fn collect(running: Running) -> Result<JobResult> {
-    let Running { job, mut child, reader } = running;
+/// Waits for a worker and reads its result, or says where and how it failed.
+pub fn collect(worker: Worker) -> Result<JobResult> {
+    let Worker { job, mut child, reader, .. } = worker;
     let status = child.wait().context("lost a worker")?;
     let _ = reader.join();
     let run_dir = &job.run_dir;
     if !status.success() {
         let message = std::fs::read_to_string(run_dir.join(ERROR_FILE))
+            .map(|text| text.trim().to_string())
             .unwrap_or_else(|_| format!("worker ended with {status} and wrote no error"));
+        let point = match std::fs::read_to_string(run_dir.join(POINT_FILE)) {
+            Ok(text) => match serde_json::from_str::<CurrentPoint>(&text) {
+                Ok(current) => format!("at {current}"),
+                Err(error) => format!("at an unknown point ({POINT_FILE} does not parse: {error})"),
+            },
+            Err(_) => "before its first point".to_string(),
+        };
         bail!(
-            "job {} ({} at {}) failed: {}; {} (run folder {})",
+            "job {} ({} at {}) failed {point}: {message}; {} (run folder {})",
             job.id,
             job.cell,
             job.corner,
-            message.trim(),
-            last_error_lines(run_dir),
+            log_summary(run_dir),
             run_dir.display()
         );
     }
@@ -135,24 +370,30 @@ fn collect(running: Running) -> Result<JobResult> {
     Ok(result)
 }
 
+fn snapshot(running: &[(usize, Worker)]) -> Vec<(&Job, Progress)> {
+    running.iter().map(|(_, worker)| (worker.job(), worker.progress())).collect()
+}
+
 /// Runs every job in worker processes, at most `workers` at once, in job order.
 ///
-/// A failed job stops new starts; the run then fails once the running workers are done.
+/// A failed job stops new starts; the run then fails once the running workers are done. A
+/// progress line follows every job that ends, and one comes while jobs run when it has changed
+/// and none was printed for `PROGRESS_EVERY`.
 pub fn run(jobs: Vec<Job>, workers: usize, exe: &Path, label: &str) -> Result<Vec<JobResult>> {
     let total = jobs.len();
     let workers = workers.max(1);
     let mut queue: VecDeque<(usize, Job)> = jobs.into_iter().enumerate().collect();
-    let mut running: Vec<(usize, Running, Arc<Mutex<String>>)> = Vec::new();
+    let mut running: Vec<(usize, Worker)> = Vec::new();
     let mut results: Vec<Option<JobResult>> = (0..total).map(|_| None).collect();
     let mut failures: Vec<String> = Vec::new();
     let mut done = 0usize;
+    let mut ticker = Ticker::new(PROGRESS_EVERY, Instant::now());
 
     loop {
         while failures.is_empty() && running.len() < workers {
             let Some((index, job)) = queue.pop_front() else { break };
-            let status = Arc::new(Mutex::new(String::from("starting")));
-            match spawn(exe, &job, status.clone()) {
-                Ok(process) => running.push((index, process, status)),
+            match spawn(exe, &job) {
+                Ok(worker) => running.push((index, worker)),
                 Err(error) => failures.push(format!("{error:#}")),
             }
         }
@@ -162,25 +403,26 @@ pub fn run(jobs: Vec<Job>, workers: usize, exe: &Path, label: &str) -> Result<Ve
 
         // wait for whichever worker ends first
         let finished = loop {
-            let ended = running
-                .iter_mut()
-                .position(|(_, process, _)| matches!(process.child.try_wait(), Ok(Some(_))));
-            if let Some(slot) = ended {
+            if let Some(slot) = running.iter_mut().position(|(_, worker)| worker.ended()) {
                 break slot;
             }
-            thread::sleep(std::time::Duration::from_millis(100));
+            let now = Instant::now();
+            let line = progress_line(label, done, total, &snapshot(&running));
+            if ticker.due(now, &line) {
+                eprintln!("{line}");
+                ticker.printed(now, line);
+            }
+            thread::sleep(Duration::from_millis(100));
         };
-        let (index, process, _) = running.remove(finished);
-        match collect(process) {
+        let (index, worker) = running.remove(finished);
+        match collect(worker) {
             Ok(result) => results[index] = Some(result),
             Err(error) => failures.push(format!("{error:#}")),
         }
         done += 1;
-        let latest = running
-            .first()
-            .and_then(|(_, _, status)| status.lock().ok().map(|s| s.clone()))
-            .unwrap_or_default();
-        eprintln!("{label}: {done}/{total} jobs done, {} running; {latest}", running.len());
+        let line = progress_line(label, done, total, &snapshot(&running));
+        eprintln!("{line}");
+        ticker.printed(Instant::now(), line);
     }
 
     if !failures.is_empty() {
@@ -195,4 +437,164 @@ pub fn default_workers() -> usize {
 
 pub fn current_exe() -> Result<PathBuf> {
     std::env::current_exe().context("cannot find the aleff executable")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn job(cell: &str) -> Job {
+        Job {
+            id: cell.into(),
+            cell: cell.into(),
+            corner: "tt".into(),
+            vdd: 0.7,
+            settle_factor: 1.0,
+            deck: PathBuf::from("unused.sp"),
+            run_dir: PathBuf::from("unused"),
+            osdi: PathBuf::from("unused.osdi"),
+            thresholds: crate::edge::Thresholds {
+                input_rise: 50.0,
+                input_fall: 50.0,
+                output_rise: 50.0,
+                output_fall: 50.0,
+                slew_lower_rise: 10.0,
+                slew_lower_fall: 10.0,
+                slew_upper_rise: 90.0,
+                slew_upper_fall: 90.0,
+            },
+            stimulus: sweep::Stimulus::Inverter { input: "A".into(), output: "Y".into() },
+            points: Vec::new(),
+            point_limit: 1000,
+            first_rung: 0,
+        }
+    }
+
+    fn on_point(index: usize, since: Instant, status: &str) -> Progress {
+        Progress { point: Some(RunningPoint { index, total: 16, since }), status: status.into() }
+    }
+
+    #[test]
+    fn percent_of_a_status_text() {
+        assert_eq!(analysis_percent("tran: 42.3%"), Some(("tran", 42.3)));
+        assert_eq!(analysis_percent("tran:   0.1%"), Some(("tran", 0.1)));
+        assert_eq!(analysis_percent("tran: 100.0%"), Some(("tran", 100.0)));
+    }
+
+    #[test]
+    fn status_without_a_percent_gives_none() {
+        assert_eq!(analysis_percent("--ready--"), None);
+        assert_eq!(analysis_percent("tran"), None);
+        assert_eq!(analysis_percent("shooting: 12"), None);
+        assert_eq!(analysis_percent(""), None);
+    }
+
+    #[test]
+    fn garbled_status_gives_none() {
+        assert_eq!(analysis_percent("tran: 4x.3%"), None);
+        assert_eq!(analysis_percent(": 42.3%"), None);
+        assert_eq!(analysis_percent("tr an: 42.3%"), None);
+        assert_eq!(analysis_percent("tran: %"), None);
+        assert_eq!(analysis_percent("tran: 100.1%"), None);
+        assert_eq!(analysis_percent("tran: -0.1%"), None);
+        assert_eq!(analysis_percent("tran: NaN%"), None);
+    }
+
+    #[test]
+    fn worker_lines_move_the_progress() {
+        let now = Instant::now();
+        let later = now + Duration::from_secs(3);
+        let mut progress = Progress::default();
+        progress.read("start 2/16 20 ps 2.88 fF rung 0", now).unwrap();
+        assert_eq!(progress.point, Some(RunningPoint { index: 2, total: 16, since: now }));
+        progress.read("status tran: 42.3%", later).unwrap();
+        assert_eq!(progress.status, "tran: 42.3%");
+        progress.read("point 2/16 20 ps 2.88 fF", later).unwrap();
+        assert_eq!(progress.point, None);
+
+        // a new point clears the last point's status
+        progress.read("status --ready--", later).unwrap();
+        progress.read("start 3/16 20 ps 11.52 fF rung 0", later).unwrap();
+        assert_eq!(progress.status, "");
+    }
+
+    #[test]
+    fn garbled_worker_line_fails_and_changes_nothing() {
+        let now = Instant::now();
+        let mut progress = Progress::default();
+        progress.read("start 2/16 20 ps 2.88 fF rung 0", now).unwrap();
+        let before = progress.clone();
+        for line in ["start", "start 2 20 ps", "start x/16", "start 17/16", "start 0/16", "point 2of16", "rss_kb 100", ""] {
+            assert!(progress.read(line, now).is_err(), "{line}");
+            assert_eq!(progress, before, "{line}");
+        }
+    }
+
+    #[test]
+    fn slowest_is_the_longest_running_point_in_either_order() {
+        let (a, b, c) = (job("A"), job("B"), job("C"));
+        let early = Instant::now();
+        let late = early + Duration::from_secs(5);
+        let idle = Progress::default();
+        let orders = [
+            vec![(&a, on_point(3, late, "")), (&b, on_point(7, early, "")), (&c, idle.clone())],
+            vec![(&c, idle.clone()), (&b, on_point(7, early, "")), (&a, on_point(3, late, ""))],
+        ];
+        for running in &orders {
+            let (job, progress) = slowest(running).unwrap();
+            assert_eq!(job.cell, "B");
+            assert_eq!(progress.point.as_ref().unwrap().index, 7);
+        }
+        assert!(slowest(&[(&c, idle)]).is_none());
+    }
+
+    #[test]
+    fn progress_line_shows_percent_or_text_as_it_is() {
+        let a = job("DFFHQNx1_ASAP7_75t_R");
+        let now = Instant::now();
+        let line = progress_line("characterise", 1, 3, &[(&a, on_point(4, now, "tran: 42.3%"))]);
+        assert_eq!(line, "characterise: 1/3 jobs done, 1 running; slowest DFFHQNx1_ASAP7_75t_R tt point 4/16: tran 42%");
+        let line = progress_line("characterise", 1, 3, &[(&a, on_point(4, now, "tran: 4x%"))]);
+        assert!(line.ends_with("point 4/16: tran: 4x%"), "{line}");
+        let line = progress_line("characterise", 1, 3, &[(&a, on_point(4, now, ""))]);
+        assert!(line.ends_with("point 4/16: no status yet"), "{line}");
+        assert_eq!(progress_line("playback", 3, 3, &[]), "playback: 3/3 jobs done, 0 running");
+    }
+
+    #[test]
+    fn ticker_waits_its_time_and_for_a_change() {
+        let start = Instant::now();
+        let mut ticker = Ticker::new(PROGRESS_EVERY, start);
+        let just_before = start + PROGRESS_EVERY - Duration::from_millis(1);
+        let just_past = start + PROGRESS_EVERY + Duration::from_millis(1);
+        assert!(!ticker.due(just_before, "a"));
+        assert!(ticker.due(just_past, "a"));
+        ticker.printed(just_past, "a".into());
+        assert!(!ticker.due(just_past + PROGRESS_EVERY * 3, "a"));
+        assert!(ticker.due(just_past + PROGRESS_EVERY, "b"));
+    }
+
+    #[test]
+    fn last_ngspice_line_leaves_out_echoed_commands() {
+        let log = "stdout Circuit: * dff\naleff> reset\nstdout Using KLU as Direct Linear Solver\n Reference value :  3.29500e-10\naleff> bg_tran 1p 812p\n\n";
+        assert_eq!(last_ngspice_line(log), Some("Reference value :  3.29500e-10"));
+        assert_eq!(last_ngspice_line("aleff> osdi x.osdi\n"), None);
+        assert_eq!(last_ngspice_line(""), None);
+    }
+
+    #[test]
+    fn current_point_names_rung_and_numbers_from_one() {
+        let current = CurrentPoint {
+            cell: "DFFHQNx1_ASAP7_75t_R".into(),
+            corner: "tt".into(),
+            index: 1,
+            total: 2,
+            slew_ps: 320.0,
+            load_ff: 46.08,
+            rung: 3,
+        };
+        assert_eq!(current.to_string(), "point 2/2 (320 ps, 46.08 fF, rung 3 gear)");
+        let beyond = CurrentPoint { rung: RUNGS.len(), ..current };
+        assert!(beyond.to_string().ends_with("unknown)"), "{beyond}");
+    }
 }

@@ -379,7 +379,15 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
 }
 
 /// Runs a whole job, climbing the retry ladder for the whole sweep whenever one point fails.
-pub fn run_job(session: &Session, job: &Job, mut on_point: impl FnMut(usize, &PointRecord)) -> Result<JobResult> {
+///
+/// `on_start` hears of every point before it runs, with its index and rung, and its error ends
+/// the job at once.
+pub fn run_job(
+    session: &Session,
+    job: &Job,
+    mut on_start: impl FnMut(usize, &PointSpec, usize) -> Result<()>,
+    mut on_point: impl FnMut(usize, &PointRecord),
+) -> Result<JobResult> {
     let deck = std::fs::read_to_string(&job.deck)
         .with_context(|| format!("cannot read deck {}", job.deck.display()))?;
     session.load_circuit(&deck)?;
@@ -393,6 +401,7 @@ pub fn run_job(session: &Session, job: &Job, mut on_point: impl FnMut(usize, &Po
         let mut points = Vec::with_capacity(job.points.len());
         let mut failed = false;
         for (index, point) in job.points.iter().enumerate() {
+            on_start(index, point, rung)?;
             match run_point(session, job, point, rung) {
                 Ok(record) => {
                     on_point(index, &record);

@@ -26,6 +26,7 @@ struct Shared {
     errors: Mutex<Vec<String>>,
     capture: Mutex<Option<Vec<String>>>,
     status: Mutex<String>,
+    status_sink: Mutex<Option<StatusSink>>,
     exit_requested: AtomicBool,
     accepted: AtomicUsize,
     point_limit: AtomicUsize,
@@ -36,6 +37,8 @@ struct Shared {
     finished: Condvar,
 }
 
+type StatusSink = Box<dyn Fn(&str) + Send>;
+
 static SHARED: OnceLock<Shared> = OnceLock::new();
 static STARTED: AtomicBool = AtomicBool::new(false);
 
@@ -45,6 +48,7 @@ fn shared() -> &'static Shared {
         errors: Mutex::new(Vec::new()),
         capture: Mutex::new(None),
         status: Mutex::new(String::new()),
+        status_sink: Mutex::new(None),
         exit_requested: AtomicBool::new(false),
         accepted: AtomicUsize::new(0),
         point_limit: AtomicUsize::new(usize::MAX),
@@ -93,7 +97,20 @@ extern "C" fn send_char(output: *mut c_char, _id: c_int, _user: *mut c_void) -> 
 
 extern "C" fn send_stat(status: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
     let line = unsafe { text(status) };
-    if let Ok(mut last) = shared().status.lock() {
+    let state = shared();
+
+    // flush the log on every report, so a worker killed mid-run leaves its log up to that report
+    if let Ok(mut log) = state.log.lock() {
+        if let Some(writer) = log.as_mut() {
+            let _ = writer.flush();
+        }
+    }
+    if let Ok(sink) = state.status_sink.lock() {
+        if let Some(forward) = sink.as_ref() {
+            forward(&line);
+        }
+    }
+    if let Ok(mut last) = state.status.lock() {
         *last = line;
     }
     0
@@ -384,5 +401,12 @@ impl Session {
 
     pub fn status(&self) -> String {
         shared().status.lock().unwrap().clone()
+    }
+
+    /// Hands every status text of the running analysis, such as "tran: 42.3%", to `forward`.
+    ///
+    /// ngspice calls it from the analysis thread, and while one analysis runs at most every 150 ms.
+    pub fn on_status(&self, forward: impl Fn(&str) + Send + 'static) {
+        *shared().status_sink.lock().unwrap() = Some(Box::new(forward));
     }
 }
