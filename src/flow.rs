@@ -14,9 +14,6 @@ use minijinja::context;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// Accepted time points past which a run is halted.
-pub const POINT_LIMIT: usize = 400_000;
-
 /// Refinement: points are added where bilinear interpolation misses the model by more than this
 /// share of the bound.
 pub const REFINE_FRACTION: f64 = 0.4;
@@ -147,7 +144,7 @@ pub fn corner_jobs(
             thresholds: prepared.header.thresholds.clone(),
             stimulus,
             points,
-            point_limit: POINT_LIMIT,
+            point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
             first_rung: 0,
         };
 

@@ -28,9 +28,8 @@ const FIRST_EDGE_PS: f64 = 60.0;
 /// Data edges are not swept; their full ramp is this long.
 const DATA_RAMP_PS: f64 = 25.0;
 
-/// Retry ladder, in order. Every rung after the first keeps the nudged stop time. The smaller
-/// step is a quarter of the nominal one and gear runs at half of it, so each rung changes the
-/// accepted time points, which are bound by the maximum step on these decks.
+/// Retry ladder, in order. Each rung adds one change to those of the rungs before it. The smaller
+/// maximum step is a quarter of the nominal one at the nudged stop time, and gear runs with both.
 pub const RUNGS: [&str; 4] = ["nominal", "stop time nudged", "smaller maximum step", "gear"];
 
 /// Stop-time nudge of the first rung (ngspice can fail exactly at the stop time).
@@ -38,6 +37,9 @@ const STOP_NUDGE_PS: f64 = 0.37;
 
 /// The run goes on this long past the last window, so the trace always covers it.
 const STOP_MARGIN_PS: f64 = 2.0;
+
+/// Accepted time points allowed per maximum step in the stop time, nearly twice the most measured (1.073).
+pub const POINT_LIMIT_MULTIPLE: f64 = 2.0;
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PointSpec {
@@ -79,9 +81,14 @@ pub struct Job {
     pub thresholds: Thresholds,
     pub stimulus: Stimulus,
     pub points: Vec<PointSpec>,
-    pub point_limit: usize,
+    #[serde(default = "default_limit_multiple")]
+    pub point_limit_multiple: f64,
     #[serde(default)]
     pub first_rung: usize,
+}
+
+fn default_limit_multiple() -> f64 {
+    POINT_LIMIT_MULTIPLE
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -157,7 +164,13 @@ pub struct ChargeWindow {
 pub struct Plan {
     pub alters: Vec<String>,
     pub saves: Vec<String>,
+    /// Option lines of the rung, sent after the reset that would undo them
+    pub options: Vec<String>,
     pub tran: String,
+    /// Stop time over maximum step
+    pub steps: f64,
+    /// Accepted time points past which the run is halted
+    pub point_limit: usize,
     pub windows: Vec<Window>,
     pub charges: Vec<ChargeWindow>,
 }
@@ -177,24 +190,15 @@ fn pulse_alter(source: &str, vdd: f64, delay: f64, rise: f64, fall: f64, width: 
     )
 }
 
-fn tran(stop_ps: f64, settle: f64, rung: usize) -> String {
-    let mut stop = stop_ps + STOP_MARGIN_PS;
-    let mut max_step = (settle / 300.0).clamp(1.0, 10.0);
-    if rung >= 1 {
-        stop += STOP_NUDGE_PS;
-    }
-    if rung == 2 {
-        max_step /= 4.0;
-    }
-    if rung == 3 {
-        max_step /= 2.0;
-    }
-    format!("tran 1p {} 0 {} uic", ps(stop), ps(max_step))
-}
-
 pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
     if !(point.slew_ps > 0.0 && point.load_ff > 0.0) {
         bail!("point {} ps, {} fF is not positive", point.slew_ps, point.load_ff);
+    }
+    if rung >= RUNGS.len() {
+        bail!("rung {rung} is past the last of {} rungs", RUNGS.len());
+    }
+    if !(job.point_limit_multiple.is_finite() && job.point_limit_multiple > 0.0) {
+        bail!("point limit multiple {} is not a positive number", job.point_limit_multiple);
     }
     let vdd = job.vdd;
     let ramp = point.slew_ps / 0.8;
@@ -202,7 +206,7 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
     let load = format!("alter cload = {}f", point.load_ff);
     let seconds = |value_ps: f64| value_ps * 1e-12;
 
-    match &job.stimulus {
+    let (alters, saves, stop_ps, windows, charges) = match &job.stimulus {
         Stimulus::Flop { clock, data, output, inverting } => {
             let clock_source = format!("v{}", clock.to_lowercase());
             let data_source = format!("v{}", data.to_lowercase());
@@ -249,13 +253,8 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
                     },
                 },
             ];
-            Ok(Plan {
-                alters,
-                saves: vec![clock_node, data.to_lowercase(), node],
-                tran: tran(t0 + 5.0 * settle, settle, rung),
-                windows,
-                charges: Vec::new(),
-            })
+            let saves = vec![clock_node, data.to_lowercase(), node];
+            (alters, saves, t0 + 5.0 * settle, windows, Vec::new())
         }
         Stimulus::Inverter { input, output } => {
             let source = format!("v{}", input.to_lowercase());
@@ -288,13 +287,7 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
                     },
                 },
             ];
-            Ok(Plan {
-                alters,
-                saves: vec![input_node, node],
-                tran: tran(t0 + 2.0 * settle, settle, rung),
-                windows,
-                charges: Vec::new(),
-            })
+            (alters, vec![input_node, node], t0 + 2.0 * settle, windows, Vec::new())
         }
         Stimulus::Capacitance { pin } => {
             let source = format!("v{}", pin.to_lowercase());
@@ -310,15 +303,36 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
                     end: seconds(t0 + settle + ramp),
                 },
             ];
-            Ok(Plan {
-                alters,
-                saves: vec![pin.to_lowercase(), branch],
-                tran: tran(t0 + 2.0 * settle, settle, rung),
-                windows: Vec::new(),
-                charges,
-            })
+            (alters, vec![pin.to_lowercase(), branch], t0 + 2.0 * settle, Vec::new(), charges)
         }
+    };
+
+    // rung changes, each kept by the rungs above it
+    let mut stop = stop_ps + STOP_MARGIN_PS;
+    let mut max_step = (settle / 300.0).clamp(1.0, 10.0);
+    let mut options = Vec::new();
+    if rung >= 1 {
+        stop += STOP_NUDGE_PS;
     }
+    if rung >= 2 {
+        max_step /= 4.0;
+    }
+    if rung >= 3 {
+        options.push("option method=gear".to_string());
+    }
+
+    // rounded, so that a multiple of n / steps gives a limit of exactly n
+    let steps = stop / max_step;
+    Ok(Plan {
+        alters,
+        saves,
+        options,
+        tran: format!("tran 1p {} 0 {} uic", ps(stop), ps(max_step)),
+        steps,
+        point_limit: (job.point_limit_multiple * steps).round() as usize,
+        windows,
+        charges,
+    })
 }
 
 /// Simulates and measures one point at one rung.
@@ -328,8 +342,8 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
     // ngspice drops saves and options on reset, so both go in again after every reset
     session.command("reset")?;
     session.command(&format!("save {}", plan.saves.join(" ")))?;
-    if rung >= 3 {
-        session.command("option method=gear")?;
+    for option in &plan.options {
+        session.command(option)?;
     }
     for alter in &plan.alters {
         session.command(alter)?;
@@ -337,7 +351,7 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
 
     let mut needed = vec!["time".to_string()];
     needed.extend(plan.saves.iter().cloned());
-    let stats = session.run(&plan.tran, job.point_limit, &needed)?;
+    let stats = session.run(&plan.tran, plan.point_limit, &needed)?;
 
     // copy every vector out before the plot goes
     let time = session.vector("time")?;
@@ -450,7 +464,7 @@ mod tests {
             },
             stimulus,
             points: Vec::new(),
-            point_limit: 1000,
+            point_limit_multiple: POINT_LIMIT_MULTIPLE,
             first_rung: 0,
         }
     }
@@ -509,11 +523,71 @@ mod tests {
     fn rungs_change_the_analysis() {
         let job = job(flop());
         let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
-        let commands: Vec<String> = (0..RUNGS.len()).map(|rung| plan(&job, &point, rung).unwrap().tran).collect();
-        assert_ne!(commands[0], commands[1]);
-        assert_ne!(commands[1], commands[2]);
-        assert_ne!(commands[2], commands[3]);
-        assert_ne!(commands[1], commands[3]);
+        let plans: Vec<Plan> = (0..RUNGS.len()).map(|rung| plan(&job, &point, rung).unwrap()).collect();
+
+        // nudge, then a quarter step at the nudged stop, then gear with both
+        assert_eq!(plans[0].tran, "tran 1p 1022.0000p 0 1.0000p uic");
+        assert_eq!(plans[1].tran, "tran 1p 1022.3700p 0 1.0000p uic");
+        assert_eq!(plans[2].tran, "tran 1p 1022.3700p 0 0.2500p uic");
+        assert_eq!(plans[3].tran, plans[2].tran);
+        for plan in &plans[..3] {
+            assert!(plan.options.is_empty(), "{:?}", plan.options);
+        }
+        assert_eq!(plans[3].options, ["option method=gear"]);
+        assert!(plan(&job, &point, RUNGS.len()).is_err());
+    }
+
+    #[test]
+    fn point_limit_follows_stop_over_step() {
+        let job = job(flop());
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        let nominal = plan(&job, &point, 0).unwrap();
+        assert_eq!(nominal.steps, 1022.0);
+        assert_eq!(nominal.point_limit, (POINT_LIMIT_MULTIPLE * 1022.0).round() as usize);
+        let smaller = plan(&job, &point, 2).unwrap();
+        assert!((smaller.steps - 4.0 * 1022.37).abs() < 1e-9, "{}", smaller.steps);
+        assert_eq!(plan(&job, &point, 3).unwrap().point_limit, smaller.point_limit);
+
+        // a heavy load runs longer at a larger step
+        let heavy = plan(&job, &PointSpec { slew_ps: 20.0, load_ff: 46.08 }, 0).unwrap();
+        let settle = settle_ps(1.0, 20.0, 46.08);
+        let expected = (FIRST_EDGE_PS + 5.0 * settle + STOP_MARGIN_PS) / (settle / 300.0);
+        assert!((heavy.steps - expected).abs() < 1e-9, "{} against {expected}", heavy.steps);
+    }
+
+    #[test]
+    fn multiple_of_a_count_over_steps_gives_that_count() {
+        let mut job = job(flop());
+        for point in grid(&FIT_SLEWS_PS, &FIT_LOADS_FF) {
+            for rung in 0..RUNGS.len() {
+                let steps = plan(&job, &point, rung).unwrap().steps;
+                for count in [1, 870, 871, 872, 4144, 4145, 4146, 400_000] {
+                    job.point_limit_multiple = count as f64 / steps;
+                    assert_eq!(plan(&job, &point, rung).unwrap().point_limit, count, "{point:?} rung {rung}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn bad_limit_multiple_fails() {
+        let mut job = job(flop());
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        for multiple in [0.0, -2.0, f64::NAN, f64::INFINITY] {
+            job.point_limit_multiple = multiple;
+            assert!(plan(&job, &point, 0).is_err(), "multiple {multiple}");
+        }
+    }
+
+    #[test]
+    fn job_without_a_multiple_takes_the_constant() {
+        let mut value = serde_json::to_value(job(flop())).unwrap();
+        value.as_object_mut().unwrap().remove("point_limit_multiple");
+        let read: Job = serde_json::from_value(value.clone()).unwrap();
+        assert_eq!(read.point_limit_multiple, POINT_LIMIT_MULTIPLE);
+
+        value["point_limit_multiple"] = "two".into();
+        assert!(serde_json::from_value::<Job>(value).is_err());
     }
 
     #[test]

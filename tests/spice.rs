@@ -4,7 +4,7 @@
 use aleff::deck;
 use aleff::edge::Thresholds;
 use aleff::kit::{self, Kit};
-use aleff::sweep::{Job, JobResult, PointSpec, Stimulus};
+use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
 use minijinja::context;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -33,7 +33,7 @@ fn job(dir: &Path, deck: &Path, stimulus: Stimulus, points: Vec<PointSpec>, firs
         thresholds: thresholds(),
         stimulus,
         points,
-        point_limit: 400_000,
+        point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
         first_rung,
     }
 }
@@ -95,22 +95,27 @@ fn plain_capacitor_by_charge_over_swing() {
     }
 }
 
-fn rung_counts(name: &str) -> Vec<usize> {
+fn rung_results(name: &str) -> Vec<JobResult> {
     let dir = scratch(name);
     let card = kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap());
     let deck = flop_deck(&dir, &card, ".option klu");
-    let mut counts = Vec::new();
-    for rung in 0..aleff::sweep::RUNGS.len() {
+    let mut results = Vec::new();
+    for rung in 0..sweep::RUNGS.len() {
         let run_dir = dir.join(format!("rung{rung}"));
         std::fs::create_dir_all(&run_dir).unwrap();
         let result = run_worker(&job(&run_dir, &deck, flop(), point(), rung)).unwrap();
         assert_eq!(result.rung, rung);
-        counts.push(result.points[0].accepted_points);
+        results.push(result);
     }
-    counts
+    results
+}
+
+fn rung_counts(name: &str) -> Vec<usize> {
+    rung_results(name).iter().map(|result| result.points[0].accepted_points).collect()
 }
 
 #[test]
+#[ignore = "known miss: at a quarter of the maximum step gear leaves the count of accepted points as it was (4145 at rungs 2 and 3 at 20 ps, 2.88 fF, tt, and on all 48 points of the DFFHQNx1 arcs that climbed to rung 2 at ff, tt_125c and tt_m40c)"]
 fn smaller_step_and_gear_change_the_time_points() {
     let counts = rung_counts("rungs");
     assert_ne!(counts[1], counts[2], "accepted time points per rung: {counts:?}");
@@ -123,6 +128,55 @@ fn smaller_step_and_gear_change_the_time_points() {
 fn stop_nudge_changes_the_time_points() {
     let counts = rung_counts("rungs-nudge");
     assert_ne!(counts[0], counts[1], "accepted time points per rung: {counts:?}");
+}
+
+#[test]
+fn smaller_step_changes_the_time_points() {
+    let counts = rung_counts("rungs-step");
+    assert_ne!(counts[1], counts[2], "accepted time points per rung: {counts:?}");
+}
+
+#[test]
+fn gear_changes_the_measured_values() {
+    let results = rung_results("rungs-gear");
+    let (smaller, gear) = (&results[2].points[0], &results[3].points[0]);
+    assert_eq!(smaller.edges.len(), 2);
+    assert_eq!(gear.edges.len(), 2);
+
+    // an option undone by the reset would repeat rung 2 bit for bit
+    for (a, b) in smaller.edges.iter().zip(&gear.edges) {
+        assert_ne!(a.delay_ps, b.delay_ps, "{} edge", a.output_edge);
+        assert_ne!(a.slew_ps, b.slew_ps, "{} edge", a.output_edge);
+    }
+}
+
+#[test]
+fn point_limit_halts_the_run_one_point_short() {
+    let dir = scratch("point-limit");
+    let card = kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap());
+    let deck = flop_deck(&dir, &card, ".option klu");
+
+    // the last rung, so a halted run fails the job instead of climbing the ladder
+    let last = sweep::RUNGS.len() - 1;
+    let limited = |name: &str, limit: Option<usize>| {
+        let run_dir = dir.join(name);
+        std::fs::create_dir_all(&run_dir).unwrap();
+        let mut job = job(&run_dir, &deck, flop(), point(), last);
+        if let Some(limit) = limit {
+            job.point_limit_multiple = limit as f64 / sweep::plan(&job, &point()[0], last).unwrap().steps;
+            assert_eq!(sweep::plan(&job, &point()[0], last).unwrap().point_limit, limit);
+        }
+        run_worker(&job)
+    };
+    let count = limited("free", None).unwrap().points[0].accepted_points;
+
+    let error = limited("below", Some(count - 1)).unwrap_err();
+    let expected = format!("halted at {count} accepted time points, past the point's limit of {}", count - 1);
+    assert!(error.contains(&expected), "{error}");
+
+    let result = limited("above", Some(count + 1)).unwrap();
+    assert_eq!(result.rung, last);
+    assert_eq!(result.points[0].accepted_points, count);
 }
 
 #[test]

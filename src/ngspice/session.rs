@@ -349,7 +349,7 @@ impl Session {
             bail!("{analysis}: {missing}");
         }
         if state.over_limit.load(Ordering::SeqCst) {
-            bail!("{analysis}: halted past {point_limit} accepted time points");
+            bail!("{analysis}: halted at {accepted} accepted time points, past the point's limit of {point_limit}");
         }
         self.check(analysis)?;
         Ok(RunStats { accepted_points: accepted })
