@@ -465,7 +465,7 @@ mod tests {
             },
             stimulus: sweep::Stimulus::Inverter { input: "A".into(), output: "Y".into() },
             points: Vec::new(),
-            point_limit: 1000,
+            point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
             first_rung: 0,
         }
     }

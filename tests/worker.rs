@@ -54,7 +54,7 @@ fn flop_job(dir: &Path, deck: &Path, points: Vec<PointSpec>) -> Job {
         thresholds: kit.header("SEQ", "tt").unwrap().thresholds,
         stimulus: Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true },
         points,
-        point_limit: 400_000,
+        point_limit_multiple: aleff::sweep::POINT_LIMIT_MULTIPLE,
         first_rung: 0,
     }
 }
