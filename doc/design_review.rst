@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before the first cells were built, by reading the requirements and working
+concrete cases through it with short ngspice, Yosys and OpenSTA runs. Every finding changed the
+plan. The table gives each finding as we carry it, the test or run that covers it in this
+repository, and where it stands. A finding whose part is not built yet names that part, and the
+part has a row in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - DR-1
+     - high
+     - INVx1 A to Y at tt, fitted with the sequential arcs' form over the whole slew range, misses
+       by 3.1 to 5.5 times the bound at 226 and 320 ps. The input ramp of an inverter drives its
+       output stage, so slew and load interact, and tau would inherit the error.
+     - tau is fitted on the 5 and 20 ps rows of INVx1 and INVx4 only. The inverters enter a
+       library only from a form that passes playback.
+     - ``fit::tests::tau_from_two_points_by_hand`` and ``tau_from_two_perturbed_inverters``;
+       ``aleff playback`` on both inverters at every corner. Open: both inverters are left out at
+       every corner and listed with their measured error. The tau fit also misses its own two
+       rows by 1.33 to 1.70 times the bound (``aleff fit``, commit 585ba60), which the inverter
+       form of DR-14 is to revisit.
+   * - DR-2
+     - high
+     - ``abc -liberty`` refuses a library whose only combinational cells are two inverters, so
+       Yosys cannot map the shift register.
+     - No ``abc``. The shift register is an inverting chain that maps to DFFHQNx1 and ICGx2 after
+       ``dfflibmap`` and ``opt -full``, and the mapping fails if any other cell remains.
+     - Not built yet: comes with the timed path (pending row ``unbuilt:timed_path``).
+   * - DR-3
+     - high
+     - With a delay sigma near 11 ps, 100 samples put some pair within 1 fs on one delay about one
+       time in five, so a tolerance on repeats fails correct runs, and the fixed seed makes the
+       failure repeat.
+     - Two samples repeat only when their draws are identical or every delay of the pair is
+       bitwise equal.
+     - Not built yet: comes with the mismatch run and its fault reseed_seconds (pending rows
+       ``unbuilt:mismatch`` and ``unbuilt:fault_reseed_seconds``).
+   * - DR-4
+     - medium
+     - The first library has no setup groups, so OpenSTA finds no path to a flip-flop's D.
+     - ``aleff path`` reads the unconstrained arrival through the named pins and fails when the
+       path misses the ICGx2 or the DFFHQNx1.
+     - Not built yet: the timed path (``unbuilt:timed_path``).
+   * - DR-5
+     - medium
+     - Card copies that keep ``version``, ``coremod``, ``capmod`` and ``nseg`` print warnings that
+       an error scan for unrecognized parameters would fail on.
+     - Netlist prep drops exactly these four, and any other unrecognized parameter fails the run.
+     - ``kit::models::tests::kit_cards_lose_exactly_four``; ``made_up_card_parameter_fails_the_run``
+       and ``written_card_runs_clean`` in ``tests/spice.rs``. Passing.
+   * - DR-6
+     - high
+     - A flip-flop's power-up state is unknown (15 of 48 mismatch samples came up with QN low), and
+       an edge 200 ps after power-up at 46.08 fF measured 40.1 ps where the settled delay is
+       215.8 ps.
+     - Each measured edge follows a full cycle that writes the opposite value, edges are spaced by
+       a settle estimate, and a measurement fails when the output is not at its starting rail or
+       has not settled.
+     - ``sweep::tests::flop_windows_follow_a_cycle_writing_the_opposite_value``;
+       ``measure::tests::half_swung_output_fails``, ``start_rail_limit``, ``settled_limit`` and
+       ``still_moving_at_window_end_fails``. Passing. The mismatch run that showed the case is not
+       built yet.
+   * - DR-7
+     - medium
+     - A fault that moves the ICGx2 trigger edge makes the deck wait for an edge that never comes,
+       and a crash is no catch. Swapped rise and fall tables can hide, since the two edges lie
+       within the bound of each other at many points.
+     - The fault swaps the stored rise and fall results, delay and slew, and names every ICGx2
+       item. The gap is measured on our own tables.
+     - Not built yet: comes with ICGx2 (``unbuilt:fault_icg_swapped_edge``).
+   * - DR-8
+     - medium
+     - ``option method=gear`` sent before ``reset`` is undone by it, so the gear rung repeats the
+       failed run with the same time points and the same delay.
+     - Each rung's option is sent after ``reset`` and before ``tran``, every rung keeps the changes
+       of the rungs before it, and an arc that needs a rung is swept again whole at that rung.
+     - ``gear_changes_the_measured_values`` and ``smaller_step_changes_the_time_points`` in
+       ``tests/spice.rs``, and ``sweep::tests::rungs_change_the_analysis``. Two listed misses
+       stand: the moved stop time leaves the count of accepted time points as it was
+       (``test:stop_nudge_changes_the_time_points``), and so does gear at the quarter step of
+       rung 2 (``test:smaller_step_and_gear_change_the_time_points``), because the maximum step
+       bounds the count on these decks. Gear does move the measured delays there, by up to
+       5.9e-4 relative on the DFFHQNx1 arcs that climbed to rung 2 (those jobs run again at rung 3,
+       commit b7fe945, 2026-12-22), which a gear option undone by the reset could not do.
+   * - DR-9
+     - high
+     - SDFHx2 at 80 ps and 11.52 fF took 31 to 33 s under the default sparse solver, which puts
+       its sweep far past the budget.
+     - Every deck and signoff's ``[spice]`` set ``.option klu``, and each cell is timed at its grid
+       corners before its budget is set.
+     - ``klu_and_sparse_agree`` in ``tests/spice.rs``; CI prints the CPU time of every step.
+       SDFHx2's own timing comes with that cell.
+   * - DR-10
+     - high
+     - SDFHx2 at tt, 320 ps and 46.08 fF fails with a timestep too small under every option set
+       tried. A moved stop time cannot help a failure in the middle of a run.
+     - SDFHx2's deck settings are found by measurement at every corner before it joins the
+       release. The second rung of the ladder is a smaller maximum step.
+     - Not built yet: SDFHx2 stands on the pending list at every corner.
+   * - DR-11
+     - high
+     - A budget set in wall time on 8 cores becomes about 100 minutes on 2 cores.
+     - CI is budgeted in CPU minutes, at most 100 in all, and prints the CPU time of each step.
+     - ``scripts/cpu`` around every step of ``make check`` and of ``.ci/run``.
+   * - DR-12
+     - medium
+     - Playback and the timed path ran inside ``make`` and again as sign-off benches, with decks
+       that miss the cache.
+     - Both run once per corner in their own commands under ``make check``, and ``make``
+       simulates fit points only.
+     - The ``check`` target of the Makefile. The timed path is not built yet.
+   * - DR-13
+     - high
+     - The report froze g, p, a, b and c at tt and moved only tau, so a slew term that moves with
+       supply would fail the description although g and p held.
+     - The report adds a joint fit per arc and edge, with g and p shared by all corners, tau from
+       the inverters and the slew terms free per corner, beside the frozen figure.
+     - Not built yet: the report (``unbuilt:report``). See the second review below for a measured
+       case.
+   * - DR-14
+     - high
+     - The locked library holds INVx1 and INVx4, yet no inverter form passed the unseen points, so
+       no release could be cut.
+     - The inverters use delay = t (1 + G(s / t)) with t = tau (g h + p) per edge, and slew the
+       same way with its own step line. The parameter file names each arc's form.
+     - Not built yet: the normalised form. Both inverters stand on the pending list at every
+       corner with their measured error.
+
+Second review
+-------------
+
+A second review read the plan and the specification without simulating, and raised two cases.
+Both held for the plan as it then stood, and both are now findings of the table above.
+
+The first case is DR-13. The frozen model carries a at its tt value, and our own fits show that a
+does move with supply. On DFFHQNx1 the delay's a is 0.039 (rise) and 0.044 (fall) at tt, 0.005
+and 0.009 at 0.80 V, and 0.124 and 0.127 at 0.60 V, while g stays within 0.04 of its tt value at
+those corners. tt's g, p, a, b and c with each corner's own tau miss that corner's fit points by
+1.3 to 5.5 times the bound. These figures come from the parameter files that ``make`` wrote at
+commit 201a1be (2026-12-22), evaluated with the sequential arcs' form. They show that the frozen
+figure alone cannot answer the study's question. The joint fit that can is part of the report,
+which is not built yet.
+
+The second case is DR-14. ``aleff playback`` at commit 201a1be (2026-12-22) measured the
+inverters' worst unseen error at 3.96 to 4.92 times the bound for INVx1 and 5.35 to 6.20 for
+INVx4, every corner's worst at 226 ps. The form that is to pass has not been built, and the rows
+stay on the pending list until it is.

@@ -1,0 +1,86 @@
+# aleff
+
+aleff characterises ASAP7 sequential cells with ngspice and asks whether a logical-effort description holds across corners: one tau per corner, with g and p of each clock-to-output arc fixed. It drives libngspice through its own FFI, fits `tau(g·h + p)` plus slew terms to each arc, and writes per corner a parameter file and a Liberty library that OpenSTA and Yosys read.
+
+The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff and ss as shipped, and tt at 0.60 V, 0.80 V, -40 C and 125 C. Cells built so far are INVx1 and INVx4 (the calibration inverters) and DFFHQNx1.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds aleff, characterises every cell at every corner, fits the model and writes `build/params/<corner>.toml` and `build/lib/<corner>/aleff_<corner>.lib` |
+| `make check` | `cargo test`, `make`, `aleff playback`, then `signoff run signoff/aleff.toml`, printing the CPU time of every step and the pending list |
+| `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point |
+| `.ci/run` | what CI runs: checks the tools, installs the Debian packages it uses, builds with `cargo build --release --locked` and runs `make check` |
+
+`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `bench` and `pending`, each with `--corner` and `--cell` to narrow it and `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set.
+
+## What the project needs
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with libngspice (pkg-config `ngspice`) | every simulation, through `src/ngspice` |
+| the ASAP7 kit in `$PDK_ROOT/asap7` | cell netlists, BSIM-CMG cards and the OSDI model |
+| OpenROAD flow scripts in `$FLOW_HOME` | the kit's Liberty headers (units, thresholds, templates) and the cells' LEF sizes |
+| Yosys and OpenSTA (`sta`) | reading the written libraries in the tests |
+| `signoff` | the project's sign-off: it simulates the written libraries again and judges them |
+| Rust (cargo, through `/root/.rustup`) | the build; crates from crates.io as locked in `Cargo.lock` |
+| Debian `time` and `pkg-config` | per-step CPU time and the libngspice link; `.ci/run` installs them |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/aleff.toml` is signed off. `SIGNOFF OPEN` means that everything which failed stands on `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+
+Every package named for the project is served by the registries here, so no substitute was needed.
+
+## Method
+
+Each job is one cell at one corner and runs in its own `aleff worker` process with one libngspice session and its own folder under `build/run/`. The session loads the OSDI BSIM-CMG model, sets one thread, loads the deck once and then sweeps its points. Each point sends `reset`, the save list, `alter` lines for the load and the input ramps, the retry rung's option line and `tran`. Delays and slews are measured in Rust from the copied vectors at the kit header's thresholds (50 % for delay, 10 and 90 % for slew).
+
+Every measured edge follows a full clock cycle that writes the opposite value, and the edges are spaced by a settle estimate for the point. A measurement fails, and never returns a number, when the output has not settled within 1 % of its rail before the next edge, crosses its threshold twice, or never switches. The start-rail check is made where the input ramp begins. At the 50 % crossing of the input itself a slow ramp into a light load has already moved the output (INVx1 at tt, 80 ps and 0.72 fF, is at 0.6885 V of 0.70 V there), so a check at that instant would reject correct points.
+
+A failed run climbs a fixed ladder, and each rung keeps the changes of the rungs below it: the stop time moved by 0.37 ps, then a quarter of the maximum step, then `method=gear`. Each rung's option goes after `reset`, and an arc that needs a rung is swept again whole at that rung. DFFHQNx1 needs the quarter step at ff, tt_m40c and tt_125c.
+
+A run is halted once it has accepted twice as many time points as its stop time over its maximum step. Over every point of the three cells at all seven corners the largest count was 1.07 times that figure (`make` and `aleff playback` at commit 201a1be, 2026-12-22), so a point that stalls is stopped within about twice its normal length.
+
+The parent reads and checks every corner's kit inputs (model cards, cell netlists, Liberty headers) before it writes anything under `build/`, so a missing kit file leaves the build folder as it was. While jobs run it prints a progress line of jobs done, with the slowest running job's point and ngspice's percentage of its analysis, when a job ends and at most every 10 s otherwise. Before each point a worker records the point in `point.json` in its run folder, so that a worker that dies, even by a signal, fails its job with the cell, corner, point and the last line ngspice printed.
+
+Entries of `aleff playback --points FILE` name a cell and its related and output pins exactly as the cell files spell them. An entry that matches no arc of the cells being run fails playback before anything is simulated.
+
+tau is fitted per corner from INVx1 and INVx4 together on their 5 and 20 ps rows, with g = 1 and their own p. Each DFFHQNx1 clock-to-QN edge is fitted on the 4 by 4 fit set with
+
+    delay = tau(g·h + p) + a·s + b·sqrt(tau·s) + c·tau·sqrt(h),   h = C / Cin(CLK)
+
+weighted by 1 / max(5 %, 2 ps), and the pure form `tau(g·h + p)` is fitted beside it. `aleff playback` simulates the unseen points afresh and fails when any arc written to a library misses max(5 %, 2 ps). A cell whose arcs miss is left out of that corner's library and stands on `signoff/pending` with its measured error.
+
+## Results
+
+From `make` and `aleff playback` at commit 585ba60 (2026-12-22). The worst unseen error is the largest ratio of error to max(5 %, 2 ps) over delay and slew at the nine unseen points.
+
+| Corner | tau (ps) | CLK to QN rise g, p | CLK to QN fall g, p | Worst unseen, rise | Worst unseen, fall |
+|---|---|---|---|---|---|
+| tt | 2.0244 | 0.6844, 17.778 | 0.5007, 16.515 | 0.283 | 0.337 |
+| ff | 1.6205 | 0.6441, 15.300 | 0.5195, 13.939 | 0.206 | 0.265 |
+| ss | 2.8053 | 0.7187, 20.070 | 0.4681, 19.290 | 0.422 | 0.667 |
+| tt_0p60v | 2.3454 | 0.6981, 21.425 | 0.4750, 20.348 | 0.345 | 0.532 |
+| tt_0p80v | 1.8934 | 0.6821, 15.623 | 0.5287, 14.231 | 0.243 | 0.262 |
+| tt_m40c | 1.8577 | 0.6720, 18.513 | 0.5263, 16.946 | 0.290 | 0.338 |
+| tt_125c | 2.2260 | 0.6915, 16.685 | 0.4797, 15.807 | 0.303 | 0.355 |
+
+INVx1 and INVx4 are not in any library yet. Their full-range fit misses the unseen points by 3.96 to 4.92 (INVx1) and 5.35 to 6.20 (INVx4) times the bound, worst at 226 ps, and each corner's figure stands on `signoff/pending`.
+
+The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.70 times the bound (the plan expected 0.20 to 0.32), with an offset of about 4.4 ps between the two rows. DFFHQNx1 still passes at every corner, so we keep the plan's calibration for now and look at it again with the inverter form.
+
+`make bench` at commit 585ba60: 14504 kB resident at the 10th point and 14636 kB at the 50th (+0.9 %), 1.208 CPU seconds per point.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/ngspice/` | the `extern "C"` block over `sharedspice.h` and the session |
+| `src/kit/` | netlist extraction, model cards, Liberty headers, LEF sizes, corners |
+| `decks/` | SPICE deck templates (inverter arc, flip-flop clock to QN, pin capacitance) |
+| `cells/` | one description per cell |
+| `src/sweep.rs`, `src/measure.rs`, `src/fit.rs` | sweeps with the retry ladder, measurement, fitting |
+| `src/params.rs`, `src/playback.rs`, `src/liberty.rs` | parameter files, playback, Liberty writer |
+| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `tests/cases/`, `tests/faults/` | own test inputs, planted faults |
+| `doc/design_review.rst` | the design review table and where each finding stands |
