@@ -38,7 +38,7 @@ pub struct PinSpec {
     pub function: Option<String>,
 }
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct FfSpec {
     pub iq: String,
@@ -47,7 +47,7 @@ pub struct FfSpec {
     pub next_state: String,
 }
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct LatchSpec {
     pub iq: String,

@@ -1,6 +1,6 @@
 // Logical-effort fit of clock-to-output arcs and of tau from inverters
 
-use crate::edge::bound_ps;
+use crate::edge::{bound_ps, error_over_bound};
 use anyhow::{bail, ensure, Result};
 use nalgebra::{DMatrix, DVector, Dyn, SVD};
 use serde::{Deserialize, Serialize};
@@ -147,7 +147,7 @@ pub fn fit_arc(points: &[Point], tau: f64, cin: f64, form: Form) -> Result<ArcFi
     let sum_squares: f64 = values
         .iter()
         .zip(&model)
-        .map(|(value, model)| ((model - value) / bound_ps(*value)).powi(2))
+        .map(|(value, model)| error_over_bound(*value, *model).powi(2))
         .sum();
 
     Ok(ArcFit {
@@ -246,7 +246,7 @@ pub fn worst(values: &[f64], model: &[f64]) -> Result<Miss> {
             model.is_finite(),
             "model result {index} is not a finite number ({model})"
         );
-        let ratio = (model - value).abs() / bound_ps(*value);
+        let ratio = error_over_bound(*value, *model);
         if ratio > miss.ratio {
             miss = Miss { index, ratio };
         }
@@ -464,7 +464,7 @@ mod tests {
             points[fit.worst_point].slew,
             points[fit.worst_point].load,
         );
-        assert!(((model - value).abs() / bound_ps(value) - fit.worst_ratio).abs() < 1e-12);
+        assert!((error_over_bound(value, model) - fit.worst_ratio).abs() < 1e-12);
     }
 
     // Weighting

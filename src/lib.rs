@@ -6,6 +6,7 @@ pub mod flow;
 pub mod grid;
 pub mod kit;
 pub mod liberty;
+pub mod library;
 pub mod measure;
 pub mod ngspice;
 pub mod params;

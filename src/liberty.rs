@@ -1,5 +1,6 @@
 // Liberty text for one characterised library.
 
+use crate::cell::{FfSpec, LatchSpec};
 use crate::grid::Table;
 use crate::kit::{KitHeader, Template};
 use anyhow::{bail, ensure, Context, Result};
@@ -32,18 +33,8 @@ pub struct Cell {
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Sequential {
-    Ff {
-        iq: String,
-        iqn: String,
-        clocked_on: String,
-        next_state: String,
-    },
-    Latch {
-        iq: String,
-        iqn: String,
-        enable: String,
-        data_in: String,
-    },
+    Ff(FfSpec),
+    Latch(LatchSpec),
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -222,18 +213,8 @@ fn write_header(out: &mut Writer, library: &Library) -> Result<()> {
     ));
 
     // Thresholds
-    let thresholds = &header.thresholds;
-    for (attribute, value) in [
-        ("input_threshold_pct_rise", thresholds.input_rise),
-        ("input_threshold_pct_fall", thresholds.input_fall),
-        ("output_threshold_pct_rise", thresholds.output_rise),
-        ("output_threshold_pct_fall", thresholds.output_fall),
-        ("slew_lower_threshold_pct_rise", thresholds.slew_lower_rise),
-        ("slew_lower_threshold_pct_fall", thresholds.slew_lower_fall),
-        ("slew_upper_threshold_pct_rise", thresholds.slew_upper_rise),
-        ("slew_upper_threshold_pct_fall", thresholds.slew_upper_fall),
-        ("slew_derate_from_library", header.slew_derate_from_library),
-    ] {
+    let derate = ("slew_derate_from_library", header.slew_derate_from_library);
+    for (attribute, value) in header.thresholds.attributes().into_iter().chain([derate]) {
         out.line(&format!("{attribute} : {};", number(value, attribute)?));
     }
 
@@ -305,12 +286,12 @@ fn write_cell(out: &mut Writer, header: &KitHeader, cell: &Cell) -> Result<()> {
     out.close();
 
     match &cell.sequential {
-        Some(Sequential::Ff {
+        Some(Sequential::Ff(FfSpec {
             iq,
             iqn,
             clocked_on,
             next_state,
-        }) => {
+        })) => {
             out.open(&format!(
                 "ff ({}, {})",
                 name(iq, "ff state")?,
@@ -326,12 +307,12 @@ fn write_cell(out: &mut Writer, header: &KitHeader, cell: &Cell) -> Result<()> {
             ));
             out.close();
         }
-        Some(Sequential::Latch {
+        Some(Sequential::Latch(LatchSpec {
             iq,
             iqn,
             enable,
             data_in,
-        }) => {
+        })) => {
             out.open(&format!(
                 "latch ({}, {})",
                 name(iq, "latch state")?,
@@ -480,7 +461,8 @@ fn write_table(out: &mut Writer, group: &str, template: &Template, table: &Table
 mod tests {
     use super::*;
     use crate::edge::Thresholds;
-    use std::path::PathBuf;
+    use crate::kit::header::{self, Item};
+    use std::path::{Path, PathBuf};
     use std::process::Command;
 
     const SLEW: [f64; 3] = [5.0, 20.0, 80.0];
@@ -497,16 +479,7 @@ mod tests {
             leakage_power_unit: "1pW".into(),
             pulling_resistance_unit: "1kohm".into(),
             capacitive_load_unit: (1.0, "ff".into()),
-            thresholds: Thresholds {
-                input_rise: 50.0,
-                input_fall: 50.0,
-                output_rise: 50.0,
-                output_fall: 50.0,
-                slew_lower_rise: 10.0,
-                slew_lower_fall: 10.0,
-                slew_upper_rise: 90.0,
-                slew_upper_fall: 90.0,
-            },
+            thresholds: Thresholds::both_edges(50.0, 10.0, 90.0),
             slew_derate_from_library: 1.0,
             templates: vec![
                 Template {
@@ -587,12 +560,12 @@ mod tests {
             name: "TESTFF".into(),
             area: 0.2916,
             pins: vec![clock, data, output],
-            sequential: Some(Sequential::Ff {
+            sequential: Some(Sequential::Ff(FfSpec {
                 iq: "IQ".into(),
                 iqn: "IQN".into(),
                 clocked_on: "CLK".into(),
                 next_state: "D".into(),
-            }),
+            })),
         }
     }
 
@@ -615,148 +588,89 @@ mod tests {
         format!("{:#}", write(library).unwrap_err())
     }
 
-    // Small reader for the written text: every attribute as (group path, key,
-    // value), with line continuations joined.
-    #[derive(Debug)]
-    struct Statement {
-        groups: Vec<String>,
-        key: String,
-        value: String,
+    // the written text through the kit header reader
+    fn read(text: &str) -> Item {
+        header::parse(text).unwrap()
     }
 
-    fn read(text: &str) -> Vec<Statement> {
-        let joined = text.replace("\\\n", " ");
-        let mut groups = Vec::new();
-        let mut statements = Vec::new();
-        for line in joined.lines().map(str::trim) {
-            if line.is_empty() || line.starts_with("/*") {
-                continue;
+    fn groups<'a>(item: &'a Item, name: &str, args: &[&str], found: &mut Vec<&'a Item>) {
+        if let Item::Group { name: group, args: group_args, items, .. } = item {
+            if group == name && group_args.iter().map(String::as_str).eq(args.iter().copied()) {
+                found.push(item);
             }
-            if line == "}" {
-                groups.pop().expect("unbalanced braces");
-            } else if let Some(group) = line.strip_suffix(" {") {
-                groups.push(group.to_string());
-            } else if let Some((key, value)) = line.split_once(" : ") {
-                let value = value.strip_suffix(';').expect("simple attribute ends in ;");
-                statements.push(Statement {
-                    groups: groups.clone(),
-                    key: key.into(),
-                    value: value.into(),
-                });
-            } else if let Some((key, value)) = line.split_once(" (") {
-                let value = value
-                    .strip_suffix(");")
-                    .expect("complex attribute ends in );");
-                statements.push(Statement {
-                    groups: groups.clone(),
-                    key: key.into(),
-                    value: value.trim().into(),
-                });
-            } else {
-                panic!("unreadable line {line:?}");
+            for inner in items {
+                groups(inner, name, args, found);
             }
         }
-        assert!(groups.is_empty(), "unclosed groups {groups:?}");
-        statements
     }
 
-    fn find<'a>(statements: &'a [Statement], group: &str, key: &str) -> &'a str {
-        let found: Vec<_> = statements
-            .iter()
-            .filter(|s| s.key == key && s.groups.last().map(String::as_str) == Some(group))
-            .collect();
-        assert_eq!(found.len(), 1, "{key} in {group}");
-        &found[0].value
+    // the one group `name (args)` anywhere below `root`
+    fn group<'a>(root: &'a Item, name: &str, args: &[&str]) -> &'a [Item] {
+        let mut found = Vec::new();
+        groups(root, name, args, &mut found);
+        assert_eq!(found.len(), 1, "{name} ({})", args.join(", "));
+        match found[0] {
+            Item::Group { items, .. } => items,
+            _ => unreachable!(),
+        }
     }
 
-    fn list(value: &str) -> Vec<f64> {
-        value
-            .trim_matches('"')
-            .split(", ")
-            .map(|text| text.parse().unwrap())
-            .collect()
+    fn value<'a>(items: &'a [Item], key: &str) -> &'a str {
+        header::simple(items, key).unwrap().unwrap_or_else(|| panic!("no {key}")).0
     }
 
-    fn rows(value: &str) -> Vec<Vec<f64>> {
-        value.split("\",").map(|row| list(row.trim())).collect()
+    fn arguments<'a>(items: &'a [Item], key: &str) -> &'a [String] {
+        let found: Vec<_> = items.iter().filter(|item| item.name() == key).collect();
+        match found.as_slice() {
+            [Item::Complex { args, .. }] => args,
+            _ => panic!("{} {key} statements", found.len()),
+        }
+    }
+
+    fn list(text: &str) -> Vec<f64> {
+        text.split(',').map(|number| number.trim().parse().unwrap()).collect()
     }
 
     #[test]
     fn header_reads_back_as_the_kit_header() {
         let text = write(&library()).unwrap();
-        let statements = read(&text);
+        let written = read(&text);
         let header = header();
-        let top = "library (aleff_test)";
-
-        assert_eq!(find(&statements, top, "time_unit"), "\"1ps\"");
-        assert_eq!(find(&statements, top, "voltage_unit"), "\"1V\"");
-        assert_eq!(find(&statements, top, "current_unit"), "\"1mA\"");
-        assert_eq!(find(&statements, top, "leakage_power_unit"), "\"1pW\"");
+        let read_back = header::header_from(&written, Path::new("aleff_test.lib")).unwrap();
+        assert_eq!(read_back.library, "aleff_test");
         assert_eq!(
-            find(&statements, top, "pulling_resistance_unit"),
-            "\"1kohm\""
+            KitHeader { source: header.source.clone(), library: header.library.clone(), ..read_back },
+            header
         );
-        assert_eq!(find(&statements, top, "capacitive_load_unit"), "1, ff");
-        assert_eq!(find(&statements, top, "delay_model"), "table_lookup");
-
-        let threshold = |key: &str| find(&statements, top, key).parse::<f64>().unwrap();
-        let t = &header.thresholds;
-        assert_eq!(threshold("input_threshold_pct_rise"), t.input_rise);
-        assert_eq!(threshold("input_threshold_pct_fall"), t.input_fall);
-        assert_eq!(threshold("output_threshold_pct_rise"), t.output_rise);
-        assert_eq!(threshold("output_threshold_pct_fall"), t.output_fall);
-        assert_eq!(
-            threshold("slew_lower_threshold_pct_rise"),
-            t.slew_lower_rise
-        );
-        assert_eq!(
-            threshold("slew_lower_threshold_pct_fall"),
-            t.slew_lower_fall
-        );
-        assert_eq!(
-            threshold("slew_upper_threshold_pct_rise"),
-            t.slew_upper_rise
-        );
-        assert_eq!(
-            threshold("slew_upper_threshold_pct_fall"),
-            t.slew_upper_fall
-        );
-        assert_eq!(
-            threshold("slew_derate_from_library"),
-            header.slew_derate_from_library
-        );
-
-        assert_eq!(find(&statements, top, "nom_voltage"), "0.7");
-        assert_eq!(find(&statements, top, "nom_temperature"), "25");
-        assert_eq!(find(&statements, top, "default_operating_conditions"), "tt");
-        assert_eq!(
-            find(&statements, "operating_conditions (tt)", "voltage"),
-            "0.7"
-        );
-
-        for template in &header.templates {
-            let group = format!("{} ({})", template.group, template.name);
-            assert_eq!(find(&statements, &group, "variable_1"), template.variable_1);
-            assert_eq!(list(find(&statements, &group, "index_1")), template.index_1);
-            if let Some(index) = &template.index_2 {
-                assert_eq!(list(find(&statements, &group, "index_2")), *index);
-            }
+        for line in ["time_unit : \"1ps\";", "pulling_resistance_unit : \"1kohm\";", "capacitive_load_unit (1, ff);"] {
+            assert!(text.contains(line), "{line}");
         }
+
+        let top = group(&written, "library", &["aleff_test"]);
+        assert_eq!(value(top, "nom_voltage"), "0.7");
+        assert_eq!(value(top, "nom_temperature"), "25");
+        assert_eq!(value(top, "default_operating_conditions"), "tt");
+        assert_eq!(value(group(&written, "operating_conditions", &["tt"]), "voltage"), "0.7");
     }
 
     #[test]
     fn cell_reads_back() {
-        let statements = read(&write(&library()).unwrap());
-        assert_eq!(find(&statements, "cell (TESTFF)", "area"), "0.2916");
-        assert_eq!(find(&statements, "ff (IQ, IQN)", "next_state"), "\"D\"");
-        assert_eq!(find(&statements, "pin (CLK)", "clock"), "true");
-        assert_eq!(find(&statements, "pin (CLK)", "capacitance"), "0.5");
-        assert_eq!(find(&statements, "pin (D)", "capacitance"), "0.62");
-        assert_eq!(find(&statements, "pin (D)", "fall_capacitance"), "0.63");
-        assert_eq!(find(&statements, "pin (QN)", "function"), "\"IQN\"");
-        assert_eq!(find(&statements, "timing ()", "timing_type"), "rising_edge");
+        let text = write(&library()).unwrap();
+        let written = read(&text);
+        assert_eq!(value(group(&written, "cell", &["TESTFF"]), "area"), "0.2916");
+        assert_eq!(value(group(&written, "ff", &["IQ", "IQN"]), "next_state"), "D");
+        assert_eq!(value(group(&written, "pin", &["CLK"]), "clock"), "true");
+        assert_eq!(value(group(&written, "pin", &["CLK"]), "capacitance"), "0.5");
+        assert_eq!(value(group(&written, "pin", &["D"]), "capacitance"), "0.62");
+        assert_eq!(value(group(&written, "pin", &["D"]), "fall_capacitance"), "0.63");
+        assert_eq!(value(group(&written, "pin", &["QN"]), "function"), "IQN");
+        assert_eq!(value(group(&written, "timing", &[]), "timing_type"), "rising_edge");
+        for line in ["next_state : \"D\";", "function : \"IQN\";", "related_pin : \"CLK\";"] {
+            assert!(text.contains(line), "{line}");
+        }
 
-        let cell_fall = rows(find(&statements, "cell_fall (delay_3x3)", "values"));
+        let cell_fall: Vec<Vec<f64>> =
+            arguments(group(&written, "cell_fall", &["delay_3x3"]), "values").iter().map(|row| list(row)).collect();
         assert_eq!(cell_fall, table(28.0).values);
         assert_eq!(cell_fall[2][0], 28.0 + 16.0 + 2.0);
     }
@@ -764,15 +678,19 @@ mod tests {
     #[test]
     fn latch_group_is_written() {
         let mut library = library();
-        library.cells[0].sequential = Some(Sequential::Latch {
+        library.cells[0].sequential = Some(Sequential::Latch(LatchSpec {
             iq: "IQ".into(),
             iqn: "IQN".into(),
             enable: "CLK".into(),
             data_in: "D".into(),
-        });
-        let statements = read(&write(&library).unwrap());
-        assert_eq!(find(&statements, "latch (IQ, IQN)", "enable"), "\"CLK\"");
-        assert_eq!(find(&statements, "latch (IQ, IQN)", "data_in"), "\"D\"");
+        }));
+        let written = read(&write(&library).unwrap());
+        let latch = group(&written, "latch", &["IQ", "IQN"]);
+        assert_eq!(value(latch, "enable"), "CLK");
+        assert_eq!(value(latch, "data_in"), "D");
+        let mut found = Vec::new();
+        groups(&written, "ff", &["IQ", "IQN"], &mut found);
+        assert!(found.is_empty());
     }
 
     #[test]
@@ -790,6 +708,19 @@ mod tests {
         assert_eq!(differing[0].1.trim(), "slew_upper_threshold_pct_fall : 80;");
     }
 
+    // index statements at any depth below `item`, with the group that holds each
+    fn indexes<'a>(item: &'a Item, holder: &'a str, found: &mut Vec<(&'a str, &'a Item)>) {
+        match item {
+            Item::Group { name, items, .. } => {
+                for inner in items {
+                    indexes(inner, name, found);
+                }
+            }
+            _ if item.name().starts_with("index_") => found.push((holder, item)),
+            _ => {}
+        }
+    }
+
     #[test]
     fn only_refined_tables_write_their_index() {
         let mut library = library();
@@ -798,19 +729,18 @@ mod tests {
         refined.values.insert(1, vec![34.5, 40.5, 64.5]);
         library.cells[0].pins[2].timing[0].cell_rise = Some(refined);
 
-        let statements = read(&write(&library).unwrap());
-        let own: Vec<_> = statements
-            .iter()
-            .filter(|s| s.key.starts_with("index_") && s.groups.iter().any(|g| g == "timing ()"))
-            .collect();
+        let written = read(&write(&library).unwrap());
+        let timing = group(&written, "timing", &[]);
+        let mut own = Vec::new();
+        for item in timing {
+            indexes(item, "timing", &mut own);
+        }
         assert_eq!(own.len(), 1, "{own:?}");
-        assert_eq!(own[0].groups.last().unwrap(), "cell_rise (delay_3x3)");
-        assert_eq!(own[0].key, "index_1");
-        assert_eq!(list(&own[0].value), [5.0, 12.5, 20.0, 80.0]);
-        assert_eq!(
-            rows(find(&statements, "cell_rise (delay_3x3)", "values"))[1],
-            [34.5, 40.5, 64.5]
-        );
+        assert_eq!(own[0].0, "cell_rise");
+        assert_eq!(own[0].1.name(), "index_1");
+        let cell_rise = group(&written, "cell_rise", &["delay_3x3"]);
+        assert_eq!(list(&arguments(cell_rise, "index_1")[0]), [5.0, 12.5, 20.0, 80.0]);
+        assert_eq!(list(&arguments(cell_rise, "values")[1]), [34.5, 40.5, 64.5]);
     }
 
     #[test]

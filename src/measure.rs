@@ -1,4 +1,4 @@
-use crate::edge::{Edge, Thresholds};
+use crate::edge::{Edge, Level, SlewOrder, Thresholds};
 use std::fmt;
 
 /// Allowed distance of the output from a rail, as a fraction of vdd.
@@ -33,7 +33,7 @@ pub enum MeasureError {
     WindowOutsideTrace { start: f64, end: f64, first: f64, last: f64 },
     BadSupply { vdd: f64 },
     BadThreshold { name: &'static str, percent: f64 },
-    SlewLevelsOrder { edge: Edge, lower: f64, upper: f64 },
+    SlewLevelsOrder(SlewOrder),
     BadSwing { swing: f64 },
     NoTrigger { edge: Edge, level: f64, start: f64, end: f64 },
     MultipleTriggers { edge: Edge, level: f64, times: Vec<f64> },
@@ -43,12 +43,12 @@ pub enum MeasureError {
     MultipleCrossings { edge: Edge, level_name: &'static str, level: f64, times: Vec<f64> },
 }
 
-fn ps(seconds: f64) -> String {
+fn message_ps(seconds: f64) -> String {
     format!("{:.4} ps", seconds * 1e12)
 }
 
-fn ps_list(times: &[f64]) -> String {
-    times.iter().map(|&t| ps(t)).collect::<Vec<_>>().join(", ")
+fn message_ps_list(times: &[f64]) -> String {
+    times.iter().map(|&t| message_ps(t)).collect::<Vec<_>>().join(", ")
 }
 
 fn moving(edge: Edge) -> &'static str {
@@ -80,66 +80,63 @@ impl fmt::Display for MeasureError {
             BadWindow { start, end } => write!(
                 f,
                 "window end {} is not after its start {}",
-                ps(*end),
-                ps(*start)
+                message_ps(*end),
+                message_ps(*start)
             ),
             WindowOutsideTrace { start, end, first, last } => write!(
                 f,
                 "window {} to {} is outside the trace, which runs from {} to {}",
-                ps(*start),
-                ps(*end),
-                ps(*first),
-                ps(*last)
+                message_ps(*start),
+                message_ps(*end),
+                message_ps(*first),
+                message_ps(*last)
             ),
             BadSupply { vdd } => write!(f, "supply {vdd} V must be positive"),
             BadThreshold { name, percent } => write!(
                 f,
                 "threshold {name} is {percent} %, it must lie strictly between 0 and 100"
             ),
-            SlewLevelsOrder { edge, lower, upper } => write!(
-                f,
-                "{edge} slew lower threshold {lower} % is not below the upper threshold {upper} %"
-            ),
+            SlewLevelsOrder(order) => write!(f, "{order}"),
             BadSwing { swing } => write!(f, "voltage swing {swing} V must be positive"),
             NoTrigger { edge, level, start, end } => write!(
                 f,
                 "input never crosses {level:.4} V {} between {} and {}",
                 moving(*edge),
-                ps(*start),
-                ps(*end)
+                message_ps(*start),
+                message_ps(*end)
             ),
             MultipleTriggers { edge, level, times } => write!(
                 f,
                 "input crosses {level:.4} V {} {} times, at {}",
                 moving(*edge),
                 times.len(),
-                ps_list(times)
+                message_ps_list(times)
             ),
             NotAtStartRail { edge, time, volts, rail, tolerance } => write!(
                 f,
                 "{edge} output is at {volts:.4} V where the input edge starts ({}), \
                  more than {tolerance:.4} V from its starting rail {rail:.4} V",
-                ps(*time)
+                message_ps(*time)
             ),
             NotSettled { edge, time, volts, rail, tolerance } => write!(
                 f,
                 "{edge} output is at {volts:.4} V at the window end ({}), \
                  more than {tolerance:.4} V from its final rail {rail:.4} V",
-                ps(*time)
+                message_ps(*time)
             ),
             EdgeNeverCame { edge, level_name, level, start, end } => write!(
                 f,
                 "{edge} output edge never came: the output does not cross the {level_name} \
                  level {level:.4} V {} between {} and {}",
                 moving(*edge),
-                ps(*start),
-                ps(*end)
+                message_ps(*start),
+                message_ps(*end)
             ),
             MultipleCrossings { edge, level_name, level, times } => write!(
                 f,
                 "{edge} output crosses the {level_name} level {level:.4} V {} times, at {}",
                 times.len(),
-                ps_list(times)
+                message_ps_list(times)
             ),
         }
     }
@@ -201,19 +198,6 @@ fn threshold_level(name: &'static str, percent: f64, vdd: f64) -> Result<f64, Me
         return Err(MeasureError::BadThreshold { name, percent });
     }
     Ok(percent / 100.0 * vdd)
-}
-
-fn threshold_name(kind: &str, edge: Edge) -> &'static str {
-    match (kind, edge) {
-        ("input", Edge::Rise) => "input_rise",
-        ("input", Edge::Fall) => "input_fall",
-        ("output", Edge::Rise) => "output_rise",
-        ("output", Edge::Fall) => "output_fall",
-        ("slew_lower", Edge::Rise) => "slew_lower_rise",
-        ("slew_lower", Edge::Fall) => "slew_lower_fall",
-        ("slew_upper", Edge::Rise) => "slew_upper_rise",
-        _ => "slew_upper_fall",
-    }
 }
 
 // waveform helpers
@@ -312,30 +296,14 @@ pub fn measure_edge(
     // threshold levels in volts
     let input_edge = window.input_edge;
     let edge = window.output_edge;
-    let input_level = threshold_level(
-        threshold_name("input", input_edge),
-        thresholds.input(input_edge),
-        vdd,
-    )?;
-    let delay_level =
-        threshold_level(threshold_name("output", edge), thresholds.output(edge), vdd)?;
-    let lower_level = threshold_level(
-        threshold_name("slew_lower", edge),
-        thresholds.slew_lower(edge),
-        vdd,
-    )?;
-    let upper_level = threshold_level(
-        threshold_name("slew_upper", edge),
-        thresholds.slew_upper(edge),
-        vdd,
-    )?;
-    if lower_level >= upper_level {
-        return Err(MeasureError::SlewLevelsOrder {
-            edge,
-            lower: thresholds.slew_lower(edge),
-            upper: thresholds.slew_upper(edge),
-        });
-    }
+    let volts = |level: Level, edge: Edge| {
+        threshold_level(level.attribute(edge), thresholds.level(level, edge), vdd)
+    };
+    let input_level = volts(Level::Input, input_edge)?;
+    let delay_level = volts(Level::Output, edge)?;
+    thresholds.check_slew(edge).map_err(MeasureError::SlewLevelsOrder)?;
+    let lower_level = volts(Level::SlewLower, edge)?;
+    let upper_level = volts(Level::SlewUpper, edge)?;
 
     // trigger
     let triggers: Vec<f64> = crossings(time, input, input_level, window.start, window.end)
@@ -447,16 +415,7 @@ mod tests {
     const PS: f64 = 1e-12;
 
     fn standard() -> Thresholds {
-        Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 10.0,
-            slew_lower_fall: 10.0,
-            slew_upper_rise: 90.0,
-            slew_upper_fall: 90.0,
-        }
+        Thresholds::both_edges(50.0, 10.0, 90.0)
     }
 
     // Rise and fall levels all differ, so a mixed-up edge or a swapped
@@ -859,19 +818,33 @@ mod tests {
         for percent in [0.0, 100.0, -5.0, f64::NAN] {
             let mut th = standard();
             th.input_rise = percent;
-            assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::BadThreshold { name: "input_rise", .. }));
+            assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::BadThreshold { name: "input_threshold_pct_rise", .. }));
             let mut th = standard();
             th.output_fall = percent;
-            assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::BadThreshold { name: "output_fall", .. }));
+            assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::BadThreshold { name: "output_threshold_pct_fall", .. }));
         }
 
         let mut th = standard();
         th.slew_lower_fall = 90.0;
-        assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::SlewLevelsOrder { .. }));
+        assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::SlewLevelsOrder(_)));
         let mut th = standard();
         th.slew_lower_fall = 90.0;
         th.slew_upper_fall = 10.0;
-        assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::SlewLevelsOrder { .. }));
+        assert!(matches!(run(&t, &vin, &vout, VDD, w, &th), MeasureError::SlewLevelsOrder(_)));
+
+        // slew levels strictly inside the swing, checked on the measured edge
+        for (lower, upper, passes) in [(0.1, 90.0, true), (0.0, 90.0, false), (10.0, 99.9, true), (10.0, 100.0, false)] {
+            let mut th = standard();
+            th.slew_lower_fall = lower;
+            th.slew_upper_fall = upper;
+            match measure_edge(&t, &vin, &vout, VDD, &w, &th) {
+                Ok(_) => assert!(passes, "{lower} to {upper} % passed"),
+                Err(error) => {
+                    assert!(!passes, "{lower} to {upper} %: {error}");
+                    assert!(matches!(error, MeasureError::SlewLevelsOrder(_)), "{error}");
+                }
+            }
+        }
 
         // levels of the other edge are not used
         let mut th = standard();

@@ -1,7 +1,7 @@
 // The parameter file, and the fit that writes it from a corner's measurements.
 
 use crate::cell::CellSpec;
-use crate::edge::{bound_ps, Edge};
+use crate::edge::Edge;
 use crate::fit::{self, Coefficients, Form, Point};
 use crate::kit::Corner;
 use crate::sweep::{self, PointRecord};
@@ -320,15 +320,4 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
         pins,
         arcs,
     })
-}
-
-/// Worst error of a model against simulated values, over the bound.
-pub fn worst_ratio(simulated: &[f64], model: &[f64]) -> Result<(usize, f64)> {
-    let miss = fit::worst(simulated, model)?;
-    Ok((miss.index, miss.ratio))
-}
-
-/// Error of one value over its bound.
-pub fn ratio(simulated: f64, model: f64) -> f64 {
-    (model - simulated).abs() / bound_ps(simulated)
 }

@@ -1,10 +1,10 @@
 // Playback: the parameter file against fresh transistor runs at points the fit never saw.
 
 use crate::cell::CellSpec;
-use crate::edge::Edge;
+use crate::edge::{error_over_bound, Edge};
 use crate::flow::{self, JobKind};
 use crate::kit::Corner;
-use crate::params::{self, ParamFile};
+use crate::params::ParamFile;
 use crate::pool;
 use crate::project::Project;
 use crate::sweep::PointSpec;
@@ -177,8 +177,8 @@ pub fn playback(
                     model_delay_ps: model_delay,
                     simulated_slew_ps: measured.slew_ps,
                     model_slew_ps: model_slew,
-                    delay_ratio: params::ratio(measured.delay_ps, model_delay),
-                    slew_ratio: params::ratio(measured.slew_ps, model_slew),
+                    delay_ratio: error_over_bound(measured.delay_ps, model_delay),
+                    slew_ratio: error_over_bound(measured.slew_ps, model_slew),
                 });
             }
             let (worst, what) = compare(&compared)?;
@@ -251,8 +251,8 @@ mod tests {
             model_delay_ps: delay.1,
             simulated_slew_ps: slew.0,
             model_slew_ps: slew.1,
-            delay_ratio: params::ratio(delay.0, delay.1),
-            slew_ratio: params::ratio(slew.0, slew.1),
+            delay_ratio: error_over_bound(delay.0, delay.1),
+            slew_ratio: error_over_bound(slew.0, slew.1),
         }
     }
 
@@ -273,15 +273,6 @@ mod tests {
         let (worst, what) = compare(&compared).unwrap();
         assert!((worst - 3.0 / 2.5).abs() < 1e-12);
         assert!(what.starts_with("slew"));
-    }
-
-    #[test]
-    fn just_past_the_bound() {
-        // 5 % of 100 ps is 5 ps; 2 ps floor below 40 ps
-        assert!(params::ratio(100.0, 105.0) <= 1.0);
-        assert!(params::ratio(100.0, 105.01) > 1.0);
-        assert!(params::ratio(20.0, 22.0) <= 1.0);
-        assert!(params::ratio(20.0, 22.01) > 1.0);
     }
 
     #[test]

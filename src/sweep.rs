@@ -162,18 +162,19 @@ pub struct Plan {
     pub charges: Vec<ChargeWindow>,
 }
 
-fn ps(value: f64) -> String {
+/// A time in ps as a SPICE value.
+fn spice_ps(value: f64) -> String {
     format!("{:.4}p", value)
 }
 
 fn pulse_alter(source: &str, vdd: f64, delay: f64, rise: f64, fall: f64, width: f64, period: f64) -> String {
     format!(
         "alter @{source}[pulse] = [ 0 {vdd} {} {} {} {} {} ]",
-        ps(delay),
-        ps(rise),
-        ps(fall),
-        ps(width),
-        ps(period)
+        spice_ps(delay),
+        spice_ps(rise),
+        spice_ps(fall),
+        spice_ps(width),
+        spice_ps(period)
     )
 }
 
@@ -189,7 +190,7 @@ fn tran(stop_ps: f64, settle: f64, rung: usize) -> String {
     if rung == 3 {
         max_step /= 2.0;
     }
-    format!("tran 1p {} 0 {} uic", ps(stop), ps(max_step))
+    format!("tran 1p {} 0 {} uic", spice_ps(stop), spice_ps(max_step))
 }
 
 pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
@@ -438,16 +439,7 @@ mod tests {
             deck: PathBuf::from("unused.sp"),
             run_dir: PathBuf::from("unused"),
             osdi: PathBuf::from("unused.osdi"),
-            thresholds: Thresholds {
-                input_rise: 50.0,
-                input_fall: 50.0,
-                output_rise: 50.0,
-                output_fall: 50.0,
-                slew_lower_rise: 10.0,
-                slew_lower_fall: 10.0,
-                slew_upper_rise: 90.0,
-                slew_upper_fall: 90.0,
-            },
+            thresholds: Thresholds::both_edges(50.0, 10.0, 90.0),
             stimulus,
             points: Vec::new(),
             point_limit: 1000,

@@ -1,4 +1,4 @@
-use crate::edge::Thresholds;
+use crate::edge::{Edge, Thresholds};
 use crate::kit::header_types::{KitHeader, Template};
 use anyhow::{anyhow, bail, Context, Result};
 use flate2::read::MultiGzDecoder;
@@ -13,8 +13,18 @@ const TEMPLATE_GROUPS: [&str; 2] = ["lu_table_template", "power_lut_template"];
 pub fn read_header(path: &Path) -> Result<KitHeader> {
     let tokens = read_tokens(path).with_context(|| format!("Liberty file {}", path.display()))?;
     let library =
-        parse_library(&tokens).with_context(|| format!("Liberty file {}", path.display()))?;
+        parse_library(&tokens, false).with_context(|| format!("Liberty file {}", path.display()))?;
     header_from(&library, path).with_context(|| format!("Liberty file {}", path.display()))
+}
+
+/// Reads every statement of a Liberty text, cells included, into its library group.
+pub fn parse(text: &str) -> Result<Item> {
+    let mut lexer = Lexer::default();
+    let mut tokens = Vec::new();
+    for (index, line) in text.split_inclusive('\n').enumerate() {
+        lexer.feed(line, index + 1, &mut tokens);
+    }
+    parse_library(&tokens, true)
 }
 
 // tokens
@@ -203,8 +213,9 @@ fn read_tokens(path: &Path) -> Result<Vec<Token>> {
 }
 
 // statements
+/// One statement of a Liberty text: name : value, name (args), or a group.
 #[derive(Debug)]
-enum Item {
+pub enum Item {
     Simple {
         name: String,
         value: String,
@@ -224,7 +235,7 @@ enum Item {
 }
 
 impl Item {
-    fn name(&self) -> &str {
+    pub fn name(&self) -> &str {
         match self {
             Item::Simple { name, .. } | Item::Complex { name, .. } | Item::Group { name, .. } => {
                 name
@@ -232,7 +243,7 @@ impl Item {
         }
     }
 
-    fn line(&self) -> usize {
+    pub fn line(&self) -> usize {
         match self {
             Item::Simple { line, .. } | Item::Complex { line, .. } | Item::Group { line, .. } => {
                 *line
@@ -359,7 +370,8 @@ impl<'a> Parser<'a> {
     }
 }
 
-fn parse_library(tokens: &[Token]) -> Result<Item> {
+// The kit header stops at the first cell, so only a whole text must close the library group.
+fn parse_library(tokens: &[Token], whole: bool) -> Result<Item> {
     let mut parser = Parser { tokens, at: 0 };
     let first = parser.next("a library group")?;
     if !first.is_word("library") {
@@ -371,7 +383,10 @@ fn parse_library(tokens: &[Token]) -> Result<Item> {
     parser.expect('(')?;
     let args = parser.args().context("library name")?;
     parser.expect('{')?;
-    let items = parser.items(true)?;
+    let items = parser.items(!whole)?;
+    if let Some(token) = parser.peek().filter(|_| whole) {
+        bail!("{} follows the library group", token.describe());
+    }
     Ok(Item::Group {
         name: "library".into(),
         args,
@@ -394,7 +409,7 @@ fn find<'a>(items: &'a [Item], name: &str) -> Result<Option<&'a Item>> {
     Ok(first)
 }
 
-fn simple<'a>(items: &'a [Item], name: &str) -> Result<Option<(&'a str, usize)>> {
+pub(crate) fn simple<'a>(items: &'a [Item], name: &str) -> Result<Option<(&'a str, usize)>> {
     match find(items, name)? {
         None => Ok(None),
         Some(Item::Simple { value, line, .. }) => Ok(Some((value, *line))),
@@ -434,33 +449,9 @@ fn percent(items: &[Item], name: &str) -> Result<f64> {
 }
 
 fn thresholds(items: &[Item]) -> Result<Thresholds> {
-    let thresholds = Thresholds {
-        input_rise: percent(items, "input_threshold_pct_rise")?,
-        input_fall: percent(items, "input_threshold_pct_fall")?,
-        output_rise: percent(items, "output_threshold_pct_rise")?,
-        output_fall: percent(items, "output_threshold_pct_fall")?,
-        slew_lower_rise: percent(items, "slew_lower_threshold_pct_rise")?,
-        slew_lower_fall: percent(items, "slew_lower_threshold_pct_fall")?,
-        slew_upper_rise: percent(items, "slew_upper_threshold_pct_rise")?,
-        slew_upper_fall: percent(items, "slew_upper_threshold_pct_fall")?,
-    };
-    for (edge, lower, upper) in [
-        (
-            "rise",
-            thresholds.slew_lower_rise,
-            thresholds.slew_upper_rise,
-        ),
-        (
-            "fall",
-            thresholds.slew_lower_fall,
-            thresholds.slew_upper_fall,
-        ),
-    ] {
-        if lower >= upper {
-            bail!(
-                "slew_lower_threshold_pct_{edge} ({lower}) is not below slew_upper_threshold_pct_{edge} ({upper})"
-            );
-        }
+    let thresholds = Thresholds::from_attributes(|name| percent(items, name))?;
+    for edge in [Edge::Rise, Edge::Fall] {
+        thresholds.check_slew(edge)?;
     }
     Ok(thresholds)
 }
@@ -530,9 +521,9 @@ fn template(group: &str, args: &[String], items: &[Item], line: usize) -> Result
     })
 }
 
-fn header_from(library: &Item, path: &Path) -> Result<KitHeader> {
+pub(crate) fn header_from(library: &Item, path: &Path) -> Result<KitHeader> {
     let Item::Group { args, items, .. } = library else {
-        unreachable!("parse_library returns a group");
+        bail!("statement {} on line {} is no library group", library.name(), library.line());
     };
     let library = match args.as_slice() {
         [name] => name.clone(),
@@ -618,19 +609,7 @@ mod tests {
         assert_eq!(header.leakage_power_unit, "1pW");
         assert_eq!(header.pulling_resistance_unit, "1kohm");
         assert_eq!(header.capacitive_load_unit, (1.0, "ff".to_string()));
-        assert_eq!(
-            header.thresholds,
-            Thresholds {
-                input_rise: 50.0,
-                input_fall: 50.0,
-                output_rise: 50.0,
-                output_fall: 50.0,
-                slew_lower_rise: 10.0,
-                slew_lower_fall: 10.0,
-                slew_upper_rise: 90.0,
-                slew_upper_fall: 90.0,
-            }
-        );
+        assert_eq!(header.thresholds, Thresholds::both_edges(50.0, 10.0, 90.0));
         assert_eq!(header.slew_derate_from_library, 1.0);
 
         let delay = header.template("delay_template_7x7").unwrap();
@@ -766,34 +745,32 @@ mod tests {
     // limits of the values
     #[test]
     fn threshold_range() {
-        let (_, result) = edited(
-            "t100",
-            "slew_upper_threshold_pct_rise : 80;",
-            "slew_upper_threshold_pct_rise : 100;",
-        );
-        assert_eq!(result.unwrap().thresholds.slew_upper_rise, 100.0);
-        let (_, result) = edited(
-            "t100p",
-            "slew_upper_threshold_pct_rise : 80;",
-            "slew_upper_threshold_pct_rise : 100.5;",
-        );
-        let error = message(result.unwrap_err());
-        assert!(
-            error.contains("slew_upper_threshold_pct_rise") && error.contains("100.5"),
-            "{error}"
-        );
-        let (_, result) = edited(
-            "t0",
-            "input_threshold_pct_rise : 40;",
-            "input_threshold_pct_rise : 0;",
-        );
-        assert!(result.is_ok());
-        let (_, result) = edited(
-            "tneg",
-            "input_threshold_pct_rise : 40;",
-            "input_threshold_pct_rise : -0.5;",
-        );
-        assert!(message(result.unwrap_err()).contains("input_threshold_pct_rise"));
+        // statement, its value in the good case, the new value, and what a refusal must name
+        let cases = [
+            ("slew_upper_threshold_pct_rise", "80", "99.9", None),
+            ("slew_upper_threshold_pct_rise", "80", "100", Some("slew_upper_threshold_pct_rise 100 %")),
+            ("slew_upper_threshold_pct_rise", "80", "100.5", Some("100.5")),
+            ("slew_lower_threshold_pct_fall", "30", "0.1", None),
+            ("slew_lower_threshold_pct_fall", "30", "0", Some("slew_lower_threshold_pct_fall 0 %")),
+            ("input_threshold_pct_rise", "40", "0", None),
+            ("input_threshold_pct_rise", "40", "-0.5", Some("-0.5")),
+        ];
+        for (index, (name, from, to, refusal)) in cases.into_iter().enumerate() {
+            let (_, result) =
+                edited(&format!("range{index}"), &format!("{name} : {from};"), &format!("{name} : {to};"));
+            match (result, refusal) {
+                (Ok(header), None) => {
+                    let attributes = header.thresholds.attributes();
+                    let read = attributes.iter().find(|(attribute, _)| *attribute == name).unwrap().1;
+                    assert_eq!(read, to.parse::<f64>().unwrap(), "{name}");
+                }
+                (Err(error), Some(text)) => {
+                    let error = message(error);
+                    assert!(error.contains(name) && error.contains(text), "{error}");
+                }
+                (result, _) => panic!("{name} : {to} gave {:?}", result.map(|header| header.thresholds)),
+            }
+        }
     }
 
     #[test]
@@ -910,6 +887,38 @@ mod tests {
                 "{tag}: {error}"
             );
         }
+    }
+
+    // whole texts
+    #[test]
+    fn whole_text_reads_the_cells() {
+        let text = r#"library (small) {
+  time_unit : "1ps";
+  cell (INVx1) {
+    area : 0.04;
+    pin (A) {
+      direction : input;
+    }
+  }
+}
+"#;
+        let Item::Group { name, args, items, .. } = parse(text).unwrap() else { panic!("no group") };
+        assert_eq!((name.as_str(), args.as_slice()), ("library", ["small".to_string()].as_slice()));
+        assert_eq!(simple(&items, "time_unit").unwrap(), Some(("1ps", 2)));
+        let Item::Group { args, items: cell, .. } = &items[1] else { panic!("no cell group") };
+        assert_eq!(args, &["INVx1"]);
+        assert_eq!(simple(cell, "area").unwrap(), Some(("0.04", 4)));
+        assert_eq!(cell[1].name(), "pin");
+    }
+
+    #[test]
+    fn whole_text_must_close_the_library() {
+        let open = "library (small) {\n  cell (INVx1) {\n    area : 0.04;\n  }\n";
+        assert!(message(parse(open).unwrap_err()).contains("closed"));
+        let trailing = "library (small) {\n}\ncell (INVx1) {\n}\n";
+        assert!(message(parse(trailing).unwrap_err()).contains("follows the library group"));
+        assert!(message(parse("").unwrap_err()).contains("library group"));
+        assert!(parse("library (small) {\n}\n").is_ok());
     }
 
     #[test]

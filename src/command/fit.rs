@@ -1,0 +1,67 @@
+// aleff fit
+
+use super::{Command, CELL, CORNER};
+use crate::Options;
+use aleff::cell::CellSpec;
+use aleff::params::{self, ParamFile};
+use aleff::project::Project;
+use anyhow::Result;
+
+pub const COMMAND: Command = Command {
+    name: "fit",
+    summary: "fit tau and each arc, write build/params/<corner>.toml",
+    flags: &[CORNER, CELL],
+    help: "\
+Reads the measurements that `aleff characterise` stored. The calibration inverters always take
+part, whichever cells are named. Tau comes from the inverters with g = 1 and a parasitic delay
+for each, then every arc edge gets the full and the pure logical-effort form for its delay and
+its output slew. The worst fit of each arc is printed in units of the bound max(5 %, 2 ps).
+",
+    run,
+};
+
+/// The named cells after the calibration inverters.
+fn fit_cells(project: &Project, options: &Options) -> Result<Vec<CellSpec>> {
+    let cells = project.cells(&options.cells)?;
+    let mut fit_cells = project.calibration_cells()?;
+    for spec in cells {
+        if !fit_cells.iter().any(|c| c.name == spec.name) {
+            fit_cells.push(spec);
+        }
+    }
+    Ok(fit_cells)
+}
+
+fn print_fit(corner: &str, file: &ParamFile) {
+    println!(
+        "fit {}: tau {:.4} ps (calibration worst {:.2} of the bound, p {:?})",
+        corner, file.tau_ps, file.calibration.worst_fit_ratio, file.calibration.parasitics
+    );
+    for arc in &file.arcs {
+        println!(
+            "  {:<40} g {:>8.4} p {:>8.4} worst fit {:.2} (pure {:.2}), slew worst fit {:.2}",
+            arc.id(),
+            arc.delay.g,
+            arc.delay.p,
+            arc.delay.worst_fit_ratio,
+            arc.delay_pure.worst_fit_ratio,
+            arc.slew.worst_fit_ratio
+        );
+    }
+}
+
+fn run(options: &Options) -> Result<bool> {
+    let project = super::project()?;
+    let corners = project.corners(&options.corners)?;
+    let fit_cells = fit_cells(&project, options)?;
+    for corner in &corners {
+        let measurements = fit_cells
+            .iter()
+            .map(|spec| params::read_measurements(&project.meas_file(&corner.name, &spec.name)))
+            .collect::<Result<Vec<_>>>()?;
+        let file = params::fit_corner(corner, &fit_cells, &measurements)?;
+        file.write(&project.params_file(&corner.name))?;
+        print_fit(&corner.name, &file);
+    }
+    Ok(true)
+}

@@ -1,0 +1,110 @@
+// The commands of aleff, each with its help in its own file.
+
+mod bench;
+mod characterise;
+mod fit;
+mod liberty;
+mod pending;
+mod playback;
+mod worker;
+
+use crate::Options;
+use aleff::project::Project;
+use anyhow::Result;
+use std::path::Path;
+
+/// An option as the help shows it.
+pub struct Flag {
+    pub usage: &'static str,
+    pub text: &'static str,
+}
+
+pub struct Command {
+    pub name: &'static str,
+    pub summary: &'static str,
+    pub flags: &'static [Flag],
+    pub help: &'static str,
+    pub run: fn(&Options) -> Result<bool>,
+}
+
+// options that several commands take
+pub const CORNER: Flag = Flag {
+    usage: "[--corner NAME]...",
+    text: "--corner NAME  a corner of signoff/aleff.limits.toml (repeatable; default: all)",
+};
+pub const CELL: Flag = Flag {
+    usage: "[--cell NAME]...",
+    text: "--cell NAME    a cell of the library (repeatable; default: every cell with a file in cells/)",
+};
+pub const JOBS: Flag =
+    Flag { usage: "[--jobs N]", text: "--jobs N       worker processes at once (default: available cores)" };
+
+pub const COMMANDS: [&Command; 7] = [
+    &characterise::COMMAND,
+    &fit::COMMAND,
+    &liberty::COMMAND,
+    &playback::COMMAND,
+    &bench::COMMAND,
+    &pending::COMMAND,
+    &worker::COMMAND,
+];
+
+pub fn find(name: &str) -> Option<&'static Command> {
+    COMMANDS.iter().copied().find(|command| command.name == name)
+}
+
+pub fn usage() -> String {
+    let mut text = String::from("usage: aleff COMMAND [options]\n\n");
+    for command in COMMANDS {
+        text.push_str(&format!("  {:<14} {}\n", command.name, command.summary));
+    }
+    text.push_str("\n`aleff help COMMAND` or `aleff COMMAND --help` prints the help of a command.\n");
+    text
+}
+
+impl Command {
+    pub fn help(&self) -> String {
+        let mut text = format!("usage: aleff {}", self.name);
+        for flag in self.flags {
+            text.push(' ');
+            text.push_str(flag.usage);
+        }
+        text.push_str(&format!("\n\n{}\n\n{}", self.summary, self.help));
+        if !self.flags.is_empty() {
+            text.push_str("\noptions:\n");
+            for flag in self.flags {
+                text.push_str(&format!("  {}\n", flag.text));
+            }
+        }
+        text
+    }
+}
+
+/// The checkout in the current folder.
+fn project() -> Result<Project> {
+    Project::open(Path::new("."))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn usage_and_help_of_every_command() {
+        let usage = usage();
+        for command in COMMANDS {
+            assert_eq!(COMMANDS.iter().filter(|other| other.name == command.name).count(), 1, "{}", command.name);
+            assert_eq!(find(command.name).map(|found| found.name), Some(command.name));
+            assert!(usage.contains(&format!("  {:<14} {}\n", command.name, command.summary)), "{}", command.name);
+
+            let help = command.help();
+            assert!(help.starts_with(&format!("usage: aleff {}", command.name)), "{help}");
+            assert!(help.contains(command.summary), "{help}");
+            for flag in command.flags {
+                assert!(help.contains(flag.usage) && help.contains(flag.text), "{help}");
+            }
+        }
+        assert!(find("nope").is_none());
+        assert!(find("").is_none());
+    }
+}

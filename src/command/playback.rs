@@ -1,0 +1,68 @@
+// aleff playback
+
+use super::{Command, Flag, CELL, CORNER, JOBS};
+use crate::Options;
+use aleff::playback::{self, Report};
+use aleff::project::Project;
+use anyhow::Result;
+use std::path::{Path, PathBuf};
+
+pub const COMMAND: Command = Command {
+    name: "playback",
+    summary: "simulate the unseen set afresh and compare with the parameter files",
+    flags: &[
+        CORNER,
+        CELL,
+        JOBS,
+        Flag { usage: "[--points FILE]", text: "--points FILE  extra points, a TOML file of [[point]] tables" },
+    ],
+    help: "\
+Every arc is simulated at the unseen points of its parameter file, which the fit never saw,
+and at any extra points given for it. Each arc edge's worst error over the bound max(5 %, 2 ps)
+is written back to the parameter file as worst_unseen_ratio, and the whole comparison goes to
+build/checks/playback.json. A miss above the bound fails when its cell is in the library, and a
+cell that signoff/pending leaves out but that passes every point fails too, so that its row is
+removed. Each [[point]] of a points file gives cell, related, output, slew_ps and load_ff.
+",
+    run,
+};
+
+fn print_report(report: &Report) {
+    println!("{:<8} {:<22} {:<10} {:<5} {:>7}  {}", "corner", "cell", "arc", "edge", "worst", "where");
+    for verdict in &report.arcs {
+        println!(
+            "{:<8} {:<22} {:<10} {:<5} {:>7.3}  {}{}",
+            verdict.corner,
+            verdict.cell,
+            format!("{}->{}", verdict.related, verdict.output),
+            verdict.output_edge.as_str(),
+            verdict.worst_ratio,
+            verdict.worst_what,
+            if verdict.in_library { "" } else { " (left out of the library)" }
+        );
+    }
+}
+
+fn write_report(project: &Project, report: &Report) -> Result<PathBuf> {
+    let dir = project.checks_dir();
+    std::fs::create_dir_all(&dir)?;
+    let path = dir.join("playback.json");
+    std::fs::write(&path, serde_json::to_string_pretty(report)?)?;
+    Ok(path)
+}
+
+fn run(options: &Options) -> Result<bool> {
+    let project = super::project()?;
+    let corners = project.corners(&options.corners)?;
+    let cells = project.cells(&options.cells)?;
+    let extra = options.points.as_ref().map(|path| playback::read_extra(Path::new(path))).transpose()?;
+    let report = playback::playback(&project, &corners, &cells, extra.as_ref(), options.jobs)?;
+
+    print_report(&report);
+    let path = write_report(&project, &report)?;
+    for failure in &report.failures {
+        eprintln!("playback: {failure}");
+    }
+    println!("playback: {} ({})", if report.passed { "pass" } else { "FAIL" }, path.display());
+    Ok(report.passed)
+}

@@ -1,0 +1,27 @@
+// aleff worker
+
+use super::{Command, Flag};
+use crate::Options;
+use aleff::pool;
+use anyhow::{Context, Result};
+use std::path::PathBuf;
+
+pub const COMMAND: Command = Command {
+    name: "worker",
+    summary: "run one job file (started by the others)",
+    flags: &[
+        Flag { usage: "JOB", text: "JOB            the job file, job.json in the job's run folder" },
+        Flag { usage: "[--bench]", text: "--bench        add resident memory and accepted time points to each point line" },
+    ],
+    help: "\
+Runs the job in one libngspice session of this process and prints a line for each point. The
+result goes to result.json in the job's run folder, a failure to error.txt.
+",
+    run,
+};
+
+fn run(options: &Options) -> Result<bool> {
+    let job = options.positional.first().context("worker needs a job file")?;
+    pool::worker_main(&PathBuf::from(job), options.bench)?;
+    Ok(true)
+}
