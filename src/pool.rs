@@ -444,30 +444,10 @@ mod tests {
     use super::*;
 
     fn job(cell: &str) -> Job {
-        Job {
-            id: cell.into(),
-            cell: cell.into(),
-            corner: "tt".into(),
-            vdd: 0.7,
-            settle_factor: 1.0,
-            deck: PathBuf::from("unused.sp"),
-            run_dir: PathBuf::from("unused"),
-            osdi: PathBuf::from("unused.osdi"),
-            thresholds: crate::edge::Thresholds {
-                input_rise: 50.0,
-                input_fall: 50.0,
-                output_rise: 50.0,
-                output_fall: 50.0,
-                slew_lower_rise: 10.0,
-                slew_lower_fall: 10.0,
-                slew_upper_rise: 90.0,
-                slew_upper_fall: 90.0,
-            },
-            stimulus: sweep::Stimulus::Inverter { input: "A".into(), output: "Y".into() },
-            points: Vec::new(),
-            point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
-            first_rung: 0,
-        }
+        let mut job = sweep::tests::job(sweep::Stimulus::Inverter { input: "A".into(), output: "Y".into() });
+        job.id = cell.into();
+        job.cell = cell.into();
+        job
     }
 
     fn on_point(index: usize, since: Instant, status: &str) -> Progress {

@@ -449,10 +449,10 @@ pub fn run_job(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn job(stimulus: Stimulus) -> Job {
+    pub(crate) fn job(stimulus: Stimulus) -> Job {
         Job {
             id: "test".into(),
             cell: "DFFHQNx1_ASAP7_75t_R".into(),
