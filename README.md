@@ -13,7 +13,7 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point |
 | `.ci/run` | what CI runs: checks the tools, installs the Debian packages it uses, builds with `cargo build --release --locked` and runs `make check` |
 
-`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `bench` and `pending`, each with `--corner` and `--cell` to narrow it and `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set.
+`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `bench` and `pending`, each with `--corner` and `--cell` to narrow it and `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. Each command is one file under `src/command/`, with its help text.
 
 ## What the project needs
 
@@ -80,7 +80,10 @@ The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.70 times the bou
 | `decks/` | SPICE deck templates (inverter arc, flip-flop clock to QN, pin capacitance) |
 | `cells/` | one description per cell |
 | `src/sweep.rs`, `src/measure.rs`, `src/fit.rs` | sweeps with the retry ladder, measurement, fitting |
-| `src/params.rs`, `src/playback.rs`, `src/liberty.rs` | parameter files, playback, Liberty writer |
+| `src/command/` | one file per command of `aleff`, with its help |
+| `src/pool.rs` | worker processes and the progress line |
+| `src/params.rs`, `src/playback.rs` | parameter files, playback |
+| `src/library.rs`, `src/liberty.rs`, `src/grid.rs` | Liberty assembly from the parameter file, the Liberty writer, table refinement |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `tests/cases/`, `tests/faults/` | own test inputs, planted faults |
 | `doc/design_review.rst` | the design review table and where each finding stands |
