@@ -481,4 +481,21 @@ mod tests {
         assert_eq!(snapshot(&kit.project.build()), None);
         std::fs::remove_dir_all(&kit.root).unwrap();
     }
+
+    #[test]
+    fn arc_without_unseen_points_writes_nothing() {
+        let kit = partial_kit("no-unseen", &[]);
+        let corners = kit.project.corners(&["tt".to_string()]).unwrap();
+        let params = kit.project.params_file("tt");
+        std::fs::create_dir_all(params.parent().unwrap()).unwrap();
+        let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/playback/params_no_unseen.toml");
+        std::fs::copy(case, &params).unwrap();
+        crate::params::ParamFile::read(&params).unwrap();
+
+        let before = snapshot(&kit.project.build());
+        let error = format!("{:#}", crate::playback::playback(&kit.project, &corners, &kit.cells, None, 1).unwrap_err());
+        assert!(error.contains("TINY_ASAP7_75t_R A->Y at tt") && error.contains("no unseen points"), "{error}");
+        assert_eq!(snapshot(&kit.project.build()), before);
+        std::fs::remove_dir_all(&kit.root).unwrap();
+    }
 }

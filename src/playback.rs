@@ -156,6 +156,25 @@ pub fn playback(
         .iter()
         .map(|corner| ParamFile::read(&project.params_file(&corner.name)))
         .collect::<Result<Vec<_>>>()?;
+    for (corner, params) in corners.iter().zip(&files) {
+        for spec in cells {
+            for arc in &spec.arcs {
+                let unseen = params
+                    .arcs
+                    .iter()
+                    .filter(|a| a.cell == spec.name && a.related == arc.related && a.output == arc.output)
+                    .map(|a| a.unseen_points.len());
+                if unseen.clone().count() == 0 || unseen.min() == Some(0) {
+                    bail!(
+                        "{} {} at {}: the parameter file has no unseen points for this arc",
+                        spec.name,
+                        arc.id(),
+                        corner.name
+                    );
+                }
+            }
+        }
+    }
     let pending = project.pending()?;
     let prepared = flow::write_kit(project, &kit)?;
 
@@ -179,9 +198,6 @@ pub fn playback(
             points
         };
         for (kind, job) in flow::corner_jobs(project, "playback", corner, cells, prepared, &points_of, false)? {
-            if job.points.is_empty() {
-                bail!("{} at {}: the parameter file has no unseen points for this arc", job.cell, corner.name);
-            }
             kinds.push(kind);
             jobs.push(job);
         }

@@ -1,19 +1,17 @@
 // Runs through libngspice. Each case starts its own `aleff worker` process, because a process
 // holds at most one ngspice session.
 
-use aleff::deck;
+mod common;
+
+use common::{flop_deck, tt_card};
 use aleff::edge::Thresholds;
-use aleff::kit::{self, Kit};
+use aleff::kit::Kit;
 use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
-use minijinja::context;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spice").join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::scratch("spice", name)
 }
 
 fn thresholds() -> Thresholds {
@@ -49,27 +47,6 @@ fn run_worker(job: &Job) -> Result<JobResult, String> {
     Ok(serde_json::from_str(&text).unwrap())
 }
 
-/// DFFHQNx1 deck at tt, from the kit's netlist and card.
-fn flop_deck(dir: &Path, card_text: &str, solver: &str) -> PathBuf {
-    let kit = Kit::from_env().unwrap();
-    let card = dir.join("models.pm");
-    std::fs::write(&card, card_text).unwrap();
-    let netlist = dir.join("cell.sp");
-    std::fs::write(&netlist, kit.cell_netlist("DFFHQNx1_ASAP7_75t_R").unwrap()).unwrap();
-    let text = deck::render(
-        &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/flop_clk_to_q.sp"),
-        context! {
-            cell => "DFFHQNx1_ASAP7_75t_R", corner => "tt", model_card => card, netlist => netlist,
-            temp => 25.0, vdd => 0.7, nodes => "vss vdd clk d qn", output => "qn",
-        },
-    )
-    .unwrap()
-    .replace(".option klu", solver);
-    let path = dir.join("deck.sp");
-    std::fs::write(&path, text).unwrap();
-    path
-}
-
 fn flop() -> Stimulus {
     Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true }
 }
@@ -97,7 +74,7 @@ fn plain_capacitor_by_charge_over_swing() {
 
 fn rung_results(name: &str) -> Vec<JobResult> {
     let dir = scratch(name);
-    let card = kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap());
+    let card = tt_card();
     let deck = flop_deck(&dir, &card, ".option klu");
     let mut results = Vec::new();
     for rung in 0..sweep::RUNGS.len() {
@@ -153,7 +130,7 @@ fn gear_changes_the_measured_values() {
 #[test]
 fn point_limit_halts_the_run_one_point_short() {
     let dir = scratch("point-limit");
-    let card = kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap());
+    let card = tt_card();
     let deck = flop_deck(&dir, &card, ".option klu");
 
     // the last rung, so a halted run fails the job instead of climbing the ladder
@@ -181,7 +158,7 @@ fn point_limit_halts_the_run_one_point_short() {
 
 #[test]
 fn klu_and_sparse_agree() {
-    let card = kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap());
+    let card = tt_card();
     let mut results = Vec::new();
     for solver in [".option klu", ".option sparse"] {
         let dir = scratch(&format!("solver-{}", &solver[8..]));
@@ -200,8 +177,7 @@ fn klu_and_sparse_agree() {
 #[test]
 fn made_up_card_parameter_fails_the_run() {
     let dir = scratch("made-up-parameter");
-    let kit = Kit::from_env().unwrap();
-    let card = kit::strip_card(&std::fs::read_to_string(kit.model_card("tt").unwrap()).unwrap());
+    let card = tt_card();
     let marker = ".model nmos_rvt bsimcmg_va type = 1";
     assert!(card.contains(marker));
     let card = card.replace(marker, &format!("{marker}\n+nokitparam = 1"));
@@ -213,8 +189,7 @@ fn made_up_card_parameter_fails_the_run() {
 #[test]
 fn written_card_runs_clean() {
     let dir = scratch("clean-card");
-    let kit = Kit::from_env().unwrap();
-    let card = kit::strip_card(&std::fs::read_to_string(kit.model_card("tt").unwrap()).unwrap());
+    let card = tt_card();
     let deck = flop_deck(&dir, &card, ".option klu");
     let result = run_worker(&job(&dir, &deck, flop(), point(), 0)).unwrap();
     assert_eq!(result.rung, 0);

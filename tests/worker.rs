@@ -1,43 +1,16 @@
 // Worker processes through the pool's own spawn and collect.
 
-use aleff::deck;
-use aleff::kit::{self, Kit};
+mod common;
+
+use common::{flop_deck, tt_card, FLOP as CELL};
+use aleff::kit::Kit;
 use aleff::pool::{self, Worker};
 use aleff::sweep::{Job, PointSpec, Stimulus};
-use minijinja::context;
 use std::path::{Path, PathBuf};
 use std::time::{Duration, Instant};
 
-const CELL: &str = "DFFHQNx1_ASAP7_75t_R";
-
 fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("worker").join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn tt_card() -> String {
-    kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap())
-}
-
-fn flop_deck(dir: &Path, card_text: &str) -> PathBuf {
-    let kit = Kit::from_env().unwrap();
-    let card = dir.join("models.pm");
-    std::fs::write(&card, card_text).unwrap();
-    let netlist = dir.join("cell.sp");
-    std::fs::write(&netlist, kit.cell_netlist(CELL).unwrap()).unwrap();
-    let text = deck::render(
-        &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/flop_clk_to_q.sp"),
-        context! {
-            cell => CELL, corner => "tt", model_card => card, netlist => netlist,
-            temp => 25.0, vdd => 0.7, nodes => "vss vdd clk d qn", output => "qn",
-        },
-    )
-    .unwrap();
-    let path = dir.join("deck.sp");
-    std::fs::write(&path, text).unwrap();
-    path
+    common::scratch("worker", name)
 }
 
 fn flop_job(dir: &Path, deck: &Path, points: Vec<PointSpec>) -> Job {
@@ -66,7 +39,7 @@ fn spawn(job: &Job) -> Worker {
 #[test]
 fn killed_worker_names_its_point() {
     let dir = scratch("killed");
-    let deck = flop_deck(&dir, &tt_card());
+    let deck = flop_deck(&dir, &tt_card(), ".option klu");
     let points = vec![PointSpec { slew_ps: 20.0, load_ff: 2.88 }, PointSpec { slew_ps: 320.0, load_ff: 46.08 }];
     let job = flop_job(&dir, &deck, points);
     let mut worker = spawn(&job);
@@ -112,7 +85,7 @@ fn failing_worker_gives_its_error() {
     let marker = ".model nmos_rvt bsimcmg_va type = 1";
     let card = tt_card();
     assert!(card.contains(marker));
-    let deck = flop_deck(&dir, &card.replace(marker, &format!("{marker}\n+nokitparam = 1")));
+    let deck = flop_deck(&dir, &card.replace(marker, &format!("{marker}\n+nokitparam = 1")), ".option klu");
     let job = flop_job(&dir, &deck, vec![PointSpec { slew_ps: 20.0, load_ff: 2.88 }]);
 
     let message = format!("{:#}", pool::collect(spawn(&job)).unwrap_err());
@@ -124,7 +97,7 @@ fn failing_worker_gives_its_error() {
 #[test]
 fn finished_worker_reports_every_point() {
     let dir = scratch("clean");
-    let deck = flop_deck(&dir, &tt_card());
+    let deck = flop_deck(&dir, &tt_card(), ".option klu");
     let job = flop_job(&dir, &deck, vec![PointSpec { slew_ps: 20.0, load_ff: 2.88 }, PointSpec { slew_ps: 80.0, load_ff: 11.52 }]);
     let worker = spawn(&job);
     let result = pool::collect(worker).unwrap();

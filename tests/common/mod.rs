@@ -1,0 +1,43 @@
+// Scratch folders, the tt card and the DFFHQNx1 deck shared by the ngspice tests.
+
+use aleff::deck;
+use aleff::kit::{self, Kit};
+use minijinja::context;
+use std::path::{Path, PathBuf};
+
+pub const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
+
+/// An empty folder of its own for one test case.
+pub fn scratch(group: &str, name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(group).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// The kit's tt card as netlist prep writes it.
+pub fn tt_card() -> String {
+    kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap())
+}
+
+/// DFFHQNx1 deck at tt from the kit's netlist, with `card_text` as its card and `solver` in place
+/// of the template's `.option klu`.
+pub fn flop_deck(dir: &Path, card_text: &str, solver: &str) -> PathBuf {
+    let kit = Kit::from_env().unwrap();
+    let card = dir.join("models.pm");
+    std::fs::write(&card, card_text).unwrap();
+    let netlist = dir.join("cell.sp");
+    std::fs::write(&netlist, kit.cell_netlist(FLOP).unwrap()).unwrap();
+    let text = deck::render(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/flop_clk_to_q.sp"),
+        context! {
+            cell => FLOP, corner => "tt", model_card => card, netlist => netlist,
+            temp => 25.0, vdd => 0.7, nodes => "vss vdd clk d qn", output => "qn",
+        },
+    )
+    .unwrap()
+    .replace(".option klu", solver);
+    let path = dir.join("deck.sp");
+    std::fs::write(&path, text).unwrap();
+    path
+}
