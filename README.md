@@ -53,7 +53,7 @@ weighted by 1 / max(5 %, 2 ps), and the pure form `tau(g·h + p)` is fitted besi
 
 ## Results
 
-From `make` and `aleff playback` at commit 585ba60 (2026-12-22). The worst unseen error is the largest ratio of error to max(5 %, 2 ps) over delay and slew at the nine unseen points.
+From `make` and `aleff playback` at commit 585ba60 (2026-12-22). The CI run on a clean clone at commit 4a138f5 (2026-12-22) gave the same figures, and the same Liberty files byte for byte. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) over delay and slew at the nine unseen points.
 
 | Corner | tau (ps) | CLK to QN rise g, p | CLK to QN fall g, p | Worst unseen, rise | Worst unseen, fall |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ INVx1 and INVx4 are not in any library yet. Their full-range fit misses the unse
 
 The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.70 times the bound (the plan expected 0.20 to 0.32), with an offset of about 4.4 ps between the two rows. DFFHQNx1 still passes at every corner, so we keep the plan's calibration for now and look at it again with the inverter form.
 
-`make bench` at commit 585ba60: 14504 kB resident at the 10th point and 14636 kB at the 50th (+0.9 %), 1.208 CPU seconds per point.
+`make bench` at commit 4a138f5 (2026-12-22): 14484 kB resident at the 10th point and 14644 kB at the 50th (+1.1 %), 0.586 CPU seconds per point. At commit 585ba60 the same bench gave 14504 and 14636 kB and 1.208 CPU seconds per point.
 
 ## Layout
 
