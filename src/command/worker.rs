@@ -14,8 +14,10 @@ pub const COMMAND: Command = Command {
         Flag { usage: "[--bench]", text: "--bench        add resident memory and accepted time points to each point line" },
     ],
     help: "\
-Runs the job in one libngspice session of this process and prints a line for each point. The
-result goes to result.json in the job's run folder, a failure to error.txt.
+Runs the job in one libngspice session of this process. Before each point it writes the point
+to point.json in the job's run folder and prints a `start` line, while the point runs it passes
+on ngspice's status as `status` lines, and after it prints a `point` line. The result goes to
+result.json in the run folder, a failure to error.txt.
 ",
     run,
 };
