@@ -1,5 +1,6 @@
 // Cell descriptions from cells/<CELL>.toml.
 
+use crate::fit::Form;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
@@ -67,6 +68,13 @@ pub struct ArcSpec {
     #[serde(default)]
     pub side: Vec<String>,
     pub stimulus: String,
+    /// Form of the written model: shielded (the default) or normalised.
+    #[serde(default = "shielded")]
+    pub form: Form,
+}
+
+fn shielded() -> Form {
+    Form::Shielded
 }
 
 impl ArcSpec {
@@ -176,6 +184,13 @@ impl CellSpec {
             if !STIMULI.contains(&arc.stimulus.as_str()) {
                 bail!("cell {}: arc {} has stimulus {}, known are {}", self.name, arc.id(), arc.stimulus, STIMULI.join(", "));
             }
+            if arc.form == Form::Pure {
+                bail!(
+                    "cell {}: arc {} has form pure, which is only reported beside; known are shielded, normalised",
+                    self.name,
+                    arc.id()
+                );
+            }
         }
         Ok(())
     }
@@ -234,6 +249,25 @@ mod tests {
     fn missing_pin_fails() {
         let error = case("missing_pin.toml").unwrap_err();
         assert!(format!("{error:#}").contains("names D,"), "{error:#}");
+    }
+
+    #[test]
+    fn unknown_form_fails() {
+        let error = format!("{:#}", case("unknown_form.toml").unwrap_err());
+        assert!(error.contains("nokit") && error.contains("normalised"), "{error}");
+    }
+
+    #[test]
+    fn pure_form_fails() {
+        let error = format!("{:#}", case("pure_form.toml").unwrap_err());
+        assert!(error.contains("arc A->Y has form pure"), "{error}");
+    }
+
+    #[test]
+    fn form_defaults_to_shielded() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        assert_eq!(load(&root, "DFFHQNx1_ASAP7_75t_R").unwrap().arcs[0].form, Form::Shielded);
+        assert_eq!(load(&root, "INVx4_ASAP7_75t_R").unwrap().arcs[0].form, Form::Normalised);
     }
 
     #[test]

@@ -5,7 +5,8 @@ use crate::flow::{kit_header, write_if_changed};
 use crate::grid;
 use crate::kit::{self, Corner, KitHeader};
 use crate::liberty::{self, Conditions, Direction, Library, Pin, PinCapacitance, Sequential, Timing};
-use crate::params::ParamFile;
+use crate::grid::Table;
+use crate::params::{ArcParams, ParamFile};
 use crate::project::Project;
 use anyhow::{anyhow, bail, Context, Result};
 
@@ -13,6 +14,22 @@ use anyhow::{anyhow, bail, Context, Result};
 /// share of the bound.
 pub const REFINE_FRACTION: f64 = 0.4;
 pub const REFINE_MAX_ADDED: usize = 10;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Quantity {
+    Delay,
+    Slew,
+}
+
+/// One timing table of an arc edge on a template grid, refined where bilinear lookup misses the
+/// model that playback compares with ngspice.
+pub fn arc_table(arc: &ArcParams, tau: f64, quantity: Quantity, index_1: &[f64], index_2: &[f64]) -> Result<Table> {
+    let model = |slew: f64, load: f64| match quantity {
+        Quantity::Delay => arc.delay_ps(tau, slew, load),
+        Quantity::Slew => arc.slew_ps(tau, slew, load),
+    };
+    grid::refine(index_1, index_2, &model, REFINE_FRACTION, REFINE_MAX_ADDED)
+}
 
 /// Writes one corner's Liberty from its parameter file.
 pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], params: &ParamFile) -> Result<Vec<String>> {
@@ -61,9 +78,8 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
                 };
                 let rise = find(crate::edge::Edge::Rise)?;
                 let fall = find(crate::edge::Edge::Fall)?;
-                let tau = params.tau_ps;
-                let table = |model: &dyn Fn(f64, f64) -> f64, what: &str| {
-                    grid::refine(&template.index_1, index_2, model, REFINE_FRACTION, REFINE_MAX_ADDED)
+                let table = |edge: &ArcParams, quantity: Quantity, what: &str| {
+                    arc_table(edge, params.tau_ps, quantity, &template.index_1, index_2)
                         .with_context(|| format!("{} {} {what} at {}", spec.name, arc.id(), corner.name))
                 };
                 timing.push(Timing {
@@ -71,10 +87,10 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
                     timing_type: arc.timing_type.clone(),
                     timing_sense: arc.timing_sense.clone(),
                     template: spec.template.clone(),
-                    cell_rise: Some(table(&|s, c| rise.delay_ps(tau, s, c), "cell_rise")?),
-                    rise_transition: Some(table(&|s, c| rise.slew_ps(tau, s, c), "rise_transition")?),
-                    cell_fall: Some(table(&|s, c| fall.delay_ps(tau, s, c), "cell_fall")?),
-                    fall_transition: Some(table(&|s, c| fall.slew_ps(tau, s, c), "fall_transition")?),
+                    cell_rise: Some(table(rise, Quantity::Delay, "cell_rise")?),
+                    rise_transition: Some(table(rise, Quantity::Slew, "rise_transition")?),
+                    cell_fall: Some(table(fall, Quantity::Delay, "cell_fall")?),
+                    fall_transition: Some(table(fall, Quantity::Slew, "fall_transition")?),
                 });
             }
             pins.push(Pin {
@@ -186,6 +202,73 @@ mod tests {
         std::fs::create_dir_all(dir).unwrap();
         std::fs::write(&path, liberty::write(&library).unwrap()).unwrap();
         kit::header::read_header(&path).unwrap()
+    }
+
+    fn normalised_case() -> ParamFile {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/params/normalised.toml");
+        ParamFile::read(&path).unwrap()
+    }
+
+    const INDEX_1: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
+    const INDEX_2: [f64; 7] = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
+
+    #[test]
+    fn playback_and_table_agree_on_a_normalised_arc() {
+        let file = normalised_case();
+        let arc = &file.arcs[0];
+        let delay = arc_table(arc, file.tau_ps, Quantity::Delay, &INDEX_1, &INDEX_2).unwrap();
+        let slew = arc_table(arc, file.tau_ps, Quantity::Slew, &INDEX_1, &INDEX_2).unwrap();
+        let compared = crate::playback::compare_point(&arc.delay, &arc.slew, arc.cin_ff, file.tau_ps, (20.0, 2.88), (30.0, 30.0));
+        // refinement may add points, so the grid point is looked up
+        let at = |table: &Table| {
+            let i = table.index_1.iter().position(|&x| x == 20.0).unwrap();
+            let j = table.index_2.iter().position(|&y| y == 2.88).unwrap();
+            table.values[i][j]
+        };
+        assert_eq!(compared.model_delay_ps, at(&delay));
+        assert_eq!(compared.model_slew_ps, at(&slew));
+        assert!(compared.model_delay_ps != compared.model_slew_ps);
+    }
+
+    // Corners by hand from t*(1 + G(s/t)) with tau 2 ps, cin 0.5 fF, g 0.93, p 0.81 and
+    // f = (-0.01, 0.875, -2.05, 0.85):
+    //   20 ps: 20.3406285292 (2.88 fF), 56.1272792833 (11.52 fF)
+    //   80 ps: 38.2164478613 (2.88 fF), 76.176676654 (11.52 fF), 218.9323126548 (46.08 fF)
+    //   320 ps: 145.1327831624 (11.52 fF), 299.5109603039 (46.08 fF)
+    // The two corners no lookup below uses are taken from the model.
+    #[test]
+    fn normalised_table_off_the_grid() {
+        let file = normalised_case();
+        let arc = &file.arcs[0];
+        let model = |slew: f64, load: f64| arc.delay_ps(file.tau_ps, slew, load);
+
+        // no refinement, so the cells are the ones written out here
+        let table = grid::refine(&[20.0, 80.0, 320.0], &[2.88, 11.52, 46.08], &model, 1e9, 0).unwrap();
+        let corners = [
+            [20.3406285292, 56.1272792833, model(20.0, 46.08)],
+            [38.2164478613, 76.176676654, 218.9323126548],
+            [model(320.0, 2.88), 145.1327831624, 299.5109603039],
+        ];
+        for (row, hand) in table.values.iter().zip(&corners) {
+            for (value, hand) in row.iter().zip(hand) {
+                assert!((value - hand).abs() < 1e-9, "{value} against {hand}");
+            }
+        }
+
+        // 50 ps, 5 fF: dx = 0.5, dy = 2.12/8.64 = 0.24537037
+        let hand: f64 = 0.5 * (1.0 - 0.24537037037037038) * (20.3406285292 + 38.2164478613)
+            + 0.5 * 0.24537037037037038 * (56.1272792833 + 76.176676654);
+        assert!((hand - 38.3261877693).abs() < 1e-9, "{hand}");
+        assert!((grid::bilinear(&table, 50.0, 5.0) - 38.3261877693).abs() < 1e-8);
+
+        // last interval of both axes, 200 ps, 30 fF: dx = 0.5, dy = 18.48/34.56 = 0.53472222
+        let hand: f64 = 0.5 * (1.0 - 0.5347222222222222) * (76.176676654 + 145.1327831624)
+            + 0.5 * 0.5347222222222222 * (218.9323126548 + 299.5109603039);
+        assert!((hand - 190.0967563386).abs() < 1e-9, "{hand}");
+        assert!((grid::bilinear(&table, 200.0, 30.0) - 190.0967563386).abs() < 1e-8);
+
+        // the model itself lies off the straight lines between corners
+        assert!((model(50.0, 5.0) - 39.4237464734).abs() < 1e-8);
     }
 
     #[test]

@@ -2,15 +2,22 @@
 
 use crate::cell::CellSpec;
 use crate::edge::Edge;
-use crate::fit::{self, Coefficients, Form, Point};
+use crate::fit::{self, Form, Model, Point};
 use crate::kit::Corner;
 use crate::sweep::{self, PointRecord};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
-pub const FORM: &str = "tau*(g*h + p) + a*s + b*sqrt(tau*s) + c*tau*sqrt(h), h = C/Cin";
 pub const PURE_FORM: &str = "tau*(g*h + p), h = C/Cin";
+pub const SHIELDED_FORM: &str = "tau*(g*h + p) + a*s + b*sqrt(tau*s) + c*tau*sqrt(h), h = C/Cin";
+pub const NORMALISED_FORM: &str =
+    "t*(1 + G(s/t)), t = tau*(g*h + p), G(x) = f1*x + f2*sqrt(x) + f3*x/(1 + x) + f4*ln(1 + x), h = C/Cin";
+
+/// Names of the fits reported beside the written one.
+pub const BESIDE_PURE: &str = "pure";
+pub const BESIDE_SHIELDED: &str = "shielded";
+pub const BESIDE_FAST_ROWS: &str = "normalised_fast_rows";
 
 /// Measurements of one cell at one corner, as `aleff characterise` stores them.
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -54,26 +61,54 @@ pub struct Calibration {
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Forms {
+    pub pure: String,
+    pub shielded: String,
+    pub normalised: String,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Fitted {
-    pub form: Form,
-    pub g: f64,
-    pub p: f64,
-    pub a: f64,
-    pub b: f64,
-    pub c: f64,
+    #[serde(flatten)]
+    pub model: Model,
     /// Worst |model - simulated| over the bound, on the fit set.
     pub worst_fit_ratio: f64,
 }
 
 impl Fitted {
     fn from(fit: &fit::ArcFit) -> Fitted {
-        let c = fit.coefficients;
-        Fitted { form: fit.form, g: c.g, p: c.p, a: c.a, b: c.b, c: c.c, worst_fit_ratio: fit.worst_ratio }
+        Fitted { model: fit.model, worst_fit_ratio: fit.worst_ratio }
     }
 
-    pub fn coefficients(&self) -> Coefficients {
-        Coefficients { g: self.g, p: self.p, a: self.a, b: self.b, c: self.c }
+    pub fn g(&self) -> f64 {
+        self.model.g()
     }
+
+    pub fn p(&self) -> f64 {
+        self.model.p()
+    }
+
+    fn check(&self) -> Result<()> {
+        ensure!(
+            self.model.unknowns().iter().all(|value| value.is_finite()),
+            "{} form has a coefficient that is not a finite number: {:?}",
+            self.model.form().name(),
+            self.model
+        );
+        Ok(())
+    }
+}
+
+/// A fit reported beside the written one, so that its cost on the unseen points stays visible.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Beside {
+    pub fit: String,
+    pub delay: Fitted,
+    pub slew: Fitted,
+    /// Worst error on the unseen set over the bound, delay and slew; written by `aleff playback`.
+    #[serde(default)]
+    pub worst_unseen_ratio: Option<f64>,
 }
 
 /// One arc at one output edge.
@@ -90,8 +125,6 @@ pub struct ArcParams {
     pub rung: usize,
     pub delay: Fitted,
     pub slew: Fitted,
-    pub delay_pure: Fitted,
-    pub slew_pure: Fitted,
     /// slew (ps), load (fF), delay (ps), output slew (ps)
     pub fit_points: Vec<[f64; 4]>,
     /// slew (ps), load (fF)
@@ -99,6 +132,7 @@ pub struct ArcParams {
     /// Worst error on the unseen set over the bound, delay and slew; written by `aleff playback`.
     #[serde(default)]
     pub worst_unseen_ratio: Option<f64>,
+    pub beside: Vec<Beside>,
 }
 
 impl ArcParams {
@@ -107,12 +141,40 @@ impl ArcParams {
     }
 
     pub fn delay_ps(&self, tau: f64, slew: f64, load: f64) -> f64 {
-        fit::evaluate(&self.delay.coefficients(), tau, self.cin_ff, slew, load)
+        self.delay.model.evaluate(tau, self.cin_ff, slew, load)
     }
 
     pub fn slew_ps(&self, tau: f64, slew: f64, load: f64) -> f64 {
-        fit::evaluate(&self.slew.coefficients(), tau, self.cin_ff, slew, load)
+        self.slew.model.evaluate(tau, self.cin_ff, slew, load)
     }
+
+    fn check(&self) -> Result<()> {
+        let fits = [("delay", &self.delay), ("slew", &self.slew)]
+            .into_iter()
+            .chain(self.beside.iter().flat_map(|b| [("delay beside", &b.delay), ("slew beside", &b.slew)]));
+        for (what, fitted) in fits {
+            fitted.check().with_context(|| format!("{what}"))?;
+        }
+        ensure!(
+            self.cin_ff.is_finite() && self.cin_ff > 0.0,
+            "input capacitance {} fF is not a positive number",
+            self.cin_ff
+        );
+        Ok(())
+    }
+}
+
+/// How an arc entry is named in a message, from whatever fields of it could be read.
+fn arc_name(index: usize, value: &toml::Value) -> String {
+    let field = |key: &str| value.get(key).and_then(|v| v.as_str()).unwrap_or("?").to_string();
+    format!(
+        "arc {} ({}:{}->{}:{})",
+        index + 1,
+        field("cell"),
+        field("related"),
+        field("output"),
+        field("output_edge")
+    )
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -123,11 +185,11 @@ pub struct ParamFile {
     pub vdd: f64,
     pub temp: f64,
     pub units: Units,
-    pub form: String,
-    pub pure_form: String,
+    pub forms: Forms,
     pub tau_ps: f64,
     pub calibration: Calibration,
     pub pins: Vec<PinCapacitance>,
+    #[serde(default)]
     pub arcs: Vec<ArcParams>,
 }
 
@@ -135,7 +197,26 @@ impl ParamFile {
     pub fn read(path: &Path) -> Result<ParamFile> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cannot read parameter file {}", path.display()))?;
-        toml::from_str(&text).with_context(|| format!("parameter file {} does not parse", path.display()))
+        Self::parse(&text).with_context(|| format!("parameter file {}", path.display()))
+    }
+
+    /// Reads the arcs one by one, so that an error names the arc it is in.
+    pub fn parse(text: &str) -> Result<ParamFile> {
+        let mut table: toml::Table = toml::from_str(text).context("does not parse")?;
+        let arcs = match table.remove("arcs") {
+            Some(toml::Value::Array(arcs)) => arcs,
+            Some(_) => bail!("arcs is not an array of tables"),
+            None => bail!("has no arcs"),
+        };
+        let mut file: ParamFile = table.try_into().context("does not parse")?;
+        for (index, value) in arcs.into_iter().enumerate() {
+            let name = arc_name(index, &value);
+            let arc: ArcParams = value.try_into().with_context(|| name.clone())?;
+            arc.check().with_context(|| name.clone())?;
+            file.arcs.push(arc);
+        }
+        ensure!(tau_ok(file.tau_ps), "tau_ps {} is not a positive number", file.tau_ps);
+        Ok(file)
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {
@@ -187,6 +268,10 @@ fn edge_value(record: &PointRecord, output_edge: Edge) -> Result<(f64, f64)> {
     Ok((edge.delay_ps, edge.slew_ps))
 }
 
+fn tau_ok(tau: f64) -> bool {
+    tau.is_finite() && tau > 0.0
+}
+
 fn input_edge_of(record: &PointRecord, output_edge: Edge) -> Result<Edge> {
     record
         .edges
@@ -215,6 +300,44 @@ fn calibration_points(measurements: &CellMeasurements) -> Result<Vec<Point>> {
         bail!("{} at {} has no points on the calibration rows", measurements.cell, measurements.corner);
     }
     Ok(points)
+}
+
+/// Fits delay and output slew of one arc edge in its form, and the fits reported beside it.
+fn fit_edge(form: Form, delays: &[Point], slews: &[Point], tau: f64, cin: f64) -> Result<(Fitted, Fitted, Vec<Beside>)> {
+    let pair = |form: Form| -> Result<(Fitted, Fitted)> {
+        let delay = fit::fit_arc(delays, tau, cin, form).with_context(|| format!("{} delay", form.name()))?;
+        let slew = fit::fit_arc(slews, tau, cin, form).with_context(|| format!("{} slew", form.name()))?;
+        Ok((Fitted::from(&delay), Fitted::from(&slew)))
+    };
+    let beside = |fit: &str, (delay, slew): (Fitted, Fitted)| Beside {
+        fit: fit.into(),
+        delay,
+        slew,
+        worst_unseen_ratio: None,
+    };
+
+    match form {
+        Form::Shielded => {
+            let (delay, slew) = pair(Form::Shielded)?;
+            Ok((delay, slew, vec![beside(BESIDE_PURE, pair(Form::Pure)?)]))
+        }
+        Form::Normalised => {
+            let fast = &sweep::CALIBRATION_SLEWS_PS;
+            let delay = fit::fit_normalised(delays, tau, cin, fast).context("normalised delay")?;
+            let slew = fit::fit_normalised(slews, tau, cin, fast).context("normalised slew")?;
+            let fast_rows = (Fitted::from(&delay.start), Fitted::from(&slew.start));
+            Ok((
+                Fitted::from(&delay.fit),
+                Fitted::from(&slew.fit),
+                vec![
+                    beside(BESIDE_SHIELDED, pair(Form::Shielded)?),
+                    beside(BESIDE_FAST_ROWS, fast_rows),
+                    beside(BESIDE_PURE, pair(Form::Pure)?),
+                ],
+            ))
+        }
+        Form::Pure => bail!("the pure form is only reported beside"),
+    }
 }
 
 /// Fits one corner: tau from the calibration inverters, then every arc of every cell.
@@ -268,12 +391,8 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
                     fit_points.push([record.slew_ps, record.load_ff, delay, slew]);
                 }
                 let what = format!("{} {} {output_edge} at {}", spec.name, arc.id(), corner.name);
-                let delay = fit::fit_arc(&delays, tau, cin, Form::Full).with_context(|| format!("delay fit of {what}"))?;
-                let slew = fit::fit_arc(&slews, tau, cin, Form::Full).with_context(|| format!("slew fit of {what}"))?;
-                let delay_pure =
-                    fit::fit_arc(&delays, tau, cin, Form::Pure).with_context(|| format!("pure delay fit of {what}"))?;
-                let slew_pure =
-                    fit::fit_arc(&slews, tau, cin, Form::Pure).with_context(|| format!("pure slew fit of {what}"))?;
+                let (delay, slew, beside) = fit_edge(arc.form, &delays, &slews, tau, cin)
+                    .with_context(|| format!("fit of {what}"))?;
 
                 arcs.push(ArcParams {
                     cell: spec.name.clone(),
@@ -285,16 +404,15 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
                     output_edge,
                     cin_ff: cin,
                     rung: measured.rung,
-                    delay: Fitted::from(&delay),
-                    slew: Fitted::from(&slew),
-                    delay_pure: Fitted::from(&delay_pure),
-                    slew_pure: Fitted::from(&slew_pure),
+                    delay,
+                    slew,
                     fit_points,
                     unseen_points: sweep::grid(&sweep::UNSEEN_SLEWS_PS, &sweep::UNSEEN_LOADS_FF)
                         .iter()
                         .map(|p| [p.slew_ps, p.load_ff])
                         .collect(),
                     worst_unseen_ratio: None,
+                    beside,
                 });
             }
         }
@@ -307,8 +425,11 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
         vdd: corner.vdd,
         temp: corner.temp,
         units: Units { time: "ps".into(), capacitance: "fF".into() },
-        form: FORM.into(),
-        pure_form: PURE_FORM.into(),
+        forms: Forms {
+            pure: PURE_FORM.into(),
+            shielded: SHIELDED_FORM.into(),
+            normalised: NORMALISED_FORM.into(),
+        },
         tau_ps: tau,
         calibration: Calibration {
             cells: calibration_cells,
@@ -320,4 +441,75 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
         pins,
         arcs,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case() -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/params/normalised.toml");
+        std::fs::read_to_string(path).unwrap()
+    }
+
+    fn error_of(text: &str) -> String {
+        format!("{:#}", ParamFile::parse(text).unwrap_err())
+    }
+
+    const ARC: &str = "arc 1 (INVx1_ASAP7_75t_R:A->Y:rise)";
+
+    #[test]
+    fn normalised_arc_reads() {
+        let file = ParamFile::parse(&case()).unwrap();
+        let arc = &file.arcs[0];
+        assert_eq!(arc.delay.model.form(), Form::Normalised);
+        assert_eq!(arc.beside[0].delay.model, Model::Pure { g: 1.06, p: 8.23 });
+
+        // 40 ps into 3 fF: h = 6, t = 2*(0.93*6 + 0.81) = 12.78 ps, 27.7147269979 ps (fit.rs by hand)
+        let delay = arc.delay_ps(file.tau_ps, 40.0, 3.0);
+        assert!((delay - 27.7147269979).abs() < 1e-8, "{delay}");
+    }
+
+    #[test]
+    fn unknown_form_names_the_arc() {
+        let text = case().replacen("form = \"normalised\"", "form = \"nokit\"", 1);
+        let error = error_of(&text);
+        assert!(error.contains(ARC) && error.contains("nokit"), "{error}");
+    }
+
+    #[test]
+    fn missing_coefficient_names_the_arc() {
+        let text = case().replacen("f3 = -2.05\n", "", 1);
+        let error = error_of(&text);
+        assert!(error.contains(ARC) && error.contains("f3"), "{error}");
+
+        let text = case().replacen("f3 = -1.67\n", "", 1);
+        let error = error_of(&text);
+        assert!(error.contains(ARC) && error.contains("f3"), "{error}");
+    }
+
+    #[test]
+    fn coefficient_of_another_form_fails() {
+        let text = case().replacen("f4 = 0.85\n", "f4 = 0.85\na = 0.1\n", 1);
+        let error = error_of(&text);
+        assert!(error.contains(ARC) && error.contains("`a`"), "{error}");
+    }
+
+    #[test]
+    fn garbled_coefficients_fail() {
+        let error = error_of(&case().replacen("f2 = 0.875", "f2 = nan", 1));
+        assert!(error.contains(ARC) && error.contains("not a finite number"), "{error}");
+        let error = error_of(&case().replacen("f2 = 0.875", "f2 = \"0.875\"", 1));
+        assert!(error.contains(ARC), "{error}");
+        let error = error_of(&case().replacen("g = 1.06", "g = inf", 1));
+        assert!(error.contains(ARC) && error.contains("beside"), "{error}");
+        let error = error_of(&case().replacen("cin_ff = 0.5", "cin_ff = 0.0", 1));
+        assert!(error.contains(ARC) && error.contains("input capacitance"), "{error}");
+        let error = error_of(&case().replacen("tau_ps = 2.0", "tau_ps = -2.0", 1));
+        assert!(error.contains("tau_ps"), "{error}");
+        assert!(error_of("corner = ").contains("does not parse"));
+        let text = case();
+        assert!(error_of(&text[..text.find("[[arcs]]").unwrap()]).contains("has no arcs"));
+        assert!(error_of(&text.replace("[[arcs]]", "[[other]]")).contains("arcs is not an array"));
+    }
 }

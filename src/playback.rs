@@ -4,7 +4,7 @@ use crate::cell::CellSpec;
 use crate::edge::{error_over_bound, Edge};
 use crate::flow::{self, JobKind};
 use crate::kit::Corner;
-use crate::params::ParamFile;
+use crate::params::{Fitted, ParamFile};
 use crate::pool;
 use crate::project::Project;
 use crate::sweep::PointSpec;
@@ -97,9 +97,14 @@ pub struct ArcVerdict {
     pub output: String,
     pub output_edge: Edge,
     pub in_library: bool,
+    pub form: String,
     pub worst_ratio: f64,
     pub worst_what: String,
+    pub worst_delay_ratio: f64,
+    pub worst_slew_ratio: f64,
     pub passed: bool,
+    /// Worst unseen error of each fit reported beside the written one.
+    pub beside: Vec<(String, f64)>,
     pub points: Vec<Compared>,
 }
 
@@ -111,6 +116,29 @@ pub struct Report {
     pub arcs: Vec<ArcVerdict>,
     pub failures: Vec<String>,
     pub passed: bool,
+}
+
+/// Model against simulation at one point, by the evaluation that the Liberty tables use too.
+pub fn compare_point(
+    delay: &Fitted,
+    slew: &Fitted,
+    cin: f64,
+    tau: f64,
+    (slew_ps, load_ff): (f64, f64),
+    (simulated_delay, simulated_slew): (f64, f64),
+) -> Compared {
+    let model_delay = delay.model.evaluate(tau, cin, slew_ps, load_ff);
+    let model_slew = slew.model.evaluate(tau, cin, slew_ps, load_ff);
+    Compared {
+        slew_ps,
+        load_ff,
+        simulated_delay_ps: simulated_delay,
+        model_delay_ps: model_delay,
+        simulated_slew_ps: simulated_slew,
+        model_slew_ps: model_slew,
+        delay_ratio: error_over_bound(simulated_delay, model_delay),
+        slew_ratio: error_over_bound(simulated_slew, model_slew),
+    }
 }
 
 /// Compares one arc edge; the worst point names the greatest error over the bound.
@@ -225,21 +253,28 @@ pub fn playback(
                     .iter()
                     .find(|e| e.output_edge == edge)
                     .ok_or_else(|| anyhow!("{cell} at {corner}: no {edge} edge measured"))?;
-                let model_delay = arc.delay_ps(tau, record.slew_ps, record.load_ff);
-                let model_slew = arc.slew_ps(tau, record.slew_ps, record.load_ff);
-                compared.push(Compared {
-                    slew_ps: record.slew_ps,
-                    load_ff: record.load_ff,
-                    simulated_delay_ps: measured.delay_ps,
-                    model_delay_ps: model_delay,
-                    simulated_slew_ps: measured.slew_ps,
-                    model_slew_ps: model_slew,
-                    delay_ratio: error_over_bound(measured.delay_ps, model_delay),
-                    slew_ratio: error_over_bound(measured.slew_ps, model_slew),
-                });
+                let simulated = (measured.delay_ps, measured.slew_ps);
+                compared.push(compare_point(&arc.delay, &arc.slew, arc.cin_ff, tau, (record.slew_ps, record.load_ff), simulated));
             }
             let (worst, what) = compare(&compared)?;
             arc.worst_unseen_ratio = Some(worst);
+            let worst_of = |ratio: fn(&Compared) -> f64| compared.iter().map(ratio).fold(f64::NEG_INFINITY, f64::max);
+            let (worst_delay, worst_slew) = (worst_of(|c| c.delay_ratio), worst_of(|c| c.slew_ratio));
+
+            // the fits beside, on the same simulated points
+            let mut beside = Vec::new();
+            for other in arc.beside.iter_mut() {
+                let ratios: Vec<Compared> = compared
+                    .iter()
+                    .map(|point| {
+                        let simulated = (point.simulated_delay_ps, point.simulated_slew_ps);
+                        compare_point(&other.delay, &other.slew, arc.cin_ff, tau, (point.slew_ps, point.load_ff), simulated)
+                    })
+                    .collect();
+                let (other_worst, _) = compare(&ratios).with_context(|| format!("{} beside", other.fit))?;
+                other.worst_unseen_ratio = Some(other_worst);
+                beside.push((other.fit.clone(), other_worst));
+            }
             verdicts.push(ArcVerdict {
                 corner: corner.clone(),
                 cell: cell.clone(),
@@ -247,9 +282,13 @@ pub fn playback(
                 output: output.clone(),
                 output_edge: edge,
                 in_library: !pending.cell_left_out(cell, corner),
+                form: arc.delay.model.form().name().into(),
                 worst_ratio: worst,
                 worst_what: what,
+                worst_delay_ratio: worst_delay,
+                worst_slew_ratio: worst_slew,
                 passed: worst <= 1.0,
+                beside,
                 points: compared,
             });
         }

@@ -14,8 +14,11 @@ pub const COMMAND: Command = Command {
     help: "\
 Reads the measurements that `aleff characterise` stored. The calibration inverters always take
 part, whichever cells are named. Tau comes from the inverters with g = 1 and a parasitic delay
-for each, then every arc edge gets the full and the pure logical-effort form for its delay and
-its output slew. The worst fit of each arc is printed in units of the bound max(5 %, 2 ps).
+for each, on their 5 and 20 ps rows. Then every arc edge gets the form its cell file names for
+its delay and its output slew: shielded for the sequential arcs, normalised for the inverters.
+The fits beside it (pure, and for a normalised arc the shielded form and the start of its fit)
+are kept in the parameter file. The worst fit of each is printed in units of the bound
+max(5 %, 2 ps).
 ",
     run,
 };
@@ -38,14 +41,20 @@ fn print_fit(corner: &str, file: &ParamFile) {
         corner, file.tau_ps, file.calibration.worst_fit_ratio, file.calibration.parasitics
     );
     for arc in &file.arcs {
+        let beside: Vec<String> = arc
+            .beside
+            .iter()
+            .map(|b| format!("{} {:.2}", b.fit, b.delay.worst_fit_ratio))
+            .collect();
         println!(
-            "  {:<40} g {:>8.4} p {:>8.4} worst fit {:.2} (pure {:.2}), slew worst fit {:.2}",
+            "  {:<40} {:<10} g {:>8.4} p {:>8.4} worst fit {:.2}, slew {:.2} (beside: {})",
             arc.id(),
-            arc.delay.g,
-            arc.delay.p,
+            arc.delay.model.form().name(),
+            arc.delay.g(),
+            arc.delay.p(),
             arc.delay.worst_fit_ratio,
-            arc.delay_pure.worst_fit_ratio,
-            arc.slew.worst_fit_ratio
+            arc.slew.worst_fit_ratio,
+            beside.join(", ")
         );
     }
 }

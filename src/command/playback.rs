@@ -19,7 +19,8 @@ pub const COMMAND: Command = Command {
     help: "\
 Every arc is simulated at the unseen points of its parameter file, which the fit never saw,
 and at any extra points given for it. Each arc edge's worst error over the bound max(5 %, 2 ps)
-is written back to the parameter file as worst_unseen_ratio, and the whole comparison goes to
+is written back to the parameter file as worst_unseen_ratio, with that of each fit kept beside
+it, and the whole comparison goes to
 build/checks/playback.json. A miss above the bound fails when its cell is in the library, and a
 cell that signoff/pending leaves out but that passes every point fails too, so that its row is
 removed. Each [[point]] of a points file gives cell, related, output, slew_ps and load_ff.
@@ -28,18 +29,28 @@ removed. Each [[point]] of a points file gives cell, related, output, slew_ps an
 };
 
 fn print_report(report: &Report) {
-    println!("{:<8} {:<22} {:<10} {:<5} {:>7}  {}", "corner", "cell", "arc", "edge", "worst", "where");
+    println!(
+        "{:<8} {:<22} {:<10} {:<5} {:<10} {:>7} {:>7} {:>7}  {}",
+        "corner", "cell", "arc", "edge", "form", "worst", "delay", "slew", "where"
+    );
     for verdict in &report.arcs {
         println!(
-            "{:<8} {:<22} {:<10} {:<5} {:>7.3}  {}{}",
+            "{:<8} {:<22} {:<10} {:<5} {:<10} {:>7.3} {:>7.3} {:>7.3}  {}{}",
             verdict.corner,
             verdict.cell,
             format!("{}->{}", verdict.related, verdict.output),
             verdict.output_edge.as_str(),
+            verdict.form,
             verdict.worst_ratio,
+            verdict.worst_delay_ratio,
+            verdict.worst_slew_ratio,
             verdict.worst_what,
             if verdict.in_library { "" } else { " (left out of the library)" }
         );
+        if verdict.form != "shielded" {
+            let beside: Vec<String> = verdict.beside.iter().map(|(fit, worst)| format!("{fit} {worst:.3}")).collect();
+            println!("{:<57} beside: {}", "", beside.join(", "));
+        }
     }
 }
 

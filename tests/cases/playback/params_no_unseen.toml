@@ -4,13 +4,16 @@ corner = "tt"
 process = "tt"
 vdd = 0.7
 temp = 25.0
-form = "tau*(g*h + p) + a*s + b*sqrt(tau*s) + c*tau*sqrt(h), h = C/Cin"
-pure_form = "tau*(g*h + p), h = C/Cin"
 tau_ps = 2.0
 
 [units]
 time = "ps"
 capacitance = "fF"
+
+[forms]
+pure = "tau*(g*h + p), h = C/Cin"
+shielded = "tau*(g*h + p) + a*s + b*sqrt(tau*s) + c*tau*sqrt(h), h = C/Cin"
+normalised = "t*(1 + G(s/t)), t = tau*(g*h + p), G(x) = f1*x + f2*sqrt(x) + f3*x/(1 + x) + f4*ln(1 + x), h = C/Cin"
 
 [calibration]
 cells = ["TINY_ASAP7_75t_R"]
@@ -39,7 +42,7 @@ fit_points = [[5.0, 0.72, 6.0, 9.0]]
 unseen_points = [[10.0, 1.44]]
 
 [arcs.delay]
-form = "full"
+form = "shielded"
 g = 1.0
 p = 2.5
 a = 0.0
@@ -48,7 +51,7 @@ c = 0.0
 worst_fit_ratio = 0.5
 
 [arcs.slew]
-form = "full"
+form = "shielded"
 g = 2.0
 p = 1.0
 a = 0.0
@@ -56,22 +59,19 @@ b = 0.0
 c = 0.0
 worst_fit_ratio = 0.5
 
-[arcs.delay_pure]
+[[arcs.beside]]
+fit = "pure"
+
+[arcs.beside.delay]
 form = "pure"
 g = 1.0
 p = 2.5
-a = 0.0
-b = 0.0
-c = 0.0
 worst_fit_ratio = 0.5
 
-[arcs.slew_pure]
+[arcs.beside.slew]
 form = "pure"
 g = 2.0
 p = 1.0
-a = 0.0
-b = 0.0
-c = 0.0
 worst_fit_ratio = 0.5
 
 [[arcs]]
@@ -87,7 +87,7 @@ fit_points = [[5.0, 0.72, 5.0, 8.0]]
 unseen_points = []
 
 [arcs.delay]
-form = "full"
+form = "shielded"
 g = 1.0
 p = 2.0
 a = 0.0
@@ -96,7 +96,7 @@ c = 0.0
 worst_fit_ratio = 0.5
 
 [arcs.slew]
-form = "full"
+form = "shielded"
 g = 2.0
 p = 1.0
 a = 0.0
@@ -104,20 +104,17 @@ b = 0.0
 c = 0.0
 worst_fit_ratio = 0.5
 
-[arcs.delay_pure]
+[[arcs.beside]]
+fit = "pure"
+
+[arcs.beside.delay]
 form = "pure"
 g = 1.0
 p = 2.0
-a = 0.0
-b = 0.0
-c = 0.0
 worst_fit_ratio = 0.5
 
-[arcs.slew_pure]
+[arcs.beside.slew]
 form = "pure"
 g = 2.0
 p = 1.0
-a = 0.0
-b = 0.0
-c = 0.0
 worst_fit_ratio = 0.5
