@@ -135,8 +135,51 @@ Findings
        no release could be cut.
      - The inverters use delay = t (1 + G(s / t)) with t = tau (g h + p) per edge, and slew the
        same way with its own step line. The parameter file names each arc's form.
-     - Not built yet: the normalised form. Both inverters stand on the pending list at every
-       corner with their measured error.
+     - ``fit::tests::normalised_*``, ``params::tests``, ``library::tests::normalised_table_off_the_grid``
+       and ``playback_and_table_agree_on_a_normalised_arc``; ``aleff playback`` and signoff's arcs
+       items for both inverters at every corner. Closed: both are in every corner's library, with
+       a worst unseen error of 0.42 of the bound (CI on a clean clone at commit 9c6e7e0,
+       2026-12-22). The fit of the form is DR-15.
+   * - DR-15
+     - high
+     - The third review (below) and our own playback: with g and p taken from the line through
+       the 5 and 20 ps rows alone, and f1 to f4 fitted with that line held, the inverters miss
+       the unseen points by 1.31 to 2.13 times the bound (INVx1) and 2.54 to 3.03 (INVx4). At
+       small loads the 20 ps row is no step input (INVx4 rising at tt, 0.72 fF: 4.01 ps at 5 ps
+       and 7.22 ps at 20 ps), so the line puts t at 6.17 ps, above the 5 ps delay itself.
+     - g, p and f1 to f4 of each inverter edge are fitted together on the 4 by 4 fit set, by
+       weighted nonlinear least squares (Levenberg-Marquardt, at most 200 iterations) that starts
+       from that line. t is the form's value at zero input slew. The start is kept beside the fit
+       in the parameter file with its own worst unseen error. The tau calibration is unchanged.
+     - ``fit::tests::normalised_inverter_at_tt`` (the review's own solver gave the same g and p),
+       ``normalised_same_least_from_another_start``, ``normalised_jacobian_against_differences``
+       and ``normalised_iteration_limit``; the ``normalised_fast_rows`` figures of
+       ``aleff playback``. Closed.
+   * - DR-16
+     - medium
+     - The fitted t is not the step-input delay. Batch ngspice runs of the third review with
+       0.25 ps ramps on INVx4 rising at tt gave 2.82, 5.13, 14.00 and 49.34 ps at 0.72, 2.88,
+       11.52 and 46.08 fF, where t is 1.56, 3.37, 10.61 and 39.56 ps, so the model at 0.25 ps
+       misses by 2.5 times the bound. g also trades against the square-root term (correlation
+       -0.96), and INVx4's rising g runs from 0.76 to 1.06 over the seven corners.
+     - The inverters' g and p are fit values of their form, reported as such, and stay out of
+       the drift figures and the frozen and joint comparisons of the report. The Liberty tables
+       start at 5 ps, where the fit holds. A 0.25 ps row in the inverters' fit (56 more runs)
+       brought g near the step-input slope on four arcs of the review, and has not been tried on
+       the other 24.
+     - Open: pending row ``open:inverter_step_delay``.
+   * - DR-17
+     - low
+     - The normalised models dip slightly inside the grid. Output slew falls by up to 0.23 ps as
+       input slew rises on the flat part at large loads, and the delay of INVx4 falling at ff
+       drops 0.14 ps from 250 to 320 ps. Past the grid f1 < 0 can take the delay to zero, at
+       816 ps into 0.3 fF for that arc.
+     - Kept. The dips are under 0.1 % of the value, and tables hold model values only on the
+       template grid and its refined points (5 to 320 ps), beyond which STA extrapolates the
+       table and not the model. The evaluation refuses t <= 0 and gives NaN, which the table
+       writer and playback reject. It does not refuse slews outside the fit set, because
+       playback must be able to compare any point a user asks for.
+     - ``fit::tests::normalised_without_positive_step_is_nan``. Closed.
 
 Second review
 -------------
@@ -157,3 +200,40 @@ The second case is DR-14. ``aleff playback`` at commit 201a1be (2026-12-22) meas
 inverters' worst unseen error at 3.96 to 4.92 times the bound for INVx1 and 5.35 to 6.20 for
 INVx4, every corner's worst at 226 ps. The form that is to pass has not been built, and the rows
 stay on the pending list until it is.
+
+Third review
+------------
+
+The fit of the normalised form was reviewed before it was written, by one reviewer who saw the
+requirements and the plan and worked concrete cases through three readings of the plan's rule,
+with their own least-squares scripts over our measurements of ``make`` at commit c977f9a and
+their own batch ngspice decks (none of them committed). The findings are DR-15 to DR-17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - How g and p are found
+     - Worst unseen, INVx1 delay / slew
+     - Worst unseen, INVx4 delay / slew
+   * - A
+     - line through the 5 and 20 ps rows, then f1 to f4 with it held
+     - 2.13 / 0.66
+     - 3.03 / 1.07
+   * - B (taken)
+     - all six together on the fit set, from A
+     - 0.42 / 0.42
+     - 0.41 / 0.33
+   * - C
+     - A and the G fit alternated to a fixed point
+     - 0.40 / 0.44
+     - 0.52 / 0.29
+
+The figures are the worst over all seven corners and both edges. Rows A and C come from the
+scripts that prepared the proposal, and the review reproduced A on the two cases it worked
+through (INVx4 rising at tt and INVx1 falling at ss). Reading B started from A and
+from g = p = 1 with G = 0 reached the same solution to 3e-9 on all 56 fits, and 1679 of 1680
+random starts reached it too. The one that did not stalled where g h + p <= 0, which the fit
+refuses, so we always start from A. Reading C needed 120 to 1195 alternations and gained nothing.
+Our playback of B at commit 9c6e7e0 agrees with the review's figures: the worst delay errors are
+0.419 (INVx1) and 0.405 (INVx4), the worst slew errors 0.423 and 0.329.

@@ -153,7 +153,7 @@ impl ArcParams {
             .into_iter()
             .chain(self.beside.iter().flat_map(|b| [("delay beside", &b.delay), ("slew beside", &b.slew)]));
         for (what, fitted) in fits {
-            fitted.check().with_context(|| format!("{what}"))?;
+            fitted.check().context(what)?;
         }
         ensure!(
             self.cin_ff.is_finite() && self.cin_ff > 0.0,
@@ -215,7 +215,11 @@ impl ParamFile {
             arc.check().with_context(|| name.clone())?;
             file.arcs.push(arc);
         }
-        ensure!(tau_ok(file.tau_ps), "tau_ps {} is not a positive number", file.tau_ps);
+        ensure!(
+            file.tau_ps.is_finite() && file.tau_ps > 0.0,
+            "tau_ps {} is not a positive number",
+            file.tau_ps
+        );
         Ok(file)
     }
 
@@ -266,10 +270,6 @@ fn edge_value(record: &PointRecord, output_edge: Edge) -> Result<(f64, f64)> {
         .find(|e| e.output_edge == output_edge)
         .ok_or_else(|| anyhow!("point {} ps, {} fF has no {output_edge} edge", record.slew_ps, record.load_ff))?;
     Ok((edge.delay_ps, edge.slew_ps))
-}
-
-fn tau_ok(tau: f64) -> bool {
-    tau.is_finite() && tau > 0.0
 }
 
 fn input_edge_of(record: &PointRecord, output_edge: Edge) -> Result<Edge> {
@@ -470,29 +470,26 @@ mod tests {
         assert!((delay - 27.7147269979).abs() < 1e-8, "{delay}");
     }
 
+    // the case with one edit must fail, naming the arc and `word`
+    fn fails_naming(from: &str, to: &str, word: &str) {
+        let error = error_of(&case().replacen(from, to, 1));
+        assert!(error.contains(ARC) && error.contains(word), "{error}");
+    }
+
     #[test]
     fn unknown_form_names_the_arc() {
-        let text = case().replacen("form = \"normalised\"", "form = \"nokit\"", 1);
-        let error = error_of(&text);
-        assert!(error.contains(ARC) && error.contains("nokit"), "{error}");
+        fails_naming("form = \"normalised\"", "form = \"nokit\"", "nokit");
     }
 
     #[test]
     fn missing_coefficient_names_the_arc() {
-        let text = case().replacen("f3 = -2.05\n", "", 1);
-        let error = error_of(&text);
-        assert!(error.contains(ARC) && error.contains("f3"), "{error}");
-
-        let text = case().replacen("f3 = -1.67\n", "", 1);
-        let error = error_of(&text);
-        assert!(error.contains(ARC) && error.contains("f3"), "{error}");
+        fails_naming("f3 = -2.05\n", "", "f3");
+        fails_naming("f3 = -1.67\n", "", "f3");
     }
 
     #[test]
     fn coefficient_of_another_form_fails() {
-        let text = case().replacen("f4 = 0.85\n", "f4 = 0.85\na = 0.1\n", 1);
-        let error = error_of(&text);
-        assert!(error.contains(ARC) && error.contains("`a`"), "{error}");
+        fails_naming("f4 = 0.85\n", "f4 = 0.85\na = 0.1\n", "`a`");
     }
 
     #[test]

@@ -19,11 +19,12 @@ pub const COMMAND: Command = Command {
     help: "\
 Every arc is simulated at the unseen points of its parameter file, which the fit never saw,
 and at any extra points given for it. Each arc edge's worst error over the bound max(5 %, 2 ps)
-is written back to the parameter file as worst_unseen_ratio, with that of each fit kept beside
-it, and the whole comparison goes to
-build/checks/playback.json. A miss above the bound fails when its cell is in the library, and a
-cell that signoff/pending leaves out but that passes every point fails too, so that its row is
-removed. Each [[point]] of a points file gives cell, related, output, slew_ps and load_ff.
+is written back to the parameter file as worst_unseen_ratio, and so is that of each fit kept
+beside it. The whole comparison goes to build/checks/playback.json, and the table printed
+gives the worst delay and slew error of every arc edge, with the fits beside for an inverter.
+A miss above the bound fails when its cell is in the library, and a cell that signoff/pending
+leaves out but that passes every point fails too, so that its row is removed. Each [[point]]
+of a points file gives cell, related, output, slew_ps and load_ff.
 ",
     run,
 };

@@ -2,7 +2,7 @@
 
 aleff characterises ASAP7 sequential cells with ngspice and asks whether a logical-effort description holds across corners: one tau per corner, with g and p of each clock-to-output arc fixed. It drives libngspice through its own FFI, fits `tau(g·h + p)` plus slew terms to each arc, and writes per corner a parameter file and a Liberty library that OpenSTA and Yosys read.
 
-The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff and ss as shipped, and tt at 0.60 V, 0.80 V, -40 C and 125 C. Cells built so far are INVx1 and INVx4 (the calibration inverters) and DFFHQNx1.
+The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff and ss as shipped, and tt at 0.60 V, 0.80 V, -40 C and 125 C. Cells built so far are INVx1 and INVx4 (the calibration inverters) and DFFHQNx1, and all three are in the library at every corner.
 
 ## Commands
 
@@ -49,11 +49,21 @@ tau is fitted per corner from INVx1 and INVx4 together on their 5 and 20 ps rows
 
     delay = tau(g·h + p) + a·s + b·sqrt(tau·s) + c·tau·sqrt(h),   h = C / Cin(CLK)
 
-weighted by 1 / max(5 %, 2 ps), and the pure form `tau(g·h + p)` is fitted beside it. `aleff playback` simulates the unseen points afresh and fails when any arc written to a library misses max(5 %, 2 ps). A cell whose arcs miss is left out of that corner's library and stands on `signoff/pending` with its measured error.
+weighted by 1 / max(5 %, 2 ps), and the pure form `tau(g·h + p)` is fitted beside it. Output slew gets the same form with its own coefficients. We call this form `shielded`, because the cell's internal stages keep the input ramp away from its output stage.
+
+An inverter's input ramp drives its output stage directly, so its slow-input delay depends on load and the shielded form misses by 4 to 6 times the bound. INVx1 and INVx4 use the `normalised` form instead, for each edge:
+
+    delay = t·(1 + G(s / t)),   t = tau(g·h + p),   G(x) = f1·x + f2·sqrt(x) + f3·x/(1 + x) + f4·ln(1 + x)
+
+G(0) is 0, so t is the form's value at zero input slew. Output slew has its own t and G. The six unknowns are fitted together on the 4 by 4 fit set with the same weights, by Levenberg-Marquardt (at most 200 iterations) from a start that takes g and p from the line through the 5 and 20 ps rows and then f1 to f4 with that line held. That start alone misses the unseen points by up to 3.03 times the bound, because at small loads the 20 ps row is far from a step input. The fitted t is not the inverter's step-input delay either (Design review, DR-15 and DR-16), so the inverters' g and p are fit values of their form. They do not enter tau, which still comes from the calibration above.
+
+Each cell file names the form of its arcs (`form = "normalised"` on the inverters' arc, `shielded` by default). Every arc edge in the parameter file carries its form's name and coefficients, and a list `beside` of the other fits: the pure form, and for an inverter also the shielded form and the start of the normalised fit. `aleff playback` writes the worst unseen error of each, and prints them under every inverter edge. A parameter file with an unknown form, or a form with a coefficient missing or extra, fails to read and names the arc. Playback, the Liberty tables and their refinement all evaluate a model through `fit::Model::evaluate`.
+
+`aleff playback` simulates the unseen points afresh and fails when any arc written to a library misses max(5 %, 2 ps). A cell whose arcs miss is left out of that corner's library and stands on `signoff/pending` with its measured error.
 
 ## Results
 
-From `make` and `aleff playback` at commit 585ba60 (2026-12-22). The CI run on a clean clone at commit 4a138f5 (2026-12-22) gave the same figures, and the same Liberty files byte for byte. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) over delay and slew at the nine unseen points.
+DFFHQNx1 from `make` and `aleff playback` at commit 585ba60 (2026-12-22). The CI runs on a clean clone at commits 4a138f5 and 9c6e7e0 (2026-12-22) gave the same figures. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) over delay and slew at the nine unseen points.
 
 | Corner | tau (ps) | CLK to QN rise g, p | CLK to QN fall g, p | Worst unseen, rise | Worst unseen, fall |
 |---|---|---|---|---|---|
@@ -65,9 +75,30 @@ From `make` and `aleff playback` at commit 585ba60 (2026-12-22). The CI run on a
 | tt_m40c | 1.8577 | 0.6720, 18.513 | 0.5263, 16.946 | 0.290 | 0.338 |
 | tt_125c | 2.2260 | 0.6915, 16.685 | 0.4797, 15.807 | 0.303 | 0.355 |
 
-INVx1 and INVx4 are not in any library yet. Their full-range fit misses the unseen points by 3.96 to 4.92 (INVx1) and 5.35 to 6.20 (INVx4) times the bound, worst at 226 ps, and each corner's figure stands on `signoff/pending`.
+The inverters, from the CI run on a clean clone at commit 9c6e7e0 (2026-12-22). Each cell gives g and p of the delay's step line, then the worst unseen error of delay and of output slew, per output edge.
 
-The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.70 times the bound (the plan expected 0.20 to 0.32), with an offset of about 4.4 ps between the two rows. DFFHQNx1 still passes at every corner, so we keep the plan's calibration for now and look at it again with the inverter form.
+| Corner | INVx1 rise g, p | delay / slew | INVx1 fall g, p | delay / slew | INVx4 rise g, p | delay / slew | INVx4 fall g, p | delay / slew |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.9322, 0.8093 | 0.249 / 0.223 | 0.7950, 0.6772 | 0.284 / 0.105 | 0.9257, 0.4717 | 0.301 / 0.191 | 0.7618, 0.3884 | 0.289 / 0.096 |
+| ff | 0.9094, 0.6484 | 0.250 / 0.080 | 0.8347, 0.5800 | 0.242 / 0.083 | 0.9172, 0.4183 | 0.195 / 0.029 | 0.8008, 0.3716 | 0.201 / 0.084 |
+| ss | 1.0102, 1.0470 | 0.241 / 0.423 | 0.7984, 0.8248 | 0.230 / 0.265 | 0.9736, 0.5910 | 0.361 / 0.208 | 0.7621, 0.4467 | 0.359 / 0.199 |
+| tt_0p60v | 0.9560, 0.9693 | 0.419 / 0.416 | 0.7729, 0.7732 | 0.333 / 0.282 | 0.7592, 0.4435 | 0.405 / 0.329 | 0.6369, 0.3563 | 0.377 / 0.281 |
+| tt_0p80v | 0.9586, 0.7646 | 0.190 / 0.096 | 0.8454, 0.6603 | 0.211 / 0.067 | 0.9888, 0.4831 | 0.234 / 0.034 | 0.8314, 0.4144 | 0.235 / 0.111 |
+| tt_m40c | 0.8795, 0.7508 | 0.321 / 0.317 | 0.7888, 0.6598 | 0.325 / 0.138 | 0.7846, 0.3919 | 0.300 / 0.259 | 0.7016, 0.3511 | 0.292 / 0.123 |
+| tt_125c | 0.9948, 0.8783 | 0.176 / 0.100 | 0.8111, 0.7019 | 0.226 / 0.075 | 1.0573, 0.5503 | 0.293 / 0.129 | 0.8245, 0.4309 | 0.289 / 0.093 |
+
+f1 to f4 of the delay at tt:
+
+| Edge | f1 | f2 | f3 | f4 |
+|---|---|---|---|---|
+| INVx1 rise | -0.0103 | 0.8751 | -2.0454 | 0.8521 |
+| INVx1 fall | -0.0171 | 0.9841 | -2.0362 | 0.7210 |
+| INVx4 rise | -0.0249 | 1.3022 | -2.0299 | 0.4265 |
+| INVx4 fall | -0.0322 | 1.4558 | -1.9706 | 0.2291 |
+
+Beside the written fit, the same run gives these worst unseen errors over all corners and edges: the shielded form 3.89 to 4.93 (INVx1) and 5.21 to 6.20 (INVx4), and the start of the normalised fit 1.31 to 2.13 and 2.54 to 3.03. With both inverters in the library, signoff's kit medians are 3.49 % at tt, 2.98 % at ff and 4.03 % at ss, and its arcs items pass 196 of 196.
+
+The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.70 times the bound (the plan expected 0.20 to 0.32), with an offset of about 4.4 ps between the two rows. DFFHQNx1 and both inverters still pass at every corner, so we keep the plan's calibration.
 
 `make bench` at commit 4a138f5 (2026-12-22): 14484 kB resident at the 10th point and 14644 kB at the 50th (+1.1 %), 0.586 CPU seconds per point. At commit 585ba60 the same bench gave 14504 and 14636 kB and 1.208 CPU seconds per point.
 
