@@ -284,15 +284,14 @@ pub fn fit_normalised(points: &[Point], tau: f64, cin: f64, fast_slews: &[f64]) 
     let mut rows = Vec::with_capacity(points.len() * 4);
     let mut targets = Vec::with_capacity(points.len());
     for point in points {
+        // with G = 0 the model is t, and the f1 to f4 columns of its derivative are those of G
         let t = tau * (g * point.load / cin + p);
-        ensure!(
-            t > 0.0,
-            "the step line on the fast rows gives t = {t} ps at {} fF, which is not positive",
-            point.load
-        );
-        let x = point.slew / t;
+        let row = normalised_row(&[g, p, 0.0, 0.0, 0.0, 0.0], tau, point.load / cin, point.slew)
+            .with_context(|| {
+                format!("the step line on the fast rows gives t = {t} ps at {} fF, which is not positive", point.load)
+            })?;
         let weight = 1.0 / bound_ps(point.value);
-        rows.extend([t * x, t * x.sqrt(), t * x / (1.0 + x), t * x.ln_1p()].map(|column| column * weight));
+        rows.extend(row[2..].iter().map(|column| column * weight));
         targets.push((point.value - t) * weight);
     }
     let shape = solve(
@@ -356,8 +355,9 @@ fn levenberg_marquardt(points: &[Point], tau: f64, cin: f64, start: [f64; 6], li
     };
 
     // the unknowns must be told apart at the least
-    let jacobian = normalised_jacobian(x.as_slice(), points, tau, cin)?;
-    check_rank(scaled_singular_values(jacobian).as_slice()).context("normalised form")?;
+    let mut jacobian = normalised_jacobian(x.as_slice(), points, tau, cin)?;
+    scale_columns(&mut jacobian);
+    check_rank(jacobian.svd(false, false).singular_values.as_slice()).context("normalised form")?;
     Ok((x.as_slice().to_vec(), iterations))
 }
 
@@ -388,14 +388,23 @@ fn damped_step(jacobian: &DMatrix<f64>, residuals: &DVector<f64>, damping: f64) 
     solve(stacked, targets)
 }
 
-fn scaled_singular_values(mut matrix: DMatrix<f64>) -> DVector<f64> {
-    for mut column in matrix.column_iter_mut() {
-        let norm = column.norm();
-        if norm > 0.0 {
-            column /= norm;
-        }
+/// Scales every nonzero column to unit length and returns the scales.
+fn scale_columns(matrix: &mut DMatrix<f64>) -> Vec<f64> {
+    let scales: Vec<f64> = matrix
+        .column_iter()
+        .map(|column| {
+            let norm = column.norm();
+            if norm > 0.0 {
+                norm
+            } else {
+                1.0
+            }
+        })
+        .collect();
+    for (mut column, scale) in matrix.column_iter_mut().zip(&scales) {
+        column /= *scale;
     }
-    matrix.svd(false, false).singular_values
+    scales
 }
 
 /// Fits one tau shared by every inverter and one parasitic delay per inverter, with g = 1.
@@ -515,21 +524,7 @@ fn check_point(point: &Point) -> Result<()> {
 /// Least squares by SVD. Columns are scaled to unit length first, so the rank test does
 /// not depend on the units of each unknown.
 fn solve(mut matrix: DMatrix<f64>, targets: DVector<f64>) -> Result<DVector<f64>> {
-    let scales: Vec<f64> = matrix
-        .column_iter()
-        .map(|column| {
-            let norm = column.norm();
-            if norm > 0.0 {
-                norm
-            } else {
-                1.0
-            }
-        })
-        .collect();
-    for (mut column, scale) in matrix.column_iter_mut().zip(&scales) {
-        column /= *scale;
-    }
-
+    let scales = scale_columns(&mut matrix);
     let svd = matrix.clone().svd(true, true);
     check_rank(svd.singular_values.as_slice())?;
 
