@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 
 pub const TIMING_TYPES: [&str; 3] = ["rising_edge", "falling_edge", "combinational"];
 pub const TIMING_SENSES: [&str; 3] = ["positive_unate", "negative_unate", "non_unate"];
-pub const STIMULI: [&str; 2] = ["flop", "inverter"];
+pub const STIMULI: [&str; 4] = ["flop", "latch", "transparent", "inverter"];
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -18,6 +18,9 @@ pub struct CellSpec {
     pub deck: String,
     #[serde(default)]
     pub calibration: bool,
+    /// Factor on the template's loads, and on the fit and unseen loads, for a stronger output
+    #[serde(default = "unit_scale")]
+    pub load_scale: f64,
     #[serde(rename = "pin")]
     pub pins: Vec<PinSpec>,
     #[serde(default)]
@@ -73,6 +76,10 @@ pub struct ArcSpec {
     pub form: Form,
 }
 
+fn unit_scale() -> f64 {
+    1.0
+}
+
 fn shielded() -> Form {
     Form::Shielded
 }
@@ -84,6 +91,11 @@ impl ArcSpec {
 }
 
 impl CellSpec {
+    /// Loads of the cell's own grid from a list for a cell of unit drive.
+    pub fn scaled_loads(&self, loads: &[f64]) -> Vec<f64> {
+        loads.iter().map(|load| load * self.load_scale).collect()
+    }
+
     pub fn pin(&self, name: &str) -> Option<&PinSpec> {
         self.pins.iter().find(|pin| pin.name == name)
     }
@@ -125,6 +137,9 @@ impl CellSpec {
     pub fn validate(&self) -> Result<()> {
         if self.pins.is_empty() {
             bail!("cell {} has no pins", self.name);
+        }
+        if !(self.load_scale.is_finite() && self.load_scale > 0.0) {
+            bail!("cell {}: load_scale {} is not a positive number", self.name, self.load_scale);
         }
         for pin in &self.pins {
             if pin.direction != "input" && pin.direction != "output" {
@@ -232,7 +247,14 @@ mod tests {
     #[test]
     fn shipped_cells_parse() {
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
-        for cell in ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"] {
+        for cell in [
+            "INVx1_ASAP7_75t_R",
+            "INVx4_ASAP7_75t_R",
+            "DFFHQNx1_ASAP7_75t_R",
+            "DFFHQNx3_ASAP7_75t_R",
+            "DHLx2_ASAP7_75t_R",
+            "DLLx1_ASAP7_75t_R",
+        ] {
             let spec = load(&dir, cell).unwrap();
             assert_eq!(spec.name, cell);
         }
@@ -285,6 +307,26 @@ mod tests {
     #[test]
     fn garbled_file_fails() {
         let error = case("garbled.toml").unwrap_err();
+        assert!(format!("{error:#}").contains("is not valid"), "{error:#}");
+    }
+
+    #[test]
+    fn wider_cells_scale_the_loads() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        let template = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
+        let x3 = load(&root, "DFFHQNx3_ASAP7_75t_R").unwrap();
+        assert_eq!(x3.scaled_loads(&template), [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]);
+        assert_eq!(load(&root, "DLLx1_ASAP7_75t_R").unwrap().scaled_loads(&template), template);
+    }
+
+    #[test]
+    fn bad_load_scale_fails() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/DFFHQNx3_ASAP7_75t_R.toml")).unwrap();
+        for bad in ["0.0", "-2.0", "nan", "inf"] {
+            let error = parse(&text.replace("load_scale = 2.0", &format!("load_scale = {bad}")), Path::new("x.toml")).unwrap_err();
+            assert!(format!("{error:#}").contains("load_scale"), "{bad}: {error:#}");
+        }
+        let error = parse(&text.replace("load_scale = 2.0", "load_scale = \"two\""), Path::new("x.toml")).unwrap_err();
         assert!(format!("{error:#}").contains("is not valid"), "{error:#}");
     }
 }

@@ -2,6 +2,7 @@
 
 use crate::cell::CellSpec;
 use crate::deck;
+use crate::edge::Edge;
 use crate::kit::{self, Corner, KitHeader};
 use crate::params::{ArcMeasurements, CellMeasurements, PinCapacitance as MeasuredCapacitance};
 use crate::pool;
@@ -125,27 +126,59 @@ fn nodes(netlist: &Path, cell: &str) -> Result<Vec<String>> {
     Ok(deck::subckt_ports(&text, cell)?.iter().map(|p| p.to_lowercase()).collect())
 }
 
+/// Whether an output of a sequential cell gives the inverted state.
+fn output_inverts(spec: &CellSpec, output: &str, iq: &str, iqn: &str) -> Result<bool> {
+    let function = spec
+        .pin(output)
+        .and_then(|p| p.function.clone())
+        .ok_or_else(|| anyhow!("{}: output {output} has no function", spec.name))?;
+    if function == iqn {
+        Ok(true)
+    } else if function == iq {
+        Ok(false)
+    } else {
+        bail!("{}: output {output} function {function} is neither {iq} nor {iqn}", spec.name)
+    }
+}
+
 fn stimulus(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Stimulus> {
     match arc.stimulus.as_str() {
         "flop" => {
             let ff = spec.ff.as_ref().ok_or_else(|| anyhow!("{}: a flop stimulus needs an ff group", spec.name))?;
-            let function = spec
-                .pin(&arc.output)
-                .and_then(|p| p.function.clone())
-                .ok_or_else(|| anyhow!("{}: output {} has no function", spec.name, arc.output))?;
-            let inverting = if function == ff.iqn {
-                true
-            } else if function == ff.iq {
-                false
-            } else {
-                bail!("{}: output {} function {function} is neither {} nor {}", spec.name, arc.output, ff.iq, ff.iqn);
-            };
+            let inverting = output_inverts(spec, &arc.output, &ff.iq, &ff.iqn)?;
             Ok(Stimulus::Flop {
                 clock: arc.related.clone(),
                 data: ff.next_state.clone(),
                 output: arc.output.clone(),
                 inverting,
             })
+        }
+        "latch" | "transparent" => {
+            let latch = spec.latch.as_ref().ok_or_else(|| anyhow!("{}: a {} stimulus needs a latch group", spec.name, arc.stimulus))?;
+            let (clock, enable_high) = match latch.enable.strip_prefix('!') {
+                Some(pin) => (pin.to_string(), false),
+                None => (latch.enable.clone(), true),
+            };
+            if spec.pin(&clock).is_none() || spec.pin(&latch.data_in).is_none() {
+                bail!("{}: latch enable {} and data_in {} must each name one pin", spec.name, latch.enable, latch.data_in);
+            }
+            let inverting = output_inverts(spec, &arc.output, &latch.iq, &latch.iqn)?;
+            if arc.stimulus == "latch" {
+                if arc.related != clock {
+                    bail!("{}: latch arc {} must start at the enable pin {clock}", spec.name, arc.id());
+                }
+                let (opening, timing_type) =
+                    if enable_high { (Edge::Rise, "rising_edge") } else { (Edge::Fall, "falling_edge") };
+                if arc.timing_type.as_deref() != Some(timing_type) {
+                    bail!("{}: latch arc {} opens on {opening} of {clock}, so its timing_type is {timing_type}", spec.name, arc.id());
+                }
+                Ok(Stimulus::Latch { clock, data: latch.data_in.clone(), output: arc.output.clone(), inverting, opening })
+            } else {
+                if arc.related != latch.data_in {
+                    bail!("{}: transparent arc {} must start at data_in {}", spec.name, arc.id(), latch.data_in);
+                }
+                Ok(Stimulus::Transparent { clock, data: latch.data_in.clone(), output: arc.output.clone(), inverting, enable_high })
+            }
         }
         "inverter" => Ok(Stimulus::Inverter { input: arc.related.clone(), output: arc.output.clone() }),
         other => bail!("{}: unknown stimulus {other}", spec.name),
@@ -198,7 +231,7 @@ pub fn corner_jobs(
                 context! {
                     cell => spec.name, corner => corner.name, model_card => prepared.model_card,
                     netlist => netlist, temp => corner.temp, vdd => corner.vdd,
-                    nodes => nodes.join(" "), output => arc.output.to_lowercase(),
+                    nodes => nodes.join(" "), output => arc.output.to_lowercase(), related => arc.related,
                 },
             )?;
             let deck_path = run_dir.join("deck.sp");
@@ -251,7 +284,8 @@ pub fn characterise(project: &Project, corners: &[Corner], cells: &[CellSpec], w
     let mut kinds = Vec::new();
     let mut jobs = Vec::new();
     for (corner, prepared) in corners.iter().zip(&prepared) {
-        let fit_set = |_: &CellSpec, _: &crate::cell::ArcSpec| sweep::grid(&sweep::FIT_SLEWS_PS, &sweep::FIT_LOADS_FF);
+        let fit_set =
+            |spec: &CellSpec, _: &crate::cell::ArcSpec| sweep::grid(&sweep::FIT_SLEWS_PS, &spec.scaled_loads(&sweep::FIT_LOADS_FF));
         for (kind, job) in corner_jobs(project, "characterise", corner, cells, prepared, &fit_set, true)? {
             kinds.push(kind);
             jobs.push(job);
@@ -395,6 +429,38 @@ mod tests {
 
     fn tt_and_ff(project: &Project) -> Vec<Corner> {
         project.corners(&["tt".to_string(), "ff".to_string()]).unwrap()
+    }
+
+    fn shipped(cell: &str) -> CellSpec {
+        crate::cell::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells"), cell).unwrap()
+    }
+
+    #[test]
+    fn latch_stimuli_follow_the_enable() {
+        let high = shipped("DHLx2_ASAP7_75t_R");
+        let low = shipped("DLLx1_ASAP7_75t_R");
+        let Stimulus::Latch { opening, inverting, .. } = stimulus(&high, &high.arcs[0]).unwrap() else { panic!() };
+        assert_eq!((opening, inverting), (Edge::Rise, false));
+        let Stimulus::Latch { opening, .. } = stimulus(&low, &low.arcs[0]).unwrap() else { panic!() };
+        assert_eq!(opening, Edge::Fall);
+        let Stimulus::Transparent { enable_high, clock, .. } = stimulus(&low, &low.arcs[1]).unwrap() else { panic!() };
+        assert_eq!((enable_high, clock.as_str()), (false, "CLK"));
+    }
+
+    #[test]
+    fn latch_arc_of_the_wrong_edge_or_pin_fails() {
+        let mut low = shipped("DLLx1_ASAP7_75t_R");
+        low.arcs[0].timing_type = Some("rising_edge".into());
+        let error = format!("{:#}", stimulus(&low, &low.arcs[0]).unwrap_err());
+        assert!(error.contains("opens on fall of CLK") && error.contains("falling_edge"), "{error}");
+
+        let mut high = shipped("DHLx2_ASAP7_75t_R");
+        high.arcs[1].stimulus = "latch".into();
+        assert!(format!("{:#}", stimulus(&high, &high.arcs[1]).unwrap_err()).contains("must start at the enable pin CLK"));
+        let flop = shipped("DFFHQNx1_ASAP7_75t_R");
+        let mut arc = flop.arcs[0].clone();
+        arc.stimulus = "transparent".into();
+        assert!(format!("{:#}", stimulus(&flop, &arc).unwrap_err()).contains("needs a latch group"));
     }
 
     #[test]

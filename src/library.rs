@@ -51,6 +51,7 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
         let index_2 = template
             .index_2
             .as_ref()
+            .map(|loads| spec.scaled_loads(loads))
             .ok_or_else(|| anyhow!("template {} has no index_2", template.name))?;
 
         let mut pins = Vec::new();
@@ -63,7 +64,10 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
                 None
             };
             let mut timing = Vec::new();
-            for arc in spec.arcs.iter().filter(|a| a.output == pin.name) {
+            let in_library = |arc: &&crate::cell::ArcSpec| {
+                arc.output == pin.name && !pending.arc_left_out(&spec.name, &corner.name, &format!("{}-{}", arc.related, arc.output))
+            };
+            for arc in spec.arcs.iter().filter(in_library) {
                 let edges: Vec<_> = params
                     .arcs
                     .iter()
@@ -79,7 +83,7 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
                 let rise = find(crate::edge::Edge::Rise)?;
                 let fall = find(crate::edge::Edge::Fall)?;
                 let table = |edge: &ArcParams, quantity: Quantity, what: &str| {
-                    arc_table(edge, params.tau_ps, quantity, &template.index_1, index_2)
+                    arc_table(edge, params.tau_ps, quantity, &template.index_1, &index_2)
                         .with_context(|| format!("{} {} {what} at {}", spec.name, arc.id(), corner.name))
                 };
                 timing.push(Timing {

@@ -264,21 +264,13 @@ fn capacitance_for(measurements: &CellMeasurements, pin: &str, edge: Edge) -> Re
 }
 
 fn edge_value(record: &PointRecord, output_edge: Edge) -> Result<(f64, f64)> {
-    let edge = record
-        .edges
-        .iter()
-        .find(|e| e.output_edge == output_edge)
-        .ok_or_else(|| anyhow!("point {} ps, {} fF has no {output_edge} edge", record.slew_ps, record.load_ff))?;
+    let edge = sweep::slowest(&record.edges, output_edge)
+        .with_context(|| format!("point {} ps, {} fF", record.slew_ps, record.load_ff))?;
     Ok((edge.delay_ps, edge.slew_ps))
 }
 
 fn input_edge_of(record: &PointRecord, output_edge: Edge) -> Result<Edge> {
-    record
-        .edges
-        .iter()
-        .find(|e| e.output_edge == output_edge)
-        .map(|e| e.input_edge)
-        .ok_or_else(|| anyhow!("no {output_edge} edge"))
+    Ok(sweep::slowest(&record.edges, output_edge)?.input_edge)
 }
 
 /// Mean of rise and fall delays of an inverter at its calibration rows.
@@ -407,7 +399,7 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
                     delay,
                     slew,
                     fit_points,
-                    unseen_points: sweep::grid(&sweep::UNSEEN_SLEWS_PS, &sweep::UNSEEN_LOADS_FF)
+                    unseen_points: sweep::grid(&sweep::UNSEEN_SLEWS_PS, &spec.scaled_loads(&sweep::UNSEEN_LOADS_FF))
                         .iter()
                         .map(|p| [p.slew_ps, p.load_ff])
                         .collect(),

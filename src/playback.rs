@@ -6,7 +6,7 @@ use crate::flow::{self, JobKind};
 use crate::kit::Corner;
 use crate::params::{Fitted, ParamFile};
 use crate::pool;
-use crate::project::Project;
+use crate::project::{Pending, Project};
 use crate::sweep::PointSpec;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -248,11 +248,8 @@ pub fn playback(
                 .ok_or_else(|| anyhow!("{cell} {related}->{output} {edge} is not in the parameter file of {corner}"))?;
             let mut compared = Vec::new();
             for record in &result.points {
-                let measured = record
-                    .edges
-                    .iter()
-                    .find(|e| e.output_edge == edge)
-                    .ok_or_else(|| anyhow!("{cell} at {corner}: no {edge} edge measured"))?;
+                let measured = crate::sweep::slowest(&record.edges, edge)
+                    .with_context(|| format!("{cell} at {corner}, {} ps, {} fF", record.slew_ps, record.load_ff))?;
                 let simulated = (measured.delay_ps, measured.slew_ps);
                 compared.push(compare_point(&arc.delay, &arc.slew, arc.cin_ff, tau, (record.slew_ps, record.load_ff), simulated));
             }
@@ -281,7 +278,8 @@ pub fn playback(
                 related: related.clone(),
                 output: output.clone(),
                 output_edge: edge,
-                in_library: !pending.cell_left_out(cell, corner),
+                in_library: !pending.cell_left_out(cell, corner)
+                    && !pending.arc_left_out(cell, corner, &format!("{related}-{output}")),
                 form: arc.delay.model.form().name().into(),
                 worst_ratio: worst,
                 worst_what: what,
@@ -297,33 +295,7 @@ pub fn playback(
         params.write(&project.params_file(&params.corner))?;
     }
 
-    // a miss fails when the arc is in the library; a listed cell that now passes needs its row removed
-    let mut failures = Vec::new();
-    for corner in corners {
-        for spec in cells {
-            let arcs: Vec<&ArcVerdict> =
-                verdicts.iter().filter(|v| v.corner == corner.name && v.cell == spec.name).collect();
-            if arcs.is_empty() {
-                continue;
-            }
-            let listed = pending.cell_left_out(&spec.name, &corner.name);
-            for verdict in &arcs {
-                if !verdict.passed && !listed {
-                    failures.push(format!(
-                        "{} {}->{} {} at {}: worst {:.2} of the bound ({}), and the cell is in the library",
-                        verdict.cell, verdict.related, verdict.output, verdict.output_edge, verdict.corner,
-                        verdict.worst_ratio, verdict.worst_what
-                    ));
-                }
-            }
-            if listed && arcs.iter().all(|v| v.passed) {
-                failures.push(format!(
-                    "{} at {} passes every unseen point but is listed as left out; remove its pending row",
-                    spec.name, corner.name
-                ));
-            }
-        }
-    }
+    let failures = judge(&verdicts, corners, cells, &pending);
 
     Ok(Report {
         check: "playback".into(),
@@ -333,6 +305,46 @@ pub fn playback(
         arcs: verdicts,
         failures,
     })
+}
+
+/// Failures of a playback run: a miss of an arc in the library, and a cell or arc that
+/// signoff/pending leaves out but that passes every point, so that its row is removed.
+pub fn judge(verdicts: &[ArcVerdict], corners: &[Corner], cells: &[CellSpec], pending: &Pending) -> Vec<String> {
+    let mut failures = Vec::new();
+    for corner in corners {
+        for spec in cells {
+            let of_cell: Vec<&ArcVerdict> =
+                verdicts.iter().filter(|v| v.corner == corner.name && v.cell == spec.name).collect();
+            if of_cell.is_empty() {
+                continue;
+            }
+            for verdict in of_cell.iter().filter(|v| !v.passed && v.in_library) {
+                failures.push(format!(
+                    "{} {}->{} {} at {}: worst {:.2} of the bound ({}), and the arc is in the library",
+                    verdict.cell, verdict.related, verdict.output, verdict.output_edge, verdict.corner,
+                    verdict.worst_ratio, verdict.worst_what
+                ));
+            }
+            if pending.cell_left_out(&spec.name, &corner.name) && of_cell.iter().all(|v| v.passed) {
+                failures.push(format!(
+                    "{} at {} passes every unseen point but is listed as left out; remove its pending row",
+                    spec.name, corner.name
+                ));
+            }
+            for arc in &spec.arcs {
+                let id = format!("{}-{}", arc.related, arc.output);
+                let edges: Vec<&&ArcVerdict> =
+                    of_cell.iter().filter(|v| v.related == arc.related && v.output == arc.output).collect();
+                if pending.arc_left_out(&spec.name, &corner.name, &id) && !edges.is_empty() && edges.iter().all(|v| v.passed) {
+                    failures.push(format!(
+                        "{} {id} at {} passes every unseen point but is listed as left out; remove its pending row",
+                        spec.name, corner.name
+                    ));
+                }
+            }
+        }
+    }
+    failures
 }
 
 #[cfg(test)]
@@ -445,5 +457,63 @@ mod tests {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/playback/points_inverter.toml");
         let (cells, library) = run_cells(&["INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]);
         check_extra(&read_extra(&path).unwrap(), &cells, &library).unwrap();
+    }
+
+    fn verdict(related: &str, edge: Edge, worst: f64, in_library: bool) -> ArcVerdict {
+        ArcVerdict {
+            corner: "tt".into(),
+            cell: "DHLx2_ASAP7_75t_R".into(),
+            related: related.into(),
+            output: "Q".into(),
+            output_edge: edge,
+            in_library,
+            form: "shielded".into(),
+            worst_ratio: worst,
+            worst_what: "delay".into(),
+            worst_delay_ratio: worst,
+            worst_slew_ratio: 0.0,
+            passed: worst <= 1.0,
+            beside: Vec::new(),
+            points: Vec::new(),
+        }
+    }
+
+    fn judged(rows: &str, verdicts: &[ArcVerdict]) -> Vec<String> {
+        let (cells, _) = run_cells(&["DHLx2_ASAP7_75t_R"]);
+        let limits = crate::kit::read_limits(&Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::project::LIMITS_FILE)).unwrap();
+        let corners = vec![limits.corner("tt").unwrap().clone()];
+        judge(verdicts, &corners, &cells, &Pending::parse(rows).unwrap())
+    }
+
+    #[test]
+    fn arc_in_the_library_fails_just_past_the_bound() {
+        let listed = "arc:DHLx2_ASAP7_75t_R/tt/D-Q  left out\n";
+        let passing = [verdict("CLK", Edge::Rise, 0.3, true), verdict("D", Edge::Rise, 1.0, true)];
+        assert!(judged("", &passing).is_empty());
+        let missing = [verdict("CLK", Edge::Rise, 0.3, true), verdict("D", Edge::Rise, 1.001, true)];
+        let failures = judged("", &missing);
+        assert_eq!(failures.len(), 1);
+        assert!(failures[0].contains("D->Q rise at tt"), "{failures:?}");
+
+        // the same miss, left out and listed
+        let left_out = [verdict("CLK", Edge::Rise, 0.3, true), verdict("D", Edge::Rise, 1.001, false), verdict("D", Edge::Fall, 0.2, false)];
+        assert!(judged(listed, &left_out).is_empty());
+    }
+
+    #[test]
+    fn listed_arc_that_passes_fails() {
+        let listed = "arc:DHLx2_ASAP7_75t_R/tt/D-Q  left out\n";
+        let both_pass = [verdict("D", Edge::Rise, 0.4, false), verdict("D", Edge::Fall, 0.9, false)];
+        let failures = judged(listed, &both_pass);
+        assert_eq!(failures.len(), 1);
+        assert!(failures[0].contains("D-Q at tt passes every unseen point"), "{failures:?}");
+
+        // one edge still misses, in either order
+        for verdicts in [
+            [verdict("D", Edge::Rise, 1.2, false), verdict("D", Edge::Fall, 0.9, false)],
+            [verdict("D", Edge::Fall, 0.9, false), verdict("D", Edge::Rise, 1.2, false)],
+        ] {
+            assert!(judged(listed, &verdicts).is_empty());
+        }
     }
 }

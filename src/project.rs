@@ -153,6 +153,12 @@ impl Pending {
             .collect()
     }
 
+    /// An arc left out of a corner's library stands as arc:CELL/CORNER/RELATED-OUTPUT.
+    pub fn arc_left_out(&self, cell: &str, corner: &str, arc: &str) -> bool {
+        let key = format!("arc:{cell}/{corner}/{arc}");
+        self.rows.iter().any(|(row, _)| glob(row, &key))
+    }
+
     /// A cell left out of a corner's library stands as NAME:liberty:CELL/CORNER/present.
     pub fn cell_left_out(&self, cell: &str, corner: &str) -> bool {
         let key = format!("{SIGNOFF_NAME}:liberty:{cell}/{corner}/present");
@@ -185,6 +191,17 @@ mod tests {
         assert!(pending.cell_left_out("INVx1_ASAP7_75t_R", "tt"));
         assert!(!pending.cell_left_out("INVx1_ASAP7_75t_R", "ff"));
         assert!(!pending.cell_left_out("INVx4_ASAP7_75t_R", "tt"));
+    }
+
+    #[test]
+    fn pending_rows_name_left_out_arcs() {
+        let pending = Pending::parse("arc:DHLx2_ASAP7_75t_R/ss/D-Q  worst 1.2 of the bound\narc:DLLx1_ASAP7_75t_R/*/CLK-Q  left out\n").unwrap();
+        assert!(pending.arc_left_out("DHLx2_ASAP7_75t_R", "ss", "D-Q"));
+        assert!(!pending.arc_left_out("DHLx2_ASAP7_75t_R", "ss", "CLK-Q"));
+        assert!(!pending.arc_left_out("DHLx2_ASAP7_75t_R", "tt", "D-Q"));
+        assert!(pending.arc_left_out("DLLx1_ASAP7_75t_R", "tt_125c", "CLK-Q"));
+        assert!(!pending.cell_left_out("DHLx2_ASAP7_75t_R", "ss"));
+        assert!(pending.accuracy_rows().is_empty());
     }
 
     #[test]

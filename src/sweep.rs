@@ -62,6 +62,10 @@ pub fn grid(slews: &[f64], loads: &[f64]) -> Vec<PointSpec> {
 pub enum Stimulus {
     /// Clocked cell: a cycle writing the opposite value before each measured edge.
     Flop { clock: String, data: String, output: String, inverting: bool },
+    /// Latch measured at its opening clock edge, data moved while it is closed.
+    Latch { clock: String, data: String, output: String, inverting: bool, opening: Edge },
+    /// Latch held open, data to output.
+    Transparent { clock: String, data: String, output: String, inverting: bool, enable_high: bool },
     /// Single-input inverting cell.
     Inverter { input: String, output: String },
     /// One input pin ramped up and down, others held low.
@@ -97,6 +101,23 @@ pub struct EdgeRecord {
     pub output_edge: Edge,
     pub delay_ps: f64,
     pub slew_ps: f64,
+    /// Side state the edge was measured in, such as D=1
+    pub side: String,
+}
+
+/// The edge of the slowest side state among those measured at one point with this output edge,
+/// as a table without `when` must hold. Of equal delays the state measured first is kept.
+pub fn slowest(edges: &[EdgeRecord], output_edge: Edge) -> Result<&EdgeRecord> {
+    let mut found: Option<&EdgeRecord> = None;
+    for edge in edges.iter().filter(|edge| edge.output_edge == output_edge) {
+        if !edge.delay_ps.is_finite() {
+            bail!("{output_edge} edge in side state {} has delay {}", edge.side, edge.delay_ps);
+        }
+        if found.map_or(true, |best| edge.delay_ps > best.delay_ps) {
+            found = Some(edge);
+        }
+    }
+    found.ok_or_else(|| anyhow::anyhow!("no {output_edge} edge was measured"))
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -148,6 +169,16 @@ pub struct Window {
     pub input: String,
     pub output: String,
     pub edge: EdgeWindow,
+    pub side: String,
+}
+
+fn window(input: &str, output: &str, edges: (Edge, Edge), start_ps: f64, end_ps: f64, side: String) -> Window {
+    Window {
+        input: input.to_string(),
+        output: output.to_string(),
+        edge: EdgeWindow { input_edge: edges.0, output_edge: edges.1, start: start_ps * 1e-12, end: end_ps * 1e-12 },
+        side,
+    }
 }
 
 /// Charge window of a capacitance plan.
@@ -175,14 +206,28 @@ pub struct Plan {
     pub charges: Vec<ChargeWindow>,
 }
 
+/// Output edges when a one and then a zero is stored.
+fn stored_edges(inverting: bool) -> (Edge, Edge) {
+    if inverting {
+        (Edge::Fall, Edge::Rise)
+    } else {
+        (Edge::Rise, Edge::Fall)
+    }
+}
+
 /// A time in ps as a SPICE value.
 fn spice_ps(value: f64) -> String {
     format!("{:.4}p", value)
 }
 
 fn pulse_alter(source: &str, vdd: f64, delay: f64, rise: f64, fall: f64, width: f64, period: f64) -> String {
+    pulse_levels(source, 0.0, vdd, delay, rise, fall, width, period)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn pulse_levels(source: &str, first: f64, second: f64, delay: f64, rise: f64, fall: f64, width: f64, period: f64) -> String {
     format!(
-        "alter @{source}[pulse] = [ 0 {vdd} {} {} {} {} {} ]",
+        "alter @{source}[pulse] = [ {first} {second} {} {} {} {} {} ]",
         spice_ps(delay),
         spice_ps(rise),
         spice_ps(fall),
@@ -206,12 +251,13 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
     let settle = settle_ps(job.settle_factor, point.slew_ps, point.load_ff);
     let load = format!("alter cload = {}f", point.load_ff);
     let seconds = |value_ps: f64| value_ps * 1e-12;
+    let first_edge = FIRST_EDGE_PS;
 
     let (alters, saves, stop_ps, windows, charges) = match &job.stimulus {
         Stimulus::Flop { clock, data, output, inverting } => {
             let clock_source = format!("v{}", clock.to_lowercase());
             let data_source = format!("v{}", data.to_lowercase());
-            let t0 = FIRST_EDGE_PS;
+            let t0 = first_edge;
 
             // clock edges at t0, t0 + 2H, t0 + 4H; data moves mid-way through each low phase
             let alters = vec![
@@ -229,37 +275,72 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
             ];
 
             // the second edge stores a one, the third a zero
-            let (one, zero) = if *inverting { (Edge::Fall, Edge::Rise) } else { (Edge::Rise, Edge::Fall) };
+            let (one, zero) = stored_edges(*inverting);
             let node = output.to_lowercase();
             let clock_node = clock.to_lowercase();
             let windows = vec![
-                Window {
-                    input: clock_node.clone(),
-                    output: node.clone(),
-                    edge: EdgeWindow {
-                        input_edge: Edge::Rise,
-                        output_edge: one,
-                        start: seconds(t0 + 2.0 * settle),
-                        end: seconds(t0 + 3.0 * settle),
-                    },
-                },
-                Window {
-                    input: clock_node.clone(),
-                    output: node.clone(),
-                    edge: EdgeWindow {
-                        input_edge: Edge::Rise,
-                        output_edge: zero,
-                        start: seconds(t0 + 4.0 * settle),
-                        end: seconds(t0 + 5.0 * settle),
-                    },
-                },
+                window(&clock_node, &node, (Edge::Rise, one), t0 + 2.0 * settle, t0 + 3.0 * settle, format!("{data}=1")),
+                window(&clock_node, &node, (Edge::Rise, zero), t0 + 4.0 * settle, t0 + 5.0 * settle, format!("{data}=0")),
             ];
             let saves = vec![clock_node, data.to_lowercase(), node];
             (alters, saves, t0 + 5.0 * settle, windows, Vec::new())
         }
+        Stimulus::Latch { clock, data, output, inverting, opening } => {
+            let clock_source = format!("v{}", clock.to_lowercase());
+            let data_source = format!("v{}", data.to_lowercase());
+            let t0 = first_edge;
+
+            // open for a settle time, then closed for the closing ramp and another settle time,
+            // with data moving in the middle of that, clear of both clock ramps
+            let period = 2.0 * settle + ramp;
+            let data_start = t0 + settle + ramp + 0.5 * (settle - DATA_RAMP_PS);
+            let (closed, open) = match opening {
+                Edge::Rise => (0.0, vdd),
+                Edge::Fall => (vdd, 0.0),
+            };
+            let alters = vec![
+                load,
+                pulse_levels(&clock_source, closed, open, t0, ramp, ramp, settle - ramp, period),
+                pulse_alter(&data_source, vdd, data_start, DATA_RAMP_PS, DATA_RAMP_PS, period - DATA_RAMP_PS, 2.0 * period),
+            ];
+
+            // the second opening passes a one, the third a zero
+            let (one, zero) = stored_edges(*inverting);
+            let node = output.to_lowercase();
+            let clock_node = clock.to_lowercase();
+            let windows = vec![
+                window(&clock_node, &node, (*opening, one), t0 + period, t0 + period + settle, format!("{data}=1")),
+                window(&clock_node, &node, (*opening, zero), t0 + 2.0 * period, t0 + 2.0 * period + settle, format!("{data}=0")),
+            ];
+            let saves = vec![clock_node, data.to_lowercase(), node];
+            (alters, saves, t0 + 2.0 * period + settle, windows, Vec::new())
+        }
+        Stimulus::Transparent { clock, data, output, inverting, enable_high } => {
+            let clock_source = format!("v{}", clock.to_lowercase());
+            let data_source = format!("v{}", data.to_lowercase());
+            let t0 = first_edge + settle;
+            let level = if *enable_high { vdd } else { 0.0 };
+
+            // a pulse between equal levels holds the clock at the enabling level throughout
+            let alters = vec![
+                load,
+                format!("alter @{clock_source}[pulse] = [ {level} {level} 0 1p 1p 1 2 ]"),
+                pulse_alter(&data_source, vdd, t0, ramp, ramp, settle - ramp, 4.0 * settle),
+            ];
+            let (rise, fall) = stored_edges(*inverting);
+            let node = output.to_lowercase();
+            let data_node = data.to_lowercase();
+            let side = format!("{clock}={}", u8::from(*enable_high));
+            let windows = vec![
+                window(&data_node, &node, (Edge::Rise, rise), t0, t0 + settle, side.clone()),
+                window(&data_node, &node, (Edge::Fall, fall), t0 + settle, t0 + 2.0 * settle, side),
+            ];
+            let saves = vec![clock.to_lowercase(), data_node, node];
+            (alters, saves, t0 + 2.0 * settle, windows, Vec::new())
+        }
         Stimulus::Inverter { input, output } => {
             let source = format!("v{}", input.to_lowercase());
-            let t0 = FIRST_EDGE_PS + settle;
+            let t0 = first_edge + settle;
             let input_node = input.to_lowercase();
             let node = output.to_lowercase();
             let alters = vec![
@@ -267,32 +348,14 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
                 pulse_alter(&source, vdd, t0, ramp, ramp, settle - ramp, 4.0 * settle),
             ];
             let windows = vec![
-                Window {
-                    input: input_node.clone(),
-                    output: node.clone(),
-                    edge: EdgeWindow {
-                        input_edge: Edge::Rise,
-                        output_edge: Edge::Fall,
-                        start: seconds(t0),
-                        end: seconds(t0 + settle),
-                    },
-                },
-                Window {
-                    input: input_node.clone(),
-                    output: node.clone(),
-                    edge: EdgeWindow {
-                        input_edge: Edge::Fall,
-                        output_edge: Edge::Rise,
-                        start: seconds(t0 + settle),
-                        end: seconds(t0 + 2.0 * settle),
-                    },
-                },
+                window(&input_node, &node, (Edge::Rise, Edge::Fall), t0, t0 + settle, String::new()),
+                window(&input_node, &node, (Edge::Fall, Edge::Rise), t0 + settle, t0 + 2.0 * settle, String::new()),
             ];
             (alters, vec![input_node, node], t0 + 2.0 * settle, windows, Vec::new())
         }
         Stimulus::Capacitance { pin } => {
             let source = format!("v{}", pin.to_lowercase());
-            let t0 = FIRST_EDGE_PS + settle;
+            let t0 = first_edge + settle;
             let alters = vec![pulse_alter(&source, vdd, t0, ramp, ramp, settle - ramp, 4.0 * settle)];
             let branch = format!("{source}#branch");
             let charges = vec![
@@ -379,6 +442,7 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
             output_edge: window.edge.output_edge,
             delay_ps: result.delay * 1e12,
             slew_ps: result.slew * 1e12,
+            side: window.side.clone(),
         });
     }
     for charge in &plan.charges {
@@ -605,5 +669,122 @@ pub(crate) mod tests {
         let job = job(flop());
         assert!(plan(&job, &PointSpec { slew_ps: 0.0, load_ff: 1.0 }, 0).is_err());
         assert!(plan(&job, &PointSpec { slew_ps: 5.0, load_ff: -1.0 }, 0).is_err());
+    }
+
+    fn latch(opening: Edge) -> Stimulus {
+        Stimulus::Latch { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverting: false, opening }
+    }
+
+    fn measured(output_edge: Edge, delay_ps: f64, side: &str) -> EdgeRecord {
+        EdgeRecord { input_edge: Edge::Rise, output_edge, delay_ps, slew_ps: delay_ps / 2.0, side: side.into() }
+    }
+
+    // time in ps of every corner of a pulse alter line, from its first edge on
+    fn pulse_corners(alter: &str, until: f64) -> Vec<(f64, f64)> {
+        let inner = alter.split('[').nth(2).unwrap().trim_end_matches(']');
+        let values: Vec<f64> = inner
+            .split_whitespace()
+            .map(|value| value.strip_suffix('p').map_or_else(|| value.parse::<f64>().unwrap() * 1e12, |ps| ps.parse().unwrap()))
+            .collect();
+        let (delay, rise, fall, width, period) = (values[2], values[3], values[4], values[5], values[6]);
+        let mut corners = Vec::new();
+        let mut start = delay;
+        while start < until {
+            corners.push((start, start + rise));
+            corners.push((start + rise + width, start + rise + width + fall));
+            start += period;
+        }
+        corners
+    }
+
+    #[test]
+    fn slowest_state_in_either_order() {
+        let slow = measured(Edge::Rise, 52.0, "D=1 SE=0");
+        let fast = measured(Edge::Rise, 48.0, "D=0 SE=1 SI=1");
+        let other = measured(Edge::Fall, 90.0, "D=0 SE=0");
+        for edges in [vec![slow.clone(), fast.clone(), other.clone()], vec![other.clone(), fast.clone(), slow.clone()]] {
+            assert_eq!(slowest(&edges, Edge::Rise).unwrap().side, "D=1 SE=0");
+            assert_eq!(slowest(&edges, Edge::Fall).unwrap().side, "D=0 SE=0");
+        }
+    }
+
+    #[test]
+    fn slowest_state_tie_keeps_the_first() {
+        let first = measured(Edge::Fall, 61.25, "SE=1");
+        let second = measured(Edge::Fall, 61.25, "SE=0");
+        assert_eq!(slowest(&[first.clone(), second.clone()], Edge::Fall).unwrap().side, "SE=1");
+        assert_eq!(slowest(&[second, first], Edge::Fall).unwrap().side, "SE=0");
+    }
+
+    #[test]
+    fn slowest_state_of_nothing_or_garbage_fails() {
+        let rise = measured(Edge::Rise, 40.0, "D=1");
+        assert!(slowest(&[rise.clone()], Edge::Fall).is_err());
+        assert!(slowest(&[], Edge::Rise).is_err());
+        for bad in [f64::NAN, f64::INFINITY] {
+            let garbled = measured(Edge::Rise, bad, "D=0");
+            assert!(slowest(&[rise.clone(), garbled.clone()], Edge::Rise).is_err(), "{bad}");
+            assert!(slowest(&[garbled, rise.clone()], Edge::Rise).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn latch_data_moves_only_while_closed() {
+        for opening in [Edge::Rise, Edge::Fall] {
+            let job = job(latch(opening));
+            for point in grid(&FIT_SLEWS_PS, &[0.72, 92.16]) {
+                let plan = plan(&job, &point, 0).unwrap();
+                let settle = settle_ps(1.0, point.slew_ps, point.load_ff);
+                let stop = plan.windows[1].edge.end * 1e12;
+                let clock = pulse_corners(&plan.alters[1], stop);
+                let data = pulse_corners(&plan.alters[2], stop);
+
+                // every data edge lies between the end of a closing ramp and the next opening
+                for (start, end) in data {
+                    let closing = clock.iter().skip(1).step_by(2).filter(|c| c.1 <= start).last();
+                    let opening_after = clock.iter().step_by(2).find(|c| c.0 >= end);
+                    let (Some(closing), Some(opening_after)) = (closing, opening_after) else {
+                        panic!("{point:?}: data edge at {start} ps is not inside a closed phase")
+                    };
+                    assert!(start - closing.1 >= 0.5 * (settle - DATA_RAMP_PS) - 1e-6, "{point:?}");
+                    assert!(opening_after.0 - end >= 0.5 * (settle - DATA_RAMP_PS) - 1e-6, "{point:?}");
+                }
+
+                // measured at the second and third opening, each for a settle time
+                for (window, (corner, output_edge)) in plan.windows.iter().zip([(clock[2], Edge::Rise), (clock[4], Edge::Fall)]) {
+                    assert_eq!(window.edge.input_edge, opening);
+                    assert_eq!(window.edge.output_edge, output_edge);
+                    assert!((window.edge.start * 1e12 - corner.0).abs() < 1e-6);
+                    assert!(((window.edge.end - window.edge.start) * 1e12 - settle).abs() < 1e-6);
+                }
+                assert_eq!(plan.windows[0].side, "D=1");
+                assert_eq!(plan.windows[1].side, "D=0");
+            }
+        }
+    }
+
+    #[test]
+    fn latch_clock_levels_follow_the_opening_edge() {
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        let high = plan(&job(latch(Edge::Rise)), &point, 0).unwrap();
+        let low = plan(&job(latch(Edge::Fall)), &point, 0).unwrap();
+        assert!(high.alters[1].starts_with("alter @vclk[pulse] = [ 0 0.7 "), "{}", high.alters[1]);
+        assert!(low.alters[1].starts_with("alter @vclk[pulse] = [ 0.7 0 "), "{}", low.alters[1]);
+        assert_eq!(high.alters[2], low.alters[2]);
+    }
+
+    #[test]
+    fn transparent_latch_holds_the_clock_and_moves_data() {
+        for (enable_high, level, side) in [(true, "0.7", "CLK=1"), (false, "0", "CLK=0")] {
+            let stimulus =
+                Stimulus::Transparent { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverting: false, enable_high };
+            let plan = plan(&job(stimulus), &PointSpec { slew_ps: 80.0, load_ff: 11.52 }, 0).unwrap();
+            assert_eq!(plan.alters[1], format!("alter @vclk[pulse] = [ {level} {level} 0 1p 1p 1 2 ]"));
+            assert!(plan.alters[2].starts_with("alter @vd[pulse] = [ 0 0.7 "), "{}", plan.alters[2]);
+            let edges: Vec<(Edge, Edge)> = plan.windows.iter().map(|w| (w.edge.input_edge, w.edge.output_edge)).collect();
+            assert_eq!(edges, [(Edge::Rise, Edge::Rise), (Edge::Fall, Edge::Fall)]);
+            assert!(plan.windows.iter().all(|w| w.input == "d" && w.output == "q" && w.side == side));
+            assert_eq!(plan.saves, ["clk", "d", "q"]);
+        }
     }
 }
