@@ -1,5 +1,6 @@
 // Kit preparation and characterisation jobs for the corners of the limits file.
 
+use crate::cache;
 use crate::cell::CellSpec;
 use crate::deck;
 use crate::kit::{self, Corner, KitHeader};
@@ -188,6 +189,7 @@ pub fn corner_jobs(
             points,
             point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
             first_rung: 0,
+            cache: None,
         };
 
         for arc in &spec.arcs {
@@ -245,19 +247,40 @@ pub fn corner_jobs(
     Ok(jobs)
 }
 
-/// Simulates the fit set of every cell at every corner and stores the measurements.
-pub fn characterise(project: &Project, corners: &[Corner], cells: &[CellSpec], workers: usize) -> Result<()> {
+/// Simulates the fit set of every cell at every corner and stores the measurements. Every point
+/// goes through the result cache. With `cached_only` the run fails before any worker simulates,
+/// unless the cache can serve every job whole.
+pub fn characterise(
+    project: &Project,
+    corners: &[Corner],
+    cells: &[CellSpec],
+    workers: usize,
+    cached_only: bool,
+) -> Result<()> {
     let prepared = prepare_all(project, corners, cells)?;
     let mut kinds = Vec::new();
     let mut jobs = Vec::new();
     for (corner, prepared) in corners.iter().zip(&prepared) {
         let fit_set = |_: &CellSpec, _: &crate::cell::ArcSpec| sweep::grid(&sweep::FIT_SLEWS_PS, &sweep::FIT_LOADS_FF);
-        for (kind, job) in corner_jobs(project, "characterise", corner, cells, prepared, &fit_set, true)? {
+        for (kind, mut job) in corner_jobs(project, "characterise", corner, cells, prepared, &fit_set, true)? {
+            job.cache = Some(project.cache_dir());
             kinds.push(kind);
             jobs.push(job);
         }
     }
-    let results = pool::run(jobs, workers, &pool::current_exe()?, "characterise")?;
+    let exe = pool::current_exe()?;
+    if cached_only {
+        if let Some(first) = jobs.first() {
+            let probe = Job {
+                run_dir: project.run_dir("characterise", &first.corner, "ngspice-version"),
+                points: Vec::new(),
+                ..first.clone()
+            };
+            let ngspice = pool::ngspice_version(&exe, &probe)?;
+            cache::check_cached(&jobs, &ngspice).context("characterise --cached-only")?;
+        }
+    }
+    let results = pool::run(jobs, workers, &exe, "characterise")?;
     file_results(project, corners, cells, &kinds, &results)
 }
 
@@ -421,7 +444,7 @@ mod tests {
 
         // empty build folder
         let build = kit.project.build();
-        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1, false).unwrap_err());
         assert!(error.contains(SEQ_FF) && error.contains("corner ff"), "{error}");
         assert_eq!(snapshot(&build), None);
 
@@ -431,7 +454,7 @@ mod tests {
         std::fs::write(&stale, "* earlier card\n").unwrap();
         std::fs::write(build.join("kit/tt/TINY_ASAP7_75t_R.sp"), "* earlier netlist\n").unwrap();
         let before = snapshot(&build);
-        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1, false).unwrap_err());
         assert!(error.contains(SEQ_FF), "{error}");
         assert_eq!(snapshot(&build), before);
 
@@ -447,7 +470,7 @@ mod tests {
         for name in ["7nm_FF.pm", "asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib.gz"] {
             let kit = partial_kit("no-ff-input", &[name]);
             let corners = tt_and_ff(&kit.project);
-            let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+            let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1, false).unwrap_err());
             assert!(error.contains(name) && error.contains("corner ff"), "{error}");
             assert_eq!(snapshot(&kit.project.build()), None, "{name}");
             std::fs::remove_dir_all(&kit.root).unwrap();
@@ -461,7 +484,7 @@ mod tests {
         absent.name = "NOCELL_ASAP7_75t_R".into();
         kit.cells.push(absent);
         let corners = tt_and_ff(&kit.project);
-        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1).unwrap_err());
+        let error = format!("{:#}", characterise(&kit.project, &corners, &kit.cells, 1, false).unwrap_err());
         assert!(error.contains("NOCELL_ASAP7_75t_R") && error.contains("asap7sc7p5t_28_R.sp"), "{error}");
         assert_eq!(snapshot(&kit.project.build()), None);
         std::fs::remove_dir_all(&kit.root).unwrap();

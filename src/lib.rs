@@ -1,3 +1,4 @@
+pub mod cache;
 pub mod cell;
 pub mod deck;
 pub mod edge;

@@ -10,6 +10,8 @@ struct Options {
     jobs: usize,
     points: Option<String>,
     bench: bool,
+    cached_only: bool,
+    ngspice_version: bool,
     help: bool,
     positional: Vec<String>,
 }
@@ -21,6 +23,8 @@ fn parse(args: &[String]) -> Result<Options> {
         jobs: pool::default_workers(),
         points: None,
         bench: false,
+        cached_only: false,
+        ngspice_version: false,
         help: false,
         positional: Vec::new(),
     };
@@ -39,6 +43,8 @@ fn parse(args: &[String]) -> Result<Options> {
             }
             "--points" => options.points = Some(value("--points")?),
             "--bench" => options.bench = true,
+            "--cached-only" => options.cached_only = true,
+            "--ngspice-version" => options.ngspice_version = true,
             "--help" | "-h" => options.help = true,
             other if other.starts_with("--") => bail!("unknown option {other}"),
             other => options.positional.push(other.to_string()),
@@ -95,6 +101,9 @@ mod tests {
     #[test]
     fn options_parse() {
         let options = parse(&words("--corner tt --corner ss --cell INVx1_ASAP7_75t_R --jobs 1 --points 12 job.json --bench")).unwrap();
+        assert!(!options.cached_only && !options.ngspice_version);
+        let flags = parse(&words("--cached-only --ngspice-version")).unwrap();
+        assert!(flags.cached_only && flags.ngspice_version);
         assert_eq!(options.corners, ["tt", "ss"]);
         assert_eq!(options.cells, ["INVx1_ASAP7_75t_R"]);
         assert_eq!(options.jobs, 1);

@@ -1,5 +1,6 @@
 // Worker processes: one libngspice session and one run folder each.
 
+use crate::cache;
 use crate::ngspice::Session;
 use crate::sweep::{self, Job, JobResult, RUNGS};
 use anyhow::{anyhow, bail, Context, Result};
@@ -76,14 +77,55 @@ fn say(line: &str) {
     let _ = stdout.flush();
 }
 
+fn read_job(path: &Path) -> Result<Job> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read job {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("job {} does not parse", path.display()))
+}
+
+/// Entry point of `aleff worker JOB --ngspice-version`: starts the job's session and prints the
+/// version text that the cache keys take, as one JSON string. No point is run.
+pub fn version_main(job_path: &Path) -> Result<()> {
+    let job = read_job(job_path)?;
+    std::fs::create_dir_all(&job.run_dir)
+        .with_context(|| format!("cannot create run folder {}", job.run_dir.display()))?;
+    let session = Session::start(&job.run_dir.join(LOG_FILE), &job.osdi)?;
+    let version = cache::ngspice_version(&session)?;
+    session.flush_log();
+    say(&serde_json::to_string(&version)?);
+    Ok(())
+}
+
+/// The version text of libngspice as a worker sees it, asked of one worker started on `job`.
+pub fn ngspice_version(exe: &Path, job: &Job) -> Result<String> {
+    std::fs::create_dir_all(&job.run_dir)
+        .with_context(|| format!("cannot create run folder {}", job.run_dir.display()))?;
+    let job_path = job.run_dir.join(JOB_FILE);
+    std::fs::write(&job_path, serde_json::to_string_pretty(job)?)?;
+    let output = Command::new(exe)
+        .arg("worker")
+        .arg(&job_path)
+        .arg("--ngspice-version")
+        .output()
+        .with_context(|| format!("cannot start worker {}", exe.display()))?;
+    if !output.status.success() {
+        bail!(
+            "the worker asked for the ngspice version ended with {}: {} (run folder {})",
+            output.status,
+            String::from_utf8_lossy(&output.stderr).trim(),
+            job.run_dir.display()
+        );
+    }
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let line = stdout.lines().last().unwrap_or_default();
+    serde_json::from_str(line).with_context(|| format!("the worker's version line '{line}' does not parse"))
+}
+
 /// Entry point of `aleff worker`: runs one job in this process and writes its result.
 ///
 /// Its stdout carries one line per event: `start` before a point, `point` after it, and `status`
 /// with ngspice's text for the running analysis.
 pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
-    let text = std::fs::read_to_string(job_path)
-        .with_context(|| format!("cannot read job {}", job_path.display()))?;
-    let job: Job = serde_json::from_str(&text).with_context(|| format!("job {} does not parse", job_path.display()))?;
+    let job = read_job(job_path)?;
     let run_dir = job.run_dir.clone();
     for name in [ERROR_FILE, RESULT_FILE, POINT_FILE] {
         let _ = std::fs::remove_file(run_dir.join(name));
@@ -378,7 +420,7 @@ fn snapshot(running: &[(usize, Worker)]) -> Vec<(&Job, Progress)> {
 ///
 /// A failed job stops new starts; the run then fails once the running workers are done. A
 /// progress line follows every job that ends, and one comes while jobs run when it has changed
-/// and none was printed for `PROGRESS_EVERY`.
+/// and none was printed for `PROGRESS_EVERY`. A run that passes ends with its count line.
 pub fn run(jobs: Vec<Job>, workers: usize, exe: &Path, label: &str) -> Result<Vec<JobResult>> {
     let total = jobs.len();
     let workers = workers.max(1);
@@ -428,7 +470,9 @@ pub fn run(jobs: Vec<Job>, workers: usize, exe: &Path, label: &str) -> Result<Ve
     if !failures.is_empty() {
         bail!("{} of {total} jobs failed:\n{}", failures.len(), failures.join("\n"));
     }
-    Ok(results.into_iter().map(|r| r.expect("every job has a result")).collect())
+    let results: Vec<JobResult> = results.into_iter().map(|r| r.expect("every job has a result")).collect();
+    println!("{}", sweep::count_line(label, &results));
+    Ok(results)
 }
 
 pub fn default_workers() -> usize {

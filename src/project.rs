@@ -60,6 +60,10 @@ impl Project {
         self.build().join("run").join(stage).join(corner).join(job)
     }
 
+    pub fn cache_dir(&self) -> PathBuf {
+        self.build().join("cache")
+    }
+
     pub fn checks_dir(&self) -> PathBuf {
         self.build().join("checks")
     }

@@ -1,5 +1,6 @@
 // Points, stimulus timing and the per-point simulation loop of a worker.
 
+use crate::cache::{self, Cache, JobKeys};
 use crate::edge::{Edge, Thresholds};
 use crate::measure::{self, EdgeWindow};
 use crate::ngspice::Session;
@@ -85,6 +86,9 @@ pub struct Job {
     pub point_limit_multiple: f64,
     #[serde(default)]
     pub first_rung: usize,
+    /// Folder of the result cache; None runs every point and stores nothing.
+    #[serde(default)]
+    pub cache: Option<PathBuf>,
 }
 
 fn default_limit_multiple() -> f64 {
@@ -119,10 +123,21 @@ pub struct JobResult {
     pub corner: String,
     pub rung: usize,
     pub rung_name: String,
-    /// Why each lower rung failed.
+    /// Why each lower rung failed, or that it was not run again because the cache served the job.
     #[serde(default)]
     pub rung_failures: Vec<String>,
+    /// Runs of ngspice, failed ones on lower rungs included
+    pub simulated: usize,
+    /// Points taken from the cache
+    pub served: usize,
     pub points: Vec<PointRecord>,
+}
+
+/// The line each command that runs jobs prints once its run is done.
+pub fn count_line(label: &str, results: &[JobResult]) -> String {
+    let simulated: usize = results.iter().map(|result| result.simulated).sum();
+    let served: usize = results.iter().map(|result| result.served).sum();
+    format!("{label}: {simulated} points simulated, {served} served from the cache")
 }
 
 /// Time from an input edge until the output has settled, with a wide margin.
@@ -395,8 +410,12 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
 
 /// Runs a whole job, climbing the retry ladder for the whole sweep whenever one point fails.
 ///
-/// `on_start` hears of every point before it runs, with its index and rung, and its error ends
-/// the job at once.
+/// With a cache folder the job is first served whole from the lowest rung at which every point
+/// has an entry, and the circuit is then never loaded. Otherwise each point at each rung is taken
+/// from its entry where there is one, and simulated and stored where there is none.
+///
+/// `on_start` hears of every point before it is simulated, with its index and rung, and its error
+/// ends the job at once. `on_point` hears of every point done, simulated or served.
 pub fn run_job(
     session: &Session,
     job: &Job,
@@ -405,8 +424,27 @@ pub fn run_job(
 ) -> Result<JobResult> {
     let deck = std::fs::read_to_string(&job.deck)
         .with_context(|| format!("cannot read deck {}", job.deck.display()))?;
-    session.load_circuit(&deck)?;
 
+    // the key takes the version of the library this session runs
+    let cached = match &job.cache {
+        Some(dir) => {
+            let ngspice = cache::ngspice_version(session)?;
+            Some((Cache::new(dir), JobKeys::new(job, &deck, &ngspice)?))
+        }
+        None => None,
+    };
+    if let Some((cache, keys)) = &cached {
+        if let Some(result) = cache::serve_job(job, cache, keys)? {
+            for (index, record) in result.points.iter().enumerate() {
+                on_point(index, record);
+            }
+            return Ok(result);
+        }
+    }
+
+    let mut loaded = false;
+    let mut simulated = 0;
+    let mut served = 0;
     let mut last_error: Option<anyhow::Error> = None;
     let mut rung_failures = Vec::new();
     for rung in job.first_rung..RUNGS.len() {
@@ -416,9 +454,30 @@ pub fn run_job(
         let mut points = Vec::with_capacity(job.points.len());
         let mut failed = false;
         for (index, point) in job.points.iter().enumerate() {
+            let entry = match &cached {
+                Some((cache, keys)) => Some((cache, keys.point(job, point, rung)?)),
+                None => None,
+            };
+            if let Some((cache, key)) = &entry {
+                if let Some(record) = cache.lookup(key)? {
+                    served += 1;
+                    on_point(index, &record);
+                    points.push(record);
+                    continue;
+                }
+            }
+
+            if !loaded {
+                session.load_circuit(&deck)?;
+                loaded = true;
+            }
             on_start(index, point, rung)?;
+            simulated += 1;
             match run_point(session, job, point, rung) {
                 Ok(record) => {
+                    if let Some((cache, key)) = &entry {
+                        cache.store(key, &job.id, rung, &record)?;
+                    }
                     on_point(index, &record);
                     points.push(record);
                 }
@@ -441,6 +500,8 @@ pub fn run_job(
                 rung,
                 rung_name: RUNGS[rung].to_string(),
                 rung_failures,
+                simulated,
+                served,
                 points,
             });
         }
@@ -467,6 +528,7 @@ pub(crate) mod tests {
             points: Vec::new(),
             point_limit_multiple: POINT_LIMIT_MULTIPLE,
             first_rung: 0,
+            cache: None,
         }
     }
 
@@ -598,6 +660,24 @@ pub(crate) mod tests {
         assert!(settle_factor("ss", 0.63, 100.0) > settle_factor("tt", 0.7, 25.0));
         assert!(settle_factor("ff", 0.77, 0.0) >= 1.0);
         assert!(settle_factor("tt", 0.8, 25.0) >= 1.0);
+    }
+
+    #[test]
+    fn count_line_sums_every_job() {
+        let result = |simulated, served| JobResult {
+            id: "test".into(),
+            cell: "INVx1_ASAP7_75t_R".into(),
+            corner: "tt".into(),
+            rung: 0,
+            rung_name: RUNGS[0].into(),
+            rung_failures: Vec::new(),
+            simulated,
+            served,
+            points: Vec::new(),
+        };
+        let results = [result(16, 0), result(3, 13), result(0, 1)];
+        assert_eq!(count_line("characterise", &results), "characterise: 19 points simulated, 14 served from the cache");
+        assert_eq!(count_line("playback", &[]), "playback: 0 points simulated, 0 served from the cache");
     }
 
     #[test]

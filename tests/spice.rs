@@ -33,6 +33,7 @@ fn job(dir: &Path, deck: &Path, stimulus: Stimulus, points: Vec<PointSpec>, firs
         points,
         point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
         first_rung,
+        cache: None,
     }
 }
 

@@ -29,6 +29,7 @@ fn flop_job(dir: &Path, deck: &Path, points: Vec<PointSpec>) -> Job {
         points,
         point_limit_multiple: aleff::sweep::POINT_LIMIT_MULTIPLE,
         first_rung: 0,
+        cache: None,
     }
 }
 

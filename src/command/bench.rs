@@ -6,7 +6,7 @@ use aleff::cell::{ArcSpec, CellSpec};
 use aleff::flow;
 use aleff::pool;
 use aleff::project::Project;
-use aleff::sweep::{self, Job, PointSpec};
+use aleff::sweep::{self, Job, JobResult, PointSpec};
 use anyhow::{bail, Context, Result};
 
 pub const COMMAND: Command = Command {
@@ -16,7 +16,8 @@ pub const COMMAND: Command = Command {
     help: "\
 Runs the fit set of DFFHQNx1_ASAP7_75t_R at tt over and over in a single worker process and
 prints its CPU time per point. The resident memory of the worker at point 10 and at the last
-point may differ by less than 10 %, or the command fails.
+point may differ by less than 10 %, or the command fails. The bench never reads or writes the
+result cache, so every point is simulated, and its last line gives that count.
 ",
     run,
 };
@@ -81,6 +82,8 @@ fn run(options: &Options) -> Result<bool> {
         bail!("bench worker failed: {}", std::fs::read_to_string(job.run_dir.join("error.txt")).unwrap_or_default());
     }
     let cpu = children_cpu_seconds();
+    let text = std::fs::read_to_string(job.run_dir.join("result.json")).context("the bench worker wrote no result")?;
+    let result: JobResult = serde_json::from_str(&text).context("the bench worker's result does not parse")?;
 
     let memory = resident_memory(&String::from_utf8_lossy(&output.stdout))?;
     if memory.len() != count {
@@ -92,6 +95,7 @@ fn run(options: &Options) -> Result<bool> {
     println!("bench: {count} DFFHQNx1 points at tt in one worker");
     println!("bench: resident memory {} kB at point 10, {} kB at point {count} ({:+.1} %)", memory[9], memory[count - 1], 100.0 * growth);
     println!("bench: {:.3} CPU seconds per point ({:.1} s in all)", cpu / count as f64, cpu);
+    println!("{}", sweep::count_line("bench", std::slice::from_ref(&result)));
     if growth.abs() >= 0.10 {
         bail!("resident memory moved by {:.1} % between point 10 and point {count}, 10 % allowed", 100.0 * growth);
     }

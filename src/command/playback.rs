@@ -25,6 +25,9 @@ gives the worst delay and slew error of every arc edge, with the fits beside for
 A miss above the bound fails when its cell is in the library, and a cell that signoff/pending
 leaves out but that passes every point fails too, so that its row is removed. Each [[point]]
 of a points file gives cell, related, output, slew_ps and load_ff.
+
+Playback never reads or writes the result cache, so every point is simulated afresh, and the
+run prints that count with 0 served from the cache.
 ",
     run,
 };

@@ -12,18 +12,30 @@ pub const COMMAND: Command = Command {
     flags: &[
         Flag { usage: "JOB", text: "JOB            the job file, job.json in the job's run folder" },
         Flag { usage: "[--bench]", text: "--bench        add resident memory and accepted time points to each point line" },
+        Flag {
+            usage: "[--ngspice-version]",
+            text: "--ngspice-version  start the job's session, print the ngspice version as one JSON string, run nothing",
+        },
     ],
     help: "\
 Runs the job in one libngspice session of this process. Before each point it writes the point
 to point.json in the job's run folder and prints a `start` line, while the point runs it passes
 on ngspice's status as `status` lines, and after it prints a `point` line. The result goes to
 result.json in the run folder, a failure to error.txt.
+
+A job with a cache folder looks its points up first. A point served from the cache gets a
+`point` line and no `start` line. The parent of `characterise --cached-only` starts one worker
+with --ngspice-version to learn the version text that the keys take.
 ",
     run,
 };
 
 fn run(options: &Options) -> Result<bool> {
     let job = options.positional.first().context("worker needs a job file")?;
-    pool::worker_main(&PathBuf::from(job), options.bench)?;
+    if options.ngspice_version {
+        pool::version_main(&PathBuf::from(job))?;
+    } else {
+        pool::worker_main(&PathBuf::from(job), options.bench)?;
+    }
     Ok(true)
 }
