@@ -5,6 +5,7 @@
 
 ALEFF := target/release/aleff
 JOBS ?= $(shell nproc)
+CHARACTERISE_FLAGS ?=
 CPU := scripts/cpu
 
 .PHONY: all build characterise fit liberty playback check test signoff pending bench clean
@@ -15,7 +16,7 @@ build:
 	cargo build --release --locked
 
 characterise: build
-	$(ALEFF) characterise --jobs $(JOBS)
+	$(ALEFF) characterise --jobs $(JOBS) $(CHARACTERISE_FLAGS)
 
 fit: characterise
 	$(ALEFF) fit
@@ -36,6 +37,7 @@ check:
 	mkdir -p build
 	$(CPU) "cargo test" cargo test --release --locked
 	$(CPU) "make" $(MAKE) --no-print-directory all
+	$(CPU) "make again" $(MAKE) --no-print-directory all CHARACTERISE_FLAGS=--cached-only
 	$(CPU) "aleff playback" $(ALEFF) playback --jobs $(JOBS)
 	$(CPU) "signoff run" signoff run signoff/aleff.toml
 	$(ALEFF) pending
