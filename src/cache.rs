@@ -216,6 +216,7 @@ impl JobKeys {
             writer.field("window output edge", window.edge.output_edge.as_str());
             writer.number("window start", window.edge.start);
             writer.number("window end", window.edge.end);
+            writer.field("window side", &window.side);
         }
         writer.field("charge count", plan.charges.len().to_string());
         for charge in &plan.charges {
@@ -425,7 +426,7 @@ mod tests {
             slew_ps: point.slew_ps,
             load_ff: point.load_ff,
             accepted_points: 1000,
-            edges: vec![EdgeRecord { input_edge: Edge::Rise, output_edge: Edge::Fall, delay_ps, slew_ps: 10.0 }],
+            edges: vec![EdgeRecord { input_edge: Edge::Rise, output_edge: Edge::Fall, delay_ps, slew_ps: 10.0, side: "D=1".into() }],
             capacitance_rise_ff: None,
             capacitance_fall_ff: None,
         }
