@@ -88,8 +88,8 @@ Findings
        of the rungs before it, and an arc that needs a rung is swept again whole at that rung.
      - ``gear_changes_the_measured_values`` and ``smaller_step_changes_the_time_points`` in
        ``tests/spice.rs``, and ``sweep::tests::rungs_change_the_analysis``. Two listed misses
-       stand: the moved stop time leaves the count of accepted time points as it was
-       (``test:stop_nudge_changes_the_time_points``), and so does gear at the quarter step of
+       stand: the first rung (now the stop time and the data edges moved, DR-18) leaves the count
+       of accepted time points as it was (``test:stop_nudge_changes_the_time_points``), and so does gear at the quarter step of
        rung 2 (``test:smaller_step_and_gear_change_the_time_points``), because the maximum step
        bounds the count on these decks. Gear does move the measured delays there, by up to
        5.9e-4 relative on the DFFHQNx1 arcs that climbed to rung 2 (those jobs run again at rung 3,
@@ -180,6 +180,34 @@ Findings
        writer and playback reject. It does not refuse slews outside the fit set, because
        playback must be able to compare any point a user asks for.
      - ``fit::tests::normalised_without_positive_step_is_nan``. Closed.
+   * - DR-18
+     - high
+     - The fourth review (below). New cells with twice the loads failed with a timestep too small
+       at a 9.5 ps maximum step, in the middle of a 25 ps data ramp (DHLx2 at tt, 5 ps,
+       92.16 fF), and climbed to the quarter step at most corners, which runs their whole sweeps
+       at about 4 times the time points. DFFHQNx3 at tt_0p60v, 56.6 ps and 65.2 fF failed at
+       every rung of playback, exactly where its data edge starts (11624 ps). A quiet stretch
+       steps at exactly the maximum step from the last breakpoint, and a breakpoint that lands on
+       that lattice leaves a sliver of about 1e-24 s. Moving every edge by the same amount moves
+       the lattice with it, and the review saw the failure come back 0.37 ps later.
+     - The maximum step is clamped to 1 to 5 ps, and rung 2 divides the clamped step. Rung 1
+       moves the stop time and the data edges 0.37 ps later. The clock edges and the measurement
+       windows stay where they are.
+     - ``sweep::tests::nudge_moves_data_and_stop_only`` and ``maximum_step_stops_at_five_ps``;
+       ``data_nudge_clears_a_breakpoint_failure`` in ``tests/spice.rs`` (the DFFHQNx3 case at a
+       2.5 ps step fails with its data edge at 5016 ps and passes at 5016.37 ps). With the clamp,
+       every arc of ``make`` ran at rung 0 (CI log of this issue). The count of accepted time
+       points at rung 1 stays a listed miss (``test:stop_nudge_changes_the_time_points``). Closed.
+   * - DR-19
+     - medium
+     - The fourth review: a whole sweep run again at a higher rung can break a point that passed
+       below. DFFHQNx3 at tt_0p60v with its data edge at 5016.625 ps passes at 5 ps and fails at
+       1.25 ps with and without gear, so the job fails if any other point of the arc needs rung
+       2.
+     - Within a rung, a point that fails is retried with its data edges moved once more before it
+       counts as failed. This changes no solver setting, so a table still holds one setting.
+     - Not built. No arc of ``make`` or ``aleff playback`` has met the case (every arc's rung in
+       the CI log of this issue). Pending row ``open:ladder_breakpoint_retry``.
 
 Second review
 -------------
@@ -237,3 +265,43 @@ random starts reached it too. The one that did not stalled where g h + p <= 0, w
 refuses, so we always start from A. Reading C needed 120 to 1195 alternations and gained nothing.
 Our playback of B at commit 9c6e7e0 agrees with the review's figures: the worst delay errors are
 0.419 (INVx1) and 0.405 (INVx4), the worst slew errors 0.423 and 0.329.
+
+Fourth review
+-------------
+
+The retry ladder and the maximum step were reviewed before the change was kept, by one reviewer
+who saw the requirements and the plan and ran 709 batch ngspice decks of its own (none of them
+committed) on DHLx2 and DFFHQNx3 at tt, tt_0p60v and ss. The proposal under review clamped the
+step to 5 ps and moved the whole stimulus at rung 1. The review kept the clamp and replaced the
+move, and its findings are DR-18 and DR-19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Unmoved
+     - Whole stimulus moved 0.37 ps
+     - Data edges moved 0.37 ps
+   * - DFFHQNx3, tt_0p60v, 56.6 ps, 65.2 fF, 2.5 ps step
+     - fails at 11624 ps
+     - fails at 11624.37 ps
+     - passes
+   * - the same with the data edge on the 1.25 ps lattice, 3 placements
+     - 3 of 3 fail
+     - 3 of 3 fail, with gear too
+     - 3 of 3 pass
+   * - stop time 1e-6 ps after a clock breakpoint, 3 decks
+     - 3 of 3 fail at the stop
+     - 3 of 3 fail at the stop
+     - passes with the stop moved alone
+
+Moving the data edges changed the measured delays by at most 2.2e-5 ps, and moving every edge
+changed nothing to 1e-6 ps. The step itself moves them more, by up to 0.99 ps between a 10 and a
+5 ps step over the review's sweep (0.08 of the bound), which is why a table still never mixes
+steps. On the DHLx2 case of DR-18 a run took 0.79 CPU s at 5 ps and 1.47 s at the old quarter
+step (2.38 ps).
+
+Three findings were not taken. The per-point limit on time points is already set from each run's
+own stop time and step, after the clamp and the rung, so a run that is halted on the count still
+climbs the ladder. The parameter file records each arc's rung by number, not its content. And gear
+rescued none of the failing cases, which we keep as the last rung anyway.

@@ -309,17 +309,8 @@ pub fn serve_job(job: &Job, cache: &Cache, keys: &JobKeys) -> Result<Option<JobR
                 )
             })
             .collect();
-        return Ok(Some(JobResult {
-            id: job.id.clone(),
-            cell: job.cell.clone(),
-            corner: job.corner.clone(),
-            rung,
-            rung_name: RUNGS[rung].to_string(),
-            rung_failures,
-            simulated: 0,
-            served: points.len(),
-            points,
-        }));
+        let served = points.len();
+        return Ok(Some(JobResult::at_rung(job, rung, rung_failures, points, 0, served)));
     }
     Ok(None)
 }

@@ -30,11 +30,19 @@ const FIRST_EDGE_PS: f64 = 60.0;
 const DATA_RAMP_PS: f64 = 25.0;
 
 /// Retry ladder, in order. Each rung adds one change to those of the rungs before it. The smaller
-/// maximum step is a quarter of the nominal one at the nudged stop time, and gear runs with both.
-pub const RUNGS: [&str; 4] = ["nominal", "stop time nudged", "smaller maximum step", "gear"];
+/// maximum step is a quarter of the clamped nominal one, with the nudge kept, and gear runs with
+/// both.
+pub const RUNGS: [&str; 4] = ["nominal", "stop and data nudged", "smaller maximum step", "gear"];
 
-/// Stop-time nudge of the first rung (ngspice can fail exactly at the stop time).
-const STOP_NUDGE_PS: f64 = 0.37;
+/// Move of the stop time and of the data edges against the clock at the first rung. ngspice can
+/// fail with a timestep too small just after a breakpoint at the stop time, or where a data edge
+/// lands on the step lattice that the last clock edge started. Moving every edge together leaves
+/// that lattice in place, so the clock and the windows stay.
+const NUDGE_PS: f64 = 0.37;
+
+/// Largest maximum step. At 9.5 ps DHLx2 failed in the middle of a 25 ps data ramp
+/// (tt, 5 ps, 92.16 fF) and passed at 5 ps.
+const MAX_STEP_PS: f64 = 5.0;
 
 /// The run goes on this long past the last window, so the trace always covers it.
 const STOP_MARGIN_PS: f64 = 2.0;
@@ -161,6 +169,29 @@ pub fn count_line(label: &str, results: &[JobResult]) -> String {
     format!("{label}: {simulated} points simulated, {served} served from the cache")
 }
 
+impl JobResult {
+    pub fn at_rung(
+        job: &Job,
+        rung: usize,
+        rung_failures: Vec<String>,
+        points: Vec<PointRecord>,
+        simulated: usize,
+        served: usize,
+    ) -> JobResult {
+        JobResult {
+            id: job.id.clone(),
+            cell: job.cell.clone(),
+            corner: job.corner.clone(),
+            rung,
+            rung_name: RUNGS[rung].to_string(),
+            rung_failures,
+            simulated,
+            served,
+            points,
+        }
+    }
+}
+
 /// Time from an input edge until the output has settled, with a wide margin.
 ///
 /// The measurement checks the settling, so a low estimate fails the point rather than handing a
@@ -266,13 +297,13 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
     let settle = settle_ps(job.settle_factor, point.slew_ps, point.load_ff);
     let load = format!("alter cload = {}f", point.load_ff);
     let seconds = |value_ps: f64| value_ps * 1e-12;
-    let first_edge = FIRST_EDGE_PS;
+    let nudge = if rung >= 1 { NUDGE_PS } else { 0.0 };
 
     let (alters, saves, stop_ps, windows, charges) = match &job.stimulus {
         Stimulus::Flop { clock, data, output, inverting } => {
             let clock_source = format!("v{}", clock.to_lowercase());
             let data_source = format!("v{}", data.to_lowercase());
-            let t0 = first_edge;
+            let t0 = FIRST_EDGE_PS;
 
             // clock edges at t0, t0 + 2H, t0 + 4H; data moves mid-way through each low phase
             let alters = vec![
@@ -281,7 +312,7 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
                 pulse_alter(
                     &data_source,
                     vdd,
-                    t0 + 1.5 * settle,
+                    t0 + 1.5 * settle + nudge,
                     DATA_RAMP_PS,
                     DATA_RAMP_PS,
                     2.0 * settle - DATA_RAMP_PS,
@@ -303,12 +334,12 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
         Stimulus::Latch { clock, data, output, inverting, opening } => {
             let clock_source = format!("v{}", clock.to_lowercase());
             let data_source = format!("v{}", data.to_lowercase());
-            let t0 = first_edge;
+            let t0 = FIRST_EDGE_PS;
 
             // open for a settle time, then closed for the closing ramp and another settle time,
             // with data moving in the middle of that, clear of both clock ramps
             let period = 2.0 * settle + ramp;
-            let data_start = t0 + settle + ramp + 0.5 * (settle - DATA_RAMP_PS);
+            let data_start = t0 + settle + ramp + 0.5 * (settle - DATA_RAMP_PS) + nudge;
             let (closed, open) = match opening {
                 Edge::Rise => (0.0, vdd),
                 Edge::Fall => (vdd, 0.0),
@@ -333,7 +364,7 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
         Stimulus::Transparent { clock, data, output, inverting, enable_high } => {
             let clock_source = format!("v{}", clock.to_lowercase());
             let data_source = format!("v{}", data.to_lowercase());
-            let t0 = first_edge + settle;
+            let t0 = FIRST_EDGE_PS + settle;
             let level = if *enable_high { vdd } else { 0.0 };
 
             // a pulse between equal levels holds the clock at the enabling level throughout
@@ -355,7 +386,7 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
         }
         Stimulus::Inverter { input, output } => {
             let source = format!("v{}", input.to_lowercase());
-            let t0 = first_edge + settle;
+            let t0 = FIRST_EDGE_PS + settle;
             let input_node = input.to_lowercase();
             let node = output.to_lowercase();
             let alters = vec![
@@ -370,7 +401,7 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
         }
         Stimulus::Capacitance { pin } => {
             let source = format!("v{}", pin.to_lowercase());
-            let t0 = first_edge + settle;
+            let t0 = FIRST_EDGE_PS + settle;
             let alters = vec![pulse_alter(&source, vdd, t0, ramp, ramp, settle - ramp, 4.0 * settle)];
             let branch = format!("{source}#branch");
             let charges = vec![
@@ -387,12 +418,9 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
     };
 
     // rung changes, each kept by the rungs above it
-    let mut stop = stop_ps + STOP_MARGIN_PS;
-    let mut max_step = (settle / 300.0).clamp(1.0, 10.0);
+    let stop = stop_ps + STOP_MARGIN_PS + nudge;
+    let mut max_step = (settle / 300.0).clamp(1.0, MAX_STEP_PS);
     let mut options = Vec::new();
-    if rung >= 1 {
-        stop += STOP_NUDGE_PS;
-    }
     if rung >= 2 {
         max_step /= 4.0;
     }
@@ -557,17 +585,7 @@ pub fn run_job(
             }
         }
         if !failed {
-            return Ok(JobResult {
-                id: job.id.clone(),
-                cell: job.cell.clone(),
-                corner: job.corner.clone(),
-                rung,
-                rung_name: RUNGS[rung].to_string(),
-                rung_failures,
-                simulated,
-                served,
-                points,
-            });
+            return Ok(JobResult::at_rung(job, rung, rung_failures, points, simulated, served));
         }
     }
     Err(last_error.unwrap_or_else(|| anyhow::anyhow!("{} at {}: no rung left", job.cell, job.corner)))
@@ -662,6 +680,48 @@ pub(crate) mod tests {
         }
         assert_eq!(plans[3].options, ["option method=gear"]);
         assert!(plan(&job, &point, RUNGS.len()).is_err());
+    }
+
+    #[test]
+    fn nudge_moves_data_and_stop_only() {
+        let point = PointSpec { slew_ps: 56.6, load_ff: 65.2 };
+        let stimuli = [
+            (flop(), true),
+            (latch(Edge::Fall), true),
+            (Stimulus::Inverter { input: "A".into(), output: "Y".into() }, false),
+        ];
+        for (stimulus, clocked) in stimuli {
+            let job = job(stimulus);
+            let (nominal, nudged) = (plan(&job, &point, 0).unwrap(), plan(&job, &point, 1).unwrap());
+            assert_eq!(nominal.windows, nudged.windows);
+            assert!(((nudged.steps - nominal.steps) * 5.0 - NUDGE_PS).abs() < 1e-9);
+
+            // the clock, or an inverter's input, stays; data starts later by the nudge
+            let pulses: Vec<(&String, &String)> =
+                nominal.alters.iter().zip(&nudged.alters).filter(|(a, _)| a.contains("[pulse]")).collect();
+            assert_eq!(pulses[0].0, pulses[0].1);
+            if clocked {
+                let (before, after) = (pulse_corners(pulses[1].0, 1e5), pulse_corners(pulses[1].1, 1e5));
+                assert!(((after[0].0 - before[0].0) - NUDGE_PS).abs() < 1e-9, "{pulses:?}");
+                assert!(((after[1].0 - after[0].0) - (before[1].0 - before[0].0)).abs() < 1e-9);
+            } else {
+                assert_eq!(pulses.len(), 1);
+            }
+        }
+    }
+
+    #[test]
+    fn maximum_step_stops_at_five_ps() {
+        let job = job(latch(Edge::Rise));
+        let heavy = plan(&job, &PointSpec { slew_ps: 5.0, load_ff: 92.16 }, 0).unwrap();
+        assert!(heavy.tran.ends_with(" 5.0000p uic"), "{}", heavy.tran);
+        assert!(plan(&job, &PointSpec { slew_ps: 5.0, load_ff: 92.16 }, 2).unwrap().tran.ends_with(" 1.2500p uic"));
+        let light = plan(&job, &PointSpec { slew_ps: 5.0, load_ff: 0.72 }, 0).unwrap();
+        assert!(light.tran.ends_with(" 1.0000p uic"), "{}", light.tran);
+
+        // the quarter step divides the clamped one, at the floor too
+        let light = plan(&job, &PointSpec { slew_ps: 5.0, load_ff: 0.72 }, 2).unwrap();
+        assert!(light.tran.ends_with(" 0.2500p uic"), "{}", light.tran);
     }
 
     #[test]

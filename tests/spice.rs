@@ -93,7 +93,7 @@ fn rung_counts(name: &str) -> Vec<usize> {
 }
 
 #[test]
-#[ignore = "known miss: at a quarter of the maximum step gear leaves the count of accepted points as it was (4145 at rungs 2 and 3 at 20 ps, 2.88 fF, tt, and on all 48 points of the DFFHQNx1 arcs that climbed to rung 2 at ff, tt_125c and tt_m40c)"]
+#[ignore = "known miss: at a quarter of the maximum step gear leaves the count of accepted points as it was (4147 at rungs 2 and 3 at 20 ps, 2.88 fF, tt, and 4145 before the first rung moved the data edges, and on all 48 points of the DFFHQNx1 arcs that climbed to rung 2 at ff, tt_125c and tt_m40c)"]
 fn smaller_step_and_gear_change_the_time_points() {
     let counts = rung_counts("rungs");
     assert_ne!(counts[1], counts[2], "accepted time points per rung: {counts:?}");
@@ -102,7 +102,7 @@ fn smaller_step_and_gear_change_the_time_points() {
 }
 
 #[test]
-#[ignore = "known miss: a stop time moved by 0.37 ps leaves the count of accepted points as it was (1081 at 20 ps, 2.88 fF, tt)"]
+#[ignore = "known miss: moving the stop time and the data edges by 0.37 ps leaves the count of accepted points as it was (1081 at 20 ps, 2.88 fF, tt)"]
 fn stop_nudge_changes_the_time_points() {
     let counts = rung_counts("rungs-nudge");
     assert_ne!(counts[0], counts[1], "accepted time points per rung: {counts:?}");
@@ -195,4 +195,42 @@ fn written_card_runs_clean() {
     let result = run_worker(&job(&dir, &deck, flop(), point(), 0)).unwrap();
     assert_eq!(result.rung, 0);
     assert_eq!(result.points[0].edges.len(), 2);
+}
+
+// DFFHQNx3 at 0.60 V, 56.6 ps and 65.2 fF, with its data edge at `data_ps` and a maximum step of
+// 2.5 ps, run by `ngspice -b`; true when the run finishes
+fn breakpoint_case(name: &str, data_ps: f64) -> bool {
+    let dir = scratch(name);
+    let kit = Kit::from_env().unwrap();
+    let card = dir.join("models.pm");
+    std::fs::write(&card, tt_card()).unwrap();
+    let netlist = dir.join("cell.sp");
+    std::fs::write(&netlist, kit.cell_netlist("DFFHQNx3_ASAP7_75t_R").unwrap()).unwrap();
+    let deck = aleff::deck::render(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/flop_clk_to_q.sp"),
+        minijinja::context! {
+            cell => "DFFHQNx3_ASAP7_75t_R", corner => "tt_0p60v", model_card => card, netlist => netlist,
+            temp => 25.0, vdd => 0.6, nodes => "vss vdd clk d qn", output => "qn",
+        },
+    )
+    .unwrap();
+    let control = format!(
+        ".control\npre_osdi {}\nset num_threads=1\nalter cload = 65.2f\n\
+         alter @vclk[pulse] = [ 0 0.6 60p 70.75p 70.75p 3233.25p 6608p ]\n\
+         alter @vd[pulse] = [ 0 0.6 {data_ps}p 25p 25p 6583p 13216p ]\n\
+         tran 1p 16582p 0 2.5p uic\nquit\n.endc\n.end\n",
+        kit.osdi().display()
+    );
+    let path = dir.join("deck.sp");
+    std::fs::write(&path, deck.trim_end().trim_end_matches(".end").to_string() + &control).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&path).output().expect("ngspice is needed");
+    let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+    !text.contains("Timestep too small")
+}
+
+#[test]
+fn data_nudge_clears_a_breakpoint_failure() {
+    // the data edge at 5016 ps starts its fall on the 2.5 ps lattice of the last clock edge
+    assert!(!breakpoint_case("breakpoint-on-lattice", 5016.0), "expected a timestep too small at 11624 ps");
+    assert!(breakpoint_case("breakpoint-nudged", 5016.37));
 }
