@@ -185,8 +185,10 @@ Findings
      - The fourth review (below). New cells with twice the loads failed with a timestep too small
        at a 9.5 ps maximum step, in the middle of a 25 ps data ramp (DHLx2 at tt, 5 ps,
        92.16 fF), and climbed to the quarter step at most corners, which runs their whole sweeps
-       at about 4 times the time points. DFFHQNx3 at tt_0p60v, 56.6 ps and 65.2 fF failed at
-       every rung of playback, exactly where its data edge starts (11624 ps). A quiet stretch
+       at about 4 times the time points. The playback job of DFFHQNx3 at tt_0p60v failed at its
+       last rung (gear at 2.5 ps) on the point of 56.6 ps and 65.2 fF, exactly where its data
+       edge starts (11624 ps). The review found that point passing at 10 ps and failing at 2.5
+       ps. A quiet stretch
        steps at exactly the maximum step from the last breakpoint, and a breakpoint that lands on
        that lattice leaves a sliver of about 1e-24 s. Moving every edge by the same amount moves
        the lattice with it, and the review saw the failure come back 0.37 ps later.
@@ -196,7 +198,9 @@ Findings
      - ``sweep::tests::nudge_moves_data_and_stop_only`` and ``maximum_step_stops_at_five_ps``;
        ``data_nudge_clears_a_breakpoint_failure`` in ``tests/spice.rs`` (the DFFHQNx3 case at a
        2.5 ps step fails with its data edge at 5016 ps and passes at 5016.37 ps). With the clamp,
-       every arc of ``make`` ran at rung 0 (CI log of this issue). The count of accepted time
+       every arc of ``make`` ran at rung 0 (CI on a clean clone at commit a206d56,
+       2026-12-22). In that run's playback, DHLx2 clock to Q at ss failed at rung 0 exactly at
+       its data edge (20769 ps, 56.6 ps and 65.2 fF, 5 ps step) and passed at rung 1. The count of accepted time
        points at rung 1 stays a listed miss (``test:stop_nudge_changes_the_time_points``). Closed.
    * - DR-19
      - medium
@@ -206,8 +210,8 @@ Findings
        2.
      - Within a rung, a point that fails is retried with its data edges moved once more before it
        counts as failed. This changes no solver setting, so a table still holds one setting.
-     - Not built. No arc of ``make`` or ``aleff playback`` has met the case (every arc's rung in
-       the CI log of this issue). Pending row ``open:ladder_breakpoint_retry``.
+     - Not built. No arc of ``make`` or ``aleff playback`` met the case in the CI run on a clean
+       clone at commit a206d56 (the rung of every job in its run folders). Pending row ``open:ladder_breakpoint_retry``.
 
 Second review
 -------------

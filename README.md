@@ -37,7 +37,7 @@ Each job is one cell at one corner and runs in its own `aleff worker` process wi
 
 Every measured edge follows a full clock cycle that writes the opposite value, and the edges are spaced by a settle estimate for the point. A latch is measured from clock to Q at its opening edge (CLK rising for DHLx2, falling for DLLx1). Its data moves only while it is closed, in the middle of a gap of one settle time between the end of the closing ramp and the next opening. D to Q is measured with the clock held at the enabling level, the data ramp swept like an inverter's input. A measurement fails, and never returns a number, when the output has not settled within 1 % of its rail before the next edge, crosses its threshold twice, or never switches. The start-rail check is made where the input ramp begins. At the 50 % crossing of the input itself a slow ramp into a light load has already moved the output (INVx1 at tt, 80 ps and 0.72 fF, is at 0.6885 V of 0.70 V there), so a check at that instant would reject correct points.
 
-The maximum step of a point is its settle time over 300, between 1 and 5 ps. A failed run climbs a fixed ladder, and each rung keeps the changes of the rungs below it: the stop time and the data edges moved 0.37 ps later, then a quarter of the maximum step, then `method=gear`. Each rung's option goes after `reset`, and an arc that needs a rung is swept again whole at that rung. In a quiet stretch ngspice steps at exactly the maximum step from the last breakpoint, and when a later breakpoint lands on that lattice the run can stop with a timestep too small there. Moving the data edges against the clock takes them off the lattice, while moving every edge together would move the lattice with them. At a 9.5 ps step DHLx2 also failed in the middle of a 25 ps data ramp (tt, 5 ps, 92.16 fF) and passed at 5 ps, hence the cap. Both are findings of the ladder's review (Design review, DR-18 and DR-19). With the cap every arc of `make` ran at rung 0, where before it the heavy-load cells needed the quarter step at most corners. In playback the DHLx2 D to Q jobs at tt, ff, ss, tt_0p80v and tt_m40c climb to the quarter step, failing at the 5 ps step inside the swept data ramp at 65.2 fF (10 ps slew, and 56.6 ps at ss).
+The maximum step of a point is its settle time over 300, between 1 and 5 ps. A failed run climbs a fixed ladder, and each rung keeps the changes of the rungs below it: the stop time and the data edges moved 0.37 ps later, then a quarter of the maximum step, then `method=gear`. Each rung's option goes after `reset`, and an arc that needs a rung is swept again whole at that rung. In a quiet stretch ngspice steps at exactly the maximum step from the last breakpoint, and when a later breakpoint lands on that lattice the run can stop with a timestep too small there. Moving the data edges against the clock takes them off the lattice, while moving every edge together would move the lattice with them. At a 9.5 ps step DHLx2 also failed in the middle of a 25 ps data ramp (tt, 5 ps, 92.16 fF) and passed at 5 ps, hence the cap. Both are findings of the ladder's review (Design review, DR-18 and DR-19). In the CI run on a clean clone at commit a206d56 (2026-12-22) every arc of `make` ran at rung 0, where before the cap the cells with doubled loads needed the quarter step at most corners. In its playback, DHLx2 clock to Q at ss failed at rung 0 exactly at a data edge (56.6 ps, 65.2 fF) and passed at rung 1, and DHLx2 D to Q at tt, ff, tt_0p80v and tt_m40c failed at the 5 ps step inside the swept data ramp (10 ps, 65.2 fF) and passed at the quarter step.
 
 A run is halted once it has accepted twice as many time points as its stop time over its maximum step. Over every point of the three cells at all seven corners the largest count was 1.07 times that figure (`make` and `aleff playback` at commit 201a1be, 2026-12-22), so a point that stalls is stopped within about twice its normal length. That ratio has not been measured again on the three new cells or at the 5 ps step cap.
 
@@ -71,42 +71,134 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 ## Results
 
-DFFHQNx1 from `make` and `aleff playback` at commit 585ba60 (2026-12-22). The CI runs on a clean clone at commits 4a138f5 and 9c6e7e0 (2026-12-22) gave the same figures. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) over delay and slew at the nine unseen points.
+All figures in this section come from the CI run on a clean clone at commit a206d56 (2026-12-22): `make`, `aleff playback` and `signoff run`. Every arc of `make` ran at rung 0. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) at the nine unseen points, given for delay and output slew.
 
-| Corner | tau (ps) | CLK to QN rise g, p | CLK to QN fall g, p | Worst unseen, rise | Worst unseen, fall |
-|---|---|---|---|---|---|
-| tt | 2.0244 | 0.6844, 17.778 | 0.5007, 16.515 | 0.283 | 0.337 |
-| ff | 1.6205 | 0.6441, 15.300 | 0.5195, 13.939 | 0.206 | 0.265 |
-| ss | 2.8053 | 0.7187, 20.070 | 0.4681, 19.290 | 0.422 | 0.667 |
-| tt_0p60v | 2.3454 | 0.6981, 21.425 | 0.4750, 20.348 | 0.345 | 0.532 |
-| tt_0p80v | 1.8934 | 0.6821, 15.623 | 0.5287, 14.231 | 0.243 | 0.262 |
-| tt_m40c | 1.8577 | 0.6720, 18.513 | 0.5263, 16.946 | 0.290 | 0.338 |
-| tt_125c | 2.2260 | 0.6915, 16.685 | 0.4797, 15.807 | 0.303 | 0.355 |
+| Corner | tt | ff | ss | tt_0p60v | tt_0p80v | tt_m40c | tt_125c |
+|---|---|---|---|---|---|---|---|
+| tau (ps) | 2.0244 | 1.6205 | 2.8078 | 2.3470 | 1.8934 | 1.8591 | 2.2269 |
 
-The inverters, from the CI run on a clean clone at commit 9c6e7e0 (2026-12-22). Each cell gives g and p of the delay's step line, then the worst unseen error of delay and of output slew, per output edge.
+The flip-flops and latches give g and p of each output edge's delay, then the worst unseen errors. DFFHQNx3 and DHLx2 have small g, because their stronger output stages sit behind a clock pin of about the same capacitance as the x1 cells' (0.38 to 0.40 fF at tt), so each unit of h costs them less delay.
+
+DFFHQNx1, g and p:
+
+| Corner | CLK to QN rise | CLK to QN fall |
+|---|---|---|
+| tt | 0.6842, 17.777 | 0.5007, 16.514 |
+| ff | 0.6458, 15.297 | 0.5199, 13.925 |
+| ss | 0.7172, 20.045 | 0.4670, 19.265 |
+| tt_0p60v | 0.6973, 21.406 | 0.4743, 20.327 |
+| tt_0p80v | 0.6818, 15.621 | 0.5287, 14.231 |
+| tt_m40c | 0.6726, 18.487 | 0.5264, 16.920 |
+| tt_125c | 0.6918, 16.668 | 0.4799, 15.789 |
+
+DFFHQNx1, worst unseen delay / slew:
+
+| Corner | CLK to QN rise | CLK to QN fall |
+|---|---|---|
+| tt | 0.263 / 0.283 | 0.279 / 0.337 |
+| ff | 0.204 / 0.177 | 0.266 / 0.212 |
+| ss | 0.317 / 0.422 | 0.290 / 0.668 |
+| tt_0p60v | 0.329 / 0.345 | 0.320 / 0.532 |
+| tt_0p80v | 0.187 / 0.242 | 0.254 / 0.262 |
+| tt_m40c | 0.283 / 0.259 | 0.277 / 0.304 |
+| tt_125c | 0.221 / 0.302 | 0.278 / 0.353 |
+
+DFFHQNx3, g and p:
+
+| Corner | CLK to QN rise | CLK to QN fall |
+|---|---|---|
+| tt | 0.1816, 23.326 | 0.1236, 26.065 |
+| ff | 0.1745, 20.892 | 0.1349, 21.889 |
+| ss | 0.1913, 25.313 | 0.1120, 30.542 |
+| tt_0p60v | 0.1824, 27.872 | 0.1092, 32.509 |
+| tt_0p80v | 0.1900, 20.915 | 0.1403, 22.154 |
+| tt_m40c | 0.1782, 24.666 | 0.1307, 26.775 |
+| tt_125c | 0.1909, 21.865 | 0.1252, 25.090 |
+
+DFFHQNx3, worst unseen delay / slew:
+
+| Corner | CLK to QN rise | CLK to QN fall |
+|---|---|---|
+| tt | 0.247 / 0.256 | 0.241 / 0.191 |
+| ff | 0.204 / 0.123 | 0.210 / 0.167 |
+| ss | 0.237 / 0.321 | 0.227 / 0.299 |
+| tt_0p60v | 0.252 / 0.276 | 0.257 / 0.324 |
+| tt_0p80v | 0.201 / 0.150 | 0.189 / 0.163 |
+| tt_m40c | 0.236 / 0.186 | 0.239 / 0.177 |
+| tt_125c | 0.214 / 0.203 | 0.200 / 0.191 |
+
+DHLx2, g and p:
+
+| Corner | CLK to Q rise | CLK to Q fall | D to Q rise | D to Q fall |
+|---|---|---|---|---|
+| tt | 0.3723, 14.732 | 0.2946, 14.100 | 0.4203, 7.970 | 0.3089, 10.201 |
+| ff | 0.3540, 12.774 | 0.3012, 11.961 | 0.3864, 6.848 | 0.3086, 8.318 |
+| ss | 0.3860, 16.750 | 0.2804, 16.429 | 0.4597, 9.138 | 0.3115, 12.363 |
+| tt_0p60v | 0.3794, 17.560 | 0.2858, 17.100 | 0.4487, 9.689 | 0.3122, 12.854 |
+| tt_0p80v | 0.3686, 13.078 | 0.3028, 12.301 | 0.4044, 7.010 | 0.3117, 8.684 |
+| tt_m40c | 0.3668, 15.090 | 0.3068, 14.372 | 0.4117, 8.164 | 0.3184, 10.216 |
+| tt_125c | 0.3744, 14.064 | 0.2830, 13.580 | 0.4258, 7.752 | 0.3034, 10.203 |
+
+DHLx2, worst unseen delay / slew:
+
+| Corner | CLK to Q rise | CLK to Q fall | D to Q rise | D to Q fall |
+|---|---|---|---|---|
+| tt | 0.286 / 0.130 | 0.289 / 0.179 | 0.424 / 0.354 | 0.407 / 0.408 |
+| ff | 0.177 / 0.091 | 0.206 / 0.130 | 0.340 / 0.407 | 0.391 / 0.330 |
+| ss | 0.340 / 0.191 | 0.336 / 0.280 | 0.444 / 0.308 | 0.470 / 0.571 |
+| tt_0p60v | 0.350 / 0.159 | 0.337 / 0.234 | 0.440 / 0.292 | 0.466 / 0.424 |
+| tt_0p80v | 0.195 / 0.104 | 0.227 / 0.160 | 0.348 / 0.389 | 0.339 / 0.380 |
+| tt_m40c | 0.311 / 0.107 | 0.302 / 0.172 | 0.433 / 0.346 | 0.409 / 0.368 |
+| tt_125c | 0.244 / 0.140 | 0.249 / 0.243 | 0.363 / 0.388 | 0.400 / 0.522 |
+
+DLLx1, g and p:
+
+| Corner | CLK to Q rise | CLK to Q fall | D to Q rise | D to Q fall |
+|---|---|---|---|---|
+| tt | 0.7502, 9.325 | 0.6131, 16.399 | 0.9338, 6.429 | 0.7335, 8.194 |
+| ff | 0.7204, 7.849 | 0.6281, 13.755 | 0.8658, 5.521 | 0.7339, 6.737 |
+| ss | 0.7795, 11.238 | 0.5868, 19.492 | 1.0176, 7.544 | 0.7345, 10.049 |
+| tt_0p60v | 0.7610, 11.597 | 0.5930, 19.955 | 0.9866, 7.847 | 0.7369, 10.269 |
+| tt_0p80v | 0.7466, 8.263 | 0.6302, 14.374 | 0.9048, 5.721 | 0.7413, 7.084 |
+| tt_m40c | 0.7407, 9.393 | 0.6362, 16.526 | 0.9108, 6.477 | 0.7553, 8.111 |
+| tt_125c | 0.7580, 9.157 | 0.5926, 16.051 | 0.9520, 6.377 | 0.7149, 8.320 |
+
+DLLx1, worst unseen delay / slew:
+
+| Corner | CLK to Q rise | CLK to Q fall | D to Q rise | D to Q fall |
+|---|---|---|---|---|
+| tt | 0.325 / 0.126 | 0.283 / 0.114 | 0.374 / 0.304 | 0.384 / 0.394 |
+| ff | 0.207 / 0.131 | 0.167 / 0.062 | 0.311 / 0.360 | 0.373 / 0.328 |
+| ss | 0.445 / 0.187 | 0.355 / 0.203 | 0.396 / 0.248 | 0.439 / 0.594 |
+| tt_0p60v | 0.450 / 0.149 | 0.388 / 0.170 | 0.422 / 0.246 | 0.464 / 0.400 |
+| tt_0p80v | 0.213 / 0.117 | 0.174 / 0.086 | 0.301 / 0.344 | 0.316 / 0.361 |
+| tt_m40c | 0.340 / 0.125 | 0.317 / 0.100 | 0.411 / 0.298 | 0.396 / 0.323 |
+| tt_125c | 0.241 / 0.140 | 0.200 / 0.135 | 0.303 / 0.345 | 0.384 / 0.469 |
+
+The inverters give g and p of each edge's step line, then the worst unseen delay and slew error.
 
 | Corner | INVx1 rise g, p | delay / slew | INVx1 fall g, p | delay / slew | INVx4 rise g, p | delay / slew | INVx4 fall g, p | delay / slew |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.9322, 0.8093 | 0.249 / 0.223 | 0.7950, 0.6772 | 0.284 / 0.105 | 0.9257, 0.4717 | 0.301 / 0.191 | 0.7618, 0.3884 | 0.289 / 0.096 |
-| ff | 0.9094, 0.6484 | 0.250 / 0.080 | 0.8347, 0.5800 | 0.242 / 0.083 | 0.9172, 0.4183 | 0.195 / 0.029 | 0.8008, 0.3716 | 0.201 / 0.084 |
-| ss | 1.0102, 1.0470 | 0.241 / 0.423 | 0.7984, 0.8248 | 0.230 / 0.265 | 0.9736, 0.5910 | 0.361 / 0.208 | 0.7621, 0.4467 | 0.359 / 0.199 |
-| tt_0p60v | 0.9560, 0.9693 | 0.419 / 0.416 | 0.7729, 0.7732 | 0.333 / 0.282 | 0.7592, 0.4435 | 0.405 / 0.329 | 0.6369, 0.3563 | 0.377 / 0.281 |
-| tt_0p80v | 0.9586, 0.7646 | 0.190 / 0.096 | 0.8454, 0.6603 | 0.211 / 0.067 | 0.9888, 0.4831 | 0.234 / 0.034 | 0.8314, 0.4144 | 0.235 / 0.111 |
-| tt_m40c | 0.8795, 0.7508 | 0.321 / 0.317 | 0.7888, 0.6598 | 0.325 / 0.138 | 0.7846, 0.3919 | 0.300 / 0.259 | 0.7016, 0.3511 | 0.292 / 0.123 |
-| tt_125c | 0.9948, 0.8783 | 0.176 / 0.100 | 0.8111, 0.7019 | 0.226 / 0.075 | 1.0573, 0.5503 | 0.293 / 0.129 | 0.8245, 0.4309 | 0.289 / 0.093 |
+| tt | 0.9321, 0.8093 | 0.249 / 0.222 | 0.7950, 0.6771 | 0.284 / 0.105 | 0.9258, 0.4716 | 0.301 / 0.190 | 0.7620, 0.3884 | 0.289 / 0.095 |
+| ff | 0.9094, 0.6484 | 0.250 / 0.080 | 0.8347, 0.5800 | 0.242 / 0.083 | 0.9173, 0.4183 | 0.195 / 0.033 | 0.8008, 0.3716 | 0.201 / 0.074 |
+| ss | 1.0093, 1.0447 | 0.242 / 0.423 | 0.7976, 0.8224 | 0.231 / 0.266 | 0.9660, 0.5850 | 0.342 / 0.198 | 0.7542, 0.4409 | 0.339 / 0.237 |
+| tt_0p60v | 0.9548, 0.9668 | 0.417 / 0.416 | 0.7720, 0.7707 | 0.330 / 0.282 | 0.7527, 0.4391 | 0.464 / 0.333 | 0.6297, 0.3517 | 0.360 / 0.289 |
+| tt_0p80v | 0.9586, 0.7645 | 0.190 / 0.096 | 0.8454, 0.6603 | 0.211 / 0.067 | 0.9888, 0.4830 | 0.234 / 0.032 | 0.8315, 0.4143 | 0.235 / 0.110 |
+| tt_m40c | 0.8788, 0.7495 | 0.326 / 0.317 | 0.7890, 0.6589 | 0.334 / 0.137 | 0.7810, 0.3900 | 0.294 / 0.248 | 0.7020, 0.3509 | 0.286 / 0.111 |
+| tt_125c | 0.9945, 0.8775 | 0.176 / 0.099 | 0.8110, 0.7012 | 0.232 / 0.074 | 1.0543, 0.5486 | 0.290 / 0.130 | 0.8232, 0.4298 | 0.284 / 0.094 |
 
-f1 to f4 of the delay at tt:
+f1 to f4 of the inverters' delay at tt:
 
 | Edge | f1 | f2 | f3 | f4 |
 |---|---|---|---|---|
-| INVx1 rise | -0.0103 | 0.8751 | -2.0454 | 0.8521 |
-| INVx1 fall | -0.0171 | 0.9841 | -2.0362 | 0.7210 |
-| INVx4 rise | -0.0249 | 1.3022 | -2.0299 | 0.4265 |
-| INVx4 fall | -0.0322 | 1.4558 | -1.9706 | 0.2291 |
+| INVx1 rise | -0.0103 | 0.8753 | -2.0454 | 0.8520 |
+| INVx1 fall | -0.0171 | 0.9841 | -2.0361 | 0.7209 |
+| INVx4 rise | -0.0249 | 1.3020 | -2.0297 | 0.4267 |
+| INVx4 fall | -0.0322 | 1.4550 | -1.9714 | 0.2302 |
 
-Beside the written fit, the same run gives these worst unseen errors over all corners and edges: the shielded form 3.89 to 4.93 (INVx1) and 5.21 to 6.20 (INVx4), and the start of the normalised fit 1.31 to 2.13 and 2.54 to 3.03. With both inverters in the library, signoff's kit medians are 3.49 % at tt, 2.98 % at ff and 4.03 % at ss, and its arcs items pass 196 of 196.
+Beside the written fit, the same run gives these worst unseen errors over all corners and edges: the shielded form 3.89 to 4.93 (INVx1) and 5.20 to 6.18 (INVx4), and the start of the normalised fit 1.31 to 2.13 and 2.52 to 3.02. Signoff's kit medians are 3.51 % at tt, 2.55 % at ff and 4.84 % at ss, its arcs items pass 518 of 518 and its logic items 42 of 42. The only failing items are the liberty items of ICGx2 and SDFHx2, which are not built yet.
 
-The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.70 times the bound (the plan expected 0.20 to 0.32), with an offset of about 4.4 ps between the two rows. DFFHQNx1 and both inverters still pass at every corner, so we keep the plan's calibration.
+The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.72 times the bound in the same run, where the plan expected 0.20 to 0.32. At commit 585ba60, before the 5 ps step cap, it missed by 1.33 to 1.70, with an offset of about 4.4 ps between the two rows. Every arc still passes at every corner, so we keep the plan's calibration.
 
 `make bench` at commit 4a138f5 (2026-12-22): 14484 kB resident at the 10th point and 14644 kB at the 50th (+1.1 %), 0.586 CPU seconds per point. At commit 585ba60 the same bench gave 14504 and 14636 kB and 1.208 CPU seconds per point.
 
