@@ -22,8 +22,9 @@ and at any extra points given for it. Each arc edge's worst error over the bound
 is written back to the parameter file as worst_unseen_ratio, and so is that of each fit kept
 beside it. The whole comparison goes to build/checks/playback.json, and the table printed
 gives the worst delay and slew error of every arc edge, with the fits beside for an inverter.
-A miss above the bound fails when its cell is in the library, and a cell that signoff/pending
-leaves out but that passes every point fails too, so that its row is removed. Each [[point]]
+A miss above the bound fails when its arc is in the library. A cell or an arc that
+signoff/pending leaves out (aleff:liberty:CELL/CORNER/present, arc:CELL/CORNER/RELATED-OUTPUT)
+but that passes every point fails too, so that its row is removed. Each [[point]]
 of a points file gives cell, related, output, slew_ps and load_ff.
 
 Playback never reads or writes the result cache, so every point is simulated afresh, and the
