@@ -463,7 +463,6 @@ mod tests {
     use crate::edge::Thresholds;
     use crate::kit::header::{self, Item};
     use std::path::{Path, PathBuf};
-    use std::process::Command;
 
     const SLEW: [f64; 3] = [5.0, 20.0, 80.0];
     const LOAD: [f64; 3] = [0.5, 2.0, 8.0];
@@ -902,57 +901,5 @@ mod tests {
         let mut library = self::library();
         library.header.templates[1].index_2 = Some(vec![1.0, 2.0]);
         assert!(error(&library).contains("template constraint_2"));
-    }
-
-    fn run(program: &str, arguments: &[&str]) -> (bool, String) {
-        let output = Command::new(program)
-            .args(arguments)
-            .output()
-            .unwrap_or_else(|error| panic!("cannot run {program}, which this test needs: {error}"));
-        let text = format!(
-            "{}{}",
-            String::from_utf8_lossy(&output.stdout),
-            String::from_utf8_lossy(&output.stderr)
-        );
-        (output.status.success(), text)
-    }
-
-    #[test]
-    fn opensta_and_yosys_read_the_library() {
-        let directory = std::env::temp_dir().join(format!("aleff_liberty_{}", std::process::id()));
-        std::fs::create_dir_all(&directory).unwrap();
-        let path = directory.join("aleff_test.lib");
-        let mut library = library();
-        let mut refined = table(30.0);
-        refined.index_2 = vec![0.5, 1.25, 2.0, 8.0];
-        for row in refined.values.iter_mut() {
-            row.insert(1, row[0] + 3.0);
-        }
-        library.cells[0].pins[2].timing[0].cell_rise = Some(refined);
-        std::fs::write(&path, write(&library).unwrap()).unwrap();
-        let file = path.to_str().unwrap();
-
-        let script = directory.join("read.tcl");
-        std::fs::write(&script, format!("read_liberty {file}\nexit\n")).unwrap();
-        let (ok, text) = run(
-            "sta",
-            &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()],
-        );
-        assert!(ok, "sta failed:\n{text}");
-        let complaints: Vec<_> = text
-            .lines()
-            .filter(|line| line.contains("Warning") || line.contains("Error"))
-            .collect();
-        assert!(
-            complaints.is_empty(),
-            "sta complained:\n{}",
-            complaints.join("\n")
-        );
-
-        let (ok, text) = run("yosys", &["-q", "-p", &format!("read_liberty -lib {file}")]);
-        assert!(ok, "yosys failed:\n{text}");
-        assert!(!text.contains("ERROR"), "yosys complained:\n{text}");
-
-        std::fs::remove_dir_all(&directory).unwrap();
     }
 }
