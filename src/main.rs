@@ -4,6 +4,7 @@ use aleff::pool;
 use anyhow::{anyhow, bail, Context, Result};
 use std::process::ExitCode;
 
+#[derive(Debug)]
 struct Options {
     corners: Vec<String>,
     cells: Vec<String>,
@@ -16,7 +17,22 @@ struct Options {
     positional: Vec<String>,
 }
 
-fn parse(args: &[String]) -> Result<Options> {
+/// Fails unless `command` takes `option` (`--help` and `-h` go with every command).
+fn check_option(command: &command::Command, option: &str) -> Result<()> {
+    if matches!(option, "--help" | "-h") || command.takes(option) {
+        return Ok(());
+    }
+    let others: Vec<&str> =
+        command::COMMANDS.iter().filter(|other| other.takes(option)).map(|other| other.name).collect();
+    match others.as_slice() {
+        [] => bail!("unknown option {option} for {}", command.name),
+        [other] => bail!("{} does not take {option} ({other} does)", command.name),
+        [first @ .., last] => bail!("{} does not take {option} ({} and {last} do)", command.name, first.join(", ")),
+    }
+}
+
+/// The options of `args`, each checked against the flags that `command` declares.
+fn parse(command: &command::Command, args: &[String]) -> Result<Options> {
     let mut options = Options {
         corners: Vec::new(),
         cells: Vec::new(),
@@ -30,6 +46,9 @@ fn parse(args: &[String]) -> Result<Options> {
     };
     let mut iter = args.iter();
     while let Some(arg) = iter.next() {
+        if arg.len() > 1 && arg.starts_with('-') {
+            check_option(command, arg)?;
+        }
         let mut value = |name: &str| iter.next().cloned().with_context(|| format!("{name} needs a value"));
         match arg.as_str() {
             "--corner" => options.corners.push(value("--corner")?),
@@ -46,7 +65,7 @@ fn parse(args: &[String]) -> Result<Options> {
             "--cached-only" => options.cached_only = true,
             "--ngspice-version" => options.ngspice_version = true,
             "--help" | "-h" => options.help = true,
-            other if other.starts_with("--") => bail!("unknown option {other}"),
+            other if other.len() > 1 && other.starts_with('-') => bail!("{other} is declared but not parsed"),
             other => options.positional.push(other.to_string()),
         }
     }
@@ -70,7 +89,7 @@ fn run(args: Vec<String>) -> Result<bool> {
         return Ok(true);
     }
     let command = find(name)?;
-    let options = parse(&args[1..]).map_err(|error| anyhow!("{error}\n\n{}", command.help()))?;
+    let options = parse(command, &args[1..]).map_err(|error| anyhow!("{error}\n\n{}", command.help()))?;
     if options.help {
         print!("{}", command.help());
         return Ok(true);
@@ -98,25 +117,76 @@ mod tests {
         line.split_whitespace().map(String::from).collect()
     }
 
+    fn parse_as(name: &str, line: &str) -> Result<Options> {
+        parse(command::find(name).unwrap(), &words(line))
+    }
+
     #[test]
     fn options_parse() {
-        let options = parse(&words("--corner tt --corner ss --cell INVx1_ASAP7_75t_R --jobs 1 --points 12 job.json --bench")).unwrap();
-        assert!(!options.cached_only && !options.ngspice_version);
-        let flags = parse(&words("--cached-only --ngspice-version")).unwrap();
-        assert!(flags.cached_only && flags.ngspice_version);
+        let options = parse_as("characterise", "--corner tt --corner ss --cell INVx1_ASAP7_75t_R --jobs 1").unwrap();
         assert_eq!(options.corners, ["tt", "ss"]);
         assert_eq!(options.cells, ["INVx1_ASAP7_75t_R"]);
         assert_eq!(options.jobs, 1);
-        assert_eq!(options.points.as_deref(), Some("12"));
-        assert_eq!(options.positional, ["job.json"]);
-        assert!(options.bench && !options.help);
-        assert!(parse(&words("-h")).unwrap().help);
+        assert!(!options.cached_only && !options.help);
+        assert!(parse_as("characterise", "--cached-only").unwrap().cached_only);
+        assert_eq!(parse_as("playback", "--points extra.toml").unwrap().points.as_deref(), Some("extra.toml"));
+        assert_eq!(parse_as("bench", "--points 12").unwrap().points.as_deref(), Some("12"));
+        let worker = parse_as("worker", "job.json --bench").unwrap();
+        assert_eq!(worker.positional, ["job.json"]);
+        assert!(worker.bench && !worker.ngspice_version);
+        assert!(parse_as("worker", "job.json --ngspice-version").unwrap().ngspice_version);
     }
 
     #[test]
     fn garbled_options_fail() {
-        for line in ["--jobs 0", "--jobs two", "--jobs", "--corner", "--points", "--frobnicate"] {
-            assert!(parse(&words(line)).is_err(), "{line}");
+        for line in ["--jobs 0", "--jobs two", "--jobs", "--corner", "--cell", "--frobnicate", "-x"] {
+            assert!(parse_as("characterise", line).is_err(), "{line}");
+        }
+        let error = parse_as("playback", "--corner tt --corner").unwrap_err();
+        assert_eq!(format!("{error}"), "--corner needs a value");
+        let error = parse_as("fit", "--frobnicate").unwrap_err();
+        assert_eq!(format!("{error}"), "unknown option --frobnicate for fit");
+    }
+
+    #[test]
+    fn options_of_other_commands_fail() {
+        for (name, line) in [
+            ("playback", "--cached-only"),
+            ("fit", "--jobs 2"),
+            ("liberty", "--points extra.toml"),
+            ("pending", "--corner tt"),
+            ("bench", "--jobs 2"),
+            ("characterise", "--bench"),
+            ("characterise", "--ngspice-version"),
+            ("worker", "job.json --corner tt"),
+        ] {
+            let option = line.split_whitespace().find(|word| word.starts_with("--")).unwrap();
+            let error = format!("{}", parse_as(name, line).unwrap_err());
+            assert!(error.starts_with(&format!("{name} does not take {option} (")), "{error}");
+        }
+        let error = format!("{}", run(words("playback --cached-only")).unwrap_err());
+        assert!(error.starts_with("playback does not take --cached-only (characterise does)\n\nusage: aleff playback"), "{error}");
+        let error = format!("{}", parse_as("fit", "--jobs 2").unwrap_err());
+        assert_eq!(error, "fit does not take --jobs (characterise and playback do)");
+    }
+
+    #[test]
+    fn every_command_takes_its_own_flags() {
+        for command in command::COMMANDS {
+            for flag in command.flags.iter().filter(|flag| flag.name.starts_with('-')) {
+                // the usage names a value after the option, such as `[--jobs N]`
+                let takes_value = flag.usage.split_whitespace().count() > 1;
+                if takes_value {
+                    let error = parse(command, &words(flag.name)).unwrap_err();
+                    assert_eq!(format!("{error}"), format!("{} needs a value", flag.name));
+                    parse(command, &words(&format!("{} 3", flag.name))).unwrap();
+                } else {
+                    let options = parse(command, &words(flag.name)).unwrap();
+                    assert!(options.positional.is_empty(), "{} {}", command.name, flag.name);
+                }
+            }
+            assert!(parse(command, &words("--help")).unwrap().help, "{}", command.name);
+            assert!(parse(command, &words("-h")).unwrap().help, "{}", command.name);
         }
     }
 

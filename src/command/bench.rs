@@ -12,7 +12,11 @@ use anyhow::{bail, Context, Result};
 pub const COMMAND: Command = Command {
     name: "bench",
     summary: "one worker through DFFHQNx1 points: memory and CPU time per point",
-    flags: &[Flag { usage: "[--points N]", text: "--points N     the number of points, at least 10 (default 50)" }],
+    flags: &[Flag {
+        name: "--points",
+        usage: "[--points N]",
+        text: "--points N     the number of points, at least 10 (default 50)",
+    }],
     help: "\
 Runs the fit set of DFFHQNx1_ASAP7_75t_R at tt over and over in a single worker process and
 prints its CPU time per point. The resident memory of the worker at point 10 and at the last

@@ -13,6 +13,7 @@ pub const COMMAND: Command = Command {
         CELL,
         JOBS,
         Flag {
+            name: "--cached-only",
             usage: "[--cached-only]",
             text: "--cached-only  fail before simulating unless the cache holds every job whole",
         },

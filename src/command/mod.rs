@@ -13,8 +13,11 @@ use aleff::project::Project;
 use anyhow::Result;
 use std::path::Path;
 
-/// An option as the help shows it.
+/// An option as the help shows it and the parser takes it. `name` is what the command line
+/// spells (`--corner`); a name without a leading `-` stands for a positional argument (the
+/// worker's JOB). `aleff COMMAND` accepts exactly the options its flags name, besides `--help`.
 pub struct Flag {
+    pub name: &'static str,
     pub usage: &'static str,
     pub text: &'static str,
 }
@@ -29,15 +32,20 @@ pub struct Command {
 
 // options that several commands take
 pub const CORNER: Flag = Flag {
+    name: "--corner",
     usage: "[--corner NAME]...",
     text: "--corner NAME  a corner of signoff/aleff.limits.toml (repeatable; default: all)",
 };
 pub const CELL: Flag = Flag {
+    name: "--cell",
     usage: "[--cell NAME]...",
     text: "--cell NAME    a cell of the library (repeatable; default: every cell with a file in cells/)",
 };
-pub const JOBS: Flag =
-    Flag { usage: "[--jobs N]", text: "--jobs N       worker processes at once (default: available cores)" };
+pub const JOBS: Flag = Flag {
+    name: "--jobs",
+    usage: "[--jobs N]",
+    text: "--jobs N       worker processes at once (default: available cores)",
+};
 
 pub const COMMANDS: [&Command; 7] = [
     &characterise::COMMAND,
@@ -63,6 +71,11 @@ pub fn usage() -> String {
 }
 
 impl Command {
+    /// Whether `option` (such as `--corner`) is one of this command's flags.
+    pub fn takes(&self, option: &str) -> bool {
+        self.flags.iter().any(|flag| flag.name == option)
+    }
+
     pub fn help(&self) -> String {
         let mut text = format!("usage: aleff {}", self.name);
         for flag in self.flags {
@@ -102,6 +115,8 @@ mod tests {
             assert!(help.contains(command.summary), "{help}");
             for flag in command.flags {
                 assert!(help.contains(flag.usage) && help.contains(flag.text), "{help}");
+                assert!(flag.usage.contains(flag.name) && flag.text.starts_with(flag.name), "{}", flag.name);
+                assert!(command.takes(flag.name), "{}", flag.name);
             }
         }
         assert!(find("nope").is_none());

@@ -14,7 +14,11 @@ pub const COMMAND: Command = Command {
         CORNER,
         CELL,
         JOBS,
-        Flag { usage: "[--points FILE]", text: "--points FILE  extra points, a TOML file of [[point]] tables" },
+        Flag {
+            name: "--points",
+            usage: "[--points FILE]",
+            text: "--points FILE  extra points, a TOML file of [[point]] tables",
+        },
     ],
     help: "\
 Every arc is simulated at the unseen points of its parameter file, which the fit never saw,

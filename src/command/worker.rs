@@ -10,9 +10,14 @@ pub const COMMAND: Command = Command {
     name: "worker",
     summary: "run one job file (started by the others)",
     flags: &[
-        Flag { usage: "JOB", text: "JOB            the job file, job.json in the job's run folder" },
-        Flag { usage: "[--bench]", text: "--bench        add resident memory and accepted time points to each point line" },
+        Flag { name: "JOB", usage: "JOB", text: "JOB            the job file, job.json in the job's run folder" },
         Flag {
+            name: "--bench",
+            usage: "[--bench]",
+            text: "--bench        add resident memory and accepted time points to each point line",
+        },
+        Flag {
+            name: "--ngspice-version",
             usage: "[--ngspice-version]",
             text: "--ngspice-version  start the job's session, print the ngspice version as one JSON string, run nothing",
         },
