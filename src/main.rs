@@ -69,6 +69,11 @@ fn parse(command: &command::Command, args: &[String]) -> Result<Options> {
             other => options.positional.push(other.to_string()),
         }
     }
+    // a flag whose name has no leading `-` declares a positional argument, such as the worker's JOB
+    let declared = command.flags.iter().filter(|flag| !flag.name.starts_with('-')).count();
+    if let Some(extra) = options.positional.get(declared) {
+        bail!("{} does not take the argument {extra}", command.name);
+    }
     Ok(options)
 }
 
@@ -144,6 +149,9 @@ mod tests {
         }
         let error = parse_as("playback", "--corner tt --corner").unwrap_err();
         assert_eq!(format!("{error}"), "--corner needs a value");
+        let error = parse_as("fit", "tt").unwrap_err();
+        assert_eq!(format!("{error}"), "fit does not take the argument tt");
+        assert!(parse_as("worker", "job.json other.json").is_err());
         let error = parse_as("fit", "--frobnicate").unwrap_err();
         assert_eq!(format!("{error}"), "unknown option --frobnicate for fit");
     }
