@@ -7,7 +7,14 @@ use std::path::{Path, PathBuf};
 
 pub const TIMING_TYPES: [&str; 3] = ["rising_edge", "falling_edge", "combinational"];
 pub const TIMING_SENSES: [&str; 3] = ["positive_unate", "negative_unate", "non_unate"];
-pub const STIMULI: [&str; 4] = ["flop", "latch", "transparent", "inverter"];
+pub const STIMULI: [&str; 6] = ["flop", "flop_states", "latch", "transparent", "clock_gate", "inverter"];
+
+/// Clock-gate kinds whose stimulus is built.
+pub const CLOCK_GATE_KINDS: [&str; 1] = ["latch_posedge_precontrol"];
+
+/// Liberty's pin attributes of a clock-gating integrated cell.
+pub const CLOCK_GATE_ROLES: [&str; 4] =
+    ["clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin"];
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -21,6 +28,9 @@ pub struct CellSpec {
     /// Factor on the template's loads, and on the fit and unseen loads, for a stronger output
     #[serde(default = "unit_scale")]
     pub load_scale: f64,
+    /// Liberty's clock_gating_integrated_cell, such as latch_posedge_precontrol
+    #[serde(default)]
+    pub clock_gating_integrated_cell: Option<String>,
     #[serde(rename = "pin")]
     pub pins: Vec<PinSpec>,
     #[serde(default)]
@@ -40,6 +50,11 @@ pub struct PinSpec {
     pub clock: bool,
     #[serde(default)]
     pub function: Option<String>,
+    #[serde(default)]
+    pub state_function: Option<String>,
+    /// Clock-gate role, by its Liberty attribute name
+    #[serde(default)]
+    pub role: Option<String>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -119,17 +134,67 @@ impl CellSpec {
     }
 
     fn check_function(&self, what: &str, function: &str) -> Result<()> {
+        let expr = crate::logic::parse(function).with_context(|| format!("cell {}: {what}", self.name))?;
         let known = self.known_names();
-        for word in function
-            .split(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
-            .filter(|word| !word.is_empty())
-        {
-            if !known.iter().any(|name| name == word) {
+        for word in expr.names() {
+            if !known.contains(&word) {
                 bail!(
                     "cell {}: {what} \"{function}\" names {word}, which is no pin or state of the cell",
                     self.name
                 );
             }
+        }
+        Ok(())
+    }
+
+    /// The pin of a clock-gate role.
+    pub fn pin_of_role(&self, role: &str) -> Option<&PinSpec> {
+        self.pins.iter().find(|pin| pin.role.as_deref() == Some(role))
+    }
+
+    fn validate_clock_gate(&self) -> Result<()> {
+        let Some(kind) = &self.clock_gating_integrated_cell else {
+            if let Some(pin) = self.pins.iter().find(|pin| pin.role.is_some()) {
+                bail!("cell {}: pin {} has a clock-gate role but the cell is no clock_gating_integrated_cell", self.name, pin.name);
+            }
+            return Ok(());
+        };
+        if !CLOCK_GATE_KINDS.contains(&kind.as_str()) {
+            bail!(
+                "cell {}: clock_gating_integrated_cell {kind} has no stimulus; known are {}",
+                self.name,
+                CLOCK_GATE_KINDS.join(", ")
+            );
+        }
+        for pin in &self.pins {
+            let Some(role) = &pin.role else {
+                bail!(
+                    "cell {}: pin {} of a clock_gating_integrated_cell has no role; give it one of {}",
+                    self.name,
+                    pin.name,
+                    CLOCK_GATE_ROLES.join(", ")
+                );
+            };
+            if !CLOCK_GATE_ROLES.contains(&role.as_str()) {
+                bail!("cell {}: pin {} has role {role}, known are {}", self.name, pin.name, CLOCK_GATE_ROLES.join(", "));
+            }
+            let output = role == "clock_gate_out_pin";
+            if output != (pin.direction == "output") {
+                bail!("cell {}: pin {} with role {role} has direction {}", self.name, pin.name, pin.direction);
+            }
+        }
+        for role in CLOCK_GATE_ROLES {
+            let count = self.pins.iter().filter(|pin| pin.role.as_deref() == Some(role)).count();
+            if count != 1 {
+                bail!("cell {}: a clock gate needs exactly one pin with role {role}, found {count}", self.name);
+            }
+        }
+        let out = self.pin_of_role("clock_gate_out_pin").expect("counted above");
+        if out.state_function.is_none() {
+            bail!("cell {}: clock-gate output {} has no state_function", self.name, out.name);
+        }
+        if self.latch.is_none() {
+            bail!("cell {}: a clock gate needs a latch group for its internal state", self.name);
         }
         Ok(())
     }
@@ -153,7 +218,11 @@ impl CellSpec {
             if let Some(function) = &pin.function {
                 self.check_function(&format!("function of {}", pin.name), function)?;
             }
+            if let Some(function) = &pin.state_function {
+                self.check_function(&format!("state_function of {}", pin.name), function)?;
+            }
         }
+        self.validate_clock_gate()?;
         if let Some(ff) = &self.ff {
             self.check_function("clocked_on", &ff.clocked_on)?;
             self.check_function("next_state", &ff.next_state)?;

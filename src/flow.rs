@@ -8,7 +8,8 @@ use crate::kit::{self, Corner, KitHeader};
 use crate::params::{ArcMeasurements, CellMeasurements, PinCapacitance as MeasuredCapacitance};
 use crate::pool;
 use crate::project::Project;
-use crate::sweep::{self, Job, JobResult, PointSpec, Stimulus};
+use crate::logic;
+use crate::sweep::{self, Cycle, Job, JobResult, Measured, PointSpec, Sequence, Stimulus};
 use anyhow::{anyhow, bail, Context, Result};
 use minijinja::context;
 use std::collections::BTreeMap;
@@ -182,8 +183,114 @@ fn stimulus(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Stimulus> {
             }
         }
         "inverter" => Ok(Stimulus::Inverter { input: arc.related.clone(), output: arc.output.clone() }),
+        "flop_states" => flop_states(spec, arc).map(Stimulus::Cycles),
+        "clock_gate" => clock_gate(spec, arc).map(Stimulus::Cycles),
         other => bail!("{}: unknown stimulus {other}", spec.name),
     }
+}
+
+/// Every side state of a flip-flop, grouped by the value it stores. Edge 0 stores a zero and is
+/// not measured, then states that store a one and a zero alternate, so each measured edge follows
+/// a cycle that wrote the opposite value.
+fn flop_states(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
+    let ff = spec.ff.as_ref().ok_or_else(|| anyhow!("{}: a flop_states stimulus needs an ff group", spec.name))?;
+    if arc.related != ff.clocked_on {
+        bail!("{}: flop_states arc {} must start at clocked_on {}", spec.name, arc.id(), ff.clocked_on);
+    }
+    if arc.timing_type.as_deref() != Some("rising_edge") {
+        bail!("{}: flop_states arc {} is measured at the rising clock edge, so its timing_type is rising_edge", spec.name, arc.id());
+    }
+    let inverting = output_inverts(spec, &arc.output, &ff.iq, &ff.iqn)?;
+    let next_state = logic::parse(&ff.next_state).with_context(|| format!("{} next_state", spec.name))?;
+    if let Some(name) = next_state.names().into_iter().find(|name| !arc.side.contains(name)) {
+        bail!("{}: next_state \"{}\" reads {name}, which is not a side pin of arc {}", spec.name, ff.next_state, arc.id());
+    }
+    let (mut ones, mut zeros) = (Vec::new(), Vec::new());
+    for levels in logic::assignments(&arc.side) {
+        let named: Vec<(&str, bool)> = arc.side.iter().map(String::as_str).zip(levels.iter().copied()).collect();
+        if next_state.evaluate(&named)? {
+            ones.push(levels);
+        } else {
+            zeros.push(levels);
+        }
+    }
+    if ones.is_empty() || zeros.is_empty() {
+        bail!("{}: next_state \"{}\" never stores a {}", spec.name, ff.next_state, u8::from(zeros.is_empty()));
+    }
+    let (one, zero) = if inverting { (Edge::Fall, Edge::Rise) } else { (Edge::Rise, Edge::Fall) };
+    let measured = |levels: &[bool], output_edge| {
+        Some(Measured { output_edge, side: logic::label(&arc.side, levels) })
+    };
+    let mut cycles = vec![Cycle { before_rise: zeros[0].clone(), while_high: None, rise: None, fall: None }];
+    for index in 0..ones.len().max(zeros.len()) {
+        let (stores_one, stores_zero) = (&ones[index % ones.len()], &zeros[index % zeros.len()]);
+        cycles.push(Cycle { before_rise: stores_one.clone(), while_high: None, rise: measured(stores_one, one), fall: None });
+        cycles.push(Cycle { before_rise: stores_zero.clone(), while_high: None, rise: measured(stores_zero, zero), fall: None });
+    }
+    Ok(Sequence { clock: arc.related.clone(), output: arc.output.clone(), side: arc.side.clone(), high: 1.0, low: 1.0, cycles })
+}
+
+/// Cycles of a latch_posedge_precontrol clock gate. An enabled cycle first, not measured, so the
+/// latch holds a one before any measured rise. Then each enabled state for both edges, then for
+/// each disabled state a cycle enabled at the rise with the side pins dropped to that state while
+/// the clock is high, so the fall is measured with the latch holding a one.
+fn clock_gate(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
+    if spec.clock_gating_integrated_cell.as_deref() != Some("latch_posedge_precontrol") {
+        bail!("{}: a clock_gate stimulus needs clock_gating_integrated_cell latch_posedge_precontrol", spec.name);
+    }
+    let latch = spec.latch.as_ref().ok_or_else(|| anyhow!("{}: a clock gate needs a latch group", spec.name))?;
+    let role = |role: &str| spec.pin_of_role(role).map(|pin| pin.name.clone()).ok_or_else(|| anyhow!("{}: no pin has role {role}", spec.name));
+    let (clock, out) = (role("clock_gate_clock_pin")?, role("clock_gate_out_pin")?);
+    if arc.related != clock || arc.output != out {
+        bail!("{}: clock_gate arc {} must run from {clock} to {out}", spec.name, arc.id());
+    }
+    if latch.enable != format!("!{clock}") {
+        bail!("{}: the latch of a latch_posedge_precontrol gate is enabled by !{clock}, not {}", spec.name, latch.enable);
+    }
+    if arc.timing_type.as_deref() != Some("combinational") || arc.timing_sense != "positive_unate" {
+        bail!("{}: clock_gate arc {} is combinational and positive_unate", spec.name, arc.id());
+    }
+    for enable in [role("clock_gate_enable_pin")?, role("clock_gate_test_pin")?] {
+        if !arc.side.contains(&enable) {
+            bail!("{}: clock_gate arc {} must list {enable} among its side pins", spec.name, arc.id());
+        }
+    }
+    let data_in = logic::parse(&latch.data_in).with_context(|| format!("{} data_in", spec.name))?;
+    if let Some(name) = data_in.names().into_iter().find(|name| !arc.side.contains(name)) {
+        bail!("{}: data_in \"{}\" reads {name}, which is not a side pin of arc {}", spec.name, latch.data_in, arc.id());
+    }
+    let (mut enabled, mut disabled) = (Vec::new(), Vec::new());
+    for levels in logic::assignments(&arc.side) {
+        let named: Vec<(&str, bool)> = arc.side.iter().map(String::as_str).zip(levels.iter().copied()).collect();
+        if data_in.evaluate(&named)? {
+            enabled.push(levels);
+        } else {
+            disabled.push(levels);
+        }
+    }
+    if enabled.is_empty() || disabled.is_empty() {
+        bail!("{}: data_in \"{}\" is never {}", spec.name, latch.data_in, u8::from(disabled.is_empty()));
+    }
+    let measured = |levels: &[bool], output_edge| Some(Measured { output_edge, side: logic::label(&arc.side, levels) });
+    let warm_up = enabled.last().expect("checked above").clone();
+    let mut cycles = vec![Cycle { before_rise: warm_up, while_high: None, rise: None, fall: None }];
+    for levels in &enabled {
+        cycles.push(Cycle {
+            before_rise: levels.clone(),
+            while_high: None,
+            rise: measured(levels, Edge::Rise),
+            fall: measured(levels, Edge::Fall),
+        });
+    }
+    for levels in &disabled {
+        cycles.push(Cycle {
+            before_rise: enabled[0].clone(),
+            while_high: Some(levels.clone()),
+            rise: None,
+            fall: measured(levels, Edge::Fall),
+        });
+    }
+    Ok(Sequence { clock, output: out, side: arc.side.clone(), high: 2.0, low: 2.0, cycles })
 }
 
 /// Kind of a job, so its result can be filed.
@@ -234,6 +341,8 @@ pub fn corner_jobs(
                     cell => spec.name, corner => corner.name, model_card => prepared.model_card,
                     netlist => netlist, temp => corner.temp, vdd => corner.vdd,
                     nodes => nodes.join(" "), output => arc.output.to_lowercase(), related => arc.related,
+                    clock => arc.related.to_lowercase(),
+                    side => arc.side.iter().map(|pin| pin.to_lowercase()).collect::<Vec<_>>(),
                 },
             )?;
             let deck_path = run_dir.join("deck.sp");

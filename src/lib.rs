@@ -7,6 +7,7 @@ pub mod flow;
 pub mod grid;
 pub mod kit;
 pub mod liberty;
+pub mod logic;
 pub mod library;
 pub mod measure;
 pub mod ngspice;

@@ -27,6 +27,7 @@ pub struct Library {
 pub struct Cell {
     pub name: String,
     pub area: f64,
+    pub clock_gating_integrated_cell: Option<String>,
     pub pins: Vec<Pin>,
     pub sequential: Option<Sequential>,
 }
@@ -56,6 +57,9 @@ pub struct Pin {
     pub direction: Direction,
     pub clock: bool,
     pub function: Option<String>,
+    pub state_function: Option<String>,
+    /// Clock-gate attribute set true on the pin, such as clock_gate_enable_pin
+    pub role: Option<String>,
     pub capacitance: Option<PinCapacitance>,
     pub timing: Vec<Timing>,
 }
@@ -275,6 +279,9 @@ fn write_template(out: &mut Writer, template: &Template) -> Result<()> {
 fn write_cell(out: &mut Writer, header: &KitHeader, cell: &Cell) -> Result<()> {
     out.open(&format!("cell ({})", name(&cell.name, "cell name")?));
     out.line(&format!("area : {};", number(cell.area, "area")?));
+    if let Some(kind) = &cell.clock_gating_integrated_cell {
+        out.line(&format!("clock_gating_integrated_cell : {};", quoted(kind, "clock_gating_integrated_cell")?));
+    }
 
     out.open("pg_pin (VDD)");
     out.line("pg_type : primary_power;");
@@ -352,8 +359,14 @@ fn write_pin(out: &mut Writer, header: &KitHeader, pin: &Pin, pins: &HashSet<&st
     if pin.clock {
         out.line("clock : true;");
     }
+    if let Some(role) = &pin.role {
+        out.line(&format!("{} : true;", name(role, "clock-gate role")?));
+    }
     if let Some(function) = &pin.function {
         out.line(&format!("function : {};", quoted(function, "function")?));
+    }
+    if let Some(function) = &pin.state_function {
+        out.line(&format!("state_function : {};", quoted(function, "state_function")?));
     }
     if let Some(capacitance) = &pin.capacitance {
         let rise = number(capacitance.rise, "rise_capacitance")?;
@@ -520,6 +533,8 @@ mod tests {
             direction,
             clock: false,
             function: None,
+            state_function: None,
+            role: None,
             capacitance: None,
             timing: Vec::new(),
         }
@@ -558,6 +573,7 @@ mod tests {
         Cell {
             name: "TESTFF".into(),
             area: 0.2916,
+            clock_gating_integrated_cell: None,
             pins: vec![clock, data, output],
             sequential: Some(Sequential::Ff(FfSpec {
                 iq: "IQ".into(),

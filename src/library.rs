@@ -102,6 +102,8 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
                 direction,
                 clock: pin.clock,
                 function: pin.function.clone(),
+                state_function: pin.state_function.clone(),
+                role: pin.role.clone(),
                 capacitance,
                 timing,
             });
@@ -111,7 +113,13 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
             (None, Some(latch)) => Some(Sequential::Latch(latch.clone())),
             (None, None) => None,
         };
-        library_cells.push(liberty::Cell { name: spec.name.clone(), area, pins, sequential });
+        library_cells.push(liberty::Cell {
+            name: spec.name.clone(),
+            area,
+            clock_gating_integrated_cell: spec.clock_gating_integrated_cell.clone(),
+            pins,
+            sequential,
+        });
         written.push(spec.name.clone());
     }
 

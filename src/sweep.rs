@@ -79,6 +79,41 @@ pub enum Stimulus {
     Inverter { input: String, output: String },
     /// One input pin ramped up and down, others held low.
     Capacitance { pin: String },
+    /// Clock with a fixed sequence of cycles, each setting the side pins to one state.
+    Cycles(Sequence),
+}
+
+/// The cycles of a `Cycles` stimulus. The clock is high for `high` settle times from the start of
+/// each rise ramp and low for `low` settle times from the start of each fall ramp. Side pins move
+/// with data ramps that start half a settle time before the end of a phase.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Sequence {
+    pub clock: String,
+    pub output: String,
+    pub side: Vec<String>,
+    pub high: f64,
+    pub low: f64,
+    pub cycles: Vec<Cycle>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Cycle {
+    /// Side levels set in the low phase before this cycle's rise; the first cycle's hold from 0 s
+    pub before_rise: Vec<bool>,
+    /// Side levels set in this cycle's high phase
+    #[serde(default)]
+    pub while_high: Option<Vec<bool>>,
+    /// Output edge measured from the clock's rise, with its side state
+    #[serde(default)]
+    pub rise: Option<Measured>,
+    #[serde(default)]
+    pub fall: Option<Measured>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Measured {
+    pub output_edge: Edge,
+    pub side: String,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -399,6 +434,11 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
             ];
             (alters, vec![input_node, node], t0 + 2.0 * settle, windows, Vec::new())
         }
+        Stimulus::Cycles(sequence) => {
+            let (alters, saves, stop, windows) = sequence_plan(sequence, vdd, ramp, settle, nudge)?;
+            let alters = std::iter::once(load).chain(alters).collect();
+            (alters, saves, stop, windows, Vec::new())
+        }
         Stimulus::Capacitance { pin } => {
             let source = format!("v{}", pin.to_lowercase());
             let t0 = FIRST_EDGE_PS + settle;
@@ -440,6 +480,125 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
         windows,
         charges,
     })
+}
+
+/// A PWL alter line from (time in ps, level) corners.
+fn pwl_alter(source: &str, corners: &[(f64, f64)]) -> String {
+    let values: Vec<String> = corners.iter().map(|(time, level)| format!("{} {level}", spice_ps(*time))).collect();
+    format!("alter @{source}[pwl] = [ {} ]", values.join(" "))
+}
+
+/// Alters, saves, stop time and windows of a cycle sequence.
+///
+/// Side pins move after the clock's fall ramp has ended, and after the fall window when that fall
+/// is measured, so a change never overlaps a measured edge and has the rest of the low phase to
+/// settle before the next rise. A change while the clock is high starts mid-way through the flat
+/// part of the high phase, where the latch of a clock gate is closed.
+fn sequence_plan(
+    sequence: &Sequence,
+    vdd: f64,
+    ramp: f64,
+    settle: f64,
+    nudge: f64,
+) -> Result<(Vec<String>, Vec<String>, f64, Vec<Window>)> {
+    let Sequence { clock, output, side, high, low, cycles } = sequence;
+    if cycles.is_empty() {
+        bail!("a sequence needs at least one cycle");
+    }
+    if !(*high >= 1.0 && *low >= 1.0) {
+        bail!("clock phases of {high} and {low} settle times are shorter than one");
+    }
+    if let Some(cycle) = cycles.iter().find(|cycle| {
+        cycle.before_rise.len() != side.len() || cycle.while_high.as_ref().is_some_and(|levels| levels.len() != side.len())
+    }) {
+        bail!("a cycle sets {} levels for {} side pins", cycle.before_rise.len(), side.len());
+    }
+    let t0 = FIRST_EDGE_PS;
+    let (high, low) = (high * settle, low * settle);
+    let period = high + low;
+    let rise_at = |k: usize| t0 + k as f64 * period;
+    let fall_at = |k: usize| rise_at(k) + high;
+    let level = |on: bool| if on { vdd } else { 0.0 };
+
+    // change times: (start of the data ramp, cycle, while high)
+    let mut changes = Vec::new();
+    for (k, cycle) in cycles.iter().enumerate() {
+        if k > 0 {
+            let after = if cycles[k - 1].fall.is_some() { settle } else { ramp };
+            changes.push((fall_at(k - 1) + after, k, false));
+        }
+        if cycle.while_high.is_some() {
+            changes.push((rise_at(k) + ramp + 0.5 * (high - ramp), k, true));
+        }
+    }
+    for &(start, k, while_high) in &changes {
+        let limit = if while_high { fall_at(k) } else { rise_at(k) };
+        if start + DATA_RAMP_PS + nudge > limit {
+            bail!("side pins of cycle {k} would still move at {:.3} ps, past the clock edge at {limit:.3} ps", start + DATA_RAMP_PS + nudge);
+        }
+    }
+
+    // side pins: the first cycle's levels from 0 s, then a data ramp for each change
+    let mut alters = vec![pulse_alter(&format!("v{}", clock.to_lowercase()), vdd, t0, ramp, ramp, high - ramp, period)];
+    for (index, pin) in side.iter().enumerate() {
+        let mut now = cycles[0].before_rise[index];
+        let mut corners = vec![(0.0, level(now))];
+        for &(start, k, while_high) in &changes {
+            let next = match (&cycles[k].while_high, while_high) {
+                (Some(levels), true) => levels[index],
+                _ => cycles[k].before_rise[index],
+            };
+            if next != now {
+                corners.push((start + nudge, level(now)));
+                corners.push((start + nudge + DATA_RAMP_PS, level(next)));
+                now = next;
+            }
+        }
+        alters.push(pwl_alter(&format!("v{}", pin.to_lowercase()), &corners));
+    }
+
+    // each measured edge for one settle time from the start of its clock ramp
+    let clock_node = clock.to_lowercase();
+    let node = output.to_lowercase();
+    let mut windows = Vec::new();
+    for (k, cycle) in cycles.iter().enumerate() {
+        if let Some(measured) = &cycle.rise {
+            let start = rise_at(k);
+            windows.push(window(&clock_node, &node, (Edge::Rise, measured.output_edge), start, start + settle, measured.side.clone()));
+        }
+        if let Some(measured) = &cycle.fall {
+            let start = fall_at(k);
+            windows.push(window(&clock_node, &node, (Edge::Fall, measured.output_edge), start, start + settle, measured.side.clone()));
+        }
+    }
+    let Some(stop) = windows.iter().map(|w| w.edge.end * 1e12).reduce(f64::max) else {
+        bail!("a sequence measures no edge");
+    };
+    let mut saves = vec![clock_node];
+    saves.extend(side.iter().map(|pin| pin.to_lowercase()));
+    saves.push(node);
+    Ok((alters, saves, stop, windows))
+}
+
+/// Fails unless `record` holds exactly one edge for each window of the point's plan, in order, so
+/// a side state that went missing, in the cache or anywhere else, is never skipped.
+pub fn check_edges(job: &Job, record: &PointRecord, rung: usize) -> Result<()> {
+    let point = PointSpec { slew_ps: record.slew_ps, load_ff: record.load_ff };
+    let plan = plan(job, &point, rung)?;
+    let expected: Vec<(Edge, Edge, &str)> =
+        plan.windows.iter().map(|w| (w.edge.input_edge, w.edge.output_edge, w.side.as_str())).collect();
+    let found: Vec<(Edge, Edge, &str)> =
+        record.edges.iter().map(|e| (e.input_edge, e.output_edge, e.side.as_str())).collect();
+    if expected != found {
+        bail!(
+            "{} at {}, {} ps, {} fF holds edges {found:?} where its plan measures {expected:?}",
+            job.cell,
+            job.corner,
+            record.slew_ps,
+            record.load_ff
+        );
+    }
+    Ok(())
 }
 
 /// Simulates and measures one point at one rung.
@@ -527,6 +686,9 @@ pub fn run_job(
     };
     if let Some((cache, keys)) = &cached {
         if let Some(result) = cache::serve_job(job, cache, keys)? {
+            for record in &result.points {
+                check_edges(job, record, result.rung)?;
+            }
             for (index, record) in result.points.iter().enumerate() {
                 on_point(index, record);
             }
@@ -552,6 +714,7 @@ pub fn run_job(
             };
             if let Some((cache, key)) = &entry {
                 if let Some(record) = cache.lookup(key)? {
+                    check_edges(job, &record, rung)?;
                     served += 1;
                     on_point(index, &record);
                     points.push(record);

@@ -1,0 +1,18 @@
+* {{ cell }} {{ related }} to {{ output }} at {{ corner }}
+.include "{{ model_card }}"
+.include "{{ netlist }}"
+.option klu
+.temp {{ temp }}
+
+* supplies, ramped from zero because the cell has no DC operating point
+Vdd vdd 0 pwl(0 0 20p {{ vdd }})
+Vss vss 0 0
+
+* clock and side pins, retimed for every point by alter
+V{{ clock }} {{ clock }} 0 pulse(0 {{ vdd }} 60p 25p 25p 100p 250p)
+{% for pin in side %}V{{ pin }} {{ pin }} 0 pwl(0 0 1n 0)
+{% endfor %}
+* cell and load
+X1 {{ nodes }} {{ cell }}
+Cload {{ output }} 0 1f
+.end
