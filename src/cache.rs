@@ -223,7 +223,10 @@ impl JobKeys {
             writer.field("charge source", &charge.source);
             writer.field("charge edge", charge.edge.as_str());
             writer.number("charge start", charge.start);
+            writer.number("charge ramp end", charge.ramp_end);
             writer.number("charge end", charge.end);
+            writer.number("charge settle fraction", charge.rule.fraction);
+            writer.number("charge quiet stretch", charge.rule.quiet);
         }
         writer.finish()
     }
@@ -539,6 +542,34 @@ mod tests {
         for (index, key) in rungs.iter().enumerate() {
             assert_eq!(rungs.iter().filter(|other| *other == key).count(), 1, "rung {index}");
         }
+    }
+
+    #[test]
+    fn key_follows_charge_windows_and_their_settle_rule() {
+        let mut scratch = scratch("charges");
+        scratch.job.stimulus = Stimulus::Capacitance { pin: "A".into() };
+        let job = &scratch.job;
+        let keys = keys_of(job, VERSION);
+        let point = job.points[0];
+        let plan = sweep::plan(job, &point, 0).unwrap();
+        assert_eq!(plan.charges.len(), 2);
+        let first = keys.plan_key(&point, 0, &plan);
+
+        let changes: [(&str, fn(&mut sweep::ChargeWindow)); 5] = [
+            ("start", |c| c.start *= 1.0 + 1e-15),
+            ("ramp end", |c| c.ramp_end *= 1.0 + 1e-15),
+            ("hard end", |c| c.end *= 1.0 + 1e-15),
+            ("settle fraction", |c| c.rule.fraction /= 5.0),
+            ("quiet stretch", |c| c.rule.quiet = 0.3),
+        ];
+        for (what, change) in changes {
+            for index in 0..2 {
+                let mut changed = plan.clone();
+                change(&mut changed.charges[index]);
+                assert_ne!(keys.plan_key(&point, 0, &changed), first, "{what} of charge {index}");
+            }
+        }
+        assert_eq!(keys.plan_key(&point, 0, &plan.clone()), first);
     }
 
     #[test]

@@ -41,6 +41,11 @@ pub enum MeasureError {
     NotSettled { edge: Edge, time: f64, volts: f64, rail: f64, tolerance: f64 },
     EdgeNeverCame { edge: Edge, level_name: &'static str, level: f64, start: f64, end: f64 },
     MultipleCrossings { edge: Edge, level_name: &'static str, level: f64, times: Vec<f64> },
+    BadSettleRule { fraction: f64, quiet: f64 },
+    RampOutsideWindow { start: f64, ramp_end: f64, end: f64 },
+    NoCurrent { start: f64, end: f64 },
+    CurrentNotSettled { end: f64, current: f64, level: f64, peak: f64 },
+    QuietTooShort { settled: f64, end: f64, quiet: f64, needed: f64 },
 }
 
 fn message_ps(seconds: f64) -> String {
@@ -49,6 +54,10 @@ fn message_ps(seconds: f64) -> String {
 
 fn message_ps_list(times: &[f64]) -> String {
     times.iter().map(|&t| message_ps(t)).collect::<Vec<_>>().join(", ")
+}
+
+fn message_amps(amps: f64) -> String {
+    format!("{:.4} uA", amps * 1e6)
 }
 
 fn moving(edge: Edge) -> &'static str {
@@ -137,6 +146,42 @@ impl fmt::Display for MeasureError {
                 "{edge} output crosses the {level_name} level {level:.4} V {} times, at {}",
                 times.len(),
                 message_ps_list(times)
+            ),
+            BadSettleRule { fraction, quiet } => write!(
+                f,
+                "settle rule of fraction {fraction} and quiet stretch {quiet} is not two numbers \
+                 strictly between 0 and 1"
+            ),
+            RampOutsideWindow { start, ramp_end, end } => write!(
+                f,
+                "input ramp end {} does not lie strictly between the charge window's start {} \
+                 and its hard end {}",
+                message_ps(*ramp_end),
+                message_ps(*start),
+                message_ps(*end)
+            ),
+            NoCurrent { start, end } => write!(
+                f,
+                "current is zero throughout {} to {}",
+                message_ps(*start),
+                message_ps(*end)
+            ),
+            CurrentNotSettled { end, current, level, peak } => write!(
+                f,
+                "current is {} at the hard end {}, above its settled level {} for a peak of {}",
+                message_amps(*current),
+                message_ps(*end),
+                message_amps(*level),
+                message_amps(*peak)
+            ),
+            QuietTooShort { settled, end, quiet, needed } => write!(
+                f,
+                "current settles only at {}, {} before the hard end {}, \
+                 where a quiet stretch of {} is needed",
+                message_ps(*settled),
+                message_ps(*quiet),
+                message_ps(*end),
+                message_ps(*needed)
             ),
         }
     }
@@ -405,6 +450,107 @@ pub fn capacitance(
         return Err(MeasureError::BadSwing { swing });
     }
     Ok(charge(time, current, t0, t1)?.abs() / swing)
+}
+
+/// When a pin's current counts as settled after its input ramp.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SettleRule {
+    /// Largest settled current, as a fraction of the peak in the window
+    pub fraction: f64,
+    /// Shortest quiet stretch before the hard end, as a fraction of the window
+    pub quiet: f64,
+}
+
+/// The rule of the capacitance windows. A fifth of the fraction, 0.2 % of the peak, moved the
+/// capacitance of INVx1 A, DFFHQNx1 CLK and D and DHLx2 CLK at tt by at most 0.48 %. A current
+/// that falls below the level only near the hard end may be a slow stage still moving, so it must
+/// stay there for the last quarter of the window.
+pub const CHARGE_SETTLE: SettleRule = SettleRule { fraction: 0.01, quiet: 0.25 };
+
+/// Charge of one transition in coulombs, the time in seconds its current settled, and the peak
+/// current in amperes.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SettledCharge {
+    pub charge: f64,
+    pub settled: f64,
+    pub peak: f64,
+}
+
+/// Charge from `start` to the time the current settles after `ramp_end`.
+///
+/// The current has settled at the first time after the ramp's end from which |i| stays at or
+/// below `rule.fraction` of the largest |i| in [start, end] until the hard end `end`. Between
+/// samples the current is linear, so that time is a sample or the interpolated crossing of the
+/// level. The current must be settled by `end`, and for at least `rule.quiet` of the window
+/// before it, or the measurement fails.
+pub fn settled_charge(
+    time: &[f64],
+    current: &[f64],
+    start: f64,
+    ramp_end: f64,
+    end: f64,
+    rule: SettleRule,
+) -> Result<SettledCharge, MeasureError> {
+    let (fraction, quiet) = (rule.fraction, rule.quiet);
+    if !(fraction > 0.0 && fraction < 1.0 && quiet > 0.0 && quiet < 1.0) {
+        return Err(MeasureError::BadSettleRule { fraction, quiet });
+    }
+    check_trace(time, &[("current", current)])?;
+    check_window(time, start, end)?;
+    if !(ramp_end > start && ramp_end < end) {
+        return Err(MeasureError::RampOutsideWindow { start, ramp_end, end });
+    }
+
+    // the window as (time, current) corners, its ends interpolated
+    let mut corners = vec![(start, interpolate(time, current, start))];
+    let inside = time.partition_point(|&t| t <= start)..time.partition_point(|&t| t < end);
+    corners.extend(inside.map(|index| (time[index], current[index])));
+    corners.push((end, interpolate(time, current, end)));
+
+    let peak = corners.iter().map(|corner| corner.1.abs()).fold(0.0, f64::max);
+    if peak == 0.0 {
+        return Err(MeasureError::NoCurrent { start, end });
+    }
+    let level = fraction * peak;
+    let last = corners[corners.len() - 1].1;
+    if last.abs() > level {
+        return Err(MeasureError::CurrentNotSettled { end, current: last, level, peak });
+    }
+
+    // last corner above the level, with the ramp's end as the earliest
+    let after_ramp = corners.partition_point(|corner| corner.0 <= ramp_end);
+    let mut tail = vec![(ramp_end, interpolate(time, current, ramp_end))];
+    tail.extend_from_slice(&corners[after_ramp..]);
+    let settled = match tail.iter().rposition(|corner| corner.1.abs() > level) {
+        None => ramp_end,
+        Some(index) => {
+            // |i| is convex along a segment, so it meets the level once on its way down
+            let ((t0, i0), (t1, i1)) = (tail[index], tail[index + 1]);
+            t0 + (level.copysign(i0) - i0) / (i1 - i0) * (t1 - t0)
+        }
+    };
+
+    let needed = quiet * (end - start);
+    if end - settled < needed {
+        return Err(MeasureError::QuietTooShort { settled, end, quiet: end - settled, needed });
+    }
+    Ok(SettledCharge { charge: charge(time, current, start, settled)?, settled, peak })
+}
+
+/// Settled charge over the voltage swing, in farads.
+pub fn settled_capacitance(
+    time: &[f64],
+    current: &[f64],
+    start: f64,
+    ramp_end: f64,
+    end: f64,
+    rule: SettleRule,
+    swing: f64,
+) -> Result<f64, MeasureError> {
+    if !(swing.is_finite() && swing > 0.0) {
+        return Err(MeasureError::BadSwing { swing });
+    }
+    Ok(settled_charge(time, current, start, ramp_end, end, rule)?.charge.abs() / swing)
 }
 
 #[cfg(test)]
@@ -931,5 +1077,184 @@ mod tests {
         assert!(matches!(error, MeasureError::WindowOutsideTrace { .. }), "{error}");
         let error = charge(&t, &i, -0.5 * PS, end).unwrap_err();
         assert!(matches!(error, MeasureError::WindowOutsideTrace { .. }), "{error}");
+    }
+
+    // settled charge: a 0.1 ps grid to 170 ps, the ramp from 10 to 35 ps, the hard end at 160 ps
+
+    const I0: f64 = 20e-6;
+    const START: usize = 100;
+    const RAMP_END: usize = 350;
+    const END: usize = 1600;
+
+    fn at(index: usize) -> f64 {
+        index as f64 * 1e-13
+    }
+
+    fn sampled(current: impl Fn(usize) -> f64) -> (Vec<f64>, Vec<f64>) {
+        (0..=1700).map(|index| (at(index), current(index))).unzip()
+    }
+
+    // I0 over the ramp, then `tail` from the ramp's end on
+    fn ramp_then(tail: impl Fn(usize) -> f64) -> (Vec<f64>, Vec<f64>) {
+        sampled(|index| match index {
+            _ if index < START => 0.0,
+            _ if index <= RAMP_END => I0,
+            _ => tail(index),
+        })
+    }
+
+    fn settle(time: &[f64], current: &[f64], end: usize) -> Result<SettledCharge, MeasureError> {
+        settled_charge(time, current, at(START), at(RAMP_END), at(end), CHARGE_SETTLE)
+    }
+
+    #[test]
+    fn tail_after_the_ramp_is_counted() {
+        // I0 for 25 ps, then I0 decaying with 5 ps: 30 I0 ps in all
+        let tau = 5.0;
+        let (t, i) = ramp_then(|index| I0 * (-((index - RAMP_END) as f64) * 0.1 / tau).exp());
+        let analytic = I0 * 30.0 * PS / VDD;
+
+        let ramp_only = capacitance(&t, &i, at(START), at(RAMP_END), VDD).unwrap();
+        assert!(ramp_only < 0.9 * analytic, "ramp only {ramp_only:e} F of {analytic:e} F");
+
+        // the level is 1 % of I0, passed 5 ln 100 ps after the ramp
+        let settled = settle(&t, &i, END).unwrap();
+        assert!((settled.settled / PS - (35.0 + tau * 100f64.ln())).abs() < 0.05, "{settled:?}");
+        assert_eq!(settled.peak, I0);
+        for sign in [1.0, -1.0] {
+            let current: Vec<f64> = i.iter().map(|value| sign * value).collect();
+            let measured =
+                settled_capacitance(&t, &current, at(START), at(RAMP_END), at(END), CHARGE_SETTLE, VDD).unwrap();
+            assert!((measured - analytic).abs() <= 0.005 * analytic, "{measured:e} F of {analytic:e} F");
+        }
+    }
+
+    #[test]
+    fn current_that_never_settles_fails() {
+        // a floor of 5 % of the peak, and a tail decaying too slowly (29 % at the hard end)
+        let floor = ramp_then(|_| 0.05 * I0);
+        let slow = ramp_then(|index| I0 * (-((index - RAMP_END) as f64) * 0.1 / 100.0).exp());
+        for (what, (t, i)) in [("floor", floor), ("slow", slow)] {
+            for sign in [1.0, -1.0] {
+                let current: Vec<f64> = i.iter().map(|value| sign * value).collect();
+                let error = settle(&t, &current, END).unwrap_err();
+                assert!(matches!(error, MeasureError::CurrentNotSettled { .. }), "{what}: {error}");
+            }
+        }
+    }
+
+    #[test]
+    fn settled_level_limit() {
+        // a floor just under and just over 1 % of the peak, held to the hard end
+        for (ratio, passes) in [(0.0099, true), (0.0101, false)] {
+            let (t, i) = ramp_then(|_| ratio * I0);
+            match settle(&t, &i, END) {
+                Ok(settled) => {
+                    assert!(passes, "{ratio} of the peak settled at {} ps", settled.settled / PS);
+                    assert!(settled.settled > at(RAMP_END) && settled.settled < at(RAMP_END + 1), "{settled:?}");
+                }
+                Err(error) => {
+                    assert!(!passes, "{ratio} of the peak: {error}");
+                    assert!(matches!(error, MeasureError::CurrentNotSettled { .. }), "{error}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn quiet_stretch_limit() {
+        // half of I0 until 100 ps, nothing from 100.1 ps on; 1 % is passed at 100.098 ps
+        let (t, i) = ramp_then(|index| if index <= 1000 { 0.5 * I0 } else { 0.0 });
+        let settled_ps: f64 = 100.0 + 0.1 * 0.49 / 0.5;
+
+        // the quiet stretch is a quarter of the window at a hard end of (ts - start / 4) / 0.75,
+        // 130.131 ps; the nearest grid times on either side
+        let limit = (settled_ps - 10.0 / 4.0) / 0.75;
+        for (end, passes) in [((limit * 10.0).ceil() as usize, true), ((limit * 10.0).floor() as usize, false)] {
+            let end_ps = at(end) / PS;
+            match settle(&t, &i, end) {
+                Ok(settled) => {
+                    assert!(passes, "hard end {end_ps} ps passed");
+                    assert!((settled.settled / PS - settled_ps).abs() < 1e-9, "{settled:?}");
+                }
+                Err(error) => {
+                    assert!(!passes, "hard end {end_ps} ps: {error}");
+                    assert!(matches!(error, MeasureError::QuietTooShort { .. }), "{error}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn larger_peak_sets_the_level_in_either_order() {
+        // a ramp current and a later bump of 0.6 of it, in both orders, over a floor of 0.8 % of
+        // the larger, 1.3 % of the smaller
+        let bump = 600..700;
+        for (ramp, later) in [(1.0, 0.6), (0.6, 1.0)] {
+            let (t, i) = sampled(|index| match index {
+                _ if index < START => 0.0,
+                _ if index <= RAMP_END => ramp * I0,
+                _ if bump.contains(&index) => later * I0,
+                _ => 0.008 * I0,
+            });
+            let settled = settle(&t, &i, END).unwrap();
+            assert_eq!(settled.peak, I0, "ramp {ramp}, later {later}");
+            assert!((settled.settled / PS - 69.9).abs() < 0.1 + 1e-9, "{settled:?}");
+            close(settled.charge, charge(&t, &i, at(START), settled.settled).unwrap());
+        }
+    }
+
+    #[test]
+    fn garbled_current_fails() {
+        let (t, i) = ramp_then(|index| I0 * (-((index - RAMP_END) as f64) * 0.02).exp());
+        assert!(settle(&t, &i, END).is_ok());
+
+        let error = settle(&t, &i[..i.len() - 1], END).unwrap_err();
+        assert!(matches!(error, MeasureError::LengthMismatch { signal: "current", .. }), "{error}");
+        let error = settle(&t, &[], END).unwrap_err();
+        assert!(matches!(error, MeasureError::LengthMismatch { signal: "current", .. }), "{error}");
+        for (index, value) in [(400, f64::NAN), (1700, f64::INFINITY), (0, f64::NEG_INFINITY)] {
+            let mut bad = i.clone();
+            bad[index] = value;
+            let error = settle(&t, &bad, END).unwrap_err();
+            assert!(matches!(error, MeasureError::NotFinite { signal: "current", .. }), "{error}");
+        }
+
+        // no current at all
+        let error = settle(&t, &vec![0.0; t.len()], END).unwrap_err();
+        assert!(matches!(error, MeasureError::NoCurrent { .. }), "{error}");
+
+        // the ramp's end on or outside the window, and a window outside the trace
+        for ramp_end in [at(START), at(END), at(50), f64::NAN] {
+            let error = settled_charge(&t, &i, at(START), ramp_end, at(END), CHARGE_SETTLE).unwrap_err();
+            assert!(matches!(error, MeasureError::RampOutsideWindow { .. }), "{error}");
+        }
+        let error = settled_charge(&t, &i, at(START), at(RAMP_END), 171.0 * PS, CHARGE_SETTLE).unwrap_err();
+        assert!(matches!(error, MeasureError::WindowOutsideTrace { .. }), "{error}");
+
+        for (fraction, quiet) in [(0.0, 0.25), (1.0, 0.25), (f64::NAN, 0.25), (0.01, 0.0), (0.01, 1.0), (0.01, f64::NAN)] {
+            let rule = SettleRule { fraction, quiet };
+            let error = settled_charge(&t, &i, at(START), at(RAMP_END), at(END), rule).unwrap_err();
+            assert!(matches!(error, MeasureError::BadSettleRule { .. }), "{error}");
+        }
+        for swing in [0.0, -VDD, f64::NAN] {
+            let error =
+                settled_capacitance(&t, &i, at(START), at(RAMP_END), at(END), CHARGE_SETTLE, swing).unwrap_err();
+            assert!(matches!(error, MeasureError::BadSwing { .. }), "{error}");
+        }
+    }
+
+    #[test]
+    fn settle_messages_give_times_and_currents() {
+        let (t, i) = ramp_then(|_| 0.05 * I0);
+        let text = settle(&t, &i, END).unwrap_err().to_string();
+        for part in ["1.0000 uA", "160.0000 ps", "0.2000 uA", "20.0000 uA"] {
+            assert!(text.contains(part), "{part}: {text}");
+        }
+        let (t, i) = ramp_then(|index| if index <= 1500 { 0.5 * I0 } else { 0.0 });
+        let text = settle(&t, &i, END).unwrap_err().to_string();
+        for part in ["150.0980 ps", "9.9020 ps", "37.5000 ps"] {
+            assert!(text.contains(part), "{part}: {text}");
+        }
     }
 }

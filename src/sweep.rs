@@ -227,13 +227,16 @@ fn window(input: &str, output: &str, edges: (Edge, Edge), start_ps: f64, end_ps:
     }
 }
 
-/// Charge window of a capacitance plan.
+/// Charge window of a capacitance plan: the input ramp from `start` to `ramp_end`, and the hard
+/// end by which the source's current must have settled, in seconds.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ChargeWindow {
     pub source: String,
     pub edge: Edge,
     pub start: f64,
+    pub ramp_end: f64,
     pub end: f64,
+    pub rule: measure::SettleRule,
 }
 
 /// Everything one point sends to the session.
@@ -404,15 +407,18 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
             let t0 = FIRST_EDGE_PS + settle;
             let alters = vec![pulse_alter(&source, vdd, t0, ramp, ramp, settle - ramp, 4.0 * settle)];
             let branch = format!("{source}#branch");
-            let charges = vec![
-                ChargeWindow { source: branch.clone(), edge: Edge::Rise, start: seconds(t0), end: seconds(t0 + ramp) },
-                ChargeWindow {
-                    source: branch.clone(),
-                    edge: Edge::Fall,
-                    start: seconds(t0 + settle),
-                    end: seconds(t0 + settle + ramp),
-                },
-            ];
+
+            // each window ends a settle time after its ramp starts, the rise's where the fall
+            // starts and the fall's just before the run stops
+            let charge = |edge: Edge, start: f64| ChargeWindow {
+                source: branch.clone(),
+                edge,
+                start: seconds(start),
+                ramp_end: seconds(start + ramp),
+                end: seconds(start + settle),
+                rule: measure::CHARGE_SETTLE,
+            };
+            let charges = vec![charge(Edge::Rise, t0), charge(Edge::Fall, t0 + settle)];
             (alters, vec![pin.to_lowercase(), branch], t0 + 2.0 * settle, Vec::new(), charges)
         }
     };
@@ -490,7 +496,11 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
     }
     for charge in &plan.charges {
         let current = session.vector(&charge.source)?;
-        let farads = measure::capacitance(&time, &current, charge.start, charge.end, job.vdd)?;
+        let farads =
+            measure::settled_capacitance(&time, &current, charge.start, charge.ramp_end, charge.end, charge.rule, job.vdd)
+                .with_context(|| {
+                    format!("{} {} charge of {} at {} ps", charge.source, charge.edge, job.cell, point.slew_ps)
+                })?;
         match charge.edge {
             Edge::Rise => record.capacitance_rise_ff = Some(farads * 1e15),
             Edge::Fall => record.capacitance_fall_ff = Some(farads * 1e15),
@@ -662,6 +672,29 @@ pub(crate) mod tests {
         let plan = plan(&job(stimulus), &PointSpec { slew_ps: 20.0, load_ff: 2.88 }, 0).unwrap();
         assert_eq!(plan.windows[0].edge.output_edge, Edge::Rise);
         assert_eq!(plan.windows[1].edge.output_edge, Edge::Fall);
+    }
+
+    #[test]
+    fn charge_windows_run_from_each_ramp_to_the_next_edge() {
+        let job = job(Stimulus::Capacitance { pin: "CLK".into() });
+        let plan = plan(&job, &PointSpec { slew_ps: CAPACITANCE_SLEW_PS, load_ff: 1.0 }, 0).unwrap();
+        let settle = settle_ps(1.0, CAPACITANCE_SLEW_PS, 1.0);
+        let t0 = FIRST_EDGE_PS + settle;
+        assert_eq!(plan.alters, [format!("alter @vclk[pulse] = [ 0 0.7 {t0:.4}p 25.0000p 25.0000p 125.0000p 600.0000p ]")]);
+        assert_eq!(plan.tran, "tran 1p 512.0000p 0 1.0000p uic");
+
+        let edges: Vec<(Edge, f64, f64, f64)> =
+            plan.charges.iter().map(|c| (c.edge, c.start * 1e12, c.ramp_end * 1e12, c.end * 1e12)).collect();
+        let expected = [(Edge::Rise, 210.0, 235.0, 360.0), (Edge::Fall, 360.0, 385.0, 510.0)];
+        for ((edge, start, ramp_end, end), (want_edge, want_start, want_ramp_end, want_end)) in edges.iter().zip(expected) {
+            assert_eq!(*edge, want_edge);
+            for (value, want) in [(start, want_start), (ramp_end, want_ramp_end), (end, want_end)] {
+                assert!((value - want).abs() < 1e-9, "{edges:?}");
+            }
+        }
+        assert_eq!(plan.charges.len(), 2);
+        assert!(plan.charges.iter().all(|c| c.source == "vclk#branch" && c.rule == measure::CHARGE_SETTLE));
+        assert_eq!(plan.saves, ["clk", "vclk#branch"]);
     }
 
     #[test]

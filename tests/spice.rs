@@ -3,7 +3,7 @@
 
 mod common;
 
-use common::{flop_deck, tt_card};
+use common::{capacitance_deck, flop_deck, tt_card, FLOP};
 use aleff::edge::Thresholds;
 use aleff::kit::Kit;
 use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
@@ -70,6 +70,65 @@ fn plain_capacitor_by_charge_over_swing() {
     let record = &result.points[0];
     for measured in [record.capacitance_rise_ff.unwrap(), record.capacitance_fall_ff.unwrap()] {
         assert!((measured - 1.7).abs() <= 0.01 * 1.7, "measured {measured} fF of 1.7 fF");
+    }
+}
+
+// value of a `.meas` result line such as `qrise = -3.284e-16`
+fn measured(output: &str, name: &str) -> f64 {
+    let line = output
+        .lines()
+        .find(|line| line.split_whitespace().next() == Some(name))
+        .unwrap_or_else(|| panic!("no result {name} in the batch output:\n{output}"));
+    let value = line.split('=').nth(1).unwrap_or_else(|| panic!("{line}")).split_whitespace().next().unwrap();
+    value.parse().unwrap_or_else(|_| panic!("{name} is not a number: {line}"))
+}
+
+#[test]
+fn flop_clock_capacitance_agrees_with_a_batch_integral() {
+    let dir = scratch("clock-capacitance");
+    let deck = capacitance_deck(&dir, &tt_card(), "clk");
+    let point = PointSpec { slew_ps: sweep::CAPACITANCE_SLEW_PS, load_ff: 1.0 };
+    let mut job = job(&dir, &deck, Stimulus::Capacitance { pin: "CLK".into() }, vec![point], 0);
+    job.cell = FLOP.into();
+    let record = run_worker(&job).unwrap().points[0].clone();
+    let (rise, fall) = (record.capacitance_rise_ff.unwrap(), record.capacitance_fall_ff.unwrap());
+
+    // the worker's pulse, run on to its second rise
+    let plan = sweep::plan(&job, &point, 0).unwrap();
+    let pulse = plan.alters[0].split('[').nth(2).unwrap().trim_end_matches(']').trim().to_string();
+    let values: Vec<f64> = pulse.split_whitespace().map(|value| value.trim_end_matches('p').parse().unwrap()).collect();
+    let (first, period) = (values[2], values[6]);
+    let second = plan.charges[1].start * 1e12;
+    let next = first + period;
+
+    // each integral runs from a ramp start to the next input edge, and its second half is
+    // measured apart to show that the tail has died out well before that edge
+    let text = std::fs::read_to_string(&deck).unwrap();
+    let source = text.lines().find(|line| line.starts_with("Vclk ")).unwrap();
+    let batch = dir.join("batch.sp");
+    let mut lines = text.replace(source, &format!("Vclk clk 0 pulse({pulse})")).trim_end().trim_end_matches(".end").to_string();
+    for (name, from, to) in [
+        ("qrise", first, second),
+        ("qrise_late", 0.5 * (first + second), second),
+        ("qfall", second, next),
+        ("qfall_late", 0.5 * (second + next), next),
+    ] {
+        lines += &format!(".meas tran {name} integ i(vclk) from={from:.4}p to={to:.4}p\n");
+    }
+    lines += &format!(
+        ".tran 1p {}p 0 0.5p uic\n.control\npre_osdi {}\nset num_threads=1\nrun\nquit\n.endc\n.end\n",
+        next + 2.0,
+        Kit::from_env().unwrap().osdi().display()
+    );
+    std::fs::write(&batch, lines).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&batch).output().expect("ngspice is needed");
+    let output = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+
+    let farads = |name: &str| measured(&output, name).abs() / 0.7 * 1e15;
+    for (edge, worker, total, late) in [("rise", rise, farads("qrise"), farads("qrise_late")), ("fall", fall, farads("qfall"), farads("qfall_late"))] {
+        println!("DFFHQNx1 CLK {edge} at tt: worker {worker:.4} fF, batch integral {total:.4} fF, its second half {late:.5} fF");
+        assert!(late < 0.01 * total, "{edge}: {late} fF of {total} fF in the second half");
+        assert!((worker - total).abs() <= 0.02 * total, "{edge}: worker {worker} fF, batch {total} fF");
     }
 }
 

@@ -1,4 +1,4 @@
-// Scratch folders, the tt card and the DFFHQNx1 deck shared by the ngspice tests.
+// Scratch folders, the tt card and the DFFHQNx1 decks shared by the ngspice tests.
 
 use aleff::deck;
 use aleff::kit::{self, Kit};
@@ -37,6 +37,29 @@ pub fn flop_deck(dir: &Path, card_text: &str, solver: &str) -> PathBuf {
     )
     .unwrap()
     .replace(".option klu", solver);
+    let path = dir.join("deck.sp");
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+/// DFFHQNx1 capacitance deck at tt from the kit's netlist, driving `pin` and holding the other
+/// input low.
+#[allow(dead_code)]
+pub fn capacitance_deck(dir: &Path, card_text: &str, pin: &str) -> PathBuf {
+    let kit = Kit::from_env().unwrap();
+    let card = dir.join("models.pm");
+    std::fs::write(&card, card_text).unwrap();
+    let netlist = dir.join("cell.sp");
+    std::fs::write(&netlist, kit.cell_netlist(FLOP).unwrap()).unwrap();
+    let text = deck::render(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/capacitance.sp"),
+        context! {
+            cell => FLOP, corner => "tt", model_card => card, netlist => netlist,
+            temp => 25.0, vdd => 0.7, nodes => "vss vdd clk d qn", pin => pin,
+            inputs => ["clk", "d"], outputs => ["qn"],
+        },
+    )
+    .unwrap();
     let path = dir.join("deck.sp");
     std::fs::write(&path, text).unwrap();
     path

@@ -37,6 +37,8 @@ Each job is one cell at one corner and runs in its own `aleff worker` process wi
 
 Every measured edge follows a full clock cycle that writes the opposite value, and the edges are spaced by a settle estimate for the point. A latch is measured from clock to Q at its opening edge (CLK rising for DHLx2, falling for DLLx1). Its data moves only while it is closed, in the middle of a gap of one settle time between the end of the closing ramp and the next opening. D to Q is measured with the clock held at the enabling level, the data ramp swept like an inverter's input. A measurement fails, and never returns a number, when the output has not settled within 1 % of its rail before the next edge, crosses its threshold twice, or never switches. The start-rail check is made where the input ramp begins. At the 50 % crossing of the input itself a slow ramp into a light load has already moved the output (INVx1 at tt, 80 ps and 0.72 fF, is at 0.6885 V of 0.70 V there), so a check at that instant would reject correct points.
 
+The capacitance of an input pin is the charge its source delivers over one transition divided by vdd. The pin is ramped with a 20 ps slew while the other inputs are held low, and each output carries 1 fF. The cell's first stage is still switching when the ramp ends and the pin goes on drawing charge, so the integral starts with the ramp and ends where the source's current has settled. That is the first time after the ramp's end from which the current's magnitude stays at or below 1 % of its peak in the window until the window's hard end. Each window's hard end is one settle time after its ramp starts, so the rising window ends where the falling ramp starts and the falling one just before the run stops. A current still above 1 % at the hard end fails the point, and so does one that settles only in the last quarter of the window. On INVx1 A, DFFHQNx1 CLK and D and DHLx2 CLK at tt, 0.2 % of the peak in place of 1 % moves the capacitance by at most 0.48 % (DFFHQNx1 D falling). The ramp alone gave 12 to 18 % less on INVx1 A and the clock pins.
+
 The maximum step of a point is its settle time over 300, between 1 and 5 ps. A failed run climbs a fixed ladder, and each rung keeps the changes of the rungs below it: the stop time and the data edges moved 0.37 ps later, then a quarter of the maximum step, then `method=gear`. Each rung's option goes after `reset`, and an arc that needs a rung is swept again whole at that rung. In a quiet stretch ngspice steps at exactly the maximum step from the last breakpoint, and when a later breakpoint lands on that lattice the run can stop with a timestep too small there. Moving the data edges against the clock takes them off the lattice, while moving every edge together would move the lattice with them. At a 9.5 ps step DHLx2 also failed in the middle of a 25 ps data ramp (tt, 5 ps, 92.16 fF) and passed at 5 ps, hence the cap. Both are findings of the ladder's review (Design review, DR-18 and DR-19). In the CI run on a clean clone at commit a206d56 (2026-12-22) every arc of `make` ran at rung 0, where before the cap the cells with doubled loads needed the quarter step at most corners. In its playback, DHLx2 clock to Q at ss failed at rung 0 exactly at a data edge (56.6 ps, 65.2 fF) and passed at rung 1, and DHLx2 D to Q at tt, ff, tt_0p80v and tt_m40c failed at the 5 ps step inside the swept data ramp (10 ps, 65.2 fF) and passed at the quarter step.
 
 A run is halted once it has accepted twice as many time points as its stop time over its maximum step. Over every point of the three cells at all seven corners the largest count was 1.07 times that figure (`make` and `aleff playback` at commit 201a1be, 2026-12-22), so a point that stalls is stopped within about twice its normal length. That ratio has not been measured again on the three new cells or at the 5 ps step cap.
@@ -67,7 +69,7 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 ## Result cache
 
-`aleff characterise` keeps the result of every point in `build/cache/`, one JSON file for each SHA-256 key. The key covers the cache format version and the ngspice version that the running library reports. It also covers the rendered deck, the text and path of every file the deck includes, the bytes of `bsimcmg.osdi`, and the point's save, option, alter and tran commands with its point limit. The measurement windows with their side states, the thresholds and vdd are part of it too. Before a worker loads a circuit, it looks for the lowest rung at which every point of the job has an entry and serves the whole job from there. Otherwise each point is taken from its entry or simulated, and it is stored once it passes. A failed run is never stored. Entries are written to a temporary file and renamed, and only `<key>.json` is ever read. An entry that does not read back fails its job and names the file, which must be removed before the point is simulated again. Every command that runs jobs ends with a line such as `characterise: 966 points simulated, 0 served from the cache`. Playback and the bench never use the cache. The second `make` of `make check` runs `aleff characterise --cached-only`, which fails before simulating anything when a job cannot be served whole.
+`aleff characterise` keeps the result of every point in `build/cache/`, one JSON file for each SHA-256 key. The key covers the cache format version and the ngspice version that the running library reports. It also covers the rendered deck, the text and path of every file the deck includes, the bytes of `bsimcmg.osdi`, and the point's save, option, alter and tran commands with its point limit. The measurement windows with their side states, the charge windows with their settle rule, the thresholds and vdd are part of it too. Before a worker loads a circuit, it looks for the lowest rung at which every point of the job has an entry and serves the whole job from there. Otherwise each point is taken from its entry or simulated, and it is stored once it passes. A failed run is never stored. Entries are written to a temporary file and renamed, and only `<key>.json` is ever read. An entry that does not read back fails its job and names the file, which must be removed before the point is simulated again. Every command that runs jobs ends with a line such as `characterise: 966 points simulated, 0 served from the cache`. Playback and the bench never use the cache. The second `make` of `make check` runs `aleff characterise --cached-only`, which fails before simulating anything when a job cannot be served whole.
 
 ## Results
 
