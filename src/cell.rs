@@ -323,6 +323,8 @@ mod tests {
             "DFFHQNx3_ASAP7_75t_R",
             "DHLx2_ASAP7_75t_R",
             "DLLx1_ASAP7_75t_R",
+            "ICGx2_ASAP7_75t_R",
+            "SDFHx2_ASAP7_75t_R",
         ] {
             let spec = load(&dir, cell).unwrap();
             assert_eq!(spec.name, cell);
@@ -397,5 +399,49 @@ mod tests {
         }
         let error = parse(&text.replace("load_scale = 2.0", "load_scale = \"two\""), Path::new("x.toml")).unwrap_err();
         assert!(format!("{error:#}").contains("is not valid"), "{error:#}");
+    }
+
+    #[test]
+    fn clock_gate_pin_without_role_fails() {
+        let error = format!("{:#}", case("clock_gate_pin_without_role.toml").unwrap_err());
+        assert!(error.contains("pin SE of a clock_gating_integrated_cell has no role"), "{error}");
+    }
+
+    #[test]
+    fn next_state_with_unknown_pin_fails() {
+        let error = format!("{:#}", case("next_state_unknown_pin.toml").unwrap_err());
+        assert!(error.contains("next_state \"(SE & SI) | (!SE & DX)\" names DX"), "{error}");
+    }
+
+    #[test]
+    fn clock_gate_roles_are_checked() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/ICGx2_ASAP7_75t_R.toml")).unwrap();
+        let parsed = |text: &str| parse(text, Path::new("x.toml")).map_err(|error| format!("{error:#}"));
+        assert!(parsed(&text).is_ok());
+
+        // a role named twice, an unknown role, an output role on an input, no state_function, another kind
+        let cases = [
+            (text.replace("clock_gate_test_pin", "clock_gate_enable_pin"), "exactly one pin with role clock_gate_enable_pin, found 2"),
+            (text.replace("clock_gate_test_pin", "clock_gate_scan_pin"), "role clock_gate_scan_pin, known are"),
+            (text.replace("role = \"clock_gate_test_pin\"", "role = \"clock_gate_out_pin\""), "pin SE with role clock_gate_out_pin has direction input"),
+            (text.replace("state_function = \"CLK & IQ\"", ""), "GCLK has no state_function"),
+            (text.replace("latch_posedge_precontrol", "latch_negedge"), "latch_negedge has no stimulus"),
+            (text.replace("state_function = \"CLK & IQ\"", "state_function = \"CLK & IQX\""), "names IQX"),
+        ];
+        for (changed, expected) in cases {
+            let error = parsed(&changed).unwrap_err();
+            assert!(error.contains(expected), "{expected}: {error}");
+        }
+
+        // a role on a cell that is no clock gate
+        let error = parsed(&text.replace("clock_gating_integrated_cell = \"latch_posedge_precontrol\"", "")).unwrap_err();
+        assert!(error.contains("has a clock-gate role but the cell is no clock_gating_integrated_cell"), "{error}");
+    }
+
+    #[test]
+    fn garbled_function_fails() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/SDFHx2_ASAP7_75t_R.toml")).unwrap();
+        let error = parse(&text.replace("(SE & SI) | (!SE & D)", "(SE & SI) | (!SE & D"), Path::new("x.toml")).unwrap_err();
+        assert!(format!("{error:#}").contains("a parenthesis is not closed"), "{error:#}");
     }
 }

@@ -143,7 +143,7 @@ fn output_inverts(spec: &CellSpec, output: &str, iq: &str, iqn: &str) -> Result<
     }
 }
 
-fn stimulus(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Stimulus> {
+pub(crate) fn stimulus(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Stimulus> {
     match arc.stimulus.as_str() {
         "flop" => {
             let ff = spec.ff.as_ref().ok_or_else(|| anyhow!("{}: a flop stimulus needs an ff group", spec.name))?;
@@ -191,7 +191,8 @@ fn stimulus(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Stimulus> {
 
 /// Every side state of a flip-flop, grouped by the value it stores. Edge 0 stores a zero and is
 /// not measured, then states that store a one and a zero alternate, so each measured edge follows
-/// a cycle that wrote the opposite value.
+/// a cycle that wrote the opposite value. The clock is low for two settle times, because SDFHx2's
+/// side pins need a long setup (the sequence's review, R-2).
 fn flop_states(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
     let ff = spec.ff.as_ref().ok_or_else(|| anyhow!("{}: a flop_states stimulus needs an ff group", spec.name))?;
     if arc.related != ff.clocked_on {
@@ -215,7 +216,7 @@ fn flop_states(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> 
         }
     }
     if ones.is_empty() || zeros.is_empty() {
-        bail!("{}: next_state \"{}\" never stores a {}", spec.name, ff.next_state, u8::from(zeros.is_empty()));
+        bail!("{}: next_state \"{}\" never stores a {}", spec.name, ff.next_state, u8::from(ones.is_empty()));
     }
     let (one, zero) = if inverting { (Edge::Fall, Edge::Rise) } else { (Edge::Rise, Edge::Fall) };
     let measured = |levels: &[bool], output_edge| {
@@ -227,7 +228,7 @@ fn flop_states(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> 
         cycles.push(Cycle { before_rise: stores_one.clone(), while_high: None, rise: measured(stores_one, one), fall: None });
         cycles.push(Cycle { before_rise: stores_zero.clone(), while_high: None, rise: measured(stores_zero, zero), fall: None });
     }
-    Ok(Sequence { clock: arc.related.clone(), output: arc.output.clone(), side: arc.side.clone(), high: 1.0, low: 1.0, cycles })
+    Ok(Sequence { clock: arc.related.clone(), output: arc.output.clone(), side: arc.side.clone(), high: 1.0, low: 2.0, cycles })
 }
 
 /// Cycles of a latch_posedge_precontrol clock gate. An enabled cycle first, not measured, so the
@@ -269,7 +270,7 @@ fn clock_gate(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
         }
     }
     if enabled.is_empty() || disabled.is_empty() {
-        bail!("{}: data_in \"{}\" is never {}", spec.name, latch.data_in, u8::from(disabled.is_empty()));
+        bail!("{}: data_in \"{}\" is never {}", spec.name, latch.data_in, u8::from(enabled.is_empty()));
     }
     let measured = |levels: &[bool], output_edge| Some(Measured { output_edge, side: logic::label(&arc.side, levels) });
     let warm_up = enabled.last().expect("checked above").clone();
@@ -593,6 +594,50 @@ mod tests {
         let mut arc = flop.arcs[0].clone();
         arc.stimulus = "transparent".into();
         assert!(format!("{:#}", stimulus(&flop, &arc).unwrap_err()).contains("needs a latch group"));
+    }
+
+    #[test]
+    fn sequence_arcs_that_do_not_fit_fail() {
+        let scan = shipped("SDFHx2_ASAP7_75t_R");
+        let fails = |spec: &CellSpec, arc: &crate::cell::ArcSpec, expected: &str| {
+            let error = format!("{:#}", stimulus(spec, arc).unwrap_err());
+            assert!(error.contains(expected), "{expected}: {error}");
+        };
+
+        // next_state reading a pin outside the side list, or never storing a one
+        let mut arc = scan.arcs[0].clone();
+        arc.side.pop();
+        fails(&scan, &arc, "reads SI, which is not a side pin");
+        let mut never = scan.clone();
+        never.ff.as_mut().unwrap().next_state = "SE & !SE".into();
+        fails(&never, &never.arcs[0], "never stores a 1");
+        let mut always = scan.clone();
+        always.ff.as_mut().unwrap().next_state = "SE | !SE".into();
+        fails(&always, &always.arcs[0], "never stores a 0");
+        let mut falling = scan.arcs[0].clone();
+        falling.timing_type = Some("falling_edge".into());
+        fails(&scan, &falling, "timing_type is rising_edge");
+
+        // a clock-gate arc from the wrong pin, of the wrong sense, or without a side pin
+        let gate = shipped("ICGx2_ASAP7_75t_R");
+        let mut arc = gate.arcs[0].clone();
+        arc.related = "ENA".into();
+        fails(&gate, &arc, "must run from CLK to GCLK");
+        let mut arc = gate.arcs[0].clone();
+        arc.timing_sense = "non_unate".into();
+        fails(&gate, &arc, "combinational and positive_unate");
+        let mut arc = gate.arcs[0].clone();
+        arc.side = vec!["ENA".into()];
+        fails(&gate, &arc, "must list SE among its side pins");
+        let mut open_high = gate.clone();
+        open_high.latch.as_mut().unwrap().enable = "CLK".into();
+        fails(&open_high, &open_high.arcs[0], "is enabled by !CLK");
+        let mut never = gate.clone();
+        never.latch.as_mut().unwrap().data_in = "ENA & !ENA".into();
+        fails(&never, &never.arcs[0], "is never 1");
+        let mut always = gate.clone();
+        always.latch.as_mut().unwrap().data_in = "ENA | !SE | SE".into();
+        fails(&always, &always.arcs[0], "is never 0");
     }
 
     #[test]

@@ -438,7 +438,8 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
             (alters, vec![input_node, node], t0 + 2.0 * settle, windows, Vec::new())
         }
         Stimulus::Cycles(sequence) => {
-            let (alters, saves, stop, windows) = sequence_plan(sequence, vdd, ramp, settle, nudge)?;
+            let step = nominal_step(settle);
+            let (alters, saves, stop, windows) = sequence_plan(sequence, vdd, ramp, settle, step, nudge)?;
             let alters = std::iter::once(load).chain(alters).collect();
             (alters, saves, stop, windows, Vec::new())
         }
@@ -465,7 +466,7 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
 
     // rung changes, each kept by the rungs above it
     let stop = stop_ps + STOP_MARGIN_PS + nudge;
-    let mut max_step = (settle / 300.0).clamp(1.0, MAX_STEP_PS);
+    let mut max_step = nominal_step(settle);
     let mut options = Vec::new();
     if rung >= 2 {
         max_step /= 4.0;
@@ -488,6 +489,20 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
     })
 }
 
+/// Maximum step of a point before the ladder divides it.
+fn nominal_step(settle: f64) -> f64 {
+    (settle / 300.0).clamp(1.0, MAX_STEP_PS)
+}
+
+/// Side-pin ramp of a sequence for a maximum step, and its offset from the clock corner before it.
+/// SDFHx2 at tt (5 ps, 92.16 fF) stopped with a timestep too small in the middle of 25 ps side
+/// ramps at a 5 ps step and ran with 50 ps ramps, so a ramp spans at least ten steps. With a
+/// 2.5 ps step it stopped where a side ramp began exactly on a clock corner. The 0.3 step keeps
+/// both ends of each ramp off the step lattice of the last breakpoint, at the quarter step too.
+pub fn side_ramp_ps(step: f64) -> (f64, f64) {
+    (DATA_RAMP_PS.max(10.0 * step) + 0.3 * step, 0.3 * step)
+}
+
 /// A PWL alter line from (time in ps, level) corners.
 fn pwl_alter(source: &str, corners: &[(f64, f64)]) -> String {
     let values: Vec<String> = corners.iter().map(|(time, level)| format!("{} {level}", spice_ps(*time))).collect();
@@ -505,6 +520,7 @@ fn sequence_plan(
     vdd: f64,
     ramp: f64,
     settle: f64,
+    step: f64,
     nudge: f64,
 ) -> Result<(Vec<String>, Vec<String>, f64, Vec<Window>)> {
     let Sequence { clock, output, side, high, low, cycles } = sequence;
@@ -525,13 +541,14 @@ fn sequence_plan(
     let rise_at = |k: usize| t0 + k as f64 * period;
     let fall_at = |k: usize| rise_at(k) + high;
     let level = |on: bool| if on { vdd } else { 0.0 };
+    let (side_ramp, offset) = side_ramp_ps(step);
 
-    // change times: (start of the data ramp, cycle, while high)
+    // change times: (start of the side ramp, cycle, while high)
     let mut changes = Vec::new();
     for (k, cycle) in cycles.iter().enumerate() {
         if k > 0 {
             let after = if cycles[k - 1].fall.is_some() { settle } else { ramp };
-            changes.push((fall_at(k - 1) + after, k, false));
+            changes.push((fall_at(k - 1) + after + offset, k, false));
         }
         if cycle.while_high.is_some() {
             changes.push((rise_at(k) + ramp + 0.5 * (high - ramp), k, true));
@@ -539,8 +556,8 @@ fn sequence_plan(
     }
     for &(start, k, while_high) in &changes {
         let limit = if while_high { fall_at(k) } else { rise_at(k) };
-        if start + DATA_RAMP_PS + nudge > limit {
-            bail!("side pins of cycle {k} would still move at {:.3} ps, past the clock edge at {limit:.3} ps", start + DATA_RAMP_PS + nudge);
+        if start + side_ramp + nudge > limit {
+            bail!("side pins of cycle {k} would still move at {:.3} ps, past the clock edge at {limit:.3} ps", start + side_ramp + nudge);
         }
     }
 
@@ -556,7 +573,7 @@ fn sequence_plan(
             };
             if next != now {
                 corners.push((start + nudge, level(now)));
-                corners.push((start + nudge + DATA_RAMP_PS, level(next)));
+                corners.push((start + nudge + side_ramp, level(next)));
                 now = next;
             }
         }
@@ -1122,5 +1139,339 @@ pub(crate) mod tests {
             assert!(plan.windows.iter().all(|w| w.input == "d" && w.output == "q" && w.side == side));
             assert_eq!(plan.saves, ["clk", "d", "q"]);
         }
+    }
+
+    // stimulus of a shipped cell's first arc
+    fn shipped(cell: &str) -> Stimulus {
+        let spec = crate::cell::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells"), cell).unwrap();
+        crate::flow::stimulus(&spec, &spec.arcs[0]).unwrap()
+    }
+
+    // level of a pwl alter line at `time` ps, and its ramps as (start, end) in ps
+    fn pwl_corners(alter: &str) -> Vec<(f64, f64)> {
+        let inner = alter.split('[').nth(2).unwrap().trim_end_matches(']');
+        let values: Vec<&str> = inner.split_whitespace().collect();
+        values.chunks(2).map(|pair| (pair[0].trim_end_matches('p').parse().unwrap(), pair[1].parse().unwrap())).collect()
+    }
+
+    fn pwl_level(corners: &[(f64, f64)], time: f64) -> f64 {
+        let mut level = corners[0].1;
+        for pair in corners.windows(2) {
+            let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+            if time >= t1 {
+                level = v1;
+            } else if time > t0 {
+                level = v0 + (v1 - v0) * (time - t0) / (t1 - t0);
+            }
+        }
+        level
+    }
+
+    fn pwl_ramps(corners: &[(f64, f64)]) -> Vec<(f64, f64)> {
+        corners.windows(2).filter(|pair| pair[0].1 != pair[1].1).map(|pair| (pair[0].0, pair[1].0)).collect()
+    }
+
+    // side levels named in a label, at a time
+    fn side_at(plan: &Plan, side: &[String], time: f64) -> String {
+        side.iter()
+            .enumerate()
+            .map(|(index, pin)| {
+                let level = pwl_level(&pwl_corners(&plan.alters[2 + index]), time);
+                assert!(level == 0.0 || level == 0.7, "{pin} at {time} ps is mid-ramp ({level})");
+                format!("{pin}={}", u8::from(level > 0.35))
+            })
+            .collect::<Vec<_>>()
+            .join(" ")
+    }
+
+    fn sequence_points() -> Vec<(f64, PointSpec)> {
+        let mut points = Vec::new();
+        for factor in [1.0, 1.6] {
+            for point in grid(&FIT_SLEWS_PS, &[1.44, 92.16]).into_iter().chain(grid(&UNSEEN_SLEWS_PS, &[16.3])) {
+                points.push((factor, point));
+            }
+        }
+        points
+    }
+
+    #[test]
+    fn clock_gate_states_and_their_windows() {
+        let stimulus = shipped("ICGx2_ASAP7_75t_R");
+        let Stimulus::Cycles(sequence) = &stimulus else { panic!("{stimulus:?}") };
+        assert_eq!(sequence.side, ["ENA", "SE"]);
+        for (factor, point) in sequence_points() {
+            let mut job = job(stimulus.clone());
+            job.settle_factor = factor;
+            let plan = plan(&job, &point, 0).unwrap();
+            let settle = settle_ps(factor, point.slew_ps, point.load_ff);
+            let ramp = point.slew_ps / 0.8;
+            let clock = pulse_corners(&plan.alters[1], plan.windows.last().unwrap().edge.end * 1e12);
+            let rises: Vec<f64> = clock.iter().step_by(2).map(|c| c.0).collect();
+            let falls: Vec<f64> = clock.iter().skip(1).step_by(2).map(|c| c.0).collect();
+
+            // the latch holds a one from power-up
+            assert_eq!(side_at(&plan, &sequence.side, 0.0), "ENA=1 SE=1");
+
+            // three enabled rises and falls, then the fall of the disabled state holding one
+            let measured: Vec<(Edge, &str)> = plan.windows.iter().map(|w| (w.edge.output_edge, w.side.as_str())).collect();
+            assert_eq!(
+                measured,
+                [
+                    (Edge::Rise, "ENA=0 SE=1"),
+                    (Edge::Fall, "ENA=0 SE=1"),
+                    (Edge::Rise, "ENA=1 SE=0"),
+                    (Edge::Fall, "ENA=1 SE=0"),
+                    (Edge::Rise, "ENA=1 SE=1"),
+                    (Edge::Fall, "ENA=1 SE=1"),
+                    (Edge::Fall, "ENA=0 SE=0"),
+                ]
+            );
+            for window in &plan.windows {
+                let start = window.edge.start * 1e12;
+                let edge_list = if window.edge.input_edge == Edge::Rise { &rises } else { &falls };
+                assert!(edge_list.iter().any(|t| (t - start).abs() < 1e-6), "{point:?}: window at {start} ps");
+                assert!(((window.edge.end - window.edge.start) * 1e12 - settle).abs() < 1e-6);
+                assert_eq!(side_at(&plan, &sequence.side, start), window.side, "{point:?} at {start} ps");
+            }
+
+            // the held one: enabled at its rise, disabled before its fall
+            let hold = plan.windows.last().unwrap().edge.start * 1e12;
+            let hold_rise = rises.iter().rev().find(|&&t| t < hold).unwrap();
+            assert_ne!(side_at(&plan, &sequence.side, *hold_rise), "ENA=0 SE=0");
+
+            // side ramps: after the clock's fall ramp and any fall window on it, clear of the next
+            // clock ramp, and a drop while high only on the flat part after the rise window
+            let high = falls[0] - rises[0];
+            for index in 0..2 {
+                for (start, end) in pwl_ramps(&pwl_corners(&plan.alters[2 + index])) {
+                    let clock_high = rises.iter().zip(&falls).find(|(r, f)| **r <= start && start < **f);
+                    if let Some((rise, fall)) = clock_high {
+                        assert!(start >= rise + ramp + 0.5 * (high - ramp) - 1e-6 && end < *fall, "{point:?}: drop at {start} ps");
+                        assert!(start >= rise + settle - 1e-6, "{point:?}: drop inside the rise window");
+                    } else {
+                        let fall = falls.iter().rev().find(|&&t| t <= start).unwrap();
+                        let next = rises.iter().find(|&&t| t > start).unwrap();
+                        assert!(start >= fall + ramp - 1e-6 && end <= next - 0.5 * settle, "{point:?}: ramp {start} to {end} ps");
+                        if plan.windows.iter().any(|w| (w.edge.start * 1e12 - fall).abs() < 1e-6) {
+                            assert!(start >= fall + settle - 1e-6, "{point:?}: ramp at {start} ps inside a fall window");
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn flop_states_alternate_the_stored_value() {
+        let stimulus = shipped("SDFHx2_ASAP7_75t_R");
+        let Stimulus::Cycles(sequence) = &stimulus else { panic!("{stimulus:?}") };
+        let next_state = crate::logic::parse("(SE & SI) | (!SE & D)").unwrap();
+        for (factor, point) in sequence_points() {
+            let mut job = job(stimulus.clone());
+            job.settle_factor = factor;
+            let plan = plan(&job, &point, 0).unwrap();
+            let ramp = point.slew_ps / 0.8;
+            let clock = pulse_corners(&plan.alters[1], plan.windows.last().unwrap().edge.end * 1e12);
+            let rises: Vec<f64> = clock.iter().step_by(2).map(|c| c.0).collect();
+            let falls: Vec<f64> = clock.iter().skip(1).step_by(2).map(|c| c.0).collect();
+
+            // eight edges at rises 1 to 8, QN falling on a stored one and rising on a zero
+            assert_eq!(plan.windows.len(), 8);
+            let mut states = Vec::new();
+            for (k, window) in plan.windows.iter().enumerate() {
+                let start = window.edge.start * 1e12;
+                assert!((start - rises[k + 1]).abs() < 1e-6);
+                assert_eq!(window.edge.output_edge, if k % 2 == 0 { Edge::Fall } else { Edge::Rise });
+                let label = side_at(&plan, &sequence.side, start);
+                assert_eq!(label, window.side);
+                let levels: Vec<(&str, bool)> =
+                    label.split(' ').map(|pair| (&pair[..pair.len() - 2], pair.ends_with('1'))).collect();
+                assert_eq!(next_state.evaluate(&levels).unwrap(), k % 2 == 0, "{label}");
+                states.push(label);
+            }
+            states.sort();
+            states.dedup();
+            assert_eq!(states.len(), 8);
+
+            // edge 0 stores a zero
+            let first: Vec<(&str, bool)> = [("SE", false), ("D", false), ("SI", false)].to_vec();
+            assert_eq!(side_at(&plan, &sequence.side, rises[0]), "SE=0 D=0 SI=0");
+            assert!(!next_state.evaluate(&first).unwrap());
+
+            // side ramps between the end of a fall ramp and the next rise
+            for index in 0..3 {
+                for (start, end) in pwl_ramps(&pwl_corners(&plan.alters[2 + index])) {
+                    let fall = falls.iter().rev().find(|&&t| t <= start).unwrap();
+                    let next = rises.iter().find(|&&t| t > start).unwrap();
+                    assert!(start >= fall + ramp - 1e-6 && end < *next, "{point:?}: ramp {start} to {end} ps");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn sequence_nudge_moves_side_edges_only() {
+        let stimulus = shipped("ICGx2_ASAP7_75t_R");
+        let point = PointSpec { slew_ps: 56.6, load_ff: 65.2 };
+        let job = job(stimulus);
+        let (nominal, nudged) = (plan(&job, &point, 0).unwrap(), plan(&job, &point, 1).unwrap());
+        assert_eq!(nominal.windows, nudged.windows);
+        assert_eq!(nominal.alters[..2], nudged.alters[..2]);
+        for (before, after) in nominal.alters[2..].iter().zip(&nudged.alters[2..]) {
+            let (before, after) = (pwl_corners(before), pwl_corners(after));
+            assert_eq!(before[0], after[0]);
+            for (b, a) in before[1..].iter().zip(&after[1..]) {
+                assert!((a.0 - b.0 - NUDGE_PS).abs() < 1e-9 && a.1 == b.1, "{b:?} {a:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn garbled_sequence_fails() {
+        let Stimulus::Cycles(good) = shipped("ICGx2_ASAP7_75t_R") else { panic!() };
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        let mut short = good.clone();
+        short.cycles[2].before_rise.pop();
+        let mut empty = good.clone();
+        empty.cycles.clear();
+        let mut quick = good.clone();
+        quick.low = 0.5;
+        let mut unmeasured = good.clone();
+        for cycle in &mut unmeasured.cycles {
+            cycle.rise = None;
+            cycle.fall = None;
+        }
+        for (name, sequence) in [("short", short), ("empty", empty), ("quick", quick), ("unmeasured", unmeasured)] {
+            assert!(plan(&job(Stimulus::Cycles(sequence)), &point, 0).is_err(), "{name}");
+        }
+    }
+
+    // a clock gate by its logic: GCLK follows CLK while the latch, closed at each rise, holds one
+    fn gate_trace(plan: &Plan) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let stop = plan.windows.last().unwrap().edge.end * 1e12;
+        let clock_corners = pulse_corners(&plan.alters[1], stop + 1.0);
+        let mut clock_pwl = vec![(0.0, 0.0)];
+        for (k, corner) in clock_corners.iter().enumerate() {
+            let (from, to) = if k % 2 == 0 { (0.0, 0.7) } else { (0.7, 0.0) };
+            clock_pwl.push((corner.0, from));
+            clock_pwl.push((corner.1, to));
+        }
+        let (ena, se) = (pwl_corners(&plan.alters[2]), pwl_corners(&plan.alters[3]));
+        let (mut time, mut clock, mut gated) = (Vec::new(), Vec::new(), Vec::new());
+        let mut held = false;
+        let mut t = 0.0;
+        while t <= stop {
+            let level = pwl_level(&clock_pwl, t);
+            if level < 0.35 {
+                held = pwl_level(&ena, t) > 0.35 || pwl_level(&se, t) > 0.35;
+            }
+            time.push(t * 1e-12);
+            clock.push(level);
+            gated.push(if held { level } else { 0.0 });
+            t += 0.25;
+        }
+        (time, clock, gated)
+    }
+
+    #[test]
+    fn disabled_clock_gate_edge_fails_and_is_not_skipped() {
+        let Stimulus::Cycles(mut sequence) = shipped("ICGx2_ASAP7_75t_R") else { panic!() };
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        let thresholds = Thresholds::both_edges(50.0, 10.0, 90.0);
+
+        // every window of the shipped sequence measures an edge of the logic model
+        let plan_good = plan(&job(Stimulus::Cycles(sequence.clone())), &point, 0).unwrap();
+        let (time, clock, gated) = gate_trace(&plan_good);
+        for window in &plan_good.windows {
+            measure::measure_edge(&time, &clock, &gated, 0.7, &window.edge, &thresholds).unwrap();
+        }
+
+        // a rise measured on a disabled cycle has no edge, and its point fails
+        sequence.cycles[2].before_rise = vec![false, false];
+        let plan_bad = plan(&job(Stimulus::Cycles(sequence)), &point, 0).unwrap();
+        let (time, clock, gated) = gate_trace(&plan_bad);
+        let failed: Vec<&Window> = plan_bad
+            .windows
+            .iter()
+            .filter(|w| measure::measure_edge(&time, &clock, &gated, 0.7, &w.edge, &thresholds).is_err())
+            .collect();
+        assert!(!failed.is_empty());
+        assert!(failed.iter().all(|w| w.side == "ENA=1 SE=0"), "{failed:?}");
+    }
+
+    #[test]
+    fn slowest_of_three_and_four_states_in_every_order() {
+        let delays = [41.0, 43.5, 42.25, 40.0];
+        let states = ["ENA=0 SE=1", "ENA=1 SE=0", "ENA=1 SE=1", "ENA=0 SE=0"];
+        for count in [3, 4] {
+            let edges: Vec<EdgeRecord> = (0..count).map(|i| measured(Edge::Fall, delays[i], states[i])).collect();
+            let mut order: Vec<usize> = (0..count).collect();
+
+            // every permutation by Heap's algorithm
+            let mut c = vec![0; count];
+            let mut seen = 0;
+            let mut check = |order: &[usize]| {
+                let shuffled: Vec<EdgeRecord> = order.iter().map(|&i| edges[i].clone()).collect();
+                assert_eq!(slowest(&shuffled, Edge::Fall).unwrap().side, "ENA=1 SE=0", "{order:?}");
+                seen += 1;
+            };
+            check(&order);
+            let mut i = 0;
+            while i < count {
+                if c[i] < i {
+                    if i % 2 == 0 {
+                        order.swap(0, i);
+                    } else {
+                        order.swap(c[i], i);
+                    }
+                    check(&order);
+                    c[i] += 1;
+                    i = 0;
+                } else {
+                    c[i] = 0;
+                    i += 1;
+                }
+            }
+            assert_eq!(seen, if count == 3 { 6 } else { 24 });
+        }
+
+        // the slew goes with the slowest delay's state, not the largest slew
+        let delay_wins = EdgeRecord { slew_ps: 14.2, ..measured(Edge::Fall, 58.2, "ENA=0 SE=0") };
+        let slew_wins = EdgeRecord { slew_ps: 15.8, ..measured(Edge::Fall, 57.2, "ENA=1 SE=0") };
+        for edges in [vec![delay_wins.clone(), slew_wins.clone()], vec![slew_wins, delay_wins]] {
+            let found = slowest(&edges, Edge::Fall).unwrap();
+            assert_eq!((found.delay_ps, found.slew_ps, found.side.as_str()), (58.2, 14.2, "ENA=0 SE=0"));
+        }
+    }
+
+    #[test]
+    fn record_missing_a_state_fails() {
+        let job = job(shipped("ICGx2_ASAP7_75t_R"));
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        let plan = plan(&job, &point, 0).unwrap();
+        let edges: Vec<EdgeRecord> = plan
+            .windows
+            .iter()
+            .enumerate()
+            .map(|(i, w)| EdgeRecord { input_edge: w.edge.input_edge, ..measured(w.edge.output_edge, 20.0 + i as f64, &w.side) })
+            .collect();
+        let record = |edges: Vec<EdgeRecord>| PointRecord {
+            slew_ps: 20.0,
+            load_ff: 2.88,
+            accepted_points: 1,
+            edges,
+            capacitance_rise_ff: None,
+            capacitance_fall_ff: None,
+        };
+        check_edges(&job, &record(edges.clone()), 0).unwrap();
+        let mut missing = edges.clone();
+        missing.pop();
+        assert!(format!("{:#}", check_edges(&job, &record(missing), 0).unwrap_err()).contains("ENA=0 SE=0"));
+        let mut swapped = edges.clone();
+        swapped.swap(0, 2);
+        assert!(check_edges(&job, &record(swapped), 0).is_err());
+        let mut renamed = edges;
+        renamed[6].side = "ENA=1 SE=1".into();
+        assert!(check_edges(&job, &record(renamed), 0).is_err());
     }
 }
