@@ -12,7 +12,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, OnceLock};
 
 /// Version of the key layout and of the entry format. Raising it retires every entry.
-pub const FORMAT: u32 = 1;
+pub const FORMAT: u32 = 2;
 
 /// Includes nested deeper than this fail the key, so an include loop cannot hang it.
 const INCLUDE_DEPTH: usize = 10;
@@ -194,6 +194,13 @@ impl JobKeys {
         Ok(self.plan_key(point, rung, &sweep::plan(job, point, rung)?))
     }
 
+    /// Keys of the point's first run and of each of its retries at `rung`, in that order.
+    pub fn point_retries(&self, job: &Job, point: &PointSpec, rung: usize) -> Result<Vec<Key>> {
+        (0..=sweep::retries(rung))
+            .map(|retry| Ok(self.plan_key(point, rung, &sweep::plan_retry(job, point, rung, retry)?)))
+            .collect()
+    }
+
     pub fn plan_key(&self, point: &PointSpec, rung: usize, plan: &Plan) -> Key {
         let mut writer = self.shared.clone();
         writer.number("slew", point.slew_ps);
@@ -273,6 +280,16 @@ impl Cache {
         Ok(Some(entry.record))
     }
 
+    /// The record of the first of `keys` that has an entry.
+    pub fn lookup_first(&self, keys: &[Key]) -> Result<Option<PointRecord>> {
+        for key in keys {
+            if let Some(record) = self.lookup(key)? {
+                return Ok(Some(record));
+            }
+        }
+        Ok(None)
+    }
+
     /// Writes the entry to a temporary file of this process and renames it into place, so a
     /// reader finds either the whole entry or none.
     pub fn store(&self, key: &Key, job: &str, rung: usize, record: &PointRecord) -> Result<()> {
@@ -296,7 +313,7 @@ pub fn serve_job(job: &Job, cache: &Cache, keys: &JobKeys) -> Result<Option<JobR
     'rungs: for rung in job.first_rung..RUNGS.len() {
         let mut points = Vec::with_capacity(job.points.len());
         for point in &job.points {
-            match cache.lookup(&keys.point(job, point, rung)?)? {
+            match cache.lookup_first(&keys.point_retries(job, point, rung)?)? {
                 Some(record) => points.push(record),
                 None => continue 'rungs,
             }
@@ -333,7 +350,7 @@ pub fn check_cached(jobs: &[Job], ngspice: &str) -> Result<()> {
         for (index, point) in job.points.iter().enumerate() {
             let mut found = false;
             for rung in job.first_rung..RUNGS.len() {
-                if cache.lookup(&keys.point(job, point, rung)?)?.is_some() {
+                if cache.lookup_first(&keys.point_retries(job, point, rung)?)?.is_some() {
                     found = true;
                     break;
                 }
@@ -420,6 +437,7 @@ mod tests {
             edges: vec![EdgeRecord { input_edge: Edge::Rise, output_edge: Edge::Fall, delay_ps, slew_ps: 10.0, side: "D=1".into() }],
             capacitance_rise_ff: None,
             capacitance_fall_ff: None,
+            retries: 0,
         }
     }
 
@@ -542,6 +560,79 @@ mod tests {
     }
 
     #[test]
+    fn key_follows_each_retry() {
+        let scratch = scratch("retries");
+        let mut flop = scratch.job.clone();
+        flop.stimulus = Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true };
+        for job in [&scratch.job, &flop] {
+            let keys = keys_of(job, VERSION);
+            let point = job.points[0];
+            assert_eq!(keys.point_retries(job, &point, 0).unwrap(), [keys.point(job, &point, 0).unwrap()]);
+            assert_eq!(keys.point_retries(job, &point, 1).unwrap().len(), 1);
+
+            // every retry of rungs 2 and 3 has its own key, the first run's being the rung's key
+            let mut all = Vec::new();
+            for rung in [2, 3] {
+                let retries = keys.point_retries(job, &point, rung).unwrap();
+                assert_eq!(retries.len(), 1 + sweep::RETRY_MOVES_PS.len());
+                assert_eq!(retries[0], keys.point(job, &point, rung).unwrap());
+                all.extend(retries);
+            }
+            for (index, key) in all.iter().enumerate() {
+                assert_eq!(all.iter().filter(|other| *other == key).count(), 1, "{:?} key {index}", job.stimulus);
+            }
+        }
+
+        // a flop's retry changes its data line, and that line alone changes the key
+        let keys = keys_of(&flop, VERSION);
+        let point = flop.points[0];
+        let (first, moved) = (sweep::plan(&flop, &point, 2).unwrap(), sweep::plan_retry(&flop, &point, 2, 1).unwrap());
+        assert_ne!(first.alters[2], moved.alters[2]);
+        let mut data_only = first.clone();
+        data_only.alters[2] = moved.alters[2].clone();
+        assert_ne!(keys.plan_key(&point, 2, &data_only), keys.plan_key(&point, 2, &first));
+    }
+
+    #[test]
+    fn point_is_served_from_its_first_stored_retry() {
+        // retry 2 of point 0 holds 30 ps and retry 1 holds 20 ps, stored in either order
+        for order in [[1, 2], [2, 1]] {
+            let scratch = scratch("retry-served");
+            let job = &scratch.job;
+            let cache = Cache::new(job.cache.as_ref().unwrap());
+            let keys = keys_of(job, VERSION);
+            for (index, point) in job.points.iter().enumerate() {
+                let retries = keys.point_retries(job, point, 2).unwrap();
+                if index == 0 {
+                    for retry in order {
+                        let mut stored = record(point, 10.0 * (retry + 1) as f64);
+                        stored.retries = retry;
+                        cache.store(&retries[retry], &job.id, 2, &stored).unwrap();
+                    }
+                } else {
+                    cache.store(&retries[0], &job.id, 2, &record(point, 10.0)).unwrap();
+                }
+            }
+            let result = served(&scratch).unwrap();
+            assert_eq!((result.rung, result.served), (2, 4));
+            assert_eq!((result.points[0].retries, result.points[0].edges[0].delay_ps), (1, 20.0), "order {order:?}");
+            assert!(result.points[1..].iter().all(|p| p.retries == 0));
+            check_cached(std::slice::from_ref(job), VERSION).unwrap();
+        }
+
+        // an entry under a key of no retry of the point is not found
+        let scratch = scratch("retry-none");
+        let job = &scratch.job;
+        let cache = Cache::new(job.cache.as_ref().unwrap());
+        let keys = keys_of(job, VERSION);
+        let mut other = job.clone();
+        other.points[0].load_ff = 0.73;
+        let wrong = keys.point_retries(&other, &other.points[0], 2).unwrap();
+        cache.store(&wrong[1], &job.id, 2, &record(&other.points[0], 20.0)).unwrap();
+        assert_eq!(cache.lookup_first(&keys.point_retries(job, &job.points[0], 2).unwrap()).unwrap(), None);
+    }
+
+    #[test]
     fn include_lines() {
         assert_eq!(included_path(".include \"/a b/card.pm\""), Some("/a b/card.pm"));
         assert_eq!(included_path(".INC card.pm"), Some("card.pm"));
@@ -627,7 +718,8 @@ mod tests {
         let path = cache.entry(&key);
         let text = std::fs::read_to_string(&path).unwrap();
 
-        let other = format!("{}0", &key.0[..63]);
+        let last = if key.0.ends_with('0') { '1' } else { '0' };
+        let other = format!("{}{last}", &key.0[..63]);
         let wrong_format = text.replacen(&format!("\"format\": {FORMAT}"), &format!("\"format\": {}", FORMAT + 1), 1);
         let extra = text.replacen("\"rung\"", "\"note\": 1,\n  \"rung\"", 1);
         for (what, garbled) in [

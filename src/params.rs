@@ -123,6 +123,9 @@ pub struct ArcParams {
     pub output_edge: Edge,
     pub cin_ff: f64,
     pub rung: usize,
+    /// Fit points that passed only on a retry within the rung, with their data edges moved
+    #[serde(default)]
+    pub retried_points: usize,
     pub delay: Fitted,
     pub slew: Fitted,
     /// slew (ps), load (fF), delay (ps), output slew (ps)
@@ -132,6 +135,9 @@ pub struct ArcParams {
     /// Worst error on the unseen set over the bound, delay and slew; written by `aleff playback`.
     #[serde(default)]
     pub worst_unseen_ratio: Option<f64>,
+    /// Unseen points that passed only on a retry; written by `aleff playback`.
+    #[serde(default)]
+    pub retried_unseen_points: Option<usize>,
     pub beside: Vec<Beside>,
 }
 
@@ -396,6 +402,7 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
                     output_edge,
                     cin_ff: cin,
                     rung: measured.rung,
+                    retried_points: sweep::retried_points(&measured.points),
                     delay,
                     slew,
                     fit_points,
@@ -404,6 +411,7 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
                         .map(|p| [p.slew_ps, p.load_ff])
                         .collect(),
                     worst_unseen_ratio: None,
+                    retried_unseen_points: None,
                     beside,
                 });
             }
@@ -456,6 +464,7 @@ mod tests {
         let arc = &file.arcs[0];
         assert_eq!(arc.delay.model.form(), Form::Normalised);
         assert_eq!(arc.beside[0].delay.model, Model::Pure { g: 1.06, p: 8.23 });
+        assert_eq!((arc.retried_points, arc.retried_unseen_points), (0, None));
 
         // 40 ps into 3 fF: h = 6, t = 2*(0.93*6 + 0.81) = 12.78 ps, 27.7147269979 ps (fit.rs by hand)
         let delay = arc.delay_ps(file.tau_ps, 40.0, 3.0);
@@ -477,6 +486,15 @@ mod tests {
     fn missing_coefficient_names_the_arc() {
         fails_naming("f3 = -2.05\n", "", "f3");
         fails_naming("f3 = -1.67\n", "", "f3");
+    }
+
+    #[test]
+    fn retried_counts_read_and_garbled_ones_fail() {
+        let text = case().replacen("rung = 0\n", "rung = 0\nretried_points = 2\nretried_unseen_points = 1\n", 1);
+        let arc = &ParamFile::parse(&text).unwrap().arcs[0];
+        assert_eq!((arc.retried_points, arc.retried_unseen_points), (2, Some(1)));
+        fails_naming("rung = 0\n", "rung = 0\nretried_points = \"two\"\n", "retried_points");
+        fails_naming("rung = 0\n", "rung = 0\nretried_unseen_points = -1\n", "retried_unseen_points");
     }
 
     #[test]

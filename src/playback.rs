@@ -255,6 +255,7 @@ pub fn playback(
             }
             let (worst, what) = compare(&compared)?;
             arc.worst_unseen_ratio = Some(worst);
+            arc.retried_unseen_points = Some(crate::sweep::retried_points(&result.points));
             let worst_of = |ratio: fn(&Compared) -> f64| compared.iter().map(ratio).fold(f64::NEG_INFINITY, f64::max);
             let (worst_delay, worst_slew) = (worst_of(|c| c.delay_ratio), worst_of(|c| c.slew_ratio));
 

@@ -40,6 +40,21 @@ pub const RUNGS: [&str; 4] = ["nominal", "stop and data nudged", "smaller maximu
 /// that lattice in place, so the clock and the windows stay.
 const NUDGE_PS: f64 = 0.37;
 
+/// Further moves of the data edges and the stop time past the nudge, one for each retry of a point
+/// that fails at a breakpoint within rungs 2 and 3. The four placements of a point lie within
+/// 0.18 ps, under the smallest quarter step of 0.25 ps, so one lattice of maximum steps can hold
+/// at most one of them. The move shifts three lattices of a cycle (clock edge to data edge, data
+/// edge to clock edge, clock edge to stop), so one placement is clear of all three. Data stays
+/// within 0.55 ps of its rung 0 place, far inside its phase.
+pub const RETRY_MOVES_PS: [f64; 3] = [0.06, 0.12, 0.18];
+
+/// Lowest rung whose points are retried with the data edges moved.
+pub const FIRST_RETRY_RUNG: usize = 2;
+
+/// ngspice prints the time of a failure to six significant digits, so a failure time within this
+/// fraction of a breakpoint is taken as at the breakpoint.
+const BREAKPOINT_MATCH: f64 = 5e-6;
+
 /// Largest maximum step. At 9.5 ps DHLx2 failed in the middle of a 25 ps data ramp
 /// (tt, 5 ps, 92.16 fF) and passed at 5 ps.
 const MAX_STEP_PS: f64 = 5.0;
@@ -143,6 +158,9 @@ pub struct PointRecord {
     pub capacitance_rise_ff: Option<f64>,
     #[serde(default)]
     pub capacitance_fall_ff: Option<f64>,
+    /// Runs again within the point's rung with the data edges moved, 0 when the first run passed
+    #[serde(default)]
+    pub retries: usize,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -160,6 +178,11 @@ pub struct JobResult {
     /// Points taken from the cache
     pub served: usize,
     pub points: Vec<PointRecord>,
+}
+
+/// Points that passed only on a retry within their rung.
+pub fn retried_points(points: &[PointRecord]) -> usize {
+    points.iter().filter(|point| point.retries > 0).count()
 }
 
 /// The line each command that runs jobs prints once its run is done.
@@ -248,8 +271,123 @@ pub struct Plan {
     pub steps: f64,
     /// Accepted time points past which the run is halted
     pub point_limit: usize,
+    /// Stop time in seconds
+    pub stop: f64,
     pub windows: Vec<Window>,
     pub charges: Vec<ChargeWindow>,
+}
+
+impl Plan {
+    /// Every corner of the plan's pulse and pwl sources before the stop time, and the stop time,
+    /// in seconds.
+    pub fn breakpoints(&self) -> Result<Vec<f64>> {
+        let mut times = vec![self.stop];
+        for alter in &self.alters {
+            let kind = if alter.contains("[pulse]") {
+                "pulse"
+            } else if alter.contains("[pwl]") {
+                "pwl"
+            } else {
+                continue;
+            };
+            let values = alter
+                .split_once("= [")
+                .and_then(|(_, rest)| rest.trim_end().strip_suffix(']'))
+                .ok_or_else(|| anyhow::anyhow!("alter line '{alter}' has no list of values"))?
+                .split_whitespace()
+                .map(spice_number)
+                .collect::<Result<Vec<f64>>>()
+                .with_context(|| format!("alter line '{alter}'"))?;
+            if kind == "pwl" {
+                if values.len() < 2 || values.len() % 2 != 0 {
+                    bail!("alter line '{alter}' does not hold pairs of time and value");
+                }
+                times.extend(values.iter().step_by(2).filter(|&&time| time < self.stop));
+                continue;
+            }
+
+            let [_, _, delay, rise, fall, width, period] = values[..] else {
+                bail!("alter line '{alter}' does not hold the seven values of a pulse");
+            };
+            if !(period > 0.0) {
+                bail!("alter line '{alter}' has a period of {period} s");
+            }
+            let mut start = delay;
+            while start < self.stop {
+                for corner in [start, start + rise, start + rise + width, start + rise + width + fall] {
+                    if corner < self.stop {
+                        times.push(corner);
+                    }
+                }
+                start += period;
+            }
+        }
+        Ok(times)
+    }
+}
+
+/// A SPICE number with an optional scale letter, such as 60.0000p or 0.7.
+fn spice_number(text: &str) -> Result<f64> {
+    let split = text.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(text.len());
+    let scale = match &text[split..] {
+        "" => 1.0,
+        "f" => 1e-15,
+        "p" => 1e-12,
+        "n" => 1e-9,
+        "u" => 1e-6,
+        "m" => 1e-3,
+        other => bail!("'{text}' has the unknown scale '{other}'"),
+    };
+    let value: f64 = text[..split].parse().with_context(|| format!("'{text}' is not a number"))?;
+    if !value.is_finite() {
+        bail!("'{text}' is not a finite number");
+    }
+    Ok(value * scale)
+}
+
+/// A run that stopped with a timestep too small at a breakpoint of its stimulus.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct BreakpointFailure {
+    pub time_ps: f64,
+}
+
+impl std::fmt::Display for BreakpointFailure {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "timestep too small at the breakpoint at {} ps", self.time_ps)
+    }
+}
+
+/// The time in seconds of ngspice's line "Timestep too small; time = 5.01637e-09, timestep = ...",
+/// None when the message holds no such line or its time does not read.
+pub fn timestep_too_small_at(message: &str) -> Option<f64> {
+    let rest = &message[message.find("Timestep too small")?..];
+    let rest = &rest[rest.find("time = ")? + "time = ".len()..];
+    let time: f64 = rest[..rest.find(',')?].trim().parse().ok()?;
+    (time.is_finite() && time > 0.0).then_some(time)
+}
+
+/// Whether a failed run's error is a breakpoint failure, which a retry with the data edges moved
+/// may clear.
+pub fn is_breakpoint_failure(error: &anyhow::Error) -> bool {
+    error.downcast_ref::<BreakpointFailure>().is_some()
+}
+
+/// The breakpoint failure that `message` reports, None for any other failure.
+fn breakpoint_failure(message: &str, breakpoints: &[f64]) -> Option<BreakpointFailure> {
+    let time = timestep_too_small_at(message)?;
+    breakpoints
+        .iter()
+        .any(|&breakpoint| (time - breakpoint).abs() <= BREAKPOINT_MATCH * time)
+        .then_some(BreakpointFailure { time_ps: time * 1e12 })
+}
+
+/// Retries a point has within `rung`.
+pub fn retries(rung: usize) -> usize {
+    if rung >= FIRST_RETRY_RUNG {
+        RETRY_MOVES_PS.len()
+    } else {
+        0
+    }
 }
 
 /// Output edges when a one and then a zero is stored.
@@ -283,11 +421,19 @@ fn pulse_levels(source: &str, first: f64, second: f64, delay: f64, rise: f64, fa
 }
 
 pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
+    plan_retry(job, point, rung, 0)
+}
+
+/// The plan of one retry of a point within its rung, where retry 0 is the first run.
+pub fn plan_retry(job: &Job, point: &PointSpec, rung: usize, retry: usize) -> Result<Plan> {
     if !(point.slew_ps > 0.0 && point.load_ff > 0.0) {
         bail!("point {} ps, {} fF is not positive", point.slew_ps, point.load_ff);
     }
     if rung >= RUNGS.len() {
         bail!("rung {rung} is past the last of {} rungs", RUNGS.len());
+    }
+    if retry > retries(rung) {
+        bail!("retry {retry} is past the {} retries of rung {rung}", retries(rung));
     }
     if !(job.point_limit_multiple.is_finite() && job.point_limit_multiple > 0.0) {
         bail!("point limit multiple {} is not a positive number", job.point_limit_multiple);
@@ -297,7 +443,8 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
     let settle = settle_ps(job.settle_factor, point.slew_ps, point.load_ff);
     let load = format!("alter cload = {}f", point.load_ff);
     let seconds = |value_ps: f64| value_ps * 1e-12;
-    let nudge = if rung >= 1 { NUDGE_PS } else { 0.0 };
+    let retry_move = if retry > 0 { RETRY_MOVES_PS[retry - 1] } else { 0.0 };
+    let nudge = (if rung >= 1 { NUDGE_PS } else { 0.0 }) + retry_move;
 
     let (alters, saves, stop_ps, windows, charges) = match &job.stimulus {
         Stimulus::Flop { clock, data, output, inverting } => {
@@ -437,14 +584,17 @@ pub fn plan(job: &Job, point: &PointSpec, rung: usize) -> Result<Plan> {
         tran: format!("tran 1p {} 0 {} uic", spice_ps(stop), spice_ps(max_step)),
         steps,
         point_limit: (job.point_limit_multiple * steps).round() as usize,
+        stop: seconds(stop),
         windows,
         charges,
     })
 }
 
-/// Simulates and measures one point at one rung.
-pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -> Result<PointRecord> {
-    let plan = plan(job, point, rung)?;
+/// Simulates and measures one point at one rung and retry. A timestep too small at a breakpoint
+/// of the stimulus comes back as a [`BreakpointFailure`].
+pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize, retry: usize) -> Result<PointRecord> {
+    let plan = plan_retry(job, point, rung, retry)?;
+    let breakpoints = plan.breakpoints()?;
 
     // ngspice drops saves and options on reset, so both go in again after every reset
     session.command("reset")?;
@@ -458,7 +608,15 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
 
     let mut needed = vec!["time".to_string()];
     needed.extend(plan.saves.iter().cloned());
-    let stats = session.run(&plan.tran, plan.point_limit, &needed)?;
+    let stats = match session.run(&plan.tran, plan.point_limit, &needed) {
+        Ok(stats) => stats,
+        Err(error) => {
+            return Err(match breakpoint_failure(&format!("{error:#}"), &breakpoints) {
+                Some(failure) => error.context(failure),
+                None => error,
+            })
+        }
+    };
 
     // copy every vector out before the plot goes
     let time = session.vector("time")?;
@@ -469,6 +627,7 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
         edges: Vec::new(),
         capacitance_rise_ff: None,
         capacitance_fall_ff: None,
+        retries: retry,
     };
     for window in &plan.windows {
         let input = session.vector(&window.input)?;
@@ -500,14 +659,38 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize) -
     Ok(record)
 }
 
+/// Runs one point at one rung through `attempt`, which takes the retry number and simulates it.
+///
+/// A breakpoint failure is run again with the next move while the rung has retries left. Any
+/// other failure, or a breakpoint failure on the last retry, fails the point at this rung (the
+/// inner error). An error of the outer result ends the job.
+pub fn with_retries(rung: usize, mut attempt: impl FnMut(usize) -> Result<Result<PointRecord>>) -> Result<Result<PointRecord>> {
+    let mut retry = 0;
+    loop {
+        match attempt(retry)? {
+            Err(error) if retry < retries(rung) && is_breakpoint_failure(&error) => retry += 1,
+            Err(error) if retry > 0 => {
+                let moved = RETRY_MOVES_PS[retry - 1];
+                return Ok(Err(error.context(format!("retry {retry} of {} (data edges moved {moved} ps more)", retries(rung)))));
+            }
+            outcome => return Ok(outcome),
+        }
+    }
+}
+
 /// Runs a whole job, climbing the retry ladder for the whole sweep whenever one point fails.
+///
+/// Within rungs 2 and 3 a point that fails at a breakpoint is first run again with its data edges
+/// moved, up to three times, and fails its rung only when every retry fails.
 ///
 /// With a cache folder the job is first served whole from the lowest rung at which every point
 /// has an entry, and the circuit is then never loaded. Otherwise each point at each rung is taken
-/// from its entry where there is one, and simulated and stored where there is none.
+/// from its entry where there is one, and simulated and stored where there is none. A point's
+/// entry may be that of any of its retries, the first one stored.
 ///
-/// `on_start` hears of every point before it is simulated, with its index and rung, and its error
-/// ends the job at once. `on_point` hears of every point done, simulated or served.
+/// `on_start` hears of every run before it starts, retries included, with the point's index and
+/// rung, and its error ends the job at once. `on_point` hears of every point done, simulated or
+/// served.
 pub fn run_job(
     session: &Session,
     job: &Job,
@@ -547,11 +730,11 @@ pub fn run_job(
         let mut failed = false;
         for (index, point) in job.points.iter().enumerate() {
             let entry = match &cached {
-                Some((cache, keys)) => Some((cache, keys.point(job, point, rung)?)),
+                Some((cache, keys)) => Some((cache, keys.point_retries(job, point, rung)?)),
                 None => None,
             };
-            if let Some((cache, key)) = &entry {
-                if let Some(record) = cache.lookup(key)? {
+            if let Some((cache, retry_keys)) = &entry {
+                if let Some(record) = cache.lookup_first(retry_keys)? {
                     served += 1;
                     on_point(index, &record);
                     points.push(record);
@@ -563,11 +746,21 @@ pub fn run_job(
                 session.load_circuit(&deck)?;
                 loaded = true;
             }
-            on_start(index, point, rung)?;
-            simulated += 1;
-            match run_point(session, job, point, rung) {
+            let outcome = with_retries(rung, |retry| {
+                on_start(index, point, rung)?;
+                simulated += 1;
+                let outcome = run_point(session, job, point, rung, retry);
+                if outcome.is_err() {
+                    let _ = session.command("destroy all");
+                }
+                Ok(outcome)
+            })?;
+            match outcome {
                 Ok(record) => {
-                    if let Some((cache, key)) = &entry {
+                    if let Some((cache, retry_keys)) = &entry {
+                        let key = retry_keys
+                            .get(record.retries)
+                            .ok_or_else(|| anyhow::anyhow!("point passed at retry {}, past those of rung {rung}", record.retries))?;
                         cache.store(key, &job.id, rung, &record)?;
                     }
                     on_point(index, &record);
@@ -578,7 +771,6 @@ pub fn run_job(
                         "{} at {}: point {} ps, {} fF failed at rung {} ({})",
                         job.cell, job.corner, point.slew_ps, point.load_ff, rung, RUNGS[rung]
                     )));
-                    let _ = session.command("destroy all");
                     failed = true;
                     break;
                 }
@@ -708,6 +900,290 @@ pub(crate) mod tests {
                 assert_eq!(pulses.len(), 1);
             }
         }
+    }
+
+    // every stimulus kind, with whether its third alter line is a data edge of its own
+    fn stimuli() -> Vec<(Stimulus, bool)> {
+        vec![
+            (flop(), true),
+            (latch(Edge::Rise), true),
+            (latch(Edge::Fall), true),
+            (
+                Stimulus::Transparent { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverting: false, enable_high: true },
+                false,
+            ),
+            (Stimulus::Inverter { input: "A".into(), output: "Y".into() }, false),
+            (Stimulus::Capacitance { pin: "A".into() }, false),
+        ]
+    }
+
+    #[test]
+    fn retry_moves_data_and_stop_only() {
+        let point = PointSpec { slew_ps: 56.6, load_ff: 65.2 };
+        for (stimulus, clocked) in stimuli() {
+            let job = job(stimulus);
+            for rung in [2, 3] {
+                let first = plan(&job, &point, rung).unwrap();
+                assert_eq!(plan_retry(&job, &point, rung, 0).unwrap(), first);
+                for retry in 1..=retries(rung) {
+                    let moved = RETRY_MOVES_PS[retry - 1];
+                    let again = plan_retry(&job, &point, rung, retry).unwrap();
+                    assert_eq!((&again.windows, &again.charges), (&first.windows, &first.charges), "{:?}", job.stimulus);
+                    assert_eq!((&again.saves, &again.options), (&first.saves, &first.options));
+                    assert!(((again.stop - first.stop) * 1e12 - moved).abs() < 1e-9, "retry {retry}");
+                    let step = |plan: &Plan| plan.tran.rsplit(' ').nth(1).unwrap().to_string();
+                    assert_eq!(step(&again), step(&first));
+
+                    // the load and the clock, or the swept input, stay; data starts later by the move
+                    let changed: Vec<usize> = (0..first.alters.len()).filter(|&i| first.alters[i] != again.alters[i]).collect();
+                    if clocked {
+                        assert_eq!(changed, [2], "{:?}", again.alters);
+                        let (before, after) = (pulse_corners(&first.alters[2], 1e5), pulse_corners(&again.alters[2], 1e5));
+                        for (b, a) in before.iter().zip(&after) {
+                            assert!((a.0 - b.0 - moved).abs() < 1e-9 && (a.1 - b.1 - moved).abs() < 1e-9, "{a:?} {b:?}");
+                        }
+                    } else {
+                        assert!(changed.is_empty(), "{:?}", again.alters);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn retries_are_bounded_and_apart() {
+        assert_eq!((0..RUNGS.len()).map(retries).collect::<Vec<_>>(), [0, 0, 3, 3]);
+        let job = job(flop());
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        for rung in 0..RUNGS.len() {
+            assert!(plan_retry(&job, &point, rung, retries(rung)).is_ok(), "rung {rung}");
+            assert!(plan_retry(&job, &point, rung, retries(rung) + 1).is_err(), "rung {rung}");
+        }
+
+        // each move is a new placement, and all four placements lie within the smallest quarter step
+        let smallest = plan(&job, &PointSpec { slew_ps: 5.0, load_ff: 0.72 }, 2).unwrap();
+        assert!(smallest.tran.ends_with(" 0.2500p uic"), "{}", smallest.tran);
+        let mut placements = vec![0.0];
+        placements.extend(RETRY_MOVES_PS);
+        for pair in placements.windows(2) {
+            assert!(pair[1] > pair[0], "{placements:?}");
+        }
+        assert!(placements[placements.len() - 1] < 0.25);
+    }
+
+    fn breakpoint_error() -> anyhow::Error {
+        anyhow::anyhow!("{DATA_EDGE_FAILURE}").context(BreakpointFailure { time_ps: 5016.37 })
+    }
+
+    fn passed(retry: usize) -> PointRecord {
+        PointRecord {
+            slew_ps: 56.6,
+            load_ff: 65.2,
+            accepted_points: 13324,
+            edges: Vec::new(),
+            capacitance_rise_ff: None,
+            capacitance_fall_ff: None,
+            retries: retry,
+        }
+    }
+
+    #[test]
+    fn point_failing_every_retry_fails_its_rung() {
+        for rung in 0..RUNGS.len() {
+            let mut tried = Vec::new();
+            let outcome = with_retries(rung, |retry| {
+                tried.push(retry);
+                Ok(Err(breakpoint_error()))
+            })
+            .unwrap();
+            let error = outcome.unwrap_err();
+            assert_eq!(tried, (0..=retries(rung)).collect::<Vec<_>>(), "rung {rung}");
+            assert!(is_breakpoint_failure(&error));
+            let message = format!("{error:#}");
+            if rung >= FIRST_RETRY_RUNG {
+                assert!(message.starts_with("retry 3 of 3 (data edges moved 0.18 ps more): timestep too small"), "{message}");
+            } else {
+                assert!(message.starts_with("timestep too small at the breakpoint at 5016.37 ps"), "{message}");
+            }
+        }
+    }
+
+    #[test]
+    fn retry_that_passes_is_kept() {
+        for rung in [2, 3] {
+            let mut tried = Vec::new();
+            let record = with_retries(rung, |retry| {
+                tried.push(retry);
+                Ok(if retry < 2 { Err(breakpoint_error()) } else { Ok(passed(retry)) })
+            })
+            .unwrap()
+            .unwrap();
+            assert_eq!(tried, [0, 1, 2]);
+            assert_eq!(record.retries, 2);
+        }
+        let first = with_retries(2, |retry| Ok(Ok(passed(retry)))).unwrap().unwrap();
+        assert_eq!(first.retries, 0);
+    }
+
+    #[test]
+    fn other_failures_are_not_retried() {
+        let halted = || anyhow::anyhow!("tran 1p 1022.3700p 0 0.2500p uic: halted at 8180 accepted time points, past the point's limit of 8179");
+        let mut tried = Vec::new();
+        let error = with_retries(2, |retry| {
+            tried.push(retry);
+            Ok(Err(halted()))
+        })
+        .unwrap()
+        .unwrap_err();
+        assert_eq!(tried, [0]);
+        assert!(!is_breakpoint_failure(&error));
+
+        // a retry that fails otherwise ends the retries too
+        let mut tried = Vec::new();
+        let error = with_retries(3, |retry| {
+            tried.push(retry);
+            Ok(Err(if retry == 0 { breakpoint_error() } else { anyhow::anyhow!("qn fall edge never crosses 50 %") }))
+        })
+        .unwrap()
+        .unwrap_err();
+        assert_eq!(tried, [0, 1]);
+        assert!(!is_breakpoint_failure(&error));
+        assert!(format!("{error:#}").starts_with("retry 1 of 3 (data edges moved 0.06 ps more): qn fall edge"), "{error:#}");
+    }
+
+    #[test]
+    fn error_outside_the_point_ends_the_job() {
+        let mut tried = Vec::new();
+        let outcome = with_retries(2, |retry| {
+            tried.push(retry);
+            if retry == 1 {
+                bail!("cannot write point.json");
+            }
+            Ok(Err(breakpoint_error()))
+        });
+        assert!(format!("{:#}", outcome.unwrap_err()).contains("cannot write point.json"));
+        assert_eq!(tried, [0, 1]);
+    }
+
+    // what the session returned for DFFHQNx3 at tt_0p60v, 56.396 ps and 65.2 fF at rung 2, and for
+    // DHLx2 at tt, 5 ps and 92.16 fF at a 9.5067 ps step, in the middle of its data ramp
+    const DATA_EDGE_FAILURE: &str = "tran 1p 16582.3700p 0 1.2500p uic: stderr doAnalyses: TRAN:  Timestep too small; \
+        time = 5.01637e-09, timestep = 1.5625e-24: trouble with node \"x1.n_m0_g\" | stderr tran simulation(s) aborted";
+    const RAMP_FAILURE: &str = "tran 1p 14334.5p 0 9.5067p uic: stderr doAnalyses: TRAN:  Timestep too small; \
+        time = 4.34601e-09, timestep = 1.18834e-23: trouble with node \"x1.n_m0_g\" | stderr tran simulation(s) aborted";
+
+    fn dffhqnx3_at_0p60v() -> (Job, PointSpec) {
+        let mut job = job(flop());
+        job.vdd = 0.6;
+        job.settle_factor = settle_factor("tt", 0.6, 25.0);
+        (job, PointSpec { slew_ps: 56.396, load_ff: 65.2 })
+    }
+
+    #[test]
+    fn failure_time_reads_from_the_session_error() {
+        assert_eq!(timestep_too_small_at(DATA_EDGE_FAILURE), Some(5.01637e-09));
+        assert_eq!(timestep_too_small_at(RAMP_FAILURE), Some(4.34601e-09));
+        for garbled in [
+            "tran 1p 1022p 0 1p uic: halted at 2045 accepted time points, past the point's limit of 2044",
+            "Timestep too small; timestep = 1.5625e-24: trouble with node",
+            "Timestep too small; time = 5.0x637e-09, timestep = 1.5625e-24",
+            "Timestep too small; time = 5.01637e-09",
+            "Timestep too small; time = NaN, timestep = 1e-24",
+            "Timestep too small; time = -5e-09, timestep = 1e-24",
+            "",
+        ] {
+            assert_eq!(timestep_too_small_at(garbled), None, "{garbled}");
+        }
+    }
+
+    #[test]
+    fn breakpoint_failure_only_at_a_breakpoint() {
+        let (job, point) = dffhqnx3_at_0p60v();
+        let breakpoints = plan(&job, &point, 2).unwrap().breakpoints().unwrap();
+        let failure = breakpoint_failure(DATA_EDGE_FAILURE, &breakpoints).unwrap();
+        assert_eq!(failure.time_ps, 5016.37);
+
+        // the same time after the retry's move is no longer a breakpoint of the point
+        let moved = plan_retry(&job, &point, 2, 1).unwrap().breakpoints().unwrap();
+        assert_eq!(breakpoint_failure(DATA_EDGE_FAILURE, &moved), None);
+
+        // just inside and just past the print precision, both sides
+        for (factor, at) in [(1.0 + 4.9e-6, true), (1.0 - 4.9e-6, true), (1.0 + 5.1e-6, false), (1.0 - 5.1e-6, false)] {
+            let message = format!("Timestep too small; time = {:e}, timestep = 1e-24", 5016.37e-12 * factor);
+            assert_eq!(breakpoint_failure(&message, &breakpoints).is_some(), at, "{message}");
+        }
+
+        // inside DHLx2's data ramp, 14.26 ps past its start
+        let mut latch_job = job.clone();
+        latch_job.stimulus = latch(Edge::Rise);
+        latch_job.vdd = 0.7;
+        latch_job.settle_factor = 1.0;
+        let latch_plan = plan(&latch_job, &PointSpec { slew_ps: 5.0, load_ff: 92.16 }, 0).unwrap();
+        assert!(latch_plan.alters[2].contains(" 4331.7500p 25.0000p "), "{}", latch_plan.alters[2]);
+        assert_eq!(breakpoint_failure(RAMP_FAILURE, &latch_plan.breakpoints().unwrap()), None);
+        assert_eq!(breakpoint_failure("singular matrix", &breakpoints), None);
+    }
+
+    #[test]
+    fn breakpoints_are_the_source_corners_and_the_stop() {
+        let (job, point) = dffhqnx3_at_0p60v();
+        let plan = plan(&job, &point, 2).unwrap();
+        let mut times: Vec<f64> = plan.breakpoints().unwrap().iter().map(|t| (t * 1e16).round() / 1e4).collect();
+        times.sort_by(f64::total_cmp);
+
+        // clock every 6608 ps from 60 ps, data every 13216 ps from 5016.37 ps, stop at 16582.37 ps
+        // inside the third falling clock ramp
+        let mut expected = vec![13276.0, 13346.495, 16580.0, 16582.37];
+        for start in [60.0, 6668.0] {
+            expected.extend([start, start + 70.495, start + 3304.0, start + 3304.0 + 70.495]);
+        }
+        expected.extend([5016.37, 5041.37, 11624.37, 11649.37]);
+        expected.sort_by(f64::total_cmp);
+        assert_eq!(times, expected);
+
+        // a pwl source gives its times, the load line nothing
+        let mut pwl = plan.clone();
+        pwl.alters = vec!["alter cload = 65.2f".into(), "alter @vse[pwl] = [ 0 0 100p 0 125.5p 0.6 1n 0.6 ]".into()];
+        pwl.stop = 1.2e-9;
+        let mut times = pwl.breakpoints().unwrap();
+        times.sort_by(f64::total_cmp);
+        assert_eq!(times, [0.0, 100e-12, 125.5e-12, 1e-9, 1.2e-9]);
+    }
+
+    #[test]
+    fn garbled_source_line_fails_the_breakpoints() {
+        let (job, point) = dffhqnx3_at_0p60v();
+        let plan = plan(&job, &point, 2).unwrap();
+        for line in [
+            "alter @vd[pulse] = [ 0 0.6 5016.3700p 25.0000p ]",
+            "alter @vd[pulse] = [ 0 0.6 5016.3700p 25.0000p 25.0000p 6583.0000p 0 ]",
+            "alter @vd[pulse] = [ 0 0.6 5016.37x 25p 25p 6583p 13216p ]",
+            "alter @vd[pulse] = [ 0 0.6 5016.37p 25p 25p 6583p inf ]",
+            "alter @vd[pulse] 0 0.6 5016.37p 25p 25p 6583p 13216p",
+            "alter @vse[pwl] = [ 0 0 100p ]",
+            "alter @vse[pwl] = [ ]",
+        ] {
+            let mut garbled = plan.clone();
+            garbled.alters[2] = line.into();
+            assert!(garbled.breakpoints().is_err(), "{line}");
+        }
+    }
+
+    #[test]
+    fn retried_points_counts_each_point_once() {
+        let points = [passed(0), passed(3), passed(0), passed(1)];
+        assert_eq!(retried_points(&points), 2);
+        assert_eq!(retried_points(&points[..1]), 0);
+        assert_eq!(retried_points(&[]), 0);
+    }
+
+    #[test]
+    fn point_record_without_retries_reads_as_none() {
+        let mut value = serde_json::to_value(passed(2)).unwrap();
+        value.as_object_mut().unwrap().remove("retries");
+        assert_eq!(serde_json::from_value::<PointRecord>(value.clone()).unwrap().retries, 0);
+        value["retries"] = "one".into();
+        assert!(serde_json::from_value::<PointRecord>(value).is_err());
     }
 
     #[test]

@@ -3,9 +3,9 @@
 
 mod common;
 
-use common::{flop_deck, tt_card};
-use aleff::edge::Thresholds;
-use aleff::kit::Kit;
+use common::{corner_deck, flop_deck, tt_card};
+use aleff::edge::{Edge, Thresholds};
+use aleff::kit::{Corner, Kit};
 use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -233,4 +233,67 @@ fn data_nudge_clears_a_breakpoint_failure() {
     // the data edge at 5016 ps starts its fall on the 2.5 ps lattice of the last clock edge
     assert!(!breakpoint_case("breakpoint-on-lattice", 5016.0), "expected a timestep too small at 11624 ps");
     assert!(breakpoint_case("breakpoint-nudged", 5016.37));
+}
+
+// a job of one cell at a corner of the locked limits, as `aleff characterise` builds it
+fn corner_job(dir: &Path, deck: &Path, corner: &Corner, stimulus: Stimulus, point: PointSpec, first_rung: usize) -> Job {
+    Job {
+        corner: corner.name.clone(),
+        vdd: corner.vdd,
+        settle_factor: sweep::settle_factor(&corner.process, corner.vdd, corner.temp),
+        thresholds: Kit::from_env().unwrap().header("SEQ", &corner.process).unwrap().thresholds,
+        ..job(dir, deck, stimulus, vec![point], first_rung)
+    }
+}
+
+// the log's lines of ngspice that report a timestep too small
+fn timestep_failures(job: &Job) -> Vec<String> {
+    let log = std::fs::read_to_string(job.run_dir.join("ngspice.log")).unwrap();
+    log.lines().filter(|line| line.contains("Timestep too small")).map(str::to_string).collect()
+}
+
+#[test]
+fn retry_clears_a_flop_breakpoint_failure() {
+    // 56.396 ps keeps the settle time of 56.6 ps (3304 ps) and shortens the clock ramp by
+    // 0.255 ps, so the data edge at 5016.37 ps lies 1581.875 ps after the falling clock ramp ends,
+    // 1.5 quarter steps and 1264 more on the 1.25 ps lattice
+    let dir = scratch("retry-flop");
+    let (deck, corner) = corner_deck(&dir, "DFFHQNx3_ASAP7_75t_R", "flop_clk_to_q.sp", "tt_0p60v", "qn");
+    let job = corner_job(&dir, &deck, &corner, flop(), PointSpec { slew_ps: 56.396, load_ff: 65.2 }, 2);
+    let result = run_worker(&job).unwrap();
+    assert_eq!((result.rung, result.simulated, result.points[0].retries), (2, 2, 1));
+    assert!(result.rung_failures.is_empty(), "{:?}", result.rung_failures);
+    let failures = timestep_failures(&job);
+    assert_eq!(failures.len(), 1, "{failures:?}");
+    assert!(failures[0].contains("time = 5.01637e-09"), "{failures:?}");
+}
+
+#[test]
+fn retry_clears_a_latch_breakpoint_failure() {
+    // at 5.75 fF the settle time is 792 ps and the quarter step 0.66 ps, and the third clock
+    // opening (3369.5 ps) lies on the lattice that the end of the data ramp before it started
+    let dir = scratch("retry-latch");
+    let (deck, corner) = corner_deck(&dir, "DHLx2_ASAP7_75t_R", "latch.sp", "ss", "q");
+    let latch = Stimulus::Latch { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverting: false, opening: Edge::Rise };
+    let job = corner_job(&dir, &deck, &corner, latch, PointSpec { slew_ps: 56.6, load_ff: 5.75 }, 2);
+    assert!(sweep::plan(&job, &job.points[0], 2).unwrap().tran.ends_with(" 0.6600p uic"));
+    let result = run_worker(&job).unwrap();
+    assert_eq!((result.rung, result.simulated, result.points[0].retries), (2, 2, 1));
+    let failures = timestep_failures(&job);
+    assert_eq!(failures.len(), 1, "{failures:?}");
+    assert!(failures[0].contains("time = 3.3695e-09"), "{failures:?}");
+}
+
+#[test]
+fn latch_breakpoint_failure_below_rung_2_climbs() {
+    // the playback case of commit a206d56, whose falling data edge at 20769 ps lies on the 5 ps
+    // lattice at rung 0; without retries there, the arc runs again at rung 1
+    let dir = scratch("climb-latch");
+    let (deck, corner) = corner_deck(&dir, "DHLx2_ASAP7_75t_R", "latch.sp", "ss", "q");
+    let latch = Stimulus::Latch { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverting: false, opening: Edge::Rise };
+    let job = corner_job(&dir, &deck, &corner, latch, PointSpec { slew_ps: 56.6, load_ff: 65.2 }, 0);
+    let result = run_worker(&job).unwrap();
+    assert_eq!((result.rung, result.simulated, result.points[0].retries), (1, 2, 0));
+    assert_eq!(result.rung_failures.len(), 1);
+    assert!(result.rung_failures[0].contains("failed at rung 0 (nominal): timestep too small at the breakpoint at 20769 ps"), "{:?}", result.rung_failures);
 }

@@ -18,7 +18,8 @@ for each, on their 5 and 20 ps rows. Then every arc edge gets the form its cell 
 its delay and its output slew: shielded for the sequential arcs, normalised for the inverters.
 The fits beside it (pure, and for a normalised arc the shielded form and the start of its fit)
 are kept in the parameter file. The worst fit of each is printed in units of the bound
-max(5 %, 2 ps).
+max(5 %, 2 ps). Each arc edge also records its rung and, as retried_points, how many of its fit
+points passed only on a retry with their data edges moved.
 ",
     run,
 };

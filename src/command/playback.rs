@@ -20,7 +20,8 @@ pub const COMMAND: Command = Command {
 Every arc is simulated at the unseen points of its parameter file, which the fit never saw,
 and at any extra points given for it. Each arc edge's worst error over the bound max(5 %, 2 ps)
 is written back to the parameter file as worst_unseen_ratio, and so is that of each fit kept
-beside it. The whole comparison goes to build/checks/playback.json, and the table printed
+beside it, with the count of unseen points that passed only on a retry with their data edges
+moved as retried_unseen_points. The whole comparison goes to build/checks/playback.json, and the table printed
 gives the worst delay and slew error of every arc edge, with the fits beside for an inverter.
 A miss above the bound fails when its arc is in the library. A cell or an arc that
 signoff/pending leaves out (aleff:liberty:CELL/CORNER/present, arc:CELL/CORNER/RELATED-OUTPUT)

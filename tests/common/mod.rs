@@ -1,4 +1,6 @@
-// Scratch folders, the tt card and the DFFHQNx1 deck shared by the ngspice tests.
+// Scratch folders, the tt card and the decks shared by the ngspice tests. Each test file takes
+// what it needs, so the rest is unused there.
+#![allow(dead_code)]
 
 use aleff::deck;
 use aleff::kit::{self, Kit};
@@ -40,4 +42,29 @@ pub fn flop_deck(dir: &Path, card_text: &str, solver: &str) -> PathBuf {
     let path = dir.join("deck.sp");
     std::fs::write(&path, text).unwrap();
     path
+}
+
+/// Deck of `cell` at `corner` of the locked limits, rendered from `template` with the kit's
+/// netlist and the stripped card of the corner's process, and that corner.
+pub fn corner_deck(dir: &Path, cell: &str, template: &str, corner: &str, output: &str) -> (PathBuf, kit::Corner) {
+    let kit = Kit::from_env().unwrap();
+    let limits = kit::read_limits(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/aleff.limits.toml")).unwrap();
+    let corner = limits.corner(corner).unwrap().clone();
+    let card = dir.join("models.pm");
+    std::fs::write(&card, kit.stripped_card(&corner.process).unwrap()).unwrap();
+    let netlist_text = kit.cell_netlist(cell).unwrap();
+    let netlist = dir.join("cell.sp");
+    std::fs::write(&netlist, &netlist_text).unwrap();
+    let nodes: Vec<String> = deck::subckt_ports(&netlist_text, cell).unwrap().iter().map(|port| port.to_lowercase()).collect();
+    let text = deck::render(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks").join(template),
+        context! {
+            cell => cell, corner => corner.name, model_card => card, netlist => netlist,
+            temp => corner.temp, vdd => corner.vdd, nodes => nodes.join(" "), output => output, related => "CLK",
+        },
+    )
+    .unwrap();
+    let path = dir.join("deck.sp");
+    std::fs::write(&path, text).unwrap();
+    (path, corner)
 }
