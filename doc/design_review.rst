@@ -208,10 +208,24 @@ Findings
        below. DFFHQNx3 at tt_0p60v with its data edge at 5016.625 ps passes at 5 ps and fails at
        1.25 ps with and without gear, so the job fails if any other point of the arc needs rung
        2.
-     - Within a rung, a point that fails is retried with its data edges moved once more before it
-       counts as failed. This changes no solver setting, so a table still holds one setting.
-     - Not built. No arc of ``make`` or ``aleff playback`` met the case in the CI run on a clean
-       clone at commit a206d56 (the rung of every job in its run folders). Pending row ``open:ladder_breakpoint_retry``.
+     - Within rungs 2 and 3, a point that fails with a timestep too small at a breakpoint of its
+       stimulus is run again up to three times with its data edges and stop time moved a further
+       0.06, 0.12 and 0.18 ps before it counts as failed. This changes no solver setting, so a
+       table still holds one setting. Each point records its retries, and the parameter file
+       counts them per arc edge.
+     - ``sweep::tests::retry_moves_data_and_stop_only``, ``retries_are_bounded_and_apart``,
+       ``point_failing_every_retry_fails_its_rung`` and ``breakpoint_failure_only_at_a_breakpoint``;
+       ``retry_clears_a_flop_breakpoint_failure``, ``retry_clears_a_latch_breakpoint_failure`` and
+       ``latch_breakpoint_failure_below_rung_2_climbs`` in ``tests/spice.rs``;
+       ``retry_move_keeps_the_measured_values`` in ``tests/retry_move.rs``. At 56.6 ps our plan
+       puts the data edge 0.255 ps off the review's 1.25 ps lattice, so the flop test runs
+       56.396 ps, which keeps the settle time of 3304 ps and puts the data edge at 5016.37 ps on
+       the lattice. DHLx2 at ss, 56.6 ps and 65.2 fF passes at rung 2 without a retry, and the
+       latch test runs 5.75 fF, where the third clock opening (3369.5 ps) lies on the 0.66 ps
+       lattice of the data ramp before it. Both placements fail at rungs 2 and 3 without the
+       retry and pass on their first. The three moves changed the delays and slews of DFFHQNx3
+       at tt_0p60v, 56.6 ps and 65.2 fF by at most 4.7e-8 relative. ``aleff characterise``,
+       ``fit`` and ``playback`` over all seven corners at commit 80a48bf retried no point. Closed.
 
 Second review
 -------------

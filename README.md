@@ -39,6 +39,10 @@ Every measured edge follows a full clock cycle that writes the opposite value, a
 
 The maximum step of a point is its settle time over 300, between 1 and 5 ps. A failed run climbs a fixed ladder, and each rung keeps the changes of the rungs below it: the stop time and the data edges moved 0.37 ps later, then a quarter of the maximum step, then `method=gear`. Each rung's option goes after `reset`, and an arc that needs a rung is swept again whole at that rung. In a quiet stretch ngspice steps at exactly the maximum step from the last breakpoint, and when a later breakpoint lands on that lattice the run can stop with a timestep too small there. Moving the data edges against the clock takes them off the lattice, while moving every edge together would move the lattice with them. At a 9.5 ps step DHLx2 also failed in the middle of a 25 ps data ramp (tt, 5 ps, 92.16 fF) and passed at 5 ps, hence the cap. Both are findings of the ladder's review (Design review, DR-18 and DR-19). In the CI run on a clean clone at commit a206d56 (2026-12-22) every arc of `make` ran at rung 0, where before the cap the cells with doubled loads needed the quarter step at most corners. In its playback, DHLx2 clock to Q at ss failed at rung 0 exactly at a data edge (56.6 ps, 65.2 fF) and passed at rung 1, and DHLx2 D to Q at tt, ff, tt_0p80v and tt_m40c failed at the 5 ps step inside the swept data ramp (10 ps, 65.2 fF) and passed at the quarter step.
 
+A whole sweep run again at a smaller step can break a point that passed below it (Design review, DR-19). At rungs 2 and 3 a point that fails with a timestep too small at a breakpoint is therefore run again, up to three times within its rung, with its data edges and the stop time moved a further 0.06, 0.12 and 0.18 ps. The clock edges, the windows and the solver settings stay, so a table still holds one setting. The four placements lie within 0.18 ps, less than the smallest quarter step of 0.25 ps, so no lattice can hold two of them. A failure counts as at a breakpoint when the time on ngspice's `Timestep too small` line matches, to its six printed digits, a corner of one of the point's sources or the stop time. Every other failure climbs the ladder as before, such as a timestep too small inside a ramp, a run halted on its count of time points or a failed measurement. Each point records its retries, and each arc edge in the parameter file counts its fit points that needed one (`retried_points`) and, once playback has run, its unseen points (`retried_unseen_points`).
+
+Two placements that fail at rungs 2 and 3 without a retry pass on their first retry. These are DFFHQNx3 at tt_0p60v, 56.396 ps and 65.2 fF, whose data edge at 5016.37 ps lies on the 1.25 ps lattice, and DHLx2 at ss, 56.6 ps and 5.75 fF, whose third clock opening at 3369.5 ps lies on the 0.66 ps lattice (`retry_clears_a_flop_breakpoint_failure` and `retry_clears_a_latch_breakpoint_failure` in `tests/spice.rs`). On DFFHQNx3 at 56.6 ps and 65.2 fF, which passes at rung 2 on its first run, the three moves changed delays and slews by at most 4.7e-8 relative (`retry_move_keeps_the_measured_values` in `tests/retry_move.rs`). `aleff characterise`, `aleff fit` and `aleff playback` over all seven corners at commit 80a48bf (2026-12-22) retried no point. Every arc of the fit set ran at rung 0, and playback climbed on the same five jobs as the CI run above, four of them to rung 2, where no point failed at a breakpoint. Below rung 2 a breakpoint failure still climbs. Rung 1 makes the same kind of move at the same step, and the only breakpoint failure below rung 2 in that run (DHLx2 clock to Q at ss, 20769 ps) cost 6 runs beyond the job's 9 points, where a retry that passed would have cost 1.
+
 A run is halted once it has accepted twice as many time points as its stop time over its maximum step. Over every point of the three cells at all seven corners the largest count was 1.07 times that figure (`make` and `aleff playback` at commit 201a1be, 2026-12-22), so a point that stalls is stopped within about twice its normal length. That ratio has not been measured again on the three new cells or at the 5 ps step cap.
 
 The parent reads and checks every corner's kit inputs (model cards, cell netlists, Liberty headers) before it writes anything under `build/`, so a missing kit file leaves the build folder as it was. While jobs run it prints a progress line of jobs done, with the slowest running job's point and ngspice's percentage of its analysis, when a job ends and at most every 10 s otherwise. Before each point a worker records the point in `point.json` in its run folder, so that a worker that dies, even by a signal, fails its job with the cell, corner, point and the last line ngspice printed.
@@ -67,7 +71,7 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 ## Result cache
 
-`aleff characterise` keeps the result of every point in `build/cache/`, one JSON file for each SHA-256 key. The key covers the cache format version and the ngspice version that the running library reports. It also covers the rendered deck, the text and path of every file the deck includes, the bytes of `bsimcmg.osdi`, and the point's save, option, alter and tran commands with its point limit. The measurement windows with their side states, the thresholds and vdd are part of it too. Before a worker loads a circuit, it looks for the lowest rung at which every point of the job has an entry and serves the whole job from there. Otherwise each point is taken from its entry or simulated, and it is stored once it passes. A failed run is never stored. Entries are written to a temporary file and renamed, and only `<key>.json` is ever read. An entry that does not read back fails its job and names the file, which must be removed before the point is simulated again. Every command that runs jobs ends with a line such as `characterise: 966 points simulated, 0 served from the cache`. Playback and the bench never use the cache. The second `make` of `make check` runs `aleff characterise --cached-only`, which fails before simulating anything when a job cannot be served whole.
+`aleff characterise` keeps the result of every point in `build/cache/`, one JSON file for each SHA-256 key. The key covers the cache format version and the ngspice version that the running library reports. It also covers the rendered deck, the text and path of every file the deck includes, the bytes of `bsimcmg.osdi`, and the point's save, option, alter and tran commands with its point limit. The measurement windows with their side states, the thresholds and vdd are part of it too. Before a worker loads a circuit, it looks for the lowest rung at which every point of the job has an entry and serves the whole job from there. Otherwise each point is taken from its entry or simulated, and it is stored once it passes. A point that passed on a retry is stored under the key of that retry's commands, and a lookup takes the first of the point's retries that has an entry. A failed run is never stored. Entries are written to a temporary file and renamed, and only `<key>.json` is ever read. An entry that does not read back fails its job and names the file, which must be removed before the point is simulated again. Every command that runs jobs ends with a line such as `characterise: 966 points simulated, 0 served from the cache`. Playback and the bench never use the cache. The second `make` of `make check` runs `aleff characterise --cached-only`, which fails before simulating anything when a job cannot be served whole.
 
 ## Results
 
