@@ -1,7 +1,7 @@
 * {{ cell }} pin {{ pin }} capacitance at {{ corner }}
 .include "{{ model_card }}"
 .include "{{ netlist }}"
-.option klu
+.option klu{% if options is defined %}{{ options }}{% endif %}
 .temp {{ temp }}
 
 * supplies

@@ -1,7 +1,7 @@
 * {{ cell }} {{ related }} to {{ output }} at {{ corner }}
 .include "{{ model_card }}"
 .include "{{ netlist }}"
-.option klu
+.option klu{% if options is defined %}{{ options }}{% endif %}
 .temp {{ temp }}
 
 * supplies, ramped from zero because the latch has no DC operating point

@@ -28,6 +28,9 @@ pub struct CellSpec {
     /// Factor on the template's loads, and on the fit and unseen loads, for a stronger output
     #[serde(default = "unit_scale")]
     pub load_scale: f64,
+    /// Solver settings added to the `.option` line of every deck of the cell, such as abstol=1e-10
+    #[serde(default)]
+    pub options: Vec<String>,
     /// Liberty's clock_gating_integrated_cell, such as latch_posedge_precontrol
     #[serde(default)]
     pub clock_gating_integrated_cell: Option<String>,
@@ -147,6 +150,25 @@ impl CellSpec {
         Ok(())
     }
 
+    /// The cell's options as the deck's `.option` line carries them, with a leading space.
+    pub fn option_text(&self) -> String {
+        self.options.iter().map(|option| format!(" {option}")).collect()
+    }
+
+    fn validate_options(&self) -> Result<()> {
+        for option in &self.options {
+            let valid = option.split_once('=').is_some_and(|(name, value)| {
+                !name.is_empty()
+                    && name.chars().all(|c| c.is_ascii_lowercase())
+                    && value.parse::<f64>().is_ok_and(|number| number.is_finite() && number > 0.0)
+            });
+            if !valid {
+                bail!("cell {}: option {option:?} is not a name=positive-number setting", self.name);
+            }
+        }
+        Ok(())
+    }
+
     /// The pin of a clock-gate role.
     pub fn pin_of_role(&self, role: &str) -> Option<&PinSpec> {
         self.pins.iter().find(|pin| pin.role.as_deref() == Some(role))
@@ -223,6 +245,7 @@ impl CellSpec {
             }
         }
         self.validate_clock_gate()?;
+        self.validate_options()?;
         if let Some(ff) = &self.ff {
             self.check_function("clocked_on", &ff.clocked_on)?;
             self.check_function("next_state", &ff.next_state)?;
@@ -436,6 +459,18 @@ mod tests {
         // a role on a cell that is no clock gate
         let error = parsed(&text.replace("clock_gating_integrated_cell = \"latch_posedge_precontrol\"", "")).unwrap_err();
         assert!(error.contains("has a clock-gate role but the cell is no clock_gating_integrated_cell"), "{error}");
+    }
+
+    #[test]
+    fn options_reach_the_deck_line() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        assert_eq!(load(&root, "SDFHx2_ASAP7_75t_R").unwrap().option_text(), " abstol=1e-10");
+        assert_eq!(load(&root, "DFFHQNx1_ASAP7_75t_R").unwrap().option_text(), "");
+        let text = std::fs::read_to_string(root.join("SDFHx2_ASAP7_75t_R.toml")).unwrap();
+        for bad in ["abstol", "abstol=", "abstol=-1e-10", "abstol=nan", "ABSTOL=1e-10", "abstol=1e-10 reltol=1e-3", "=1"] {
+            let error = parse(&text.replace("\"abstol=1e-10\"", &format!("{bad:?}")), Path::new("x.toml")).unwrap_err();
+            assert!(format!("{error:#}").contains("is not a name=positive-number setting"), "{bad}: {error:#}");
+        }
     }
 
     #[test]

@@ -344,6 +344,7 @@ pub fn corner_jobs(
                     nodes => nodes.join(" "), output => arc.output.to_lowercase(), related => arc.related,
                     clock => arc.related.to_lowercase(),
                     side => arc.side.iter().map(|pin| pin.to_lowercase()).collect::<Vec<_>>(),
+                    options => spec.option_text(),
                 },
             )?;
             let deck_path = run_dir.join("deck.sp");
@@ -373,7 +374,7 @@ pub fn corner_jobs(
                         cell => spec.name, corner => corner.name, model_card => prepared.model_card,
                         netlist => netlist, temp => corner.temp, vdd => corner.vdd,
                         nodes => nodes.join(" "), pin => pin.name.to_lowercase(),
-                        inputs => inputs, outputs => outputs,
+                        inputs => inputs, outputs => outputs, options => spec.option_text(),
                     },
                 )?;
                 let deck_path = run_dir.join("deck.sp");
