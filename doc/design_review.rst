@@ -226,6 +226,70 @@ Findings
        retry and pass on their first. The three moves changed the delays and slews of DFFHQNx3
        at tt_0p60v, 56.6 ps and 65.2 fF by at most 4.7e-8 relative. ``aleff characterise``,
        ``fit`` and ``playback`` over all seven corners at commit 80a48bf retried no point. Closed.
+   * - DR-24
+     - medium
+     - A review of the parts then to be built: signoff's arcs check takes the ICGx2 fall delay
+       from CLK=1 ENA=0 SE=0, the latch holding 1 while disabled, a state the plan did not sweep.
+       At 320 ps and 1.44 fF it is 58.23 ps against 57.18 ps enabled at tt, and 71.23 against
+       69.81 ps at ss.
+     - The fall is swept over the three enabled states and the disabled state holding 1 (ENA and
+       SE dropped while CLK is high), and each table takes the slowest state per point.
+     - ``sweep::tests::clock_gate_states_and_their_windows`` (the four fall states and the three
+       rise states of the ICGx2 sequence), ``slowest_of_three_and_four_states_in_every_order``;
+       signoff's arcs items of ICGx2 at every corner. The fifth review's runs (below) give
+       58.176 and 71.195 ps for the held 1 at that point.
+   * - DR-26
+     - medium
+     - The fifth review (below): with ICGx2 disabled in its first cycle, the latch charges only
+       when the first enabled state is set, and that state's rise came out slowest at all 47
+       points run, by up to 0.457 ps at ss, 5 ps, 1.44 fF (23 % of the bound), although the
+       three enabled states are electrically the same. A state set S/2 - 25 ps before the rise
+       was 30 to 35 ps from losing the captured value at tt, ss and tt_0p60v.
+     - The clock gate's first cycle is enabled and not measured, so the latch holds 1 from
+       power-up. Side pins move after the previous clock fall ramp, and after its fall window
+       when that fall is measured, which leaves at least one settle time before the next rise.
+     - ``sweep::tests::clock_gate_states_and_their_windows``. In ``make`` at commit HEAD_RUN the
+       three enabled rises of ICGx2 agree within ENABLED_SPREAD ps over every point and corner.
+   * - DR-27
+     - medium
+     - The fifth review: SDFHx2's side pins set S/2 before the rising clock slowed the store-1
+       QN fall by 0.476 ps at ss (5 ps, 2.88 fF), 0.443 ps at tt_0p60v and 0.120 ps at tt
+       against side pins set 400 ps ahead.
+     - The scan flip-flop's sequence keeps the clock low for two settle times, and its side pins
+       move once the clock's fall ramp has ended.
+     - ``sweep::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit HEAD_RUN the
+       four states of one stored value agree within SDFH_SPREAD ps.
+   * - DR-28
+     - high
+     - The fifth review: the disabled state holding 1 is the slowest ICGx2 fall only up to 80 ps
+       and at 320 ps with 1.44 fF. At 320 ps from 5.76 fF up the enabled states are slower, by up
+       to 2.8 ps (tt_125c, 92.16 fF), and there the held 1 falls with a slew up to 3.5 ps
+       smaller, so the slowest delay and the largest slew come from different states.
+     - Each point's delay and slew both come from the state with the slowest delay, as signoff
+       simulates the slowest state that a table without ``when`` allows. The state is recorded
+       with every measured edge.
+     - ``sweep::tests::slowest_of_three_and_four_states_in_every_order`` (the slew goes with the
+       slowest delay's state); signoff's arcs items of ICGx2 at every corner, SIGNOFF_ICG.
+   * - DR-29
+     - low
+     - The fifth review: at 320 ps the drop of ENA and SE while CLK is high came while CLK was
+       still at 0.65 to 0.82 of VDD. The held 1 survived in every run, and a drop at 0.3 of the
+       ramp lost it.
+     - The drop starts in the middle of the flat part of the high phase, after the rise window,
+       with the clock high for two settle times.
+     - ``sweep::tests::clock_gate_states_and_their_windows`` (every drop starts after the rise
+       ramp and the rise window and ends before the fall). Closed.
+   * - DR-30
+     - medium
+     - Our own runs and the fifth review: SDFHx2 at tt, 5 ps and 92.16 fF stopped with a timestep
+       too small on node ``x1.n_m0_g`` in the middle of a 25 ps side ramp at the 5 ps step, with
+       and without ``abstol=1e-10``, and again at the 1.25 ps step. A batch run at a 2.5 ps step
+       stopped where a side ramp began exactly on a clock corner.
+     - A side ramp lasts ten maximum steps or 25 ps, whichever is longer, plus 0.3 steps, and
+       starts 0.3 steps after the clock corner or window end before it. The cell also runs with
+       ``abstol=1e-10``, measured in Solver settings.
+     - ``sweep::tests::flop_states_alternate_the_stored_value``; ``make`` and ``aleff playback``
+       at commit HEAD_RUN, SDFH_RUNGS.
 
 Second review
 -------------
@@ -323,3 +387,65 @@ Three findings were not taken. The per-point limit on time points is already set
 own stop time and step, after the clamp and the rung, so a run that is halted on the count still
 climbs the ladder. The parameter file records each arc's rung by number, not its content. And gear
 rescued none of the failing cases, which we keep as the last rung anyway.
+
+Fifth review
+------------
+
+The clock gate's stimulus, and the side-state sequence that SDFHx2 shares with it, were reviewed
+before they were kept, by one reviewer who saw the requirements and the plan with the proposed
+sequence, and ran 84 batch ngspice decks of its own (none of them committed) on ICGx2 and SDFHx2.
+The proposal set each side state S/2 before the rise, started the clock gate disabled, and gave
+the scan flip-flop one settle time low. The findings taken are DR-26 to DR-29. DR-30 comes from
+our own first runs of SDFHx2 and from the same review.
+
+Five findings confirmed the proposal and changed nothing. The latch of ICGx2 is forced by its
+transparent phase at power-up, and GCLK was within 0.005 % of VDD at the first measured rise at
+every corner. A state that does not enable gives no GCLK edge, and a window placed on one fails
+its point (``sweep::tests::disabled_clock_gate_edge_fails_and_is_not_skipped``). Swapping ENA
+for SE in one low phase moved the rise by under 0.001 ps. GCLK has left its rail by 1.0 to 1.58 %
+at the 50 % crossing of a 5 ps clock ramp at 1.44 fF, and the start-rail check is made where the
+input ramp begins, so those points pass. SDFHx2's QN edges started within 0.01 % of the opposite
+rail, and the four states of one stored value differed by at most 0.11 ps.
+
+.. list-table:: ICGx2 CLK to GCLK fall from the review's runs, slowest enabled state against the held 1
+   :header-rows: 1
+
+   * - Corner
+     - Slew, load
+     - Enabled (ps)
+     - Held 1 (ps)
+     - Enabled slew (ps)
+     - Held 1 slew (ps)
+   * - tt
+     - 5 ps, 1.44 fF
+     - 14.672
+     - 14.868
+     - 8.307
+     - 8.446
+   * - tt
+     - 320 ps, 1.44 fF
+     - 57.178
+     - 58.176
+     - 15.838
+     - 14.215
+   * - tt
+     - 320 ps, 5.76 fF
+     - 67.316
+     - 66.554
+     - 28.467
+     - 25.276
+   * - ss
+     - 320 ps, 1.44 fF
+     - 69.808
+     - 71.195
+     - 22.104
+     - 20.688
+   * - tt_125c
+     - 320 ps, 92.16 fF
+     - 221.187
+     - 218.362
+     - 356.090
+     - 354.963
+
+The review did not run mismatch samples, setup sweeps at ff, tt_0p80v or tt_m40c, or SDFHx2 at
+ff, tt_0p80v, tt_m40c and tt_125c.

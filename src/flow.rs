@@ -191,8 +191,7 @@ pub(crate) fn stimulus(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<St
 
 /// Every side state of a flip-flop, grouped by the value it stores. Edge 0 stores a zero and is
 /// not measured, then states that store a one and a zero alternate, so each measured edge follows
-/// a cycle that wrote the opposite value. The clock is low for two settle times, because SDFHx2's
-/// side pins need a long setup (the sequence's review, R-2).
+/// a cycle that wrote the opposite value.
 fn flop_states(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
     let ff = spec.ff.as_ref().ok_or_else(|| anyhow!("{}: a flop_states stimulus needs an ff group", spec.name))?;
     if arc.related != ff.clocked_on {
@@ -228,7 +227,7 @@ fn flop_states(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> 
         cycles.push(Cycle { before_rise: stores_one.clone(), while_high: None, rise: measured(stores_one, one), fall: None });
         cycles.push(Cycle { before_rise: stores_zero.clone(), while_high: None, rise: measured(stores_zero, zero), fall: None });
     }
-    Ok(Sequence { clock: arc.related.clone(), output: arc.output.clone(), side: arc.side.clone(), high: 1.0, low: 2.0, cycles })
+    Ok(Sequence { clock: arc.related.clone(), output: arc.output.clone(), side: arc.side.clone(), high: 1.0, low: 1.0, cycles })
 }
 
 /// Cycles of a latch_posedge_precontrol clock gate. An enabled cycle first, not measured, so the
@@ -291,7 +290,7 @@ fn clock_gate(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
             fall: measured(levels, Edge::Fall),
         });
     }
-    Ok(Sequence { clock, output: out, side: arc.side.clone(), high: 2.0, low: 2.0, cycles })
+    Ok(Sequence { clock, output: out, side: arc.side.clone(), high: 1.0, low: 1.0, cycles })
 }
 
 /// Kind of a job, so its result can be filed.

@@ -424,6 +424,7 @@ fn snapshot(running: &[(usize, Worker)]) -> Vec<(&Job, Progress)> {
 pub fn run(jobs: Vec<Job>, workers: usize, exe: &Path, label: &str) -> Result<Vec<JobResult>> {
     let total = jobs.len();
     let workers = workers.max(1);
+    let planned = jobs.clone();
     let mut queue: VecDeque<(usize, Job)> = jobs.into_iter().enumerate().collect();
     let mut running: Vec<(usize, Worker)> = Vec::new();
     let mut results: Vec<Option<JobResult>> = (0..total).map(|_| None).collect();
@@ -472,6 +473,9 @@ pub fn run(jobs: Vec<Job>, workers: usize, exe: &Path, label: &str) -> Result<Ve
     }
     let results: Vec<JobResult> = results.into_iter().map(|r| r.expect("every job has a result")).collect();
     println!("{}", sweep::count_line(label, &results));
+    if let Some(line) = sweep::step_ratio_line(label, &planned, &results)? {
+        println!("{line}");
+    }
     Ok(results)
 }
 

@@ -227,6 +227,32 @@ pub fn count_line(label: &str, results: &[JobResult]) -> String {
     format!("{label}: {simulated} points simulated, {served} served from the cache")
 }
 
+/// The largest count of accepted time points over a point's stop time over its maximum step, at
+/// the rung and retry it passed at, with the point that gave it. None when no point was run.
+pub fn step_ratio_line(label: &str, jobs: &[Job], results: &[JobResult]) -> Result<Option<String>> {
+    if jobs.len() != results.len() {
+        bail!("{} jobs but {} results", jobs.len(), results.len());
+    }
+    let mut largest: Option<(f64, String)> = None;
+    for (job, result) in jobs.iter().zip(results) {
+        if job.id != result.id {
+            bail!("result of job {} stands where job {} was planned", result.id, job.id);
+        }
+        for record in &result.points {
+            let point = PointSpec { slew_ps: record.slew_ps, load_ff: record.load_ff };
+            let steps = plan_retry(job, &point, result.rung, record.retries)?.steps;
+            let ratio = record.accepted_points as f64 / steps;
+            if largest.as_ref().map_or(true, |(best, _)| ratio > *best) {
+                let what = format!("{} at {}, {} ps, {} fF", job.cell, job.corner, record.slew_ps, record.load_ff);
+                largest = Some((ratio, what));
+            }
+        }
+    }
+    Ok(largest.map(|(ratio, what)| {
+        format!("{label}: at most {ratio:.3} accepted time points per maximum step in the stop time ({what}); the limit is {POINT_LIMIT_MULTIPLE}")
+    }))
+}
+
 impl JobResult {
     pub fn at_rung(
         job: &Job,
@@ -659,10 +685,11 @@ fn pwl_alter(source: &str, corners: &[(f64, f64)]) -> String {
 
 /// Alters, saves, stop time and windows of a cycle sequence.
 ///
-/// Side pins move after the clock's fall ramp has ended, and after the fall window when that fall
-/// is measured, so a change never overlaps a measured edge and has the rest of the low phase to
-/// settle before the next rise. A change while the clock is high starts mid-way through the flat
-/// part of the high phase, where the latch of a clock gate is closed.
+/// Side pins move as soon as the clock's ramp before them has ended, which leaves the whole flat
+/// part of the phase to settle before the next clock edge. A change in the low phase follows the
+/// fall ramp, and a change while high follows the rise ramp, when the latch of a clock gate has
+/// closed. No change disables a clock gate before a measured fall, so a change inside a fall
+/// window moves no charge at the output.
 fn sequence_plan(
     sequence: &Sequence,
     vdd: f64,
@@ -695,11 +722,10 @@ fn sequence_plan(
     let mut changes = Vec::new();
     for (k, cycle) in cycles.iter().enumerate() {
         if k > 0 {
-            let after = if cycles[k - 1].fall.is_some() { settle } else { ramp };
-            changes.push((fall_at(k - 1) + after + offset, k, false));
+            changes.push((fall_at(k - 1) + ramp + offset, k, false));
         }
         if cycle.while_high.is_some() {
-            changes.push((rise_at(k) + ramp + 0.5 * (high - ramp), k, true));
+            changes.push((rise_at(k) + ramp + offset, k, true));
         }
     }
     for &(start, k, while_high) in &changes {
@@ -1494,6 +1520,49 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn step_ratio_takes_the_largest_point_in_either_order() {
+        let point = PointSpec { slew_ps: 20.0, load_ff: 2.88 };
+        let steps = plan(&job(flop()), &point, 0).unwrap().steps;
+        let result = |id: &str, cell: &str, accepted: usize| JobResult {
+            id: id.into(),
+            cell: cell.into(),
+            corner: "tt".into(),
+            rung: 0,
+            rung_name: RUNGS[0].into(),
+            rung_failures: Vec::new(),
+            simulated: 1,
+            served: 0,
+            points: vec![PointRecord {
+                slew_ps: 20.0,
+                load_ff: 2.88,
+                accepted_points: accepted,
+                retries: 0,
+                edges: Vec::new(),
+                capacitance_rise_ff: None,
+                capacitance_fall_ff: None,
+            }],
+        };
+        let job_of = |id: &str, cell: &str| Job { id: id.into(), cell: cell.into(), ..job(flop()) };
+        let (low, high) = ((0.9 * steps) as usize, (1.1 * steps) as usize);
+        let jobs = [job_of("a", "LOWx1"), job_of("b", "HIGHx1")];
+        for results in [[result("a", "LOWx1", low), result("b", "HIGHx1", high)], [result("a", "LOWx1", high), result("b", "HIGHx1", low)]] {
+            let line = step_ratio_line("playback", &jobs, &results).unwrap().unwrap();
+            let expected = format!("{:.3}", high as f64 / steps);
+            assert!(line.contains(&expected) && line.contains(&results.iter().find(|r| r.points[0].accepted_points == high).unwrap().cell), "{line}");
+        }
+
+        // a ratio just past the limit is reported as it is
+        let past = (2.0 * steps).ceil() as usize + 1;
+        let line = step_ratio_line("make", &jobs[..1], &[result("a", "LOWx1", past)]).unwrap().unwrap();
+        assert!(line.contains(&format!("{:.3}", past as f64 / steps)), "{line}");
+
+        // nothing run, mismatched or misordered lists
+        assert_eq!(step_ratio_line("make", &[], &[]).unwrap(), None);
+        assert!(step_ratio_line("make", &jobs, &[result("a", "LOWx1", low)]).is_err());
+        assert!(step_ratio_line("make", &jobs, &[result("b", "HIGHx1", low), result("a", "LOWx1", low)]).is_err());
+    }
+
+    #[test]
     fn bad_point_fails() {
         let job = job(flop());
         assert!(plan(&job, &PointSpec { slew_ps: 0.0, load_ff: 1.0 }, 0).is_err());
@@ -1715,22 +1784,22 @@ pub(crate) mod tests {
             let hold_rise = rises.iter().rev().find(|&&t| t < hold).unwrap();
             assert_ne!(side_at(&plan, &sequence.side, *hold_rise), "ENA=0 SE=0");
 
-            // side ramps: after the clock's fall ramp and any fall window on it, clear of the next
-            // clock ramp, and a drop while high only on the flat part after the rise window
-            let high = falls[0] - rises[0];
+            // side ramps start after the clock ramp before them and end clear of the next clock
+            // edge; only the drop while high disables the gate
+            let (side_ramp, offset) = side_ramp_ps(nominal_step(settle));
             for index in 0..2 {
                 for (start, end) in pwl_ramps(&pwl_corners(&plan.alters[2 + index])) {
+                    assert!((end - start - side_ramp).abs() < 2e-4, "{point:?}: ramp {start} to {end} ps");
                     let clock_high = rises.iter().zip(&falls).find(|(r, f)| **r <= start && start < **f);
+                    let after = side_at(&plan, &sequence.side, end + 1e-3);
                     if let Some((rise, fall)) = clock_high {
-                        assert!(start >= rise + ramp + 0.5 * (high - ramp) - 1e-6 && end < *fall, "{point:?}: drop at {start} ps");
-                        assert!(start >= rise + settle - 1e-6, "{point:?}: drop inside the rise window");
+                        assert!((start - (rise + ramp + offset)).abs() < 2e-4 && end < *fall, "{point:?}: drop at {start} ps");
+                        assert_eq!(after, "ENA=0 SE=0");
                     } else {
                         let fall = falls.iter().rev().find(|&&t| t <= start).unwrap();
                         let next = rises.iter().find(|&&t| t > start).unwrap();
-                        assert!(start >= fall + ramp - 1e-6 && end <= next - 0.5 * settle, "{point:?}: ramp {start} to {end} ps");
-                        if plan.windows.iter().any(|w| (w.edge.start * 1e12 - fall).abs() < 1e-6) {
-                            assert!(start >= fall + settle - 1e-6, "{point:?}: ramp at {start} ps inside a fall window");
-                        }
+                        assert!((start - (fall + ramp + offset)).abs() < 2e-4 && end < *next, "{point:?}: ramp {start} to {end} ps");
+                        assert_ne!(after, "ENA=0 SE=0", "{point:?}: disabled in a low phase at {end} ps");
                     }
                 }
             }
@@ -1836,7 +1905,7 @@ pub(crate) mod tests {
         let (mut time, mut clock, mut gated) = (Vec::new(), Vec::new(), Vec::new());
         let mut held = false;
         let mut t = 0.0;
-        while t <= stop {
+        while t <= stop + 0.5 {
             let level = pwl_level(&clock_pwl, t);
             if level < 0.35 {
                 held = pwl_level(&ena, t) > 0.35 || pwl_level(&se, t) > 0.35;

@@ -2,7 +2,7 @@
 
 aleff characterises ASAP7 sequential cells with ngspice and asks whether a logical-effort description holds across corners: one tau per corner, with g and p of each clock-to-output arc fixed. It drives libngspice through its own FFI, fits `tau(g·h + p)` plus slew terms to each arc, and writes per corner a parameter file and a Liberty library that OpenSTA and Yosys read.
 
-The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff and ss as shipped, and tt at 0.60 V, 0.80 V, -40 C and 125 C. Cells built so far are INVx1 and INVx4 (the calibration inverters), the flip-flops DFFHQNx1 and DFFHQNx3, and the latches DHLx2 and DLLx1. All six are in the library at every corner. ICGx2 and SDFHx2 are not built yet.
+The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff and ss as shipped, and tt at 0.60 V, 0.80 V, -40 C and 125 C. The cells are INVx1 and INVx4 (the calibration inverters), the flip-flops DFFHQNx1 and DFFHQNx3, the latches DHLx2 and DLLx1, the clock gate ICGx2 and the scan flip-flop SDFHx2.
 
 ## Commands
 
@@ -37,6 +37,10 @@ Each job is one cell at one corner and runs in its own `aleff worker` process wi
 
 Every measured edge follows a full clock cycle that writes the opposite value, and the edges are spaced by a settle estimate for the point. A latch is measured from clock to Q at its opening edge (CLK rising for DHLx2, falling for DLLx1). Its data moves only while it is closed, in the middle of a gap of one settle time between the end of the closing ramp and the next opening. D to Q is measured with the clock held at the enabling level, the data ramp swept like an inverter's input. A measurement fails, and never returns a number, when the output has not settled within 1 % of its rail before the next edge, crosses its threshold twice, or never switches. The start-rail check is made where the input ramp begins. At the 50 % crossing of the input itself a slow ramp into a light load has already moved the output (INVx1 at tt, 80 ps and 0.72 fF, is at 0.6885 V of 0.70 V there), so a check at that instant would reject correct points.
 
+ICGx2 and SDFHx2 are driven through a sequence of clock cycles, each of which sets the side pins (ENA and SE, or SE, D and SI) to one state with PWL sources (`decks/sequence.sp`). Side pins move only after the clock's falling ramp has ended, and after the fall window when that fall is measured, so a change never overlaps a measured edge and the next rise finds the cell settled. The clock gate's clock is high and low for two settle times each. Its first cycle is enabled and not measured, so the latch holds 1 from power-up, then each enabled state (ENA, SE) = (0, 1), (1, 0) and (1, 1) gives one GCLK rise and one fall. A last cycle is enabled at the rise and drops ENA and SE in the middle of the flat part of the high phase, so the fall is measured with the latch holding 1 while disabled (Design review, DR-24). The scan flip-flop's clock is high for one settle time and low for two, because its side pins need a long setup (DR-27). Its first edge stores 0, then the four states of (SE, D, SI) that store 1 and the four that store 0 alternate, so every measured QN edge follows a cycle that wrote the opposite value. A side ramp lasts ten maximum steps or 25 ps, whichever is longer, plus 0.3 steps, and starts 0.3 steps after the clock corner before it. SDFHx2 stopped with a timestep too small in the middle of 25 ps side ramps at the 5 ps step (DR-30). The states come from the cell file: `next_state` of the ff group for SDFHx2, and for ICGx2 the latch's `data_in`, whose true states enable the gate.
+
+A cell file can add solver settings to every deck of the cell. SDFHx2 runs with `abstol=1e-10`, which made its runs 4.3 times faster at tt and ss and moved no delay by more than 0.058 ps or slew by more than 0.113 ps (Solver settings, in `doc/`).
+
 The capacitance of an input pin is the charge its source delivers over one transition divided by vdd. The pin is ramped with a 20 ps slew while the other inputs are held low, and each output carries 1 fF. The cell's first stage is still switching when the ramp ends and the pin goes on drawing charge, so the integral starts with the ramp and ends where the source's current has settled. That is the first time after the ramp's end from which the current's magnitude stays at or below 1 % of its peak in the window until the window's hard end. Each window's hard end is one settle time after its ramp starts, so the rising window ends where the falling ramp starts and the falling one just before the run stops. A current still above 1 % at the hard end fails the point, and so does one that settles only in the last quarter of the window. On INVx1 A, DFFHQNx1 CLK and D and DHLx2 CLK at tt, 0.2 % of the peak in place of 1 % moves the capacitance by at most 0.48 % (DFFHQNx1 D falling). The ramp alone gave 12 to 18 % less on INVx1 A and the clock pins.
 
 The maximum step of a point is its settle time over 300, between 1 and 5 ps. A failed run climbs a fixed ladder, and each rung keeps the changes of the rungs below it: the stop time and the data edges moved 0.37 ps later, then a quarter of the maximum step, then `method=gear`. Each rung's option goes after `reset`, and an arc that needs a rung is swept again whole at that rung. In a quiet stretch ngspice steps at exactly the maximum step from the last breakpoint, and when a later breakpoint lands on that lattice the run can stop with a timestep too small there. Moving the data edges against the clock takes them off the lattice, while moving every edge together would move the lattice with them. At a 9.5 ps step DHLx2 also failed in the middle of a 25 ps data ramp (tt, 5 ps, 92.16 fF) and passed at 5 ps, hence the cap. Both are findings of the ladder's review (Design review, DR-18 and DR-19). In the CI run on a clean clone at commit a206d56 (2026-12-22) every arc of `make` ran at rung 0, where before the cap the cells with doubled loads needed the quarter step at most corners. In its playback, DHLx2 clock to Q at ss failed at rung 0 exactly at a data edge (56.6 ps, 65.2 fF) and passed at rung 1, and DHLx2 D to Q at tt, ff, tt_0p80v and tt_m40c failed at the 5 ps step inside the swept data ramp (10 ps, 65.2 fF) and passed at the quarter step.
@@ -49,9 +53,9 @@ A run is halted once it has accepted twice as many time points as its stop time 
 
 The parent reads and checks every corner's kit inputs (model cards, cell netlists, Liberty headers) before it writes anything under `build/`, so a missing kit file leaves the build folder as it was. While jobs run it prints a progress line of jobs done, with the slowest running job's point and ngspice's percentage of its analysis, when a job ends and at most every 10 s otherwise. Before each point a worker records the point in `point.json` in its run folder, so that a worker that dies, even by a signal, fails its job with the cell, corner, point and the last line ngspice printed.
 
-A table without `when` must hold the slowest side state at every point. Each measured edge records the side state it ran in (such as `D=1`), and the fit, playback and so the Liberty take, per point and output edge, the slowest of the states simulated there, the first one measured on a tie. On the four flip-flops and latches each output edge comes from exactly one state (D = 1 stores the one, D = 0 the zero, and D to Q runs with the latch enabled), so the choice has one candidate per point until ICGx2 and SDFHx2 bring more.
+A table without `when` must hold the slowest side state at every point. Each measured edge records the side state it ran in (such as `D=1`), and the fit, playback and so the Liberty take, per point and output edge, the slowest of the states simulated there, the first one measured on a tie. On DFFHQNx1, DFFHQNx3 and the latches each output edge comes from exactly one state (D = 1 stores the one, D = 0 the zero, and D to Q runs with the latch enabled). SDFHx2 has four states per edge, and ICGx2 three for the rise and four for the fall. The slew of a point is that of the state with the slowest delay, because that is the state a table without `when` stands for. At 320 ps from 5.76 fF up the enabled ICGx2 states fall later than the held 1 but with a larger slew (DR-28). A point's record must hold one edge for each window of its plan, so a state that went missing, from the cache or anywhere else, fails its job.
 
-DFFHQNx3 and DHLx2 drive twice the loads of the x1 grid. Their cell files set `load_scale = 2`, which doubles the fit and unseen loads and the template's `index_2`, so their tables run from 1.44 to 92.16 fF and carry that `index_2` themselves.
+DFFHQNx3, DHLx2, ICGx2 and SDFHx2 drive twice the loads of the x1 grid. Their cell files set `load_scale = 2`, which doubles the fit and unseen loads and the template's `index_2`, so their tables run from 1.44 to 92.16 fF and carry that `index_2` themselves.
 
 Entries of `aleff playback --points FILE` name a cell and its related and output pins exactly as the cell files spell them. An entry that matches no arc of the cells being run fails playback before anything is simulated.
 
@@ -214,9 +218,10 @@ The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.72 times the bou
 |---|---|
 | `src/ngspice/` | the `extern "C"` block over `sharedspice.h` and the session |
 | `src/kit/` | netlist extraction, model cards, Liberty headers, LEF sizes, corners |
-| `decks/` | SPICE deck templates (inverter arc, flip-flop clock to QN, latch clock and data to Q, pin capacitance) |
+| `decks/` | SPICE deck templates (inverter arc, flip-flop clock to QN, latch clock and data to Q, clock with a sequence of side states, pin capacitance) |
 | `cells/` | one description per cell |
 | `src/sweep.rs`, `src/measure.rs`, `src/fit.rs` | sweeps with the retry ladder, measurement, fitting |
+| `src/cell.rs`, `src/logic.rs` | cell files, Liberty function strings |
 | `src/command/` | one file per command of `aleff`, with its help |
 | `src/pool.rs`, `src/cache.rs` | worker processes and the progress line, the result cache |
 | `src/params.rs`, `src/playback.rs` | parameter files, playback |
