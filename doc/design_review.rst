@@ -246,17 +246,22 @@ Findings
        three enabled states are electrically the same. A state set S/2 - 25 ps before the rise
        was 30 to 35 ps from losing the captured value at tt, ss and tt_0p60v.
      - The clock gate's first cycle is enabled and not measured, so the latch holds 1 from
-       power-up. Side pins move after the previous clock fall ramp, and after its fall window
-       when that fall is measured, which leaves at least one settle time before the next rise.
-     - ``sweep::tests::clock_gate_states_and_their_windows``. In ``make`` at commit HEAD_RUN the
-       three enabled rises of ICGx2 agree within ENABLED_SPREAD ps over every point and corner.
+       power-up. Side pins move as soon as the clock's fall ramp has ended, which leaves the
+       flat part of the low phase, at least k (80 + 30 C) ps less the side ramp, before the next
+       rise. No change in a low phase disables the gate, so the latch does not move inside a
+       measured fall, where the review saw a disabling change slow a heavy fall by 0.755 ps.
+     - ``sweep::tests::clock_gate_states_and_their_windows`` (first state enabled, every change
+       in a low phase to an enabled state). In ``make`` at commit HEAD_RUN the three enabled
+       rises of ICGx2 agree within ENABLED_SPREAD ps over every point and corner.
    * - DR-27
      - medium
      - The fifth review: SDFHx2's side pins set S/2 before the rising clock slowed the store-1
        QN fall by 0.476 ps at ss (5 ps, 2.88 fF), 0.443 ps at tt_0p60v and 0.120 ps at tt
        against side pins set 400 ps ahead.
-     - The scan flip-flop's sequence keeps the clock low for two settle times, and its side pins
-       move once the clock's fall ramp has ended.
+     - The scan flip-flop's side pins move once the clock's fall ramp has ended, which leaves
+       at least k (80 + 30 C) ps less the side ramp before the rise. The review assumed a
+       corner factor k of 1.47 at ss where our settle estimate uses 2.85, so our own margins at
+       ss are about twice the review's.
      - ``sweep::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit HEAD_RUN the
        four states of one stored value agree within SDFH_SPREAD ps.
    * - DR-28
@@ -275,10 +280,11 @@ Findings
      - The fifth review: at 320 ps the drop of ENA and SE while CLK is high came while CLK was
        still at 0.65 to 0.82 of VDD. The held 1 survived in every run, and a drop at 0.3 of the
        ramp lost it.
-     - The drop starts in the middle of the flat part of the high phase, after the rise window,
-       with the clock high for two settle times.
+     - The drop starts 0.3 maximum steps after the rising clock ramp has ended, when the latch
+       has closed, and ends at least k (80 + 30 C) ps less the side ramp before the fall, inside
+       the range of drop times that the review found to give the same fall within 0.03 ps.
      - ``sweep::tests::clock_gate_states_and_their_windows`` (every drop starts after the rise
-       ramp and the rise window and ends before the fall). Closed.
+       ramp and ends before the fall). Closed.
    * - DR-30
      - medium
      - Our own runs and the fifth review: SDFHx2 at tt, 5 ps and 92.16 fF stopped with a timestep

@@ -668,11 +668,13 @@ fn nominal_step(settle: f64) -> f64 {
     (settle / 300.0).clamp(1.0, MAX_STEP_PS)
 }
 
-/// Side-pin ramp of a sequence for a maximum step, and its offset from the clock corner before it.
-/// SDFHx2 at tt (5 ps, 92.16 fF) stopped with a timestep too small in the middle of 25 ps side
-/// ramps at a 5 ps step and ran with 50 ps ramps, so a ramp spans at least ten steps. With a
-/// 2.5 ps step it stopped where a side ramp began exactly on a clock corner. The 0.3 step keeps
-/// both ends of each ramp off the step lattice of the last breakpoint, at the quarter step too.
+/// Side-pin ramp of a sequence for a maximum step, and the slot between ramp starts, which is also
+/// the first ramp's offset from the clock corner before it. SDFHx2 at tt (5 ps, 92.16 fF) stopped
+/// with a timestep too small in the middle of 25 ps side ramps at a 5 ps step and ran with 50 ps
+/// ramps, so a ramp spans at least ten steps. With a 2.5 ps step it stopped where a side ramp began
+/// exactly on a clock corner, and at ff (56.6 ps, 65.2 fF) 3.5 ps after D and SI ended their ramps
+/// together, which a 1.5 ps stagger cleared. A slot of 0.3 steps keeps the ends of every ramp off
+/// the step lattice of the breakpoint before, at the quarter step too.
 pub fn side_ramp_ps(step: f64) -> (f64, f64) {
     (DATA_RAMP_PS.max(10.0 * step) + 0.3 * step, 0.3 * step)
 }
@@ -728,30 +730,32 @@ fn sequence_plan(
             changes.push((rise_at(k) + ramp + offset, k, true));
         }
     }
+    // side pins: the first cycle's levels from 0 s, then one ramp a change, pins that rise before
+    // pins that fall, each a slot of 0.3 steps after the one before
+    let mut levels: Vec<bool> = cycles[0].before_rise.clone();
+    let mut corners: Vec<Vec<(f64, f64)>> = levels.iter().map(|&on| vec![(0.0, level(on))]).collect();
     for &(start, k, while_high) in &changes {
+        let next = match (&cycles[k].while_high, while_high) {
+            (Some(high_levels), true) => high_levels,
+            _ => &cycles[k].before_rise,
+        };
+        let moving = (0..side.len()).filter(|&i| next[i] && !levels[i]).chain((0..side.len()).filter(|&i| !next[i] && levels[i]));
+        let mut end = start;
+        for (slot, index) in moving.enumerate() {
+            let begin = start + nudge + slot as f64 * offset;
+            corners[index].push((begin, level(levels[index])));
+            corners[index].push((begin + side_ramp, level(next[index])));
+            end = begin + side_ramp;
+        }
         let limit = if while_high { fall_at(k) } else { rise_at(k) };
-        if start + side_ramp + nudge > limit {
-            bail!("side pins of cycle {k} would still move at {:.3} ps, past the clock edge at {limit:.3} ps", start + side_ramp + nudge);
+        if end > limit {
+            bail!("side pins of cycle {k} would still move at {end:.3} ps, past the clock edge at {limit:.3} ps");
         }
+        levels.clone_from(next);
     }
-
-    // side pins: the first cycle's levels from 0 s, then a data ramp for each change
     let mut alters = vec![pulse_alter(&format!("v{}", clock.to_lowercase()), vdd, t0, ramp, ramp, high - ramp, period)];
-    for (index, pin) in side.iter().enumerate() {
-        let mut now = cycles[0].before_rise[index];
-        let mut corners = vec![(0.0, level(now))];
-        for &(start, k, while_high) in &changes {
-            let next = match (&cycles[k].while_high, while_high) {
-                (Some(levels), true) => levels[index],
-                _ => cycles[k].before_rise[index],
-            };
-            if next != now {
-                corners.push((start + nudge, level(now)));
-                corners.push((start + nudge + side_ramp, level(next)));
-                now = next;
-            }
-        }
-        alters.push(pwl_alter(&format!("v{}", pin.to_lowercase()), &corners));
+    for (pin, corners) in side.iter().zip(&corners) {
+        alters.push(pwl_alter(&format!("v{}", pin.to_lowercase()), corners));
     }
 
     // each measured edge for one settle time from the start of its clock ramp
@@ -1784,25 +1788,37 @@ pub(crate) mod tests {
             let hold_rise = rises.iter().rev().find(|&&t| t < hold).unwrap();
             assert_ne!(side_at(&plan, &sequence.side, *hold_rise), "ENA=0 SE=0");
 
-            // side ramps start after the clock ramp before them and end clear of the next clock
-            // edge; only the drop while high disables the gate
-            let (side_ramp, offset) = side_ramp_ps(nominal_step(settle));
+            // side ramps start in slots after the clock ramp before them and end clear of the next
+            // clock edge; only the drop while high disables the gate
+            let (side_ramp, slot) = side_ramp_ps(nominal_step(settle));
+            let mut starts = Vec::new();
             for index in 0..2 {
                 for (start, end) in pwl_ramps(&pwl_corners(&plan.alters[2 + index])) {
                     assert!((end - start - side_ramp).abs() < 2e-4, "{point:?}: ramp {start} to {end} ps");
-                    let clock_high = rises.iter().zip(&falls).find(|(r, f)| **r <= start && start < **f);
-                    let after = side_at(&plan, &sequence.side, end + 1e-3);
-                    if let Some((rise, fall)) = clock_high {
-                        assert!((start - (rise + ramp + offset)).abs() < 2e-4 && end < *fall, "{point:?}: drop at {start} ps");
-                        assert_eq!(after, "ENA=0 SE=0");
-                    } else {
-                        let fall = falls.iter().rev().find(|&&t| t <= start).unwrap();
-                        let next = rises.iter().find(|&&t| t > start).unwrap();
-                        assert!((start - (fall + ramp + offset)).abs() < 2e-4 && end < *next, "{point:?}: ramp {start} to {end} ps");
-                        assert_ne!(after, "ENA=0 SE=0", "{point:?}: disabled in a low phase at {end} ps");
-                    }
+                    starts.push((start, index));
                 }
             }
+            starts.sort_by(|a, b| a.0.total_cmp(&b.0));
+            for (start, index) in &starts {
+                let clock_high = rises.iter().zip(&falls).find(|(r, f)| **r <= *start && *start < **f);
+                let (corner, next) = match clock_high {
+                    Some((rise, fall)) => (rise + ramp, *fall),
+                    None => (falls.iter().rev().find(|&&t| t <= *start).unwrap() + ramp, *rises.iter().find(|&&t| t > *start).unwrap()),
+                };
+                let position = (start - corner) / slot;
+                assert!((position - position.round()).abs() < 1e-3 && (1.0..=2.0).contains(&position.round()), "{point:?}: pin {index} at {start} ps");
+                assert!(corner + 2.0 * slot + side_ramp < next, "{point:?}: ramps past the clock edge at {next} ps");
+                let settled = side_at(&plan, &sequence.side, corner + 2.0 * slot + side_ramp + 1e-3);
+                if clock_high.is_some() {
+                    assert_eq!(settled, "ENA=0 SE=0");
+                } else {
+                    assert_ne!(settled, "ENA=0 SE=0", "{point:?}: disabled in a low phase at {start} ps");
+                }
+            }
+
+            // in the swap from SE to ENA, ENA rises before SE falls
+            let swap: Vec<&(f64, usize)> = starts.iter().filter(|(start, _)| starts.iter().any(|(other, _)| (other - start).abs() < 2.5 * slot && other != start)).collect();
+            assert_eq!(swap.iter().map(|(_, index)| *index).collect::<Vec<_>>(), [0, 1], "{point:?}: {starts:?}");
         }
     }
 

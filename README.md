@@ -37,7 +37,7 @@ Each job is one cell at one corner and runs in its own `aleff worker` process wi
 
 Every measured edge follows a full clock cycle that writes the opposite value, and the edges are spaced by a settle estimate for the point. A latch is measured from clock to Q at its opening edge (CLK rising for DHLx2, falling for DLLx1). Its data moves only while it is closed, in the middle of a gap of one settle time between the end of the closing ramp and the next opening. D to Q is measured with the clock held at the enabling level, the data ramp swept like an inverter's input. A measurement fails, and never returns a number, when the output has not settled within 1 % of its rail before the next edge, crosses its threshold twice, or never switches. The start-rail check is made where the input ramp begins. At the 50 % crossing of the input itself a slow ramp into a light load has already moved the output (INVx1 at tt, 80 ps and 0.72 fF, is at 0.6885 V of 0.70 V there), so a check at that instant would reject correct points.
 
-ICGx2 and SDFHx2 are driven through a sequence of clock cycles, each of which sets the side pins (ENA and SE, or SE, D and SI) to one state with PWL sources (`decks/sequence.sp`). Side pins move only after the clock's falling ramp has ended, and after the fall window when that fall is measured, so a change never overlaps a measured edge and the next rise finds the cell settled. The clock gate's clock is high and low for two settle times each. Its first cycle is enabled and not measured, so the latch holds 1 from power-up, then each enabled state (ENA, SE) = (0, 1), (1, 0) and (1, 1) gives one GCLK rise and one fall. A last cycle is enabled at the rise and drops ENA and SE in the middle of the flat part of the high phase, so the fall is measured with the latch holding 1 while disabled (Design review, DR-24). The scan flip-flop's clock is high for one settle time and low for two, because its side pins need a long setup (DR-27). Its first edge stores 0, then the four states of (SE, D, SI) that store 1 and the four that store 0 alternate, so every measured QN edge follows a cycle that wrote the opposite value. A side ramp lasts ten maximum steps or 25 ps, whichever is longer, plus 0.3 steps, and starts 0.3 steps after the clock corner before it. SDFHx2 stopped with a timestep too small in the middle of 25 ps side ramps at the 5 ps step (DR-30). The states come from the cell file: `next_state` of the ff group for SDFHx2, and for ICGx2 the latch's `data_in`, whose true states enable the gate.
+ICGx2 and SDFHx2 are driven through a sequence of clock cycles, each of which sets the side pins (ENA and SE, or SE, D and SI) to one state with PWL sources (`decks/sequence.sp`). The clock is high and low for one settle time each, and side pins move as soon as the clock ramp before them has ended, which leaves the rest of the phase for the cell to settle. The clock gate's first cycle is enabled and not measured, so its latch holds 1 from power-up. Then each enabled state (ENA, SE) = (0, 1), (1, 0) and (1, 1) gives one GCLK rise and one fall, and a last cycle, enabled at its rise, drops ENA and SE once the rising clock ramp has ended, so its fall is measured with the latch holding 1 while disabled (Design review, DR-24 and DR-26). No change in a low phase disables the gate, so the latch never moves inside a measured fall. The scan flip-flop's first edge stores 0, then the four states of (SE, D, SI) that store 1 and the four that store 0 alternate, so every measured QN edge follows a cycle that wrote the opposite value. A side ramp lasts ten maximum steps or 25 ps, whichever is longer, plus 0.3 steps, and starts 0.3 steps after the clock corner before it, because SDFHx2 stopped with a timestep too small in the middle of 25 ps side ramps at the 5 ps step (DR-30). The states come from the cell file: `next_state` of the ff group for SDFHx2, and for ICGx2 the latch's `data_in`, whose true states enable the gate.
 
 A cell file can add solver settings to every deck of the cell. SDFHx2 runs with `abstol=1e-10`, which made its runs 4.3 times faster at tt and ss and moved no delay by more than 0.058 ps or slew by more than 0.113 ps (Solver settings, in `doc/`).
 
