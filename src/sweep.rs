@@ -672,9 +672,10 @@ fn nominal_step(settle: f64) -> f64 {
 /// the first ramp's offset from the clock corner before it. SDFHx2 at tt (5 ps, 92.16 fF) stopped
 /// with a timestep too small in the middle of 25 ps side ramps at a 5 ps step and ran with 50 ps
 /// ramps, so a ramp spans at least ten steps. With a 2.5 ps step it stopped where a side ramp began
-/// exactly on a clock corner, and at ff (56.6 ps, 65.2 fF) 3.5 ps after D and SI ended their ramps
-/// together, which a 1.5 ps stagger cleared. A slot of 0.3 steps keeps the ends of every ramp off
-/// the step lattice of the breakpoint before, at the quarter step too.
+/// exactly on a clock corner. At ff (56.6 ps, 65.2 fF) it stopped 3.5 ps after D and SI ended
+/// their ramps together, and at tt_m40c (20 ps, 92.16 fF) 7.6 ps after they ended 1.5 ps apart, so
+/// the pins of one change ramp one after the other. A slot of 0.3 steps keeps the ends of every
+/// ramp off the step lattice of the breakpoint before, at the quarter step too.
 pub fn side_ramp_ps(step: f64) -> (f64, f64) {
     (DATA_RAMP_PS.max(10.0 * step) + 0.3 * step, 0.3 * step)
 }
@@ -731,7 +732,7 @@ fn sequence_plan(
         }
     }
     // side pins: the first cycle's levels from 0 s, then one ramp a change, pins that rise before
-    // pins that fall, each a slot of 0.3 steps after the one before
+    // pins that fall, each starting one slot after the ramp before it has ended
     let mut levels: Vec<bool> = cycles[0].before_rise.clone();
     let mut corners: Vec<Vec<(f64, f64)>> = levels.iter().map(|&on| vec![(0.0, level(on))]).collect();
     for &(start, k, while_high) in &changes {
@@ -742,7 +743,7 @@ fn sequence_plan(
         let moving = (0..side.len()).filter(|&i| next[i] && !levels[i]).chain((0..side.len()).filter(|&i| !next[i] && levels[i]));
         let mut end = start;
         for (slot, index) in moving.enumerate() {
-            let begin = start + nudge + slot as f64 * offset;
+            let begin = start + nudge + slot as f64 * (side_ramp + offset);
             corners[index].push((begin, level(levels[index])));
             corners[index].push((begin + side_ramp, level(next[index])));
             end = begin + side_ramp;
@@ -1805,10 +1806,11 @@ pub(crate) mod tests {
                     Some((rise, fall)) => (rise + ramp, *fall),
                     None => (falls.iter().rev().find(|&&t| t <= *start).unwrap() + ramp, *rises.iter().find(|&&t| t > *start).unwrap()),
                 };
-                let position = (start - corner) / slot;
-                assert!((position - position.round()).abs() < 1e-3 && (1.0..=2.0).contains(&position.round()), "{point:?}: pin {index} at {start} ps");
-                assert!(corner + 2.0 * slot + side_ramp < next, "{point:?}: ramps past the clock edge at {next} ps");
-                let settled = side_at(&plan, &sequence.side, corner + 2.0 * slot + side_ramp + 1e-3);
+                let first = (start - corner - slot).abs() < 2e-4;
+                let second = (start - corner - 2.0 * slot - side_ramp).abs() < 2e-4;
+                assert!(first || second, "{point:?}: pin {index} at {start} ps");
+                assert!(corner + 2.0 * (slot + side_ramp) < next, "{point:?}: ramps past the clock edge at {next} ps");
+                let settled = side_at(&plan, &sequence.side, corner + 2.0 * (slot + side_ramp) + 1e-3);
                 if clock_high.is_some() {
                     assert_eq!(settled, "ENA=0 SE=0");
                 } else {
@@ -1817,7 +1819,10 @@ pub(crate) mod tests {
             }
 
             // in the swap from SE to ENA, ENA rises before SE falls
-            let swap: Vec<&(f64, usize)> = starts.iter().filter(|(start, _)| starts.iter().any(|(other, _)| (other - start).abs() < 2.5 * slot && other != start)).collect();
+            let swap: Vec<&(f64, usize)> = starts
+                .iter()
+                .filter(|(start, _)| starts.iter().any(|(other, _)| (other - start).abs() < side_ramp + 1.5 * slot && other != start))
+                .collect();
             assert_eq!(swap.iter().map(|(_, index)| *index).collect::<Vec<_>>(), [0, 1], "{point:?}: {starts:?}");
         }
     }
@@ -1859,14 +1864,18 @@ pub(crate) mod tests {
             assert_eq!(side_at(&plan, &sequence.side, rises[0]), "SE=0 D=0 SI=0");
             assert!(!next_state.evaluate(&first).unwrap());
 
-            // side ramps between the end of a fall ramp and the next rise
+            // side ramps between the end of a fall ramp and the next rise, one pin at a time
+            let mut all = Vec::new();
             for index in 0..3 {
                 for (start, end) in pwl_ramps(&pwl_corners(&plan.alters[2 + index])) {
                     let fall = falls.iter().rev().find(|&&t| t <= start).unwrap();
                     let next = rises.iter().find(|&&t| t > start).unwrap();
                     assert!(start >= fall + ramp - 1e-6 && end < *next, "{point:?}: ramp {start} to {end} ps");
+                    all.push((start, end));
                 }
             }
+            all.sort_by(|a, b| a.0.total_cmp(&b.0));
+            assert!(all.windows(2).all(|pair| pair[1].0 > pair[0].1), "{point:?}: overlapping side ramps {all:?}");
         }
     }
 
