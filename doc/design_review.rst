@@ -79,7 +79,10 @@ Findings
        within the bound of each other at many points.
      - The fault swaps the stored rise and fall results, delay and slew, and names every ICGx2
        item. The gap is measured on our own tables.
-     - Not built yet: comes with ICGx2 (``unbuilt:fault_icg_swapped_edge``).
+     - The ``[[fault]]`` of ``tests/faults/icg_swapped_edge.patch``, caught by signoff's faults
+       check (3 of 3 faults, ``signoff run`` at commit 56717f8, 2026-12-22). The gap between our
+       own rise and fall tables runs from 0.004 to 7.74 times the bound over the seven corners
+       (Planted faults, in ``doc/``). Closed.
    * - DR-8
      - medium
      - ``option method=gear`` sent before ``reset`` is undone by it, so the gear rung repeats the
@@ -101,14 +104,18 @@ Findings
      - Every deck and signoff's ``[spice]`` set ``.option klu``, and each cell is timed at its grid
        corners before its budget is set.
      - ``klu_and_sparse_agree`` in ``tests/spice.rs``; CI prints the CPU time of every step.
-       SDFHx2's own timing comes with that cell.
+       SDFHx2 was timed at the four grid corners of its fit set at tt and ss with and without
+       ``abstol=1e-10``, and runs with it (Solver settings, in ``doc/``).
    * - DR-10
      - high
      - SDFHx2 at tt, 320 ps and 46.08 fF fails with a timestep too small under every option set
        tried. A moved stop time cannot help a failure in the middle of a run.
      - SDFHx2's deck settings are found by measurement at every corner before it joins the
        release. The second rung of the ladder is a smaller maximum step.
-     - Not built yet: SDFHx2 stands on the pending list at every corner.
+     - ``make`` at commit 56717f8 ran SDFHx2's whole fit set at every corner, with
+       ``abstol=1e-10`` and the side ramps of DR-30, every job at rung 0 but ff at rung 1, and
+       playback passed at every corner. Signoff's own runs of SDFHx2 at tt_m40c do not finish
+       (pending row ``aleff:arcs:SDFHx2_ASAP7_75t_R/tt_m40c/run``).
    * - DR-11
      - high
      - A budget set in wall time on 8 cores becomes about 100 minutes on 2 cores.
@@ -251,8 +258,10 @@ Findings
        rise. No change in a low phase disables the gate, so the latch does not move inside a
        measured fall, where the review saw a disabling change slow a heavy fall by 0.755 ps.
      - ``sweep::tests::clock_gate_states_and_their_windows`` (first state enabled, every change
-       in a low phase to an enabled state). In ``make`` at commit HEAD_RUN the three enabled
-       rises of ICGx2 agree within ENABLED_SPREAD ps over every point and corner.
+       in a low phase to an enabled state). In ``make`` at commit 56717f8
+       (2026-12-22) the three enabled rises of ICGx2 agree within 0.205 ps over every point and
+       corner, the largest at tt_0p60v, 5 ps and 23.04 fF with a 4.1 ps maximum step, and within
+       0.01 ps at that point at tt.
    * - DR-27
      - medium
      - The fifth review: SDFHx2's side pins set S/2 before the rising clock slowed the store-1
@@ -262,8 +271,9 @@ Findings
        at least k (80 + 30 C) ps less the side ramp before the rise. The review assumed a
        corner factor k of 1.47 at ss where our settle estimate uses 2.85, so our own margins at
        ss are about twice the review's.
-     - ``sweep::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit HEAD_RUN the
-       four states of one stored value agree within SDFH_SPREAD ps.
+     - ``sweep::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit 56717f8 the
+       four states of one stored value agree within 0.185 ps over every point and corner (QN
+       fall at tt_0p60v, 5 ps, 1.44 fF).
    * - DR-28
      - high
      - The fifth review: the disabled state holding 1 is the slowest ICGx2 fall only up to 80 ps
@@ -274,7 +284,10 @@ Findings
        simulates the slowest state that a table without ``when`` allows. The state is recorded
        with every measured edge.
      - ``sweep::tests::slowest_of_three_and_four_states_in_every_order`` (the slew goes with the
-       slowest delay's state); signoff's arcs items of ICGx2 at every corner, SIGNOFF_ICG.
+       slowest delay's state); signoff's arcs items of ICGx2 at every corner, which pass in
+       ``signoff run`` at commit 56717f8. In that ``make`` the held 1 was the slowest fall at 91
+       of the 112 fit points, and the enabled states fell later by up to 2.83 ps (tt_125c,
+       320 ps, 92.16 fF).
    * - DR-29
      - low
      - The fifth review: at 320 ps the drop of ENA and SE while CLK is high came while CLK was
@@ -294,8 +307,14 @@ Findings
      - A side ramp lasts ten maximum steps or 25 ps, whichever is longer, plus 0.3 steps, and
        starts 0.3 steps after the clock corner or window end before it. The cell also runs with
        ``abstol=1e-10``, measured in Solver settings.
-     - ``sweep::tests::flop_states_alternate_the_stored_value``; ``make`` and ``aleff playback``
-       at commit HEAD_RUN, SDFH_RUNGS.
+     - ``sweep::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit 56717f8
+       every SDFHx2 job ran at rung 0 but ff, where 320 ps and 92.16 fF stopped inside the SE
+       ramp and the sweep passed at rung 1. In its playback SDFHx2 climbed to rung 1 at ff,
+       tt_0p60v and tt_125c, and ICGx2 at tt_125c. The pins of one change now ramp one after
+       the other, because SDFHx2 at ff (56.6 ps, 65.2 fF) stopped 3.5 ps after D and SI ended
+       their ramps together and passed with SI 1.5 ps later, and at tt_m40c (20 ps, 92.16 fF)
+       stopped 7.6 ps after they ended 1.5 ps apart. Signoff's own runs of SDFHx2 at tt_m40c
+       stop on the same node, which stands as a tool row on the pending list.
 
 Second review
 -------------

@@ -10,7 +10,8 @@ SDFHx2
 SDFHx2 was timed at the four grid corners of its fit set (5 and 320 ps by 1.44 and 92.16 fF) at
 tt and ss through ``aleff worker``, beside DFFHQNx3 at the same points. Each SDFHx2 point is one run
 of its side-state sequence, nine clock cycles with eight measured edges, where DFFHQNx3 measures
-two edges in three cycles.
+two edges in three cycles. ``make`` then ran all sixteen fit points at every corner with the
+setting, and the table of results in the README gives the CPU time per point.
 
 .. list-table:: CPU seconds for the four points, one worker
    :header-rows: 1
@@ -21,17 +22,17 @@ two edges in three cycles.
      - SDFHx2, klu abstol=1e-10
    * - tt
      - 3.6
-     - 97.8
-     - 22.8
+     - 52.5
+     - 15.3
    * - ss
      - 8.1
-     - 227.3
-     - 51.9
+     - 199.8
+     - 31.9
 
-With klu alone SDFHx2 took about 2 ms of CPU for each accepted time point against 0.4 ms for
-DFFHQNx3, and ``abstol=1e-10`` (the default is 1e-12 A) cut the CPU time by 4.3 times while the
-time points fell by only 13 to 20 %. No point failed with either setting, and every job ran at
-rung 0. The setting moved the measured values as follows.
+With klu alone SDFHx2 needed about four times the CPU time of DFFHQNx3 for each accepted time
+point, and ``abstol=1e-10`` (the default is 1e-12 A) cut its CPU time by 3.4 times at tt and
+6.3 times at ss while the time points fell by 12 and 20 %. No point failed with either setting,
+and every job ran at rung 0. The setting moved the measured values as follows.
 
 .. list-table:: Largest change from abstol=1e-10, over the four points and every edge and side state
    :header-rows: 1
@@ -43,11 +44,11 @@ rung 0. The setting moved the measured values as follows.
    * - SDFHx2
      - tt
      - 0.017 ps (6.0e-5)
-     - 0.081 ps (2.1e-3)
+     - 0.081 ps (8.8e-4)
    * - SDFHx2
      - ss
-     - 0.058 ps (1.4e-4)
-     - 0.113 ps (2.2e-3)
+     - 0.030 ps (8.9e-5)
+     - 0.113 ps (2.3e-3)
    * - DFFHQNx1
      - tt
      - 0.010 ps (3.5e-5)
@@ -57,10 +58,11 @@ rung 0. The setting moved the measured values as follows.
      - 0.011 ps (2.5e-5)
      - 0.074 ps (1.5e-4)
 
-The relative figures are in parentheses. The largest SDFHx2 change is 6 % of the 2 ps bound, at
-ss, 5 ps and 92.16 fF on the QN fall slew of 492 ps. DFFHQNx1 ran in the same CPU time with either
-setting and keeps klu alone. These runs were made on 2026-12-22 by the worker of commit 9df2e97, on
-the decks that ``make`` wrote there.
+The relative figures are in parentheses. The largest SDFHx2 change is 6 % of the 2 ps bound, on a
+QN slew of about 490 ps at ss and 92.16 fF. DFFHQNx1 ran in the same CPU time with either setting
+and keeps klu alone. The SDFHx2 runs were made on 2026-12-22 by the worker of commit 56717f8
+on the decks of its ``make``, the DFFHQNx1 and DFFHQNx3 runs by the worker of commit 9df2e97 on
+decks that have not changed since.
 
 An earlier setting of the side ramps (25 ps at any step, commit 14c94ae) stopped SDFHx2 at tt, 5 ps and 92.16 fF
 with a timestep too small in the middle of a side-pin ramp under klu and under

@@ -39,7 +39,7 @@ Every measured edge follows a full clock cycle that writes the opposite value, a
 
 ICGx2 and SDFHx2 are driven through a sequence of clock cycles, each of which sets the side pins (ENA and SE, or SE, D and SI) to one state with PWL sources (`decks/sequence.sp`). The clock is high and low for one settle time each, and side pins move as soon as the clock ramp before them has ended, which leaves the rest of the phase for the cell to settle. The clock gate's first cycle is enabled and not measured, so its latch holds 1 from power-up. Then each enabled state (ENA, SE) = (0, 1), (1, 0) and (1, 1) gives one GCLK rise and one fall, and a last cycle, enabled at its rise, drops ENA and SE once the rising clock ramp has ended, so its fall is measured with the latch holding 1 while disabled (Design review, DR-24 and DR-26). No change in a low phase disables the gate, so the latch never moves inside a measured fall. The scan flip-flop's first edge stores 0, then the four states of (SE, D, SI) that store 1 and the four that store 0 alternate, so every measured QN edge follows a cycle that wrote the opposite value. A side ramp lasts ten maximum steps or 25 ps, whichever is longer, plus 0.3 steps, and starts 0.3 steps after the clock corner before it, because SDFHx2 stopped with a timestep too small in the middle of 25 ps side ramps at the 5 ps step (DR-30). The states come from the cell file: `next_state` of the ff group for SDFHx2, and for ICGx2 the latch's `data_in`, whose true states enable the gate.
 
-A cell file can add solver settings to every deck of the cell. SDFHx2 runs with `abstol=1e-10`, which made its runs 4.3 times faster at tt and ss and moved no delay by more than 0.058 ps or slew by more than 0.113 ps (Solver settings, in `doc/`).
+A cell file can add solver settings to every deck of the cell. SDFHx2 runs with `abstol=1e-10`, which made its runs 3.4 times faster at tt and 6.3 times at ss and moved no delay by more than 0.030 ps or slew by more than 0.113 ps (Solver settings, in `doc/`).
 
 The capacitance of an input pin is the charge its source delivers over one transition divided by vdd. The pin is ramped with a 20 ps slew while the other inputs are held low, and each output carries 1 fF. The cell's first stage is still switching when the ramp ends and the pin goes on drawing charge, so the integral starts with the ramp and ends where the source's current has settled. That is the first time after the ramp's end from which the current's magnitude stays at or below 1 % of its peak in the window until the window's hard end. Each window's hard end is one settle time after its ramp starts, so the rising window ends where the falling ramp starts and the falling one just before the run stops. A current still above 1 % at the hard end fails the point, and so does one that settles only in the last quarter of the window. On INVx1 A, DFFHQNx1 CLK and D and DHLx2 CLK at tt, 0.2 % of the peak in place of 1 % moves the capacitance by at most 0.48 % (DFFHQNx1 D falling). The ramp alone gave 12 to 18 % less on INVx1 A and the clock pins.
 
@@ -49,7 +49,7 @@ A whole sweep run again at a smaller step can break a point that passed below it
 
 Two placements that fail at rungs 2 and 3 without a retry pass on their first retry. These are DFFHQNx3 at tt_0p60v, 56.396 ps and 65.2 fF, whose data edge at 5016.37 ps lies on the 1.25 ps lattice, and DHLx2 at ss, 56.6 ps and 5.75 fF, whose third clock opening at 3369.5 ps lies on the 0.66 ps lattice (`retry_clears_a_flop_breakpoint_failure` and `retry_clears_a_latch_breakpoint_failure` in `tests/spice.rs`). On DFFHQNx3 at 56.6 ps and 65.2 fF, which passes at rung 2 on its first run, the three moves changed delays and slews by at most 4.7e-8 relative (`retry_move_keeps_the_measured_values` in `tests/retry_move.rs`). `aleff characterise`, `aleff fit` and `aleff playback` over all seven corners at commit 80a48bf (2026-12-22) retried no point. Every arc of the fit set ran at rung 0, and playback climbed on the same five jobs as the CI run above, four of them to rung 2, where no point failed at a breakpoint. Below rung 2 a breakpoint failure still climbs. Rung 1 makes the same kind of move at the same step, and the only breakpoint failure below rung 2 in that run (DHLx2 clock to Q at ss, 20769 ps) cost 6 runs beyond the job's 9 points, where a retry that passed would have cost 1.
 
-A run is halted once it has accepted twice as many time points as its stop time over its maximum step. Over every point of the three cells at all seven corners the largest count was 1.07 times that figure (`make` and `aleff playback` at commit 201a1be, 2026-12-22), so a point that stalls is stopped within about twice its normal length. That ratio has not been measured again on the three new cells or at the 5 ps step cap.
+A run is halted once it has accepted twice as many time points as its stop time over its maximum step. Every command that runs jobs prints the largest ratio of accepted time points to that figure over its points, served ones included, and the point that gave it. In `make` at commit 56717f8 (2026-12-22), over every cell at every corner, it was 1.102 (ICGx2 at tt_0p80v, 80 ps, 23.04 fF), and in its playback 1.097 (ICGx2 at ff, 56.6 ps, 16.3 fF), so a point that stalls is stopped within about twice its normal length.
 
 The parent reads and checks every corner's kit inputs (model cards, cell netlists, Liberty headers) before it writes anything under `build/`, so a missing kit file leaves the build folder as it was. While jobs run it prints a progress line of jobs done, with the slowest running job's point and ngspice's percentage of its analysis, when a job ends and at most every 10 s otherwise. Before each point a worker records the point in `point.json` in its run folder, so that a worker that dies, even by a signal, fails its job with the cell, corner, point and the last line ngspice printed.
 
