@@ -189,6 +189,33 @@ pub(crate) fn stimulus(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<St
     }
 }
 
+/// The side states of an arc where `function` is true and where it is false, each in binary
+/// order. Fails when the function reads a pin outside the side list or never takes one value.
+fn side_states(
+    spec: &CellSpec,
+    arc: &crate::cell::ArcSpec,
+    what: &str,
+    function: &str,
+) -> Result<(Vec<Vec<bool>>, Vec<Vec<bool>>)> {
+    let expr = logic::parse(function).with_context(|| format!("{} {what}", spec.name))?;
+    if let Some(name) = expr.names().into_iter().find(|name| !arc.side.contains(name)) {
+        bail!("{}: {what} \"{function}\" reads {name}, which is not a side pin of arc {}", spec.name, arc.id());
+    }
+    let (mut high, mut low) = (Vec::new(), Vec::new());
+    for levels in logic::assignments(&arc.side) {
+        let named: Vec<(&str, bool)> = arc.side.iter().map(String::as_str).zip(levels.iter().copied()).collect();
+        if expr.evaluate(&named)? {
+            high.push(levels);
+        } else {
+            low.push(levels);
+        }
+    }
+    if high.is_empty() || low.is_empty() {
+        bail!("{}: {what} \"{function}\" is never {}", spec.name, u8::from(high.is_empty()));
+    }
+    Ok((high, low))
+}
+
 /// Every side state of a flip-flop, grouped by the value it stores. Edge 0 stores a zero and is
 /// not measured, then states that store a one and a zero alternate, so each measured edge follows
 /// a cycle that wrote the opposite value.
@@ -201,22 +228,7 @@ fn flop_states(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> 
         bail!("{}: flop_states arc {} is measured at the rising clock edge, so its timing_type is rising_edge", spec.name, arc.id());
     }
     let inverting = output_inverts(spec, &arc.output, &ff.iq, &ff.iqn)?;
-    let next_state = logic::parse(&ff.next_state).with_context(|| format!("{} next_state", spec.name))?;
-    if let Some(name) = next_state.names().into_iter().find(|name| !arc.side.contains(name)) {
-        bail!("{}: next_state \"{}\" reads {name}, which is not a side pin of arc {}", spec.name, ff.next_state, arc.id());
-    }
-    let (mut ones, mut zeros) = (Vec::new(), Vec::new());
-    for levels in logic::assignments(&arc.side) {
-        let named: Vec<(&str, bool)> = arc.side.iter().map(String::as_str).zip(levels.iter().copied()).collect();
-        if next_state.evaluate(&named)? {
-            ones.push(levels);
-        } else {
-            zeros.push(levels);
-        }
-    }
-    if ones.is_empty() || zeros.is_empty() {
-        bail!("{}: next_state \"{}\" never stores a {}", spec.name, ff.next_state, u8::from(ones.is_empty()));
-    }
+    let (ones, zeros) = side_states(spec, arc, "next_state", &ff.next_state)?;
     let (one, zero) = if inverting { (Edge::Fall, Edge::Rise) } else { (Edge::Rise, Edge::Fall) };
     let measured = |levels: &[bool], output_edge| {
         Some(Measured { output_edge, side: logic::label(&arc.side, levels) })
@@ -255,22 +267,7 @@ fn clock_gate(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
             bail!("{}: clock_gate arc {} must list {enable} among its side pins", spec.name, arc.id());
         }
     }
-    let data_in = logic::parse(&latch.data_in).with_context(|| format!("{} data_in", spec.name))?;
-    if let Some(name) = data_in.names().into_iter().find(|name| !arc.side.contains(name)) {
-        bail!("{}: data_in \"{}\" reads {name}, which is not a side pin of arc {}", spec.name, latch.data_in, arc.id());
-    }
-    let (mut enabled, mut disabled) = (Vec::new(), Vec::new());
-    for levels in logic::assignments(&arc.side) {
-        let named: Vec<(&str, bool)> = arc.side.iter().map(String::as_str).zip(levels.iter().copied()).collect();
-        if data_in.evaluate(&named)? {
-            enabled.push(levels);
-        } else {
-            disabled.push(levels);
-        }
-    }
-    if enabled.is_empty() || disabled.is_empty() {
-        bail!("{}: data_in \"{}\" is never {}", spec.name, latch.data_in, u8::from(enabled.is_empty()));
-    }
+    let (enabled, disabled) = side_states(spec, arc, "data_in", &latch.data_in)?;
     let measured = |levels: &[bool], output_edge| Some(Measured { output_edge, side: logic::label(&arc.side, levels) });
     let warm_up = enabled.last().expect("checked above").clone();
     let mut cycles = vec![Cycle { before_rise: warm_up, while_high: None, rise: None, fall: None }];
@@ -610,10 +607,10 @@ mod tests {
         fails(&scan, &arc, "reads SI, which is not a side pin");
         let mut never = scan.clone();
         never.ff.as_mut().unwrap().next_state = "SE & !SE".into();
-        fails(&never, &never.arcs[0], "never stores a 1");
+        fails(&never, &never.arcs[0], "is never 1");
         let mut always = scan.clone();
         always.ff.as_mut().unwrap().next_state = "SE | !SE".into();
-        fails(&always, &always.arcs[0], "never stores a 0");
+        fails(&always, &always.arcs[0], "is never 0");
         let mut falling = scan.arcs[0].clone();
         falling.timing_type = Some("falling_edge".into());
         fails(&scan, &falling, "timing_type is rising_edge");
