@@ -143,13 +143,17 @@ impl Pending {
     }
 
     /// Rows that hold an accuracy gate, which never waits on the list: signoff's reference
-    /// medians and arc items, and our own playback and timed path.
+    /// medians and arc items, and our own playback and timed path. A signoff item whose own runs
+    /// cannot finish stands as a row whose reason starts with `tool:`, which holds no measured
+    /// miss and so is no accuracy row. Our own checks have no such rows.
     pub fn accuracy_rows(&self) -> Vec<&(String, String)> {
         self.rows
             .iter()
-            .filter(|(key, _)| {
+            .filter(|(key, reason)| {
                 let parts: Vec<&str> = key.split(':').collect();
-                let signoff_gate = parts.len() >= 2 && (parts[1] == "reference" || parts[1] == "arcs");
+                let signoff_gate = parts.len() >= 2
+                    && (parts[1] == "reference" || parts[1] == "arcs")
+                    && !reason.starts_with("tool:");
                 let own_gate = ["playback", "path"].contains(&parts[0])
                     || (parts[0] == "own" && parts.len() >= 2 && ["playback", "path"].contains(&parts[1]));
                 signoff_gate || own_gate
@@ -236,6 +240,20 @@ mod tests {
         .unwrap();
         let keys: Vec<&str> = pending.accuracy_rows().iter().map(|(key, _)| key.as_str()).collect();
         assert_eq!(keys, vec!["aleff:reference:tt", "aleff:arcs:DFFHQNx1_ASAP7_75t_R/tt", "own:playback", "path"]);
+    }
+
+    #[test]
+    fn tool_rows_of_signoff_items_are_no_accuracy_rows() {
+        let pending = Pending::parse(
+            "aleff:arcs:SDFHx2_ASAP7_75t_R/tt_m40c/run  tool: signoff's own runs stop\n\
+             aleff:arcs:SDFHx2_ASAP7_75t_R/tt/delay/CLK-QN/rise  missed by 1.2 of the bound; tool: no\n\
+             aleff:reference:tt  tool: the median could not be read\n\
+             own:playback  tool: not ours to wave through\n\
+             playback  tool: nor this\n",
+        )
+        .unwrap();
+        let keys: Vec<&str> = pending.accuracy_rows().iter().map(|(key, _)| key.as_str()).collect();
+        assert_eq!(keys, vec!["aleff:arcs:SDFHx2_ASAP7_75t_R/tt/delay/CLK-QN/rise", "own:playback", "playback"]);
     }
 
     #[test]

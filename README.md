@@ -27,7 +27,7 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | Rust (cargo, through `/root/.rustup`) | the build; crates from crates.io as locked in `Cargo.lock` |
 | Debian `time` and `pkg-config` | per-step CPU time and the libngspice link; `.ci/run` installs them |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/aleff.toml` is signed off. `SIGNOFF OPEN` means that everything which failed stands on `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/aleff.toml` is signed off. `SIGNOFF OPEN` means that everything which failed stands on `signoff/pending`, which CI prints. No release is cut while that list holds a row. `aleff pending` fails when a row of signoff's arcs or reference check, or of our own playback, stands on the list, unless it is a signoff item whose own runs cannot finish, whose reason starts with `tool:`.
 
 Every package named for the project is served by the registries here, so no substitute was needed.
 
@@ -81,25 +81,28 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 ## Results
 
-All figures in this section come from the CI run on a clean clone at commit a206d56 (2026-12-22): `make`, `aleff playback` and `signoff run`. Every arc of `make` ran at rung 0. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) at the nine unseen points, given for delay and output slew.
+All figures in this section come from the CI run on a clean clone at commit 4fda305 (2026-12-22): `make`, `aleff playback` and `signoff run`. Every arc of `make` ran at rung 0 but SDFHx2 at ff, whose point at 320 ps and 92.16 fF stopped inside an SE ramp and which passed at rung 1. No point needed a retry within its rung. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) at the nine unseen points, given for delay and output slew.
 
 | Corner | tt | ff | ss | tt_0p60v | tt_0p80v | tt_m40c | tt_125c |
 |---|---|---|---|---|---|---|---|
-| tau (ps) | 2.0244 | 1.6205 | 2.8078 | 2.3470 | 1.8934 | 1.8591 | 2.2269 |
+| tau (ps) | 2.2569 | 1.7112 | 3.3370 | 2.7667 | 2.0376 | 2.0654 | 2.4801 |
 
-The flip-flops and latches give g and p of each output edge's delay, then the worst unseen errors. DFFHQNx3 and DHLx2 have small g, because their stronger output stages sit behind a clock pin of about the same capacitance as the x1 cells' (0.38 to 0.40 fF at tt), so each unit of h costs them less delay.
+Pin capacitance now runs over the whole transition, which raised the clock pins by 14 to 22 % at tt (below), so tau and every g moved against the CI run at commit a206d56. The worst unseen errors of the six cells built then did not move at all. The fitted model sees Cin only through g·C/Cin, with tau as a common factor, so a new scale on h or tau goes into g and p and leaves every prediction as it was.
+
+The flip-flops, latches and clock gate give g and p of each output edge's delay, then the worst unseen errors. DFFHQNx3, DHLx2 and SDFHx2 have small g, because their stronger output stages sit behind a clock pin of about the same capacitance as the x1 cells' (0.46 to 0.47 fF at tt), so each unit of h costs them less delay. ICGx2's clock pin is 1.62 fF, since it drives both the latch and the gating stage.
+
 
 DFFHQNx1, g and p:
 
 | Corner | CLK to QN rise | CLK to QN fall |
 |---|---|---|
-| tt | 0.6842, 17.777 | 0.5007, 16.514 |
-| ff | 0.6458, 15.297 | 0.5199, 13.925 |
-| ss | 0.7172, 20.045 | 0.4670, 19.265 |
-| tt_0p60v | 0.6973, 21.406 | 0.4743, 20.327 |
-| tt_0p80v | 0.6818, 15.621 | 0.5287, 14.231 |
-| tt_m40c | 0.6726, 18.487 | 0.5264, 16.920 |
-| tt_125c | 0.6918, 16.668 | 0.4799, 15.789 |
+| tt | 0.7198, 15.946 | 0.5267, 14.813 |
+| ff | 0.6700, 14.487 | 0.5394, 13.187 |
+| ss | 0.7631, 16.865 | 0.4969, 16.210 |
+| tt_0p60v | 0.7413, 18.159 | 0.5043, 17.243 |
+| tt_0p80v | 0.7125, 14.516 | 0.5525, 13.223 |
+| tt_m40c | 0.7066, 16.640 | 0.5530, 15.230 |
+| tt_125c | 0.7287, 14.966 | 0.5055, 14.176 |
 
 DFFHQNx1, worst unseen delay / slew:
 
@@ -117,13 +120,13 @@ DFFHQNx3, g and p:
 
 | Corner | CLK to QN rise | CLK to QN fall |
 |---|---|---|
-| tt | 0.1816, 23.326 | 0.1236, 26.065 |
-| ff | 0.1745, 20.892 | 0.1349, 21.889 |
-| ss | 0.1913, 25.313 | 0.1120, 30.542 |
-| tt_0p60v | 0.1824, 27.872 | 0.1092, 32.509 |
-| tt_0p80v | 0.1900, 20.915 | 0.1403, 22.154 |
-| tt_m40c | 0.1782, 24.666 | 0.1307, 26.775 |
-| tt_125c | 0.1909, 21.865 | 0.1252, 25.090 |
+| tt | 0.1911, 20.923 | 0.1300, 23.380 |
+| ff | 0.1810, 19.785 | 0.1399, 20.729 |
+| ss | 0.2036, 21.299 | 0.1192, 25.698 |
+| tt_0p60v | 0.1940, 23.644 | 0.1161, 27.577 |
+| tt_0p80v | 0.1986, 19.434 | 0.1467, 20.586 |
+| tt_m40c | 0.1873, 22.202 | 0.1374, 24.100 |
+| tt_125c | 0.2012, 19.632 | 0.1319, 22.527 |
 
 DFFHQNx3, worst unseen delay / slew:
 
@@ -141,13 +144,13 @@ DHLx2, g and p:
 
 | Corner | CLK to Q rise | CLK to Q fall | D to Q rise | D to Q fall |
 |---|---|---|---|---|
-| tt | 0.3723, 14.732 | 0.2946, 14.100 | 0.4203, 7.970 | 0.3089, 10.201 |
-| ff | 0.3540, 12.774 | 0.3012, 11.961 | 0.3864, 6.848 | 0.3086, 8.318 |
-| ss | 0.3860, 16.750 | 0.2804, 16.429 | 0.4597, 9.138 | 0.3115, 12.363 |
-| tt_0p60v | 0.3794, 17.560 | 0.2858, 17.100 | 0.4487, 9.689 | 0.3122, 12.854 |
-| tt_0p80v | 0.3686, 13.078 | 0.3028, 12.301 | 0.4044, 7.010 | 0.3117, 8.684 |
-| tt_m40c | 0.3668, 15.090 | 0.3068, 14.372 | 0.4117, 8.164 | 0.3184, 10.216 |
-| tt_125c | 0.3744, 14.064 | 0.2830, 13.580 | 0.4258, 7.752 | 0.3034, 10.203 |
+| tt | 0.3902, 13.214 | 0.3087, 12.648 | 0.3795, 7.149 | 0.2789, 9.150 |
+| ff | 0.3672, 12.097 | 0.3124, 11.327 | 0.3681, 6.486 | 0.2940, 7.877 |
+| ss | 0.4104, 14.093 | 0.2981, 13.823 | 0.3911, 7.689 | 0.2643, 10.402 |
+| tt_0p60v | 0.4027, 14.897 | 0.3034, 14.506 | 0.3834, 8.219 | 0.2669, 10.904 |
+| tt_0p80v | 0.3842, 12.152 | 0.3156, 11.430 | 0.3781, 6.514 | 0.2914, 8.070 |
+| tt_m40c | 0.3835, 13.582 | 0.3208, 12.936 | 0.3727, 7.348 | 0.2883, 9.195 |
+| tt_125c | 0.3933, 12.628 | 0.2972, 12.193 | 0.3866, 6.960 | 0.2744, 9.161 |
 
 DHLx2, worst unseen delay / slew:
 
@@ -165,13 +168,13 @@ DLLx1, g and p:
 
 | Corner | CLK to Q rise | CLK to Q fall | D to Q rise | D to Q fall |
 |---|---|---|---|---|
-| tt | 0.7502, 9.325 | 0.6131, 16.399 | 0.9338, 6.429 | 0.7335, 8.194 |
-| ff | 0.7204, 7.849 | 0.6281, 13.755 | 0.8658, 5.521 | 0.7339, 6.737 |
-| ss | 0.7795, 11.238 | 0.5868, 19.492 | 1.0176, 7.544 | 0.7345, 10.049 |
-| tt_0p60v | 0.7610, 11.597 | 0.5930, 19.955 | 0.9866, 7.847 | 0.7369, 10.269 |
-| tt_0p80v | 0.7466, 8.263 | 0.6302, 14.374 | 0.9048, 5.721 | 0.7413, 7.084 |
-| tt_m40c | 0.7407, 9.393 | 0.6362, 16.526 | 0.9108, 6.477 | 0.7553, 8.111 |
-| tt_125c | 0.7580, 9.157 | 0.5926, 16.051 | 0.9520, 6.377 | 0.7149, 8.320 |
+| tt | 0.7953, 8.364 | 0.6500, 14.710 | 0.9086, 5.767 | 0.7291, 7.350 |
+| ff | 0.7519, 7.433 | 0.6555, 13.026 | 0.8725, 5.228 | 0.7535, 6.380 |
+| ss | 0.8370, 9.455 | 0.6301, 16.401 | 0.9501, 6.348 | 0.7004, 8.455 |
+| tt_0p60v | 0.8192, 9.838 | 0.6383, 16.928 | 0.9189, 6.657 | 0.7016, 8.711 |
+| tt_0p80v | 0.7841, 7.678 | 0.6618, 13.357 | 0.9021, 5.316 | 0.7528, 6.582 |
+| tt_m40c | 0.7832, 8.454 | 0.6727, 14.875 | 0.8826, 5.830 | 0.7478, 7.301 |
+| tt_125c | 0.8038, 8.222 | 0.6283, 14.412 | 0.9359, 5.725 | 0.7172, 7.471 |
 
 DLLx1, worst unseen delay / slew:
 
@@ -185,17 +188,65 @@ DLLx1, worst unseen delay / slew:
 | tt_m40c | 0.340 / 0.125 | 0.317 / 0.100 | 0.411 / 0.298 | 0.396 / 0.323 |
 | tt_125c | 0.241 / 0.140 | 0.200 / 0.135 | 0.303 / 0.345 | 0.384 / 0.469 |
 
+ICGx2, g and p:
+
+| Corner | CLK to GCLK rise | CLK to GCLK fall |
+|---|---|---|
+| tt | 1.4148, 2.538 | 1.1928, 2.446 |
+| ff | 1.3088, 2.373 | 1.1801, 2.146 |
+| ss | 1.5053, 2.965 | 1.1764, 3.249 |
+| tt_0p60v | 1.4856, 2.929 | 1.1875, 3.032 |
+| tt_0p80v | 1.3721, 2.535 | 1.2001, 2.547 |
+| tt_m40c | 1.4070, 2.461 | 1.2279, 2.251 |
+| tt_125c | 1.4259, 2.634 | 1.1611, 2.721 |
+
+ICGx2, worst unseen delay / slew:
+
+| Corner | CLK to GCLK rise | CLK to GCLK fall |
+|---|---|---|
+| tt | 0.303 / 0.308 | 0.330 / 0.303 |
+| ff | 0.218 / 0.415 | 0.224 / 0.328 |
+| ss | 0.288 / 0.273 | 0.452 / 0.213 |
+| tt_0p60v | 0.323 / 0.260 | 0.525 / 0.727 |
+| tt_0p80v | 0.257 / 0.343 | 0.254 / 0.341 |
+| tt_m40c | 0.293 / 0.305 | 0.358 / 0.338 |
+| tt_125c | 0.322 / 0.315 | 0.354 / 0.299 |
+
+SDFHx2, g and p:
+
+| Corner | CLK to QN rise | CLK to QN fall |
+|---|---|---|
+| tt | 0.3304, 18.747 | 0.2382, 19.610 |
+| ff | 0.3076, 17.289 | 0.2454, 17.241 |
+| ss | 0.3506, 19.446 | 0.2234, 21.475 |
+| tt_0p60v | 0.3403, 21.349 | 0.2270, 23.172 |
+| tt_0p80v | 0.3301, 17.122 | 0.2528, 17.185 |
+| tt_m40c | 0.3249, 19.769 | 0.2518, 20.278 |
+| tt_125c | 0.3360, 17.451 | 0.2297, 18.616 |
+
+SDFHx2, worst unseen delay / slew:
+
+| Corner | CLK to QN rise | CLK to QN fall |
+|---|---|---|
+| tt | 0.260 / 0.328 | 0.284 / 0.354 |
+| ff | 0.214 / 0.210 | 0.254 / 0.208 |
+| ss | 0.316 / 0.484 | 0.275 / 0.571 |
+| tt_0p60v | 0.322 / 0.418 | 0.287 / 0.566 |
+| tt_0p80v | 0.196 / 0.295 | 0.248 / 0.243 |
+| tt_m40c | 0.274 / 0.304 | 0.269 / 0.312 |
+| tt_125c | 0.211 / 0.353 | 0.271 / 0.379 |
+
 The inverters give g and p of each edge's step line, then the worst unseen delay and slew error.
 
 | Corner | INVx1 rise g, p | delay / slew | INVx1 fall g, p | delay / slew | INVx4 rise g, p | delay / slew | INVx4 fall g, p | delay / slew |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.9321, 0.8093 | 0.249 / 0.222 | 0.7950, 0.6771 | 0.284 / 0.105 | 0.9258, 0.4716 | 0.301 / 0.190 | 0.7620, 0.3884 | 0.289 / 0.095 |
-| ff | 0.9094, 0.6484 | 0.250 / 0.080 | 0.8347, 0.5800 | 0.242 / 0.083 | 0.9173, 0.4183 | 0.195 / 0.033 | 0.8008, 0.3716 | 0.201 / 0.074 |
-| ss | 1.0093, 1.0447 | 0.242 / 0.423 | 0.7976, 0.8224 | 0.231 / 0.266 | 0.9660, 0.5850 | 0.342 / 0.198 | 0.7542, 0.4409 | 0.339 / 0.237 |
-| tt_0p60v | 0.9548, 0.9668 | 0.417 / 0.416 | 0.7720, 0.7707 | 0.330 / 0.282 | 0.7527, 0.4391 | 0.464 / 0.333 | 0.6297, 0.3517 | 0.360 / 0.289 |
-| tt_0p80v | 0.9586, 0.7645 | 0.190 / 0.096 | 0.8454, 0.6603 | 0.211 / 0.067 | 0.9888, 0.4830 | 0.234 / 0.032 | 0.8315, 0.4143 | 0.235 / 0.110 |
-| tt_m40c | 0.8788, 0.7495 | 0.326 / 0.317 | 0.7890, 0.6589 | 0.334 / 0.137 | 0.7810, 0.3900 | 0.294 / 0.248 | 0.7020, 0.3509 | 0.286 / 0.111 |
-| tt_125c | 0.9945, 0.8775 | 0.176 / 0.099 | 0.8110, 0.7012 | 0.232 / 0.074 | 1.0543, 0.5486 | 0.290 / 0.130 | 0.8232, 0.4298 | 0.284 / 0.094 |
+| tt | 0.9875, 0.7259 | 0.249 / 0.222 | 0.8139, 0.6074 | 0.284 / 0.105 | 0.8520, 0.4231 | 0.301 / 0.190 | 0.6912, 0.3484 | 0.289 / 0.095 |
+| ff | 0.9400, 0.6140 | 0.250 / 0.080 | 0.8345, 0.5492 | 0.242 / 0.083 | 0.8783, 0.3962 | 0.195 / 0.033 | 0.7647, 0.3519 | 0.201 / 0.074 |
+| ss | 1.0733, 0.8790 | 0.242 / 0.423 | 0.8290, 0.6920 | 0.231 / 0.266 | 0.8909, 0.4923 | 0.342 / 0.198 | 0.6665, 0.3710 | 0.339 / 0.237 |
+| tt_0p60v | 1.0165, 0.8201 | 0.417 / 0.416 | 0.7995, 0.6538 | 0.330 / 0.282 | 0.6930, 0.3725 | 0.464 / 0.333 | 0.5537, 0.2983 | 0.360 / 0.289 |
+| tt_0p80v | 1.0037, 0.7104 | 0.190 / 0.096 | 0.8554, 0.6135 | 0.211 / 0.067 | 0.9309, 0.4489 | 0.234 / 0.032 | 0.7794, 0.3850 | 0.235 / 0.110 |
+| tt_m40c | 0.9297, 0.6746 | 0.326 / 0.317 | 0.8072, 0.5931 | 0.334 / 0.137 | 0.7185, 0.3510 | 0.294 / 0.248 | 0.6384, 0.3159 | 0.286 / 0.111 |
+| tt_125c | 1.0524, 0.7879 | 0.176 / 0.099 | 0.8307, 0.6296 | 0.232 / 0.074 | 0.9733, 0.4926 | 0.290 / 0.130 | 0.7484, 0.3859 | 0.284 / 0.094 |
 
 f1 to f4 of the inverters' delay at tt:
 
@@ -206,9 +257,45 @@ f1 to f4 of the inverters' delay at tt:
 | INVx4 rise | -0.0249 | 1.3020 | -2.0297 | 0.4267 |
 | INVx4 fall | -0.0322 | 1.4550 | -1.9714 | 0.2302 |
 
-Beside the written fit, the same run gives these worst unseen errors over all corners and edges: the shielded form 3.89 to 4.93 (INVx1) and 5.20 to 6.18 (INVx4), and the start of the normalised fit 1.31 to 2.13 and 2.52 to 3.02. Signoff's kit medians are 3.51 % at tt, 2.55 % at ff and 4.84 % at ss, its arcs items pass 518 of 518 and its logic items 42 of 42. The only failing items are the liberty items of ICGx2 and SDFHx2, which are not built yet.
+Beside the written fit, the same run gives these worst unseen errors over all corners and edges: the shielded form 3.89 to 4.93 (INVx1) and 5.20 to 6.18 (INVx4), and the start of the normalised fit 1.31 to 2.13 and 2.52 to 3.02. The worst unseen error over the library is 0.727, ICGx2's CLK to GCLK fall slew at tt_0p60v. Signoff's kit medians are 3.52 % at tt, 2.56 % at ff and 4.97 % at ss. Its liberty items pass 196 of 196, logic 56 of 56 and faults 3 of 3 (double_l_dffhqnx1, cin_in_pf and icg_swapped_edge, the last caught on ICGx2's fall slew at 10 ps and 1.44 fF). Its arcs items pass 667 of 668, and the one left is its own run of SDFHx2 at tt_m40c, which stops with a timestep too small and stands as a `tool:` row on the pending list, with our playback of that corner in its place.
 
-The tau fit itself misses its own 5 and 20 ps rows by 1.33 to 1.72 times the bound in the same run, where the plan expected 0.20 to 0.32. At commit 585ba60, before the 5 ps step cap, it missed by 1.33 to 1.70, with an offset of about 4.4 ps between the two rows. Every arc still passes at every corner, so we keep the plan's calibration.
+The tau fit itself misses its own 5 and 20 ps rows by 1.31 to 1.59 times the bound in the same run, where the plan expected 0.20 to 0.32. At commit 585ba60, before the 5 ps step cap, it missed by 1.33 to 1.70, with an offset of about 4.4 ps between the two rows. Every arc still passes at every corner, so we keep the plan's calibration.
+
+Pin capacitance at tt, before (the input ramp alone, `aleff characterise` at commit 1070355 for the first six cells and at commit 14c94ae for ICGx2 and SDFHx2) and after (the same CI run):
+
+| Cell | Pin | Before rise / fall (fF) | After rise / fall (fF) |
+|---|---|---|---|
+| INVx1 | A | 0.5387 / 0.5204 | 0.6149 / 0.6146 |
+| INVx4 | A | 2.2694 / 2.2367 | 2.2951 / 2.2949 |
+| DFFHQNx1 | CLK | 0.4002 / 0.3893 | 0.4693 / 0.4691 |
+| DFFHQNx1 | D | 0.5131 / 0.5006 | 0.5410 / 0.5397 |
+| DFFHQNx3 | CLK | 0.4000 / 0.3891 | 0.4693 / 0.4691 |
+| DFFHQNx3 | D | 0.5132 / 0.5007 | 0.5412 / 0.5399 |
+| DHLx2 | CLK | 0.3994 / 0.3829 | 0.4666 / 0.4682 |
+| DHLx2 | D | 0.4562 / 0.4245 | 0.4593 / 0.4273 |
+| DLLx1 | CLK | 0.4140 / 0.3978 | 0.4702 / 0.4701 |
+| DLLx1 | D | 0.4964 / 0.4845 | 0.5385 / 0.5369 |
+| ICGx2 | CLK | 1.5956 / 1.5705 | 1.6209 / 1.6311 |
+| ICGx2 | ENA | 0.3786 / 0.3160 | 0.4209 / 0.4202 |
+| ICGx2 | SE | 0.3733 / 0.3585 | 0.4110 / 0.4123 |
+| SDFHx2 | CLK | 0.3873 / 0.3766 | 0.4588 / 0.4587 |
+| SDFHx2 | D | 0.4287 / 0.4556 | 0.4982 / 0.5004 |
+| SDFHx2 | SE | 0.8667 / 0.8517 | 0.9703 / 0.9628 |
+| SDFHx2 | SI | 0.3689 / 0.3649 | 0.3713 / 0.3773 |
+
+CPU time of the CI steps in the same run, against the plan's budget lines:
+
+| Step | CPU minutes | Budget line |
+|---|---|---|
+| cargo build | 2.14 | 8 (build and test) |
+| cargo test | 2.16 | |
+| make | 21.99 | 25 |
+| make again | 0.04 | |
+| aleff playback | 12.79 | 15 |
+| signoff run (faults included) | 7.89 | 10 + 8 |
+| total | 47.0 | 75 |
+
+SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle sequence each (at ff 6.2 s, with the sweep run again at rung 1), and ICGx2 2.1 to 5.1 s. These are the times of their jobs at commit 56717f8, one worker a job on 8 cores, over the 16 fit points of each corner. DFFHQNx3 takes about 1 s.
 
 `make bench` at commit 4a138f5 (2026-12-22): 14484 kB resident at the 10th point and 14644 kB at the 50th (+1.1 %), 0.586 CPU seconds per point. At commit 585ba60 the same bench gave 14504 and 14636 kB and 1.208 CPU seconds per point.
 
