@@ -22,14 +22,19 @@ pub fn tt_card() -> String {
     kit::strip_card(&std::fs::read_to_string(Kit::from_env().unwrap().model_card("tt").unwrap()).unwrap())
 }
 
-/// DFFHQNx1 deck at tt from the kit's netlist, with `card_text` as its card and `solver` in place
-/// of the template's `.option klu`.
-pub fn flop_deck(dir: &Path, card_text: &str, solver: &str) -> PathBuf {
-    let kit = Kit::from_env().unwrap();
+/// The card and DFFHQNx1's kit netlist, written into `dir`.
+fn flop_files(dir: &Path, card_text: &str) -> (PathBuf, PathBuf) {
     let card = dir.join("models.pm");
     std::fs::write(&card, card_text).unwrap();
     let netlist = dir.join("cell.sp");
-    std::fs::write(&netlist, kit.cell_netlist(FLOP).unwrap()).unwrap();
+    std::fs::write(&netlist, Kit::from_env().unwrap().cell_netlist(FLOP).unwrap()).unwrap();
+    (card, netlist)
+}
+
+/// DFFHQNx1 deck at tt from the kit's netlist, with `card_text` as its card and `solver` in place
+/// of the template's `.option klu`.
+pub fn flop_deck(dir: &Path, card_text: &str, solver: &str) -> PathBuf {
+    let (card, netlist) = flop_files(dir, card_text);
     let text = deck::render(
         &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/flop_clk_to_q.sp"),
         context! {
@@ -47,11 +52,7 @@ pub fn flop_deck(dir: &Path, card_text: &str, solver: &str) -> PathBuf {
 /// DFFHQNx1 capacitance deck at tt from the kit's netlist, driving `pin` and holding the other
 /// input low.
 pub fn capacitance_deck(dir: &Path, card_text: &str, pin: &str) -> PathBuf {
-    let kit = Kit::from_env().unwrap();
-    let card = dir.join("models.pm");
-    std::fs::write(&card, card_text).unwrap();
-    let netlist = dir.join("cell.sp");
-    std::fs::write(&netlist, kit.cell_netlist(FLOP).unwrap()).unwrap();
+    let (card, netlist) = flop_files(dir, card_text);
     let text = deck::render(
         &Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/capacitance.sp"),
         context! {
