@@ -731,6 +731,7 @@ fn sequence_plan(
             changes.push((rise_at(k) + ramp + offset, k, true));
         }
     }
+
     // side pins: the first cycle's levels from 0 s, then one ramp a change, pins that rise before
     // pins that fall, each starting one slot after the ramp before it has ended
     let mut levels: Vec<bool> = cycles[0].before_rise.clone();
