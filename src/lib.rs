@@ -10,6 +10,7 @@ pub mod liberty;
 pub mod logic;
 pub mod library;
 pub mod measure;
+pub mod mismatch;
 pub mod ngspice;
 pub mod params;
 pub mod playback;

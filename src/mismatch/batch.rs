@@ -1,0 +1,1 @@
+// Batch decks of the second path, run with ngspice -b and measured by its own .meas.
