@@ -290,6 +290,29 @@ fn clock_gate(spec: &CellSpec, arc: &crate::cell::ArcSpec) -> Result<Sequence> {
     Ok(Sequence { clock, output: out, side: arc.side.clone(), high: 1.0, low: 1.0, cycles })
 }
 
+/// The cell's deck for one arc, with its model card and netlist.
+pub fn arc_deck(
+    project: &Project,
+    corner: &Corner,
+    spec: &CellSpec,
+    arc: &crate::cell::ArcSpec,
+    model_card: &Path,
+    netlist: &Path,
+) -> Result<String> {
+    let nodes = nodes(netlist, &spec.name)?;
+    deck::render(
+        &project.decks_dir().join(&spec.deck),
+        context! {
+            cell => spec.name, corner => corner.name, model_card => model_card,
+            netlist => netlist, temp => corner.temp, vdd => corner.vdd,
+            nodes => nodes.join(" "), output => arc.output.to_lowercase(), related => arc.related,
+            clock => arc.related.to_lowercase(),
+            side => arc.side.iter().map(|pin| pin.to_lowercase()).collect::<Vec<_>>(),
+            options => spec.option_text(),
+        },
+    )
+}
+
 /// Kind of a job, so its result can be filed.
 #[derive(Clone, Debug)]
 pub enum JobKind {
@@ -327,22 +350,14 @@ pub fn corner_jobs(
             point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
             first_rung: 0,
             cache: None,
+            settle_scale: 1.0,
+            mismatch: None,
         };
 
         for arc in &spec.arcs {
             let id = format!("{}-{}", arc.related, arc.output);
             let run_dir = project.run_dir(stage, &corner.name, &format!("{}-{id}", spec.name));
-            let text = deck::render(
-                &project.decks_dir().join(&spec.deck),
-                context! {
-                    cell => spec.name, corner => corner.name, model_card => prepared.model_card,
-                    netlist => netlist, temp => corner.temp, vdd => corner.vdd,
-                    nodes => nodes.join(" "), output => arc.output.to_lowercase(), related => arc.related,
-                    clock => arc.related.to_lowercase(),
-                    side => arc.side.iter().map(|pin| pin.to_lowercase()).collect::<Vec<_>>(),
-                    options => spec.option_text(),
-                },
-            )?;
+            let text = arc_deck(project, corner, spec, arc, &prepared.model_card, netlist)?;
             let deck_path = run_dir.join("deck.sp");
             write_if_changed(&deck_path, &text)?;
             let job = base(&id, deck_path, stimulus(spec, arc)?, points(spec, arc));

@@ -13,6 +13,10 @@ struct Options {
     bench: bool,
     cached_only: bool,
     ngspice_version: bool,
+    samples: Option<usize>,
+    seed: Option<u64>,
+    slew_ps: Option<f64>,
+    load_ff: Option<f64>,
     help: bool,
     positional: Vec<String>,
 }
@@ -41,6 +45,10 @@ fn parse(command: &command::Command, args: &[String]) -> Result<Options> {
         bench: false,
         cached_only: false,
         ngspice_version: false,
+        samples: None,
+        seed: None,
+        slew_ps: None,
+        load_ff: None,
         help: false,
         positional: Vec::new(),
     };
@@ -64,6 +72,16 @@ fn parse(command: &command::Command, args: &[String]) -> Result<Options> {
             "--bench" => options.bench = true,
             "--cached-only" => options.cached_only = true,
             "--ngspice-version" => options.ngspice_version = true,
+            "--samples" => {
+                let text = value("--samples")?;
+                options.samples = Some(text.parse().with_context(|| format!("--samples {text} is not a count"))?);
+            }
+            "--seed" => {
+                let text = value("--seed")?;
+                options.seed = Some(text.parse().with_context(|| format!("--seed {text} is not a whole number from 0 to 2^64 - 1"))?);
+            }
+            "--slew" => options.slew_ps = Some(positive("--slew", &value("--slew")?)?),
+            "--load" => options.load_ff = Some(positive("--load", &value("--load")?)?),
             "--help" | "-h" => options.help = true,
             other if other.len() > 1 && other.starts_with('-') => bail!("{other} is declared but not parsed"),
             other => options.positional.push(other.to_string()),
@@ -75,6 +93,13 @@ fn parse(command: &command::Command, args: &[String]) -> Result<Options> {
         bail!("{} does not take the argument {extra}", command.name);
     }
     Ok(options)
+}
+
+fn positive(name: &str, text: &str) -> Result<f64> {
+    match text.parse::<f64>() {
+        Ok(number) if number.is_finite() && number > 0.0 => Ok(number),
+        _ => bail!("{name} {text} is not a positive number"),
+    }
 }
 
 fn find(name: &str) -> Result<&'static command::Command> {
@@ -140,12 +165,18 @@ mod tests {
         assert_eq!(worker.positional, ["job.json"]);
         assert!(worker.bench && !worker.ngspice_version);
         assert!(parse_as("worker", "job.json --ngspice-version").unwrap().ngspice_version);
+        let mismatch = parse_as("mismatch", "--cell C --corner tt --samples 100 --seed 1 --slew 20 --load 2.88").unwrap();
+        assert_eq!((mismatch.samples, mismatch.seed), (Some(100), Some(1)));
+        assert_eq!((mismatch.slew_ps, mismatch.load_ff), (Some(20.0), Some(2.88)));
     }
 
     #[test]
     fn garbled_options_fail() {
         for line in ["--jobs 0", "--jobs two", "--jobs", "--corner", "--cell", "--frobnicate", "-x"] {
             assert!(parse_as("characterise", line).is_err(), "{line}");
+        }
+        for line in ["--samples -1", "--samples", "--seed 1.5", "--seed -1", "--slew 0", "--load -2", "--load nan", "--slew inf"] {
+            assert!(parse_as("mismatch", line).is_err(), "{line}");
         }
         let error = parse_as("playback", "--corner tt --corner").unwrap_err();
         assert_eq!(format!("{error}"), "--corner needs a value");
@@ -175,7 +206,9 @@ mod tests {
         let error = format!("{}", run(words("playback --cached-only")).unwrap_err());
         assert!(error.starts_with("playback does not take --cached-only (characterise does)\n\nusage: aleff playback"), "{error}");
         let error = format!("{}", parse_as("fit", "--jobs 2").unwrap_err());
-        assert_eq!(error, "fit does not take --jobs (characterise and playback do)");
+        assert_eq!(error, "fit does not take --jobs (characterise, playback and mismatch do)");
+        let error = format!("{}", parse_as("fit", "--seed 1").unwrap_err());
+        assert_eq!(error, "fit does not take --seed (mismatch does)");
     }
 
     #[test]

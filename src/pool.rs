@@ -160,7 +160,13 @@ pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
             }
             say(&line);
         };
-        let result = sweep::run_job(&session, &job, on_start, on_point);
+        let result = match &job.mismatch {
+            Some(samples) => crate::mismatch::run_samples(&session, &job, samples, |index, sample| {
+                session.flush_log();
+                say(&format!("start {}/{} sample {sample}", index + 1, samples.samples.len()));
+            }),
+            None => sweep::run_job(&session, &job, on_start, on_point),
+        };
         session.flush_log();
         result
     })();
@@ -408,6 +414,10 @@ pub fn collect(worker: Worker) -> Result<JobResult> {
         .with_context(|| format!("result of job {} does not parse", job.id))?;
     if result.points.len() != job.points.len() {
         bail!("job {} returned {} of {} points", job.id, result.points.len(), job.points.len());
+    }
+    let samples = job.mismatch.as_ref().map_or(0, |mismatch| mismatch.samples.len());
+    if result.samples.len() != samples {
+        bail!("job {} returned {} of {samples} samples", job.id, result.samples.len());
     }
     Ok(result)
 }

@@ -3,9 +3,11 @@
 use crate::cache::{self, Cache, JobKeys};
 use crate::edge::{Edge, Thresholds};
 use crate::measure::{self, EdgeWindow};
+use crate::mismatch::{SampleJob, SampleRecord};
 use crate::ngspice::Session;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 /// Fit set: slews by loads, fixed and disjoint from the unseen set.
@@ -151,10 +153,20 @@ pub struct Job {
     /// Folder of the result cache; None runs every point and stores nothing.
     #[serde(default)]
     pub cache: Option<PathBuf>,
+    /// Multiple of the settle estimate that spaces the edges
+    #[serde(default = "one")]
+    pub settle_scale: f64,
+    /// Mismatch samples, run in place of the points
+    #[serde(default)]
+    pub mismatch: Option<SampleJob>,
 }
 
 fn default_limit_multiple() -> f64 {
     POINT_LIMIT_MULTIPLE
+}
+
+fn one() -> f64 {
+    1.0
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -213,6 +225,9 @@ pub struct JobResult {
     /// Points taken from the cache
     pub served: usize,
     pub points: Vec<PointRecord>,
+    /// Mismatch samples, in the order of the job
+    #[serde(default)]
+    pub samples: Vec<SampleRecord>,
 }
 
 /// Points that passed only on a retry within their rung.
@@ -272,6 +287,7 @@ impl JobResult {
             simulated,
             served,
             points,
+            samples: Vec::new(),
         }
     }
 }
@@ -502,9 +518,12 @@ pub fn plan_retry(job: &Job, point: &PointSpec, rung: usize, retry: usize) -> Re
     if !(job.point_limit_multiple.is_finite() && job.point_limit_multiple > 0.0) {
         bail!("point limit multiple {} is not a positive number", job.point_limit_multiple);
     }
+    if !(job.settle_scale.is_finite() && job.settle_scale >= 1.0) {
+        bail!("settle scale {} is not a number of at least 1", job.settle_scale);
+    }
     let vdd = job.vdd;
     let ramp = point.slew_ps / 0.8;
-    let settle = settle_ps(job.settle_factor, point.slew_ps, point.load_ff);
+    let settle = settle_ps(job.settle_factor, point.slew_ps, point.load_ff) * job.settle_scale;
     let load = format!("alter cload = {}f", point.load_ff);
     let seconds = |value_ps: f64| value_ps * 1e-12;
     let retry_move = if retry > 0 { RETRY_MOVES_PS[retry - 1] } else { 0.0 };
@@ -804,56 +823,59 @@ pub fn check_edges(job: &Job, record: &PointRecord, rung: usize) -> Result<()> {
     Ok(())
 }
 
-/// Simulates and measures one point at one rung and retry. A timestep too small at a breakpoint
-/// of the stimulus comes back as a [`BreakpointFailure`].
-pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize, retry: usize) -> Result<PointRecord> {
-    let plan = plan_retry(job, point, rung, retry)?;
-    let breakpoints = plan.breakpoints()?;
-
+/// Sends a plan to the session: reset, saves, the rung's options, the alters and then `extra`.
+pub fn send_plan(session: &Session, plan: &Plan, extra: &[String]) -> Result<()> {
     // ngspice drops saves and options on reset, so both go in again after every reset
     session.command("reset")?;
     session.command(&format!("save {}", plan.saves.join(" ")))?;
-    for option in &plan.options {
-        session.command(option)?;
+    for line in plan.options.iter().chain(&plan.alters).chain(extra) {
+        session.command(line)?;
     }
-    for alter in &plan.alters {
-        session.command(alter)?;
-    }
+    Ok(())
+}
 
+/// Runs the plan's analysis. A timestep too small at a breakpoint of the stimulus comes back
+/// as a [`BreakpointFailure`].
+pub fn run_plan(session: &Session, plan: &Plan) -> Result<usize> {
+    let breakpoints = plan.breakpoints()?;
     let mut needed = vec!["time".to_string()];
     needed.extend(plan.saves.iter().cloned());
-    let stats = match session.run(&plan.tran, plan.point_limit, &needed) {
-        Ok(stats) => stats,
-        Err(error) => {
-            return Err(match breakpoint_failure(&format!("{error:#}"), &breakpoints) {
-                Some(failure) => error.context(failure),
-                None => error,
-            })
-        }
-    };
+    match session.run(&plan.tran, plan.point_limit, &needed) {
+        Ok(stats) => Ok(stats.accepted_points),
+        Err(error) => Err(match breakpoint_failure(&format!("{error:#}"), &breakpoints) {
+            Some(failure) => error.context(failure),
+            None => error,
+        }),
+    }
+}
 
-    // copy every vector out before the plot goes
-    let time = session.vector("time")?;
-    let mut record = PointRecord {
-        slew_ps: point.slew_ps,
-        load_ff: point.load_ff,
-        accepted_points: stats.accepted_points,
-        edges: Vec::new(),
-        capacitance_rise_ff: None,
-        capacitance_fall_ff: None,
-        retries: retry,
-    };
+/// Every vector that the plan's windows and charges read, copied out of the current plot.
+pub fn plan_vectors(session: &Session, plan: &Plan) -> Result<BTreeMap<String, Vec<f64>>> {
+    let mut vectors = BTreeMap::new();
+    vectors.insert("time".to_string(), session.vector("time")?);
+    let names = plan.windows.iter().flat_map(|w| [&w.input, &w.output]).chain(plan.charges.iter().map(|c| &c.source));
+    for name in names {
+        if !vectors.contains_key(name) {
+            vectors.insert(name.clone(), session.vector(name)?);
+        }
+    }
+    Ok(vectors)
+}
+
+fn trace<'a>(vectors: &'a BTreeMap<String, Vec<f64>>, name: &str) -> Result<&'a [f64]> {
+    vectors.get(name).map(Vec::as_slice).ok_or_else(|| anyhow::anyhow!("vector {name} was not copied"))
+}
+
+/// The edges of every window of a plan, in order.
+pub fn measure_windows(job: &Job, plan: &Plan, point: &PointSpec, vectors: &BTreeMap<String, Vec<f64>>) -> Result<Vec<EdgeRecord>> {
+    let time = trace(vectors, "time")?;
+    let mut edges = Vec::new();
     for window in &plan.windows {
-        let input = session.vector(&window.input)?;
-        let output = session.vector(&window.output)?;
-        let result = measure::measure_edge(&time, &input, &output, job.vdd, &window.edge, &job.thresholds)
-            .with_context(|| {
-                format!(
-                    "{} {} edge of {} at {} ps, {} fF",
-                    window.output, window.edge.output_edge, job.cell, point.slew_ps, point.load_ff
-                )
-            })?;
-        record.edges.push(EdgeRecord {
+        let (input, output) = (trace(vectors, &window.input)?, trace(vectors, &window.output)?);
+        let result = measure::measure_edge(time, input, output, job.vdd, &window.edge, &job.thresholds).with_context(|| {
+            format!("{} {} edge of {} at {} ps, {} fF", window.output, window.edge.output_edge, job.cell, point.slew_ps, point.load_ff)
+        })?;
+        edges.push(EdgeRecord {
             input_edge: window.edge.input_edge,
             output_edge: window.edge.output_edge,
             delay_ps: result.delay * 1e12,
@@ -861,10 +883,32 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize, r
             side: window.side.clone(),
         });
     }
+    Ok(edges)
+}
+
+/// Simulates and measures one point at one rung and retry. A timestep too small at a breakpoint
+/// of the stimulus comes back as a [`BreakpointFailure`].
+pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize, retry: usize) -> Result<PointRecord> {
+    let plan = plan_retry(job, point, rung, retry)?;
+    send_plan(session, &plan, &[])?;
+    let accepted_points = run_plan(session, &plan)?;
+
+    // copy every vector out before the plot goes
+    let vectors = plan_vectors(session, &plan)?;
+    let mut record = PointRecord {
+        slew_ps: point.slew_ps,
+        load_ff: point.load_ff,
+        accepted_points,
+        edges: measure_windows(job, &plan, point, &vectors)?,
+        capacitance_rise_ff: None,
+        capacitance_fall_ff: None,
+        retries: retry,
+    };
+    let time = trace(&vectors, "time")?;
     for charge in &plan.charges {
-        let current = session.vector(&charge.source)?;
+        let current = trace(&vectors, &charge.source)?;
         let farads =
-            measure::settled_capacitance(&time, &current, charge.start, charge.ramp_end, charge.end, charge.rule, job.vdd)
+            measure::settled_capacitance(time, current, charge.start, charge.ramp_end, charge.end, charge.rule, job.vdd)
                 .with_context(|| {
                     format!("{} {} charge of {} at {} ps", charge.source, charge.edge, job.cell, point.slew_ps)
                 })?;
@@ -1025,6 +1069,8 @@ pub(crate) mod tests {
             point_limit_multiple: POINT_LIMIT_MULTIPLE,
             first_rung: 0,
             cache: None,
+            settle_scale: 1.0,
+            mismatch: None,
         }
     }
 
@@ -1519,6 +1565,7 @@ pub(crate) mod tests {
             simulated,
             served,
             points: Vec::new(),
+            samples: Vec::new(),
         };
         let results = [result(16, 0), result(3, 13), result(0, 1)];
         assert_eq!(count_line("characterise", &results), "characterise: 19 points simulated, 14 served from the cache");
@@ -1547,6 +1594,7 @@ pub(crate) mod tests {
                 capacitance_rise_ff: None,
                 capacitance_fall_ff: None,
             }],
+            samples: Vec::new(),
         };
         let job_of = |id: &str, cell: &str| Job { id: id.into(), cell: cell.into(), ..job(flop()) };
         let (low, high) = ((0.9 * steps) as usize, (1.1 * steps) as usize);

@@ -32,6 +32,8 @@ fn job(dir: &Path, name: &str, deck: &Path, points: Vec<PointSpec>) -> Job {
         point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
         first_rung: 0,
         cache: Some(dir.join("cache")),
+        settle_scale: 1.0,
+        mismatch: None,
     }
 }
 

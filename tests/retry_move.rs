@@ -27,6 +27,8 @@ fn retry_move_keeps_the_measured_values() {
         point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
         first_rung: 2,
         cache: None,
+        settle_scale: 1.0,
+        mismatch: None,
     };
 
     // the point of the fourth review, which passes at rung 2 on its first run

@@ -34,6 +34,8 @@ fn job(dir: &Path, deck: &Path, stimulus: Stimulus, points: Vec<PointSpec>, firs
         point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
         first_rung,
         cache: None,
+        settle_scale: 1.0,
+        mismatch: None,
     }
 }
 

@@ -30,6 +30,8 @@ fn flop_job(dir: &Path, deck: &Path, points: Vec<PointSpec>) -> Job {
         point_limit_multiple: aleff::sweep::POINT_LIMIT_MULTIPLE,
         first_rung: 0,
         cache: None,
+        settle_scale: 1.0,
+        mismatch: None,
     }
 }
 

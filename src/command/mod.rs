@@ -4,6 +4,7 @@ mod bench;
 mod characterise;
 mod fit;
 mod liberty;
+mod mismatch;
 mod pending;
 mod playback;
 mod worker;
@@ -47,11 +48,12 @@ pub const JOBS: Flag = Flag {
     text: "--jobs N       worker processes at once (default: available cores)",
 };
 
-pub const COMMANDS: [&Command; 7] = [
+pub const COMMANDS: [&Command; 8] = [
     &characterise::COMMAND,
     &fit::COMMAND,
     &liberty::COMMAND,
     &playback::COMMAND,
+    &mismatch::COMMAND,
     &bench::COMMAND,
     &pending::COMMAND,
     &worker::COMMAND,

@@ -228,6 +228,60 @@ fn rewrite_device(line: &str) -> String {
     out
 }
 
+/// A device of a cell and the model-card copy that it alone uses.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub device: String,
+    pub model: String,
+    pub copy: String,
+}
+
+/// Gives every device of the cell its own model name, `<model>_<device>` in lower case, in a
+/// netlist that `extract_cell` wrote. A device outside the cell's own subcircuit would share its
+/// copy with every call of that subcircuit, so it fails.
+pub fn per_instance(extracted: &str, cell: &str) -> Result<(String, Vec<Instance>)> {
+    let mut instances = Vec::new();
+    let mut out = String::with_capacity(extracted.len() + 1024);
+    let mut inside: Option<bool> = None;
+    for line in extracted.lines() {
+        let mut tokens = line.split_whitespace();
+        match first_token(line).as_deref() {
+            Some(".subckt") => inside = Some(tokens.nth(1).is_some_and(|name| name.eq_ignore_ascii_case(cell))),
+            Some(".ends") => inside = None,
+            _ => {}
+        }
+        if !line.starts_with(['N', 'n']) {
+            out.push_str(line);
+            out.push('\n');
+            continue;
+        }
+        if inside != Some(true) {
+            bail!("device line '{line}' lies outside subcircuit {cell}");
+        }
+
+        // name, drain, gate, source, bulk, then the model before the first name=value pair
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let first_pair = words.iter().position(|word| word.contains('=')).unwrap_or(words.len());
+        if first_pair != 6 {
+            bail!("device line '{line}' names no model after its four nodes");
+        }
+        let (device, model) = (words[0], words[first_pair - 1]);
+        let copy = format!("{model}_{device}").to_lowercase();
+        if instances.iter().any(|instance: &Instance| instance.copy == copy) {
+            bail!("device {device} of {cell} is named twice");
+        }
+        let mut renamed: Vec<String> = words.iter().map(|word| word.to_string()).collect();
+        renamed[first_pair - 1] = copy.clone();
+        out.push_str(&renamed.join(" "));
+        out.push('\n');
+        instances.push(Instance { device: device.to_string(), model: model.to_lowercase(), copy });
+    }
+    if instances.is_empty() {
+        bail!("subcircuit {cell} has no device");
+    }
+    Ok((out, instances))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -410,5 +464,36 @@ mod tests {
             "NM1 d g s b n nfin=1 $w=3"
         );
         assert_eq!(rewrite_device("r1 1 2 3 W=4"), "r1 1 2 3 W=4");
+    }
+
+    #[test]
+    fn every_device_gets_its_own_copy() {
+        let text = extract_cell(&kit_netlist(), "DFFHQNx1_ASAP7_75t_R").unwrap();
+        let (renamed, instances) = per_instance(&text, "DFFHQNx1_ASAP7_75t_R").unwrap();
+        assert_eq!(instances.len(), 24);
+        assert_eq!(
+            instances[0],
+            Instance { device: "NM0".into(), model: "nmos_rvt".into(), copy: "nmos_rvt_nm0".into() }
+        );
+        assert_eq!(instances[23].copy, "pmos_rvt_nm23");
+        assert_eq!(renamed.lines().count(), text.lines().count());
+        for instance in &instances {
+            let line = renamed.lines().find(|line| line.starts_with(&format!("{} ", instance.device))).unwrap();
+            assert_eq!(line.split_whitespace().nth(5), Some(instance.copy.as_str()), "{line}");
+        }
+        assert!(!devices(&renamed).iter().any(|line| line.contains(" nmos_rvt ") || line.contains(" pmos_rvt ")));
+    }
+
+    #[test]
+    fn device_outside_the_cell_or_without_a_model_fails() {
+        let called = ".subckt LEAF a b\nNM0 a b b b nmos_rvt L=2e-08 nfin=1\n.ends\n.subckt TOP a b\nx1 a b LEAF\n.ends\n";
+        let error = format!("{:#}", per_instance(called, "TOP").unwrap_err());
+        assert!(error.contains("outside subcircuit TOP"), "{error}");
+        let bare = ".subckt TOP a b\nNM0 a b L=2e-08\n.ends\n";
+        assert!(format!("{:#}", per_instance(bare, "TOP").unwrap_err()).contains("names no model"));
+        let twice = ".subckt TOP a b\nNM0 a b b b nmos_rvt L=2e-08\nnm0 a b b b nmos_rvt L=2e-08\n.ends\n";
+        assert!(format!("{:#}", per_instance(twice, "TOP").unwrap_err()).contains("named twice"));
+        let empty = ".subckt TOP a b\nR1 a b 1k\n.ends\n";
+        assert!(format!("{:#}", per_instance(empty, "TOP").unwrap_err()).contains("has no device"));
     }
 }

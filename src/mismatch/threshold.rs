@@ -1,7 +1,7 @@
 // Threshold shift that a PHIG step gives one device, measured from its ID-VG curve.
 
 use anyhow::{anyhow, bail, Context, Result};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::ops::Range;
 use std::path::Path;
 use std::process::Command;
@@ -32,7 +32,7 @@ pub fn gauss(nominal: f64, variation: f64, sigmas: f64, z: f64) -> f64 {
     nominal + nominal * variation / sigmas * z
 }
 
-#[derive(Clone, Debug, PartialEq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Shift {
     pub model: String,
     pub nominal_phig: f64,
