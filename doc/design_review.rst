@@ -45,8 +45,11 @@ Findings
        failure repeat.
      - Two samples repeat only when their draws are identical or every delay of the pair is
        bitwise equal.
-     - Not built yet: comes with the mismatch run and its fault reseed_seconds (pending rows
-       ``unbuilt:mismatch`` and ``unbuilt:fault_reseed_seconds``).
+     - ``mismatch::tests::delays_one_femtosecond_apart_are_no_repeat``,
+       ``identical_draws_repeat_in_either_order`` and
+       ``identical_draws_repeat_even_when_delays_differ``; the fault reseed_seconds, whose
+       patched sampler draws every sample within one second, so ``aleff mismatch`` fails on
+       identical draws before it simulates anything (signoff's faults check). Passing.
    * - DR-4
      - medium
      - The first library has no setup groups, so OpenSTA finds no path to a flip-flop's D.
@@ -59,7 +62,10 @@ Findings
        an error scan for unrecognized parameters would fail on.
      - Netlist prep drops exactly these four, and any other unrecognized parameter fails the run.
      - ``kit::models::tests::kit_cards_lose_exactly_four``; ``made_up_card_parameter_fails_the_run``
-       and ``written_card_runs_clean`` in ``tests/spice.rs``. Passing.
+       and ``written_card_runs_clean`` in ``tests/spice.rs``. The per-instance copies are cut from
+       the stripped card and change only name and PHIG
+       (``mismatch::threshold::tests::copy_of_kit_card_changes_only_name_and_phig``), and every
+       sample of ``aleff mismatch`` runs under the same error scan. Passing.
    * - DR-6
      - high
      - A flip-flop's power-up state is unknown (15 of 48 mismatch samples came up with QN low), and
@@ -70,8 +76,8 @@ Findings
        has not settled.
      - ``sweep::tests::flop_windows_follow_a_cycle_writing_the_opposite_value``;
        ``measure::tests::half_swung_output_fails``, ``start_rail_limit``, ``settled_limit`` and
-       ``still_moving_at_window_end_fails``. Passing. The mismatch run that showed the case is not
-       built yet.
+       ``still_moving_at_window_end_fails``; ``aleff mismatch``, whose samples run the sweep's
+       own stimuli. Passing.
    * - DR-7
      - medium
      - A fault that moves the ICGx2 trigger edge makes the deck wait for an edge that never comes,
@@ -233,6 +239,51 @@ Findings
        retry and pass on their first. The three moves changed the delays and slews of DFFHQNx3
        at tt_0p60v, 56.6 ps and 65.2 fF by at most 4.7e-8 relative. ``aleff characterise``,
        ``fit`` and ``playback`` over all seven corners at commit 80a48bf retried no point. Closed.
+   * - DR-20
+     - high
+     - A trial at the third review, in batch ngspice on INVx1 at tt: PHIG of nmos_rvt moved from
+       4.372 to 4.40 by ``altermod`` gave 15.003 ps sent after ``reset`` and exactly the nominal
+       13.863 ps sent before it. On the OSDI cards a ``reset`` drops every earlier ``altermod``
+       with no message.
+     - Each sample sends ``reset`` first and its ``altermod`` lines after the point's alters, in
+       ``mismatch::run_sample``, the one place that sends them.
+     - ``large_phig_shift_moves_the_delay_after_reset`` in ``tests/mismatch.rs``: DFFHQNx1 at tt,
+       20 ps and 2.88 fF, every nmos copy three sigma up and every pmos copy three sigma down,
+       falls in 248.18 ps against 66.94 ps, and the nominal sample after it gives the nominal
+       delays bit for bit. ``altermod_before_reset_is_dropped_in_ngspice`` sends the same lines
+       in batch ngspice before a ``reset`` and gets exactly the nominal delay. Passing.
+   * - DR-21
+     - high
+     - ``report_checks -through icg/GCLK`` finds no path, because the ICG sits in the clock
+       network.
+     - The query names flip-flop pins only, and the step requires the ICG's GCLK in the clock
+       part of the ``full_clock_expanded`` report.
+     - Not built yet: the timed path (``unbuilt:timed_path``).
+   * - DR-22
+     - high
+     - DFFHQNx1 at tt, 20 ps and 2.88 fF, 300 drawn samples: the slowest reached 1.9 times the
+       nominal delay, and one was still 32.9 mV from its rail at the end of its window, which
+       fails the measurement and the run with it.
+     - Sample edges are two settle estimates apart, the batch decks take the same plan, and a
+       sample whose measurement fails runs once more with its window doubled and is counted. A
+       sample that fails again is a functional failure, named with its draws and counted, never
+       dropped.
+     - ``sample_that_settles_only_in_the_doubled_window_is_rerun_and_kept`` in
+       ``tests/mismatch.rs``: at 46.08 fF with edges one settle estimate apart, the three-sigma
+       sample fails, runs again at two and passes (690.8 and 905.9 ps), and a five-sigma sample
+       that stores no new value fails both and is kept with both reasons. ``aleff mismatch``
+       prints its re-run samples and functional failures. Passing.
+   * - DR-23
+     - medium
+     - In one session, after ``reset`` with no new ``alter``, the next run took the deck's own
+       1 fF load and edges, so a sample sent as reset, saves, altermod, tran would measure the
+       wrong point.
+     - Each sample sends ``reset``, the saves, the point's alters, the ``altermod`` lines, then
+       ``tran``.
+     - ``sample_runs_at_its_own_point_after_reset`` in ``tests/mismatch.rs``: two samples in one
+       session, the second after a reset, give bit for bit the delays of the sweep's own run of
+       the deck at 20 ps and 2.88 fF, and at 80 ps and 11.52 fF, which lie more than 10 ps
+       apart. Passing.
    * - DR-24
      - medium
      - A review of the parts then to be built: signoff's arcs check takes the ICGx2 fall delay

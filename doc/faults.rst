@@ -26,9 +26,11 @@ check does not catch stays on the pending list with its measured reason.
      - fit and Liberty at tt
      - every ICGx2 arcs item at tt
    * - reseed_seconds
-     - the mismatch sampler reseeds each sample from the clock in whole seconds
-     - not built yet
-     - comes with the mismatch run
+     - the mismatch sampler seeds a new generator for every sample from the clock in whole
+       seconds
+     - the build only
+     - its own command, ``aleff mismatch`` on three DFFHQNx1 samples at tt, which must print
+       ``repeat: identical draws``
 
 The swapped edges of ICGx2 can only be seen where the two edges differ. For every point of the
 written 7 by 7 tables, the gap is the difference of the rise and fall values over the bound of the
@@ -83,3 +85,12 @@ at tt, for example, the tables give 14.638 ps rising and 14.369 ps falling, so t
 The delays of the two edges cross near the smallest gaps, so a fault checked only there would
 survive. The slews differ by more than the bound at 36 to 49 of the 49 points of each table, and
 signoff's faults check caught the fault (``signoff run`` at commit 56717f8, 2026-12-22).
+
+The fault reseed_seconds plants what the thread "Mismatch Monte Carlo on an inverter gives
+identical runs" (analog-design channel) describes of ``.option SEED=random``, a seed taken from
+the clock in whole seconds on every reset. Our sampler makes every draw of a run
+before it simulates, so with the patch all three samples come from one second and carry the same
+draws. ``aleff mismatch`` then stops on ``samples 1 and 2 repeat: identical draws`` before any
+run, and on the clean copy the same command passes. A run whose draws spanned two seconds would
+still hold a repeated pair, because three samples cannot take three different seconds within the
+few microseconds that drawing takes.

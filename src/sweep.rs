@@ -239,6 +239,10 @@ pub fn retried_points(points: &[PointRecord]) -> usize {
 pub fn count_line(label: &str, results: &[JobResult]) -> String {
     let simulated: usize = results.iter().map(|result| result.simulated).sum();
     let served: usize = results.iter().map(|result| result.served).sum();
+    let samples: usize = results.iter().map(|result| result.samples.len()).sum();
+    if samples > 0 {
+        return format!("{label}: {simulated} runs of {samples} samples in session");
+    }
     format!("{label}: {simulated} points simulated, {served} served from the cache")
 }
 
@@ -1570,6 +1574,18 @@ pub(crate) mod tests {
         let results = [result(16, 0), result(3, 13), result(0, 1)];
         assert_eq!(count_line("characterise", &results), "characterise: 19 points simulated, 14 served from the cache");
         assert_eq!(count_line("playback", &[]), "playback: 0 points simulated, 0 served from the cache");
+        let mut sampled = result(5, 0);
+        sampled.samples = (1..=4)
+            .map(|number| crate::mismatch::SampleRecord {
+                number,
+                settle_scale: 2.0,
+                rerun: number == 3,
+                accepted_points: 100,
+                edges: Vec::new(),
+                failure: None,
+            })
+            .collect();
+        assert_eq!(count_line("mismatch", &[sampled]), "mismatch: 5 runs of 4 samples in session");
     }
 
     #[test]

@@ -5,8 +5,8 @@ mod common;
 use aleff::deck;
 use aleff::kit::{netlist, Kit};
 use aleff::mismatch::{self, threshold, Copy, Sample, SampleJob, SampleRecord};
-use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
-use common::{tt_card, FLOP};
+use aleff::sweep::{self, Job, PointSpec, Stimulus};
+use common::{run_worker, tt_card, FLOP};
 use minijinja::context;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -26,15 +26,7 @@ fn flop(name: &str) -> Flop {
     let dir = scratch(name);
     let card = tt_card();
     let (renamed, instances) = netlist::per_instance(&Kit::from_env().unwrap().cell_netlist(FLOP).unwrap(), FLOP).unwrap();
-    let copies: Vec<Copy> = instances
-        .into_iter()
-        .map(|instance| Copy {
-            nominal_phig: threshold::card_phig(&card, &instance.model).unwrap(),
-            device: instance.device,
-            model: instance.model,
-            name: instance.copy,
-        })
-        .collect();
+    let copies = mismatch::copies_of(&card, instances).unwrap();
     let nominal: Vec<f64> = copies.iter().map(|copy| copy.nominal_phig).collect();
     std::fs::write(dir.join("cards.pm"), mismatch::copy_cards(&card, &copies, &nominal).unwrap()).unwrap();
     std::fs::write(dir.join("cell.sp"), renamed).unwrap();
@@ -85,17 +77,6 @@ impl Flop {
             .collect();
         Sample { number, z, phig }
     }
-}
-
-fn run_worker(job: &Job) -> Result<JobResult, String> {
-    let path = job.run_dir.join("job.json");
-    std::fs::write(&path, serde_json::to_string_pretty(job).unwrap()).unwrap();
-    let status = Command::new(env!("CARGO_BIN_EXE_aleff")).arg("worker").arg(&path).output().unwrap();
-    if !status.status.success() {
-        return Err(std::fs::read_to_string(job.run_dir.join("error.txt")).unwrap_or_default());
-    }
-    let text = std::fs::read_to_string(job.run_dir.join("result.json")).unwrap();
-    Ok(serde_json::from_str(&text).unwrap())
 }
 
 fn delays(record: &SampleRecord) -> Vec<f64> {

@@ -3,7 +3,7 @@
 
 mod common;
 
-use common::{capacitance_deck, corner_deck, flop_deck, tt_card, FLOP};
+use common::{capacitance_deck, corner_deck, flop_deck, run_worker, tt_card, FLOP};
 use aleff::edge::{Edge, Thresholds};
 use aleff::kit::{Corner, Kit};
 use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
@@ -37,17 +37,6 @@ fn job(dir: &Path, deck: &Path, stimulus: Stimulus, points: Vec<PointSpec>, firs
         settle_scale: 1.0,
         mismatch: None,
     }
-}
-
-fn run_worker(job: &Job) -> Result<JobResult, String> {
-    let path = job.run_dir.join("job.json");
-    std::fs::write(&path, serde_json::to_string_pretty(job).unwrap()).unwrap();
-    let status = Command::new(env!("CARGO_BIN_EXE_aleff")).arg("worker").arg(&path).output().unwrap();
-    if !status.status.success() {
-        return Err(std::fs::read_to_string(job.run_dir.join("error.txt")).unwrap_or_default());
-    }
-    let text = std::fs::read_to_string(job.run_dir.join("result.json")).unwrap();
-    Ok(serde_json::from_str(&text).unwrap())
 }
 
 fn flop() -> Stimulus {

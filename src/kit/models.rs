@@ -1,3 +1,5 @@
+use std::ops::Range;
+
 /// Parameters that are taken out of the kit's model cards before ngspice loads them.
 pub const DROPPED: [&str; 4] = ["version", "coremod", "capmod", "nseg"];
 
@@ -29,25 +31,20 @@ pub fn strip_card(card_text: &str) -> String {
     out
 }
 
-struct Pair {
-    start: usize,
-    name: String,
-}
-
 // One `+` line without its `+`. Returns None when the line is not a list of name = value
 // pairs, so that it is kept whole.
 fn strip_line(rest: &str) -> Option<String> {
     let pairs = pairs(rest)?;
-    if !pairs.iter().any(|p| is_dropped(&p.name)) {
+    if !pairs.iter().any(|(name, _)| is_dropped(&rest[name.clone()])) {
         return Some(rest.to_string());
     }
 
     let mut kept = String::with_capacity(rest.len());
-    kept.push_str(&rest[..pairs.first().map_or(rest.len(), |p| p.start)]);
-    for (index, pair) in pairs.iter().enumerate() {
-        let end = pairs.get(index + 1).map_or(rest.len(), |next| next.start);
-        if !is_dropped(&pair.name) {
-            kept.push_str(&rest[pair.start..end]);
+    kept.push_str(&rest[..pairs.first().map_or(rest.len(), |(name, _)| name.start)]);
+    for (index, (name, _)) in pairs.iter().enumerate() {
+        let end = pairs.get(index + 1).map_or(rest.len(), |(next, _)| next.start);
+        if !is_dropped(&rest[name.clone()]) {
+            kept.push_str(&rest[name.start..end]);
         }
     }
     Some(kept)
@@ -57,20 +54,13 @@ fn is_dropped(name: &str) -> bool {
     DROPPED.iter().any(|d| d.eq_ignore_ascii_case(name))
 }
 
-// name = value pairs, with or without spaces around `=`
-fn pairs(text: &str) -> Option<Vec<Pair>> {
+// name = value pairs, with or without spaces around `=`, as (name, value) ranges
+pub(crate) fn pairs(text: &str) -> Option<Vec<(Range<usize>, Range<usize>)>> {
     let bytes = text.as_bytes();
     let mut pairs = Vec::new();
     let mut at = 0;
-    let skip_space = |mut at: usize| {
-        while at < bytes.len() && bytes[at].is_ascii_whitespace() {
-            at += 1;
-        }
-        at
-    };
-
     loop {
-        at = skip_space(at);
+        at = skip_space(text, at);
         if at == bytes.len() {
             return Some(pairs);
         }
@@ -82,23 +72,37 @@ fn pairs(text: &str) -> Option<Vec<Pair>> {
         if at == start {
             return None;
         }
-        let name = text[start..at].to_string();
+        let name = start..at;
 
-        at = skip_space(at);
+        at = skip_space(text, at);
         if bytes.get(at) != Some(&b'=') {
             return None;
         }
-        at = skip_space(at + 1);
+        at = skip_space(text, at + 1);
 
         let value = at;
-        while at < bytes.len() && !bytes[at].is_ascii_whitespace() {
-            at += 1;
-        }
-        if at == value {
+        at = word_end(text, at);
+        if at == value || text[value..at].contains('=') {
             return None;
         }
-        pairs.push(Pair { start, name });
+        pairs.push((name, value..at));
     }
+}
+
+pub(crate) fn skip_space(text: &str, mut at: usize) -> usize {
+    let bytes = text.as_bytes();
+    while at < bytes.len() && bytes[at].is_ascii_whitespace() {
+        at += 1;
+    }
+    at
+}
+
+pub(crate) fn word_end(text: &str, mut at: usize) -> usize {
+    let bytes = text.as_bytes();
+    while at < bytes.len() && !bytes[at].is_ascii_whitespace() {
+        at += 1;
+    }
+    at
 }
 
 #[cfg(test)]

@@ -280,6 +280,17 @@ fn absolute(path: &Path) -> Result<PathBuf> {
     std::path::absolute(path).with_context(|| format!("cannot make {} absolute", path.display()))
 }
 
+/// The copy of each device, with the PHIG of its model in `card`.
+pub fn copies_of(card: &str, instances: Vec<Instance>) -> Result<Vec<Copy>> {
+    instances
+        .into_iter()
+        .map(|Instance { device, model, copy }| {
+            let nominal_phig = threshold::card_phig(card, &model)?;
+            Ok(Copy { device, model, name: copy, nominal_phig })
+        })
+        .collect()
+}
+
 /// Copies of the card, one per device, each with its PHIG.
 pub fn copy_cards(card: &str, copies: &[Copy], phig: &[f64]) -> Result<String> {
     let mut text = String::new();
@@ -301,13 +312,7 @@ fn prepare_cell(project: &Project, corner: &Corner, spec: &CellSpec, request: &R
     let extracted = std::fs::read_to_string(&kit.netlists[&spec.name])?;
     let (renamed, instances) = netlist::per_instance(&extracted, &spec.name)?;
     let card = std::fs::read_to_string(&kit.model_card)?;
-    let copies = instances
-        .into_iter()
-        .map(|Instance { device, model, copy }| {
-            let nominal_phig = threshold::card_phig(&card, &model)?;
-            Ok(Copy { device, model, name: copy, nominal_phig })
-        })
-        .collect::<Result<Vec<_>>>()?;
+    let copies = copies_of(&card, instances)?;
     let netlist = dir.join(format!("{}.sp", spec.name));
     write_if_changed(&netlist, &renamed)?;
     let nominal: Vec<f64> = copies.iter().map(|copy| copy.nominal_phig).collect();
@@ -624,15 +629,7 @@ mod tests {
         let kit = Kit::from_env().unwrap();
         let card = kit.stripped_card("tt").unwrap();
         let (_, instances) = netlist::per_instance(&kit.cell_netlist(cell).unwrap(), cell).unwrap();
-        instances
-            .into_iter()
-            .map(|instance| Copy {
-                nominal_phig: threshold::card_phig(&card, &instance.model).unwrap(),
-                device: instance.device,
-                model: instance.model,
-                name: instance.copy,
-            })
-            .collect()
+        copies_of(&card, instances).unwrap()
     }
 
     #[test]

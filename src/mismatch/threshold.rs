@@ -2,6 +2,7 @@
 
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
+use crate::kit::models::{pairs, skip_space, word_end};
 use std::ops::Range;
 use std::path::Path;
 use std::process::Command;
@@ -377,57 +378,6 @@ fn model_name(line: &str) -> Option<Option<Range<usize>>> {
     let name_start = skip_space(line, keyword_end);
     let name_end = word_end(line, name_start);
     Some((name_end > name_start).then_some(name_start..name_end))
-}
-
-fn skip_space(text: &str, mut at: usize) -> usize {
-    let bytes = text.as_bytes();
-    while at < bytes.len() && bytes[at].is_ascii_whitespace() {
-        at += 1;
-    }
-    at
-}
-
-fn word_end(text: &str, mut at: usize) -> usize {
-    let bytes = text.as_bytes();
-    while at < bytes.len() && !bytes[at].is_ascii_whitespace() {
-        at += 1;
-    }
-    at
-}
-
-// name = value pairs, with or without spaces around `=`, as (name, value) ranges
-fn pairs(text: &str) -> Option<Vec<(Range<usize>, Range<usize>)>> {
-    let bytes = text.as_bytes();
-    let mut pairs = Vec::new();
-    let mut at = 0;
-    loop {
-        at = skip_space(text, at);
-        if at == bytes.len() {
-            return Some(pairs);
-        }
-
-        let start = at;
-        while at < bytes.len() && (bytes[at].is_ascii_alphanumeric() || bytes[at] == b'_') {
-            at += 1;
-        }
-        if at == start {
-            return None;
-        }
-        let name = start..at;
-
-        at = skip_space(text, at);
-        if bytes.get(at) != Some(&b'=') {
-            return None;
-        }
-        at = skip_space(text, at + 1);
-
-        let value = at;
-        at = word_end(text, at);
-        if at == value || text[value..at].contains('=') {
-            return None;
-        }
-        pairs.push((name, value..at));
-    }
 }
 
 #[cfg(test)]

@@ -4,10 +4,24 @@
 
 use aleff::deck;
 use aleff::kit::{self, Kit};
+use aleff::sweep::{Job, JobResult};
+use std::process::Command;
 use minijinja::context;
 use std::path::{Path, PathBuf};
 
 pub const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
+
+/// Runs one job in an `aleff worker` process: its result, or the text of its error file.
+pub fn run_worker(job: &Job) -> Result<JobResult, String> {
+    let path = job.run_dir.join("job.json");
+    std::fs::write(&path, serde_json::to_string_pretty(job).unwrap()).unwrap();
+    let status = Command::new(env!("CARGO_BIN_EXE_aleff")).arg("worker").arg(&path).output().unwrap();
+    if !status.status.success() {
+        return Err(std::fs::read_to_string(job.run_dir.join("error.txt")).unwrap_or_default());
+    }
+    let text = std::fs::read_to_string(job.run_dir.join("result.json")).unwrap();
+    Ok(serde_json::from_str(&text).unwrap())
+}
 
 /// An empty folder of its own for one test case.
 pub fn scratch(group: &str, name: &str) -> PathBuf {

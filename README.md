@@ -9,11 +9,12 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | Command | What it does |
 |---|---|
 | `make` | builds aleff, characterises every cell at every corner, fits the model and writes `build/params/<corner>.toml` and `build/lib/<corner>/aleff_<corner>.lib` |
-| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, then `signoff run signoff/aleff.toml`, printing the CPU time of every step and the pending list |
+| `make mismatch` | the mismatch Monte Carlo: 100 samples of DFFHQNx1 and of ICGx2 at tt, seed 1, each sample in session and as a batch deck |
+| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff mismatch` as `make mismatch` runs it, then `signoff run signoff/aleff.toml`, printing the CPU time of every step and the pending list |
 | `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point |
 | `.ci/run` | what CI runs: checks the tools, installs the Debian packages it uses, builds with `cargo build --release --locked` and runs `make check` |
 
-`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
+`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `mismatch`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
 
 ## What the project needs
 
@@ -29,7 +30,7 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/aleff.toml` is signed off. `SIGNOFF OPEN` means that everything which failed stands on `signoff/pending`, which CI prints. No release is cut while that list holds a row. `aleff pending` fails when a row of signoff's arcs or reference check, or of our own playback, stands on the list, unless it is a signoff item whose own runs cannot finish, whose reason starts with `tool:`.
 
-Every package named for the project is served by the registries here, so no substitute was needed.
+Every package named for the project is served by the registries here, so no substitute was needed. The mismatch draws use `rand_chacha` 0.10 (ChaCha8Rng) and `rand_distr` 0.6 (StandardNormal) from crates.io.
 
 ## Method
 
@@ -74,6 +75,16 @@ G(0) is 0, so t is the form's value at zero input slew. Output slew has its own 
 Each cell file names the form of its arcs (`form = "normalised"` on the inverters' arc, `shielded` by default). Every arc edge in the parameter file carries its form's name and coefficients, and a list `beside` of the other fits: the pure form, and for an inverter also the shielded form and the start of the normalised fit. `aleff playback` writes the worst unseen error of each, and prints them under every inverter edge. A parameter file with an unknown form, or a form with a coefficient missing or extra, fails to read and names the arc. Playback, the Liberty tables and their refinement all evaluate a model through `fit::Model::evaluate`.
 
 `aleff playback` simulates the unseen points afresh and fails when any arc written to a library misses max(5 %, 2 ps). A cell whose arcs miss is left out of that corner's library and stands on `signoff/pending` with its measured error, as `aleff:liberty:CELL/CORNER/present`. A single arc is left out the same way under the key `arc:CELL/CORNER/RELATED-OUTPUT` (for example `arc:DHLx2_ASAP7_75t_R/ss/D-Q`), and the Liberty writer then drops its timing group. A listed cell or arc that passes every unseen point fails playback, so that its row is removed.
+
+## Mismatch
+
+`aleff mismatch` varies PHIG, the BSIM-CMG gate work function that sets each card's threshold, per instance. Netlist prep gives every transistor of the cell its own copy of its model card (`nmos_rvt_nm0`, `pmos_rvt_nm12` and so on, 24 copies for DFFHQNx1 and 28 for ICGx2), and a sample sets each copy's PHIG to gauss(nom, 0.05, 3) = nom + nom · 0.05 / 3 · z, the form of section B.1.1 of the clock-mesh thesis appendix (Monte Carlo Simulation in NGSPICE, Appendix B). The z values come from `StandardNormal` on one `ChaCha8Rng` seeded once with the `--seed` number, sample after sample and copy after copy in netlist order. ngspice's own generator is never called. Every draw of a run is written to `build/mismatch/<cell>/draws.csv`, with z and PHIG in Rust's shortest exact form, before anything is simulated.
+
+The samples of a cell are split over the workers, each of which loads the cell's deck once. For each sample the session sends `reset`, the save list, the point's `alter` lines (load and input ramps), one `altermod @<copy>[phig] = <value>` a copy and then `tran`, and measures every edge of the cell's arc from that run. The order matters. A `reset` drops every earlier `altermod` on the OSDI cards without a message, and it undoes the alters as well, so any other order measures the nominal cell or the deck's own 1 fF load (Design review, DR-20 and DR-23). The stimulus is the one characterisation uses, so every measured edge follows a cycle that wrote the opposite value, but the edges lie two settle estimates apart, because a drawn sample can be far slower than the nominal cell (DR-22). A sample whose measurement fails runs once more with its window doubled, and it is counted. One that fails again is a functional failure. It is named in the output with its draws and counted, and it is left out of the mean and sigma, never dropped or given a value.
+
+Every sample is then written as a standalone deck (`build/mismatch/<cell>/batch/sample_NNN/`) with its PHIG values written into its own card copies, the point's sources and load written into the source lines and one `.meas` per edge. Each deck runs in `ngspice -b`, one process a core with one thread each. Each sample's delay must agree with the session's within max(0.1 %, 0.05 ps), and each sigma within 1 %. A batch result that is missing or does not parse fails the run. Two samples whose draws are identical, or whose every delay is bitwise equal, are repeats and fail the run with both sample numbers. A tolerance would fail correct runs, because with a delay sigma near 11 ps some pair of 100 samples lands within 1 fs on one delay about one run in five (DR-3). The planted fault reseed_seconds reseeds from the clock in whole seconds, as `.option SEED=random` does on every reset in ngspice. With it the run stops on identical draws before anything is simulated.
+
+The results go to `build/checks/mismatch.json` and a printed table per cell, arc edge and side state: samples, seed, mean and sigma from both paths, and the largest difference between the two. The run also measures the threshold shift that one sigma of PHIG gives one device of each card. The gate voltage at which |Id| reaches 100 nA with |Vds| = 0.05 V, one fin and L = 20 nm, is found for the nominal card and for a copy with PHIG one sigma higher, beside the hand value. Since the work function moves the threshold one to one, the hand value is nom · 0.05 / 3.
 
 ## Result cache
 
@@ -312,6 +323,7 @@ SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle se
 | `src/command/` | one file per command of `aleff`, with its help |
 | `src/pool.rs`, `src/cache.rs` | worker processes and the progress line, the result cache |
 | `src/params.rs`, `src/playback.rs` | parameter files, playback |
+| `src/mismatch/` | the mismatch Monte Carlo: draws, samples in session, batch decks, the threshold shift |
 | `src/library.rs`, `src/liberty.rs`, `src/grid.rs` | Liberty assembly from the parameter file, the Liberty writer, table refinement |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `tests/cases/`, `tests/faults/` | own test inputs, planted faults |
