@@ -272,7 +272,9 @@ Findings
        ``tests/mismatch.rs``: at 46.08 fF with edges one settle estimate apart, the three-sigma
        sample fails, runs again at two and passes (690.8 and 905.9 ps), and a five-sigma sample
        that stores no new value fails both and is kept with both reasons. ``aleff mismatch``
-       prints its re-run samples and functional failures. Passing.
+       prints its re-run samples and functional failures. In the CI run at commit 667e15d
+       (100 samples of DFFHQNx1 and of ICGx2 at tt, seed 1) no sample needed the doubled window
+       and none failed. Passing.
    * - DR-23
      - medium
      - In one session, after ``reset`` with no new ``alter``, the next run took the deck's own

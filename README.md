@@ -92,7 +92,7 @@ The results go to `build/checks/mismatch.json` and a printed table per cell, arc
 
 ## Results
 
-All figures in this section come from the CI run on a clean clone at commit 4fda305 (2026-12-22): `make`, `aleff playback` and `signoff run`. Every arc of `make` ran at rung 0 but SDFHx2 at ff, whose point at 320 ps and 92.16 fF stopped inside an SE ramp and which passed at rung 1. No point needed a retry within its rung. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) at the nine unseen points, given for delay and output slew.
+All figures in this section but the mismatch results and the CPU table at its end come from the CI run on a clean clone at commit 4fda305 (2026-12-22): `make`, `aleff playback` and `signoff run`. Every arc of `make` ran at rung 0 but SDFHx2 at ff, whose point at 320 ps and 92.16 fF stopped inside an SE ramp and which passed at rung 1. No point needed a retry within its rung. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) at the nine unseen points, given for delay and output slew.
 
 | Corner | tt | ff | ss | tt_0p60v | tt_0p80v | tt_m40c | tt_125c |
 |---|---|---|---|---|---|---|---|
@@ -294,17 +294,43 @@ Pin capacitance at tt, before (the input ramp alone, `aleff characterise` at com
 | SDFHx2 | SE | 0.8667 / 0.8517 | 0.9703 / 0.9628 |
 | SDFHx2 | SI | 0.3689 / 0.3649 | 0.3713 / 0.3773 |
 
-CPU time of the CI steps in the same run, against the plan's budget lines:
+### Mismatch
+
+The CI run on a clean clone at commit 667e15d (2026-12-23) added `aleff mismatch` to `make check`. Its `make`, playback and signoff gave the same tau at every corner, the same worst unseen error (0.727), the same kit medians (3.52, 2.56 and 4.97 %) and the same counts in signoff's liberty, logic, reference and arcs checks as the run above, and signoff's faults check caught all four faults. The mismatch step ran 100 samples of each cell at tt, seed 1, 20 ps input slew, DFFHQNx1 at 2.88 fF and ICGx2 at 5.76 fF. PHIG varied per instance (24 and 28 copies), and the delays below are in ps.
+
+| Cell | Arc edge | Side state | Mean, session / batch | Sigma, session / batch | Largest difference |
+|---|---|---|---|---|---|
+| DFFHQNx1 | CLK to QN fall | D=1 | 69.6813 / 69.6813 | 14.9818 / 14.9818 | 0.00001 (sample 42) |
+| DFFHQNx1 | CLK to QN rise | D=0 | 68.9395 / 68.9395 | 12.7229 / 12.7229 | 0.00002 (sample 22) |
+| ICGx2 | CLK to GCLK rise | ENA=0 SE=1 | 29.4537 / 29.4537 | 3.6951 / 3.6951 | 0.000005 (sample 53) |
+| ICGx2 | CLK to GCLK rise | ENA=1 SE=0 | 29.4536 / 29.4535 | 3.6951 / 3.6951 | 0.0075 (sample 91) |
+| ICGx2 | CLK to GCLK rise | ENA=1 SE=1 | 29.4536 / 29.4536 | 3.6950 / 3.6950 | 0.0081 (sample 94) |
+| ICGx2 | CLK to GCLK fall | ENA=0 SE=1 | 27.9745 / 27.9743 | 3.4705 / 3.4707 | 0.0052 (sample 94) |
+| ICGx2 | CLK to GCLK fall | ENA=1 SE=0 | 27.9747 / 27.9744 | 3.4705 / 3.4705 | 0.0075 (sample 98) |
+| ICGx2 | CLK to GCLK fall | ENA=1 SE=1 | 27.9748 / 27.9746 | 3.4707 / 3.4707 | 0.0052 (sample 94) |
+| ICGx2 | CLK to GCLK fall | ENA=0 SE=0 | 28.1915 / 28.1915 | 3.4383 / 3.4383 | 0.000005 (sample 83) |
+
+No sample needed the doubled window, none failed its measurement, no pair repeated, and the largest sigma difference was 0.0062 % (ICGx2 fall, ENA=0 SE=1). Five ICGx2 rows differ between the paths by 5 to 8 fs, under the 50 fs bound, while the other four rows agree to the seventh digit of `.meas`. We have not traced where those few femtoseconds come from. The DFFHQNx1 sigmas lie near the 12.5 ps (rise) and 14.4 ps (fall) of the 300-sample trial of DR-22.
+
+| Card | Nominal PHIG (V) | Threshold sigma by hand (V) | Measured shift for one sigma (V) |
+|---|---|---|---|
+| nmos_rvt | 4.372 | 0.072867 | 0.072868 (0.263115 to 0.335983) |
+| pmos_rvt | 4.8108 | 0.080180 | 0.080178 (0.444776 to 0.524954) |
+
+CPU time of the CI steps in that run, against the plan's budget lines:
 
 | Step | CPU minutes | Budget line |
 |---|---|---|
-| cargo build | 2.14 | 8 (build and test) |
-| cargo test | 2.16 | |
-| make | 21.99 | 25 |
+| cargo build | 2.62 | 8 (build and test) |
+| cargo test | 2.96 | |
+| make | 22.63 | 25 |
 | make again | 0.04 | |
-| aleff playback | 12.79 | 15 |
-| signoff run (faults included) | 7.89 | 10 + 8 |
-| total | 47.0 | 75 |
+| aleff playback | 12.68 | 15 |
+| aleff mismatch | 9.35 | 7 |
+| signoff run (faults included) | 9.04 | 10 + 8 |
+| total | 59.3 | 75 |
+
+The mismatch step is over its line by 2.35 CPU minutes. The plan took 1 s a run for its 400 runs. A batch run of ICGx2 costs 2.0 CPU s, because its sequence holds five clock cycles (one to warm up and four measured states) and each phase lasts two settle estimates, against 0.75 s for DFFHQNx1 (10 batch decks of each cell from this run, timed one after the other with `/usr/bin/time`). Timed that way, the 200 batch decks come to 4.6 CPU minutes, so the session path and the two threshold decks take the other 4.7. The spacing is what DR-22 asks for, so we keep it and the whole of CI stays within its 75 minutes.
 
 SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle sequence each (at ff 6.2 s, with the sweep run again at rung 1), and ICGx2 2.1 to 5.1 s. These are the times of their jobs at commit 56717f8, one worker a job on 8 cores, over the 16 fit points of each corner. DFFHQNx3 takes about 1 s.
 
