@@ -73,7 +73,8 @@ fn print_report(report: &Report) {
             cell.functional_failures.len()
         );
         for failure in &cell.functional_failures {
-            println!("  sample {} failed: {}", failure.sample, failure.reason);
+            let draws: Vec<String> = failure.draws.iter().map(|(copy, phig)| format!("{copy}={phig}")).collect();
+            println!("  sample {} failed: {}\n    draws: {}", failure.sample, failure.reason, draws.join(" "));
         }
     }
     for shift in &report.threshold {

@@ -301,10 +301,16 @@ pub fn copy_cards(card: &str, copies: &[Copy], phig: &[f64]) -> Result<String> {
     Ok(text)
 }
 
+/// The arc of a cell with exactly one, because a sample measures one stimulus in one run.
+pub fn only_arc(spec: &CellSpec) -> Result<&crate::cell::ArcSpec> {
+    match spec.arcs.as_slice() {
+        [arc] => Ok(arc),
+        arcs => bail!("{} has {} arcs, and a mismatch sample measures one stimulus in one run", spec.name, arcs.len()),
+    }
+}
+
 fn prepare_cell(project: &Project, corner: &Corner, spec: &CellSpec, request: &Request, kit: &flow::Prepared) -> Result<Prepared> {
-    let [arc] = spec.arcs.as_slice() else {
-        bail!("{} has {} arcs, and a mismatch run measures one stimulus", spec.name, spec.arcs.len());
-    };
+    let arc = only_arc(spec)?;
     let dir = absolute(&project.build().join("mismatch").join(&spec.name))?;
     std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
 
@@ -797,6 +803,17 @@ mod tests {
         let rows = rows("CLK->QN", &records, &batch, &mut failures).unwrap();
         assert!(failures.is_empty(), "{failures:?}");
         assert_eq!(rows[0].samples, 3);
+    }
+
+    #[test]
+    fn cell_of_two_arcs_or_none_fails() {
+        let cells = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        let flop = crate::cell::load(&cells, "DFFHQNx1_ASAP7_75t_R").unwrap();
+        assert_eq!(only_arc(&flop).unwrap().id(), "CLK->QN");
+        let latch = crate::cell::load(&cells, "DHLx2_ASAP7_75t_R").unwrap();
+        assert!(format!("{:#}", only_arc(&latch).unwrap_err()).contains("DHLx2_ASAP7_75t_R has 2 arcs"));
+        let bare = CellSpec { arcs: Vec::new(), ..flop };
+        assert!(format!("{:#}", only_arc(&bare).unwrap_err()).contains("has 0 arcs"));
     }
 
     #[test]
