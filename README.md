@@ -330,7 +330,7 @@ CPU time of the CI steps in that run, against the plan's budget lines:
 | signoff run (faults included) | 9.04 | 10 + 8 |
 | total | 59.3 | 75 |
 
-The mismatch step is over its line by 2.35 CPU minutes. The plan took 1 s a run for its 400 runs. A batch run of ICGx2 costs 2.0 CPU s, because its sequence holds five clock cycles (one to warm up and four measured states) and each phase lasts two settle estimates, against 0.75 s for DFFHQNx1 (10 batch decks of each cell from this run, timed one after the other with `/usr/bin/time`). Timed that way, the 200 batch decks come to 4.6 CPU minutes, so the session path and the two threshold decks take the other 4.7. The spacing is what DR-22 asks for, so we keep it and the whole of CI stays within its 75 minutes.
+The mismatch step is over its line by 2.35 CPU minutes. The plan took 1 s a run for its 400 runs. A batch run of ICGx2 costs 2.0 CPU s, because its sequence holds five clock cycles (one to warm up and four measured states) and each phase lasts two settle estimates, against 0.75 s for DFFHQNx1 (10 batch decks of each cell from this run, timed one after the other with `/usr/bin/time`). Timed that way, the 200 batch decks come to 4.6 CPU minutes, so the session path and the two threshold decks take the other 4.7. The spacing is what DR-22 asks for, so we keep it and the whole of CI stays within its 75 minutes. The CPU time of one and the same step moves by up to 14 % between runs on this machine. The clean-clone run at 99efc76 gave the same mismatch table bit for bit in 10.63 CPU minutes, and its `make` took 25.28, above the 25-minute line, where the runs at 4fda305 and 667e15d took 21.99 and 22.63 for the same simulations. Both lines stand on `signoff/pending` until the steps are made cheaper.
 
 SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle sequence each (at ff 6.2 s, with the sweep run again at rung 1), and ICGx2 2.1 to 5.1 s. These are the times of their jobs at commit 56717f8, one worker a job on 8 cores, over the 16 fit points of each corner. DFFHQNx3 takes about 1 s.
 
