@@ -106,6 +106,16 @@ fn level_volts(thresholds: &Thresholds, level: Level, edge: Edge, vdd: f64) -> R
     Ok(percent / 100.0 * vdd)
 }
 
+/// The control block of a batch deck: the OSDI model loaded before the circuit is read, and one
+/// thread. `pre_osdi` takes quotes as part of the path, so a path with white space fails here.
+pub fn control_block(osdi: &Path) -> Result<String> {
+    let osdi_text = osdi.to_str().ok_or_else(|| anyhow!("OSDI path {} is not UTF-8", osdi.display()))?;
+    if osdi_text.is_empty() || osdi_text.contains(char::is_whitespace) {
+        bail!("OSDI path '{osdi_text}' is empty or holds white space, which pre_osdi cannot take");
+    }
+    Ok(format!(".control\npre_osdi {osdi_text}\nset num_threads=1\n.endc\n"))
+}
+
 /// A standalone deck of one point for `ngspice -b`: the plan's alters written into the source and
 /// load lines, the rung's options and the analysis as dot lines, one `.meas` for each window
 /// (w0, w1, ...) and a control block that loads the OSDI model before the circuit is read.
@@ -119,10 +129,7 @@ pub fn batch_deck(deck: &str, plan: &Plan, thresholds: &Thresholds, vdd: f64, os
     if !plan.charges.is_empty() {
         bail!("the plan holds {} charge windows, which a batch deck cannot measure", plan.charges.len());
     }
-    let osdi_text = osdi.to_str().ok_or_else(|| anyhow!("OSDI path {} is not UTF-8", osdi.display()))?;
-    if osdi_text.is_empty() || osdi_text.contains(char::is_whitespace) {
-        bail!("OSDI path '{osdi_text}' is empty or holds white space, which pre_osdi cannot take");
-    }
+    let control = control_block(osdi)?;
 
     // the deck ends with .end and holds no analysis of its own
     let mut lines: Vec<String> = deck.lines().map(str::to_string).collect();
@@ -204,7 +211,7 @@ pub fn batch_deck(deck: &str, plan: &Plan, thresholds: &Thresholds, vdd: f64, os
     }
 
     // ngspice runs the dot analyses and the .meas lines once the control block is done
-    added.extend([".control".to_string(), format!("pre_osdi {osdi_text}"), "set num_threads=1".to_string(), ".endc".to_string()]);
+    added.extend(control.lines().map(str::to_string));
 
     let mut text = String::new();
     for line in lines[..end].iter().chain(&added).chain(&lines[end..]) {

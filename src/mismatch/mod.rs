@@ -527,13 +527,13 @@ pub fn mismatch(project: &Project, corner: &Corner, cells: &[CellSpec], request:
             bail!("{}: the session returned samples out of order or not all of them", cell.spec.name);
         }
         let point = point_of(&cell.spec, request)?;
+
+        // each deck runs in its own folder, beside the cards of its sample
+        let text = flow::arc_deck(project, corner, &cell.spec, &cell.spec.arcs[0], Path::new("cards.pm"), &cell.netlist)?;
         for (sample, record) in cell.samples.iter().zip(&records) {
             let folder = cell.dir.join("batch").join(format!("sample_{:03}", sample.number));
             std::fs::create_dir_all(&folder)?;
-            let cards = folder.join("cards.pm");
-            std::fs::write(&cards, copy_cards(&cell.card, &cell.copies, &sample.phig)?)?;
-            let arc = &cell.spec.arcs[0];
-            let text = flow::arc_deck(project, corner, &cell.spec, arc, &cards, &cell.netlist)?;
+            std::fs::write(folder.join("cards.pm"), copy_cards(&cell.card, &cell.copies, &sample.phig)?)?;
             let scaled = Job { settle_scale: record.settle_scale, ..cell.job.clone() };
             let plan = sweep::plan(&scaled, &point, 0)?;
             let deck = folder.join("deck.sp");

@@ -5,7 +5,6 @@ use serde::{Deserialize, Serialize};
 use crate::kit::models::{pairs, skip_space, word_end};
 use std::ops::Range;
 use std::path::Path;
-use std::process::Command;
 
 /// PHIG is drawn as gauss(nominal, PHIG_VARIATION, PHIG_SIGMAS).
 pub const PHIG_VARIATION: f64 = 0.05;
@@ -107,15 +106,7 @@ pub fn measure_shift(
     if !temp.is_finite() {
         bail!("temperature {temp} is not a number");
     }
-    let osdi_text = osdi
-        .to_str()
-        .filter(|text| !text.contains(char::is_whitespace))
-        .ok_or_else(|| {
-            anyhow!(
-                "OSDI path {} must be UTF-8 without spaces for pre_osdi",
-                osdi.display()
-            )
-        })?;
+    let control = super::batch::control_block(osdi)?;
     if !osdi.is_file() {
         bail!("OSDI model {} is missing", osdi.display());
     }
@@ -158,47 +149,28 @@ pub fn measure_shift(
          .meas dc vg_nominal find v(gate) when i(Vnominal)={target}\n\
          .meas dc vg_shifted find v(gate) when i(Vshifted)={target}\n\
          \n\
-         .control\n\
-         pre_osdi {osdi_text}\n\
-         set num_threads=1\n\
-         .endc\n\
+         {control}\
          .end\n"
     );
 
     // run
     std::fs::create_dir_all(run_dir)
         .with_context(|| format!("cannot create run folder {}", run_dir.display()))?;
-    let deck_name = format!("{model}_threshold.sp");
-    let log_name = format!("{model}_threshold.log");
-    std::fs::write(run_dir.join(&deck_name), &deck)
-        .with_context(|| format!("cannot write {}", run_dir.join(&deck_name).display()))?;
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(&deck_name)
-        .current_dir(run_dir)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .context("cannot start ngspice")?;
-    let stdout = String::from_utf8_lossy(&output.stdout);
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    std::fs::write(run_dir.join(&log_name), format!("{stdout}{stderr}"))
-        .with_context(|| format!("cannot write {}", run_dir.join(&log_name).display()))?;
+    let deck_path = run_dir.join(format!("{model}_threshold.sp"));
+    std::fs::write(&deck_path, &deck)
+        .with_context(|| format!("cannot write {}", deck_path.display()))?;
+    let stdout = super::batch::run_decks(std::slice::from_ref(&deck_path), 1)
+        .pop()
+        .ok_or_else(|| anyhow!("ngspice -b {} gave no result", deck_path.display()))??;
 
-    let deck_path = run_dir.join(&deck_name);
-    if !output.status.success() {
-        bail!(
-            "ngspice -b {} ended with {}: {}",
-            deck_path.display(),
-            output.status,
-            error_line(&stdout, &stderr, "")
-        );
-    }
+    // a failed .meas prints its error on stderr, which goes to the log beside the deck
+    let log = std::fs::read_to_string(deck_path.with_extension("log")).unwrap_or_default();
     let read = |name: &str| {
         meas_value(&stdout, name, vdd).with_context(|| {
             format!(
                 "ngspice -b {}: {}",
                 deck_path.display(),
-                error_line(&stdout, &stderr, name)
+                error_line(&stdout, &log, name)
             )
         })
     };
