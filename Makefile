@@ -1,6 +1,7 @@
 # aleff: logical-effort characterisation of ASAP7 sequential cells
 #
 #   make           characterise, fit and write Liberty at every corner
+#   make path      the timed path of designs/shift_register, OpenSTA against ngspice
 #   make mismatch  the mismatch Monte Carlo of DFFHQNx1 and ICGx2 at tt
 #   make check     the tests, the own checks and signoff, as CI runs them
 
@@ -10,7 +11,7 @@ CHARACTERISE_FLAGS ?=
 CPU := scripts/cpu
 MISMATCH_FLAGS := --cell DFFHQNx1_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --corner tt --samples 100 --seed 1
 
-.PHONY: all build characterise fit liberty playback mismatch check test signoff pending bench clean
+.PHONY: all build characterise fit liberty playback path mismatch check test signoff pending bench clean
 
 all: liberty
 
@@ -29,6 +30,9 @@ liberty: fit
 playback: build
 	$(ALEFF) playback --jobs $(JOBS)
 
+path: build
+	$(ALEFF) path --jobs $(JOBS)
+
 mismatch: build
 	$(ALEFF) mismatch $(MISMATCH_FLAGS) --jobs $(JOBS)
 
@@ -44,6 +48,7 @@ check:
 	$(CPU) "make" $(MAKE) --no-print-directory all
 	$(CPU) "make again" $(MAKE) --no-print-directory all CHARACTERISE_FLAGS=--cached-only
 	$(CPU) "aleff playback" $(ALEFF) playback --jobs $(JOBS)
+	$(CPU) "aleff path" $(ALEFF) path --jobs $(JOBS)
 	$(CPU) "aleff mismatch" $(ALEFF) mismatch $(MISMATCH_FLAGS) --jobs $(JOBS)
 	$(CPU) "signoff run" signoff run signoff/aleff.toml
 	$(ALEFF) pending

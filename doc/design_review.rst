@@ -37,7 +37,11 @@ Findings
        Yosys cannot map the shift register.
      - No ``abc``. The shift register is an inverting chain that maps to DFFHQNx1 and ICGx2 after
        ``dfflibmap`` and ``opt -full``, and the mapping fails if any other cell remains.
-     - Not built yet: comes with the timed path (pending row ``unbuilt:timed_path``).
+     - ``designs/shift_register/synth.ys`` maps the RTL onto 16 DFFHQNx1 and 4 ICGx2 with no
+       other cell (``design_maps_onto_library_cells_only`` in ``tests/path.rs``, and ``aleff
+       path`` at every corner). The same RTL written as a plain chain leaves 16 ``$_NOT_`` cells
+       and fails (``plain_chain_leaves_not_cells_and_fails``), and so does a netlist holding
+       INVx2, a kit cell that our library lacks (``kit_cell_outside_library_fails``). Passing.
    * - DR-3
      - high
      - With a delay sigma near 11 ps, 100 samples put some pair within 1 fs on one delay about one
@@ -55,7 +59,9 @@ Findings
      - The first library has no setup groups, so OpenSTA finds no path to a flip-flop's D.
      - ``aleff path`` reads the unconstrained arrival through the named pins and fails when the
        path misses the ICGx2 or the DFFHQNx1.
-     - Not built yet: the timed path (``unbuilt:timed_path``).
+     - ``path::tests::report_reads_rows_and_arrival``, ``report_without_path_fails`` and
+       ``garbled_arrival_fails``; ``path_through_another_cell_fails`` in ``tests/path.rs`` (an
+       INVx1 between QN and the next D); ``aleff path`` at every corner. Passing.
    * - DR-5
      - medium
      - Card copies that keep ``version``, ``coremod``, ``capmod`` and ``nseg`` print warnings that
@@ -258,7 +264,10 @@ Findings
        network.
      - The query names flip-flop pins only, and the step requires the ICG's GCLK in the clock
        part of the ``full_clock_expanded`` report.
-     - Not built yet: the timed path (``unbuilt:timed_path``).
+     - ``netlist_without_the_icg_fails`` in ``tests/path.rs``: OpenSTA times the mapped netlist
+       with its four ICGx2 removed, finds the path from the clock port straight to ff15/CLK, and
+       the step fails on its clock part. ``path::tests::clock_part_without_the_icg_fails`` does
+       the same on a report with the ICG rows cut. ``aleff path`` at every corner. Passing.
    * - DR-22
      - high
      - DFFHQNx1 at tt, 20 ps and 2.88 fF, 300 drawn samples: the slowest reached 1.9 times the

@@ -13,6 +13,7 @@ pub mod measure;
 pub mod mismatch;
 pub mod ngspice;
 pub mod params;
+pub mod path;
 pub mod playback;
 pub mod pool;
 pub mod project;

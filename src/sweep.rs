@@ -687,7 +687,7 @@ pub fn plan_retry(job: &Job, point: &PointSpec, rung: usize, retry: usize) -> Re
 }
 
 /// Maximum step of a point before the ladder divides it.
-fn nominal_step(settle: f64) -> f64 {
+pub fn nominal_step(settle: f64) -> f64 {
     (settle / 300.0).clamp(1.0, MAX_STEP_PS)
 }
 

@@ -5,6 +5,7 @@ mod characterise;
 mod fit;
 mod liberty;
 mod mismatch;
+mod path;
 mod pending;
 mod playback;
 mod worker;
@@ -48,11 +49,12 @@ pub const JOBS: Flag = Flag {
     text: "--jobs N       worker processes at once (default: available cores)",
 };
 
-pub const COMMANDS: [&Command; 8] = [
+pub const COMMANDS: [&Command; 9] = [
     &characterise::COMMAND,
     &fit::COMMAND,
     &liberty::COMMAND,
     &playback::COMMAND,
+    &path::COMMAND,
     &mismatch::COMMAND,
     &bench::COMMAND,
     &pending::COMMAND,

@@ -1,0 +1,1082 @@
+// The timed path: the shift register mapped by Yosys onto one corner's Liberty, timed by
+// OpenSTA, and the same path measured at transistor level in ngspice.
+
+use crate::edge::{Edge, Level, Thresholds};
+use crate::flow;
+use crate::kit::corners::Corner;
+use crate::kit::header::{self, Item};
+use crate::mismatch::batch;
+use crate::project::Project;
+use anyhow::{anyhow, bail, ensure, Context, Result};
+use serde::Serialize;
+use serde_json::Value;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// STA against ngspice, as a fraction of the ngspice arrival.
+pub const BOUND: f64 = 0.10;
+
+pub const DESIGN: &str = "shift_register";
+pub const ICG: &str = "ICGx2_ASAP7_75t_R";
+pub const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
+/// Design files, copied into each corner's run folder.
+pub const DESIGN_FILES: [&str; 4] = ["shift_register.v", "synth.ys", "constraints.sdc", "sta.tcl"];
+pub const CLOCK_PORT: &str = "clk";
+pub const SERIAL_INPUT: &str = "din";
+
+// half period of the deck's clock against the STA arrival
+const HALF_PERIOD_PER_ARRIVAL: f64 = 5.0;
+const HALF_PERIOD_MIN_PS: f64 = 150.0;
+const SUPPLY_RAMP_PS: f64 = 20.0;
+
+// netlist
+
+/// One bit of a net in Yosys's JSON netlist: a net number or a constant.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Bit {
+    Net(u64),
+    Zero,
+    One,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub input: bool,
+    pub bits: Vec<Bit>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    /// Pin and the one bit it connects, in the order of the JSON file.
+    pub pins: Vec<(String, Bit)>,
+}
+
+impl Instance {
+    pub fn pin(&self, name: &str) -> Result<Bit> {
+        self.pins
+            .iter()
+            .find(|(pin, _)| pin == name)
+            .map(|(_, bit)| *bit)
+            .ok_or_else(|| anyhow!("instance {} ({}) has no pin {name}", self.name, self.cell))
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Netlist {
+    pub ports: Vec<Port>,
+    pub instances: Vec<Instance>,
+}
+
+fn bit(value: &Value) -> Result<Bit> {
+    match value {
+        Value::Number(number) => number.as_u64().map(Bit::Net).ok_or_else(|| anyhow!("net number {number} is not a whole number")),
+        Value::String(text) if text == "0" => Ok(Bit::Zero),
+        Value::String(text) if text == "1" => Ok(Bit::One),
+        other => bail!("bit {other} is neither a net number nor a constant 0 or 1"),
+    }
+}
+
+fn bits(value: &Value, what: &str) -> Result<Vec<Bit>> {
+    value.as_array().ok_or_else(|| anyhow!("{what} holds no list of bits"))?.iter().map(bit).collect()
+}
+
+/// The module `top` of a netlist written by Yosys's `write_json`.
+pub fn read_netlist(text: &str, top: &str) -> Result<Netlist> {
+    let json: Value = serde_json::from_str(text).context("the netlist is not JSON")?;
+    let module = json
+        .get("modules")
+        .and_then(|modules| modules.get(top))
+        .ok_or_else(|| anyhow!("the netlist has no module {top}"))?;
+
+    let mut ports = Vec::new();
+    for (name, port) in module.get("ports").and_then(Value::as_object).ok_or_else(|| anyhow!("module {top} has no ports"))? {
+        let input = match port.get("direction").and_then(Value::as_str) {
+            Some("input") => true,
+            Some("output") => false,
+            other => bail!("port {name} has direction {other:?}, neither input nor output"),
+        };
+        let bits = bits(port.get("bits").unwrap_or(&Value::Null), &format!("port {name}"))?;
+        ensure!(!bits.is_empty(), "port {name} has no bits");
+        ports.push(Port { name: name.clone(), input, bits });
+    }
+
+    let mut instances = Vec::new();
+    let cells = module.get("cells").and_then(Value::as_object).ok_or_else(|| anyhow!("module {top} has no cells"))?;
+    for (name, cell) in cells {
+        let kind = cell.get("type").and_then(Value::as_str).ok_or_else(|| anyhow!("instance {name} has no type"))?;
+        let connections =
+            cell.get("connections").and_then(Value::as_object).ok_or_else(|| anyhow!("instance {name} has no connections"))?;
+        let mut pins = Vec::new();
+        for (pin, value) in connections {
+            let bits = bits(value, &format!("pin {pin} of {name}"))?;
+            match bits[..] {
+                [bit] => pins.push((pin.clone(), bit)),
+                _ => bail!("pin {pin} of {name} connects {} bits, where a cell pin takes one", bits.len()),
+            }
+        }
+        instances.push(Instance { name: name.clone(), cell: kind.to_string(), pins });
+    }
+    ensure!(!instances.is_empty(), "module {top} has no instances");
+    Ok(Netlist { ports, instances })
+}
+
+/// Fails on an instance of any cell outside `library`, a cell that Yosys left (such as
+/// `$_NOT_`) or a cell of the kit that our library does not hold.
+pub fn check_mapping(netlist: &Netlist, library: &BTreeSet<String>) -> Result<()> {
+    let outside: Vec<String> = netlist
+        .instances
+        .iter()
+        .filter(|instance| !library.contains(&instance.cell))
+        .map(|instance| format!("{} ({})", instance.name, instance.cell))
+        .collect();
+    ensure!(outside.is_empty(), "the mapped netlist holds cells outside the library: {}", outside.join(", "));
+    Ok(())
+}
+
+/// Cell names of a Liberty text.
+pub fn library_cells(liberty: &str) -> Result<BTreeSet<String>> {
+    let library = header::parse(liberty)?;
+    let Item::Group { items, .. } = &library else { bail!("the Liberty holds no library group") };
+    let mut cells = BTreeSet::new();
+    for item in items {
+        if let Item::Group { name, args, .. } = item {
+            if name == "cell" {
+                let cell = args.first().ok_or_else(|| anyhow!("a cell group on line {} has no name", item.line()))?;
+                cells.insert(cell.trim_matches('"').to_string());
+            }
+        }
+    }
+    ensure!(!cells.is_empty(), "the Liberty holds no cell");
+    Ok(cells)
+}
+
+/// Delay and slew thresholds of a Liberty text.
+pub fn library_thresholds(liberty: &str) -> Result<Thresholds> {
+    let library = header::parse(liberty)?;
+    let Item::Group { items, .. } = &library else { bail!("the Liberty holds no library group") };
+    Thresholds::from_attributes(|name| -> Result<f64> {
+        let (value, line) = header::simple(items, name)?.ok_or_else(|| anyhow!("the Liberty has no {name}"))?;
+        value.trim_matches('"').parse::<f64>().map_err(|_| anyhow!("{name} on line {line} is '{value}', not a number"))
+    })
+}
+
+/// The instances of the path: the flip-flop whose D is the serial input, the one its QN
+/// drives, and the clock gate whose GCLK clocks the first.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct PathCells {
+    pub icg: String,
+    pub launch: String,
+    pub capture: String,
+}
+
+fn one<'a>(found: Vec<&'a Instance>, what: &str) -> Result<&'a Instance> {
+    match found[..] {
+        [instance] => Ok(instance),
+        [] => bail!("the mapped netlist has no {what}"),
+        _ => bail!(
+            "the mapped netlist has {} instances that are {what}: {}",
+            found.len(),
+            found.iter().map(|instance| instance.name.as_str()).collect::<Vec<_>>().join(", ")
+        ),
+    }
+}
+
+pub fn path_cells(netlist: &Netlist) -> Result<PathCells> {
+    let port_bit = |name: &str| -> Result<Bit> {
+        let port = netlist.ports.iter().find(|port| port.name == name).ok_or_else(|| anyhow!("the mapped netlist has no port {name}"))?;
+        match port.bits[..] {
+            [bit] => Ok(bit),
+            _ => bail!("port {name} has {} bits, where one is expected", port.bits.len()),
+        }
+    };
+    let serial = port_bit(SERIAL_INPUT)?;
+    let flops: Vec<&Instance> = netlist.instances.iter().filter(|instance| instance.cell == FLOP).collect();
+    let driven_by = |bit: Bit| -> Vec<&Instance> {
+        flops.iter().copied().filter(|flop| flop.pin("D").ok() == Some(bit)).collect()
+    };
+    let launch = one(driven_by(serial), &format!("{FLOP} with D on {SERIAL_INPUT}"))?;
+    let capture = one(driven_by(launch.pin("QN")?), &format!("{FLOP} with D on {}/QN", launch.name))?;
+    let clock = launch.pin("CLK")?;
+    let icg = one(
+        netlist.instances.iter().filter(|instance| instance.cell == ICG && instance.pin("GCLK").ok() == Some(clock)).collect(),
+        &format!("{ICG} whose GCLK clocks {}", launch.name),
+    )?;
+    Ok(PathCells { icg: icg.name.clone(), launch: launch.name.clone(), capture: capture.name.clone() })
+}
+
+// SDC
+
+/// Input transition (ps) and output load (fF) as the SDC sets them.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize)]
+pub struct Boundary {
+    pub input_transition_ps: f64,
+    pub load_ff: f64,
+}
+
+pub fn read_boundary(sdc: &str) -> Result<Boundary> {
+    let value = |command: &str, target: &str| -> Result<f64> {
+        let lines: Vec<&str> = sdc.lines().map(str::trim).filter(|line| line.split_whitespace().next() == Some(command)).collect();
+        let line = match lines[..] {
+            [line] => line,
+            [] => bail!("the SDC has no {command}"),
+            _ => bail!("the SDC has {} {command} lines, where aleff path reads one", lines.len()),
+        };
+        let words: Vec<&str> = line.split_whitespace().collect();
+        ensure!(
+            words.len() == 3 && words[2] == target,
+            "'{line}' is not of the form '{command} VALUE {target}' that aleff path reads"
+        );
+        let number: f64 = words[1].parse().map_err(|_| anyhow!("'{line}' sets '{}', not a number", words[1]))?;
+        ensure!(number.is_finite() && number > 0.0, "'{line}' sets {number}, which must be positive");
+        Ok(number)
+    };
+    Ok(Boundary {
+        input_transition_ps: value("set_input_transition", "[all_inputs]")?,
+        load_ff: value("set_load", "[all_outputs]")?,
+    })
+}
+
+// STA report
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct StaRow {
+    /// A pin as `instance/PIN`, or a port.
+    pub pin: String,
+    /// The cell, or `in` or `out` for a port.
+    pub cell: String,
+    pub edge: Edge,
+    pub cap_ff: Option<f64>,
+    pub slew_ps: f64,
+    pub delay_ps: f64,
+    pub time_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct StaPath {
+    pub startpoint: String,
+    pub endpoint: String,
+    pub rows: Vec<StaRow>,
+    pub arrival_ps: f64,
+}
+
+fn number(text: &str, line: &str) -> Result<f64> {
+    let value: f64 = text.parse().map_err(|_| anyhow!("'{text}' in report line '{}' is not a number", line.trim()))?;
+    ensure!(value.is_finite(), "'{text}' in report line '{}' is not finite", line.trim());
+    Ok(value)
+}
+
+fn row(line: &str) -> Result<StaRow> {
+    // Cap Slew Delay Time, then the edge, the pin and the cell in brackets; an unloaded pin
+    // leaves Cap blank
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let edge_at = words
+        .iter()
+        .position(|word| *word == "^" || *word == "v")
+        .ok_or_else(|| anyhow!("report line '{}' has no edge ^ or v", line.trim()))?;
+    let values: Vec<f64> = words[..edge_at].iter().map(|word| number(word, line)).collect::<Result<_>>()?;
+    let (cap_ff, slew_ps, delay_ps, time_ps) = match values[..] {
+        [cap, slew, delay, time] => (Some(cap), slew, delay, time),
+        [slew, delay, time] => (None, slew, delay, time),
+        _ => bail!("report line '{}' has {} numbers before its edge, not 3 or 4", line.trim(), values.len()),
+    };
+    let edge = if words[edge_at] == "^" { Edge::Rise } else { Edge::Fall };
+    let (pin, cell) = match &words[edge_at + 1..] {
+        [pin, cell] if cell.starts_with('(') && cell.ends_with(')') && cell.len() > 2 => {
+            (pin.to_string(), cell[1..cell.len() - 1].to_string())
+        }
+        _ => bail!("report line '{}' does not end in a pin and its cell in brackets", line.trim()),
+    };
+    Ok(StaRow { pin, cell, edge, cap_ff, slew_ps, delay_ps, time_ps })
+}
+
+/// The one path of a `report_checks -format full_clock_expanded -fields {slew cap}` report.
+pub fn parse_report(text: &str) -> Result<StaPath> {
+    if text.lines().any(|line| line.trim() == "No paths found.") {
+        bail!("OpenSTA found no path");
+    }
+    let field = |name: &str| -> Result<String> {
+        let found: Vec<&str> = text.lines().filter_map(|line| line.trim().strip_prefix(name)).collect();
+        match found[..] {
+            [value] => Ok(value.split_whitespace().next().unwrap_or("").to_string()),
+            [] => bail!("the report has no {name} line"),
+            _ => bail!("the report has {} {name} lines, where one path was asked for", found.len()),
+        }
+    };
+    let startpoint = field("Startpoint:")?;
+    let endpoint = field("Endpoint:")?;
+
+    let lines: Vec<&str> = text.lines().collect();
+    let header = lines
+        .iter()
+        .position(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words == ["Cap", "Slew", "Delay", "Time", "Description"]
+        })
+        .ok_or_else(|| anyhow!("the report has no column line 'Cap Slew Delay Time Description'"))?;
+    ensure!(
+        lines.get(header + 1).is_some_and(|line| line.trim().starts_with("---")),
+        "the report's column line is not followed by a rule"
+    );
+    let mut rows = Vec::new();
+    let mut arrival = None;
+    for line in &lines[header + 2..] {
+        let trimmed = line.trim();
+        if trimmed.ends_with("data arrival time") {
+            let words: Vec<&str> = trimmed.split_whitespace().collect();
+            ensure!(words.len() == 4, "arrival line '{trimmed}' is not 'TIME data arrival time'");
+            arrival = Some(number(words[0], line)?);
+            break;
+        }
+        ensure!(!trimmed.is_empty() && !trimmed.starts_with("---"), "the path ends before its data arrival time line");
+        rows.push(row(line)?);
+    }
+    let arrival_ps = arrival.ok_or_else(|| anyhow!("the report has no data arrival time line"))?;
+    ensure!(!rows.is_empty(), "the report's path has no pins");
+    let last = rows.last().map(|row| row.time_ps).unwrap_or(f64::NAN);
+    ensure!(
+        (last - arrival_ps).abs() <= 1e-9 * arrival_ps.abs().max(1.0),
+        "the data arrival time {arrival_ps} is not the time of the path's last pin, {last}"
+    );
+    Ok(StaPath { startpoint, endpoint, rows, arrival_ps })
+}
+
+/// Lines of OpenSTA's output that warn or report an error.
+pub fn check_quiet(output: &str) -> Result<()> {
+    let noisy: Vec<&str> = output
+        .lines()
+        .map(str::trim)
+        .filter(|line| {
+            let lower = line.to_lowercase();
+            lower.starts_with("warning") || lower.starts_with("error") || lower.contains(" warning:") || lower.contains(" error:")
+        })
+        .collect();
+    ensure!(noisy.is_empty(), "OpenSTA printed {} warning or error lines:\n{}", noisy.len(), noisy.join("\n"));
+    Ok(())
+}
+
+/// One stage of the path in the STA view.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct StaStage {
+    pub name: String,
+    pub from: String,
+    pub to: String,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub input_slew_ps: f64,
+    pub load_ff: f64,
+    pub delay_ps: f64,
+}
+
+/// The two stages of the path, when the report runs from the clock port through the ICG's CLK
+/// and GCLK (its clock part) to the launching flip-flop's CLK, then its QN and the capturing
+/// flip-flop's D, and through nothing else.
+pub fn stages(path: &StaPath, cells: &PathCells) -> Result<[StaStage; 2]> {
+    let expected: [(String, &str); 6] = [
+        (CLOCK_PORT.to_string(), "in"),
+        (format!("{}/CLK", cells.icg), ICG),
+        (format!("{}/GCLK", cells.icg), ICG),
+        (format!("{}/CLK", cells.launch), FLOP),
+        (format!("{}/QN", cells.launch), FLOP),
+        (format!("{}/D", cells.capture), FLOP),
+    ];
+    let shown = |rows: &[StaRow]| rows.iter().map(|row| format!("{} ({})", row.pin, row.cell)).collect::<Vec<_>>().join(", ");
+    let want = expected.iter().map(|(pin, cell)| format!("{pin} ({cell})")).collect::<Vec<_>>().join(", ");
+    ensure!(
+        path.rows.len() == expected.len()
+            && path.rows.iter().zip(&expected).all(|(row, (pin, cell))| row.pin == *pin && row.cell == *cell),
+        "the path runs through {}, not {want}",
+        shown(&path.rows)
+    );
+    ensure!(path.startpoint == cells.launch, "the path starts at {}, not {}", path.startpoint, cells.launch);
+    ensure!(path.endpoint == format!("{}/D", cells.capture), "the path ends at {}, not {}/D", path.endpoint, cells.capture);
+
+    let rows = &path.rows;
+    let stage = |name: &str, input: &StaRow, output: &StaRow| -> Result<StaStage> {
+        let load_ff = output.cap_ff.ok_or_else(|| anyhow!("the report gives no load on {}", output.pin))?;
+        Ok(StaStage {
+            name: name.to_string(),
+            from: input.pin.clone(),
+            to: output.pin.clone(),
+            input_edge: input.edge,
+            output_edge: output.edge,
+            input_slew_ps: input.slew_ps,
+            load_ff,
+            delay_ps: output.time_ps - input.time_ps,
+        })
+    };
+    ensure!(rows[0].edge == rows[1].edge && rows[2].edge == rows[3].edge && rows[4].edge == rows[5].edge, "a wire of the path changes its edge");
+    Ok([stage(&format!("{} CLK to GCLK", cells.icg), &rows[0], &rows[2])?, stage(&format!("{} CLK to QN", cells.launch), &rows[3], &rows[4])?])
+}
+
+// comparison
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize)]
+pub struct Comparison {
+    /// (STA - ngspice) / ngspice
+    pub error: f64,
+    pub passes: bool,
+}
+
+pub fn compare(sta_ps: f64, ngspice_ps: f64) -> Result<Comparison> {
+    ensure!(sta_ps.is_finite() && sta_ps > 0.0, "STA arrival {sta_ps} ps is not positive");
+    ensure!(ngspice_ps.is_finite() && ngspice_ps > 0.0, "ngspice arrival {ngspice_ps} ps is not positive");
+    let error = (sta_ps - ngspice_ps) / ngspice_ps;
+    Ok(Comparison { error, passes: error.abs() <= BOUND })
+}
+
+// transistor-level deck
+
+/// Node names of the deck: a one-bit port by its name, a bus bit as `name_index`, other nets
+/// as `nNUMBER`, and the constants as the supplies.
+pub struct Nodes {
+    names: BTreeMap<Bit, String>,
+}
+
+impl Nodes {
+    pub fn new(netlist: &Netlist) -> Result<Nodes> {
+        let mut names = BTreeMap::new();
+        names.insert(Bit::Zero, "vss".to_string());
+        names.insert(Bit::One, "vdd".to_string());
+        let mut taken: BTreeSet<String> = names.values().cloned().collect();
+        for port in &netlist.ports {
+            ensure!(
+                port.name.chars().all(|character| character.is_ascii_alphanumeric() || character == '_'),
+                "port {} has a name that a node of the deck cannot take",
+                port.name
+            );
+            for (index, bit) in port.bits.iter().enumerate() {
+                ensure!(matches!(bit, Bit::Net(_)), "port {} is tied to a constant", port.name);
+                let name = if port.bits.len() == 1 { port.name.to_lowercase() } else { format!("{}_{index}", port.name.to_lowercase()) };
+                if names.contains_key(bit) {
+                    continue;
+                }
+                ensure!(taken.insert(name.clone()), "two ports give the node name {name}");
+                names.insert(*bit, name);
+            }
+        }
+        for instance in &netlist.instances {
+            for (_, bit) in &instance.pins {
+                if let Bit::Net(number) = bit {
+                    names.entry(*bit).or_insert_with(|| format!("n{number}"));
+                }
+            }
+        }
+        Ok(Nodes { names })
+    }
+
+    pub fn of(&self, bit: Bit) -> &str {
+        &self.names[&bit]
+    }
+}
+
+/// Instance lines, `X<name> <nodes in .subckt order> <cell>`, with the supplies on VDD and VSS.
+pub fn instance_lines(netlist: &Netlist, nodes: &Nodes, ports_of: &BTreeMap<String, Vec<String>>) -> Result<Vec<String>> {
+    let mut lines = Vec::new();
+    let mut names = BTreeSet::new();
+    for instance in &netlist.instances {
+        let ports = ports_of.get(&instance.cell).ok_or_else(|| anyhow!("no .subckt line for {}", instance.cell))?;
+        let name = format!(
+            "X{}",
+            instance.name.chars().map(|character| if character.is_ascii_alphanumeric() { character } else { '_' }).collect::<String>()
+        );
+        ensure!(names.insert(name.to_lowercase()), "two instances give the element name {name}");
+        let mut used = BTreeSet::new();
+        let mut line = name;
+        for port in ports {
+            let node = match port.as_str() {
+                "VDD" => "vdd",
+                "VSS" => "vss",
+                pin => {
+                    used.insert(pin);
+                    nodes.of(instance.pin(pin)?)
+                }
+            };
+            line.push(' ');
+            line.push_str(node);
+        }
+        for (pin, _) in &instance.pins {
+            ensure!(used.contains(pin.as_str()), "pin {pin} of {} is no port of .subckt {}", instance.name, instance.cell);
+        }
+        line.push(' ');
+        line.push_str(&instance.cell);
+        lines.push(line);
+    }
+    Ok(lines)
+}
+
+/// One measured delay of the deck: the `count`th crossing after `after_ps` on both nodes.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Window {
+    pub name: String,
+    pub trig: String,
+    pub trig_edge: Edge,
+    pub targ: String,
+    pub targ_edge: Edge,
+    pub after_ps: f64,
+}
+
+pub struct DeckInputs<'a> {
+    pub corner: &'a Corner,
+    pub model_card: &'a Path,
+    pub netlists: Vec<PathBuf>,
+    pub instances: Vec<String>,
+    pub sources: Vec<String>,
+    pub loads: Vec<String>,
+    pub stop_ps: f64,
+    pub max_step_ps: f64,
+    pub windows: &'a [Window],
+    pub thresholds: &'a Thresholds,
+    pub control: String,
+    pub title: String,
+}
+
+fn ps(value: f64) -> String {
+    format!("{value:.4}p")
+}
+
+pub fn deck(template: &Path, inputs: &DeckInputs) -> Result<String> {
+    let vdd = inputs.corner.vdd;
+    let mut meas = Vec::new();
+    for (number, window) in inputs.windows.iter().enumerate() {
+        let level = |level: Level, edge: Edge| inputs.thresholds.level(level, edge) / 100.0 * vdd;
+        meas.push(format!(
+            ".meas tran w{number} trig v({}) val={} {}=1 td={} targ v({}) val={} {}=1 td={}",
+            window.trig,
+            level(Level::Input, window.trig_edge),
+            window.trig_edge,
+            ps(window.after_ps),
+            window.targ,
+            level(Level::Output, window.targ_edge),
+            window.targ_edge,
+            ps(window.after_ps),
+        ));
+    }
+    let context = minijinja::context! {
+        title => inputs.title,
+        corner => inputs.corner.name,
+        model_card => inputs.model_card.display().to_string(),
+        netlists => inputs.netlists.iter().map(|path| path.display().to_string()).collect::<Vec<_>>(),
+        temp => inputs.corner.temp,
+        vdd => vdd,
+        supply_ramp => ps(SUPPLY_RAMP_PS),
+        sources => inputs.sources,
+        instances => inputs.instances,
+        loads => inputs.loads,
+        tran => format!("tran 1p {} 0 {} uic", ps(inputs.stop_ps), ps(inputs.max_step_ps)),
+        meas => meas,
+        control => inputs.control,
+    };
+    crate::deck::render(template, context)
+}
+
+/// Clock and serial input of the deck. The clock rises at `t0 = H` and at `t0 + 2 H`. The serial
+/// input holds the value that makes the launching flip-flop's QN the opposite of `edge` at the
+/// first clock edge and changes in the middle of the low phase after it, so QN makes `edge` at
+/// the second.
+pub struct Timing {
+    pub half_period_ps: f64,
+    pub ramp_ps: f64,
+    pub edge: Edge,
+}
+
+impl Timing {
+    pub fn first_edge(&self) -> f64 {
+        self.half_period_ps
+    }
+
+    /// The clock edge at which the launching flip-flop's QN makes `edge`.
+    pub fn launch_edge(&self) -> f64 {
+        self.first_edge() + 2.0 * self.half_period_ps
+    }
+
+    pub fn stop(&self) -> f64 {
+        self.launch_edge() + self.half_period_ps
+    }
+
+    pub fn clock_source(&self, node: &str, vdd: f64) -> String {
+        let h = self.half_period_ps;
+        format!(
+            "V{node} {node} 0 pulse(0 {vdd} {} {} {} {} {})",
+            ps(self.first_edge()),
+            ps(self.ramp_ps),
+            ps(self.ramp_ps),
+            ps(h - self.ramp_ps),
+            ps(2.0 * h)
+        )
+    }
+
+    /// QN is the complement of the stored value, so a rising QN stores a low serial input.
+    pub fn serial_source(&self, node: &str, vdd: f64) -> String {
+        let change = self.first_edge() + 1.5 * self.half_period_ps;
+        let (change, after) = (ps(change), ps(change + self.ramp_ps));
+        match self.edge {
+            Edge::Rise => format!("V{node} {node} 0 pwl(0 0 {} {vdd} {change} {vdd} {after} 0)", ps(SUPPLY_RAMP_PS)),
+            Edge::Fall => format!("V{node} {node} 0 pwl(0 0 {change} 0 {after} {vdd})"),
+        }
+    }
+}
+
+/// Full-swing ramp of a source whose slew between the library's slew thresholds is `slew_ps`.
+pub fn ramp_ps(slew_ps: f64, thresholds: &Thresholds, edge: Edge) -> Result<f64> {
+    let span = (thresholds.level(Level::SlewUpper, edge) - thresholds.level(Level::SlewLower, edge)) / 100.0;
+    ensure!(span > 0.0 && span <= 1.0, "slew thresholds span {span} of the swing");
+    Ok(slew_ps / span)
+}
+
+pub fn half_period_ps(sta_arrival_ps: f64) -> f64 {
+    ((HALF_PERIOD_PER_ARRIVAL * sta_arrival_ps / 10.0).ceil() * 10.0).max(HALF_PERIOD_MIN_PS)
+}
+
+/// Largest gap between the arrival and the sum of the stage delays that ngspice measures. The
+/// windows share their crossings, so only a window that caught another edge opens a gap.
+pub const STAGE_SUM_PS: f64 = 0.01;
+
+pub fn check_stage_sum(arrival_ps: f64, stages_ps: &[f64]) -> Result<()> {
+    let sum: f64 = stages_ps.iter().sum();
+    ensure!(
+        (arrival_ps - sum).abs() <= STAGE_SUM_PS,
+        "ngspice gives an arrival of {arrival_ps} ps but stages of {} ps, which sum to {sum} ps",
+        stages_ps.iter().map(|value| value.to_string()).collect::<Vec<_>>().join(" + ")
+    );
+    Ok(())
+}
+
+// the step
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Stage {
+    pub name: String,
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub input_slew_ps: f64,
+    pub load_ff: f64,
+    pub sta_ps: f64,
+    pub ngspice_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct CornerResult {
+    pub corner: String,
+    pub cells: PathCells,
+    pub boundary: Boundary,
+    pub sta_arrival_ps: f64,
+    pub ngspice_arrival_ps: f64,
+    pub error: f64,
+    pub passes: bool,
+    pub stages: Vec<Stage>,
+    pub half_period_ps: f64,
+    pub max_step_ps: f64,
+    pub deck: String,
+    /// w0 the arrival, w1 and w2 the stages
+    pub windows: Vec<Window>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct CornerFailure {
+    pub corner: String,
+    pub reason: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Report {
+    pub bound: f64,
+    pub corners: Vec<CornerResult>,
+    pub failures: Vec<CornerFailure>,
+}
+
+impl Report {
+    pub fn passes(&self) -> bool {
+        self.failures.is_empty() && self.corners.iter().all(|corner| corner.passes)
+    }
+}
+
+/// What one corner's deck needs once Yosys and OpenSTA have run.
+struct Prepared {
+    corner: Corner,
+    cells: PathCells,
+    boundary: Boundary,
+    sta: StaPath,
+    sta_stages: [StaStage; 2],
+    deck: PathBuf,
+    windows: Vec<Window>,
+    half_period_ps: f64,
+    max_step_ps: f64,
+}
+
+fn run_tool(dir: &Path, log: &str, program: &str, args: &[&str], env: &[(&str, &str)]) -> Result<String> {
+    let output = Command::new(program)
+        .args(args)
+        .envs(env.iter().copied())
+        .current_dir(dir)
+        .output()
+        .with_context(|| format!("cannot run {program}"))?;
+    let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
+    text.push_str(&String::from_utf8_lossy(&output.stderr));
+    std::fs::write(dir.join(log), &text).with_context(|| format!("cannot write {}", dir.join(log).display()))?;
+    ensure!(
+        output.status.success(),
+        "{program} {} in {} ended with {}; its output is in {log}:\n{}",
+        args.join(" "),
+        dir.display(),
+        output.status,
+        text.lines().rev().take(12).collect::<Vec<_>>().into_iter().rev().collect::<Vec<_>>().join("\n")
+    );
+    Ok(text)
+}
+
+/// Runs OpenSTA's `sta.tcl` in `dir` on the path from `launch` to `capture`, and fails on any
+/// warning or error line.
+pub fn run_sta(dir: &Path, cells: &PathCells) -> Result<StaPath> {
+    let output = run_tool(
+        dir,
+        "sta.log",
+        "sta",
+        &["-no_init", "-no_splash", "-exit", "sta.tcl"],
+        &[("ALEFF_LAUNCH", cells.launch.as_str()), ("ALEFF_CAPTURE", cells.capture.as_str())],
+    )?;
+    check_quiet(&output)?;
+    parse_report(&output)
+}
+
+/// Runs Yosys's `synth.ys` in `dir` and returns the mapped netlist, checked against `library`.
+pub fn run_yosys(dir: &Path, library: &BTreeSet<String>) -> Result<Netlist> {
+    run_tool(dir, "yosys.log", "yosys", &["-q", "-s", "synth.ys"], &[])?;
+    let path = dir.join("mapped.json");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let netlist = read_netlist(&text, DESIGN)?;
+    check_mapping(&netlist, library)?;
+    Ok(netlist)
+}
+
+// ngspice runs in the deck's folder
+fn absolute(path: &Path) -> Result<PathBuf> {
+    std::fs::canonicalize(path).with_context(|| format!("cannot find {}", path.display()))
+}
+
+fn prepare_corner(project: &Project, corner: &Corner) -> Result<Prepared> {
+    let dir = project.build().join("path").join(&corner.name);
+    std::fs::create_dir_all(&dir).with_context(|| format!("cannot make {}", dir.display()))?;
+    let design = project.root.join("designs").join(DESIGN);
+    for file in DESIGN_FILES {
+        std::fs::copy(design.join(file), dir.join(file)).with_context(|| format!("cannot copy {} to {}", design.join(file).display(), dir.display()))?;
+    }
+    let liberty_path = project.lib_file(&corner.name);
+    let liberty = std::fs::read_to_string(&liberty_path).with_context(|| format!("cannot read {}; run make first", liberty_path.display()))?;
+    std::fs::write(dir.join("aleff.lib"), &liberty)?;
+    let library = library_cells(&liberty).with_context(|| format!("reading {}", liberty_path.display()))?;
+    let thresholds = library_thresholds(&liberty).with_context(|| format!("reading {}", liberty_path.display()))?;
+
+    let netlist = run_yosys(&dir, &library)?;
+    let cells = path_cells(&netlist)?;
+    let boundary = read_boundary(&std::fs::read_to_string(dir.join("constraints.sdc"))?)?;
+    let sta = run_sta(&dir, &cells)?;
+    let sta_stages = stages(&sta, &cells)?;
+
+    // cells of the kit, prepared as for characterisation
+    let kinds: BTreeSet<String> = netlist.instances.iter().map(|instance| instance.cell.clone()).collect();
+    let specs = project.cells(&kinds.iter().cloned().collect::<Vec<_>>())?;
+    let prepared = flow::prepare(project, corner, &specs)?;
+    let mut ports_of = BTreeMap::new();
+    let mut netlists = Vec::new();
+    for kind in &kinds {
+        let path = prepared.netlists.get(kind).ok_or_else(|| anyhow!("no prepared netlist of {kind} at {}", corner.name))?;
+        let text = std::fs::read_to_string(path)?;
+        ports_of.insert(kind.clone(), crate::deck::subckt_ports(&text, kind)?);
+        netlists.push(absolute(path)?);
+    }
+
+    let nodes = Nodes::new(&netlist)?;
+    let instances = instance_lines(&netlist, &nodes, &ports_of)?;
+    let clock_edge = sta.rows[0].edge;
+    ensure!(clock_edge == Edge::Rise, "the path starts on a falling clock edge, where the deck drives rising ones");
+    let ramp = ramp_ps(boundary.input_transition_ps, &thresholds, Edge::Rise)?;
+    let half_period = half_period_ps(sta.arrival_ps);
+    let qn_edge = sta_stages[1].output_edge;
+    let timing = Timing { half_period_ps: half_period, ramp_ps: ramp, edge: qn_edge };
+    let vdd = corner.vdd;
+    let mut sources = Vec::new();
+    for port in netlist.ports.iter().filter(|port| port.input) {
+        for bit in &port.bits {
+            let node = nodes.of(*bit);
+            sources.push(match port.name.as_str() {
+                CLOCK_PORT => timing.clock_source(node, vdd),
+                SERIAL_INPUT => timing.serial_source(node, vdd),
+                // the enables, on with the supply
+                _ => format!("V{node} {node} 0 pwl(0 0 {} {vdd})", ps(SUPPLY_RAMP_PS)),
+            });
+        }
+    }
+    let loads: Vec<String> = netlist
+        .ports
+        .iter()
+        .filter(|port| !port.input)
+        .flat_map(|port| port.bits.iter())
+        .map(|bit| {
+            let node = nodes.of(*bit);
+            format!("Cload_{node} {node} 0 {}f", boundary.load_ff)
+        })
+        .collect();
+
+    let netlist_of = |name: &str| -> Result<&Instance> {
+        netlist.instances.iter().find(|instance| instance.name == name).ok_or_else(|| anyhow!("no instance {name}"))
+    };
+    let gclk = nodes.of(netlist_of(&cells.icg)?.pin("GCLK")?).to_string();
+    let qn = nodes.of(netlist_of(&cells.launch)?.pin("QN")?).to_string();
+    let d = nodes.of(netlist_of(&cells.capture)?.pin("D")?).to_string();
+    let clock = nodes.of(
+        *netlist.ports.iter().find(|port| port.name == CLOCK_PORT).and_then(|port| port.bits.first()).ok_or_else(|| anyhow!("no clock port"))?,
+    )
+    .to_string();
+    let after = timing.launch_edge() - 0.5 * half_period;
+    let windows = [
+        Window { name: "arrival".into(), trig: clock.clone(), trig_edge: Edge::Rise, targ: d, targ_edge: qn_edge, after_ps: after },
+        Window { name: sta_stages[0].name.clone(), trig: clock, trig_edge: Edge::Rise, targ: gclk.clone(), targ_edge: sta_stages[0].output_edge, after_ps: after },
+        Window { name: sta_stages[1].name.clone(), trig: gclk, trig_edge: sta_stages[1].input_edge, targ: qn, targ_edge: qn_edge, after_ps: after },
+    ];
+    let max_step = crate::sweep::nominal_step(half_period);
+    let inputs = DeckInputs {
+        corner,
+        model_card: &absolute(&prepared.model_card)?,
+        netlists,
+        instances,
+        sources,
+        loads,
+        stop_ps: timing.stop(),
+        max_step_ps: max_step,
+        windows: &windows,
+        thresholds: &thresholds,
+        control: batch::control_block(&project.kit.osdi())?,
+        title: format!("{DESIGN} at {}: clock port through {} and {} to {}/D", corner.name, cells.icg, cells.launch, cells.capture),
+    };
+    let text = deck(&project.decks_dir().join("path.sp"), &inputs)?;
+    let deck_path = dir.join("path.sp");
+    std::fs::write(&deck_path, text)?;
+    Ok(Prepared {
+        corner: corner.clone(),
+        cells,
+        boundary,
+        sta,
+        sta_stages,
+        deck: deck_path,
+        windows: windows.to_vec(),
+        half_period_ps: half_period,
+        max_step_ps: max_step,
+    })
+}
+
+fn finish(prepared: &Prepared, stdout: Result<String>) -> Result<CornerResult> {
+    let values = batch::parse_meas(&stdout?, 3)?;
+    let [arrival, icg, flop] = [values[0], values[1], values[2]].map(|seconds| seconds * 1e12);
+    check_stage_sum(arrival, &[icg, flop])?;
+    let comparison = compare(prepared.sta.arrival_ps, arrival)?;
+    let stages = prepared
+        .sta_stages
+        .iter()
+        .zip([icg, flop])
+        .map(|(stage, ngspice_ps)| Stage {
+            name: stage.name.clone(),
+            input_edge: stage.input_edge,
+            output_edge: stage.output_edge,
+            input_slew_ps: stage.input_slew_ps,
+            load_ff: stage.load_ff,
+            sta_ps: stage.delay_ps,
+            ngspice_ps,
+        })
+        .collect();
+    Ok(CornerResult {
+        corner: prepared.corner.name.clone(),
+        cells: prepared.cells.clone(),
+        boundary: prepared.boundary,
+        sta_arrival_ps: prepared.sta.arrival_ps,
+        ngspice_arrival_ps: arrival,
+        error: comparison.error,
+        passes: comparison.passes,
+        stages,
+        half_period_ps: prepared.half_period_ps,
+        max_step_ps: prepared.max_step_ps,
+        deck: prepared.deck.display().to_string(),
+        windows: prepared.windows.clone(),
+    })
+}
+
+/// Maps, times and simulates the path at every corner, `jobs` ngspice runs at once.
+pub fn run(project: &Project, corners: &[Corner], jobs: usize) -> Result<Report> {
+    let mut failures = Vec::new();
+    let mut ready = Vec::new();
+    for corner in corners {
+        match prepare_corner(project, corner) {
+            Ok(prepared) => ready.push(prepared),
+            Err(error) => failures.push(CornerFailure { corner: corner.name.clone(), reason: format!("{error:#}") }),
+        }
+    }
+    let decks: Vec<PathBuf> = ready.iter().map(|prepared| prepared.deck.clone()).collect();
+    let outputs = batch::run_decks(&decks, jobs);
+    let mut results = Vec::new();
+    for (prepared, output) in ready.iter().zip(outputs) {
+        match finish(prepared, output) {
+            Ok(result) => results.push(result),
+            Err(error) => failures.push(CornerFailure { corner: prepared.corner.name.clone(), reason: format!("{error:#}") }),
+        }
+    }
+    let order = |name: &str| corners.iter().position(|corner| corner.name == name);
+    failures.sort_by_key(|failure| order(&failure.corner));
+    Ok(Report { bound: BOUND, corners: results, failures })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const REPORT: &str = include_str!("../tests/cases/path/sta_tt.txt");
+    const SDC: &str = include_str!("../designs/shift_register/constraints.sdc");
+
+    fn cells() -> PathCells {
+        PathCells { icg: "icg0".into(), launch: "ff15".into(), capture: "ff14".into() }
+    }
+
+    fn error<T: std::fmt::Debug>(result: Result<T>) -> String {
+        format!("{:#}", result.unwrap_err())
+    }
+
+    #[test]
+    fn ten_percent_just_inside_and_just_past() {
+        // the transistor arrival larger, then smaller, than the STA one
+        assert!(compare(90.01, 100.0).unwrap().passes);
+        assert!(!compare(89.99, 100.0).unwrap().passes);
+        assert!(compare(109.99, 100.0).unwrap().passes);
+        assert!(!compare(110.01, 100.0).unwrap().passes);
+        assert!((compare(110.01, 100.0).unwrap().error - 0.1001).abs() < 1e-12);
+        assert!((compare(89.99, 100.0).unwrap().error + 0.1001).abs() < 1e-12);
+        assert!(compare(71.0, 0.0).is_err() && compare(f64::NAN, 70.0).is_err());
+    }
+
+    #[test]
+    fn report_reads_rows_and_arrival() {
+        let path = parse_report(REPORT).unwrap();
+        assert_eq!((path.startpoint.as_str(), path.endpoint.as_str()), ("ff15", "ff14/D"));
+        assert_eq!(path.rows.len(), 6);
+        assert_eq!(path.arrival_ps, 71.5664);
+        assert_eq!(path.rows[2].cap_ff, Some(1.8773));
+        assert_eq!(path.rows[1].cap_ff, None);
+        let [icg, flop] = stages(&path, &cells()).unwrap();
+        assert_eq!((icg.delay_ps, icg.input_slew_ps, icg.load_ff), (20.6548, 20.0, 1.8773));
+        assert!((flop.delay_ps - 50.9116).abs() < 1e-9, "{}", flop.delay_ps);
+        assert_eq!((flop.input_slew_ps, flop.load_ff, flop.output_edge), (12.6849, 0.5410, Edge::Rise));
+    }
+
+    #[test]
+    fn report_without_path_fails() {
+        assert!(error(parse_report("Warning: nothing\nNo paths found.\n")).contains("no path"));
+        assert!(error(parse_report("")).contains("Startpoint"));
+    }
+
+    #[test]
+    fn garbled_arrival_fails() {
+        let garbled = REPORT.replace("71.5664   data arrival time", "71.56x4   data arrival time");
+        assert!(error(parse_report(&garbled)).contains("71.56x4"));
+        let other = REPORT.replace("71.5664   data arrival time", "71.5665   data arrival time");
+        assert!(error(parse_report(&other)).contains("not the time of the path's last pin"));
+        let missing = REPORT.replace("data arrival time", "");
+        assert!(parse_report(&missing).is_err());
+    }
+
+    #[test]
+    fn garbled_row_fails() {
+        let garbled = REPORT.replace("12.6849    0.0000   20.6548 ^ ff15/CLK", "12.6849    0.0000   20.6548 ff15/CLK");
+        assert!(error(parse_report(&garbled)).contains("no edge"));
+        let garbled = REPORT.replace("^ icg0/CLK (ICGx2_ASAP7_75t_R)", "^ icg0/CLK ICGx2_ASAP7_75t_R");
+        assert!(error(parse_report(&garbled)).contains("brackets"));
+    }
+
+    #[test]
+    fn clock_part_without_the_icg_fails() {
+        let lines: Vec<&str> = REPORT.lines().filter(|line| !line.contains("icg0/")).collect();
+        let path = parse_report(&lines.join("\n")).unwrap();
+        assert!(error(stages(&path, &cells()).map(|_| ())).contains("the path runs through clk (in), ff15/CLK"));
+        // the right rows, another launching flip-flop
+        let other = PathCells { launch: "ff14".into(), ..cells() };
+        assert!(stages(&parse_report(REPORT).unwrap(), &other).is_err());
+    }
+
+    #[test]
+    fn warnings_and_errors_fail() {
+        check_quiet(REPORT).unwrap();
+        assert!(error(check_quiet("Warning 366: constraints.sdc line 8, port 'x' not found.\n")).contains("1 warning"));
+        assert!(check_quiet("Error: aleff.lib line 3, syntax error\n").is_err());
+        assert!(check_quiet("sta.tcl, 4 warning: ignored\n").is_err());
+    }
+
+    #[test]
+    fn boundary_from_the_sdc() {
+        assert_eq!(read_boundary(SDC).unwrap(), Boundary { input_transition_ps: 20.0, load_ff: 2.88 });
+        let without = SDC.replace("set_load 2.88 [all_outputs]", "");
+        assert!(error(read_boundary(&without)).contains("no set_load"));
+        let garbled = SDC.replace("set_load 2.88", "set_load 2,88");
+        assert!(error(read_boundary(&garbled)).contains("not a number"));
+        let twice = format!("{SDC}set_input_transition 40 [all_inputs]\n");
+        assert!(error(read_boundary(&twice)).contains("2 set_input_transition"));
+        let other = SDC.replace("[all_outputs]", "[get_ports dout]");
+        assert!(read_boundary(&other).is_err());
+    }
+
+    #[test]
+    fn netlist_json_garbled_fails() {
+        assert!(read_netlist("{", DESIGN).is_err());
+        assert!(error(read_netlist("{\"modules\": {}}", DESIGN)).contains("no module"));
+        let wide = r#"{"modules": {"shift_register": {"ports": {"a": {"direction": "input", "bits": [2, 3]}},
+            "cells": {"u": {"type": "X", "connections": {"A": [2, 3]}}}}}}"#;
+        assert!(error(read_netlist(wide, DESIGN)).contains("connects 2 bits"));
+        let floating = r#"{"modules": {"shift_register": {"ports": {"a": {"direction": "input", "bits": [2]}},
+            "cells": {"u": {"type": "X", "connections": {"A": ["x"]}}}}}}"#;
+        assert!(error(read_netlist(floating, DESIGN)).contains("neither a net number"));
+    }
+
+    #[test]
+    fn instance_ports_follow_the_subckt_line() {
+        let json = r#"{"modules": {"shift_register": {"ports": {"a": {"direction": "input", "bits": [2]},
+            "y": {"direction": "output", "bits": [3]}},
+            "cells": {"u1": {"type": "CELL", "connections": {"Y": [3], "A": [2], "B": ["1"]}}}}}}"#;
+        let netlist = read_netlist(json, DESIGN).unwrap();
+        let nodes = Nodes::new(&netlist).unwrap();
+        let ports = BTreeMap::from([("CELL".to_string(), vec!["B".into(), "VSS".into(), "Y".into(), "VDD".into(), "A".into()])]);
+        assert_eq!(instance_lines(&netlist, &nodes, &ports).unwrap(), ["Xu1 vdd vss y vdd a CELL"]);
+        // a pin the .subckt line lacks, and a port no pin connects
+        let short = BTreeMap::from([("CELL".to_string(), vec!["VSS".into(), "VDD".into(), "A".into(), "Y".into()])]);
+        assert!(error(instance_lines(&netlist, &nodes, &short)).contains("pin B of u1"));
+        let long = BTreeMap::from([("CELL".to_string(), vec!["A".into(), "B".into(), "C".into(), "Y".into()])]);
+        assert!(error(instance_lines(&netlist, &nodes, &long)).contains("no pin C"));
+    }
+
+    #[test]
+    fn stimulus_makes_the_reported_edge_at_the_second_clock_edge() {
+        let rise = Timing { half_period_ps: 360.0, ramp_ps: 25.0, edge: Edge::Rise };
+        assert_eq!((rise.first_edge(), rise.launch_edge(), rise.stop()), (360.0, 1080.0, 1440.0));
+        // a rising QN stores a low input, so the input starts high
+        assert_eq!(rise.serial_source("din", 0.7), "Vdin din 0 pwl(0 0 20.0000p 0.7 900.0000p 0.7 925.0000p 0)");
+        let fall = Timing { edge: Edge::Fall, ..rise };
+        assert_eq!(fall.serial_source("din", 0.7), "Vdin din 0 pwl(0 0 900.0000p 0 925.0000p 0.7)");
+        assert_eq!(rise.clock_source("clk", 0.7), "Vclk clk 0 pulse(0 0.7 360.0000p 25.0000p 25.0000p 335.0000p 720.0000p)");
+    }
+
+    #[test]
+    fn ramp_and_half_period() {
+        let thresholds = Thresholds::both_edges(50.0, 10.0, 90.0);
+        assert_eq!(ramp_ps(20.0, &thresholds, Edge::Rise).unwrap(), 25.0);
+        let thresholds = Thresholds::both_edges(50.0, 20.0, 80.0);
+        assert!((ramp_ps(20.0, &thresholds, Edge::Fall).unwrap() - 33.333333).abs() < 1e-5);
+        assert_eq!(half_period_ps(71.5664), 360.0);
+        assert_eq!(half_period_ps(10.0), 150.0);
+    }
+
+    #[test]
+    fn stage_sum_just_inside_and_just_past() {
+        check_stage_sum(68.311, &[18.9, 49.4209]).unwrap();
+        check_stage_sum(68.311, &[18.9, 49.4011]).unwrap();
+        assert!(check_stage_sum(68.311, &[18.9, 49.4211]).is_err());
+        assert!(check_stage_sum(68.311, &[18.9, 49.3989]).is_err());
+    }
+}

@@ -1,0 +1,89 @@
+// The timed path at tt, end to end in a scratch checkout, and its ngspice arrival against a
+// second simulation of the same deck in a session of this test process, measured by our own
+// crossing code. A process holds at most one ngspice session, so this file keeps a single case.
+
+mod common;
+
+use aleff::measure::{self, EdgeWindow};
+use aleff::ngspice::Session;
+use aleff::path;
+use aleff::project::Project;
+use std::path::Path;
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+fn copy_tree(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_tree(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), target).unwrap();
+        }
+    }
+}
+
+#[test]
+fn path_at_tt_agrees_with_a_session_run_of_its_deck() {
+    let root = common::scratch("path-session", "checkout");
+    for folder in ["cells", "decks", "designs"] {
+        copy_tree(&Path::new(ROOT).join(folder), &root.join(folder));
+    }
+    std::fs::create_dir_all(root.join("signoff")).unwrap();
+    std::fs::copy(Path::new(ROOT).join(aleff::project::LIMITS_FILE), root.join(aleff::project::LIMITS_FILE)).unwrap();
+    std::fs::create_dir_all(root.join("build/lib/tt")).unwrap();
+    std::fs::copy(Path::new(ROOT).join("tests/cases/path/aleff_tt.lib"), root.join("build/lib/tt/aleff_tt.lib")).unwrap();
+
+    let project = Project::open(&root).unwrap();
+    let corners = project.corners(&["tt".to_string()]).unwrap();
+    let report = path::run(&project, &corners, 1).unwrap();
+    assert!(report.failures.is_empty(), "{:?}", report.failures);
+    let result = &report.corners[0];
+    println!("tt: STA {} ps, ngspice {} ps, error {:.4}", result.sta_arrival_ps, result.ngspice_arrival_ps, result.error);
+    assert!(result.passes);
+    assert_eq!(result.sta_arrival_ps, path::parse_report(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/sta_tt.txt")).unwrap()).unwrap().arrival_ps);
+
+    // the same deck without its measurements, analysis and control block
+    let text = std::fs::read_to_string(&result.deck).unwrap();
+    let mut kept = Vec::new();
+    let mut tran = None;
+    let mut in_control = false;
+    for line in text.lines() {
+        let lower = line.trim().to_lowercase();
+        if lower == ".control" {
+            in_control = true;
+        } else if lower == ".endc" {
+            in_control = false;
+        } else if lower.starts_with(".tran") {
+            tran = Some(line.trim()[1..].to_string());
+        } else if !in_control && !lower.starts_with(".meas") {
+            kept.push(line);
+        }
+    }
+    let tran = tran.unwrap();
+    let arrival = &result.windows[0];
+    let (trig, targ) = (arrival.trig.clone(), arrival.targ.clone());
+
+    let session = Session::start(&root.join("ngspice.log"), &project.kit.osdi()).unwrap();
+    session.command("set num_threads=1").unwrap();
+    session.load_circuit(&kept.join("\n")).unwrap();
+    session.run(&tran, 10_000_000, &[trig.clone(), targ.clone()]).unwrap();
+    let time = session.vector("time").unwrap();
+    let window = EdgeWindow {
+        input_edge: arrival.trig_edge,
+        output_edge: arrival.targ_edge,
+        start: arrival.after_ps * 1e-12,
+        end: *time.last().unwrap(),
+    };
+    let thresholds = path::library_thresholds(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/aleff_tt.lib")).unwrap()).unwrap();
+    let edge = measure::measure_edge(&time, &session.vector(&trig).unwrap(), &session.vector(&targ).unwrap(), corners[0].vdd, &window, &thresholds).unwrap();
+    let session_ps = edge.delay * 1e12;
+    println!("session {session_ps} ps against ngspice -b {} ps", result.ngspice_arrival_ps);
+    assert!(
+        (session_ps - result.ngspice_arrival_ps).abs() <= (0.001 * result.ngspice_arrival_ps).max(0.05),
+        "session {session_ps} ps, ngspice -b {} ps",
+        result.ngspice_arrival_ps
+    );
+}

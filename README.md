@@ -9,12 +9,13 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | Command | What it does |
 |---|---|
 | `make` | builds aleff, characterises every cell at every corner, fits the model and writes `build/params/<corner>.toml` and `build/lib/<corner>/aleff_<corner>.lib` |
+| `make path` | the timed path: the shift register of `designs/shift_register` mapped by Yosys onto each corner's Liberty, timed by OpenSTA and simulated at transistor level in ngspice, at every corner |
 | `make mismatch` | the mismatch Monte Carlo: 100 samples of DFFHQNx1 and of ICGx2 at tt, seed 1, each sample in session and as a batch deck |
 | `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff mismatch` as `make mismatch` runs it, then `signoff run signoff/aleff.toml`, printing the CPU time of every step and the pending list |
 | `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point |
 | `.ci/run` | what CI runs: checks the tools, installs the Debian packages it uses, builds with `cargo build --release --locked` and runs `make check` |
 
-`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `mismatch`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
+`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `path`, `mismatch`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff path` takes `--corner` (repeatable, default all) and `--jobs N`. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
 
 ## What the project needs
 
@@ -23,7 +24,7 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | ngspice 45 with libngspice (pkg-config `ngspice`) | every simulation, through `src/ngspice` |
 | the ASAP7 kit in `$PDK_ROOT/asap7` | cell netlists, BSIM-CMG cards and the OSDI model |
 | OpenROAD flow scripts in `$FLOW_HOME` | the kit's Liberty headers (units, thresholds, templates) and the cells' LEF sizes |
-| Yosys and OpenSTA (`sta`) | reading the written libraries in the tests |
+| Yosys and OpenSTA (`sta`) | the timed path's mapping and timing, and reading the written libraries in the tests |
 | `signoff` | the project's sign-off: it simulates the written libraries again and judges them |
 | Rust (cargo, through `/root/.rustup`) | the build; crates from crates.io as locked in `Cargo.lock` |
 | Debian `time` and `pkg-config` | per-step CPU time and the libngspice link; `.ci/run` installs them |
@@ -85,6 +86,14 @@ The samples of a cell are split over the workers, each of which loads the cell's
 Every sample is then written as a standalone deck (`build/mismatch/<cell>/batch/sample_NNN/`) with its PHIG values written into its own card copies, the point's sources and load written into the source lines and one `.meas` per edge. Each deck runs in `ngspice -b`, one process a core with one thread each. Each sample's delay must agree with the session's within max(0.1 %, 0.05 ps), and each sigma within 1 %. A batch result that is missing or does not parse fails the run. Two samples whose draws are identical, or whose every delay is bitwise equal, are repeats and fail the run with both sample numbers. A tolerance would fail correct runs, because with a delay sigma near 11 ps some pair of 100 samples lands within 1 fs on one delay about one run in five (DR-3). The planted fault reseed_seconds reseeds from the clock in whole seconds, as `.option SEED=random` does on every reset in ngspice. With it the run stops on identical draws before anything is simulated.
 
 The results go to `build/checks/mismatch.json` and a printed table per cell, arc edge and side state: samples, seed, mean and sigma from both paths, and the largest difference between the two. The run also measures the threshold shift that one sigma of PHIG gives one device of each card. The gate voltage at which |Id| reaches 100 nA with |Vds| = 0.05 V, one fin and L = 20 nm, is found for the nominal card and for a copy with PHIG one sigma higher, beside the hand value. Since the work function moves the threshold one to one, the hand value is nom · 0.05 / 3.
+
+## Timed path
+
+`aleff path` checks the written libraries on a design. `designs/shift_register` holds a 16-bit shift register in four banks of four DFFHQNx1, each bank clocked through its own ICGx2 with its own enable. The RTL is an inverting chain: each stage stores the complement of the one before, the serial input is stored as it arrives and the output is the last stage's QN. DFFHQNx1 has QN only, so `dfflibmap` puts an inverter on every Q, and `opt -full` folds each pair into a wire. `synth.ys` runs `synth`, `dfflibmap -liberty` and `opt -full`, and no `abc`, because ABC refuses a library with fewer than three combinational cell classes (Design review, DR-2). It then names the flip-flops `ff0` to `ff15` and writes the netlist as Verilog for OpenSTA and as JSON for the deck. The mapping fails when any cell outside the corner's Liberty remains, such as a `$_NOT_` or a kit cell that our library does not hold.
+
+Each corner runs in `build/path/<corner>/`, with a copy of the design files and of the corner's Liberty. The flip-flop whose D is the serial input launches the path and the flip-flop its QN drives captures it. `sta.tcl` reads the Liberty, the mapped netlist and `constraints.sdc` (propagated clock, 20 ps input transition on every input, 2.88 fF on the output), and reports that path with `report_checks -unconstrained -through <launch>/QN -to <capture>/D -format full_clock_expanded`. The library has no setup groups, so D is no check endpoint and the arrival is read from the unconstrained report (DR-4). The ICG sits in the clock network, so a `-through` on its pins finds no path, and the ICG shows only in the clock part of the expanded report (DR-21). The step fails unless the report runs from the clock port through the ICGx2's CLK and GCLK to the launching flip-flop's CLK, then its QN and the capturing D, and through nothing else. It also fails on any warning or error line that OpenSTA prints.
+
+The mapped netlist is then written as a transistor-level deck from the prepared kit subcircuits that characterisation uses. Every instance appears once, its nodes in the order of its `.subckt` line, with no multiplier, and the wires are ideal as in STA. The clock and the serial input come from ideal sources whose ramps give the SDC's 20 ps between the library's slew thresholds. The enables are high and the output carries the SDC's load. The clock rises twice. The serial input first stores the value that leaves QN opposite to the edge OpenSTA reports, then changes in the middle of the low phase, so QN makes the reported edge at the second rise. The clock's half period is five times the STA arrival, at least 150 ps, and the maximum step is that half period over 300, at least 1 ps, as in characterisation. `ngspice -b` measures with `.meas`, at the library's delay thresholds, the arrival at the capturing D and the delay of each stage. The two stage delays must add up to the arrival within 0.01 ps. The arrival must agree with OpenSTA's within 10 % of the ngspice value, at every corner. Both views, each stage's input slew and load as OpenSTA reports them, and the error go to `build/checks/path.json`.
 
 ## Result cache
 
@@ -349,8 +358,9 @@ SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle se
 | `src/command/` | one file per command of `aleff`, with its help |
 | `src/pool.rs`, `src/cache.rs` | worker processes and the progress line, the result cache |
 | `src/params.rs`, `src/playback.rs` | parameter files, playback |
+| `src/path.rs`, `designs/shift_register/`, `decks/path.sp` | the timed path: mapping check, OpenSTA report reader, transistor-level deck and comparison; the design's RTL, Yosys script, SDC and OpenSTA Tcl |
 | `src/mismatch/` | the mismatch Monte Carlo: draws, samples in session, batch decks, the threshold shift |
 | `src/library.rs`, `src/liberty.rs`, `src/grid.rs` | Liberty assembly from the parameter file, the Liberty writer, table refinement |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `tests/cases/`, `tests/faults/` | own test inputs, planted faults |
+| `tests/cases/`, `tests/faults/` | own test inputs, planted faults; `scripts/path_cases` writes the generated ones of `tests/cases/path` from make's Liberty at tt |
 | `doc/design_review.rst` | the design review table and where each finding stands |
