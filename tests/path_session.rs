@@ -45,8 +45,15 @@ fn path_at_tt_agrees_with_a_session_run_of_its_deck() {
     assert!(result.passes);
     assert_eq!(result.sta_arrival_ps, path::parse_report(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/sta_tt.txt")).unwrap()).unwrap().arrival_ps);
 
-    // the same deck without its measurements, analysis and control block
+    // the written deck: each of the 20 instances once and no multiplier on any line
     let text = std::fs::read_to_string(&result.deck).unwrap();
+    let instances: Vec<&str> = text.lines().filter(|line| line.starts_with('X')).collect();
+    assert_eq!(instances.len(), 20);
+    let names: std::collections::BTreeSet<&str> = instances.iter().map(|line| line.split_whitespace().next().unwrap()).collect();
+    assert_eq!(names.len(), 20);
+    assert!(text.lines().all(|line| !line.to_lowercase().split_whitespace().any(|word| word.starts_with("m="))));
+
+    // the same deck without its measurements, analysis and control block
     let mut kept = Vec::new();
     let mut tran = None;
     let mut in_control = false;

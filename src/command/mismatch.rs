@@ -102,10 +102,7 @@ fn run(options: &Options) -> Result<bool> {
     let report = mismatch::mismatch(&project, &corner, &cells, &request)?;
 
     print_report(&report);
-    let dir = project.checks_dir();
-    std::fs::create_dir_all(&dir)?;
-    let path = dir.join("mismatch.json");
-    std::fs::write(&path, serde_json::to_string_pretty(&report)?)?;
+    let path = super::write_check(&project, "mismatch", &report)?;
     for failure in &report.failures {
         eprintln!("mismatch: {failure}");
     }

@@ -102,6 +102,15 @@ fn project() -> Result<Project> {
     Project::open(Path::new("."))
 }
 
+/// Writes an own check's figures to `build/checks/<check>.json`.
+fn write_check(project: &Project, check: &str, report: &impl serde::Serialize) -> Result<std::path::PathBuf> {
+    let dir = project.checks_dir();
+    std::fs::create_dir_all(&dir)?;
+    let path = dir.join(format!("{check}.json"));
+    std::fs::write(&path, serde_json::to_string_pretty(report)?)?;
+    Ok(path)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -3,9 +3,7 @@
 use super::{Command, CORNER, JOBS};
 use crate::Options;
 use aleff::path::{self, Report};
-use aleff::project::Project;
 use anyhow::Result;
-use std::path::PathBuf;
 
 pub const COMMAND: Command = Command {
     name: "path",
@@ -48,20 +46,12 @@ fn print_report(report: &Report) {
     }
 }
 
-fn write_report(project: &Project, report: &Report) -> Result<PathBuf> {
-    let dir = project.checks_dir();
-    std::fs::create_dir_all(&dir)?;
-    let path = dir.join("path.json");
-    std::fs::write(&path, serde_json::to_string_pretty(report)?)?;
-    Ok(path)
-}
-
 fn run(options: &Options) -> Result<bool> {
     let project = super::project()?;
     let corners = project.corners(&options.corners)?;
     let report = path::run(&project, &corners, options.jobs)?;
     print_report(&report);
-    let written = write_report(&project, &report)?;
+    let written = super::write_check(&project, "path", &report)?;
     for failure in &report.failures {
         eprintln!("path: {}: {}", failure.corner, failure.reason);
     }

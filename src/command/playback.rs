@@ -3,9 +3,8 @@
 use super::{Command, Flag, CELL, CORNER, JOBS};
 use crate::Options;
 use aleff::playback::{self, Report};
-use aleff::project::Project;
 use anyhow::Result;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 pub const COMMAND: Command = Command {
     name: "playback",
@@ -64,14 +63,6 @@ fn print_report(report: &Report) {
     }
 }
 
-fn write_report(project: &Project, report: &Report) -> Result<PathBuf> {
-    let dir = project.checks_dir();
-    std::fs::create_dir_all(&dir)?;
-    let path = dir.join("playback.json");
-    std::fs::write(&path, serde_json::to_string_pretty(report)?)?;
-    Ok(path)
-}
-
 fn run(options: &Options) -> Result<bool> {
     let project = super::project()?;
     let corners = project.corners(&options.corners)?;
@@ -80,7 +71,7 @@ fn run(options: &Options) -> Result<bool> {
     let report = playback::playback(&project, &corners, &cells, extra.as_ref(), options.jobs)?;
 
     print_report(&report);
-    let path = write_report(&project, &report)?;
+    let path = super::write_check(&project, "playback", &report)?;
     for failure in &report.failures {
         eprintln!("playback: {failure}");
     }

@@ -303,6 +303,24 @@ Pin capacitance at tt, before (the input ramp alone, `aleff characterise` at com
 | SDFHx2 | SE | 0.8667 / 0.8517 | 0.9703 / 0.9628 |
 | SDFHx2 | SI | 0.3689 / 0.3649 | 0.3713 / 0.3773 |
 
+### Timed path
+
+The CI run on a clean clone at commit 07e7159 (2026-12-23) added `aleff path` to `make check`. At every corner Yosys mapped the shift register onto 16 DFFHQNx1 and 4 ICGx2 and nothing else, OpenSTA printed no warning, and the path ran from `clk` through icg0 (CLK to GCLK) and ff15 (CLK to QN) to ff14/D. Arrivals and stage delays are in ps, and the error is (STA - ngspice) / ngspice.
+
+| Corner | STA arrival | ngspice arrival | Error | icg0 CLK to GCLK, STA / ngspice | ff15 CLK to QN, STA / ngspice | QN edge |
+|---|---|---|---|---|---|---|
+| tt | 71.566 | 68.311 | +4.76 % | 20.65 / 18.90 | 50.91 / 49.41 | rise |
+| ff | 51.436 | 49.555 | +3.79 % | 15.53 / 14.64 | 35.90 / 34.92 | rise |
+| ss | 107.242 | 101.905 | +5.24 % | 28.60 / 25.62 | 78.64 / 76.29 | fall |
+| tt_0p60v | 95.358 | 90.753 | +5.07 % | 26.49 / 23.83 | 68.87 / 66.93 | fall |
+| tt_0p80v | 58.779 | 56.370 | +4.27 % | 17.15 / 15.96 | 41.63 / 40.41 | rise |
+| tt_m40c | 68.352 | 65.256 | +4.74 % | 20.06 / 18.36 | 48.29 / 46.89 | rise |
+| tt_125c | 73.966 | 70.981 | +4.21 % | 20.96 / 19.25 | 53.01 / 51.73 | fall |
+
+Every corner is within the 10 % bound, and OpenSTA is the slower view at all seven. The ICG stage gives about half of the gap (48 to 58 %), 6.1 to 11.7 % of its own delay, where the flip-flop stage is 2.5 to 3.1 % over. At tt we split it with `aleff playback --points` at the two stages' points, on that commit's parameter file, where each cell drives a lumped capacitor. The ICG model at 20 ps and 1.8773 fF gives 20.67 ps against 20.30 ps simulated (rise), and the flip-flop model at 12.6849 ps and 0.541 fF gives 50.88 ps against 49.73 ps (rise). So 0.37 and 1.14 ps of the 3.26 ps gap are model error, inside the cells' max(5 %, 2 ps) bound. The other 1.72 ps come from the loads: 1.40 ps of the ICG stage's gap (20.30 ps into a lumped 1.8773 fF, 18.90 ps into the four real CLK pins) and 0.32 ps of the flip-flop's (49.73 ps into a lumped 0.541 fF, 49.41 ps into the real D pin), with 0.02 ps of table interpolation left over. We have not traced the load part further. The pin capacitances count the charge until the pin's current settles (see Method), which may include charge drawn after the driving edge has crossed its threshold.
+
+`aleff path` took 1.57 CPU minutes in that run (7 runs, 16 s on 8 cores), against the plan's 2-minute line. At tt, `tests/path_session.rs` ran the same deck in a session of our own FFI and measured the arrival with our crossing code: 68.3114843 ps against 68.31148 ps from `.meas`.
+
 ### Mismatch
 
 The CI run on a clean clone at commit 667e15d (2026-12-23) added `aleff mismatch` to `make check`. Its `make`, playback and signoff gave the same tau at every corner, the same worst unseen error (0.727), the same kit medians (3.52, 2.56 and 4.97 %) and the same counts in signoff's liberty, logic, reference and arcs checks as the run above, and signoff's faults check caught all four faults. The mismatch step ran 100 samples of each cell at tt, seed 1, 20 ps input slew, DFFHQNx1 at 2.88 fF and ICGx2 at 5.76 fF. PHIG varied per instance (24 and 28 copies), and the delays below are in ps.
