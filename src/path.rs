@@ -137,10 +137,9 @@ pub fn check_mapping(netlist: &Netlist, library: &BTreeSet<String>) -> Result<()
     Ok(())
 }
 
-/// Cell names of a Liberty text.
-pub fn library_cells(liberty: &str) -> Result<BTreeSet<String>> {
-    let library = header::parse(liberty)?;
-    let Item::Group { items, .. } = &library else { bail!("the Liberty holds no library group") };
+/// Cell names of a parsed Liberty.
+pub fn library_cells(library: &Item) -> Result<BTreeSet<String>> {
+    let Item::Group { items, .. } = library else { bail!("the Liberty holds no library group") };
     let mut cells = BTreeSet::new();
     for item in items {
         if let Item::Group { name, args, .. } = item {
@@ -154,10 +153,9 @@ pub fn library_cells(liberty: &str) -> Result<BTreeSet<String>> {
     Ok(cells)
 }
 
-/// Delay and slew thresholds of a Liberty text.
-pub fn library_thresholds(liberty: &str) -> Result<Thresholds> {
-    let library = header::parse(liberty)?;
-    let Item::Group { items, .. } = &library else { bail!("the Liberty holds no library group") };
+/// Delay and slew thresholds of a parsed Liberty.
+pub fn library_thresholds(library: &Item) -> Result<Thresholds> {
+    let Item::Group { items, .. } = library else { bail!("the Liberty holds no library group") };
     Thresholds::from_attributes(|name| -> Result<f64> {
         let (value, line) = header::simple(items, name)?.ok_or_else(|| anyhow!("the Liberty has no {name}"))?;
         value.trim_matches('"').parse::<f64>().map_err(|_| anyhow!("{name} on line {line} is '{value}', not a number"))
@@ -767,8 +765,10 @@ fn prepare_corner(project: &Project, corner: &Corner) -> Result<Prepared> {
     let liberty_path = project.lib_file(&corner.name);
     let liberty = std::fs::read_to_string(&liberty_path).with_context(|| format!("cannot read {}; run make first", liberty_path.display()))?;
     std::fs::write(dir.join("aleff.lib"), &liberty)?;
-    let library = library_cells(&liberty).with_context(|| format!("reading {}", liberty_path.display()))?;
-    let thresholds = library_thresholds(&liberty).with_context(|| format!("reading {}", liberty_path.display()))?;
+    let reading = || format!("reading {}", liberty_path.display());
+    let parsed = header::parse(&liberty).with_context(reading)?;
+    let library = library_cells(&parsed).with_context(reading)?;
+    let thresholds = library_thresholds(&parsed).with_context(reading)?;
 
     let netlist = run_yosys(&dir, &library)?;
     let cells = path_cells(&netlist)?;

@@ -36,7 +36,7 @@ fn run_folder(name: &str, rtl: Option<&str>, mapped: Option<&str>) -> PathBuf {
 }
 
 fn library() -> BTreeSet<String> {
-    path::library_cells(&case("aleff_tt.lib")).unwrap()
+    path::library_cells(&header::parse(&case("aleff_tt.lib")).unwrap()).unwrap()
 }
 
 fn cells() -> PathCells {

@@ -84,7 +84,7 @@ fn path_at_tt_agrees_with_a_session_run_of_its_deck() {
         start: arrival.after_ps * 1e-12,
         end: *time.last().unwrap(),
     };
-    let thresholds = path::library_thresholds(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/aleff_tt.lib")).unwrap()).unwrap();
+    let thresholds = path::library_thresholds(&aleff::kit::header::parse(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/aleff_tt.lib")).unwrap()).unwrap()).unwrap();
     let edge = measure::measure_edge(&time, &session.vector(&trig).unwrap(), &session.vector(&targ).unwrap(), corners[0].vdd, &window, &thresholds).unwrap();
     let session_ps = edge.delay * 1e12;
     println!("session {session_ps} ps against ngspice -b {} ps", result.ngspice_arrival_ps);
