@@ -3,6 +3,9 @@
 #   make           characterise, fit and write Liberty at every corner
 #   make path      the timed path of designs/shift_register, OpenSTA against ngspice
 #   make mismatch  the mismatch Monte Carlo of DFFHQNx1 and ICGx2 at tt
+#   make report    reports/summary.md and its plots from the last run of make check
+#   make samples   samples/ from the last run of make check, for signoff's rebuilt check
+#   make bench     worker memory, then our fit set against the full 7x7 grid in CPU time and error
 #   make check     the tests, the own checks and signoff, as CI runs them
 
 ALEFF := target/release/aleff
@@ -11,7 +14,7 @@ CHARACTERISE_FLAGS ?=
 CPU := scripts/cpu
 MISMATCH_FLAGS := --cell DFFHQNx1_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --corner tt --samples 100 --seed 1
 
-.PHONY: all build characterise fit liberty playback path mismatch check test signoff pending bench clean
+.PHONY: all build characterise fit liberty playback path mismatch report samples check test signoff pending bench clean
 
 all: liberty
 
@@ -36,6 +39,17 @@ path: build
 mismatch: build
 	$(ALEFF) mismatch $(MISMATCH_FLAGS) --jobs $(JOBS)
 
+report: build
+	$(ALEFF) report
+
+# the tt parameter file is taken after playback, which writes its unseen errors into it
+samples:
+	@test -f build/lib/tt/aleff_tt.lib -a -f build/params/tt.toml -a -f build/checks/playback.json \
+		|| { echo "samples: run make check first" >&2; exit 1; }
+	mkdir -p samples
+	cp build/lib/tt/aleff_tt.lib samples/aleff_tt.lib
+	cp build/params/tt.toml samples/params_tt.toml
+
 signoff:
 	signoff run signoff/aleff.toml
 
@@ -51,8 +65,10 @@ check:
 	$(CPU) "aleff path" $(ALEFF) path --jobs $(JOBS)
 	$(CPU) "aleff mismatch" $(ALEFF) mismatch $(MISMATCH_FLAGS) --jobs $(JOBS)
 	$(CPU) "signoff run" signoff run signoff/aleff.toml
+	$(CPU) "aleff report" $(ALEFF) report
 	$(ALEFF) pending
 
+# make must have run first; depending on it here would fit again and drop playback's figures
 bench: build
 	$(ALEFF) bench
 

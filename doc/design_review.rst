@@ -146,8 +146,12 @@ Findings
        supply would fail the description although g and p held.
      - The report adds a joint fit per arc and edge, with g and p shared by all corners, tau from
        the inverters and the slew terms free per corner, beside the frozen figure.
-     - Not built yet: the report (``unbuilt:report``). See the second review below for a measured
-       case.
+     - ``study::tests::moving_a_fails_frozen_and_passes_joint`` (seven corners with g and p
+       shared and a from 0.20 to 0.30: the frozen model misses, the joint one recovers g, p and
+       every a), ``joint_pure_by_hand`` (two corners of four points, solved by hand from the
+       normal equations) and ``joint_shielded_two_corners_exact``; the joint column of
+       ``reports/summary.md``, written by ``aleff report`` in every ``make check``. Closed. See the
+       second review below for the measured case.
    * - DR-14
      - high
      - The locked library holds INVx1 and INVx4, yet no inverter form passed the unseen points, so
@@ -307,6 +311,21 @@ Findings
        rise states of the ICGx2 sequence), ``slowest_of_three_and_four_states_in_every_order``;
        signoff's arcs items of ICGx2 at every corner. The fifth review's runs (below) give
        58.176 and 71.195 ps for the held 1 at that point.
+   * - DR-25
+     - medium
+     - A review of the parts then to be built: in the report's own-tau model every corner's
+       factor on tau can be multiplied by one number and g and p divided by it with no change to
+       any prediction. On DFFHQNx1 CLK to QN fall over 112 fit points the Jacobian's condition
+       number was 5.7e16 with every factor free and 342 with tt's factor at 1, with the same worst
+       fit error, so the error alone does not show that g and p are arbitrary.
+     - tt's factor is 1 and the other six are fitted. The fit fails when its Jacobian, columns
+       scaled to unit length, has a singular value below 1e-12 of the largest, at the start or at
+       the least.
+     - ``study::tests::own_tau_with_every_factor_free_is_rank_deficient`` (the seven-corner case
+       fails with every factor free and recovers g, p and the factors with tt's pinned),
+       ``own_tau_of_a_normalised_arc`` (the same for the inverters' form) and
+       ``moving_factor_passes_own_tau_only``; the own-tau column and factors of
+       ``reports/summary.md``. Closed.
    * - DR-26
      - medium
      - The fifth review (below): with ICGx2 disabled in its first cycle, the latch charges only
@@ -391,7 +410,7 @@ those corners. tt's g, p, a, b and c with each corner's own tau miss that corner
 1.3 to 5.5 times the bound. These figures come from the parameter files that ``make`` wrote at
 commit 201a1be (2026-12-22), evaluated with the sequential arcs' form. They show that the frozen
 figure alone cannot answer the study's question. The joint fit that can is part of the report,
-which is not built yet.
+``aleff report``, whose results are in the README.
 
 The second case is DR-14. ``aleff playback`` at commit 201a1be (2026-12-22) measured the
 inverters' worst unseen error at 3.96 to 4.92 times the bound for INVx1 and 5.35 to 6.20 for

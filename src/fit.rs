@@ -6,7 +6,7 @@ use nalgebra::{DMatrix, DVector, Dyn, SVD};
 use serde::{Deserialize, Serialize};
 
 /// Smallest singular value, relative to the largest, below which a system is rank deficient.
-const RANK_LIMIT: f64 = 1e-12;
+pub const RANK_LIMIT: f64 = 1e-12;
 
 /// Levenberg-Marquardt iterations allowed for the normalised form.
 pub const NORMALISED_ITERATIONS: usize = 200;
@@ -23,7 +23,7 @@ pub enum Form {
 }
 
 impl Form {
-    fn unknowns(self) -> usize {
+    pub fn unknowns(self) -> usize {
         match self {
             Form::Pure => 2,
             Form::Shielded => 5,
@@ -101,7 +101,7 @@ impl Model {
         }
     }
 
-    fn from_unknowns(form: Form, x: &[f64]) -> Model {
+    pub fn from_unknowns(form: Form, x: &[f64]) -> Model {
         match form {
             Form::Pure => Model::Pure { g: x[0], p: x[1] },
             Form::Shielded => Model::Shielded { g: x[0], p: x[1], a: x[2], b: x[3], c: x[4] },
@@ -232,7 +232,7 @@ pub fn fit_arc(points: &[Point], tau: f64, cin: f64, form: Form) -> Result<ArcFi
 
 /// Partial derivatives of the normalised model at one point, in the order g, p, f1 to f4.
 /// With m = t + f1*s + f2*sqrt(s*t) + f3*s*t/(s + t) + f4*t*ln(1 + s/t), which is t*(1 + G(s/t)).
-fn normalised_row(x: &[f64], tau: f64, h: f64, s: f64) -> Option<[f64; 6]> {
+pub(crate) fn normalised_row(x: &[f64], tau: f64, h: f64, s: f64) -> Option<[f64; 6]> {
     let t = tau * (x[0] * h + x[1]);
     if !(t > 0.0) {
         return None;
@@ -310,19 +310,44 @@ pub fn fit_normalised(points: &[Point], tau: f64, cin: f64, fast_slews: &[f64]) 
 /// Weighted nonlinear least squares of the normalised form from `start`, within `limit`
 /// iterations. Returns the unknowns and the iterations taken.
 fn levenberg_marquardt(points: &[Point], tau: f64, cin: f64, start: [f64; 6], limit: usize) -> Result<(Vec<f64>, usize)> {
-    let mut x = DVector::from_row_slice(&start);
-    let mut residuals = normalised_residuals(x.as_slice(), points, tau, cin)
-        .context("the start of the normalised fit gives a step delay that is not positive")?;
+    let (x, iterations) = minimise(
+        DVector::from_row_slice(&start),
+        limit,
+        NORMALISED_STEP,
+        |x| normalised_residuals(x, points, tau, cin),
+        |x| normalised_jacobian(x, points, tau, cin),
+    )
+    .map_err(|error| error.context("the normalised fit"))?;
+
+    // the unknowns must be told apart at the least
+    let mut jacobian = normalised_jacobian(x.as_slice(), points, tau, cin)?;
+    scale_columns(&mut jacobian);
+    check_rank(jacobian.svd(false, false).singular_values.as_slice()).context("normalised form")?;
+    Ok((x.as_slice().to_vec(), iterations))
+}
+
+/// Damped Gauss-Newton (Levenberg-Marquardt) from `start` within `limit` iterations, on weighted
+/// residuals that are None where the model cannot be evaluated. It has converged when no step
+/// lowers the cost or no unknown moves by more than `relative_step` of itself. Returns the
+/// unknowns and the iterations taken.
+pub(crate) fn minimise(
+    start: DVector<f64>,
+    limit: usize,
+    relative_step: f64,
+    residuals_at: impl Fn(&[f64]) -> Option<DVector<f64>>,
+    jacobian_at: impl Fn(&[f64]) -> Result<DMatrix<f64>>,
+) -> Result<(DVector<f64>, usize)> {
+    let mut x = start;
+    let mut residuals = residuals_at(x.as_slice()).context("the start gives a step delay that is not positive")?;
     let mut cost = residuals.norm_squared();
     let mut damping = 1e-3;
-    let mut converged = None;
     for iteration in 1..=limit {
-        let jacobian = normalised_jacobian(x.as_slice(), points, tau, cin)?;
+        let jacobian = jacobian_at(x.as_slice())?;
         let mut accepted = None;
         while damping <= 1e12 {
             let step = damped_step(&jacobian, &residuals, damping)?;
             let trial = &x + &step;
-            if let Some(trial_residuals) = normalised_residuals(trial.as_slice(), points, tau, cin) {
+            if let Some(trial_residuals) = residuals_at(trial.as_slice()) {
                 let trial_cost = trial_residuals.norm_squared();
                 if trial_cost < cost {
                     accepted = Some((trial, trial_residuals, trial_cost, step));
@@ -334,31 +359,21 @@ fn levenberg_marquardt(points: &[Point], tau: f64, cin: f64, start: [f64; 6], li
 
         // no step lowers the cost any more: the least is reached
         let Some((trial, trial_residuals, trial_cost, step)) = accepted else {
-            converged = Some(iteration);
-            break;
+            return Ok((x, iteration));
         };
         let small = step
             .iter()
             .zip(trial.iter())
-            .all(|(change, value)| change.abs() <= NORMALISED_STEP * value.abs().max(NORMALISED_STEP));
+            .all(|(change, value)| change.abs() <= relative_step * value.abs().max(relative_step));
         x = trial;
         residuals = trial_residuals;
         cost = trial_cost;
         damping = (damping / 10.0).max(1e-12);
         if small {
-            converged = Some(iteration);
-            break;
+            return Ok((x, iteration));
         }
     }
-    let Some(iterations) = converged else {
-        bail!("the normalised fit did not converge in {limit} iterations");
-    };
-
-    // the unknowns must be told apart at the least
-    let mut jacobian = normalised_jacobian(x.as_slice(), points, tau, cin)?;
-    scale_columns(&mut jacobian);
-    check_rank(jacobian.svd(false, false).singular_values.as_slice()).context("normalised form")?;
-    Ok((x.as_slice().to_vec(), iterations))
+    bail!("did not converge in {limit} iterations")
 }
 
 fn normalised_jacobian(x: &[f64], points: &[Point], tau: f64, cin: f64) -> Result<DMatrix<f64>> {
@@ -376,7 +391,7 @@ fn normalised_jacobian(x: &[f64], points: &[Point], tau: f64, cin: f64) -> Resul
 
 /// Solves (J'J + damping * diag(J'J)) step = -J'r as the least squares of J stacked on the
 /// damping rows, so the normal equations are never formed.
-fn damped_step(jacobian: &DMatrix<f64>, residuals: &DVector<f64>, damping: f64) -> Result<DVector<f64>> {
+pub(crate) fn damped_step(jacobian: &DMatrix<f64>, residuals: &DVector<f64>, damping: f64) -> Result<DVector<f64>> {
     let (rows, columns) = jacobian.shape();
     let mut stacked = DMatrix::zeros(rows + columns, columns);
     stacked.rows_mut(0, rows).copy_from(jacobian);
@@ -389,7 +404,7 @@ fn damped_step(jacobian: &DMatrix<f64>, residuals: &DVector<f64>, damping: f64) 
 }
 
 /// Scales every nonzero column to unit length and returns the scales.
-fn scale_columns(matrix: &mut DMatrix<f64>) -> Vec<f64> {
+pub(crate) fn scale_columns(matrix: &mut DMatrix<f64>) -> Vec<f64> {
     let scales: Vec<f64> = matrix
         .column_iter()
         .map(|column| {
@@ -523,7 +538,7 @@ fn check_point(point: &Point) -> Result<()> {
 
 /// Least squares by SVD. Columns are scaled to unit length first, so the rank test does
 /// not depend on the units of each unknown.
-fn solve(mut matrix: DMatrix<f64>, targets: DVector<f64>) -> Result<DVector<f64>> {
+pub(crate) fn solve(mut matrix: DMatrix<f64>, targets: DVector<f64>) -> Result<DVector<f64>> {
     let scales = scale_columns(&mut matrix);
     let svd = matrix.clone().svd(true, true);
     check_rank(svd.singular_values.as_slice())?;
@@ -552,7 +567,7 @@ fn svd_solve(svd: &SVD<f64, Dyn, Dyn>, targets: &DVector<f64>) -> Result<DVector
     }
 }
 
-fn check_rank(singular_values: &[f64]) -> Result<()> {
+pub(crate) fn check_rank(singular_values: &[f64]) -> Result<()> {
     ensure!(
         singular_values.iter().all(|value| value.is_finite()),
         "SVD gave a singular value that is not a finite number"

@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod cache;
 pub mod cell;
 pub mod deck;
@@ -15,6 +16,9 @@ pub mod ngspice;
 pub mod params;
 pub mod path;
 pub mod playback;
+pub mod plot;
 pub mod pool;
 pub mod project;
+pub mod report;
+pub mod study;
 pub mod sweep;

@@ -8,6 +8,7 @@ mod mismatch;
 mod path;
 mod pending;
 mod playback;
+mod report;
 mod worker;
 
 use crate::Options;
@@ -49,11 +50,12 @@ pub const JOBS: Flag = Flag {
     text: "--jobs N       worker processes at once (default: available cores)",
 };
 
-pub const COMMANDS: [&Command; 9] = [
+pub const COMMANDS: [&Command; 10] = [
     &characterise::COMMAND,
     &fit::COMMAND,
     &liberty::COMMAND,
     &playback::COMMAND,
+    &report::COMMAND,
     &path::COMMAND,
     &mismatch::COMMAND,
     &bench::COMMAND,

@@ -13,6 +13,10 @@ use std::sync::Mutex;
 /// Lines of a failed run's log quoted in its error.
 const LOG_TAIL_LINES: usize = 12;
 
+/// Names of the delay and the slew `.meas` of a window: w0 and s0 for the first.
+const DELAY_PREFIX: char = 'w';
+const SLEW_PREFIX: char = 's';
+
 /// The element an alter line sets and the value part its deck line takes instead.
 #[derive(Debug, PartialEq)]
 struct Setting {
@@ -120,6 +124,16 @@ pub fn control_block(osdi: &Path) -> Result<String> {
 /// load lines, the rung's options and the analysis as dot lines, one `.meas` for each window
 /// (w0, w1, ...) and a control block that loads the OSDI model before the circuit is read.
 pub fn batch_deck(deck: &str, plan: &Plan, thresholds: &Thresholds, vdd: f64, osdi: &Path) -> Result<String> {
+    point_deck(deck, plan, thresholds, vdd, osdi, false)
+}
+
+/// The batch deck of [`batch_deck`] with a second `.meas` for each window (s0, s1, ...), the
+/// output slew between the slew levels of the window's output edge.
+pub fn batch_deck_with_slews(deck: &str, plan: &Plan, thresholds: &Thresholds, vdd: f64, osdi: &Path) -> Result<String> {
+    point_deck(deck, plan, thresholds, vdd, osdi, true)
+}
+
+fn point_deck(deck: &str, plan: &Plan, thresholds: &Thresholds, vdd: f64, osdi: &Path, slews: bool) -> Result<String> {
     if !(vdd.is_finite() && vdd > 0.0) {
         bail!("supply {vdd} V must be positive");
     }
@@ -210,6 +224,25 @@ pub fn batch_deck(deck: &str, plan: &Plan, thresholds: &Thresholds, vdd: f64, os
         ));
     }
 
+    // output slews, lower to upper level in the direction of the edge
+    if slews {
+        for (number, window) in plan.windows.iter().enumerate() {
+            let edge = window.edge.output_edge;
+            thresholds.check_slew(edge)?;
+            let lower = level_volts(thresholds, Level::SlewLower, edge, vdd)?;
+            let upper = level_volts(thresholds, Level::SlewUpper, edge, vdd)?;
+            let (first, second) = match edge {
+                Edge::Rise => (lower, upper),
+                Edge::Fall => (upper, lower),
+            };
+            let start = seconds(window.edge.start);
+            added.push(format!(
+                ".meas tran {SLEW_PREFIX}{number} trig v({output}) val={first} {edge}=1 td={start} targ v({output}) val={second} {edge}=1 td={start}",
+                output = window.output,
+            ));
+        }
+    }
+
     // ngspice runs the dot analyses and the .meas lines once the control block is done
     added.extend(control.lines().map(str::to_string));
 
@@ -224,6 +257,15 @@ pub fn batch_deck(deck: &str, plan: &Plan, thresholds: &Thresholds, vdd: f64, os
 /// The delays w0 to w(count - 1) in seconds from the standard output of `ngspice -b`, whose
 /// lines read `w0                  =  1.117434e-11 targ=  7.117434e-11 trig=  6.000000e-11`.
 pub fn parse_meas(stdout: &str, count: usize) -> Result<Vec<f64>> {
+    parse_named(stdout, DELAY_PREFIX, "delay", count)
+}
+
+/// The output slews s0 to s(count - 1) in seconds of a deck from [`batch_deck_with_slews`].
+pub fn parse_slews(stdout: &str, count: usize) -> Result<Vec<f64>> {
+    parse_named(stdout, SLEW_PREFIX, "slew", count)
+}
+
+fn parse_named(stdout: &str, prefix: char, quantity: &str, count: usize) -> Result<Vec<f64>> {
     if count == 0 {
         bail!("no measurement was asked for");
     }
@@ -240,8 +282,8 @@ pub fn parse_meas(stdout: &str, count: usize) -> Result<Vec<f64>> {
 
         let Some((name, rest)) = line.split_once('=') else { continue };
         let name = name.trim();
-        let Some(number) = name.strip_prefix('w').and_then(|digits| digits.parse::<usize>().ok()) else { continue };
-        if name != format!("w{number}") {
+        let Some(number) = name.strip_prefix(prefix).and_then(|digits| digits.parse::<usize>().ok()) else { continue };
+        if name != format!("{prefix}{number}") {
             continue;
         }
         if number >= count {
@@ -250,7 +292,7 @@ pub fn parse_meas(stdout: &str, count: usize) -> Result<Vec<f64>> {
         let text = rest.split_whitespace().next().unwrap_or("");
         let value: f64 = text.parse().map_err(|_| anyhow!("{name} has the value '{text}', which is not a number"))?;
         if !(value.is_finite() && value > 0.0) {
-            bail!("{name} has the delay {value} s, which is not a positive number");
+            bail!("{name} has the {quantity} {value} s, which is not a positive number");
         }
         if values[number].replace(value).is_some() {
             bail!("{name} is printed twice");
@@ -259,7 +301,9 @@ pub fn parse_meas(stdout: &str, count: usize) -> Result<Vec<f64>> {
     values
         .into_iter()
         .enumerate()
-        .map(|(number, value)| value.ok_or_else(|| anyhow!("w{number} is missing from the output (ngspice gives the reason of a failed .meas on stderr)")))
+        .map(|(number, value)| {
+            value.ok_or_else(|| anyhow!("{prefix}{number} is missing from the output (ngspice gives the reason of a failed .meas on stderr)"))
+        })
         .collect()
 }
 
@@ -489,6 +533,37 @@ Cload gclk 0 1f
     }
 
     #[test]
+    fn slew_meas_follow_the_delay_meas() {
+        // the kit's slew levels on the rise and others on the fall, so each edge shows its own
+        let levels = Thresholds { slew_lower_fall: 30.0, slew_upper_fall: 60.0, ..thresholds() };
+        let plan = sweep::plan(&job(flop()), &point(), 0).unwrap();
+        let text = batch_deck_with_slews(FLOP_DECK, &plan, &levels, 0.7, &osdi()).unwrap();
+
+        // QN falls from 444 ps and rises from 828 ps; a fall runs from the upper level down
+        let slews: Vec<&str> = text.lines().filter(|line| line.starts_with(".meas tran s")).collect();
+        assert_eq!(
+            slews,
+            [
+                ".meas tran s0 trig v(qn) val=0.42 fall=1 td=4.4399999999999997e-10 targ v(qn) val=0.21 fall=1 td=4.4399999999999997e-10",
+                ".meas tran s1 trig v(qn) val=0.06999999999999999 rise=1 td=8.279999999999999e-10 targ v(qn) val=0.63 rise=1 td=8.279999999999999e-10",
+            ]
+        );
+
+        // otherwise the mismatch path's deck, with the slews right after the delays
+        let delays_only = batch_deck(FLOP_DECK, &plan, &levels, 0.7, &osdi()).unwrap();
+        let without: String = text.lines().filter(|line| !line.starts_with(".meas tran s")).map(|line| format!("{line}\n")).collect();
+        assert_eq!(without, delays_only);
+        let lines: Vec<&str> = text.lines().collect();
+        let last_delay = lines.iter().rposition(|line| line.starts_with(".meas tran w")).unwrap();
+        assert_eq!(lines[last_delay + 1], slews[0]);
+
+        // slew levels out of order fail only where slews are measured
+        let reversed = Thresholds { slew_lower_rise: 90.0, slew_upper_rise: 10.0, ..thresholds() };
+        assert!(batch_deck_with_slews(FLOP_DECK, &plan, &reversed, 0.7, &osdi()).is_err());
+        assert!(batch_deck(FLOP_DECK, &plan, &reversed, 0.7, &osdi()).is_ok());
+    }
+
+    #[test]
     fn gear_rung_adds_its_option() {
         let plan = sweep::plan(&job(flop()), &point(), 3).unwrap();
         let text = batch_deck(FLOP_DECK, &plan, &thresholds(), 0.7, &osdi()).unwrap();
@@ -682,6 +757,31 @@ Total analysis time (seconds) = 0.0163632
         assert!(error(GOOD_OUTPUT, 1).contains("w1 is past the 1"));
         assert!(parse_meas(GOOD_OUTPUT, 0).is_err());
         assert!(error("", 1).contains("w0 is missing"));
+    }
+
+    const S0: &str = "s0                  =  2.131000e-11 targ=  4.650000e-10 trig=  4.436900e-10";
+
+    fn with_s1(value: &str) -> String {
+        measured(&format!("{W0}\n{S0}"), &format!("s1                  =  {value} targ=  8.500000e-10 trig=  8.320000e-10"))
+    }
+
+    #[test]
+    fn slews_read_apart_from_the_delays() {
+        assert_eq!(parse_slews(&with_s1("1.8e-11"), 2).unwrap(), [2.131e-11, 1.8e-11]);
+        assert_eq!(parse_meas(&with_s1("1.8e-11"), 1).unwrap(), [1.147328e-11]);
+        assert!(parse_slews(GOOD_OUTPUT, 1).is_err());
+    }
+
+    #[test]
+    fn missing_garbled_or_non_positive_slew_fails() {
+        let error = |stdout: &str| format!("{:#}", parse_slews(stdout, 2).unwrap_err());
+        assert!(error(&measured(W0, S0)).contains("s1 is missing"));
+        assert!(error(&with_s1("2.1x31e-11")).contains("s1 has the value '2.1x31e-11'"));
+        for value in ["0", "-2.131e-11", "nan"] {
+            assert!(error(&with_s1(value)).contains("s1 has the slew"), "{value}");
+        }
+        let failed = " .meas tran s1 trig v(qn) val=0.42 fall=1 td=8.28e-10 targ v(qn) val=0.21 fall=1 td=8.28e-10 failed!";
+        assert!(error(&measured(S0, failed)).starts_with("s1 failed"));
     }
 
     // every vector of an ASCII raw file by name

@@ -11,11 +11,13 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | `make` | builds aleff, characterises every cell at every corner, fits the model and writes `build/params/<corner>.toml` and `build/lib/<corner>/aleff_<corner>.lib` |
 | `make path` | the timed path: the shift register of `designs/shift_register` mapped by Yosys onto each corner's Liberty, timed by OpenSTA and simulated at transistor level in ngspice, at every corner |
 | `make mismatch` | the mismatch Monte Carlo: 100 samples of DFFHQNx1 and of ICGx2 at tt, seed 1, each sample in session and as a batch deck |
-| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff mismatch` as `make mismatch` runs it, then `signoff run signoff/aleff.toml`, printing the CPU time of every step and the pending list |
-| `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point |
+| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff path`, `aleff mismatch` with 100 samples a cell, `signoff run signoff/aleff.toml` and `aleff report`, printing the CPU time of every step and the pending list |
+| `make report` | the study's report, `reports/summary.md` and its SVG plots, from the parameter files, playback's comparison and signoff's report of the last `make check` |
+| `make samples` | copies `build/lib/tt/aleff_tt.lib` and `build/params/tt.toml` (taken after playback) to `samples/`, where signoff's rebuilt check compares them with every new build |
+| `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point, then our fit set against a full 7 by 7 grid of batch decks for DFFHQNx1 and SDFHx2 at tt, in CPU time and error; it needs the parameter file of `make` |
 | `.ci/run` | what CI runs: checks the tools, installs the Debian packages it uses, builds with `cargo build --release --locked` and runs `make check` |
 
-`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `path`, `mismatch`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff path` takes `--corner` (repeatable, default all) and `--jobs N`. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
+`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `path`, `mismatch`, `report`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff path` takes `--corner` (repeatable, default all) and `--jobs N`. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
 
 ## What the project needs
 
@@ -31,7 +33,7 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/aleff.toml` is signed off. `SIGNOFF OPEN` means that everything which failed stands on `signoff/pending`, which CI prints. No release is cut while that list holds a row. `aleff pending` fails when a row of signoff's arcs or reference check, or of our own playback, stands on the list, unless it is a signoff item whose own runs cannot finish, whose reason starts with `tool:`.
 
-Every package named for the project is served by the registries here, so no substitute was needed. The mismatch draws use `rand_chacha` 0.10 (ChaCha8Rng) and `rand_distr` 0.6 (StandardNormal) from crates.io.
+Every package named for the project is served by the registries here, so no substitute was needed. The mismatch draws use `rand_chacha` 0.10 (ChaCha8Rng) and `rand_distr` 0.6 (StandardNormal) from crates.io, and the report's plots `plotters` 0.3 with its SVG backend alone, so no font library is needed.
 
 ## Method
 
@@ -379,6 +381,10 @@ SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle se
 | `src/path.rs`, `designs/shift_register/`, `decks/path.sp` | the timed path: mapping check, OpenSTA report reader, transistor-level deck and comparison; the design's RTL, Yosys script, SDC and OpenSTA Tcl |
 | `src/mismatch/` | the mismatch Monte Carlo: draws, samples in session, batch decks, the threshold shift |
 | `src/library.rs`, `src/liberty.rs`, `src/grid.rs` | Liberty assembly from the parameter file, the Liberty writer, table refinement |
+| `src/study.rs`, `src/report.rs`, `src/plot.rs` | the frozen, joint and own-tau fits across corners, the report that reads the run, its SVG plots and histogram bins |
+| `src/bench.rs` | the bench of our fit set against a full grid of batch decks |
+| `reports/` | the report of the last CI run named in it, generated by `aleff report` |
+| `samples/` | the tt Liberty and parameter file, copied by `make samples` and compared by signoff's rebuilt check |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `tests/cases/`, `tests/faults/` | own test inputs, planted faults; `scripts/path_cases` writes the generated ones of `tests/cases/path` from make's Liberty at tt |
+| `tests/cases/`, `tests/faults/` | own test inputs, planted faults; `scripts/path_cases` writes the generated ones of `tests/cases/path` from make's Liberty at tt, and `scripts/report_cases` those of `tests/cases/report` from a finished `make check` |
 | `doc/design_review.rst` | the design review table and where each finding stands |
