@@ -359,9 +359,11 @@ pub struct CellReport {
     pub grid_jobs: usize,
     pub fit_set_rung: usize,
     pub grid_rung: usize,
+    pub grid_rung_cpu_seconds: Vec<f64>,
     pub grid_rung_failures: Vec<String>,
     pub unseen_rung: usize,
     pub cpu_ratio: f64,
+    pub serving_rung_cpu_ratio: f64,
     pub unseen_points: usize,
     pub edges: Vec<EdgeReport>,
 }
@@ -501,11 +503,11 @@ fn run_points(label: &str, points: &[PointSpec], decks: &[(PathBuf, sweep::Plan)
     Ok((edges, cpu))
 }
 
-/// A set of batch decks after the ladder: its edges, the CPU seconds of every run, failed rungs
-/// included, and the rung that served it.
+/// A set of batch decks after the ladder: its edges, the CPU seconds of each rung it ran, failed
+/// rungs first, and the rung that served it.
 struct SetRun {
     edges: Vec<Vec<EdgeRecord>>,
-    cpu: f64,
+    rung_cpu: Vec<f64>,
     rung: usize,
     failures: Vec<String>,
 }
@@ -513,15 +515,15 @@ struct SetRun {
 /// Runs a set of points as our sweep runs an arc: when any point fails, the whole set is run
 /// again at the next rung, so one table holds one solver setting.
 fn run_set(label: &str, dir: &Path, deck: &str, job: &Job, points: &[PointSpec]) -> Result<SetRun> {
-    let mut cpu = 0.0;
+    let mut rung_cpu = Vec::new();
     let mut failures = Vec::new();
     for rung in 0..sweep::RUNGS.len() {
         let decks = write_decks(dir, deck, job, points, rung)?;
         let before = children_cpu_seconds();
         let outcome = run_points(label, points, &decks);
-        cpu += children_cpu_seconds() - before;
+        rung_cpu.push(children_cpu_seconds() - before);
         match outcome {
-            Ok((edges, _)) => return Ok(SetRun { edges, cpu, rung, failures }),
+            Ok((edges, _)) => return Ok(SetRun { edges, rung_cpu, rung, failures }),
             Err(error) => {
                 eprintln!("{label}: rung {rung} ({}) failed, the whole set runs again at the next: {error:#}", sweep::RUNGS[rung]);
                 failures.push(format!("rung {rung}: {error:#}"));
@@ -585,7 +587,9 @@ pub fn bench_cell(project: &Project, corner: &Corner, prepared: &Prepared, spec:
     }
     let grid = run_set(&format!("bench {} grid", spec.name), &dir.join("grid"), &deck, &job, &grid_set)?;
     let unseen = run_set(&format!("bench {} unseen", spec.name), &dir.join("unseen"), &deck, &job, &unseen_set)?;
-    let (grid_edges, grid_cpu, unseen_edges) = (grid.edges, grid.cpu, unseen.edges);
+    let grid_cpu: f64 = grid.rung_cpu.iter().sum();
+    let serving_cpu = grid.rung_cpu.last().copied().unwrap_or(0.0);
+    let (grid_edges, unseen_edges) = (grid.edges, unseen.edges);
 
     // both methods, edge by edge
     let fit_specs: Vec<PointSpec> =
@@ -629,9 +633,11 @@ pub fn bench_cell(project: &Project, corner: &Corner, prepared: &Prepared, spec:
         grid_jobs: BATCH_JOBS,
         fit_set_rung: result.rung,
         grid_rung: grid.rung,
+        grid_rung_cpu_seconds: grid.rung_cpu,
         grid_rung_failures: grid.failures,
         unseen_rung: unseen.rung,
         cpu_ratio: grid_cpu / fit_cpu,
+        serving_rung_cpu_ratio: serving_cpu / fit_cpu,
         unseen_points: unseen_set.len(),
         edges: reports,
     })

@@ -176,6 +176,15 @@ fn print_cell(cell: &CellReport) {
         cell.grid_rung_failures.len(),
         cell.unseen_rung
     );
+    if !cell.grid_rung_failures.is_empty() {
+        let rungs: Vec<String> =
+            cell.grid_rung_cpu_seconds.iter().enumerate().map(|(rung, cpu)| format!("rung {rung} {cpu:.2}")).collect();
+        println!(
+            "bench: {name} grid CPU s by rung: {}; the serving rung alone over the fit set {:.2}",
+            rungs.join(", "),
+            cell.serving_rung_cpu_ratio
+        );
+    }
     let worst = |figure: fn(&bench::EdgeReport) -> &Errors| pair(&cell.worst(figure));
     let judged = cell.edges.first().map_or(0, |edge| edge.rest_of_grid_points);
     println!("bench: {name} our fit on the {} unseen points: {}", cell.unseen_points, worst(|edge| &edge.fit_unseen));
