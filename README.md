@@ -103,7 +103,7 @@ The mapped netlist is then written as a transistor-level deck from the prepared 
 
 ## Results
 
-All figures in this section but the mismatch results and the CPU table at its end come from the CI run on a clean clone at commit 4fda305 (2026-12-22): `make`, `aleff playback` and `signoff run`. Every arc of `make` ran at rung 0 but SDFHx2 at ff, whose point at 320 ps and 92.16 fF stopped inside an SE ramp and which passed at rung 1. No point needed a retry within its rung. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) at the nine unseen points, given for delay and output slew.
+All figures in this section, except in the subsections that name a run of their own (across corners, timed path, mismatch with its CPU tables, bench), come from the CI run on a clean clone at commit 4fda305 (2026-12-22): `make`, `aleff playback` and `signoff run`. Every arc of `make` ran at rung 0 but SDFHx2 at ff, whose point at 320 ps and 92.16 fF stopped inside an SE ramp and which passed at rung 1. No point needed a retry within its rung. The worst unseen error is the largest ratio of error to max(5 %, 2 ps) at the nine unseen points, given for delay and output slew.
 
 | Corner | tt | ff | ss | tt_0p60v | tt_0p80v | tt_m40c | tt_125c |
 |---|---|---|---|---|---|---|---|
@@ -305,6 +305,20 @@ Pin capacitance at tt, before (the input ramp alone, `aleff characterise` at com
 | SDFHx2 | SE | 0.8667 / 0.8517 | 0.9703 / 0.9628 |
 | SDFHx2 | SI | 0.3689 / 0.3649 | 0.3713 / 0.3773 |
 
+### Across corners
+
+Does one tau per corner carry g and p? `aleff report` answers from the parameter files, playback's unseen points and signoff's report of the CI run on a clean clone at commit cb14742 (2026-12-23), with no runs of its own, and `reports/summary.md` is what it wrote then, with its plots. It fits three models of each arc edge on all seven corners' fit sets at once: frozen (g, p and the slew terms of tt, tau from the inverters), joint (g and p shared, the slew terms free per corner) and own tau (as joint, with a factor of each corner on tau, 1 at tt). Each figure is the worst ratio of error to max(5 %, 2 ps) over the class's arc edges at the unseen points of the two corners named, delay then output slew, as frozen / joint / own tau.
+
+| Class | Across temperature (-40 C, 125 C) | Across supply (0.60 V, 0.80 V) | Across process (ff, ss) |
+|---|---|---|---|
+| flip-flop CLK to Q | 1.74 / 0.41 / 0.30; 1.45 / 0.49 / 0.48 | 4.00 / 0.78 / 0.58; 1.76 / 1.04 / 0.87 | 3.30 / 0.69 / 0.51; 2.22 / 1.17 / 0.94 |
+| latch CLK to Q | 2.67 / 0.34 / 0.34; 0.82 / 0.32 / 0.33 | 3.90 / 0.53 / 0.48; 0.68 / 0.38 / 0.27 | 3.48 / 0.56 / 0.50; 1.02 / 0.58 / 0.40 |
+| latch D to Q | 2.66 / 0.45 / 0.47; 1.73 / 0.55 / 0.50 | 4.88 / 0.70 / 0.70; 1.30 / 0.66 / 0.52 | 3.91 / 0.65 / 0.67; 1.59 / 0.76 / 0.60 |
+| clock gate | 2.84 / 0.54 / 0.38; 1.04 / 0.39 / 0.32 | 4.52 / 0.51 / 0.51; 1.19 / 0.80 / 0.79 | 3.12 / 0.47 / 0.40; 1.48 / 0.55 / 0.46 |
+| inverter | 4.41 / 0.40 / 0.33; 2.50 / 0.48 / 0.32 | 5.49 / 0.50 / 0.46; 2.36 / 0.45 / 0.43 | 3.46 / 0.39 / 0.39; 1.76 / 0.37 / 0.38 |
+
+For the delay of every class, g and p hold across temperature and across supply once the slew terms a, b and c are free per corner: the joint model stays within 0.78 of the bound (DFFHQNx3 CLK to QN fall at tt_0p60v), where tt's whole model with only tau moved misses by 1.7 to 5.5 times. The output slew of the flip-flops' falling QN is the one place where the joint model misses: DFFHQNx1 at ss at 1.17, SDFHx2 at ss at 1.15 and SDFHx2 at tt_0p60v at 1.04. A tau factor of the arc's own brings them to 0.92, 0.94 and 0.87. The latches' CLK to Q slew holds even frozen across temperature and supply. The own-tau factors of the delay lie between 0.809 (INVx4 fall at tt_0p60v) and 1.214 (DFFHQNx3 fall at tt_0p60v), and each corner's own g in the parameter files lies between 11 % below and 13 % above the joint value for the flip-flops (both ends DFFHQNx3 CLK to QN fall). These are the unseen points of one run; the per-edge tables, the factors and the histograms of error against playback, signoff's own runs and the kit's tables are in the summary.
+
 ### Timed path
 
 The CI run on a clean clone at commit 07e7159 (2026-12-23) added `aleff path` to `make check`. At every corner Yosys mapped the shift register onto 16 DFFHQNx1 and 4 ICGx2 and nothing else, OpenSTA printed no warning, and the path ran from `clk` through icg0 (CLK to GCLK) and ff15 (CLK to QN) to ff14/D. Arrivals and stage delays are in ps, and the error is (STA - ngspice) / ngspice.
@@ -361,9 +375,27 @@ CPU time of the CI steps in that run, against the plan's budget lines:
 
 The mismatch step is over its line by 2.35 CPU minutes. The plan took 1 s a run for its 400 runs. A batch run of ICGx2 costs 2.0 CPU s, because its sequence holds five clock cycles (one to warm up and four measured states) and each phase lasts two settle estimates, against 0.75 s for DFFHQNx1 (10 batch decks of each cell from this run, timed one after the other with `/usr/bin/time`). Timed that way, the 200 batch decks come to 4.6 CPU minutes, so the session path and the two threshold decks take the other 4.7. The spacing is what DR-22 asks for, so we keep it and the whole of CI stays within its 75 minutes. The CPU time of one and the same step moves by up to 14 % between runs on this machine. The clean-clone run at 99efc76 gave the same mismatch table bit for bit in 10.63 CPU minutes, and its `make` took 25.28, above the 25-minute line, where the runs at 4fda305 and 667e15d took 21.99 and 22.63 for the same simulations. Both lines stand on `signoff/pending` until the steps are made cheaper.
 
+The clean-clone run at cb14742 (2026-12-23), which added `aleff report`, ran on a slower machine: 125.80 CPU minutes in all (22 min 17 s on 8 cores) for the same simulations, with cargo build 5.10, cargo test 7.06, make 46.55, make again 0.10, playback 26.29, path 3.83, mismatch 21.43, signoff with its four faults 20.51 and the report 0.02. Commit ef7042c's own `cargo build --release --locked`, from an empty target folder on the same machine, took 4.80 CPU minutes against 2.47 in its CI run, so the machine takes about 1.9 times the CPU time for the same work. Every line is over on it, the total too, and each stands on `signoff/pending` with this run's figure.
+
 SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle sequence each (at ff 6.2 s, with the sweep run again at rung 1), and ICGx2 2.1 to 5.1 s. These are the times of their jobs at commit 56717f8, one worker a job on 8 cores, over the 16 fit points of each corner. DFFHQNx3 takes about 1 s.
 
-`make bench` at commit 4a138f5 (2026-12-22): 14484 kB resident at the 10th point and 14644 kB at the 50th (+1.1 %), 0.586 CPU seconds per point. At commit 585ba60 the same bench gave 14504 and 14636 kB and 1.208 CPU seconds per point.
+### Bench
+
+`make bench` ran the bench of commit da2a748 (2026-12-23) in the clean clone of the CI run at cb14742, on that run's `build/params/tt.toml`. One worker ran 50 DFFHQNx1 points at tt: 15772 kB resident at the 10th point and 15956 kB at the 50th (+1.2 %), 1.560 CPU seconds per point. Then each cell's 16 fit points ran in one worker, as `make` runs them, against the 49 points of the cell's 7 by 7 Liberty template as full-grid characterisers run them, one `ngspice -b` of the same deck per point and one thread each, three at once. Errors are the worst ratio of error to max(5 %, 2 ps), delay / slew.
+
+| | DFFHQNx1 CLK to QN | SDFHx2 CLK to QN |
+|---|---|---|
+| fit set, 16 points in one worker (CPU s) | 23.32 | 122.93 |
+| 7 by 7 grid, 49 batch runs (CPU s) | 71.93 | 690.49 |
+| grid over fit set | 3.08 | 5.62, or 2.81 for its serving rung alone |
+| our fit on the 9 unseen points | 0.279 / 0.337 | 0.284 / 0.354 |
+| our fit on the 33 grid points outside the fit set | 0.481 / 0.444 | 0.456 / 0.441 |
+| grid table, bilinear, on the 9 unseen points | 0.179 / 0.036 | 0.177 / 0.041 |
+| our form fitted on a 3 by 3 subset of the grid (slews 5, 40, 320 ps; loads 1, 8 and 64 times the least) | 0.421 / 0.559 | 0.409 / 0.561 |
+| our form fitted on a 3 by 4 subset (the same slews; loads 1, 4, 16 and 64 times the least) | 0.385 / 0.337 | 0.379 / 0.346 |
+| session against batch at the 16 fit points | within 0.0000 ps | within 0.0023 ps |
+
+SDFHx2's grid failed at rung 0 at 10 ps and 92.16 fF (timestep too small on node x1.n_m2_g), and the whole grid ran again at rung 1, as our sweep runs an arc, so its 690.49 CPU s hold both passes (345.23 and 345.27). Our fit set costs about a third of the grid's CPU (1/3.08 and 1/2.81 at one rung) and meets the bound at every point of both sets. The grid's own table is closer at the unseen points, 0.18 against 0.28 of the bound in delay and 0.04 against 0.35 in slew. Fitted on 12 grid points, the form loses 0.1 of the bound in delay and nothing in slew; on 9 it reaches 0.56 in slew. The bench is not part of `make check`; it runs only under `make bench`.
 
 ## Layout
 
