@@ -2,17 +2,17 @@
 #
 #   make           characterise, fit and write Liberty at every corner
 #   make path      the timed path of designs/shift_register, OpenSTA against ngspice
-#   make mismatch  the mismatch Monte Carlo of DFFHQNx1 and ICGx2 at tt
+#   make mismatch  the mismatch Monte Carlo of DFFHQNx1 and ICGx2 at tt, 200 samples a cell
 #   make report    reports/summary.md and its plots from the last run of make check
 #   make samples   samples/ from the last run of make check, for signoff's rebuilt check
 #   make bench     worker memory, then our fit set against the full 7x7 grid in CPU time and error
-#   make check     the tests, the own checks and signoff, as CI runs them
+#   make check     the tests, the own checks (mismatch at 50 samples a cell) and signoff, as CI runs them
 
 ALEFF := target/release/aleff
 JOBS ?= $(shell nproc)
 CHARACTERISE_FLAGS ?=
 CPU := scripts/cpu
-MISMATCH_FLAGS := --cell DFFHQNx1_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --corner tt --samples 100 --seed 1
+MISMATCH_FLAGS := --cell DFFHQNx1_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --corner tt --seed 1
 
 .PHONY: all build characterise fit liberty playback path mismatch report samples check test signoff pending bench clean
 
@@ -37,7 +37,7 @@ path: build
 	$(ALEFF) path --jobs $(JOBS)
 
 mismatch: build
-	$(ALEFF) mismatch $(MISMATCH_FLAGS) --jobs $(JOBS)
+	$(ALEFF) mismatch $(MISMATCH_FLAGS) --samples 200 --jobs $(JOBS)
 
 report: build
 	$(ALEFF) report
@@ -63,7 +63,7 @@ check:
 	$(CPU) "make again" $(MAKE) --no-print-directory all CHARACTERISE_FLAGS=--cached-only
 	$(CPU) "aleff playback" $(ALEFF) playback --jobs $(JOBS)
 	$(CPU) "aleff path" $(ALEFF) path --jobs $(JOBS)
-	$(CPU) "aleff mismatch" $(ALEFF) mismatch $(MISMATCH_FLAGS) --jobs $(JOBS)
+	$(CPU) "aleff mismatch" $(ALEFF) mismatch $(MISMATCH_FLAGS) --samples 50 --jobs $(JOBS)
 	$(CPU) "signoff run" signoff run signoff/aleff.toml
 	$(CPU) "aleff report" $(ALEFF) report
 	$(ALEFF) pending

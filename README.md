@@ -10,8 +10,8 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 |---|---|
 | `make` | builds aleff, characterises every cell at every corner, fits the model and writes `build/params/<corner>.toml` and `build/lib/<corner>/aleff_<corner>.lib` |
 | `make path` | the timed path: the shift register of `designs/shift_register` mapped by Yosys onto each corner's Liberty, timed by OpenSTA and simulated at transistor level in ngspice, at every corner |
-| `make mismatch` | the mismatch Monte Carlo: 100 samples of DFFHQNx1 and of ICGx2 at tt, seed 1, each sample in session and as a batch deck |
-| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff path`, `aleff mismatch` with 100 samples a cell, `signoff run signoff/aleff.toml` and `aleff report`, printing the CPU time of every step and the pending list |
+| `make mismatch` | the mismatch Monte Carlo: 200 samples of DFFHQNx1 and of ICGx2 at tt, seed 1, each sample in session and as a batch deck |
+| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff path`, `aleff mismatch` with 50 samples a cell (the low end of the 50 to 200 the users asked for), `signoff run signoff/aleff.toml` and `aleff report`, printing the CPU time of every step and the pending list |
 | `make report` | the study's report, `reports/summary.md` and its SVG plots, from the parameter files, playback's comparison and signoff's report of the last `make check` |
 | `make samples` | copies `build/lib/tt/aleff_tt.lib` and `build/params/tt.toml` (taken after playback) to `samples/`, where signoff's rebuilt check compares them with every new build |
 | `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point, then our fit set against a full 7 by 7 grid of batch decks for DFFHQNx1 and SDFHx2 at tt, in CPU time and error; it needs the parameter file of `make` |
