@@ -6,12 +6,14 @@ use crate::fit::{self, Form, Model, Point};
 use crate::flow::{self, Prepared};
 use crate::grid::{self, Table};
 use crate::kit::{Corner, KitHeader};
+use crate::ladder::RUNGS;
 use crate::mismatch::{self, batch};
 use crate::ngspice::session::ERROR_PATTERNS;
 use crate::params::ParamFile;
 use crate::pool;
 use crate::project::Project;
-use crate::sweep::{self, EdgeRecord, Job, PointSpec, Window};
+use crate::record::{self, EdgeRecord, PointSpec};
+use crate::stimulus::{self, Job, Window};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Serialize;
 use std::path::{Path, PathBuf};
@@ -80,9 +82,9 @@ fn pick(axis: &[f64], indices: &[usize], what: &str) -> Result<Vec<f64>> {
         .collect()
 }
 
-/// The points of a subset, slew after slew as sweep::grid orders them.
+/// The points of a subset, slew after slew as record::grid orders them.
 pub fn subset_points(slews: &[f64], loads: &[f64], subset: &Subset) -> Result<Vec<PointSpec>> {
-    Ok(sweep::grid(&pick(slews, subset.slews, "slew")?, &pick(loads, subset.loads, "load")?))
+    Ok(record::grid(&pick(slews, subset.slews, "slew")?, &pick(loads, subset.loads, "load")?))
 }
 
 fn same_point(first: &PointSpec, second: &PointSpec) -> bool {
@@ -114,7 +116,7 @@ impl EdgePoint {
 
 /// The edge of the slowest side state at a point, as a table without `when` holds it.
 pub fn edge_point(point: &PointSpec, edges: &[EdgeRecord], output_edge: Edge) -> Result<EdgePoint> {
-    let slowest = sweep::slowest(edges, output_edge).with_context(|| format!("{} ps, {} fF", point.slew_ps, point.load_ff))?;
+    let slowest = record::slowest(edges, output_edge).with_context(|| format!("{} ps, {} fF", point.slew_ps, point.load_ff))?;
     Ok(EdgePoint {
         slew_ps: point.slew_ps,
         load_ff: point.load_ff,
@@ -259,9 +261,9 @@ impl Fitted {
     }
 }
 
-/// Delay and slew tables of one output edge from its grid points, in the order of sweep::grid.
+/// Delay and slew tables of one output edge from its grid points, in the order of record::grid.
 pub fn tables(slews: &[f64], loads: &[f64], points: &[EdgePoint]) -> Result<(Table, Table)> {
-    let ordered = at_points(points, &sweep::grid(slews, loads))?;
+    let ordered = at_points(points, &record::grid(slews, loads))?;
     let table = |quantity: Quantity| {
         let values = ordered.chunks(loads.len()).map(|row| row.iter().map(|point| quantity.of(point)).collect()).collect();
         let table = Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values };
@@ -399,7 +401,7 @@ pub fn judge_edge(
     let fitted = Fitted::on(&fit_points, tau, cin).context("fit of the fit set")?;
     let fit_unseen = fitted.errors(output_edge, &unseen_points, tau, cin)?;
     let fit_specs: Vec<PointSpec> = fit_points.iter().map(EdgePoint::spec).collect();
-    let rest_of_grid = at_points(&grid_points, &outside(&sweep::grid(slews, loads), &fit_specs))?;
+    let rest_of_grid = at_points(&grid_points, &outside(&record::grid(slews, loads), &fit_specs))?;
     let fit_rest_of_grid = fitted.errors(output_edge, &rest_of_grid, tau, cin)?;
     let table_unseen = table_errors(output_edge, &tables(slews, loads, &grid_points)?, &unseen_points)?;
 
@@ -455,12 +457,12 @@ fn absolute(path: &Path) -> Result<PathBuf> {
 }
 
 /// Writes one batch deck a point under `dir` at `rung` and returns the decks with their plans.
-fn write_decks(dir: &Path, deck: &str, job: &Job, points: &[PointSpec], rung: usize) -> Result<Vec<(PathBuf, sweep::Plan)>> {
+fn write_decks(dir: &Path, deck: &str, job: &Job, points: &[PointSpec], rung: usize) -> Result<Vec<(PathBuf, stimulus::Plan)>> {
     let mut decks = Vec::new();
     for point in points {
         let folder = dir.join(format!("rung{rung}")).join(format!("{}ps_{}fF", point.slew_ps, point.load_ff));
         std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        let plan = sweep::plan(job, point, rung)?;
+        let plan = stimulus::plan(job, point, rung)?;
         let path = folder.join("deck.sp");
         std::fs::write(&path, batch::batch_deck_with_slews(deck, &plan, &job.thresholds, job.vdd, &job.osdi)?)?;
         decks.push((path, plan));
@@ -476,7 +478,7 @@ pub fn first_error(log: &str) -> Option<&str> {
 
 /// Runs the decks at most BATCH_JOBS at once. Returns the edges of every point and the CPU
 /// seconds of the ngspice processes. A run or .meas that fails fails the whole set.
-fn run_points(label: &str, points: &[PointSpec], decks: &[(PathBuf, sweep::Plan)]) -> Result<(Vec<Vec<EdgeRecord>>, f64)> {
+fn run_points(label: &str, points: &[PointSpec], decks: &[(PathBuf, stimulus::Plan)]) -> Result<(Vec<Vec<EdgeRecord>>, f64)> {
     let paths: Vec<PathBuf> = decks.iter().map(|(path, _)| path.clone()).collect();
     eprintln!("{label}: {} decks, {} at once", paths.len(), BATCH_JOBS);
     let before = children_cpu_seconds();
@@ -517,7 +519,7 @@ struct SetRun {
 fn run_set(label: &str, dir: &Path, deck: &str, job: &Job, points: &[PointSpec]) -> Result<SetRun> {
     let mut rung_cpu = Vec::new();
     let mut failures = Vec::new();
-    for rung in 0..sweep::RUNGS.len() {
+    for rung in 0..RUNGS.len() {
         let decks = write_decks(dir, deck, job, points, rung)?;
         let before = children_cpu_seconds();
         let outcome = run_points(label, points, &decks);
@@ -525,7 +527,7 @@ fn run_set(label: &str, dir: &Path, deck: &str, job: &Job, points: &[PointSpec])
         match outcome {
             Ok((edges, _)) => return Ok(SetRun { edges, rung_cpu, rung, failures }),
             Err(error) => {
-                eprintln!("{label}: rung {rung} ({}) failed, the whole set runs again at the next: {error:#}", sweep::RUNGS[rung]);
+                eprintln!("{label}: rung {rung} ({}) failed, the whole set runs again at the next: {error:#}", RUNGS[rung]);
                 failures.push(format!("rung {rung}: {error:#}"));
             }
         }
@@ -555,7 +557,7 @@ pub fn bench_cell(project: &Project, corner: &Corner, prepared: &Prepared, spec:
     }
 
     // fit set, one worker without the cache
-    let fit_set = sweep::grid(&sweep::FIT_SLEWS_PS, &spec.scaled_loads(&sweep::FIT_LOADS_FF));
+    let fit_set = record::grid(&record::FIT_SLEWS_PS, &spec.scaled_loads(&record::FIT_LOADS_FF));
     let points = |_: &CellSpec, _: &ArcSpec| fit_set.clone();
     let jobs: Vec<Job> = flow::corner_jobs(project, "bench-fit", corner, std::slice::from_ref(spec), prepared, &points, false)?
         .into_iter()
@@ -571,8 +573,8 @@ pub fn bench_cell(project: &Project, corner: &Corner, prepared: &Prepared, spec:
 
     // grid and unseen points, one batch deck each
     let (slews, loads) = template_axes(&prepared.header, spec)?;
-    let grid_set = sweep::grid(&slews, &loads);
-    let unseen_set = sweep::grid(&sweep::UNSEEN_SLEWS_PS, &spec.scaled_loads(&sweep::UNSEEN_LOADS_FF));
+    let grid_set = record::grid(&slews, &loads);
+    let unseen_set = record::grid(&record::UNSEEN_SLEWS_PS, &spec.scaled_loads(&record::UNSEEN_LOADS_FF));
     let deck = flow::arc_deck(
         project,
         corner,
@@ -680,8 +682,8 @@ mod tests {
 
     #[test]
     fn fit_set_exclusion_drops_exactly_the_fit_points() {
-        let grid_set = sweep::grid(&SLEWS, &LOADS);
-        let fit_set = sweep::grid(&sweep::FIT_SLEWS_PS, &sweep::FIT_LOADS_FF);
+        let grid_set = record::grid(&SLEWS, &LOADS);
+        let fit_set = record::grid(&record::FIT_SLEWS_PS, &record::FIT_LOADS_FF);
         let left = outside(&grid_set, &fit_set);
         assert_eq!(left.len(), 33);
         for point in &grid_set {
@@ -692,8 +694,8 @@ mod tests {
         // a fit point off the grid drops nothing, and doubled loads match the doubled fit set
         assert_eq!(outside(&grid_set, &[spec(56.6, 8.15)]).len(), 49);
         let doubled: Vec<f64> = LOADS.iter().map(|load| load * 2.0).collect();
-        let doubled_fit = sweep::grid(&sweep::FIT_SLEWS_PS, &sweep::FIT_LOADS_FF.map(|load| load * 2.0));
-        assert_eq!(outside(&sweep::grid(&SLEWS, &doubled), &doubled_fit).len(), 33);
+        let doubled_fit = record::grid(&record::FIT_SLEWS_PS, &record::FIT_LOADS_FF.map(|load| load * 2.0));
+        assert_eq!(outside(&record::grid(&SLEWS, &doubled), &doubled_fit).len(), 33);
     }
 
     #[test]
@@ -780,7 +782,7 @@ mod tests {
         // delay 10 + slew + 10 * load is exact under bilinear lookup
         let slews = [5.0, 10.0];
         let loads = [1.0, 2.0, 4.0];
-        let points: Vec<EdgePoint> = sweep::grid(&slews, &loads)
+        let points: Vec<EdgePoint> = record::grid(&slews, &loads)
             .iter()
             .rev()
             .map(|point| measured(point.slew_ps, point.load_ff, 10.0 + point.slew_ps + 10.0 * point.load_ff, 5.0 * point.load_ff))

@@ -1,7 +1,9 @@
 // Result cache of simulated points, one JSON entry per key under build/cache/.
 
+use crate::ladder::{self, RUNGS};
 use crate::ngspice::Session;
-use crate::sweep::{self, Job, JobResult, Plan, PointRecord, PointSpec, RUNGS};
+use crate::record::{JobResult, PointRecord, PointSpec};
+use crate::stimulus::{self, Job, Plan};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
@@ -191,13 +193,13 @@ impl JobKeys {
     }
 
     pub fn point(&self, job: &Job, point: &PointSpec, rung: usize) -> Result<Key> {
-        Ok(self.plan_key(point, rung, &sweep::plan(job, point, rung)?))
+        Ok(self.plan_key(point, rung, &stimulus::plan(job, point, rung)?))
     }
 
     /// Keys of the point's first run and of each of its retries at `rung`, in that order.
     pub fn point_retries(&self, job: &Job, point: &PointSpec, rung: usize) -> Result<Vec<Key>> {
-        (0..=sweep::retries(rung))
-            .map(|retry| Ok(self.plan_key(point, rung, &sweep::plan_retry(job, point, rung, retry)?)))
+        (0..=ladder::retries(rung))
+            .map(|retry| Ok(self.plan_key(point, rung, &stimulus::plan_retry(job, point, rung, retry)?)))
             .collect()
     }
 
@@ -384,7 +386,8 @@ pub fn check_cached(jobs: &[Job], ngspice: &str) -> Result<()> {
 mod tests {
     use super::*;
     use crate::edge::Edge;
-    use crate::sweep::{EdgeRecord, Stimulus};
+    use crate::record::{self, EdgeRecord};
+    use crate::stimulus::Stimulus;
 
     const VERSION: &str = "** ngspice-45 shared library";
 
@@ -414,12 +417,12 @@ mod tests {
         );
         std::fs::write(dir.join("deck.sp"), deck).unwrap();
 
-        let mut job = sweep::tests::job(Stimulus::Inverter { input: "A".into(), output: "Y".into() });
+        let mut job = stimulus::tests::job(Stimulus::Inverter { input: "A".into(), output: "Y".into() });
         job.cell = "INVx1_ASAP7_75t_R".into();
         job.deck = dir.join("deck.sp");
         job.osdi = dir.join("model.osdi");
         job.cache = Some(dir.join("cache"));
-        job.points = sweep::grid(&[5.0, 20.0], &[0.72, 2.88]);
+        job.points = record::grid(&[5.0, 20.0], &[0.72, 2.88]);
         Scratch { dir, job }
     }
 
@@ -541,7 +544,7 @@ mod tests {
         let job = &scratch.job;
         let keys = keys_of(job, VERSION);
         let point = job.points[0];
-        let plan = sweep::plan(job, &point, 2).unwrap();
+        let plan = stimulus::plan(job, &point, 2).unwrap();
         let first = keys.plan_key(&point, 2, &plan);
         assert_eq!(keys.plan_key(&point, 2, &plan.clone()), first);
 
@@ -569,11 +572,11 @@ mod tests {
         let job = &scratch.job;
         let keys = keys_of(job, VERSION);
         let point = job.points[0];
-        let plan = sweep::plan(job, &point, 0).unwrap();
+        let plan = stimulus::plan(job, &point, 0).unwrap();
         assert_eq!(plan.charges.len(), 2);
         let first = keys.plan_key(&point, 0, &plan);
 
-        let changes: [(&str, fn(&mut sweep::ChargeWindow)); 5] = [
+        let changes: [(&str, fn(&mut stimulus::ChargeWindow)); 5] = [
             ("start", |c| c.start *= 1.0 + 1e-15),
             ("ramp end", |c| c.ramp_end *= 1.0 + 1e-15),
             ("hard end", |c| c.end *= 1.0 + 1e-15),
@@ -605,7 +608,7 @@ mod tests {
             let mut all = Vec::new();
             for rung in [2, 3] {
                 let retries = keys.point_retries(job, &point, rung).unwrap();
-                assert_eq!(retries.len(), 1 + sweep::RETRY_MOVES_PS.len());
+                assert_eq!(retries.len(), 1 + ladder::RETRY_MOVES_PS.len());
                 assert_eq!(retries[0], keys.point(job, &point, rung).unwrap());
                 all.extend(retries);
             }
@@ -617,7 +620,7 @@ mod tests {
         // a flop's retry changes its data line, and that line alone changes the key
         let keys = keys_of(&flop, VERSION);
         let point = flop.points[0];
-        let (first, moved) = (sweep::plan(&flop, &point, 2).unwrap(), sweep::plan_retry(&flop, &point, 2, 1).unwrap());
+        let (first, moved) = (stimulus::plan(&flop, &point, 2).unwrap(), stimulus::plan_retry(&flop, &point, 2, 1).unwrap());
         assert_ne!(first.alters[2], moved.alters[2]);
         let mut data_only = first.clone();
         data_only.alters[2] = moved.alters[2].clone();

@@ -9,7 +9,8 @@ use crate::params::{ArcMeasurements, CellMeasurements, PinCapacitance as Measure
 use crate::pool;
 use crate::project::Project;
 use crate::logic;
-use crate::sweep::{self, Cycle, Job, JobResult, Measured, PointSpec, Sequence, Stimulus};
+use crate::record::{self, JobResult, Measured, PointSpec};
+use crate::stimulus::{self, Cycle, Job, Sequence, Stimulus};
 use anyhow::{anyhow, bail, Context, Result};
 use minijinja::context;
 use std::collections::BTreeMap;
@@ -331,7 +332,7 @@ pub fn corner_jobs(
     with_capacitance: bool,
 ) -> Result<Vec<(JobKind, Job)>> {
     let mut jobs = Vec::new();
-    let settle_factor = sweep::settle_factor(&corner.process, corner.vdd, corner.temp);
+    let settle_factor = stimulus::settle_factor(&corner.process, corner.vdd, corner.temp);
     for spec in cells {
         let netlist = &prepared.netlists[&spec.name];
         let nodes = nodes(netlist, &spec.name)?;
@@ -347,7 +348,7 @@ pub fn corner_jobs(
             thresholds: prepared.header.thresholds.clone(),
             stimulus,
             points,
-            point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
+            point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
             first_rung: 0,
             cache: None,
             settle_scale: 1.0,
@@ -390,7 +391,7 @@ pub fn corner_jobs(
                 )?;
                 let deck_path = run_dir.join("deck.sp");
                 write_if_changed(&deck_path, &text)?;
-                let point = PointSpec { slew_ps: sweep::CAPACITANCE_SLEW_PS, load_ff: 1.0 };
+                let point = PointSpec { slew_ps: record::CAPACITANCE_SLEW_PS, load_ff: 1.0 };
                 let job = base(&id, deck_path, Stimulus::Capacitance { pin: pin.name.clone() }, vec![point]);
                 jobs.push((
                     JobKind::Capacitance { cell: spec.name.clone(), corner: corner.name.clone(), pin: pin.name.clone() },
@@ -417,7 +418,7 @@ pub fn characterise(
     let mut jobs = Vec::new();
     for (corner, prepared) in corners.iter().zip(&prepared) {
         let fit_set =
-            |spec: &CellSpec, _: &crate::cell::ArcSpec| sweep::grid(&sweep::FIT_SLEWS_PS, &spec.scaled_loads(&sweep::FIT_LOADS_FF));
+            |spec: &CellSpec, _: &crate::cell::ArcSpec| record::grid(&record::FIT_SLEWS_PS, &spec.scaled_loads(&record::FIT_LOADS_FF));
         for (kind, mut job) in corner_jobs(project, "characterise", corner, cells, prepared, &fit_set, true)? {
             job.cache = Some(project.cache_dir());
             kinds.push(kind);

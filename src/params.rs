@@ -4,7 +4,7 @@ use crate::cell::CellSpec;
 use crate::edge::Edge;
 use crate::fit::{self, Form, Model, Point};
 use crate::kit::Corner;
-use crate::sweep::{self, PointRecord};
+use crate::record::{grid, retried_points, slowest, PointRecord, CALIBRATION_SLEWS_PS, FIT_LOADS_FF, UNSEEN_LOADS_FF, UNSEEN_SLEWS_PS};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -270,13 +270,13 @@ fn capacitance_for(measurements: &CellMeasurements, pin: &str, edge: Edge) -> Re
 }
 
 fn edge_value(record: &PointRecord, output_edge: Edge) -> Result<(f64, f64)> {
-    let edge = sweep::slowest(&record.edges, output_edge)
+    let edge = slowest(&record.edges, output_edge)
         .with_context(|| format!("point {} ps, {} fF", record.slew_ps, record.load_ff))?;
     Ok((edge.delay_ps, edge.slew_ps))
 }
 
 fn input_edge_of(record: &PointRecord, output_edge: Edge) -> Result<Edge> {
-    Ok(sweep::slowest(&record.edges, output_edge)?.input_edge)
+    Ok(slowest(&record.edges, output_edge)?.input_edge)
 }
 
 /// Mean of rise and fall delays of an inverter at its calibration rows.
@@ -287,7 +287,7 @@ fn calibration_points(measurements: &CellMeasurements) -> Result<Vec<Point>> {
         .ok_or_else(|| anyhow!("{} has no measured arc", measurements.cell))?;
     let mut points = Vec::new();
     for record in &arc.points {
-        if !sweep::CALIBRATION_SLEWS_PS.contains(&record.slew_ps) {
+        if !CALIBRATION_SLEWS_PS.contains(&record.slew_ps) {
             continue;
         }
         let (rise, _) = edge_value(record, Edge::Rise)?;
@@ -320,7 +320,7 @@ fn fit_edge(form: Form, delays: &[Point], slews: &[Point], tau: f64, cin: f64) -
             Ok((delay, slew, vec![beside(BESIDE_PURE, pair(Form::Pure)?)]))
         }
         Form::Normalised => {
-            let fast = &sweep::CALIBRATION_SLEWS_PS;
+            let fast = &CALIBRATION_SLEWS_PS;
             let delay = fit::fit_normalised(delays, tau, cin, fast).context("normalised delay")?;
             let slew = fit::fit_normalised(slews, tau, cin, fast).context("normalised slew")?;
             let fast_rows = (Fitted::from(&delay.start), Fitted::from(&slew.start));
@@ -402,11 +402,11 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
                     output_edge,
                     cin_ff: cin,
                     rung: measured.rung,
-                    retried_points: sweep::retried_points(&measured.points),
+                    retried_points: retried_points(&measured.points),
                     delay,
                     slew,
                     fit_points,
-                    unseen_points: sweep::grid(&sweep::UNSEEN_SLEWS_PS, &spec.scaled_loads(&sweep::UNSEEN_LOADS_FF))
+                    unseen_points: grid(&UNSEEN_SLEWS_PS, &spec.scaled_loads(&UNSEEN_LOADS_FF))
                         .iter()
                         .map(|p| [p.slew_ps, p.load_ff])
                         .collect(),
@@ -433,8 +433,8 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
         tau_ps: tau,
         calibration: Calibration {
             cells: calibration_cells,
-            slews_ps: sweep::CALIBRATION_SLEWS_PS.to_vec(),
-            loads_ff: sweep::FIT_LOADS_FF.to_vec(),
+            slews_ps: CALIBRATION_SLEWS_PS.to_vec(),
+            loads_ff: FIT_LOADS_FF.to_vec(),
             parasitics: tau_fit.parasitics,
             worst_fit_ratio: tau_fit.worst_ratio,
         },

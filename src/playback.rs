@@ -7,7 +7,7 @@ use crate::kit::Corner;
 use crate::params::{Fitted, ParamFile};
 use crate::pool;
 use crate::project::{Pending, Project};
-use crate::sweep::PointSpec;
+use crate::record::{retried_points, slowest, PointSpec};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
@@ -248,14 +248,14 @@ pub fn playback(
                 .ok_or_else(|| anyhow!("{cell} {related}->{output} {edge} is not in the parameter file of {corner}"))?;
             let mut compared = Vec::new();
             for record in &result.points {
-                let measured = crate::sweep::slowest(&record.edges, edge)
+                let measured = slowest(&record.edges, edge)
                     .with_context(|| format!("{cell} at {corner}, {} ps, {} fF", record.slew_ps, record.load_ff))?;
                 let simulated = (measured.delay_ps, measured.slew_ps);
                 compared.push(compare_point(&arc.delay, &arc.slew, arc.cin_ff, tau, (record.slew_ps, record.load_ff), simulated));
             }
             let (worst, what) = compare(&compared)?;
             arc.worst_unseen_ratio = Some(worst);
-            arc.retried_unseen_points = Some(crate::sweep::retried_points(&result.points));
+            arc.retried_unseen_points = Some(retried_points(&result.points));
             let worst_of = |ratio: fn(&Compared) -> f64| compared.iter().map(ratio).fold(f64::NEG_INFINITY, f64::max);
             let (worst_delay, worst_slew) = (worst_of(|c| c.delay_ratio), worst_of(|c| c.slew_ratio));
 

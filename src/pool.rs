@@ -1,8 +1,11 @@
 // Worker processes: one libngspice session and one run folder each.
 
 use crate::cache;
+use crate::ladder::RUNGS;
 use crate::ngspice::Session;
-use crate::sweep::{self, Job, JobResult, RUNGS};
+use crate::record::{JobResult, PointRecord, PointSpec};
+use crate::stimulus::Job;
+use crate::sweep;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::VecDeque;
@@ -137,7 +140,7 @@ pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
         let total = job.points.len();
 
         // flush the log before each point, so a killed worker's log reaches the point it ran
-        let on_start = |index: usize, point: &sweep::PointSpec, rung: usize| -> Result<()> {
+        let on_start = |index: usize, point: &PointSpec, rung: usize| -> Result<()> {
             let current = CurrentPoint {
                 cell: job.cell.clone(),
                 corner: job.corner.clone(),
@@ -152,7 +155,7 @@ pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
             say(&format!("start {}/{total} {} ps {} fF rung {rung}", index + 1, point.slew_ps, point.load_ff));
             Ok(())
         };
-        let on_point = |index: usize, record: &sweep::PointRecord| {
+        let on_point = |index: usize, record: &PointRecord| {
             let mut line = format!("point {}/{} {} ps {} fF", index + 1, total, record.slew_ps, record.load_ff);
             if bench {
                 let memory = resident_kb().map(|kb| kb.to_string()).unwrap_or_else(|e| format!("error {e}"));
@@ -500,9 +503,10 @@ pub fn current_exe() -> Result<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::stimulus::{self, Stimulus};
 
     fn job(cell: &str) -> Job {
-        let mut job = sweep::tests::job(sweep::Stimulus::Inverter { input: "A".into(), output: "Y".into() });
+        let mut job = stimulus::tests::job(Stimulus::Inverter { input: "A".into(), output: "Y".into() });
         job.id = cell.into();
         job.cell = cell.into();
         job

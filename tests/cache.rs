@@ -3,8 +3,10 @@
 mod common;
 
 use aleff::kit::Kit;
+use aleff::ladder::RUNGS;
 use aleff::pool;
-use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
+use aleff::record::{JobResult, PointSpec};
+use aleff::stimulus::{self, Job, Stimulus};
 use common::{flop_deck, tt_card, FLOP};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -29,7 +31,7 @@ fn job(dir: &Path, name: &str, deck: &Path, points: Vec<PointSpec>) -> Job {
         thresholds: kit.header("SEQ", "tt").unwrap().thresholds,
         stimulus: Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true },
         points,
-        point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
+        point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
         first_rung: 0,
         cache: Some(dir.join("cache")),
         settle_scale: 1.0,
@@ -69,11 +71,11 @@ fn failed_run_is_not_stored_and_a_passing_one_is() {
     let deck = flop_deck(&dir, &tt_card(), ".option klu");
 
     // one accepted time point on the last rung halts the run and fails the job
-    let last = sweep::RUNGS.len() - 1;
+    let last = RUNGS.len() - 1;
     let mut failing = job(&dir, "failing", &deck, vec![light()]);
     failing.first_rung = last;
-    failing.point_limit_multiple = 1.0 / sweep::plan(&failing, &light(), last).unwrap().steps;
-    assert_eq!(sweep::plan(&failing, &light(), last).unwrap().point_limit, 1);
+    failing.point_limit_multiple = 1.0 / stimulus::plan(&failing, &light(), last).unwrap().steps;
+    assert_eq!(stimulus::plan(&failing, &light(), last).unwrap().point_limit, 1);
     let error = run_worker(&failing).unwrap_err();
     assert!(error.contains("past the point's limit of 1"), "{error}");
     assert_eq!(cache_files(&dir), Vec::<PathBuf>::new());

@@ -4,8 +4,9 @@ mod common;
 
 use aleff::deck;
 use aleff::kit::{netlist, Kit};
-use aleff::mismatch::{self, threshold, Copy, Sample, SampleJob, SampleRecord};
-use aleff::sweep::{self, Job, PointSpec, Stimulus};
+use aleff::mismatch::{self, threshold, Copy};
+use aleff::record::{PointSpec, Sample, SampleJob, SampleRecord};
+use aleff::stimulus::{self, Job, Stimulus};
 use common::{run_worker, tt_card, FLOP};
 use minijinja::context;
 use std::path::{Path, PathBuf};
@@ -58,7 +59,7 @@ impl Flop {
             thresholds: Kit::from_env().unwrap().header("SEQ", "tt").unwrap().thresholds,
             stimulus: Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true },
             points: Vec::new(),
-            point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
+            point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
             first_rung: 0,
             cache: None,
             settle_scale,
@@ -135,7 +136,7 @@ fn altermod_before_reset_is_dropped_in_ngspice() {
 
     // the sweep's own plan for the point, sent as the session would send it
     let job = flop.job(POINT, Vec::new(), 2.0);
-    let plan = sweep::plan(&job, &POINT, 0).unwrap();
+    let plan = stimulus::plan(&job, &POINT, 0).unwrap();
     let slow = flop.shifted(1, 3.0, -3.0);
     let copies: Vec<String> = flop.copies.iter().map(|copy| copy.name.clone()).collect();
     let altermods = mismatch::altermod_lines(&copies, &slow.phig).join("\n");

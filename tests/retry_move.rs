@@ -4,8 +4,11 @@
 mod common;
 
 use aleff::kit::Kit;
+use aleff::ladder;
 use aleff::ngspice::Session;
-use aleff::sweep::{self, Job, PointRecord, PointSpec, Stimulus};
+use aleff::record::{PointRecord, PointSpec};
+use aleff::stimulus::{self, Job, Stimulus};
+use aleff::sweep;
 
 #[test]
 fn retry_move_keeps_the_measured_values() {
@@ -17,14 +20,14 @@ fn retry_move_keeps_the_measured_values() {
         cell: "DFFHQNx3_ASAP7_75t_R".into(),
         corner: corner.name.clone(),
         vdd: corner.vdd,
-        settle_factor: sweep::settle_factor(&corner.process, corner.vdd, corner.temp),
+        settle_factor: stimulus::settle_factor(&corner.process, corner.vdd, corner.temp),
         deck: deck.clone(),
         run_dir: dir.clone(),
         osdi: kit.osdi(),
         thresholds: kit.header("SEQ", &corner.process).unwrap().thresholds,
         stimulus: Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true },
         points: Vec::new(),
-        point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
+        point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
         first_rung: 2,
         cache: None,
         settle_scale: 1.0,
@@ -36,7 +39,7 @@ fn retry_move_keeps_the_measured_values() {
     let session = Session::start(&dir.join("ngspice.log"), &job.osdi).unwrap();
     session.load_circuit(&std::fs::read_to_string(&deck).unwrap()).unwrap();
     let records: Vec<PointRecord> =
-        (0..=sweep::retries(2)).map(|retry| sweep::run_point(&session, &job, &point, 2, retry).unwrap()).collect();
+        (0..=ladder::retries(2)).map(|retry| sweep::run_point(&session, &job, &point, 2, retry).unwrap()).collect();
 
     let first = &records[0];
     assert_eq!(first.edges.len(), 2);

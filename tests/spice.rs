@@ -6,7 +6,9 @@ mod common;
 use common::{capacitance_deck, corner_deck, flop_deck, run_worker, tt_card, FLOP};
 use aleff::edge::{Edge, Thresholds};
 use aleff::kit::{Corner, Kit};
-use aleff::sweep::{self, Job, JobResult, PointSpec, Stimulus};
+use aleff::ladder::RUNGS;
+use aleff::record::{self, JobResult, PointSpec};
+use aleff::stimulus::{self, Job, Stimulus};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -31,7 +33,7 @@ fn job(dir: &Path, deck: &Path, stimulus: Stimulus, points: Vec<PointSpec>, firs
         thresholds: thresholds(),
         stimulus,
         points,
-        point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
+        point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
         first_rung,
         cache: None,
         settle_scale: 1.0,
@@ -78,14 +80,14 @@ fn measured(output: &str, name: &str) -> f64 {
 fn flop_clock_capacitance_agrees_with_a_batch_integral() {
     let dir = scratch("clock-capacitance");
     let deck = capacitance_deck(&dir, &tt_card(), "clk");
-    let point = PointSpec { slew_ps: sweep::CAPACITANCE_SLEW_PS, load_ff: 1.0 };
+    let point = PointSpec { slew_ps: record::CAPACITANCE_SLEW_PS, load_ff: 1.0 };
     let mut job = job(&dir, &deck, Stimulus::Capacitance { pin: "CLK".into() }, vec![point], 0);
     job.cell = FLOP.into();
     let record = run_worker(&job).unwrap().points[0].clone();
     let (rise, fall) = (record.capacitance_rise_ff.unwrap(), record.capacitance_fall_ff.unwrap());
 
     // the worker's pulse, run on to its second rise
-    let plan = sweep::plan(&job, &point, 0).unwrap();
+    let plan = stimulus::plan(&job, &point, 0).unwrap();
     let pulse = plan.alters[0].split('[').nth(2).unwrap().trim_end_matches(']').trim().to_string();
     let values: Vec<f64> = pulse.split_whitespace().map(|value| value.trim_end_matches('p').parse().unwrap()).collect();
     let (first, period) = (values[2], values[6]);
@@ -128,7 +130,7 @@ fn rung_results(name: &str) -> Vec<JobResult> {
     let card = tt_card();
     let deck = flop_deck(&dir, &card, ".option klu");
     let mut results = Vec::new();
-    for rung in 0..sweep::RUNGS.len() {
+    for rung in 0..RUNGS.len() {
         let run_dir = dir.join(format!("rung{rung}"));
         std::fs::create_dir_all(&run_dir).unwrap();
         let result = run_worker(&job(&run_dir, &deck, flop(), point(), rung)).unwrap();
@@ -185,14 +187,14 @@ fn point_limit_halts_the_run_one_point_short() {
     let deck = flop_deck(&dir, &card, ".option klu");
 
     // the last rung, so a halted run fails the job instead of climbing the ladder
-    let last = sweep::RUNGS.len() - 1;
+    let last = RUNGS.len() - 1;
     let limited = |name: &str, limit: Option<usize>| {
         let run_dir = dir.join(name);
         std::fs::create_dir_all(&run_dir).unwrap();
         let mut job = job(&run_dir, &deck, flop(), point(), last);
         if let Some(limit) = limit {
-            job.point_limit_multiple = limit as f64 / sweep::plan(&job, &point()[0], last).unwrap().steps;
-            assert_eq!(sweep::plan(&job, &point()[0], last).unwrap().point_limit, limit);
+            job.point_limit_multiple = limit as f64 / stimulus::plan(&job, &point()[0], last).unwrap().steps;
+            assert_eq!(stimulus::plan(&job, &point()[0], last).unwrap().point_limit, limit);
         }
         run_worker(&job)
     };
@@ -290,7 +292,7 @@ fn corner_job(dir: &Path, deck: &Path, corner: &Corner, stimulus: Stimulus, poin
     Job {
         corner: corner.name.clone(),
         vdd: corner.vdd,
-        settle_factor: sweep::settle_factor(&corner.process, corner.vdd, corner.temp),
+        settle_factor: stimulus::settle_factor(&corner.process, corner.vdd, corner.temp),
         thresholds: Kit::from_env().unwrap().header("SEQ", &corner.process).unwrap().thresholds,
         ..job(dir, deck, stimulus, vec![point], first_rung)
     }
@@ -326,7 +328,7 @@ fn retry_clears_a_latch_breakpoint_failure() {
     let (deck, corner) = corner_deck(&dir, "DHLx2_ASAP7_75t_R", "latch.sp", "ss", "q");
     let latch = Stimulus::Latch { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverting: false, opening: Edge::Rise };
     let job = corner_job(&dir, &deck, &corner, latch, PointSpec { slew_ps: 56.6, load_ff: 5.75 }, 2);
-    assert!(sweep::plan(&job, &job.points[0], 2).unwrap().tran.ends_with(" 0.6600p uic"));
+    assert!(stimulus::plan(&job, &job.points[0], 2).unwrap().tran.ends_with(" 0.6600p uic"));
     let result = run_worker(&job).unwrap();
     assert_eq!((result.rung, result.simulated, result.points[0].retries), (2, 2, 1));
     let failures = timestep_failures(&job);

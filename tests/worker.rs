@@ -5,7 +5,8 @@ mod common;
 use common::{flop_deck, tt_card, FLOP as CELL};
 use aleff::kit::Kit;
 use aleff::pool::{self, Worker};
-use aleff::sweep::{Job, PointSpec, Stimulus};
+use aleff::record::PointSpec;
+use aleff::stimulus::{Job, Stimulus};
 use std::path::{Path, PathBuf};
 use std::time::{Duration, Instant};
 
@@ -27,7 +28,7 @@ fn flop_job(dir: &Path, deck: &Path, points: Vec<PointSpec>) -> Job {
         thresholds: kit.header("SEQ", "tt").unwrap().thresholds,
         stimulus: Stimulus::Flop { clock: "CLK".into(), data: "D".into(), output: "QN".into(), inverting: true },
         points,
-        point_limit_multiple: aleff::sweep::POINT_LIMIT_MULTIPLE,
+        point_limit_multiple: aleff::stimulus::POINT_LIMIT_MULTIPLE,
         first_rung: 0,
         cache: None,
         settle_scale: 1.0,

@@ -7,7 +7,9 @@ use aleff::cell::{ArcSpec, CellSpec};
 use aleff::flow;
 use aleff::pool;
 use aleff::project::Project;
-use aleff::sweep::{self, Job, JobResult, PointSpec};
+use aleff::record::{self, JobResult, PointSpec};
+use aleff::stimulus::Job;
+use aleff::sweep;
 use anyhow::{bail, Context, Result};
 use serde::Serialize;
 
@@ -51,7 +53,7 @@ fn bench_job(project: &Project, count: usize) -> Result<Job> {
     let corner = project.corners(&["tt".to_string()])?.remove(0);
     let cells = project.cells(&["DFFHQNx1_ASAP7_75t_R".to_string()])?;
     let prepared = flow::prepare(project, &corner, &cells)?;
-    let fit_set = sweep::grid(&sweep::FIT_SLEWS_PS, &sweep::FIT_LOADS_FF);
+    let fit_set = record::grid(&record::FIT_SLEWS_PS, &record::FIT_LOADS_FF);
     let points = |_: &CellSpec, _: &ArcSpec| -> Vec<PointSpec> {
         (0..count).map(|i| fit_set[i % fit_set.len()]).collect()
     };

@@ -1,7 +1,7 @@
 // Batch decks of the second path, run with ngspice -b and measured by its own .meas.
 
 use crate::edge::{Edge, Level, Thresholds};
-use crate::sweep::Plan;
+use crate::stimulus::Plan;
 use anyhow::{anyhow, bail, Context, Result};
 use std::fs::File;
 use std::io::{Read, Write};
@@ -401,8 +401,9 @@ mod tests {
     use super::*;
     use crate::kit::Kit;
     use crate::measure;
-    use crate::sweep::tests::job;
-    use crate::sweep::{self, PointSpec, Stimulus};
+    use crate::record::PointSpec;
+    use crate::stimulus::tests::job;
+    use crate::stimulus::{self, Stimulus};
     use std::collections::HashMap;
 
     const FLOP_DECK: &str = "\
@@ -492,7 +493,7 @@ Cload gclk 0 1f
 
     #[test]
     fn flop_deck_carries_the_plan() {
-        let plan = sweep::plan(&job(flop()), &point(), 0).unwrap();
+        let plan = stimulus::plan(&job(flop()), &point(), 0).unwrap();
         let text = batch_deck(FLOP_DECK, &plan, &thresholds(), 0.7, &osdi()).unwrap();
 
         // settle time 192 ps: clock period 384 ps, data at half that rate, moving mid-way through a low phase
@@ -536,7 +537,7 @@ Cload gclk 0 1f
     fn slew_meas_follow_the_delay_meas() {
         // the kit's slew levels on the rise and others on the fall, so each edge shows its own
         let levels = Thresholds { slew_lower_fall: 30.0, slew_upper_fall: 60.0, ..thresholds() };
-        let plan = sweep::plan(&job(flop()), &point(), 0).unwrap();
+        let plan = stimulus::plan(&job(flop()), &point(), 0).unwrap();
         let text = batch_deck_with_slews(FLOP_DECK, &plan, &levels, 0.7, &osdi()).unwrap();
 
         // QN falls from 444 ps and rises from 828 ps; a fall runs from the upper level down
@@ -565,7 +566,7 @@ Cload gclk 0 1f
 
     #[test]
     fn gear_rung_adds_its_option() {
-        let plan = sweep::plan(&job(flop()), &point(), 3).unwrap();
+        let plan = stimulus::plan(&job(flop()), &point(), 3).unwrap();
         let text = batch_deck(FLOP_DECK, &plan, &thresholds(), 0.7, &osdi()).unwrap();
         let lines: Vec<&str> = text.lines().collect();
         let option = lines.iter().position(|line| *line == ".option method=gear").unwrap();
@@ -578,7 +579,7 @@ Cload gclk 0 1f
         let cells = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
         let spec = crate::cell::load(&cells, "ICGx2_ASAP7_75t_R").unwrap();
         let stimulus = crate::flow::stimulus(&spec, &spec.arcs[0]).unwrap();
-        let plan = sweep::plan(&job(stimulus), &point(), 0).unwrap();
+        let plan = stimulus::plan(&job(stimulus), &point(), 0).unwrap();
         let text = batch_deck(GATE_DECK, &plan, &thresholds(), 0.7, &osdi()).unwrap();
         let lines: Vec<&str> = text.lines().collect();
 
@@ -614,8 +615,8 @@ Cload gclk 0 1f
         assert_eq!(lines.iter().filter(|line| line.starts_with(".tran")).count(), 1);
     }
 
-    fn flop_error(deck: &str, change: impl FnOnce(&mut sweep::Plan)) -> String {
-        let mut plan = sweep::plan(&job(flop()), &point(), 0).unwrap();
+    fn flop_error(deck: &str, change: impl FnOnce(&mut stimulus::Plan)) -> String {
+        let mut plan = stimulus::plan(&job(flop()), &point(), 0).unwrap();
         change(&mut plan);
         format!("{:#}", batch_deck(deck, &plan, &thresholds(), 0.7, &osdi()).unwrap_err())
     }
@@ -672,16 +673,16 @@ Cload gclk 0 1f
         assert!(flop_error(FLOP_DECK, |plan| plan.tran = "op".into()).contains("not a tran line"));
         assert!(flop_error(FLOP_DECK, |plan| plan.options = vec!["method=gear".into()]).contains("method=gear"));
 
-        let capacitance = sweep::plan(&job(Stimulus::Capacitance { pin: "CLK".into() }), &point(), 0).unwrap();
+        let capacitance = stimulus::plan(&job(Stimulus::Capacitance { pin: "CLK".into() }), &point(), 0).unwrap();
         assert!(batch_deck(FLOP_DECK, &capacitance, &thresholds(), 0.7, &osdi()).is_err());
-        let plan = sweep::plan(&job(flop()), &point(), 0).unwrap();
+        let plan = stimulus::plan(&job(flop()), &point(), 0).unwrap();
         assert!(batch_deck(FLOP_DECK, &plan, &thresholds(), 0.0, &osdi()).is_err());
         assert!(batch_deck(FLOP_DECK, &plan, &thresholds(), 0.7, Path::new("/my models/bsimcmg.osdi")).is_err());
     }
 
     #[test]
     fn thresholds_just_past_the_swing_fail() {
-        let plan = sweep::plan(&job(flop()), &point(), 0).unwrap();
+        let plan = stimulus::plan(&job(flop()), &point(), 0).unwrap();
         for (percent, passes) in [(0.0, false), (0.1, true), (99.9, true), (100.0, false), (f64::NAN, false)] {
             for edge in ["input", "output"] {
                 let mut levels = thresholds();
@@ -833,7 +834,7 @@ Total analysis time (seconds) = 0.0163632
         let thresholds = kit.header("INVBUF", "tt").unwrap().thresholds;
         let mut inverter = job(Stimulus::Inverter { input: "A".into(), output: "Y".into() });
         inverter.thresholds = thresholds.clone();
-        let plan = sweep::plan(&inverter, &point(), 0).unwrap();
+        let plan = stimulus::plan(&inverter, &point(), 0).unwrap();
         let text = batch_deck(&rendered, &plan, &thresholds, 0.7, &kit.osdi()).unwrap();
         let deck = dir.join("point.sp");
         std::fs::write(&deck, &text).unwrap();

@@ -7,10 +7,13 @@ use crate::cell::CellSpec;
 use crate::flow::{self, write_if_changed};
 use crate::kit::netlist::{self, Instance};
 use crate::kit::Corner;
+use crate::ladder::RUNGS;
 use crate::ngspice::Session;
 use crate::pool;
 use crate::project::Project;
-use crate::sweep::{self, EdgeRecord, Job, JobResult, PointSpec, RUNGS};
+use crate::record::{EdgeRecord, JobResult, PointSpec, Sample, SampleJob, SampleRecord, FIT_LOADS_FF, FIT_SLEWS_PS};
+use crate::stimulus::{self, Job, POINT_LIMIT_MULTIPLE};
+use crate::sweep;
 use anyhow::{anyhow, bail, Context, Result};
 use rand_chacha::rand_core::SeedableRng;
 use rand_chacha::ChaCha8Rng;
@@ -44,34 +47,6 @@ pub struct Copy {
     pub model: String,
     pub name: String,
     pub nominal_phig: f64,
-}
-
-/// PHIG of every copy for one sample, in the order of the copies.
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Sample {
-    pub number: usize,
-    pub z: Vec<f64>,
-    pub phig: Vec<f64>,
-}
-
-/// The samples that one worker runs in its session.
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct SampleJob {
-    pub point: PointSpec,
-    pub copies: Vec<String>,
-    pub samples: Vec<Sample>,
-}
-
-/// One sample as its session measured it. A sample that failed its measurement in both windows
-/// holds no edges and says why.
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct SampleRecord {
-    pub number: usize,
-    pub settle_scale: f64,
-    pub rerun: bool,
-    pub accepted_points: usize,
-    pub edges: Vec<EdgeRecord>,
-    pub failure: Option<String>,
 }
 
 /// Every draw of a run, sample after sample and copy after copy, from one generator seeded once.
@@ -176,7 +151,7 @@ pub fn run_sample(
     altermods: &[String],
 ) -> Result<Result<(Vec<EdgeRecord>, usize)>> {
     let scaled = Job { settle_scale, ..job.clone() };
-    let plan = sweep::plan(&scaled, point, 0)?;
+    let plan = stimulus::plan(&scaled, point, 0)?;
     sweep::send_plan(session, &plan, altermods)?;
     let accepted = match sweep::run_plan(session, &plan) {
         Ok(accepted) => accepted,
@@ -256,8 +231,8 @@ pub struct Request {
 /// The point of a cell: 20 ps and the second load of its fit grid unless given.
 pub fn point_of(spec: &CellSpec, request: &Request) -> Result<PointSpec> {
     let point = PointSpec {
-        slew_ps: request.slew_ps.unwrap_or(sweep::FIT_SLEWS_PS[1]),
-        load_ff: request.load_ff.unwrap_or(spec.scaled_loads(&sweep::FIT_LOADS_FF)[1]),
+        slew_ps: request.slew_ps.unwrap_or(FIT_SLEWS_PS[1]),
+        load_ff: request.load_ff.unwrap_or(spec.scaled_loads(&FIT_LOADS_FF)[1]),
     };
     if !(point.slew_ps > 0.0 && point.load_ff > 0.0 && point.slew_ps.is_finite() && point.load_ff.is_finite()) {
         bail!("{} ps, {} fF is not a positive point", point.slew_ps, point.load_ff);
@@ -339,14 +314,14 @@ fn prepare_cell(project: &Project, corner: &Corner, spec: &CellSpec, request: &R
         cell: spec.name.clone(),
         corner: corner.name.clone(),
         vdd: corner.vdd,
-        settle_factor: sweep::settle_factor(&corner.process, corner.vdd, corner.temp),
+        settle_factor: stimulus::settle_factor(&corner.process, corner.vdd, corner.temp),
         deck: deck.clone(),
         run_dir: PathBuf::new(),
         osdi: project.kit.osdi(),
         thresholds: kit.header.thresholds.clone(),
         stimulus: flow::stimulus(spec, arc)?,
         points: Vec::new(),
-        point_limit_multiple: sweep::POINT_LIMIT_MULTIPLE,
+        point_limit_multiple: POINT_LIMIT_MULTIPLE,
         first_rung: 0,
         cache: None,
         settle_scale: SETTLE_SCALE,
@@ -535,7 +510,7 @@ pub fn mismatch(project: &Project, corner: &Corner, cells: &[CellSpec], request:
             std::fs::create_dir_all(&folder)?;
             std::fs::write(folder.join("cards.pm"), copy_cards(&cell.card, &cell.copies, &sample.phig)?)?;
             let scaled = Job { settle_scale: record.settle_scale, ..cell.job.clone() };
-            let plan = sweep::plan(&scaled, &point, 0)?;
+            let plan = stimulus::plan(&scaled, &point, 0)?;
             let deck = folder.join("deck.sp");
             std::fs::write(&deck, batch::batch_deck(&text, &plan, &cell.job.thresholds, corner.vdd, &cell.job.osdi)?)?;
             decks.push((deck, plan.windows.len()));

@@ -4,7 +4,8 @@
 
 use aleff::deck;
 use aleff::kit::{self, Kit};
-use aleff::sweep::{Job, JobResult};
+use aleff::record::JobResult;
+use aleff::stimulus::Job;
 use std::process::Command;
 use minijinja::context;
 use std::path::{Path, PathBuf};
