@@ -123,11 +123,56 @@ pub fn ngspice_version(exe: &Path, job: &Job) -> Result<String> {
     serde_json::from_str(line).with_context(|| format!("the worker's version line '{line}' does not parse"))
 }
 
-/// Entry point of `aleff worker`: runs one job in this process and writes its result.
-///
-/// Its stdout carries one line per event: `start` before a point, `point` after it, and `status`
-/// with ngspice's text for the running analysis.
-pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
+/// What a worker tells its parent on stdout, one line per event. A `start` line comes before each
+/// point or sample, a `point` line after each point, and `status` lines carry ngspice's text for
+/// the running analysis.
+pub struct Parent<'a> {
+    session: &'a Session,
+    job: &'a Job,
+    bench: bool,
+}
+
+impl Parent<'_> {
+    /// Records the point in the run folder and flushes the log before its `start` line, so a
+    /// killed worker names the point and its log reaches it.
+    pub fn start(&self, index: usize, point: &PointSpec, rung: usize) -> Result<()> {
+        let total = self.job.points.len();
+        let current = CurrentPoint {
+            cell: self.job.cell.clone(),
+            corner: self.job.corner.clone(),
+            index,
+            total,
+            slew_ps: point.slew_ps,
+            load_ff: point.load_ff,
+            rung,
+        };
+        write_point(&self.job.run_dir, &current)?;
+        self.session.flush_log();
+        say(&format!("start {}/{total} {} ps {} fF rung {rung}", index + 1, point.slew_ps, point.load_ff));
+        Ok(())
+    }
+
+    pub fn point(&self, index: usize, record: &PointRecord) {
+        let mut line = format!("point {}/{} {} ps {} fF", index + 1, self.job.points.len(), record.slew_ps, record.load_ff);
+        if self.bench {
+            let memory = resident_kb().map(|kb| kb.to_string()).unwrap_or_else(|e| format!("error {e}"));
+            line.push_str(&format!(" rss_kb {memory} accepted {}", record.accepted_points));
+        }
+        say(&line);
+    }
+
+    pub fn sample(&self, index: usize, total: usize, number: usize) {
+        self.session.flush_log();
+        say(&format!("start {}/{total} sample {number}", index + 1));
+    }
+}
+
+/// What a worker runs on its job in the session it started, telling its parent as it goes.
+pub type Runner = fn(&Session, &Job, &Parent) -> Result<JobResult>;
+
+/// Entry point of `aleff worker`: runs one job in this process through `runner` and writes its
+/// result.
+pub fn worker_main(job_path: &Path, bench: bool, runner: Runner) -> Result<()> {
     let job = read_job(job_path)?;
     let run_dir = job.run_dir.clone();
     for name in [ERROR_FILE, RESULT_FILE, POINT_FILE] {
@@ -137,39 +182,7 @@ pub fn worker_main(job_path: &Path, bench: bool) -> Result<()> {
     let outcome = (|| -> Result<JobResult> {
         let session = Session::start(&run_dir.join(LOG_FILE), &job.osdi)?;
         session.on_status(|status| say(&format!("status {}", status.replace(['\n', '\r'], " "))));
-        let total = job.points.len();
-
-        // flush the log before each point, so a killed worker's log reaches the point it ran
-        let on_start = |index: usize, point: &PointSpec, rung: usize| -> Result<()> {
-            let current = CurrentPoint {
-                cell: job.cell.clone(),
-                corner: job.corner.clone(),
-                index,
-                total,
-                slew_ps: point.slew_ps,
-                load_ff: point.load_ff,
-                rung,
-            };
-            write_point(&run_dir, &current)?;
-            session.flush_log();
-            say(&format!("start {}/{total} {} ps {} fF rung {rung}", index + 1, point.slew_ps, point.load_ff));
-            Ok(())
-        };
-        let on_point = |index: usize, record: &PointRecord| {
-            let mut line = format!("point {}/{} {} ps {} fF", index + 1, total, record.slew_ps, record.load_ff);
-            if bench {
-                let memory = resident_kb().map(|kb| kb.to_string()).unwrap_or_else(|e| format!("error {e}"));
-                line.push_str(&format!(" rss_kb {memory} accepted {}", record.accepted_points));
-            }
-            say(&line);
-        };
-        let result = match &job.mismatch {
-            Some(samples) => crate::mismatch::run_samples(&session, &job, samples, |index, sample| {
-                session.flush_log();
-                say(&format!("start {}/{} sample {sample}", index + 1, samples.samples.len()));
-            }),
-            None => sweep::run_job(&session, &job, on_start, on_point),
-        };
+        let result = runner(&session, &job, &Parent { session: &session, job: &job, bench });
         session.flush_log();
         result
     })();

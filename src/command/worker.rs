@@ -2,7 +2,12 @@
 
 use super::{Command, Flag};
 use crate::Options;
-use aleff::pool;
+use aleff::mismatch;
+use aleff::ngspice::Session;
+use aleff::pool::{self, Parent};
+use aleff::record::JobResult;
+use aleff::stimulus::Job;
+use aleff::sweep;
 use anyhow::{Context, Result};
 use std::path::PathBuf;
 
@@ -40,7 +45,22 @@ fn run(options: &Options) -> Result<bool> {
     if options.ngspice_version {
         pool::version_main(&PathBuf::from(job))?;
     } else {
-        pool::worker_main(&PathBuf::from(job), options.bench)?;
+        pool::worker_main(&PathBuf::from(job), options.bench, run_job)?;
     }
     Ok(true)
+}
+
+fn run_job(session: &Session, job: &Job, parent: &Parent) -> Result<JobResult> {
+    match &job.mismatch {
+        Some(samples) => {
+            let total = samples.samples.len();
+            mismatch::run_samples(session, job, samples, |index, number| parent.sample(index, total, number))
+        }
+        None => sweep::run_job(
+            session,
+            job,
+            |index, point, rung| parent.start(index, point, rung),
+            |index, record| parent.point(index, record),
+        ),
+    }
 }
