@@ -6,6 +6,7 @@ pub mod edge;
 pub mod fit;
 pub mod flow;
 pub mod grid;
+pub mod imports;
 pub mod kit;
 pub mod ladder;
 pub mod liberty;
