@@ -80,7 +80,7 @@ Findings
      - Each measured edge follows a full cycle that writes the opposite value, edges are spaced by
        a settle estimate, and a measurement fails when the output is not at its starting rail or
        has not settled.
-     - ``sweep::tests::flop_windows_follow_a_cycle_writing_the_opposite_value``;
+     - ``stimulus::tests::flop_windows_follow_a_cycle_writing_the_opposite_value``;
        ``measure::tests::half_swung_output_fails``, ``start_rail_limit``, ``settled_limit`` and
        ``still_moving_at_window_end_fails``; ``aleff mismatch``, whose samples run the sweep's
        own stimuli. Passing.
@@ -102,7 +102,7 @@ Findings
      - Each rung's option is sent after ``reset`` and before ``tran``, every rung keeps the changes
        of the rungs before it, and an arc that needs a rung is swept again whole at that rung.
      - ``gear_changes_the_measured_values`` and ``smaller_step_changes_the_time_points`` in
-       ``tests/spice.rs``, and ``sweep::tests::rungs_change_the_analysis``. Two listed misses
+       ``tests/spice.rs``, and ``stimulus::tests::rungs_change_the_analysis``. Two listed misses
        stand: the first rung (now the stop time and the data edges moved, DR-18) leaves the count
        of accepted time points as it was (``test:stop_nudge_changes_the_time_points``), and so does gear at the quarter step of
        rung 2 (``test:smaller_step_and_gear_change_the_time_points``), because the maximum step
@@ -218,7 +218,7 @@ Findings
      - The maximum step is clamped to 1 to 5 ps, and rung 2 divides the clamped step. Rung 1
        moves the stop time and the data edges 0.37 ps later. The clock edges and the measurement
        windows stay where they are.
-     - ``sweep::tests::nudge_moves_data_and_stop_only`` and ``maximum_step_stops_at_five_ps``;
+     - ``stimulus::tests::nudge_moves_data_and_stop_only`` and ``maximum_step_stops_at_five_ps``;
        ``data_nudge_clears_a_breakpoint_failure`` in ``tests/spice.rs`` (the DFFHQNx3 case at a
        2.5 ps step fails with its data edge at 5016 ps and passes at 5016.37 ps). With the clamp,
        every arc of ``make`` ran at rung 0 (CI on a clean clone at commit a206d56,
@@ -236,7 +236,7 @@ Findings
        0.06, 0.12 and 0.18 ps before it counts as failed. This changes no solver setting, so a
        table still holds one setting. Each point records its retries, and the parameter file
        counts them per arc edge.
-     - ``sweep::tests::retry_moves_data_and_stop_only``, ``retries_are_bounded_and_apart``,
+     - ``stimulus::tests::retry_moves_data_and_stop_only``; ``ladder::tests::retries_are_bounded_and_apart``,
        ``point_failing_every_retry_fails_its_rung`` and ``breakpoint_failure_only_at_a_breakpoint``;
        ``retry_clears_a_flop_breakpoint_failure``, ``retry_clears_a_latch_breakpoint_failure`` and
        ``latch_breakpoint_failure_below_rung_2_climbs`` in ``tests/spice.rs``;
@@ -307,7 +307,7 @@ Findings
        69.81 ps at ss.
      - The fall is swept over the three enabled states and the disabled state holding 1 (ENA and
        SE dropped while CLK is high), and each table takes the slowest state per point.
-     - ``sweep::tests::clock_gate_states_and_their_windows`` (the four fall states and the three
+     - ``stimulus::tests::clock_gate_states_and_their_windows`` (the four fall states and the three
        rise states of the ICGx2 sequence), ``slowest_of_three_and_four_states_in_every_order``;
        signoff's arcs items of ICGx2 at every corner. The fifth review's runs (below) give
        58.176 and 71.195 ps for the held 1 at that point.
@@ -338,7 +338,7 @@ Findings
        flat part of the low phase, at least k (80 + 30 C) ps less the side ramp, before the next
        rise. No change in a low phase disables the gate, so the latch does not move inside a
        measured fall, where the review saw a disabling change slow a heavy fall by 0.755 ps.
-     - ``sweep::tests::clock_gate_states_and_their_windows`` (first state enabled, every change
+     - ``stimulus::tests::clock_gate_states_and_their_windows`` (first state enabled, every change
        in a low phase to an enabled state). In ``make`` at commit 56717f8
        (2026-12-22) the three enabled rises of ICGx2 agree within 0.205 ps over every point and
        corner, the largest at tt_0p60v, 5 ps and 23.04 fF with a 4.1 ps maximum step, and within
@@ -352,7 +352,7 @@ Findings
        at least k (80 + 30 C) ps less the side ramp before the rise. The review assumed a
        corner factor k of 1.47 at ss where our settle estimate uses 2.85, so our own margins at
        ss are about twice the review's.
-     - ``sweep::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit 56717f8 the
+     - ``stimulus::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit 56717f8 the
        four states of one stored value agree within 0.185 ps over every point and corner (QN
        fall at tt_0p60v, 5 ps, 1.44 fF).
    * - DR-28
@@ -364,7 +364,7 @@ Findings
      - Each point's delay and slew both come from the state with the slowest delay, as signoff
        simulates the slowest state that a table without ``when`` allows. The state is recorded
        with every measured edge.
-     - ``sweep::tests::slowest_of_three_and_four_states_in_every_order`` (the slew goes with the
+     - ``record::tests::slowest_of_three_and_four_states_in_every_order`` (the slew goes with the
        slowest delay's state); signoff's arcs items of ICGx2 at every corner, which pass in
        ``signoff run`` at commit 56717f8. In that ``make`` the held 1 was the slowest fall at 91
        of the 112 fit points, and the enabled states fell later by up to 2.83 ps (tt_125c,
@@ -377,7 +377,7 @@ Findings
      - The drop starts 0.3 maximum steps after the rising clock ramp has ended, when the latch
        has closed, and ends at least k (80 + 30 C) ps less the side ramp before the fall, inside
        the range of drop times that the review found to give the same fall within 0.03 ps.
-     - ``sweep::tests::clock_gate_states_and_their_windows`` (every drop starts after the rise
+     - ``stimulus::tests::clock_gate_states_and_their_windows`` (every drop starts after the rise
        ramp and ends before the fall). Closed.
    * - DR-30
      - medium
@@ -388,7 +388,7 @@ Findings
      - A side ramp lasts ten maximum steps or 25 ps, whichever is longer, plus 0.3 steps, and
        starts 0.3 steps after the clock corner or window end before it. The cell also runs with
        ``abstol=1e-10``, measured in Solver settings.
-     - ``sweep::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit 56717f8
+     - ``stimulus::tests::flop_states_alternate_the_stored_value``. In ``make`` at commit 56717f8
        every SDFHx2 job ran at rung 0 but ff, where 320 ps and 92.16 fF stopped inside the SE
        ramp and the sweep passed at rung 1. In its playback SDFHx2 climbed to rung 1 at ff,
        tt_0p60v and tt_125c, and ICGx2 at tt_125c. The pins of one change now ramp one after
@@ -507,7 +507,7 @@ our own first runs of SDFHx2 and from the same review.
 Five findings confirmed the proposal and changed nothing. The latch of ICGx2 is forced by its
 transparent phase at power-up, and GCLK was within 0.005 % of VDD at the first measured rise at
 every corner. A state that does not enable gives no GCLK edge, and a window placed on one fails
-its point (``sweep::tests::disabled_clock_gate_edge_fails_and_is_not_skipped``). Swapping ENA
+its point (``stimulus::tests::disabled_clock_gate_edge_fails_and_is_not_skipped``). Swapping ENA
 for SE in one low phase moved the rise by under 0.001 ps. GCLK has left its rail by 1.0 to 1.58 %
 at the 50 % crossing of a 5 ps clock ramp at 1.44 fF, and the start-rail check is made where the
 input ramp begins, so those points pass. SDFHx2's QN edges started within 0.01 % of the opposite

@@ -405,10 +405,14 @@ SDFHx2's grid failed at rung 0 at 10 ps and 92.16 fF (timestep too small on node
 | `src/kit/` | netlist extraction, model cards, Liberty headers, LEF sizes, corners |
 | `decks/` | SPICE deck templates (inverter arc, flip-flop clock to QN, latch clock and data to Q, clock with a sequence of side states, pin capacitance) |
 | `cells/` | one description per cell |
-| `src/sweep.rs`, `src/measure.rs`, `src/fit.rs` | sweeps with the retry ladder, measurement, fitting |
+| `src/record.rs` | points and what was measured at them, with the mismatch samples, shared by the sweep, the cache and the checks |
+| `src/stimulus.rs` | a job, and the clock cycles, side states, windows and plan of each point, with the settle rule |
+| `src/ladder.rs` | the retry rungs, and the retry of a point that stops at a breakpoint |
+| `src/sweep.rs`, `src/measure.rs`, `src/fit.rs` | a job's points in one session, measurement, fitting |
 | `src/cell.rs`, `src/logic.rs` | cell files, Liberty function strings |
 | `src/command/` | one file per command of `aleff`, with its help |
-| `src/pool.rs`, `src/cache.rs` | worker processes and the progress line, the result cache |
+| `src/pool.rs`, `src/cache.rs` | worker processes and the progress line (`src/command/worker.rs` picks each job's runner), the result cache |
+| `src/imports.rs`, `tests/imports.rs` | the import check, which fails when a module imports one that imports it back |
 | `src/params.rs`, `src/playback.rs` | parameter files, playback |
 | `src/path.rs`, `designs/shift_register/`, `decks/path.sp` | the timed path: mapping check, OpenSTA report reader, transistor-level deck and comparison; the design's RTL, Yosys script, SDC and OpenSTA Tcl |
 | `src/mismatch/` | the mismatch Monte Carlo: draws, samples in session, batch decks, the threshold shift |
