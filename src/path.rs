@@ -342,6 +342,46 @@ pub fn parse_report(text: &str) -> Result<StaPath> {
     Ok(StaPath { startpoint, endpoint, rows, arrival_ps })
 }
 
+/// The launching flip-flop's QN edges, in the order of `sta.tcl`'s reports.
+pub const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
+
+/// The reports of `sta.tcl`, one for each QN edge, in the order of [`EDGES`]. Each follows a
+/// line `Through: PIN EDGE`, and the path must take PIN on EDGE.
+pub fn parse_reports(text: &str) -> Result<[StaPath; 2]> {
+    let mut sections: Vec<(String, Edge, Vec<&str>)> = Vec::new();
+    for line in text.lines() {
+        if let Some(rest) = line.trim().strip_prefix("Through:") {
+            let words: Vec<&str> = rest.split_whitespace().collect();
+            let (pin, edge) = match words[..] {
+                [pin, "rise"] => (pin, Edge::Rise),
+                [pin, "fall"] => (pin, Edge::Fall),
+                _ => bail!("'{}' does not name a pin and an edge, rise or fall", line.trim()),
+            };
+            sections.push((pin.to_string(), edge, Vec::new()));
+        } else if let Some((_, _, lines)) = sections.last_mut() {
+            lines.push(line);
+        } else {
+            ensure!(line.trim().is_empty(), "OpenSTA printed '{}' before its first report", line.trim());
+        }
+    }
+
+    let read = |edge: Edge| -> Result<StaPath> {
+        let found: Vec<&(String, Edge, Vec<&str>)> = sections.iter().filter(|section| section.1 == edge).collect();
+        let (pin, _, lines) = match found[..] {
+            [section] => section,
+            [] => bail!("OpenSTA gave no report through QN {edge}"),
+            _ => bail!("OpenSTA gave {} reports through QN {edge}, where one was asked for", found.len()),
+        };
+        let what = || format!("the report through {pin} {edge}");
+        let path = parse_report(&lines.join("\n")).with_context(what)?;
+        let row = path.rows.iter().find(|row| row.pin == *pin).ok_or_else(|| anyhow!("{} does not pass {pin}", what()))?;
+        ensure!(row.edge == edge, "{} takes {pin} on a {} edge", what(), row.edge);
+        Ok(path)
+    };
+    let [rise, fall] = EDGES.map(read);
+    Ok([rise?, fall?])
+}
+
 /// Lines of OpenSTA's output that warn or report an error.
 pub fn check_quiet(output: &str) -> Result<()> {
     let noisy: Vec<&str> = output
@@ -517,6 +557,35 @@ pub struct Window {
     pub after_ps: f64,
 }
 
+/// Nodes of the deck along the path.
+struct PathNodes {
+    clock: String,
+    gclk: String,
+    qn: String,
+    d: String,
+}
+
+/// Three windows for each QN edge in the order of [`EDGES`]: the arrival at the capturing D,
+/// then the two stages, each from half a period before the clock edge that launches it.
+fn windows(timing: &Timing, sta_stages: &[[StaStage; 2]; 2], nodes: &PathNodes) -> Vec<Window> {
+    let mut windows = Vec::new();
+    for (edge, [icg, flop]) in EDGES.into_iter().zip(sta_stages) {
+        let after_ps = timing.launch_edge(edge) - 0.5 * timing.half_period_ps;
+        let window = |name: String, trig: &str, trig_edge: Edge, targ: &str, targ_edge: Edge| Window {
+            name,
+            trig: trig.to_string(),
+            trig_edge,
+            targ: targ.to_string(),
+            targ_edge,
+            after_ps,
+        };
+        windows.push(window(format!("arrival, QN {edge}"), &nodes.clock, Edge::Rise, &nodes.d, edge));
+        windows.push(window(format!("{}, QN {edge}", icg.name), &nodes.clock, icg.input_edge, &nodes.gclk, icg.output_edge));
+        windows.push(window(format!("{}, QN {edge}", flop.name), &nodes.gclk, flop.input_edge, &nodes.qn, edge));
+    }
+    windows
+}
+
 pub struct DeckInputs<'a> {
     pub corner: &'a Corner,
     pub model_card: &'a Path,
@@ -571,14 +640,13 @@ pub fn deck(template: &Path, inputs: &DeckInputs) -> Result<String> {
     crate::deck::render(template, context)
 }
 
-/// Clock and serial input of the deck. The clock rises at `t0 = H` and at `t0 + 2 H`. The serial
-/// input holds the value that makes the launching flip-flop's QN the opposite of `edge` at the
-/// first clock edge and changes in the middle of the low phase after it, so QN makes `edge` at
-/// the second.
+/// Clock and serial input of the deck. The clock rises at `t0 = H`, `t0 + 2 H` and `t0 + 4 H`.
+/// The serial input is low at the first edge, so the launching flip-flop's QN starts high, and
+/// changes in the middle of each low phase after it, so QN falls at the second edge and rises
+/// at the third.
 pub struct Timing {
     pub half_period_ps: f64,
     pub ramp_ps: f64,
-    pub edge: Edge,
 }
 
 impl Timing {
@@ -587,12 +655,16 @@ impl Timing {
     }
 
     /// The clock edge at which the launching flip-flop's QN makes `edge`.
-    pub fn launch_edge(&self) -> f64 {
-        self.first_edge() + 2.0 * self.half_period_ps
+    pub fn launch_edge(&self, edge: Edge) -> f64 {
+        let periods = match edge {
+            Edge::Fall => 1.0,
+            Edge::Rise => 2.0,
+        };
+        self.first_edge() + periods * 2.0 * self.half_period_ps
     }
 
     pub fn stop(&self) -> f64 {
-        self.launch_edge() + self.half_period_ps
+        self.launch_edge(Edge::Rise) + self.half_period_ps
     }
 
     pub fn clock_source(&self, node: &str, vdd: f64) -> String {
@@ -607,14 +679,17 @@ impl Timing {
         )
     }
 
-    /// QN is the complement of the stored value, so a rising QN stores a low serial input.
+    /// QN is the complement of the stored value, so a high serial input makes it fall.
     pub fn serial_source(&self, node: &str, vdd: f64) -> String {
-        let change = self.first_edge() + 1.5 * self.half_period_ps;
-        let (change, after) = (ps(change), ps(change + self.ramp_ps));
-        match self.edge {
-            Edge::Rise => format!("V{node} {node} 0 pwl(0 0 {} {vdd} {change} {vdd} {after} 0)", ps(SUPPLY_RAMP_PS)),
-            Edge::Fall => format!("V{node} {node} 0 pwl(0 0 {change} 0 {after} {vdd})"),
-        }
+        let up = self.launch_edge(Edge::Fall) - 0.5 * self.half_period_ps;
+        let down = self.launch_edge(Edge::Rise) - 0.5 * self.half_period_ps;
+        format!(
+            "V{node} {node} 0 pwl(0 0 {} 0 {} {vdd} {} {vdd} {} 0)",
+            ps(up),
+            ps(up + self.ramp_ps),
+            ps(down),
+            ps(down + self.ramp_ps)
+        )
     }
 }
 
@@ -656,20 +731,31 @@ pub struct Stage {
     pub ngspice_ps: f64,
 }
 
+/// One QN edge of the path in both views.
 #[derive(Clone, Debug, PartialEq, Serialize)]
-pub struct CornerResult {
-    pub corner: String,
-    pub cells: PathCells,
-    pub boundary: Boundary,
+pub struct Arrival {
+    pub qn_edge: Edge,
     pub sta_arrival_ps: f64,
     pub ngspice_arrival_ps: f64,
     pub error: f64,
     pub passes: bool,
     pub stages: Vec<Stage>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct CornerResult {
+    pub corner: String,
+    pub cells: PathCells,
+    pub boundary: Boundary,
+    /// QN rise, then fall
+    pub arrivals: Vec<Arrival>,
+    pub worst_edge: Edge,
+    pub worst_error: f64,
+    pub passes: bool,
     pub half_period_ps: f64,
     pub max_step_ps: f64,
     pub deck: String,
-    /// w0 the arrival, w1 and w2 the stages
+    /// three for each QN edge in the order of the arrivals: the arrival, then the two stages
     pub windows: Vec<Window>,
 }
 
@@ -697,8 +783,8 @@ struct Prepared {
     corner: Corner,
     cells: PathCells,
     boundary: Boundary,
-    sta: StaPath,
-    sta_stages: [StaStage; 2],
+    sta: [StaPath; 2],
+    sta_stages: [[StaStage; 2]; 2],
     deck: PathBuf,
     windows: Vec<Window>,
     half_period_ps: f64,
@@ -726,9 +812,9 @@ fn run_tool(dir: &Path, log: &str, program: &str, args: &[&str], env: &[(&str, &
     Ok(text)
 }
 
-/// Runs OpenSTA's `sta.tcl` in `dir` on the path from `launch` to `capture`, and fails on any
-/// warning or error line.
-pub fn run_sta(dir: &Path, cells: &PathCells) -> Result<StaPath> {
+/// Runs OpenSTA's `sta.tcl` in `dir` on the path from `launch` to `capture`, one report for each
+/// QN edge, and fails on any warning or error line.
+pub fn run_sta(dir: &Path, cells: &PathCells) -> Result<[StaPath; 2]> {
     let output = run_tool(
         dir,
         "sta.log",
@@ -737,7 +823,7 @@ pub fn run_sta(dir: &Path, cells: &PathCells) -> Result<StaPath> {
         &[("ALEFF_LAUNCH", cells.launch.as_str()), ("ALEFF_CAPTURE", cells.capture.as_str())],
     )?;
     check_quiet(&output)?;
-    parse_report(&output)
+    parse_reports(&output)
 }
 
 /// Runs Yosys's `synth.ys` in `dir` and returns the mapped netlist, checked against `library`.
@@ -774,7 +860,8 @@ fn prepare_corner(project: &Project, corner: &Corner) -> Result<Prepared> {
     let cells = path_cells(&netlist)?;
     let boundary = read_boundary(&std::fs::read_to_string(dir.join("constraints.sdc"))?)?;
     let sta = run_sta(&dir, &cells)?;
-    let sta_stages = stages(&sta, &cells)?;
+    let [rise, fall] = sta.each_ref().map(|path| stages(path, &cells));
+    let sta_stages = [rise?, fall?];
 
     // cells of the kit, prepared as for characterisation
     let kinds: BTreeSet<String> = netlist.instances.iter().map(|instance| instance.cell.clone()).collect();
@@ -791,12 +878,13 @@ fn prepare_corner(project: &Project, corner: &Corner) -> Result<Prepared> {
 
     let nodes = Nodes::new(&netlist)?;
     let instances = instance_lines(&netlist, &nodes, &ports_of)?;
-    let clock_edge = sta.rows[0].edge;
-    ensure!(clock_edge == Edge::Rise, "the path starts on a falling clock edge, where the deck drives rising ones");
+    ensure!(
+        sta.iter().all(|path| path.rows[0].edge == Edge::Rise),
+        "the path starts on a falling clock edge, where the deck drives rising ones"
+    );
     let ramp = ramp_ps(boundary.input_transition_ps, &thresholds, Edge::Rise)?;
-    let half_period = half_period_ps(sta.arrival_ps);
-    let qn_edge = sta_stages[1].output_edge;
-    let timing = Timing { half_period_ps: half_period, ramp_ps: ramp, edge: qn_edge };
+    let half_period = half_period_ps(sta.iter().map(|path| path.arrival_ps).fold(0.0, f64::max));
+    let timing = Timing { half_period_ps: half_period, ramp_ps: ramp };
     let vdd = corner.vdd;
     let mut sources = Vec::new();
     for port in netlist.ports.iter().filter(|port| port.input) {
@@ -824,19 +912,15 @@ fn prepare_corner(project: &Project, corner: &Corner) -> Result<Prepared> {
     let netlist_of = |name: &str| -> Result<&Instance> {
         netlist.instances.iter().find(|instance| instance.name == name).ok_or_else(|| anyhow!("no instance {name}"))
     };
-    let gclk = nodes.of(netlist_of(&cells.icg)?.pin("GCLK")?).to_string();
-    let qn = nodes.of(netlist_of(&cells.launch)?.pin("QN")?).to_string();
-    let d = nodes.of(netlist_of(&cells.capture)?.pin("D")?).to_string();
-    let clock = nodes.of(
-        *netlist.ports.iter().find(|port| port.name == CLOCK_PORT).and_then(|port| port.bits.first()).ok_or_else(|| anyhow!("no clock port"))?,
-    )
-    .to_string();
-    let after = timing.launch_edge() - 0.5 * half_period;
-    let windows = [
-        Window { name: "arrival".into(), trig: clock.clone(), trig_edge: Edge::Rise, targ: d, targ_edge: qn_edge, after_ps: after },
-        Window { name: sta_stages[0].name.clone(), trig: clock, trig_edge: Edge::Rise, targ: gclk.clone(), targ_edge: sta_stages[0].output_edge, after_ps: after },
-        Window { name: sta_stages[1].name.clone(), trig: gclk, trig_edge: sta_stages[1].input_edge, targ: qn, targ_edge: qn_edge, after_ps: after },
-    ];
+    let clock_bit =
+        netlist.ports.iter().find(|port| port.name == CLOCK_PORT).and_then(|port| port.bits.first()).ok_or_else(|| anyhow!("no clock port"))?;
+    let path_nodes = PathNodes {
+        clock: nodes.of(*clock_bit).to_string(),
+        gclk: nodes.of(netlist_of(&cells.icg)?.pin("GCLK")?).to_string(),
+        qn: nodes.of(netlist_of(&cells.launch)?.pin("QN")?).to_string(),
+        d: nodes.of(netlist_of(&cells.capture)?.pin("D")?).to_string(),
+    };
+    let windows = windows(&timing, &sta_stages, &path_nodes);
     let max_step = crate::sweep::nominal_step(half_period);
     let inputs = DeckInputs {
         corner,
@@ -862,40 +946,69 @@ fn prepare_corner(project: &Project, corner: &Corner) -> Result<Prepared> {
         sta,
         sta_stages,
         deck: deck_path,
-        windows: windows.to_vec(),
+        windows,
         half_period_ps: half_period,
         max_step_ps: max_step,
     })
 }
 
-fn finish(prepared: &Prepared, stdout: Result<String>) -> Result<CornerResult> {
-    let values = batch::parse_meas(&stdout?, 3)?;
-    let [arrival, icg, flop] = [values[0], values[1], values[2]].map(|seconds| seconds * 1e12);
-    check_stage_sum(arrival, &[icg, flop])?;
-    let comparison = compare(prepared.sta.arrival_ps, arrival)?;
-    let stages = prepared
-        .sta_stages
+/// Both QN edges from the deck's measurements: for each edge in the order of [`EDGES`], three
+/// windows, the arrival and then the two stages.
+fn arrivals(stdout: &str, windows: &[Window], sta: &[StaPath; 2], sta_stages: &[[StaStage; 2]; 2]) -> Result<Vec<Arrival>> {
+    ensure!(windows.len() == 3 * EDGES.len(), "the deck has {} windows, not three for each QN edge", windows.len());
+    let values = batch::parse_meas(stdout, windows.len()).with_context(|| {
+        let names: Vec<String> = windows.iter().enumerate().map(|(number, window)| format!("w{number} {}", window.name)).collect();
+        format!("reading {}", names.join("; "))
+    })?;
+    let mut arrivals = Vec::new();
+    for (((edge, path), stages), values) in EDGES.into_iter().zip(sta).zip(sta_stages).zip(values.chunks(3)) {
+        let [arrival, icg, flop] = [values[0], values[1], values[2]].map(|seconds| seconds * 1e12);
+        check_stage_sum(arrival, &[icg, flop]).with_context(|| format!("QN {edge}"))?;
+        let comparison = compare(path.arrival_ps, arrival).with_context(|| format!("QN {edge}"))?;
+        let stages = stages
+            .iter()
+            .zip([icg, flop])
+            .map(|(stage, ngspice_ps)| Stage {
+                name: stage.name.clone(),
+                input_edge: stage.input_edge,
+                output_edge: stage.output_edge,
+                input_slew_ps: stage.input_slew_ps,
+                load_ff: stage.load_ff,
+                sta_ps: stage.delay_ps,
+                ngspice_ps,
+            })
+            .collect();
+        arrivals.push(Arrival {
+            qn_edge: edge,
+            sta_arrival_ps: path.arrival_ps,
+            ngspice_arrival_ps: arrival,
+            error: comparison.error,
+            passes: comparison.passes,
+            stages,
+        });
+    }
+    Ok(arrivals)
+}
+
+/// The arrival of the larger error, the first of equal ones.
+fn worst(arrivals: &[Arrival]) -> Result<&Arrival> {
+    arrivals
         .iter()
-        .zip([icg, flop])
-        .map(|(stage, ngspice_ps)| Stage {
-            name: stage.name.clone(),
-            input_edge: stage.input_edge,
-            output_edge: stage.output_edge,
-            input_slew_ps: stage.input_slew_ps,
-            load_ff: stage.load_ff,
-            sta_ps: stage.delay_ps,
-            ngspice_ps,
-        })
-        .collect();
+        .reduce(|worst, arrival| if arrival.error.abs() > worst.error.abs() { arrival } else { worst })
+        .ok_or_else(|| anyhow!("no arrival was measured"))
+}
+
+fn finish(prepared: &Prepared, stdout: Result<String>) -> Result<CornerResult> {
+    let arrivals = arrivals(&stdout?, &prepared.windows, &prepared.sta, &prepared.sta_stages)?;
+    let worst = worst(&arrivals)?;
     Ok(CornerResult {
         corner: prepared.corner.name.clone(),
         cells: prepared.cells.clone(),
         boundary: prepared.boundary,
-        sta_arrival_ps: prepared.sta.arrival_ps,
-        ngspice_arrival_ps: arrival,
-        error: comparison.error,
-        passes: comparison.passes,
-        stages,
+        worst_edge: worst.qn_edge,
+        worst_error: worst.error,
+        passes: arrivals.iter().all(|arrival| arrival.passes),
+        arrivals,
         half_period_ps: prepared.half_period_ps,
         max_step_ps: prepared.max_step_ps,
         deck: prepared.deck.display().to_string(),
@@ -954,52 +1067,96 @@ mod tests {
         assert!(compare(71.0, 0.0).is_err() && compare(f64::NAN, 70.0).is_err());
     }
 
+    fn sta() -> ([StaPath; 2], [[StaStage; 2]; 2]) {
+        let paths = parse_reports(REPORT).unwrap();
+        let [rise, fall] = paths.each_ref().map(|path| stages(path, &cells()).unwrap());
+        (paths, [rise, fall])
+    }
+
     #[test]
-    fn report_reads_rows_and_arrival() {
-        let path = parse_report(REPORT).unwrap();
-        assert_eq!((path.startpoint.as_str(), path.endpoint.as_str()), ("ff15", "ff14/D"));
-        assert_eq!(path.rows.len(), 6);
-        assert_eq!(path.arrival_ps, 71.5664);
-        assert_eq!(path.rows[2].cap_ff, Some(1.8773));
-        assert_eq!(path.rows[1].cap_ff, None);
-        let [icg, flop] = stages(&path, &cells()).unwrap();
+    fn report_reads_rows_and_arrival_of_both_edges() {
+        let ([rise, fall], [[icg, flop], [fall_icg, fall_flop]]) = sta();
+        assert_eq!((rise.startpoint.as_str(), rise.endpoint.as_str()), ("ff15", "ff14/D"));
+        assert_eq!((rise.rows.len(), fall.rows.len()), (6, 6));
+        assert_eq!((rise.arrival_ps, fall.arrival_ps), (71.5664, 70.8576));
+        assert_eq!(rise.rows[2].cap_ff, Some(1.8773));
+        assert_eq!(rise.rows[1].cap_ff, None);
         assert_eq!((icg.delay_ps, icg.input_slew_ps, icg.load_ff), (20.6548, 20.0, 1.8773));
         assert!((flop.delay_ps - 50.9116).abs() < 1e-9, "{}", flop.delay_ps);
         assert_eq!((flop.input_slew_ps, flop.load_ff, flop.output_edge), (12.6849, 0.5410, Edge::Rise));
+
+        // the clock part is the same on both edges
+        assert_eq!(fall_icg, icg);
+        assert!((fall_flop.delay_ps - 50.2028).abs() < 1e-9, "{}", fall_flop.delay_ps);
+        assert_eq!((fall_flop.input_slew_ps, fall_flop.load_ff, fall_flop.output_edge), (12.6849, 0.5397, Edge::Fall));
+    }
+
+    fn fall_section() -> usize {
+        REPORT.find("Through: ff15/QN fall").unwrap()
+    }
+
+    #[test]
+    fn report_of_one_edge_only_fails() {
+        let rise_only = &REPORT[..fall_section()];
+        assert!(error(parse_reports(rise_only)).contains("no report through QN fall"));
+        let fall_only = &REPORT[fall_section()..];
+        assert!(error(parse_reports(fall_only)).contains("no report through QN rise"));
+
+        let no_path = format!("{rise_only}Through: ff15/QN fall\nNo paths found.\n");
+        let message = error(parse_reports(&no_path));
+        assert!(message.contains("ff15/QN fall") && message.contains("no path"), "{message}");
+
+        // a fall report whose path rises, as when OpenSTA drops the -fall_through
+        let ignored = format!("{rise_only}{}", rise_only.replace("Through: ff15/QN rise", "Through: ff15/QN fall"));
+        assert!(error(parse_reports(&ignored)).contains("takes ff15/QN on a rise edge"));
+        let twice = format!("{rise_only}{rise_only}");
+        assert!(error(parse_reports(&twice)).contains("2 reports through QN rise"));
+    }
+
+    #[test]
+    fn garbled_report_markers_fail() {
+        let garbled = REPORT.replace("Through: ff15/QN fall", "Through: ff15/QN down");
+        assert!(error(parse_reports(&garbled)).contains("rise or fall"));
+        let stray = format!("sta.tcl done\n{REPORT}");
+        assert!(error(parse_reports(&stray)).contains("'sta.tcl done' before its first report"));
+        let elsewhere = REPORT.replace("Through: ff15/QN fall", "Through: ff14/QN fall");
+        assert!(error(parse_reports(&elsewhere)).contains("does not pass ff14/QN"));
     }
 
     #[test]
     fn report_without_path_fails() {
         assert!(error(parse_report("Warning: nothing\nNo paths found.\n")).contains("no path"));
         assert!(error(parse_report("")).contains("Startpoint"));
+        assert!(error(parse_reports("")).contains("no report through QN rise"));
     }
 
     #[test]
     fn garbled_arrival_fails() {
         let garbled = REPORT.replace("71.5664   data arrival time", "71.56x4   data arrival time");
-        assert!(error(parse_report(&garbled)).contains("71.56x4"));
-        let other = REPORT.replace("71.5664   data arrival time", "71.5665   data arrival time");
-        assert!(error(parse_report(&other)).contains("not the time of the path's last pin"));
-        let missing = REPORT.replace("data arrival time", "");
-        assert!(parse_report(&missing).is_err());
+        assert!(error(parse_reports(&garbled)).contains("71.56x4"));
+        let other = REPORT.replace("70.8576   data arrival time", "70.8577   data arrival time");
+        assert!(error(parse_reports(&other)).contains("not the time of the path's last pin"));
+        let missing = REPORT.replacen("data arrival time", "", 1);
+        assert!(parse_reports(&missing).is_err());
     }
 
     #[test]
     fn garbled_row_fails() {
         let garbled = REPORT.replace("12.6849    0.0000   20.6548 ^ ff15/CLK", "12.6849    0.0000   20.6548 ff15/CLK");
-        assert!(error(parse_report(&garbled)).contains("no edge"));
+        assert!(error(parse_reports(&garbled)).contains("no edge"));
         let garbled = REPORT.replace("^ icg0/CLK (ICGx2_ASAP7_75t_R)", "^ icg0/CLK ICGx2_ASAP7_75t_R");
-        assert!(error(parse_report(&garbled)).contains("brackets"));
+        assert!(error(parse_reports(&garbled)).contains("brackets"));
     }
 
     #[test]
     fn clock_part_without_the_icg_fails() {
         let lines: Vec<&str> = REPORT.lines().filter(|line| !line.contains("icg0/")).collect();
-        let path = parse_report(&lines.join("\n")).unwrap();
-        assert!(error(stages(&path, &cells()).map(|_| ())).contains("the path runs through clk (in), ff15/CLK"));
+        for path in parse_reports(&lines.join("\n")).unwrap() {
+            assert!(error(stages(&path, &cells()).map(|_| ())).contains("the path runs through clk (in), ff15/CLK"));
+        }
         // the right rows, another launching flip-flop
         let other = PathCells { launch: "ff14".into(), ..cells() };
-        assert!(stages(&parse_report(REPORT).unwrap(), &other).is_err());
+        assert!(stages(&parse_reports(REPORT).unwrap()[1], &other).is_err());
     }
 
     #[test]
@@ -1051,15 +1208,137 @@ mod tests {
         assert!(error(instance_lines(&netlist, &nodes, &long)).contains("no pin C"));
     }
 
+    fn timing() -> Timing {
+        Timing { half_period_ps: 360.0, ramp_ps: 25.0 }
+    }
+
     #[test]
-    fn stimulus_makes_the_reported_edge_at_the_second_clock_edge() {
-        let rise = Timing { half_period_ps: 360.0, ramp_ps: 25.0, edge: Edge::Rise };
-        assert_eq!((rise.first_edge(), rise.launch_edge(), rise.stop()), (360.0, 1080.0, 1440.0));
-        // a rising QN stores a low input, so the input starts high
-        assert_eq!(rise.serial_source("din", 0.7), "Vdin din 0 pwl(0 0 20.0000p 0.7 900.0000p 0.7 925.0000p 0)");
-        let fall = Timing { edge: Edge::Fall, ..rise };
-        assert_eq!(fall.serial_source("din", 0.7), "Vdin din 0 pwl(0 0 900.0000p 0 925.0000p 0.7)");
-        assert_eq!(rise.clock_source("clk", 0.7), "Vclk clk 0 pulse(0 0.7 360.0000p 25.0000p 25.0000p 335.0000p 720.0000p)");
+    fn stimulus_makes_qn_fall_then_rise() {
+        let timing = timing();
+        assert_eq!(timing.first_edge(), 360.0);
+        assert_eq!((timing.launch_edge(Edge::Fall), timing.launch_edge(Edge::Rise), timing.stop()), (1080.0, 1800.0, 2160.0));
+        // low at the first edge, high for the second, low again for the third
+        assert_eq!(
+            timing.serial_source("din", 0.7),
+            "Vdin din 0 pwl(0 0 900.0000p 0 925.0000p 0.7 1620.0000p 0.7 1645.0000p 0)"
+        );
+        assert_eq!(timing.clock_source("clk", 0.7), "Vclk clk 0 pulse(0 0.7 360.0000p 25.0000p 25.0000p 335.0000p 720.0000p)");
+    }
+
+    fn path_nodes() -> PathNodes {
+        PathNodes { clock: "clk".into(), gclk: "n19".into(), qn: "n3".into(), d: "n3".into() }
+    }
+
+    #[test]
+    fn windows_of_both_edges() {
+        let windows = windows(&timing(), &sta().1, &path_nodes());
+        let names: Vec<&str> = windows.iter().map(|window| window.name.as_str()).collect();
+        assert_eq!(
+            names,
+            [
+                "arrival, QN rise",
+                "icg0 CLK to GCLK, QN rise",
+                "ff15 CLK to QN, QN rise",
+                "arrival, QN fall",
+                "icg0 CLK to GCLK, QN fall",
+                "ff15 CLK to QN, QN fall"
+            ]
+        );
+        let after: Vec<f64> = windows.iter().map(|window| window.after_ps).collect();
+        assert_eq!(after, [1620.0, 1620.0, 1620.0, 900.0, 900.0, 900.0]);
+        let edges: Vec<(Edge, Edge)> = windows.iter().map(|window| (window.trig_edge, window.targ_edge)).collect();
+        assert_eq!(edges[3..], [(Edge::Rise, Edge::Fall), (Edge::Rise, Edge::Rise), (Edge::Rise, Edge::Fall)]);
+        assert_eq!((windows[5].trig.as_str(), windows[5].targ.as_str()), ("n19", "n3"));
+    }
+
+    /// ngspice -b's lines for the six windows, in ps.
+    fn measured(values: &[(usize, f64)]) -> String {
+        values.iter().map(|(number, ps)| format!("w{number}                  =  {:e} targ=  1e-09 trig=  9e-10\n", ps * 1e-12)).collect()
+    }
+
+    const MEASURED: [(usize, f64); 6] = [(0, 68.3115), (1, 18.9), (2, 49.4115), (3, 67.5), (4, 18.9), (5, 48.6)];
+
+    fn prepared() -> Prepared {
+        let (sta, sta_stages) = sta();
+        let timing = timing();
+        Prepared {
+            corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 0.7, temp: 25.0, unlike_kit: None },
+            cells: cells(),
+            boundary: read_boundary(SDC).unwrap(),
+            windows: windows(&timing, &sta_stages, &path_nodes()),
+            sta,
+            sta_stages,
+            deck: PathBuf::from("path.sp"),
+            half_period_ps: timing.half_period_ps,
+            max_step_ps: 1.2,
+        }
+    }
+
+    #[test]
+    fn both_edges_measured_and_compared() {
+        let result = finish(&prepared(), Ok(measured(&MEASURED))).unwrap();
+        let edges: Vec<Edge> = result.arrivals.iter().map(|arrival| arrival.qn_edge).collect();
+        assert_eq!(edges, EDGES);
+        let [rise, fall] = &result.arrivals[..] else { panic!("{:?}", result.arrivals) };
+        assert!((rise.ngspice_arrival_ps - 68.3115).abs() < 1e-9 && (fall.ngspice_arrival_ps - 67.5).abs() < 1e-9);
+        assert!((fall.error - (70.8576 - 67.5) / 67.5).abs() < 1e-12);
+        assert_eq!((fall.stages[1].sta_ps, fall.stages[1].output_edge), (fall.sta_arrival_ps - 20.6548, Edge::Fall));
+        assert!((fall.stages[1].ngspice_ps - 48.6).abs() < 1e-9);
+        assert!(result.passes && rise.passes && fall.passes);
+        assert_eq!((result.worst_edge, result.worst_error), (Edge::Fall, fall.error));
+    }
+
+    #[test]
+    fn either_edge_past_the_bound_fails_the_corner() {
+        // QN fall 70.8576 ps in STA against 63.9 ps
+        let mut values = MEASURED;
+        values[3].1 = 63.9;
+        values[5].1 = 45.0;
+        let result = finish(&prepared(), Ok(measured(&values))).unwrap();
+        assert!(result.arrivals[0].passes && !result.arrivals[1].passes && !result.passes);
+        assert_eq!(result.worst_edge, Edge::Fall);
+
+        // QN rise 71.5664 ps against 80 ps
+        let mut values = MEASURED;
+        values[0].1 = 80.0;
+        values[2].1 = 61.1;
+        let result = finish(&prepared(), Ok(measured(&values))).unwrap();
+        assert!(!result.arrivals[0].passes && result.arrivals[1].passes && !result.passes);
+        assert_eq!(result.worst_edge, Edge::Rise);
+    }
+
+    #[test]
+    fn measurement_of_one_edge_missing_fails() {
+        let message = error(finish(&prepared(), Ok(measured(&MEASURED[..3]))));
+        assert!(message.contains("w3 is missing") && message.contains("w3 arrival, QN fall"), "{message}");
+        let without_stage = [MEASURED[0], MEASURED[1], MEASURED[2], MEASURED[3], MEASURED[5]];
+        let message = error(finish(&prepared(), Ok(measured(&without_stage))));
+        assert!(message.contains("w4 is missing") && message.contains("w4 icg0 CLK to GCLK, QN fall"), "{message}");
+        let message = error(finish(&prepared(), Ok(measured(&MEASURED[3..]))));
+        assert!(message.contains("w0 is missing"), "{message}");
+
+        // the fall stages that do not add up to the fall arrival
+        let mut values = MEASURED;
+        values[5].1 = 47.0;
+        let message = error(finish(&prepared(), Ok(measured(&values))));
+        assert!(message.contains("QN fall") && message.contains("sum to"), "{message}");
+    }
+
+    fn arrival(qn_edge: Edge, error: f64) -> Arrival {
+        Arrival { qn_edge, sta_arrival_ps: 70.0, ngspice_arrival_ps: 70.0 / (1.0 + error), error, passes: error.abs() <= BOUND, stages: Vec::new() }
+    }
+
+    #[test]
+    fn worst_edge_in_either_order() {
+        let (small, large) = (arrival(Edge::Rise, 0.03), arrival(Edge::Fall, -0.05));
+        assert_eq!(worst(&[small.clone(), large.clone()]).unwrap(), &large);
+        assert_eq!(worst(&[large.clone(), small.clone()]).unwrap(), &large);
+        let (small, large) = (arrival(Edge::Fall, -0.02), arrival(Edge::Rise, 0.12));
+        assert_eq!(worst(&[small.clone(), large.clone()]).unwrap(), &large);
+        assert_eq!(worst(&[large.clone(), small]).unwrap(), &large);
+        let equal = [arrival(Edge::Rise, 0.04), arrival(Edge::Fall, -0.04)];
+        assert_eq!(worst(&equal).unwrap().qn_edge, Edge::Rise);
+        assert!(worst(&[]).is_err());
     }
 
     #[test]

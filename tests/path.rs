@@ -78,7 +78,7 @@ fn kit_cell_outside_library_fails() {
 fn report_matches_the_committed_one() {
     let dir = run_folder("report", None, Some("mapped.v"));
     let fresh = path::run_sta(&dir, &cells()).unwrap();
-    let committed = path::parse_report(&case("sta_tt.txt")).unwrap();
+    let committed = path::parse_reports(&case("sta_tt.txt")).unwrap();
     assert_eq!(fresh, committed);
 }
 
@@ -146,45 +146,68 @@ fn delay_group(edge: Edge) -> &'static str {
 }
 
 #[test]
-fn arrival_is_the_sum_of_the_liberty_tables() {
+fn arrival_is_the_sum_of_the_liberty_tables_on_both_edges() {
     let dir = run_folder("hand_sum", None, Some("mapped.v"));
-    let report = path::run_sta(&dir, &cells()).unwrap();
-    let [icg, flop] = path::stages(&report, &cells()).unwrap();
+    let reports = path::run_sta(&dir, &cells()).unwrap();
     let liberty = header::parse(&case("aleff_tt.lib")).unwrap();
-
-    // each stage at the slew into it and the load on its output, as OpenSTA reports them
-    let icg_table = liberty_table(&liberty, path::ICG, "GCLK", "CLK", delay_group(icg.output_edge));
-    let flop_table = liberty_table(&liberty, path::FLOP, "QN", "CLK", delay_group(flop.output_edge));
-    let icg_ps = grid::bilinear(&icg_table, icg.input_slew_ps, icg.load_ff);
-    let flop_ps = grid::bilinear(&flop_table, flop.input_slew_ps, flop.load_ff);
-    let sum = icg_ps + flop_ps;
-    assert!((sum - report.arrival_ps).abs() <= 0.01 * report.arrival_ps, "tables give {icg_ps} + {flop_ps} = {sum} ps, OpenSTA {} ps", report.arrival_ps);
-
-    // the stages as the report gives them: 20 ps into the ICG, four CLK pins on GCLK, one D on QN
-    assert_eq!((icg.input_edge, icg.output_edge, flop.output_edge), (Edge::Rise, Edge::Rise, Edge::Rise));
-    assert_eq!(icg.input_slew_ps, 20.0);
     let Item::Group { items: library, .. } = &liberty else { unreachable!() };
-    let pin_cap = |cell: &str, pin: &str| -> f64 { simple(group(group(library, "cell", cell), "pin", pin), "rise_capacitance").parse().unwrap() };
-    assert!((icg.load_ff - 4.0 * pin_cap(path::FLOP, "CLK")).abs() < 1e-3, "GCLK load {}", icg.load_ff);
-    assert!((flop.load_ff - pin_cap(path::FLOP, "D")).abs() < 1e-3, "QN load {}", flop.load_ff);
+    let pin_cap = |cell: &str, pin: &str, edge: Edge| -> f64 {
+        simple(group(group(library, "cell", cell), "pin", pin), &format!("{edge}_capacitance")).parse().unwrap()
+    };
+
+    for (edge, report) in path::EDGES.into_iter().zip(&reports) {
+        let [icg, flop] = path::stages(report, &cells()).unwrap();
+
+        // each stage at the slew into it and the load on its output, as OpenSTA reports them
+        let icg_table = liberty_table(&liberty, path::ICG, "GCLK", "CLK", delay_group(icg.output_edge));
+        let flop_table = liberty_table(&liberty, path::FLOP, "QN", "CLK", delay_group(flop.output_edge));
+        let icg_ps = grid::bilinear(&icg_table, icg.input_slew_ps, icg.load_ff);
+        let flop_ps = grid::bilinear(&flop_table, flop.input_slew_ps, flop.load_ff);
+        let sum = icg_ps + flop_ps;
+        assert!(
+            (sum - report.arrival_ps).abs() <= 0.01 * report.arrival_ps,
+            "QN {edge}: tables give {icg_ps} + {flop_ps} = {sum} ps, OpenSTA {} ps",
+            report.arrival_ps
+        );
+
+        // 20 ps into the ICG, four CLK pins on GCLK, one D on QN, the clock rising on both edges
+        assert_eq!((icg.input_edge, icg.output_edge, flop.output_edge), (Edge::Rise, Edge::Rise, edge));
+        assert_eq!(icg.input_slew_ps, 20.0);
+        assert!((icg.load_ff - 4.0 * pin_cap(path::FLOP, "CLK", Edge::Rise)).abs() < 1e-3, "GCLK load {}", icg.load_ff);
+        assert!((flop.load_ff - pin_cap(path::FLOP, "D", edge)).abs() < 1e-3, "QN {edge} load {}", flop.load_ff);
+    }
+    assert!(reports[0].arrival_ps != reports[1].arrival_ps);
 }
 
 #[test]
 fn netlist_without_the_icg_fails() {
     // DR-21: the ICG sits in the clock network, so its absence shows in the clock part only
     let dir = run_folder("no_icg", None, Some("no_icg.v"));
-    let report = path::run_sta(&dir, &cells()).unwrap();
-    assert!(report.rows.iter().all(|row| row.cell != path::ICG));
-    let error = format!("{:#}", path::stages(&report, &cells()).unwrap_err());
-    assert!(error.contains("the path runs through clk (in), ff15/CLK"), "{error}");
+    for report in path::run_sta(&dir, &cells()).unwrap() {
+        assert!(report.rows.iter().all(|row| row.cell != path::ICG));
+        let error = format!("{:#}", path::stages(&report, &cells()).unwrap_err());
+        assert!(error.contains("the path runs through clk (in), ff15/CLK"), "{error}");
+    }
 }
 
 #[test]
 fn path_through_another_cell_fails() {
     let dir = run_folder("through_inverter", None, Some("through_inverter.v"));
-    let report = path::run_sta(&dir, &cells()).unwrap();
-    let error = format!("{:#}", path::stages(&report, &cells()).unwrap_err());
-    assert!(error.contains("inv0/Y (INVx1_ASAP7_75t_R)"), "{error}");
+    for report in path::run_sta(&dir, &cells()).unwrap() {
+        let error = format!("{:#}", path::stages(&report, &cells()).unwrap_err());
+        assert!(error.contains("inv0/Y (INVx1_ASAP7_75t_R)"), "{error}");
+    }
+}
+
+#[test]
+fn sta_script_reporting_one_edge_fails() {
+    let dir = run_folder("one_edge", None, Some("mapped.v"));
+    let script = std::fs::read_to_string(dir.join("sta.tcl")).unwrap();
+    let rise_only = script.replace("foreach edge {rise fall}", "foreach edge {rise}");
+    assert_ne!(rise_only, script);
+    std::fs::write(dir.join("sta.tcl"), rise_only).unwrap();
+    let error = format!("{:#}", path::run_sta(&dir, &cells()).unwrap_err());
+    assert!(error.contains("no report through QN fall"), "{error}");
 }
 
 #[test]

@@ -1,6 +1,6 @@
-// The timed path at tt, end to end in a scratch checkout, and its ngspice arrival against a
-// second simulation of the same deck in a session of this test process, measured by our own
-// crossing code. A process holds at most one ngspice session, so this file keeps a single case.
+// The timed path at tt, end to end in a scratch checkout, and its ngspice arrivals on both QN
+// edges against a second simulation of the same deck in a session of this test process, measured
+// by our own crossing code. A process holds at most one ngspice session, so this file keeps a single case.
 
 mod common;
 
@@ -41,9 +41,13 @@ fn path_at_tt_agrees_with_a_session_run_of_its_deck() {
     let report = path::run(&project, &corners, 1).unwrap();
     assert!(report.failures.is_empty(), "{:?}", report.failures);
     let result = &report.corners[0];
-    println!("tt: STA {} ps, ngspice {} ps, error {:.4}", result.sta_arrival_ps, result.ngspice_arrival_ps, result.error);
+    for arrival in &result.arrivals {
+        println!("tt QN {}: STA {} ps, ngspice {} ps, error {:.4}", arrival.qn_edge, arrival.sta_arrival_ps, arrival.ngspice_arrival_ps, arrival.error);
+    }
     assert!(result.passes);
-    assert_eq!(result.sta_arrival_ps, path::parse_report(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/sta_tt.txt")).unwrap()).unwrap().arrival_ps);
+    let committed = path::parse_reports(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/sta_tt.txt")).unwrap()).unwrap();
+    let edges: Vec<_> = result.arrivals.iter().map(|arrival| (arrival.qn_edge, arrival.sta_arrival_ps)).collect();
+    assert_eq!(edges, [(path::EDGES[0], committed[0].arrival_ps), (path::EDGES[1], committed[1].arrival_ps)]);
 
     // the written deck: each of the 20 instances once and no multiplier on any line
     let text = std::fs::read_to_string(&result.deck).unwrap();
@@ -70,27 +74,37 @@ fn path_at_tt_agrees_with_a_session_run_of_its_deck() {
         }
     }
     let tran = tran.unwrap();
-    let arrival = &result.windows[0];
-    let (trig, targ) = (arrival.trig.clone(), arrival.targ.clone());
+
+    // the arrival windows, one for each QN edge
+    let arrivals: Vec<&path::Window> = result.windows.iter().step_by(3).collect();
+    assert_eq!(arrivals.len(), result.arrivals.len());
+    let (trig, targ) = (arrivals[0].trig.clone(), arrivals[0].targ.clone());
+    assert!(arrivals.iter().all(|window| window.trig == trig && window.targ == targ));
 
     let session = Session::start(&root.join("ngspice.log"), &project.kit.osdi()).unwrap();
     session.command("set num_threads=1").unwrap();
     session.load_circuit(&kept.join("\n")).unwrap();
     session.run(&tran, 10_000_000, &[trig.clone(), targ.clone()]).unwrap();
     let time = session.vector("time").unwrap();
-    let window = EdgeWindow {
-        input_edge: arrival.trig_edge,
-        output_edge: arrival.targ_edge,
-        start: arrival.after_ps * 1e-12,
-        end: *time.last().unwrap(),
-    };
     let thresholds = path::library_thresholds(&aleff::kit::header::parse(&std::fs::read_to_string(Path::new(ROOT).join("tests/cases/path/aleff_tt.lib")).unwrap()).unwrap()).unwrap();
-    let edge = measure::measure_edge(&time, &session.vector(&trig).unwrap(), &session.vector(&targ).unwrap(), corners[0].vdd, &window, &thresholds).unwrap();
-    let session_ps = edge.delay * 1e12;
-    println!("session {session_ps} ps against ngspice -b {} ps", result.ngspice_arrival_ps);
-    assert!(
-        (session_ps - result.ngspice_arrival_ps).abs() <= (0.001 * result.ngspice_arrival_ps).max(0.05),
-        "session {session_ps} ps, ngspice -b {} ps",
-        result.ngspice_arrival_ps
-    );
+    let (clock, d) = (session.vector(&trig).unwrap(), session.vector(&targ).unwrap());
+
+    // each window ends half a period after its clock edge, before the next one
+    for (window, arrival) in arrivals.iter().zip(&result.arrivals) {
+        let span = EdgeWindow {
+            input_edge: window.trig_edge,
+            output_edge: window.targ_edge,
+            start: window.after_ps * 1e-12,
+            end: ((window.after_ps + 1.5 * result.half_period_ps) * 1e-12).min(*time.last().unwrap()),
+        };
+        let edge = measure::measure_edge(&time, &clock, &d, corners[0].vdd, &span, &thresholds).unwrap();
+        let session_ps = edge.delay * 1e12;
+        println!("QN {}: session {session_ps} ps against ngspice -b {} ps", arrival.qn_edge, arrival.ngspice_arrival_ps);
+        assert!(
+            (session_ps - arrival.ngspice_arrival_ps).abs() <= (0.001 * arrival.ngspice_arrival_ps).max(0.05),
+            "QN {}: session {session_ps} ps, ngspice -b {} ps",
+            arrival.qn_edge,
+            arrival.ngspice_arrival_ps
+        );
+    }
 }

@@ -8,5 +8,10 @@ link_design shift_register
 read_sdc constraints.sdc
 set launch $::env(ALEFF_LAUNCH)
 set capture $::env(ALEFF_CAPTURE)
-report_checks -unconstrained -through [get_pins $launch/QN] -to [get_pins $capture/D] \
-    -format full_clock_expanded -fields {slew cap input_pins} -digits 4
+
+# one report per QN edge, each under a line that aleff path splits on
+foreach edge {rise fall} {
+    puts "Through: $launch/QN $edge"
+    report_checks -unconstrained -${edge}_through [get_pins $launch/QN] -to [get_pins $capture/D] \
+        -format full_clock_expanded -fields {slew cap input_pins} -digits 4
+}

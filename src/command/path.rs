@@ -14,35 +14,41 @@ At each corner, Yosys maps designs/shift_register onto that corner's Liberty (sy
 synth, dfflibmap, opt -full, no abc) in build/path/CORNER, and the mapping fails when any cell
 outside the library remains. OpenSTA reads the Liberty, the mapped netlist and constraints.sdc
 and reports the path from the clock port through the ICGx2 and the DFFHQNx1 whose D is the
-serial input to the next flip-flop's D (sta.tcl, report_checks -unconstrained -through QN -to
-D -format full_clock_expanded). The step fails on any OpenSTA warning or error, on no path, and
-unless the path runs clk, ICGx2 CLK and GCLK, DFFHQNx1 CLK and QN, next D, and nothing else.
+serial input to the next flip-flop's D, once for each edge of QN (sta.tcl, report_checks
+-unconstrained -rise_through QN, then -fall_through QN, -to D -format full_clock_expanded).
+The step fails on any OpenSTA warning or error, on a missing report or no path for either edge,
+and unless each path runs clk, ICGx2 CLK and GCLK, DFFHQNx1 CLK and QN on the edge asked for,
+next D, and nothing else.
 
 The mapped netlist is then written as a transistor-level deck (path.sp) from the kit's
 subcircuits, every instance once with its nodes in the order of its .subckt line, wires ideal,
 the SDC's input transition on the clock and its load on each output. The clock rises three
 times; the serial input makes the launching QN fall at the second edge and rise at the third.
-ngspice -b measures, at the Liberty's thresholds, the arrival at the next D on the edge that
-OpenSTA reports, and the delay of each stage. The arrival must agree within 10 % of the ngspice
-value at every corner. Both views go to build/checks/path.json.
+ngspice -b measures, at the Liberty's thresholds, the arrival at the next D and the delay of
+each stage on both edges, and a measurement missing on either edge fails the corner. Each
+edge's arrival must agree within 10 % of the ngspice value at every corner. Both views go to
+build/checks/path.json.
 ",
     run,
 };
 
 fn print_report(report: &Report) {
-    println!("{:<9} {:>10} {:>11} {:>8}  stage delays, STA / ngspice (ps)", "corner", "STA ps", "ngspice ps", "error");
+    println!("{:<9} {:<5} {:>10} {:>11} {:>8}  stage delays, STA / ngspice (ps)", "corner", "QN", "STA ps", "ngspice ps", "error");
     for corner in &report.corners {
-        let stages: Vec<String> =
-            corner.stages.iter().map(|stage| format!("{} {:.2} / {:.2}", stage.name, stage.sta_ps, stage.ngspice_ps)).collect();
-        println!(
-            "{:<9} {:>10.3} {:>11.3} {:>7.2}%  {}{}",
-            corner.corner,
-            corner.sta_arrival_ps,
-            corner.ngspice_arrival_ps,
-            100.0 * corner.error,
-            stages.join(", "),
-            if corner.passes { "" } else { "  MISS" }
-        );
+        for arrival in &corner.arrivals {
+            let stages: Vec<String> =
+                arrival.stages.iter().map(|stage| format!("{} {:.2} / {:.2}", stage.name, stage.sta_ps, stage.ngspice_ps)).collect();
+            println!(
+                "{:<9} {:<5} {:>10.3} {:>11.3} {:>7.2}%  {}{}",
+                corner.corner,
+                arrival.qn_edge,
+                arrival.sta_arrival_ps,
+                arrival.ngspice_arrival_ps,
+                100.0 * arrival.error,
+                stages.join(", "),
+                if arrival.passes { "" } else { "  MISS" }
+            );
+        }
     }
 }
 
@@ -56,7 +62,7 @@ fn run(options: &Options) -> Result<bool> {
         eprintln!("path: {}: {}", failure.corner, failure.reason);
     }
     let passes = report.passes();
-    println!("path: {} within {} % at {} of {} corners ({})", if passes { "pass" } else { "FAIL" }, 100.0 * path::BOUND,
+    println!("path: {} within {} % on both QN edges at {} of {} corners ({})", if passes { "pass" } else { "FAIL" }, 100.0 * path::BOUND,
         report.corners.iter().filter(|corner| corner.passes).count(), corners.len(), written.display());
     Ok(passes)
 }

@@ -4,7 +4,7 @@
 
 - `aleff_tt.lib`, a copy of `build/lib/tt/aleff_tt.lib`;
 - `mapped.json` and `mapped.v`, the shift register mapped onto it by `designs/shift_register/synth.ys`;
-- `sta_tt.txt`, OpenSTA's report of the path from ff15 to ff14 on that netlist by `sta.tcl`.
+- `sta_tt.txt`, OpenSTA's two reports of the path from ff15 to ff14 on that netlist by `sta.tcl`, through ff15/QN rising and then falling.
 
 The other three are edited copies:
 
