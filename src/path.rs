@@ -382,8 +382,8 @@ pub fn parse_reports(text: &str) -> Result<[StaPath; 2]> {
     Ok([rise?, fall?])
 }
 
-/// Lines of OpenSTA's output that warn or report an error.
-pub fn check_quiet(output: &str) -> Result<()> {
+/// Fails on the lines of a tool's output that warn or report an error, and names them.
+pub fn check_quiet(tool: &str, output: &str) -> Result<()> {
     let noisy: Vec<&str> = output
         .lines()
         .map(str::trim)
@@ -392,7 +392,7 @@ pub fn check_quiet(output: &str) -> Result<()> {
             lower.starts_with("warning") || lower.starts_with("error") || lower.contains(" warning:") || lower.contains(" error:")
         })
         .collect();
-    ensure!(noisy.is_empty(), "OpenSTA printed {} warning or error lines:\n{}", noisy.len(), noisy.join("\n"));
+    ensure!(noisy.is_empty(), "{tool} printed {} warning or error lines:\n{}", noisy.len(), noisy.join("\n"));
     Ok(())
 }
 
@@ -822,13 +822,17 @@ pub fn run_sta(dir: &Path, cells: &PathCells) -> Result<[StaPath; 2]> {
         &["-no_init", "-no_splash", "-exit", "sta.tcl"],
         &[("ALEFF_LAUNCH", cells.launch.as_str()), ("ALEFF_CAPTURE", cells.capture.as_str())],
     )?;
-    check_quiet(&output)?;
+    check_quiet("OpenSTA", &output)?;
     parse_reports(&output)
 }
 
 /// Runs Yosys's `synth.ys` in `dir` and returns the mapped netlist, checked against `library`.
+/// Fails on any warning or error line in the log.
 pub fn run_yosys(dir: &Path, library: &BTreeSet<String>) -> Result<Netlist> {
-    run_tool(dir, "yosys.log", "yosys", &["-q", "-s", "synth.ys"], &[])?;
+    // Read the whole log rather than run -q, which drops what synth's abc pass relays from ABC,
+    // its warnings included.
+    let log = run_tool(dir, "yosys.log", "yosys", &["-s", "synth.ys"], &[])?;
+    check_quiet("Yosys", &log)?;
     let path = dir.join("mapped.json");
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let netlist = read_netlist(&text, DESIGN)?;
@@ -1161,10 +1165,36 @@ mod tests {
 
     #[test]
     fn warnings_and_errors_fail() {
-        check_quiet(REPORT).unwrap();
-        assert!(error(check_quiet("Warning 366: constraints.sdc line 8, port 'x' not found.\n")).contains("1 warning"));
-        assert!(check_quiet("Error: aleff.lib line 3, syntax error\n").is_err());
-        assert!(check_quiet("sta.tcl, 4 warning: ignored\n").is_err());
+        check_quiet("OpenSTA", REPORT).unwrap();
+        let message = error(check_quiet("OpenSTA", "Warning 366: constraints.sdc line 8, port 'x' not found.\n"));
+        assert!(message.contains("OpenSTA printed 1 warning"), "{message}");
+        assert!(check_quiet("OpenSTA", "Error: aleff.lib line 3, syntax error\n").is_err());
+        assert!(check_quiet("OpenSTA", "sta.tcl, 4 warning: ignored\n").is_err());
+    }
+
+    const YOSYS_LOG: &str = "\
+3.22.1. Extracting gate netlist of module `\\shift_register' to `<abc-temp-dir>/input.blif'..
+Extracted 16 gates and 32 wires to a netlist network with 16 inputs and 16 outputs.
+ABC: + scorr
+ABC: + dc2
+ABC RESULTS:               NOT cells:       16
+8. Executing JSON backend.
+
+End of script. Logfile hash: 1e9d784d7f, time: 0.15s, user: 0.09s, system: 0.00s, MEM: 34.08 MB peak
+";
+
+    #[test]
+    fn yosys_log_with_a_warning_fails() {
+        check_quiet("Yosys", YOSYS_LOG).unwrap();
+        let warned = YOSYS_LOG.replace(
+            "ABC: + dc2\n",
+            "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\nABC: + dc2\n",
+        );
+        let message = error(check_quiet("Yosys", &warned));
+        assert!(message.contains("Yosys printed 1 warning"), "{message}");
+        assert!(message.ends_with("\nABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\")."), "{message}");
+        let own = format!("{YOSYS_LOG}shift_register.v:22: Warning: Identifier `\\tail' is implicitly declared.\n");
+        assert!(error(check_quiet("Yosys", &own)).contains("shift_register.v:22: Warning: Identifier"));
     }
 
     #[test]
