@@ -60,6 +60,13 @@ fn plain_chain_leaves_not_cells_and_fails() {
 }
 
 #[test]
+fn yosys_warning_fails_the_mapping() {
+    let dir = run_folder("yosys_warning", Some("implicit_wire.v"), None);
+    let error = format!("{:#}", path::run_yosys(&dir, &library()).unwrap_err());
+    assert!(error.contains("Yosys printed") && error.contains("Warning: Identifier `\\tail' is implicitly declared."), "{error}");
+}
+
+#[test]
 fn kit_cell_outside_library_fails() {
     let text = case("mapped.json");
     let netlist = path::read_netlist(&text, path::DESIGN).unwrap();
