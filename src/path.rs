@@ -829,8 +829,8 @@ pub fn run_sta(dir: &Path, cells: &PathCells) -> Result<[StaPath; 2]> {
 /// Runs Yosys's `synth.ys` in `dir` and returns the mapped netlist, checked against `library`.
 /// Fails on any warning or error line in the log.
 pub fn run_yosys(dir: &Path, library: &BTreeSet<String>) -> Result<Netlist> {
-    // Read the whole log rather than run -q, which drops what synth's abc pass relays from ABC,
-    // its warnings included.
+    // Read the whole log rather than run -q, which drops the lines a pass relays from another
+    // tool, such as ABC's warnings.
     let log = run_tool(dir, "yosys.log", "yosys", &["-s", "synth.ys"], &[])?;
     check_quiet("Yosys", &log)?;
     let path = dir.join("mapped.json");
@@ -1052,7 +1052,7 @@ mod tests {
     const SDC: &str = include_str!("../designs/shift_register/constraints.sdc");
 
     fn cells() -> PathCells {
-        PathCells { icg: "icg0".into(), launch: "ff15".into(), capture: "ff14".into() }
+        PathCells { icg: "icg0".into(), launch: "ff15".into(), capture: "ff5".into() }
     }
 
     fn error<T: std::fmt::Debug>(result: Result<T>) -> String {
@@ -1080,7 +1080,7 @@ mod tests {
     #[test]
     fn report_reads_rows_and_arrival_of_both_edges() {
         let ([rise, fall], [[icg, flop], [fall_icg, fall_flop]]) = sta();
-        assert_eq!((rise.startpoint.as_str(), rise.endpoint.as_str()), ("ff15", "ff14/D"));
+        assert_eq!((rise.startpoint.as_str(), rise.endpoint.as_str()), ("ff15", "ff5/D"));
         assert_eq!((rise.rows.len(), fall.rows.len()), (6, 6));
         assert_eq!((rise.arrival_ps, fall.arrival_ps), (71.5664, 70.8576));
         assert_eq!(rise.rows[2].cap_ff, Some(1.8773));
@@ -1123,8 +1123,8 @@ mod tests {
         assert!(error(parse_reports(&garbled)).contains("rise or fall"));
         let stray = format!("sta.tcl done\n{REPORT}");
         assert!(error(parse_reports(&stray)).contains("'sta.tcl done' before its first report"));
-        let elsewhere = REPORT.replace("Through: ff15/QN fall", "Through: ff14/QN fall");
-        assert!(error(parse_reports(&elsewhere)).contains("does not pass ff14/QN"));
+        let elsewhere = REPORT.replace("Through: ff15/QN fall", "Through: ff5/QN fall");
+        assert!(error(parse_reports(&elsewhere)).contains("does not pass ff5/QN"));
     }
 
     #[test]
@@ -1159,7 +1159,7 @@ mod tests {
             assert!(error(stages(&path, &cells()).map(|_| ())).contains("the path runs through clk (in), ff15/CLK"));
         }
         // the right rows, another launching flip-flop
-        let other = PathCells { launch: "ff14".into(), ..cells() };
+        let other = PathCells { launch: "ff5".into(), ..cells() };
         assert!(stages(&parse_reports(REPORT).unwrap()[1], &other).is_err());
     }
 

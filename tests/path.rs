@@ -40,7 +40,7 @@ fn library() -> BTreeSet<String> {
 }
 
 fn cells() -> PathCells {
-    PathCells { icg: "icg0".into(), launch: "ff15".into(), capture: "ff14".into() }
+    PathCells { icg: "icg0".into(), launch: "ff15".into(), capture: "ff5".into() }
 }
 
 #[test]

@@ -11,7 +11,7 @@ pub const COMMAND: Command = Command {
     flags: &[CORNER, JOBS],
     help: "\
 At each corner, Yosys maps designs/shift_register onto that corner's Liberty (synth.ys:
-synth, dfflibmap, opt -full, no abc -liberty) in build/path/CORNER, and the mapping fails on
+synth -noabc, dfflibmap -liberty, opt -full) in build/path/CORNER, and the mapping fails on
 any warning or error line in Yosys's whole log (yosys.log) and when any cell outside the
 library remains. OpenSTA reads the Liberty, the mapped netlist and constraints.sdc
 and reports the path from the clock port through the ICGx2 and the DFFHQNx1 whose D is the

@@ -15,19 +15,19 @@ module shift_register(clk, ena, din, dout);
   wire [3:0] _3_;
   wire [3:0] gclk;
   DFFHQNx1_ASAP7_75t_R ff0 (
-    .CLK(gclk[1]),
-    .D(_0_[2]),
-    .QN(_0_[3])
+    .CLK(gclk[2]),
+    .D(_1_[0]),
+    .QN(_1_[1])
   );
   DFFHQNx1_ASAP7_75t_R ff1 (
-    .CLK(gclk[1]),
-    .D(_0_[1]),
-    .QN(_0_[2])
+    .CLK(gclk[2]),
+    .D(_1_[1]),
+    .QN(_1_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff10 (
-    .CLK(gclk[2]),
-    .D(_1_[3]),
-    .QN(_3_[0])
+    .CLK(gclk[3]),
+    .D(_3_[2]),
+    .QN(_3_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff11 (
     .CLK(gclk[3]),
@@ -35,19 +35,19 @@ module shift_register(clk, ena, din, dout);
     .QN(dout)
   );
   DFFHQNx1_ASAP7_75t_R ff12 (
-    .CLK(gclk[3]),
-    .D(_3_[0]),
-    .QN(_3_[1])
+    .CLK(gclk[2]),
+    .D(_1_[3]),
+    .QN(_3_[0])
   );
   DFFHQNx1_ASAP7_75t_R ff13 (
-    .CLK(gclk[0]),
-    .D(_2_[2]),
-    .QN(_2_[3])
+    .CLK(gclk[3]),
+    .D(_3_[1]),
+    .QN(_3_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff14 (
-    .CLK(gclk[0]),
-    .D(_2_[1]),
-    .QN(_2_[2])
+    .CLK(gclk[2]),
+    .D(_1_[2]),
+    .QN(_1_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff15 (
     .CLK(gclk[0]),
@@ -60,29 +60,29 @@ module shift_register(clk, ena, din, dout);
     .QN(_0_[1])
   );
   DFFHQNx1_ASAP7_75t_R ff3 (
-    .CLK(gclk[2]),
-    .D(_1_[2]),
-    .QN(_1_[3])
+    .CLK(gclk[1]),
+    .D(_0_[1]),
+    .QN(_0_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff4 (
-    .CLK(gclk[2]),
-    .D(_1_[1]),
-    .QN(_1_[2])
+    .CLK(gclk[1]),
+    .D(_0_[2]),
+    .QN(_0_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff5 (
-    .CLK(gclk[2]),
-    .D(_1_[0]),
-    .QN(_1_[1])
+    .CLK(gclk[0]),
+    .D(_2_[1]),
+    .QN(_2_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff6 (
-    .CLK(gclk[3]),
-    .D(_3_[2]),
-    .QN(_3_[3])
+    .CLK(gclk[0]),
+    .D(_2_[2]),
+    .QN(_2_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff7 (
-    .CLK(gclk[3]),
-    .D(_3_[1]),
-    .QN(_3_[2])
+    .CLK(gclk[1]),
+    .D(_0_[3]),
+    .QN(_1_[0])
   );
   DFFHQNx1_ASAP7_75t_R ff8 (
     .CLK(gclk[0]),
@@ -90,9 +90,9 @@ module shift_register(clk, ena, din, dout);
     .QN(_0_[0])
   );
   DFFHQNx1_ASAP7_75t_R ff9 (
-    .CLK(gclk[1]),
-    .D(_0_[3]),
-    .QN(_1_[0])
+    .CLK(gclk[3]),
+    .D(_3_[0]),
+    .QN(_3_[1])
   );
   ICGx2_ASAP7_75t_R icg0 (
     .CLK(clk),

@@ -17,18 +17,18 @@ module shift_register(clk, ena, din, dout);
   wire [3:0] _3_;
   DFFHQNx1_ASAP7_75t_R ff0 (
     .CLK(clk),
-    .D(_0_[2]),
-    .QN(_0_[3])
+    .D(_1_[0]),
+    .QN(_1_[1])
   );
   DFFHQNx1_ASAP7_75t_R ff1 (
     .CLK(clk),
-    .D(_0_[1]),
-    .QN(_0_[2])
+    .D(_1_[1]),
+    .QN(_1_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff10 (
     .CLK(clk),
-    .D(_1_[3]),
-    .QN(_3_[0])
+    .D(_3_[2]),
+    .QN(_3_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff11 (
     .CLK(clk),
@@ -37,18 +37,18 @@ module shift_register(clk, ena, din, dout);
   );
   DFFHQNx1_ASAP7_75t_R ff12 (
     .CLK(clk),
-    .D(_3_[0]),
-    .QN(_3_[1])
+    .D(_1_[3]),
+    .QN(_3_[0])
   );
   DFFHQNx1_ASAP7_75t_R ff13 (
     .CLK(clk),
-    .D(_2_[2]),
-    .QN(_2_[3])
+    .D(_3_[1]),
+    .QN(_3_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff14 (
     .CLK(clk),
-    .D(_2_[1]),
-    .QN(_2_[2])
+    .D(_1_[2]),
+    .QN(_1_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff15 (
     .CLK(clk),
@@ -62,28 +62,28 @@ module shift_register(clk, ena, din, dout);
   );
   DFFHQNx1_ASAP7_75t_R ff3 (
     .CLK(clk),
-    .D(_1_[2]),
-    .QN(_1_[3])
+    .D(_0_[1]),
+    .QN(_0_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff4 (
     .CLK(clk),
-    .D(_1_[1]),
-    .QN(_1_[2])
+    .D(_0_[2]),
+    .QN(_0_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff5 (
     .CLK(clk),
-    .D(_1_[0]),
-    .QN(_1_[1])
+    .D(_2_[1]),
+    .QN(_2_[2])
   );
   DFFHQNx1_ASAP7_75t_R ff6 (
     .CLK(clk),
-    .D(_3_[2]),
-    .QN(_3_[3])
+    .D(_2_[2]),
+    .QN(_2_[3])
   );
   DFFHQNx1_ASAP7_75t_R ff7 (
     .CLK(clk),
-    .D(_3_[1]),
-    .QN(_3_[2])
+    .D(_0_[3]),
+    .QN(_1_[0])
   );
   DFFHQNx1_ASAP7_75t_R ff8 (
     .CLK(clk),
@@ -92,8 +92,8 @@ module shift_register(clk, ena, din, dout);
   );
   DFFHQNx1_ASAP7_75t_R ff9 (
     .CLK(clk),
-    .D(_0_[3]),
-    .QN(_1_[0])
+    .D(_3_[0]),
+    .QN(_3_[1])
   );
   assign _2_[0] = din;
 endmodule

@@ -4,11 +4,11 @@
 
 - `aleff_tt.lib`, a copy of `build/lib/tt/aleff_tt.lib`;
 - `mapped.json` and `mapped.v`, the shift register mapped onto it by `designs/shift_register/synth.ys`;
-- `sta_tt.txt`, OpenSTA's two reports of the path from ff15 to ff14 on that netlist by `sta.tcl`, through ff15/QN rising and then falling.
+- `sta_tt.txt`, OpenSTA's two reports of the path from ff15 to ff5 on that netlist by `sta.tcl`, through ff15/QN rising and then falling.
 
 The other four are edited copies:
 
 - `plain_chain.v`, the RTL written as a plain chain, which leaves `$_NOT_` cells after mapping;
 - `no_icg.v`, `mapped.v` with its four ICGx2 removed and every flip-flop clocked from the clock port (Design review, DR-21);
-- `through_inverter.v`, `mapped.v` with an INVx1 between ff15/QN and ff14/D;
+- `through_inverter.v`, `mapped.v` with an INVx1 between ff15/QN and ff5/D;
 - `implicit_wire.v`, the RTL with its output through an undeclared wire, which Yosys warns of.
