@@ -925,7 +925,7 @@ fn prepare_corner(project: &Project, corner: &Corner) -> Result<Prepared> {
         d: nodes.of(netlist_of(&cells.capture)?.pin("D")?).to_string(),
     };
     let windows = windows(&timing, &sta_stages, &path_nodes);
-    let max_step = crate::sweep::nominal_step(half_period);
+    let max_step = crate::stimulus::nominal_step(half_period);
     let inputs = DeckInputs {
         corner,
         model_card: &absolute(&prepared.model_card)?,

@@ -10,9 +10,6 @@ use crate::stimulus::{plan, plan_retry, Job, Plan, POINT_LIMIT_MULTIPLE};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 
-// the timed path takes its maximum step from here
-pub use crate::stimulus::nominal_step;
-
 /// The line each command that runs jobs prints once its run is done.
 pub fn count_line(label: &str, results: &[JobResult]) -> String {
     let simulated: usize = results.iter().map(|result| result.simulated).sum();

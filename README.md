@@ -91,11 +91,11 @@ The results go to `build/checks/mismatch.json` and a printed table per cell, arc
 
 ## Timed path
 
-`aleff path` checks the written libraries on a design. `designs/shift_register` holds a 16-bit shift register in four banks of four DFFHQNx1, each bank clocked through its own ICGx2 with its own enable. The RTL is an inverting chain: each stage stores the complement of the one before, the serial input is stored as it arrives and the output is the last stage's QN. DFFHQNx1 has QN only, so `dfflibmap` puts an inverter on every Q, and `opt -full` folds each pair into a wire. `synth.ys` runs `synth`, `dfflibmap -liberty` and `opt -full`, and no `abc`, because ABC refuses a library with fewer than three combinational cell classes (Design review, DR-2). It then names the flip-flops `ff0` to `ff15` and writes the netlist as Verilog for OpenSTA and as JSON for the deck. The mapping fails when any cell outside the corner's Liberty remains, such as a `$_NOT_` or a kit cell that our library does not hold.
+`aleff path` checks the written libraries on a design. `designs/shift_register` holds a 16-bit shift register in four banks of four DFFHQNx1, each bank clocked through its own ICGx2 with its own enable. The RTL is an inverting chain: each stage stores the complement of the one before, the serial input is stored as it arrives and the output is the last stage's QN. DFFHQNx1 has QN only, so `dfflibmap` puts an inverter on every Q, and `opt -full` folds each pair into a wire. `synth.ys` runs `synth -noabc`, `dfflibmap -liberty` and `opt -full`. There is no `abc -liberty`, because ABC refuses a library with fewer than three combinational cell classes (Design review, DR-2). `synth` runs without its own abc pass too, because on the 16 internal NOT cells ABC warns that the network is combinational. It then names the flip-flops `ff0` to `ff15` and writes the netlist as Verilog for OpenSTA and as JSON for the deck. The mapping fails on any warning or error line in Yosys's whole log, which is read without `-q` because `-q` drops the lines a pass relays from another tool. It also fails when any cell outside the corner's Liberty remains, such as a `$_NOT_` or a kit cell that our library does not hold.
 
-Each corner runs in `build/path/<corner>/`, with a copy of the design files and of the corner's Liberty. The flip-flop whose D is the serial input launches the path and the flip-flop its QN drives captures it. `sta.tcl` reads the Liberty, the mapped netlist and `constraints.sdc` (propagated clock, 20 ps input transition on every input, 2.88 fF on the output), and reports that path with `report_checks -unconstrained -through <launch>/QN -to <capture>/D -format full_clock_expanded`. The library has no setup groups, so D is no check endpoint and the arrival is read from the unconstrained report (DR-4). The ICG sits in the clock network, so a `-through` on its pins finds no path, and the ICG shows only in the clock part of the expanded report (DR-21). The step fails unless the report runs from the clock port through the ICGx2's CLK and GCLK to the launching flip-flop's CLK, then its QN and the capturing D, and through nothing else. It also fails on any warning or error line that OpenSTA prints.
+Each corner runs in `build/path/<corner>/`, with a copy of the design files and of the corner's Liberty. The flip-flop whose D is the serial input launches the path and the flip-flop its QN drives captures it. `sta.tcl` reads the Liberty, the mapped netlist and `constraints.sdc` (propagated clock, 20 ps input transition on every input, 2.88 fF on the output), and reports that path once for each edge of QN, with `report_checks -unconstrained -rise_through <launch>/QN` and then `-fall_through`, each `-to <capture>/D -format full_clock_expanded` and after a line `Through: <launch>/QN rise` or `fall`. The library has no setup groups, so D is no check endpoint and the arrival is read from the unconstrained report (DR-4). The ICG sits in the clock network, so a `-through` on its pins finds no path, and the ICG shows only in the clock part of the expanded report (DR-21). The step fails unless both reports are there, each takes QN on the edge asked for, and each runs from the clock port through the ICGx2's CLK and GCLK to the launching flip-flop's CLK, then its QN and the capturing D, and through nothing else. It also fails on any warning or error line that OpenSTA prints.
 
-The mapped netlist is then written as a transistor-level deck from the prepared kit subcircuits that characterisation uses. Every instance appears once, its nodes in the order of its `.subckt` line, with no multiplier, and the wires are ideal as in STA. The clock and the serial input come from ideal sources whose ramps give the SDC's 20 ps between the library's slew thresholds. The enables are high and the output carries the SDC's load. The clock rises twice. The serial input first stores the value that leaves QN opposite to the edge OpenSTA reports, then changes in the middle of the low phase, so QN makes the reported edge at the second rise. The clock's half period is five times the STA arrival, at least 150 ps, and the maximum step is that half period over 300, at least 1 ps, as in characterisation. `ngspice -b` measures with `.meas`, at the library's delay thresholds, the arrival at the capturing D and the delay of each stage. The two stage delays must add up to the arrival within 0.01 ps. The arrival must agree with OpenSTA's within 10 % of the ngspice value, at every corner. Both views, each stage's input slew and load as OpenSTA reports them, and the error go to `build/checks/path.json`.
+The mapped netlist is then written as a transistor-level deck from the prepared kit subcircuits that characterisation uses. Every instance appears once, its nodes in the order of its `.subckt` line, with no multiplier, and the wires are ideal as in STA. The clock and the serial input come from ideal sources whose ramps give the SDC's 20 ps between the library's slew thresholds. The enables are high and the output carries the SDC's load. The clock rises three times. The serial input is low at the first rise, so QN starts high, and it changes in the middle of each low phase after that, so QN falls at the second rise and rises at the third. The clock's half period is five times the later of the two STA arrivals, at least 150 ps, and the maximum step is that half period over 300, at least 1 ps, as in characterisation. `ngspice -b` measures with six `.meas` in the one deck, at the library's delay thresholds, the arrival at the capturing D and the delay of each stage, for each QN edge. On each edge the two stage delays must add up to the arrival within 0.01 ps, and the arrival must agree with OpenSTA's within 10 % of the ngspice value, at every corner. A report or measurement missing for either edge fails the corner. Both views of both edges, each stage's input slew and load as OpenSTA reports them, the errors and each corner's worst edge go to `build/checks/path.json`.
 
 ## Result cache
 
