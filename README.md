@@ -321,21 +321,32 @@ For the delay of every class, g and p hold across temperature and across supply 
 
 ### Timed path
 
-The CI run on a clean clone at commit 07e7159 (2026-12-23) added `aleff path` to `make check`. At every corner Yosys mapped the shift register onto 16 DFFHQNx1 and 4 ICGx2 and nothing else, OpenSTA printed no warning, and the path ran from `clk` through icg0 (CLK to GCLK) and ff15 (CLK to QN) to ff14/D. Arrivals and stage delays are in ps, and the error is (STA - ngspice) / ngspice.
+The CI run on a clean clone at commit 996ac0f (2026-12-23) timed both QN edges. At every corner Yosys mapped the shift register onto 16 DFFHQNx1 and 4 ICGx2 and nothing else, with no warning in its log, OpenSTA printed no warning, and the path ran from `clk` through icg0 (CLK to GCLK) and ff15 (CLK to QN) to ff5/D. Arrivals and stage delays are in ps, and the error is (STA - ngspice) / ngspice.
 
-| Corner | STA arrival | ngspice arrival | Error | icg0 CLK to GCLK, STA / ngspice | ff15 CLK to QN, STA / ngspice | QN edge |
+| Corner | QN edge | STA arrival | ngspice arrival | Error | icg0 CLK to GCLK, STA / ngspice | ff15 CLK to QN, STA / ngspice |
 |---|---|---|---|---|---|---|
-| tt | 71.566 | 68.311 | +4.76 % | 20.65 / 18.90 | 50.91 / 49.41 | rise |
-| ff | 51.436 | 49.555 | +3.79 % | 15.53 / 14.64 | 35.90 / 34.92 | rise |
-| ss | 107.242 | 101.905 | +5.24 % | 28.60 / 25.62 | 78.64 / 76.29 | fall |
-| tt_0p60v | 95.358 | 90.753 | +5.07 % | 26.49 / 23.83 | 68.87 / 66.93 | fall |
-| tt_0p80v | 58.779 | 56.370 | +4.27 % | 17.15 / 15.96 | 41.63 / 40.41 | rise |
-| tt_m40c | 68.352 | 65.256 | +4.74 % | 20.06 / 18.36 | 48.29 / 46.89 | rise |
-| tt_125c | 73.966 | 70.981 | +4.21 % | 20.96 / 19.25 | 53.01 / 51.73 | fall |
+| tt | rise | 71.566 | 68.283 | +4.81 % | 20.65 / 18.91 | 50.91 / 49.38 |
+| tt | fall | 70.858 | 67.597 | +4.82 % | 20.65 / 18.91 | 50.20 / 48.69 |
+| ff | rise | 51.436 | 49.533 | +3.84 % | 15.53 / 14.64 | 35.90 / 34.89 |
+| ff | fall | 50.394 | 48.526 | +3.85 % | 15.53 / 14.64 | 34.86 / 33.88 |
+| ss | rise | 105.806 | 100.475 | +5.31 % | 28.60 / 25.62 | 77.20 / 74.86 |
+| ss | fall | 107.242 | 101.905 | +5.24 % | 28.60 / 25.62 | 78.64 / 76.29 |
+| tt_0p60v | rise | 95.239 | 90.785 | +4.91 % | 26.49 / 23.82 | 68.75 / 66.96 |
+| tt_0p60v | fall | 95.358 | 90.753 | +5.07 % | 26.49 / 23.83 | 68.87 / 66.93 |
+| tt_0p80v | rise | 58.779 | 56.348 | +4.31 % | 17.15 / 15.97 | 41.63 / 40.38 |
+| tt_0p80v | fall | 57.602 | 55.258 | +4.24 % | 17.15 / 15.97 | 40.46 / 39.29 |
+| tt_m40c | rise | 68.352 | 65.230 | +4.79 % | 20.06 / 18.37 | 48.29 / 46.86 |
+| tt_m40c | fall | 66.924 | 63.794 | +4.91 % | 20.06 / 18.37 | 46.86 / 45.42 |
+| tt_125c | rise | 73.756 | 70.554 | +4.54 % | 20.96 / 19.24 | 52.80 / 51.31 |
+| tt_125c | fall | 73.966 | 70.981 | +4.21 % | 20.96 / 19.25 | 53.01 / 51.73 |
 
-Every corner is within the 10 % bound, and OpenSTA is the slower view at all seven. The ICG stage gives about half of the gap (48 to 58 %), 6.1 to 11.7 % of its own delay, where the flip-flop stage is 2.5 to 3.1 % over. At tt we split it with `aleff playback --points` at the two stages' points, on that commit's parameter file, where each cell drives a lumped capacitor. The ICG model at 20 ps and 1.8773 fF gives 20.67 ps against 20.30 ps simulated (rise), and the flip-flop model at 12.6849 ps and 0.541 fF gives 50.88 ps against 49.73 ps (rise). So 0.37 and 1.14 ps of the 3.26 ps gap are model error, inside the cells' max(5 %, 2 ps) bound. The other 1.72 ps come from the loads: 1.40 ps of the ICG stage's gap (20.30 ps into a lumped 1.8773 fF, 18.90 ps into the four real CLK pins) and 0.32 ps of the flip-flop's (49.73 ps into a lumped 0.541 fF, 49.41 ps into the real D pin), with 0.02 ps of table interpolation left over. We have not traced the load part further. The pin capacitances count the charge until the pin's current settles (see Method), which may include charge drawn after the driving edge has crossed its threshold.
+Both edges are within the 10 % bound at every corner, from +3.84 % to +5.31 %, and OpenSTA is the slower view on all fourteen. The ICG stage gives 47 to 60 % of each gap, 6.1 to 11.6 % over its own delay, where the flip-flop stage is 2.5 to 3.2 % over. `aleff path` took 5.84 CPU minutes in that run (7 decks, 61 s on 8 cores). The deck now simulates six half periods instead of four, and the machine is the slower one of the CPU paragraph under Mismatch, so the step is over the plan's 2-minute line and stands on `signoff/pending`. At tt, `tests/path_session.rs` ran the same deck in a session of our own FFI and measured both arrivals with our crossing code: 68.2831249 against 68.28312 ps from `.meas` (rise) and 67.5973243 against 67.59732 ps (fall).
 
-`aleff path` took 1.57 CPU minutes in that run (7 runs, 16 s on 8 cores), against the plan's 2-minute line. At tt, `tests/path_session.rs` ran the same deck in a session of our own FFI and measured the arrival with our crossing code: 68.3114843 ps against 68.31148 ps from `.meas`.
+The split of the gap below comes from the CI run at commit 07e7159, which timed only the edge OpenSTA reports first (rise at tt, 68.311 ps in ngspice) and captured at ff14/D in the mapping of that time.
+
+At tt we split that run's gap with `aleff playback --points` at the two stages' points, on that commit's parameter file, where each cell drives a lumped capacitor. The ICG model at 20 ps and 1.8773 fF gives 20.67 ps against 20.30 ps simulated (rise), and the flip-flop model at 12.6849 ps and 0.541 fF gives 50.88 ps against 49.73 ps (rise). So 0.37 and 1.14 ps of the 3.26 ps gap are model error, inside the cells' max(5 %, 2 ps) bound. The other 1.72 ps come from the loads: 1.40 ps of the ICG stage's gap (20.30 ps into a lumped 1.8773 fF, 18.90 ps into the four real CLK pins) and 0.32 ps of the flip-flop's (49.73 ps into a lumped 0.541 fF, 49.41 ps into the real D pin), with 0.02 ps of table interpolation left over. We have not traced the load part further. The pin capacitances count the charge until the pin's current settles (see Method), which may include charge drawn after the driving edge has crossed its threshold.
+
+In that run `aleff path` took 1.57 CPU minutes on the earlier machine.
 
 ### Mismatch
 
@@ -375,7 +386,9 @@ CPU time of the CI steps in that run, against the plan's budget lines:
 
 The mismatch step is over its line by 2.35 CPU minutes. The plan took 1 s a run for its 400 runs. A batch run of ICGx2 costs 2.0 CPU s, because its sequence holds five clock cycles (one to warm up and four measured states) and each phase lasts two settle estimates, against 0.75 s for DFFHQNx1 (10 batch decks of each cell from this run, timed one after the other with `/usr/bin/time`). Timed that way, the 200 batch decks come to 4.6 CPU minutes, so the session path and the two threshold decks take the other 4.7. The spacing is what DR-22 asks for, so we keep it and the whole of CI stays within its 75 minutes. The CPU time of one and the same step moves by up to 14 % between runs on this machine. The clean-clone run at 99efc76 gave the same mismatch table bit for bit in 10.63 CPU minutes, and its `make` took 25.28, above the 25-minute line, where the runs at 4fda305 and 667e15d took 21.99 and 22.63 for the same simulations. Both lines stand on `signoff/pending` until the steps are made cheaper.
 
-The clean-clone run at cb14742 (2026-12-23), which added `aleff report`, ran on a slower machine: 125.80 CPU minutes in all (22 min 17 s on 8 cores) for the same simulations, with cargo build 5.10, cargo test 7.06, make 46.55, make again 0.10, playback 26.29, path 3.83, mismatch 21.43, signoff with its four faults 20.51 and the report 0.02. Commit ef7042c's own `cargo build --release --locked`, from an empty target folder on the same machine, took 4.80 CPU minutes against 2.47 in its CI run, so the machine takes about 1.9 times the CPU time for the same work. Every line is over on it, the total too, and each stands on `signoff/pending` with this run's figure.
+The clean-clone run at cb14742 (2026-12-23), which added `aleff report`, ran on a slower machine: 130.90 CPU minutes in all (23 min 20 s on 8 cores) for the same simulations, with cargo build 5.10, cargo test 7.06, make 46.55, make again 0.10, playback 26.29, path 3.83, mismatch 21.43, signoff with its four faults 20.51 and the report 0.02. Commit ef7042c's own `cargo build --release --locked`, from an empty target folder on the same machine, took 4.80 CPU minutes against 2.47 in its CI run, so the machine takes about 1.9 times the CPU time for the same work. Every line is over on it, the total too, and each stands on `signoff/pending` with this run's figure. The run at 996ac0f took 132.85 CPU minutes (25 min 21 s), with cargo build 5.56, cargo test 8.14, make 49.93, make again 0.11, playback 30.42, path 5.84 on both QN edges, mismatch 10.62 at 50 samples, signoff 22.21 and the report 0.02.
+
+Since commit 6ef1dd1 `make check` runs 50 samples of each cell and `make mismatch` 200. In the clean-clone run at 996ac0f (2026-12-23) the 50 samples gave DFFHQNx1 a CLK to QN sigma of 17.22 ps falling and 14.22 ps rising (means 69.88 and 70.25 ps) and ICGx2 3.64 to 3.80 ps, with session and batch within 0.0065 % in sigma and 6.1 fs in any one sample, no doubled window and no functional failure. The step took 10.62 CPU minutes on the slower machine, against the plan's 6 for 50 samples, so `open:cpu_mismatch` stays.
 
 SDFHx2 takes 3.2 to 5.8 s of CPU a point in `make`, one run of its nine-cycle sequence each (at ff 6.2 s, with the sweep run again at rung 1), and ICGx2 2.1 to 5.1 s. These are the times of their jobs at commit 56717f8, one worker a job on 8 cores, over the 16 fit points of each corner. DFFHQNx3 takes about 1 s.
 
