@@ -43,15 +43,14 @@ pub const SUBSETS: [Subset; 2] = [
 
 /// User and system time of the finished child processes, in seconds. A child counts once it
 /// has been waited for, so a difference taken around a run covers exactly its processes.
-pub fn children_cpu_seconds() -> f64 {
-    let usage = unsafe {
-        let mut usage: libc::rusage = std::mem::zeroed();
-        libc::getrusage(libc::RUSAGE_CHILDREN, &mut usage);
-        usage
-    };
-    usage.ru_utime.tv_sec as f64 + usage.ru_utime.tv_usec as f64 * 1e-6
+pub fn children_cpu_seconds() -> Result<f64> {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    if unsafe { libc::getrusage(libc::RUSAGE_CHILDREN, &mut usage) } != 0 {
+        bail!("getrusage failed: {}", std::io::Error::last_os_error());
+    }
+    Ok(usage.ru_utime.tv_sec as f64 + usage.ru_utime.tv_usec as f64 * 1e-6
         + usage.ru_stime.tv_sec as f64
-        + usage.ru_stime.tv_usec as f64 * 1e-6
+        + usage.ru_stime.tv_usec as f64 * 1e-6)
 }
 
 // points and subsets
@@ -476,14 +475,12 @@ pub fn first_error(log: &str) -> Option<&str> {
     log.lines().find_map(|line| ERROR_PATTERNS.iter().filter_map(|pattern| line.find(pattern)).min().map(|at| line[at..].trim()))
 }
 
-/// Runs the decks at most BATCH_JOBS at once. Returns the edges of every point and the CPU
-/// seconds of the ngspice processes. A run or .meas that fails fails the whole set.
-fn run_points(label: &str, points: &[PointSpec], decks: &[(PathBuf, stimulus::Plan)]) -> Result<(Vec<Vec<EdgeRecord>>, f64)> {
+/// Runs the decks at most BATCH_JOBS at once and returns the edges of every point. A run or
+/// .meas that fails fails the whole set.
+fn run_points(label: &str, points: &[PointSpec], decks: &[(PathBuf, stimulus::Plan)]) -> Result<Vec<Vec<EdgeRecord>>> {
     let paths: Vec<PathBuf> = decks.iter().map(|(path, _)| path.clone()).collect();
     eprintln!("{label}: {} decks, {} at once", paths.len(), BATCH_JOBS);
-    let before = children_cpu_seconds();
     let outputs = batch::run_decks(&paths, BATCH_JOBS);
-    let cpu = children_cpu_seconds() - before;
 
     let mut edges = Vec::new();
     for ((output, (path, plan)), point) in outputs.into_iter().zip(decks).zip(points) {
@@ -502,7 +499,7 @@ fn run_points(label: &str, points: &[PointSpec], decks: &[(PathBuf, stimulus::Pl
             .with_context(|| format!("{label} point {} ps, {} fF ({})", point.slew_ps, point.load_ff, path.display()))?;
         edges.push(measured);
     }
-    Ok((edges, cpu))
+    Ok(edges)
 }
 
 /// A set of batch decks after the ladder: its edges, the CPU seconds of each rung it ran, failed
@@ -521,11 +518,11 @@ fn run_set(label: &str, dir: &Path, deck: &str, job: &Job, points: &[PointSpec])
     let mut failures = Vec::new();
     for rung in 0..RUNGS.len() {
         let decks = write_decks(dir, deck, job, points, rung)?;
-        let before = children_cpu_seconds();
+        let before = children_cpu_seconds()?;
         let outcome = run_points(label, points, &decks);
-        rung_cpu.push(children_cpu_seconds() - before);
+        rung_cpu.push(children_cpu_seconds()? - before);
         match outcome {
-            Ok((edges, _)) => return Ok(SetRun { edges, rung_cpu, rung, failures }),
+            Ok(edges) => return Ok(SetRun { edges, rung_cpu, rung, failures }),
             Err(error) => {
                 eprintln!("{label}: rung {rung} ({}) failed, the whole set runs again at the next: {error:#}", RUNGS[rung]);
                 failures.push(format!("rung {rung}: {error:#}"));
@@ -567,9 +564,9 @@ pub fn bench_cell(project: &Project, corner: &Corner, prepared: &Prepared, spec:
         [job] if job.cache.is_none() => job.clone(),
         _ => bail!("{}: the fit set must be one job without the result cache", spec.name),
     };
-    let before = children_cpu_seconds();
+    let before = children_cpu_seconds()?;
     let result = pool::run(vec![job.clone()], 1, &pool::current_exe()?, &format!("bench {} fit set", spec.name))?.remove(0);
-    let fit_cpu = children_cpu_seconds() - before;
+    let fit_cpu = children_cpu_seconds()? - before;
 
     // grid and unseen points, one batch deck each
     let (slews, loads) = template_axes(&prepared.header, spec)?;

@@ -106,7 +106,7 @@ struct Report {
 
 fn memory_run(project: &Project, count: usize) -> Result<Memory> {
     let job = bench_job(project, count)?;
-    let before = bench::children_cpu_seconds();
+    let before = bench::children_cpu_seconds()?;
     let output = std::process::Command::new(pool::current_exe()?)
         .arg("worker")
         .arg(job.run_dir.join("job.json"))
@@ -116,7 +116,7 @@ fn memory_run(project: &Project, count: usize) -> Result<Memory> {
     if !output.status.success() {
         bail!("bench worker failed: {}", std::fs::read_to_string(job.run_dir.join("error.txt")).unwrap_or_default());
     }
-    let cpu = bench::children_cpu_seconds() - before;
+    let cpu = bench::children_cpu_seconds()? - before;
     let text = std::fs::read_to_string(job.run_dir.join("result.json")).context("the bench worker wrote no result")?;
     let result: JobResult = serde_json::from_str(&text).context("the bench worker's result does not parse")?;
 
