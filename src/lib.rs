@@ -25,4 +25,5 @@ pub mod record;
 pub mod report;
 pub mod stimulus;
 pub mod study;
+pub mod surface;
 pub mod sweep;
