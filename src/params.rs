@@ -5,6 +5,7 @@ use crate::edge::Edge;
 use crate::fit::{self, Form, Model, Point};
 use crate::kit::Corner;
 use crate::record::{grid, retried_points, slowest, PointRecord, CALIBRATION_SLEWS_PS, FIT_LOADS_FF, UNSEEN_LOADS_FF, UNSEEN_SLEWS_PS};
+use crate::surface::{self, Coefficients, SEVEN_TERM, SEVEN_TERM_FORM, TIMING_TYPES};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -65,6 +66,9 @@ pub struct Forms {
     pub pure: String,
     pub shielded: String,
     pub normalised: String,
+    /// Written with the first constraint, so that a file of arcs alone reads as before
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub seven_term: Option<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -183,6 +187,112 @@ fn arc_name(index: usize, value: &toml::Value) -> String {
     )
 }
 
+/// One setup or hold surface of a constrained pin at one data edge.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintParams {
+    pub cell: String,
+    /// Constrained pin, such as D
+    pub pin: String,
+    /// Clock pin, such as CLK
+    pub related: String,
+    pub timing_type: String,
+    /// Rise goes to rise_constraint, fall to fall_constraint
+    pub constrained_edge: Edge,
+    #[serde(default)]
+    pub when: Option<String>,
+    pub load_ff: f64,
+    pub form: String,
+    pub coefficients: Coefficients,
+    pub worst_fit_ratio: f64,
+    /// Worst error of the fitted surface at the unseen points over the bound
+    pub worst_unseen_ratio: f64,
+    /// Worst error of the written table's bilinear lookup at the unseen points over the bound
+    pub worst_table_ratio: f64,
+    pub highest_rung: usize,
+    pub runs: usize,
+    /// data slew (ps), clock slew (ps), bisected value (ps)
+    pub fit_points: Vec<[f64; 3]>,
+    /// data slew (ps), clock slew (ps), bisected value, surface value, table value (ps)
+    pub unseen_points: Vec<[f64; 5]>,
+}
+
+impl ConstraintParams {
+    pub fn id(&self) -> String {
+        format!("{}:{}:{}:{}", self.cell, self.pin, self.timing_type, self.constrained_edge)
+    }
+
+    /// Both the surface and its table meet the bound at every unseen point.
+    pub fn passes(&self) -> bool {
+        self.worst_unseen_ratio <= 1.0 && self.worst_table_ratio <= 1.0
+    }
+
+    fn check(&self) -> Result<()> {
+        ensure!(
+            TIMING_TYPES.contains(&self.timing_type.as_str()),
+            "timing_type {} is not one of {}",
+            self.timing_type,
+            TIMING_TYPES.join(", ")
+        );
+        ensure!(self.form == SEVEN_TERM, "form {} is unknown, only {SEVEN_TERM} is", self.form);
+        if let Some(when) = &self.when {
+            ensure!(!when.trim().is_empty(), "when is empty");
+        }
+        let coefficients: [f64; 7] = self.coefficients.into();
+        for (name, value) in surface::TERMS.iter().zip(coefficients) {
+            ensure!(value.is_finite(), "coefficient {name} is not a finite number ({value})");
+        }
+        ensure!(
+            self.load_ff.is_finite() && self.load_ff > 0.0,
+            "load_ff {} is not a positive number",
+            self.load_ff
+        );
+        for (name, ratio) in [
+            ("worst_fit_ratio", self.worst_fit_ratio),
+            ("worst_unseen_ratio", self.worst_unseen_ratio),
+            ("worst_table_ratio", self.worst_table_ratio),
+        ] {
+            ensure!(ratio.is_finite() && ratio >= 0.0, "{name} {ratio} is not a finite ratio of zero or more");
+        }
+
+        // points
+        ensure!(
+            self.fit_points.len() >= surface::TERMS.len(),
+            "{} fit points cannot determine the {} terms of the {SEVEN_TERM} form",
+            self.fit_points.len(),
+            surface::TERMS.len()
+        );
+        ensure!(!self.unseen_points.is_empty(), "has no unseen points");
+        let fit = self.fit_points.iter().map(|point| ("fit point", &point[..]));
+        let unseen = self.unseen_points.iter().map(|point| ("unseen point", &point[..]));
+        for (what, point) in fit.chain(unseen) {
+            ensure!(
+                point[..2].iter().all(|slew| slew.is_finite() && *slew > 0.0),
+                "{what} {point:?} has a slew that is not a positive number"
+            );
+            ensure!(point[2..].iter().all(|value| value.is_finite()), "{what} {point:?} has a value that is not a finite number");
+        }
+        Ok(())
+    }
+}
+
+/// How a constraint entry is named in a message, from whatever fields of it could be read.
+fn constraint_name(index: usize, value: &toml::Value) -> String {
+    let field = |key: &str| value.get(key).and_then(|v| v.as_str()).unwrap_or("?").to_string();
+    format!(
+        "constraint {} ({}:{}:{}:{})",
+        index + 1,
+        field("cell"),
+        field("pin"),
+        field("timing_type"),
+        field("constrained_edge")
+    )
+}
+
+/// First line of every parameter file.
+pub const WRITTEN_BY: &str = "# Generated by `aleff fit`, with worst_unseen_ratio from `aleff playback` \
+     and the constraints from `aleff constraints`; do not edit.";
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ParamFile {
     pub generator: String,
@@ -197,6 +307,8 @@ pub struct ParamFile {
     pub pins: Vec<PinCapacitance>,
     #[serde(default)]
     pub arcs: Vec<ArcParams>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub constraints: Vec<ConstraintParams>,
 }
 
 impl ParamFile {
@@ -206,7 +318,7 @@ impl ParamFile {
         Self::parse(&text).with_context(|| format!("parameter file {}", path.display()))
     }
 
-    /// Reads the arcs one by one, so that an error names the arc it is in.
+    /// Reads the arcs and constraints one by one, so that an error names the entry it is in.
     pub fn parse(text: &str) -> Result<ParamFile> {
         let mut table: toml::Table = toml::from_str(text).context("does not parse")?;
         let arcs = match table.remove("arcs") {
@@ -214,12 +326,23 @@ impl ParamFile {
             Some(_) => bail!("arcs is not an array of tables"),
             None => bail!("has no arcs"),
         };
+        let constraints = match table.remove("constraints") {
+            Some(toml::Value::Array(constraints)) => constraints,
+            Some(_) => bail!("constraints is not an array of tables"),
+            None => Vec::new(),
+        };
         let mut file: ParamFile = table.try_into().context("does not parse")?;
         for (index, value) in arcs.into_iter().enumerate() {
             let name = arc_name(index, &value);
             let arc: ArcParams = value.try_into().with_context(|| name.clone())?;
             arc.check().with_context(|| name.clone())?;
             file.arcs.push(arc);
+        }
+        for (index, value) in constraints.into_iter().enumerate() {
+            let name = constraint_name(index, &value);
+            let constraint: ConstraintParams = value.try_into().with_context(|| name.clone())?;
+            constraint.check().with_context(|| name.clone())?;
+            file.constraints.push(constraint);
         }
         ensure!(
             file.tau_ps.is_finite() && file.tau_ps > 0.0,
@@ -233,10 +356,16 @@ impl ParamFile {
         if let Some(dir) = path.parent() {
             std::fs::create_dir_all(dir)?;
         }
-        let text = format!(
-            "# Generated by `aleff fit` (and `aleff playback` for worst_unseen_ratio); do not edit.\n{}",
+
+        // constraints bring the statement of their form
+        let body = if self.constraints.is_empty() {
             toml::to_string(self)?
-        );
+        } else {
+            let mut file = self.clone();
+            file.forms.seven_term = Some(SEVEN_TERM_FORM.into());
+            toml::to_string(&file)?
+        };
+        let text = format!("{WRITTEN_BY}\n{body}");
         let temporary = path.with_extension("toml.tmp");
         std::fs::write(&temporary, text)?;
         std::fs::rename(&temporary, path)?;
@@ -429,6 +558,7 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
             pure: PURE_FORM.into(),
             shielded: SHIELDED_FORM.into(),
             normalised: NORMALISED_FORM.into(),
+            seven_term: None,
         },
         tau_ps: tau,
         calibration: Calibration {
@@ -440,6 +570,7 @@ pub fn fit_corner(corner: &Corner, cells: &[CellSpec], measurements: &[CellMeasu
         },
         pins,
         arcs,
+        constraints: Vec::new(),
     })
 }
 
@@ -518,5 +649,167 @@ mod tests {
         let text = case();
         assert!(error_of(&text[..text.find("[[arcs]]").unwrap()]).contains("has no arcs"));
         assert!(error_of(&text.replace("[[arcs]]", "[[other]]")).contains("arcs is not an array"));
+    }
+
+    fn seven_term_case() -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/params/seven_term.toml");
+        std::fs::read_to_string(path).unwrap()
+    }
+
+    const RISE: &str = "constraint 1 (DFFHQNx1_ASAP7_75t_R:D:setup_rising:rise)";
+    const FALL: &str = "constraint 2 (DFFHQNx1_ASAP7_75t_R:D:setup_rising:fall)";
+
+    // the constraint case with one edit in the entry at `index` must fail, naming it and `word`
+    fn constraint_fails_naming(index: usize, from: &str, to: &str, word: &str) {
+        let text = seven_term_case();
+        let mut entries: Vec<&str> = text.split("[[constraints]]").collect();
+        assert!(entries[index + 1].contains(from), "{from}");
+        let edited = entries[index + 1].replacen(from, to, 1);
+        entries[index + 1] = &edited;
+        let error = error_of(&entries.join("[[constraints]]"));
+        let name = [RISE, FALL][index];
+        assert!(error.contains(name) && error.contains(word), "{error}");
+    }
+
+    #[test]
+    fn constraint_entries_read() {
+        let file = ParamFile::parse(&seven_term_case()).unwrap();
+        assert_eq!(file.arcs.len(), 1);
+        assert_eq!(file.forms.seven_term.as_deref(), Some(SEVEN_TERM_FORM));
+        let [rise, fall] = file.constraints.as_slice() else { panic!("{} constraints", file.constraints.len()) };
+        assert_eq!(rise.id(), "DFFHQNx1_ASAP7_75t_R:D:setup_rising:rise");
+        assert_eq!((fall.constrained_edge, fall.related.as_str(), fall.when.as_deref()), (Edge::Fall, "CLK", None));
+        assert_eq!((rise.load_ff, rise.highest_rung, rise.runs), (2.88, 1, 342));
+        assert_eq!((rise.fit_points.len(), rise.unseen_points.len()), (16, 3));
+        assert_eq!(rise.coefficients.c_ln_c, 0.012032515747206419);
+        assert!(rise.passes() && fall.passes());
+
+        let mut missed = rise.clone();
+        missed.worst_table_ratio = 1.01;
+        assert!(!missed.passes());
+        missed.worst_table_ratio = 1.0;
+        assert!(missed.passes());
+        missed.worst_unseen_ratio = 1.01;
+        assert!(!missed.passes());
+    }
+
+    // the case's numbers are those that surface::fit and surface::judge give on its points
+    #[test]
+    fn constraint_case_agrees_with_the_surface() {
+        const TEMPLATE: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
+        let file = ParamFile::parse(&seven_term_case()).unwrap();
+        for entry in &file.constraints {
+            let sample = |point: &[f64]| surface::Sample { data_slew_ps: point[0], clock_slew_ps: point[1], value_ps: point[2] };
+            let fitted = surface::fit(&entry.fit_points.iter().map(|point| sample(point)).collect::<Vec<_>>()).unwrap();
+            let found: [f64; 7] = fitted.coefficients.into();
+            let written: [f64; 7] = entry.coefficients.into();
+            for (found, written) in found.iter().zip(written) {
+                assert!(((found - written) / written).abs() < 1e-9, "{found} against {written}");
+            }
+            assert!((fitted.worst_fit_ratio - entry.worst_fit_ratio).abs() < 1e-9);
+
+            let table = surface::table(&entry.coefficients, &TEMPLATE, &TEMPLATE);
+            let unseen: Vec<_> = entry.unseen_points.iter().map(|point| sample(point)).collect();
+            let judged = surface::judge(&entry.coefficients, &table, &unseen).unwrap();
+            for (point, written) in judged.points.iter().zip(&entry.unseen_points) {
+                assert!((point.surface_ps - written[3]).abs() < 1e-9, "{point:?} against {written:?}");
+                assert!((point.table_ps - written[4]).abs() < 1e-9, "{point:?} against {written:?}");
+            }
+            assert!((judged.worst_surface_ratio - entry.worst_unseen_ratio).abs() < 1e-9);
+            assert!((judged.worst_table_ratio - entry.worst_table_ratio).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn file_without_constraints_reads() {
+        let file = ParamFile::parse(&case()).unwrap();
+        assert!(file.constraints.is_empty());
+        assert_eq!(file.forms.seven_term, None);
+    }
+
+    // samples/ holds a file that `make samples` took after playback, which signoff compares with
+    // each new build, so arcs alone must still write it byte for byte
+    #[test]
+    fn sample_file_writes_back_unchanged() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("samples/params_tt.toml");
+        let sample = std::fs::read_to_string(&path).unwrap();
+        let file = ParamFile::parse(&sample).unwrap();
+        assert!(file.constraints.is_empty());
+        let dir = std::env::temp_dir().join(format!("aleff-params-sample-{}", std::process::id()));
+        file.write(&dir.join("tt.toml")).unwrap();
+        let written = std::fs::read_to_string(dir.join("tt.toml")).unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert!(written == sample, "the sample and its rewrite differ");
+        assert!(!written.contains("\nconstraints") && !written.contains("[[constraints]]") && !written.contains("seven_term"));
+    }
+
+    #[test]
+    fn missing_coefficient_names_the_constraint() {
+        constraint_fails_naming(0, "ln_p = 0.5992080447886824\n", "", "missing field `ln_p`");
+        constraint_fails_naming(1, "c_ln_c = 0.014963846651863323\n", "", "missing field `c_ln_c`");
+    }
+
+    #[test]
+    fn garbled_constraint_fails() {
+        constraint_fails_naming(0, "load_ff = 2.88", "load_ff = \"2.88\"", "load_ff");
+        constraint_fails_naming(1, "sqrt_p = 2.000599890606805", "sqrt_p = \"2.0\"", "coefficients.sqrt_p");
+        constraint_fails_naming(0, "runs = 342", "runs = -342", "runs");
+        constraint_fails_naming(1, "one = 1.999003523502817", "one = nan", "coefficient one is not a finite number");
+        constraint_fails_naming(0, "load_ff = 2.88", "load_ff = 0.0", "load_ff 0 is not a positive number");
+        constraint_fails_naming(0, "worst_table_ratio = 0.18779497255318844", "worst_table_ratio = inf", "worst_table_ratio");
+        constraint_fails_naming(1, "worst_unseen_ratio = 0.", "worst_unseen_ratio = -0.", "worst_unseen_ratio");
+        constraint_fails_naming(0, "fit_points = [[5.0, 5.0", "fit_points = [[0.0, 5.0", "fit point [0.0, 5.0");
+        constraint_fails_naming(1, "[10.0, 226.0, -18.35", "[10.0, 226.0, nan", "unseen point [10.0, 226.0, NaN");
+        constraint_fails_naming(0, "form = \"seven_term\"", "form = \"normalised\"", "form normalised is unknown");
+        constraint_fails_naming(1, "runs = 342", "runs = 342\nwhen = \"\"", "when is empty");
+        constraint_fails_naming(1, "runs = 342", "runs = 342\nsdf_cond = \"adacond0\"", "sdf_cond");
+
+        // the first entry's own line of `key` set to `value`
+        let text = seven_term_case();
+        let with = |key: &str, value: &str| {
+            let entry = text.find("[[constraints]]").unwrap();
+            let start = entry + text[entry..].find(&format!("\n{key} = ")).unwrap() + 1;
+            let end = start + text[start..].find('\n').unwrap();
+            format!("{}{key} = {value}{}", &text[..start], &text[end..])
+        };
+        let six = "[[5.0, 5.0, 16.38], [20.0, 5.0, 21.19], [80.0, 5.0, 30.3], [320.0, 5.0, 48.03], [5.0, 20.0, 14.93], [20.0, 20.0, 19.51]]";
+        let error = error_of(&with("fit_points", six));
+        assert!(error.contains(RISE) && error.contains("6 fit points cannot determine the 7 terms"), "{error}");
+        let error = error_of(&with("unseen_points", "[]"));
+        assert!(error.contains(RISE) && error.contains("has no unseen points"), "{error}");
+        let error = error_of(&with("unseen_points", "[[56.6, 10.0, 26.68, 26.68]]"));
+        assert!(error.contains(RISE) && error.contains("unseen_points"), "{error}");
+        let error = error_of(&case().replacen("tau_ps = 2.0\n", "tau_ps = 2.0\nconstraints = 3\n", 1));
+        assert!(error.contains("constraints is not an array of tables"), "{error}");
+    }
+
+    #[test]
+    fn unknown_timing_type_names_the_constraint() {
+        let text = seven_term_case().replacen("timing_type = \"setup_rising\"", "timing_type = \"recovery_rising\"", 1);
+        let error = error_of(&text);
+        assert!(error.contains("constraint 1 (DFFHQNx1_ASAP7_75t_R:D:recovery_rising:rise)"), "{error}");
+        assert!(error.contains("timing_type recovery_rising is not one of"), "{error}");
+        let text = seven_term_case().replacen("constrained_edge = \"fall\"", "constrained_edge = \"falling\"", 1);
+        let error = error_of(&text);
+        assert!(error.contains("constraint 2 (DFFHQNx1_ASAP7_75t_R:D:setup_rising:falling)"), "{error}");
+        assert!(error.contains("unknown variant `falling`"), "{error}");
+    }
+
+    #[test]
+    fn constraints_survive_a_round_trip() {
+        let mut file = ParamFile::parse(&seven_term_case()).unwrap();
+        file.constraints[1].when = Some("!SE".into());
+        file.constraints[1].timing_type = "hold_falling".into();
+        let dir = std::env::temp_dir().join(format!("aleff-params-round-trip-{}", std::process::id()));
+        let path = dir.join("tt.toml");
+        file.write(&path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with(WRITTEN_BY) && text.contains("\nseven_term = "), "{text}");
+        let read = ParamFile::read(&path).unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+
+        assert_eq!(read.constraints, file.constraints);
+        assert_eq!(read.forms.seven_term.as_deref(), Some(SEVEN_TERM_FORM));
+        assert_eq!(read.arcs.len(), 1);
     }
 }
