@@ -1,6 +1,7 @@
 // Paths and settings of one checkout.
 
 use crate::cell::{self, CellSpec};
+use crate::edge::Edge;
 use crate::kit::{self, Corner, Kit, Limits};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
@@ -167,6 +168,13 @@ impl Pending {
         self.rows.iter().any(|(row, _)| glob(row, &key))
     }
 
+    /// A setup or hold table left out of a corner's library stands as
+    /// constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE, the edge being that of the constrained pin.
+    pub fn constraint_left_out(&self, cell: &str, corner: &str, pin: &str, timing_type: &str, edge: Edge) -> bool {
+        let key = format!("constraint:{cell}/{corner}/{pin}/{timing_type}/{edge}");
+        self.rows.iter().any(|(row, _)| glob(row, &key))
+    }
+
     /// A cell left out of a corner's library stands as NAME:liberty:CELL/CORNER/present.
     pub fn cell_left_out(&self, cell: &str, corner: &str) -> bool {
         let key = format!("{SIGNOFF_NAME}:liberty:{cell}/{corner}/present");
@@ -209,6 +217,23 @@ mod tests {
         assert!(!pending.arc_left_out("DHLx2_ASAP7_75t_R", "tt", "D-Q"));
         assert!(pending.arc_left_out("DLLx1_ASAP7_75t_R", "tt_125c", "CLK-Q"));
         assert!(!pending.cell_left_out("DHLx2_ASAP7_75t_R", "ss"));
+        assert!(pending.accuracy_rows().is_empty());
+    }
+
+    #[test]
+    fn pending_rows_name_left_out_constraints() {
+        let pending = Pending::parse(
+            "constraint:DFFHQNx1_ASAP7_75t_R/tt/D/setup_rising/fall  unseen 1.3 of the bound\n\
+             constraint:ICGx2_ASAP7_75t_R/*/ENA/hold_*/rise  left out\n",
+        )
+        .unwrap();
+        assert!(pending.constraint_left_out("DFFHQNx1_ASAP7_75t_R", "tt", "D", "setup_rising", Edge::Fall));
+        assert!(!pending.constraint_left_out("DFFHQNx1_ASAP7_75t_R", "tt", "D", "setup_rising", Edge::Rise));
+        assert!(!pending.constraint_left_out("DFFHQNx1_ASAP7_75t_R", "tt", "D", "hold_rising", Edge::Fall));
+        assert!(!pending.constraint_left_out("DFFHQNx1_ASAP7_75t_R", "ss", "D", "setup_rising", Edge::Fall));
+        assert!(pending.constraint_left_out("ICGx2_ASAP7_75t_R", "ss", "ENA", "hold_rising", Edge::Rise));
+        assert!(!pending.constraint_left_out("ICGx2_ASAP7_75t_R", "ss", "ENA", "setup_rising", Edge::Rise));
+        assert!(!pending.arc_left_out("DFFHQNx1_ASAP7_75t_R", "tt", "D"));
         assert!(pending.accuracy_rows().is_empty());
     }
 
