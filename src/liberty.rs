@@ -3,6 +3,7 @@
 use crate::cell::{FfSpec, LatchSpec};
 use crate::grid::Table;
 use crate::kit::{KitHeader, Template};
+use crate::surface::TIMING_TYPES;
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::HashSet;
 
@@ -62,6 +63,8 @@ pub struct Pin {
     pub role: Option<String>,
     pub capacitance: Option<PinCapacitance>,
     pub timing: Vec<Timing>,
+    /// Setup and hold groups, written after the delay groups
+    pub constraints: Vec<Constraint>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -74,6 +77,44 @@ pub struct Timing {
     pub rise_transition: Option<Table>,
     pub cell_fall: Option<Table>,
     pub fall_transition: Option<Table>,
+}
+
+/// One setup or hold group of a constrained pin.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Constraint {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub template: String,
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    pub rise_constraint: Option<Table>,
+    pub fall_constraint: Option<Table>,
+}
+
+/// The SDF condition of a `when` that is a product of pins, each asserted or negated with `!`,
+/// such as "!SE * SI" to "SE == 1'b0 && SI == 1'b1". Any other expression fails rather than be
+/// guessed at.
+pub fn sdf_condition(when: &str) -> Result<String> {
+    let text = when.trim();
+    let inner = match text.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
+        Some(inner) => inner,
+        None => text,
+    };
+    let mut terms = Vec::new();
+    for literal in inner.split(|c: char| c == '*' || c == '&' || c.is_whitespace()).filter(|literal| !literal.is_empty()) {
+        let (pin, level) = match literal.strip_prefix('!') {
+            Some(pin) => (pin, "1'b0"),
+            None => (literal, "1'b1"),
+        };
+        ensure!(
+            pin.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_')
+                && pin.chars().all(|c| c.is_ascii_alphanumeric() || c == '_'),
+            "when {when:?} is not a product of pins, each plain or negated with !"
+        );
+        terms.push(format!("{pin} == {level}"));
+    }
+    ensure!(!terms.is_empty(), "when {when:?} names no pin");
+    Ok(terms.join(" && "))
 }
 
 /// Writes a number with at least 7 significant digits, which keeps it within
@@ -386,6 +427,16 @@ fn write_pin(out: &mut Writer, header: &KitHeader, pin: &Pin, pins: &HashSet<&st
         write_timing(out, header, timing)
             .with_context(|| format!("timing from {}", timing.related_pin))?;
     }
+    for constraint in &pin.constraints {
+        ensure!(
+            pins.contains(constraint.related_pin.as_str()),
+            "{} related_pin {} is not a pin of the cell",
+            constraint.timing_type,
+            constraint.related_pin
+        );
+        write_constraint(out, header, constraint)
+            .with_context(|| format!("{} from {}", constraint.timing_type, constraint.related_pin))?;
+    }
 
     out.close();
     Ok(())
@@ -430,6 +481,58 @@ fn write_timing(out: &mut Writer, header: &KitHeader, timing: &Timing) -> Result
         "timing_sense : {};",
         name(&timing.timing_sense, "timing_sense")?
     ));
+    for (group, table) in tables {
+        if let Some(table) = table {
+            write_table(out, group, template, table).with_context(|| group.to_string())?;
+        }
+    }
+    out.close();
+    Ok(())
+}
+
+fn write_constraint(out: &mut Writer, header: &KitHeader, constraint: &Constraint) -> Result<()> {
+    let template = header
+        .template(&constraint.template)
+        .with_context(|| format!("template {} is not in the kit header", constraint.template))?;
+    ensure!(
+        template.group == "lu_table_template"
+            && template.variable_1 == "constrained_pin_transition"
+            && template.variable_2.as_deref() == Some("related_pin_transition"),
+        "template {} must be an lu_table_template over constrained_pin_transition \
+         and related_pin_transition",
+        template.name
+    );
+    ensure!(
+        TIMING_TYPES.contains(&constraint.timing_type.as_str()),
+        "timing_type {} is not one of {}",
+        constraint.timing_type,
+        TIMING_TYPES.join(", ")
+    );
+    let tables = [
+        ("rise_constraint", &constraint.rise_constraint),
+        ("fall_constraint", &constraint.fall_constraint),
+    ];
+    ensure!(
+        tables.iter().any(|(_, table)| table.is_some()),
+        "constraint group has no table"
+    );
+    let condition = match (&constraint.when, &constraint.sdf_cond) {
+        (Some(when), Some(sdf_cond)) => Some((quoted(when, "when")?, quoted(sdf_cond, "sdf_cond")?)),
+        (None, None) => None,
+        (Some(when), None) => bail!("when {when:?} is given without sdf_cond"),
+        (None, Some(sdf_cond)) => bail!("sdf_cond {sdf_cond:?} is given without when"),
+    };
+
+    out.open("timing ()");
+    out.line(&format!(
+        "related_pin : {};",
+        quoted(&constraint.related_pin, "related_pin")?
+    ));
+    out.line(&format!("timing_type : {};", constraint.timing_type));
+    if let Some((when, sdf_cond)) = condition {
+        out.line(&format!("when : {when};"));
+        out.line(&format!("sdf_cond : {sdf_cond};"));
+    }
     for (group, table) in tables {
         if let Some(table) = table {
             write_table(out, group, template, table).with_context(|| group.to_string())?;
@@ -510,6 +613,14 @@ mod tests {
                     index_1: vec![10.0, 40.0],
                     index_2: None,
                 },
+                Template {
+                    group: "lu_table_template".into(),
+                    name: "constraint_3x3".into(),
+                    variable_1: "constrained_pin_transition".into(),
+                    variable_2: Some("related_pin_transition".into()),
+                    index_1: SLEW.to_vec(),
+                    index_2: Some(SLEW.to_vec()),
+                },
             ],
         }
     }
@@ -537,6 +648,7 @@ mod tests {
             role: None,
             capacitance: None,
             timing: Vec::new(),
+            constraints: Vec::new(),
         }
     }
 
@@ -917,5 +1029,131 @@ mod tests {
         let mut library = self::library();
         library.header.templates[1].index_2 = Some(vec![1.0, 2.0]);
         assert!(error(&library).contains("template constraint_2"));
+    }
+
+    // Synthetic constraint tables: setup = base + 0.1 * data slew - 0.05 * clock slew
+    fn constraint_table(base: f64) -> Table {
+        let values = SLEW
+            .iter()
+            .map(|data| SLEW.iter().map(|clock| base + 0.1 * data - 0.05 * clock).collect())
+            .collect();
+        Table { index_1: SLEW.to_vec(), index_2: SLEW.to_vec(), values }
+    }
+
+    fn setup() -> Constraint {
+        Constraint {
+            related_pin: "CLK".into(),
+            timing_type: "setup_rising".into(),
+            template: "constraint_3x3".into(),
+            when: None,
+            sdf_cond: None,
+            rise_constraint: Some(constraint_table(20.0)),
+            fall_constraint: Some(constraint_table(8.0)),
+        }
+    }
+
+    // the flop with one setup group on D
+    fn constrained(constraint: Constraint) -> Library {
+        let mut library = library();
+        library.cells[0].pins[1].constraints.push(constraint);
+        library
+    }
+
+    // groups `name` directly inside `items`
+    fn inner<'a>(items: &'a [Item], name: &str) -> Vec<&'a [Item]> {
+        items
+            .iter()
+            .filter_map(|item| match item {
+                Item::Group { name: group, items, .. } if group == name => Some(items.as_slice()),
+                _ => None,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn constraint_group_reads_back() {
+        let text = write(&constrained(setup())).unwrap();
+        let written = read(&text);
+        let data = group(&written, "pin", &["D"]);
+        let [timing] = inner(data, "timing")[..] else { panic!("pin D has not one timing group") };
+        assert_eq!(value(timing, "related_pin"), "CLK");
+        assert_eq!(value(timing, "timing_type"), "setup_rising");
+        for absent in ["timing_sense", "when", "sdf_cond"] {
+            assert!(header::simple(timing, absent).unwrap().is_none(), "{absent}");
+        }
+
+        for (name, base) in [("rise_constraint", 20.0), ("fall_constraint", 8.0)] {
+            let [table] = inner(timing, name)[..] else { panic!("no {name}") };
+            let values: Vec<Vec<f64>> = arguments(table, "values").iter().map(|row| list(row)).collect();
+            assert_eq!(values, constraint_table(base).values, "{name}");
+            assert!(table.iter().all(|item| !item.name().starts_with("index_")), "{name}");
+        }
+        let mut found = Vec::new();
+        groups(&written, "rise_constraint", &["constraint_3x3"], &mut found);
+        assert_eq!(found.len(), 1);
+
+        // 80 ps of data slew against 5 ps of clock slew: 20 + 8 - 0.25
+        assert!(text.contains("\"27.75, 27, 24\""), "{text}");
+    }
+
+    #[test]
+    fn constraint_with_one_table_and_a_condition() {
+        let text = write(&constrained(Constraint {
+            when: Some("!SE".into()),
+            sdf_cond: Some("SE == 1'b0".into()),
+            rise_constraint: None,
+            ..setup()
+        }))
+        .unwrap();
+        let written = read(&text);
+        let [timing] = inner(group(&written, "pin", &["D"]), "timing")[..] else { panic!("no timing group on D") };
+        assert_eq!(value(timing, "when"), "!SE");
+        assert_eq!(value(timing, "sdf_cond"), "SE == 1'b0");
+        assert!(inner(timing, "rise_constraint").is_empty());
+        assert_eq!(inner(timing, "fall_constraint").len(), 1);
+        assert!(text.contains("  when : \"!SE\";\n"), "{text}");
+    }
+
+    #[test]
+    fn constraint_condition_needs_both_statements() {
+        let message = error(&constrained(Constraint { when: Some("!SE".into()), ..setup() }));
+        assert!(message.contains("without sdf_cond") && message.contains("pin D"), "{message}");
+        let message = error(&constrained(Constraint { sdf_cond: Some("SE == 1'b0".into()), ..setup() }));
+        assert!(message.contains("without when"), "{message}");
+    }
+
+    #[test]
+    fn constraint_on_a_wrong_template_fails() {
+        for template in ["delay_3x3", "constraint_2"] {
+            let message = error(&constrained(Constraint { template: template.into(), ..setup() }));
+            assert!(message.contains("constrained_pin_transition and related_pin_transition"), "{message}");
+            assert!(message.contains(&format!("template {template}")), "{message}");
+        }
+        let message = error(&constrained(Constraint { template: "constraint_7x7".into(), ..setup() }));
+        assert!(message.contains("template constraint_7x7 is not in the kit header"), "{message}");
+    }
+
+    #[test]
+    fn malformed_constraint_fails() {
+        let message = error(&constrained(Constraint { rise_constraint: None, fall_constraint: None, ..setup() }));
+        assert!(message.contains("no table"), "{message}");
+        let message = error(&constrained(Constraint { related_pin: "CK".into(), ..setup() }));
+        assert!(message.contains("related_pin CK is not a pin of the cell"), "{message}");
+        let message = error(&constrained(Constraint { timing_type: "recovery_rising".into(), ..setup() }));
+        assert!(message.contains("timing_type recovery_rising is not one of"), "{message}");
+        let mut ragged = setup();
+        ragged.fall_constraint.as_mut().unwrap().values[2].pop();
+        let message = error(&constrained(ragged));
+        assert!(message.contains("fall_constraint") && message.contains("row 2 has 2 values"), "{message}");
+    }
+
+    #[test]
+    fn sdf_condition_of_a_product() {
+        assert_eq!(sdf_condition("!SE").unwrap(), "SE == 1'b0");
+        assert_eq!(sdf_condition("(!SE * SI)").unwrap(), "SE == 1'b0 && SI == 1'b1");
+        assert_eq!(sdf_condition("SE & !SI").unwrap(), "SE == 1'b1 && SI == 1'b0");
+        for sum in ["(D * SE) + (!D * !SE)", "SE | SI", "!(SE)", "", "1", "SE ^ SI"] {
+            assert!(sdf_condition(sum).is_err(), "{sum}");
+        }
     }
 }

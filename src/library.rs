@@ -1,19 +1,25 @@
 // Liberty of one corner, assembled from its parameter file and the kit header.
 
 use crate::cell::CellSpec;
+use crate::edge::Edge;
 use crate::flow::{kit_header, write_if_changed};
 use crate::grid;
-use crate::kit::{self, Corner, KitHeader};
-use crate::liberty::{self, Conditions, Direction, Library, Pin, PinCapacitance, Sequential, Timing};
+use crate::kit::{self, Corner, KitHeader, Template};
+use crate::liberty::{self, Conditions, Constraint, Direction, Library, Pin, PinCapacitance, Sequential, Timing};
 use crate::grid::Table;
 use crate::params::{ArcParams, ParamFile};
-use crate::project::Project;
-use anyhow::{anyhow, bail, Context, Result};
+use crate::project::{Pending, Project};
+use crate::surface;
+use anyhow::{anyhow, bail, ensure, Context, Result};
+use std::collections::HashSet;
 
 /// Refinement: points are added where bilinear interpolation misses the model by more than this
 /// share of the bound.
 pub const REFINE_FRACTION: f64 = 0.4;
 pub const REFINE_MAX_ADDED: usize = 10;
+
+/// The kit header's template of every setup and hold table.
+pub const CONSTRAINT_TEMPLATE: &str = "constraint_template_7x7";
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Quantity {
@@ -29,6 +35,70 @@ pub fn arc_table(arc: &ArcParams, tau: f64, quantity: Quantity, index_1: &[f64],
         Quantity::Slew => arc.slew_ps(tau, slew, load),
     };
     grid::refine(index_1, index_2, &model, REFINE_FRACTION, REFINE_MAX_ADDED)
+}
+
+/// Setup and hold groups of one pin from the parameter file's constraint entries, one group for
+/// each related pin, timing type and condition. An entry's table is written only when it passes
+/// on its unseen points and no pending row leaves it out, and a group left with neither table is
+/// dropped. Two entries for the same group and edge fail.
+pub fn constraint_groups(
+    params: &ParamFile,
+    pending: &Pending,
+    corner: &str,
+    cell: &str,
+    pin: &str,
+    template: &Template,
+) -> Result<Vec<Constraint>> {
+    let index_2 = template
+        .index_2
+        .as_ref()
+        .ok_or_else(|| anyhow!("template {} has no index_2", template.name))?;
+    let mut groups: Vec<Constraint> = Vec::new();
+    let mut seen = HashSet::new();
+    for entry in params.constraints.iter().filter(|entry| entry.cell == cell && entry.pin == pin) {
+        let condition = entry.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
+        ensure!(
+            seen.insert((&entry.related, &entry.timing_type, &entry.when, entry.constrained_edge)),
+            "{} from {}{condition} appears more than once at {corner}",
+            entry.id(),
+            entry.related
+        );
+
+        let found = groups.iter().position(|group| {
+            group.related_pin == entry.related && group.timing_type == entry.timing_type && group.when == entry.when
+        });
+        let index = match found {
+            Some(index) => index,
+            None => {
+                let sdf_cond = match &entry.when {
+                    Some(when) => Some(liberty::sdf_condition(when).with_context(|| entry.id())?),
+                    None => None,
+                };
+                groups.push(Constraint {
+                    related_pin: entry.related.clone(),
+                    timing_type: entry.timing_type.clone(),
+                    template: template.name.clone(),
+                    when: entry.when.clone(),
+                    sdf_cond,
+                    rise_constraint: None,
+                    fall_constraint: None,
+                });
+                groups.len() - 1
+            }
+        };
+
+        if !entry.passes() || pending.constraint_left_out(cell, corner, pin, &entry.timing_type, entry.constrained_edge) {
+            continue;
+        }
+        let table = surface::table(&entry.coefficients, &template.index_1, index_2);
+        let group = &mut groups[index];
+        match entry.constrained_edge {
+            Edge::Rise => group.rise_constraint = Some(table),
+            Edge::Fall => group.fall_constraint = Some(table),
+        }
+    }
+    groups.retain(|group| group.rise_constraint.is_some() || group.fall_constraint.is_some());
+    Ok(groups)
 }
 
 /// Writes one corner's Liberty from its parameter file.
@@ -53,6 +123,24 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
             .as_ref()
             .map(|loads| spec.scaled_loads(loads))
             .ok_or_else(|| anyhow!("template {} has no index_2", template.name))?;
+
+        // setup and hold entries, which only input pins take
+        let constrained: Vec<_> = params.constraints.iter().filter(|entry| entry.cell == spec.name).collect();
+        for entry in &constrained {
+            ensure!(
+                spec.pins.iter().any(|pin| pin.name == entry.pin && pin.direction == "input"),
+                "{} at {}: {} is not an input pin of the cell",
+                entry.id(),
+                corner.name,
+                entry.pin
+            );
+        }
+        let constraint_template = if constrained.is_empty() {
+            None
+        } else {
+            let found = header.template(CONSTRAINT_TEMPLATE);
+            Some(found.ok_or_else(|| anyhow!("{}: template {CONSTRAINT_TEMPLATE} is not in the kit header", spec.name))?)
+        };
 
         let mut pins = Vec::new();
         for pin in &spec.pins {
@@ -97,6 +185,10 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
                     fall_transition: Some(table(fall, Quantity::Slew, "fall_transition")?),
                 });
             }
+            let constraints = match constraint_template {
+                Some(template) => constraint_groups(params, &pending, &corner.name, &spec.name, &pin.name, template)?,
+                None => Vec::new(),
+            };
             pins.push(Pin {
                 name: pin.name.clone(),
                 direction,
@@ -106,6 +198,7 @@ pub fn write_liberty(project: &Project, corner: &Corner, cells: &[CellSpec], par
                 role: pin.role.clone(),
                 capacitance,
                 timing,
+                constraints,
             });
         }
         let sequential = match (&spec.ff, &spec.latch) {
@@ -317,5 +410,144 @@ mod tests {
         let mut unit = header;
         unit.time_unit = "1ns".into();
         assert!(same_header(&written, &unit).is_err());
+    }
+
+    fn seven_term_case() -> ParamFile {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/params/seven_term.toml");
+        ParamFile::read(&path).unwrap()
+    }
+
+    fn constraint_template() -> Template {
+        Template {
+            group: "lu_table_template".into(),
+            name: CONSTRAINT_TEMPLATE.into(),
+            variable_1: "constrained_pin_transition".into(),
+            variable_2: Some("related_pin_transition".into()),
+            index_1: INDEX_1.to_vec(),
+            index_2: Some(INDEX_1.to_vec()),
+        }
+    }
+
+    const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
+
+    fn setup_groups(params: &ParamFile, pending: &str) -> Result<Vec<Constraint>> {
+        let pending = Pending::parse(pending).unwrap();
+        constraint_groups(params, &pending, "tt", FLOP, "D", &constraint_template())
+    }
+
+    // (rise, fall) written in the one group of the setup case
+    fn edges(groups: &[Constraint]) -> (bool, bool) {
+        let [group] = groups else { panic!("{} groups", groups.len()) };
+        (group.rise_constraint.is_some(), group.fall_constraint.is_some())
+    }
+
+    #[test]
+    fn constraint_tables_come_from_the_surfaces() {
+        let params = seven_term_case();
+        let groups = setup_groups(&params, "").unwrap();
+        assert_eq!(edges(&groups), (true, true));
+        let group = &groups[0];
+        assert_eq!((group.related_pin.as_str(), group.timing_type.as_str()), ("CLK", "setup_rising"));
+        assert_eq!((group.template.as_str(), &group.when, &group.sdf_cond), (CONSTRAINT_TEMPLATE, &None, &None));
+        let [rise, fall] = params.constraints.as_slice() else { unreachable!() };
+        assert_eq!(group.rise_constraint, Some(surface::table(&rise.coefficients, &INDEX_1, &INDEX_1)));
+        assert_eq!(group.fall_constraint, Some(surface::table(&fall.coefficients, &INDEX_1, &INDEX_1)));
+
+        let other = constraint_groups(&params, &Pending::parse("").unwrap(), "tt", FLOP, "CLK", &constraint_template());
+        assert!(other.unwrap().is_empty());
+    }
+
+    #[test]
+    fn failing_entry_leaves_the_other_edge() {
+        let mut params = seven_term_case();
+        params.constraints[0].worst_unseen_ratio = 1.01;
+        assert_eq!(edges(&setup_groups(&params, "").unwrap()), (false, true));
+
+        let mut params = seven_term_case();
+        params.constraints[1].worst_table_ratio = 1.01;
+        assert_eq!(edges(&setup_groups(&params, "").unwrap()), (true, false));
+
+        params.constraints[0].worst_table_ratio = 1.2;
+        assert!(setup_groups(&params, "").unwrap().is_empty());
+    }
+
+    #[test]
+    fn pending_row_leaves_out_one_edge() {
+        let params = seven_term_case();
+        let fall = format!("constraint:{FLOP}/tt/D/setup_rising/fall  unseen 1.3 of the bound\n");
+        assert_eq!(edges(&setup_groups(&params, &fall).unwrap()), (true, false));
+        let rise = format!("constraint:{FLOP}/*/D/setup_*/rise  left out\n");
+        assert_eq!(edges(&setup_groups(&params, &rise).unwrap()), (false, true));
+        assert!(setup_groups(&params, &format!("{fall}{rise}")).unwrap().is_empty());
+        let elsewhere = format!("constraint:{FLOP}/ss/D/setup_rising/fall  another corner\n");
+        assert_eq!(edges(&setup_groups(&params, &elsewhere).unwrap()), (true, true));
+    }
+
+    #[test]
+    fn conditions_make_groups_of_their_own() {
+        let mut params = seven_term_case();
+        let mut scan = params.constraints.clone();
+        for entry in &mut scan {
+            entry.when = Some("(!SE * SI)".into());
+        }
+        params.constraints.extend(scan);
+        let groups = setup_groups(&params, "").unwrap();
+        assert_eq!(groups.len(), 2);
+        assert_eq!(groups[1].when.as_deref(), Some("(!SE * SI)"));
+        assert_eq!(groups[1].sdf_cond.as_deref(), Some("SE == 1'b0 && SI == 1'b1"));
+        assert_eq!(groups[0].rise_constraint, groups[1].rise_constraint);
+
+        params.constraints[3].when = Some("SE | SI".into());
+        let message = format!("{:#}", setup_groups(&params, "").unwrap_err());
+        assert!(message.contains("not a product of pins"), "{message}");
+    }
+
+    #[test]
+    fn repeated_entry_fails() {
+        let mut params = seven_term_case();
+        let mut repeated = params.constraints[1].clone();
+        repeated.worst_unseen_ratio = 3.0;
+        params.constraints.push(repeated);
+        let message = format!("{:#}", setup_groups(&params, "").unwrap_err());
+        assert!(message.contains(&format!("{FLOP}:D:setup_rising:fall from CLK appears more than once at tt")), "{message}");
+    }
+
+    // the kit's own template passes the writer's check, and the tables carry no index of their own
+    #[test]
+    fn constraint_groups_write_on_the_kit_template() {
+        let header = Kit::from_env().unwrap().header("SEQ", "tt").unwrap();
+        let template = header.template(CONSTRAINT_TEMPLATE).unwrap();
+        assert_eq!(template.index_1, INDEX_1);
+        let groups = constraint_groups(&seven_term_case(), &Pending::parse("").unwrap(), "tt", FLOP, "D", template).unwrap();
+        let pin = |name: &str, clock: bool, constraints: Vec<Constraint>| Pin {
+            name: name.into(),
+            direction: Direction::Input,
+            clock,
+            function: None,
+            state_function: None,
+            role: None,
+            capacitance: Some(PinCapacitance { rise: 0.6, fall: 0.6 }),
+            timing: Vec::new(),
+            constraints,
+        };
+        let library = Library {
+            name: "aleff_test".into(),
+            comment: "constraint test".into(),
+            header: header.clone(),
+            conditions: Conditions { corner: "tt".into(), process: 1.0, voltage: 0.7, temperature: 25.0 },
+            cells: vec![liberty::Cell {
+                name: FLOP.into(),
+                area: 0.29,
+                clock_gating_integrated_cell: None,
+                pins: vec![pin("CLK", true, Vec::new()), pin("D", false, groups)],
+                sequential: None,
+            }],
+        };
+        let text = liberty::write(&library).unwrap();
+        let constraints: Vec<&str> = text.lines().filter(|line| line.contains("_constraint (")).collect();
+        assert_eq!(constraints, ["        rise_constraint (constraint_template_7x7) {", "        fall_constraint (constraint_template_7x7) {"]);
+        let cell = &text[text.find("cell (").unwrap()..];
+        assert!(!cell.contains("index_"), "{cell}");
+        assert!(text.contains("timing_type : setup_rising;"));
     }
 }
