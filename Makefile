@@ -1,6 +1,7 @@
 # aleff: logical-effort characterisation of ASAP7 sequential cells
 #
 #   make           characterise, fit and write Liberty at every corner
+#   make constraints  setup and hold of every constrained pin at every corner, after make
 #   make path      the timed path of designs/shift_register, OpenSTA against ngspice
 #   make mismatch  the mismatch Monte Carlo of DFFHQNx1 and ICGx2 at tt, 200 samples a cell
 #   make report    reports/summary.md and its plots from the last run of make check
@@ -13,8 +14,9 @@ JOBS ?= $(shell nproc)
 CHARACTERISE_FLAGS ?=
 CPU := scripts/cpu
 MISMATCH_FLAGS := --cell DFFHQNx1_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --corner tt --seed 1
+CONSTRAINT_SAMPLE := --cell DFFHQNx1_ASAP7_75t_R --corner tt --corner ss
 
-.PHONY: all build characterise fit liberty playback path mismatch report samples check test signoff pending bench clean
+.PHONY: all build characterise fit liberty playback constraints path mismatch report samples check test signoff pending bench clean
 
 all: liberty
 
@@ -33,6 +35,10 @@ liberty: fit
 playback: build
 	$(ALEFF) playback --jobs $(JOBS)
 
+# make must have run first; its fit writes the parameter files afresh
+constraints: build
+	$(ALEFF) constraints --jobs $(JOBS)
+
 path: build
 	$(ALEFF) path --jobs $(JOBS)
 
@@ -42,7 +48,7 @@ mismatch: build
 report: build
 	$(ALEFF) report
 
-# the tt parameter file is taken after playback, which writes its unseen errors into it
+# the tt parameter file is taken after playback and constraints, which write into it
 samples:
 	@test -f build/lib/tt/aleff_tt.lib -a -f build/params/tt.toml -a -f build/checks/playback.json \
 		|| { echo "samples: run make check first" >&2; exit 1; }
@@ -62,6 +68,8 @@ check:
 	$(CPU) "make" $(MAKE) --no-print-directory all
 	$(CPU) "make again" $(MAKE) --no-print-directory all CHARACTERISE_FLAGS=--cached-only
 	$(CPU) "aleff playback" $(ALEFF) playback --jobs $(JOBS)
+	$(CPU) "aleff constraints" $(ALEFF) constraints $(CONSTRAINT_SAMPLE) --jobs $(JOBS)
+	$(CPU) "constraint batch" cargo test --release --locked --test constraint_batch -- --ignored
 	$(CPU) "aleff path" $(ALEFF) path --jobs $(JOBS)
 	$(CPU) "aleff mismatch" $(ALEFF) mismatch $(MISMATCH_FLAGS) --samples 50 --jobs $(JOBS)
 	$(CPU) "signoff run" signoff run signoff/aleff.toml

@@ -204,7 +204,16 @@ impl JobKeys {
     }
 
     pub fn plan_key(&self, point: &PointSpec, rung: usize, plan: &Plan) -> Key {
+        self.plan_key_with(point, rung, plan, &[])
+    }
+
+    /// The key of a plan whose record also depends on `extra` fields, such as a constraint run's
+    /// capture measurement.
+    pub fn plan_key_with(&self, point: &PointSpec, rung: usize, plan: &Plan, extra: &[(&str, String)]) -> Key {
         let mut writer = self.shared.clone();
+        for (label, value) in extra {
+            writer.field(label, value);
+        }
         writer.number("slew", point.slew_ps);
         writer.number("load", point.load_ff);
         writer.field("rung", rung.to_string());
@@ -444,6 +453,7 @@ mod tests {
             capacitance_rise_ff: None,
             capacitance_fall_ff: None,
             retries: 0,
+            captures: Vec::new(),
         }
     }
 

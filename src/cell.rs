@@ -9,6 +9,9 @@ pub const TIMING_TYPES: [&str; 3] = ["rising_edge", "falling_edge", "combination
 pub const TIMING_SENSES: [&str; 3] = ["positive_unate", "negative_unate", "non_unate"];
 pub const STIMULI: [&str; 6] = ["flop", "flop_states", "latch", "transparent", "clock_gate", "inverter"];
 
+/// Constraint timing types, by the clock edge that closes the cell.
+pub const CONSTRAINT_KINDS: [&str; 4] = ["setup_rising", "hold_rising", "setup_falling", "hold_falling"];
+
 /// Clock-gate kinds whose stimulus is built.
 pub const CLOCK_GATE_KINDS: [&str; 1] = ["latch_posedge_precontrol"];
 
@@ -42,6 +45,17 @@ pub struct CellSpec {
     pub latch: Option<LatchSpec>,
     #[serde(rename = "arc")]
     pub arcs: Vec<ArcSpec>,
+    #[serde(rename = "constraint", default)]
+    pub constraints: Vec<ConstraintSpec>,
+}
+
+/// A constrained pin and its setup and hold timing types against one clock pin.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintSpec {
+    pub pin: String,
+    pub related: String,
+    pub kinds: Vec<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -221,6 +235,39 @@ impl CellSpec {
         Ok(())
     }
 
+    fn validate_constraints(&self) -> Result<()> {
+        for constraint in &self.constraints {
+            let what = format!("constraint of {} against {}", constraint.pin, constraint.related);
+            match self.pin(&constraint.pin) {
+                Some(pin) if pin.direction == "input" && !pin.clock => {}
+                Some(_) => bail!("cell {}: {what}: {} is no data input", self.name, constraint.pin),
+                None => bail!("cell {}: {what} names pin {}, which the cell lacks", self.name, constraint.pin),
+            }
+            match self.pin(&constraint.related) {
+                Some(pin) if pin.clock => {}
+                Some(_) => bail!("cell {}: {what}: {} is no clock pin", self.name, constraint.related),
+                None => bail!("cell {}: {what} names pin {}, which the cell lacks", self.name, constraint.related),
+            }
+            if constraint.kinds.is_empty() {
+                bail!("cell {}: {what} has no kinds", self.name);
+            }
+            for kind in &constraint.kinds {
+                if !CONSTRAINT_KINDS.contains(&kind.as_str()) {
+                    bail!("cell {}: {what} has kind {kind}, known are {}", self.name, CONSTRAINT_KINDS.join(", "));
+                }
+                if constraint.kinds.iter().filter(|other| *other == kind).count() > 1 {
+                    bail!("cell {}: {what} names {kind} twice", self.name);
+                }
+            }
+        }
+        for (index, constraint) in self.constraints.iter().enumerate() {
+            if self.constraints[..index].iter().any(|other| other.pin == constraint.pin && other.related == constraint.related) {
+                bail!("cell {}: pin {} has two constraint entries against {}", self.name, constraint.pin, constraint.related);
+            }
+        }
+        Ok(())
+    }
+
     pub fn validate(&self) -> Result<()> {
         if self.pins.is_empty() {
             bail!("cell {} has no pins", self.name);
@@ -260,6 +307,7 @@ impl CellSpec {
         if self.arcs.is_empty() {
             bail!("cell {} has no arcs", self.name);
         }
+        self.validate_constraints()?;
         for arc in &self.arcs {
             for pin in [&arc.related, &arc.output].into_iter().chain(arc.side.iter()) {
                 if self.pin(pin).is_none() {
@@ -352,6 +400,31 @@ mod tests {
             let spec = load(&dir, cell).unwrap();
             assert_eq!(spec.name, cell);
         }
+    }
+
+    #[test]
+    fn flip_flops_name_their_constraints() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        for cell in ["DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R"] {
+            let spec = load(&dir, cell).unwrap();
+            let expected = ConstraintSpec {
+                pin: "D".into(),
+                related: "CLK".into(),
+                kinds: vec!["setup_rising".into(), "hold_rising".into()],
+            };
+            assert_eq!(spec.constraints, [expected], "{cell}");
+        }
+        assert!(load(&dir, "INVx1_ASAP7_75t_R").unwrap().constraints.is_empty());
+    }
+
+    #[test]
+    fn bad_constraint_entries_fail_with_the_name() {
+        let error = format!("{:#}", case("constraint_unknown_kind.toml").unwrap_err());
+        assert!(error.contains("kind removal_rising"), "{error}");
+        let error = format!("{:#}", case("constraint_unknown_pin.toml").unwrap_err());
+        assert!(error.contains("names pin SI, which the cell lacks"), "{error}");
+        let error = format!("{:#}", case("constraint_on_output.toml").unwrap_err());
+        assert!(error.contains("QN is no data input"), "{error}");
     }
 
     #[test]

@@ -124,7 +124,7 @@ pub fn prepare(project: &Project, corner: &Corner, cells: &[CellSpec]) -> Result
     Ok(prepared.remove(0))
 }
 
-fn nodes(netlist: &Path, cell: &str) -> Result<Vec<String>> {
+pub(crate) fn nodes(netlist: &Path, cell: &str) -> Result<Vec<String>> {
     let text = std::fs::read_to_string(netlist)?;
     Ok(deck::subckt_ports(&text, cell)?.iter().map(|p| p.to_lowercase()).collect())
 }
@@ -353,6 +353,7 @@ pub fn corner_jobs(
             cache: None,
             settle_scale: 1.0,
             mismatch: None,
+            constraint: None,
         };
 
         for arc in &spec.arcs {

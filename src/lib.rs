@@ -1,6 +1,7 @@
 pub mod bench;
 pub mod cache;
 pub mod cell;
+pub mod constraint;
 pub mod deck;
 pub mod edge;
 pub mod fit;

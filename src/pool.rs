@@ -3,7 +3,7 @@
 use crate::cache;
 use crate::ladder::RUNGS;
 use crate::ngspice::Session;
-use crate::record::{JobResult, PointRecord, PointSpec};
+use crate::record::{ConstraintPoint, JobResult, PointRecord, PointSpec};
 use crate::stimulus::Job;
 use crate::sweep;
 use anyhow::{anyhow, bail, Context, Result};
@@ -48,14 +48,18 @@ pub struct CurrentPoint {
     pub slew_ps: f64,
     pub load_ff: f64,
     pub rung: usize,
+    /// Clock slew of a constraint point
+    #[serde(default)]
+    pub clock_slew_ps: Option<f64>,
 }
 
 impl std::fmt::Display for CurrentPoint {
     fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
         let rung = RUNGS.get(self.rung).copied().unwrap_or("unknown");
+        let clock = self.clock_slew_ps.map(|slew| format!(" by clock {slew} ps")).unwrap_or_default();
         write!(
             f,
-            "point {}/{} ({} ps, {} fF, rung {} {rung})",
+            "point {}/{} ({} ps{clock}, {} fF, rung {} {rung})",
             self.index + 1,
             self.total,
             self.slew_ps,
@@ -145,6 +149,7 @@ impl Parent<'_> {
             slew_ps: point.slew_ps,
             load_ff: point.load_ff,
             rung,
+            clock_slew_ps: None,
         };
         write_point(&self.job.run_dir, &current)?;
         self.session.flush_log();
@@ -159,6 +164,37 @@ impl Parent<'_> {
             line.push_str(&format!(" rss_kb {memory} accepted {}", record.accepted_points));
         }
         say(&line);
+    }
+
+    /// Like `start`, for one run of a constraint point at `separations` (ps, rise and fall).
+    pub fn constraint_start(&self, index: usize, point: &ConstraintPoint, load_ff: f64, separations: [f64; 2], rung: usize) -> Result<()> {
+        let total = self.job.constraint.as_ref().map_or(0, |constraint| constraint.points.len());
+        let current = CurrentPoint {
+            cell: self.job.cell.clone(),
+            corner: self.job.corner.clone(),
+            index,
+            total,
+            slew_ps: point.data_slew_ps,
+            load_ff,
+            rung,
+            clock_slew_ps: Some(point.clock_slew_ps),
+        };
+        write_point(&self.job.run_dir, &current)?;
+        self.session.flush_log();
+        say(&format!(
+            "start {}/{total} {} ps by clock {} ps at {:.4} and {:.4} ps rung {rung}",
+            index + 1,
+            point.data_slew_ps,
+            point.clock_slew_ps,
+            separations[0],
+            separations[1]
+        ));
+        Ok(())
+    }
+
+    pub fn constraint_point(&self, index: usize, point: &ConstraintPoint) {
+        let total = self.job.constraint.as_ref().map_or(0, |constraint| constraint.points.len());
+        say(&format!("point {}/{total} {} ps by clock {} ps", index + 1, point.data_slew_ps, point.clock_slew_ps));
     }
 
     pub fn sample(&self, index: usize, total: usize, number: usize) {
@@ -435,6 +471,10 @@ pub fn collect(worker: Worker) -> Result<JobResult> {
     if result.samples.len() != samples {
         bail!("job {} returned {} of {samples} samples", job.id, result.samples.len());
     }
+    let constraints = job.constraint.as_ref().map_or(0, |constraint| constraint.points.len());
+    if result.constraints.len() != constraints {
+        bail!("job {} returned {} of {constraints} constraint points", job.id, result.constraints.len());
+    }
     Ok(result)
 }
 
@@ -647,8 +687,11 @@ mod tests {
             slew_ps: 320.0,
             load_ff: 46.08,
             rung: 3,
+            clock_slew_ps: None,
         };
         assert_eq!(current.to_string(), "point 2/2 (320 ps, 46.08 fF, rung 3 gear)");
+        let constraint = CurrentPoint { clock_slew_ps: Some(20.0), load_ff: 0.72, ..current.clone() };
+        assert_eq!(constraint.to_string(), "point 2/2 (320 ps by clock 20 ps, 0.72 fF, rung 3 gear)");
         let beyond = CurrentPoint { rung: RUNGS.len(), ..current };
         assert!(beyond.to_string().ends_with("unknown)"), "{beyond}");
     }

@@ -80,6 +80,9 @@ pub struct PointRecord {
     /// Runs again within the point's rung with the data edges moved, 0 when the first run passed
     #[serde(default)]
     pub retries: usize,
+    /// Test edges of a constraint run, in the order of its windows
+    #[serde(default)]
+    pub captures: Vec<CaptureRecord>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -100,6 +103,9 @@ pub struct JobResult {
     /// Mismatch samples, in the order of the job
     #[serde(default)]
     pub samples: Vec<SampleRecord>,
+    /// Bisected points of a constraint job, in the order of the job
+    #[serde(default)]
+    pub constraints: Vec<ConstraintRecord>,
 }
 
 /// Points that passed only on a retry within their rung.
@@ -135,6 +141,90 @@ pub struct SampleRecord {
     pub failure: Option<String>,
 }
 
+/// Setup or hold, each against the clock edge that closes the cell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum ConstraintKind {
+    Setup,
+    Hold,
+}
+
+impl ConstraintKind {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            ConstraintKind::Setup => "setup",
+            ConstraintKind::Hold => "hold",
+        }
+    }
+
+    /// Liberty's timing_type against a clock edge, such as setup_rising.
+    pub fn timing_type(self, clock_edge: Edge) -> String {
+        let edge = match clock_edge {
+            Edge::Rise => "rising",
+            Edge::Fall => "falling",
+        };
+        format!("{}_{edge}", self.as_str())
+    }
+}
+
+/// Slews of one constraint point: index_1 and index_2 of constraint_template_7x7.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ConstraintPoint {
+    pub data_slew_ps: f64,
+    pub clock_slew_ps: f64,
+}
+
+/// Bisection of one constrained pin against its clock, both data edges sharing each run.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ConstraintJob {
+    pub kind: ConstraintKind,
+    pub pin: String,
+    pub clock: String,
+    pub clock_edge: Edge,
+    pub output: String,
+    pub inverting: bool,
+    pub load_ff: f64,
+    /// Fit points first, then the unseen ones
+    pub points: Vec<ConstraintPoint>,
+    pub fit_count: usize,
+}
+
+/// What one window of a constraint run saw at the output, for the pass rule to judge.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CaptureRecord {
+    /// Edge of the constrained pin that the window tests
+    pub data_edge: Edge,
+    /// Clock 50 % to the first output 50 % crossing towards the intended rail; None when it never came
+    pub delay_ps: Option<f64>,
+    /// Distance of the output from the intended rail at the window's end, as a fraction of vdd
+    pub final_offset: f64,
+    /// Farthest the output came back from the intended rail once it was within 1 % of it, as a
+    /// fraction of vdd; None when it never got there
+    pub largest_return: Option<f64>,
+}
+
+/// One data edge's bisected separation at a point, with the runs that found it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct EdgeSeparation {
+    pub data_edge: Edge,
+    /// Smallest passing separation found, in ps
+    pub separation_ps: f64,
+    /// Largest failing separation, less than 0.1 ps below it
+    pub failing_ps: f64,
+    pub reference_delay_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ConstraintRecord {
+    pub point: ConstraintPoint,
+    pub settle_ps: f64,
+    pub edges: Vec<EdgeSeparation>,
+    /// Runs of the point, the reference included, served ones too
+    pub runs: usize,
+    pub simulated: usize,
+    pub highest_rung: usize,
+}
+
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
@@ -159,6 +249,7 @@ pub(crate) mod tests {
             capacitance_rise_ff: None,
             capacitance_fall_ff: None,
             retries: retry,
+            captures: Vec::new(),
         }
     }
 

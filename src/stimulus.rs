@@ -3,7 +3,7 @@
 use crate::edge::{Edge, Thresholds};
 use crate::ladder::{retries, NUDGE_PS, RETRY_MOVES_PS, RUNGS};
 use crate::measure::{self, EdgeWindow};
-use crate::record::{JobResult, Measured, PointRecord, PointSpec, SampleJob};
+use crate::record::{ConstraintJob, JobResult, Measured, PointRecord, PointSpec, SampleJob};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::PathBuf;
@@ -94,6 +94,9 @@ pub struct Job {
     /// Mismatch samples, run in place of the points
     #[serde(default)]
     pub mismatch: Option<SampleJob>,
+    /// Setup or hold bisection, run in place of the points
+    #[serde(default)]
+    pub constraint: Option<ConstraintJob>,
 }
 
 fn default_limit_multiple() -> f64 {
@@ -125,6 +128,7 @@ impl JobResult {
             served,
             points,
             samples: Vec::new(),
+            constraints: Vec::new(),
         }
     }
 }
@@ -617,6 +621,7 @@ pub(crate) mod tests {
             cache: None,
             settle_scale: 1.0,
             mismatch: None,
+            constraint: None,
         }
     }
 

@@ -15,6 +15,9 @@ pub fn count_line(label: &str, results: &[JobResult]) -> String {
     let simulated: usize = results.iter().map(|result| result.simulated).sum();
     let served: usize = results.iter().map(|result| result.served).sum();
     let samples: usize = results.iter().map(|result| result.samples.len()).sum();
+    if results.iter().any(|result| !result.constraints.is_empty()) {
+        return format!("{label}: {simulated} runs simulated, {served} served from the cache or shared within a point");
+    }
     if samples > 0 {
         return format!("{label}: {simulated} runs of {samples} samples in session");
     }
@@ -148,6 +151,7 @@ pub fn run_point(session: &Session, job: &Job, point: &PointSpec, rung: usize, r
         capacitance_rise_ff: None,
         capacitance_fall_ff: None,
         retries: retry,
+        captures: Vec::new(),
     };
     let time = trace(&vectors, "time")?;
     for charge in &plan.charges {
@@ -295,6 +299,7 @@ mod tests {
             served,
             points: Vec::new(),
             samples: Vec::new(),
+            constraints: Vec::new(),
         };
         let results = [result(16, 0), result(3, 13), result(0, 1)];
         assert_eq!(count_line("characterise", &results), "characterise: 19 points simulated, 14 served from the cache");
@@ -334,8 +339,10 @@ mod tests {
                 edges: Vec::new(),
                 capacitance_rise_ff: None,
                 capacitance_fall_ff: None,
+                captures: Vec::new(),
             }],
             samples: Vec::new(),
+            constraints: Vec::new(),
         };
         let job_of = |id: &str, cell: &str| Job { id: id.into(), cell: cell.into(), ..job(flop()) };
         let (low, high) = ((0.9 * steps) as usize, (1.1 * steps) as usize);
@@ -376,6 +383,7 @@ mod tests {
             edges,
             capacitance_rise_ff: None,
             capacitance_fall_ff: None,
+            captures: Vec::new(),
         };
         check_edges(&job, &record(edges.clone()), 0).unwrap();
         let mut missing = edges.clone();

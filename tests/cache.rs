@@ -36,6 +36,7 @@ fn job(dir: &Path, name: &str, deck: &Path, points: Vec<PointSpec>) -> Job {
         cache: Some(dir.join("cache")),
         settle_scale: 1.0,
         mismatch: None,
+        constraint: None,
     }
 }
 

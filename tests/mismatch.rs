@@ -64,6 +64,7 @@ impl Flop {
             cache: None,
             settle_scale,
             mismatch: Some(SampleJob { point, copies, samples }),
+            constraint: None,
         }
     }
 

@@ -32,6 +32,7 @@ fn retry_move_keeps_the_measured_values() {
         cache: None,
         settle_scale: 1.0,
         mismatch: None,
+        constraint: None,
     };
 
     // the point of the fourth review, which passes at rung 2 on its first run

@@ -38,6 +38,7 @@ fn job(dir: &Path, deck: &Path, stimulus: Stimulus, points: Vec<PointSpec>, firs
         cache: None,
         settle_scale: 1.0,
         mismatch: None,
+        constraint: None,
     }
 }
 

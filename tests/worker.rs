@@ -33,6 +33,7 @@ fn flop_job(dir: &Path, deck: &Path, points: Vec<PointSpec>) -> Job {
         cache: None,
         settle_scale: 1.0,
         mismatch: None,
+        constraint: None,
     }
 }
 

@@ -2,6 +2,7 @@
 
 mod bench;
 mod characterise;
+mod constraints;
 mod fit;
 mod liberty;
 mod mismatch;
@@ -50,11 +51,12 @@ pub const JOBS: Flag = Flag {
     text: "--jobs N       worker processes at once (default: available cores)",
 };
 
-pub const COMMANDS: [&Command; 10] = [
+pub const COMMANDS: [&Command; 11] = [
     &characterise::COMMAND,
     &fit::COMMAND,
     &liberty::COMMAND,
     &playback::COMMAND,
+    &constraints::COMMAND,
     &report::COMMAND,
     &path::COMMAND,
     &mismatch::COMMAND,

@@ -2,6 +2,7 @@
 
 use super::{Command, Flag};
 use crate::Options;
+use aleff::constraint;
 use aleff::mismatch;
 use aleff::ngspice::Session;
 use aleff::pool::{self, Parent};
@@ -51,6 +52,9 @@ fn run(options: &Options) -> Result<bool> {
 }
 
 fn run_job(session: &Session, job: &Job, parent: &Parent) -> Result<JobResult> {
+    if job.constraint.is_some() {
+        return constraint::run::run_job(session, job, parent);
+    }
     match &job.mismatch {
         Some(samples) => {
             let total = samples.samples.len();

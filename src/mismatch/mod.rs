@@ -215,6 +215,7 @@ pub fn run_samples(session: &Session, job: &Job, samples: &SampleJob, mut on_sta
         served: 0,
         points: Vec::new(),
         samples: records,
+        constraints: Vec::new(),
     })
 }
 
@@ -326,6 +327,7 @@ fn prepare_cell(project: &Project, corner: &Corner, spec: &CellSpec, request: &R
         cache: None,
         settle_scale: SETTLE_SCALE,
         mismatch: None,
+        constraint: None,
     };
     Ok(Prepared { spec: spec.clone(), copies, card, netlist, dir, job, samples })
 }

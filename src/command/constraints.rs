@@ -1,0 +1,88 @@
+// aleff constraints
+
+use super::{Command, CELL, CORNER, JOBS};
+use crate::Options;
+use aleff::constraint::{self, Report};
+use aleff::library;
+use aleff::params::ParamFile;
+use anyhow::Result;
+
+pub const COMMAND: Command = Command {
+    name: "constraints",
+    summary: "bisect setup and hold of every constrained pin, fit their tables and write them",
+    flags: &[CORNER, CELL, JOBS],
+    help: "\
+Each [[constraint]] of a cell file names a pin, its clock pin and its timing types. Every
+point is one data slew by one clock slew, at the cell's smallest load, and both data edges of a
+timing type share each run. A run passes when the output ends within 1 % of vdd of the rail
+that the intended capture gives and its clock-to-output delay is at most 1.1 times the
+reference delay of the point, taken with the data edge one settle time away. A hold run must
+also never come back more than 10 % of vdd from that rail. The bisection checks both ends of its
+bracket first, widens a wrong bracket by doubling, and halves it until it is narrower than
+0.1 ps; the value is the passing end. The first point starts from one settle time before the
+clock edge to half one after it, later points from the surface fitted so far, plus and minus
+2 ps. A point may take 40 runs.
+
+Every run goes through the result cache and the retry ladder. In these runs the rungs and the
+breakpoint retries never move an edge: they scale the maximum step by 0.97, and by 0.94, 0.91
+and 0.88 for the retries. A run that no rung can finish fails its job.
+
+Each table is fitted on the 4 by 4 set of 5, 20, 80 and 320 ps in both slews and judged at four
+points bisected afresh (28 by 226, 226 by 28, 14 by 56.6 and 113 by 113 ps), both as the fitted
+surface and as the bilinear lookup of the written table, against max(5 %, 2 ps). The tables
+go into the corner's parameter file in place of those they replace, and the corner's Liberty
+is written again. A table that misses is left out of the Liberty and fails the run unless
+signoff/pending lists it as constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE, and a listed table
+that passes fails too. `aleff fit` writes the parameter file afresh without constraints, so run
+this command again after it; its runs are then served from the cache. The figures go to
+build/checks/constraints.json.
+",
+    run,
+};
+
+fn print_report(report: &Report) {
+    println!(
+        "{:<8} {:<22} {:<4} {:<14} {:<5} {:>6} {:>7} {:>7} {:>5} {:>4}  {}",
+        "corner", "cell", "pin", "timing_type", "edge", "fit", "unseen", "table", "runs", "rung", "5x5, 20x20, 320x320 ps"
+    );
+    for table in &report.tables {
+        let values: Vec<String> = table.at_grid.iter().map(|point| format!("{:.2}", point[2])).collect();
+        println!(
+            "{:<8} {:<22} {:<4} {:<14} {:<5} {:>6.3} {:>7.3} {:>7.3} {:>5} {:>4}  {}{}",
+            table.corner,
+            table.cell,
+            table.pin,
+            table.timing_type,
+            table.constrained_edge.as_str(),
+            table.worst_fit_ratio,
+            table.worst_unseen_ratio,
+            table.worst_table_ratio,
+            table.runs,
+            table.highest_rung,
+            values.join(", "),
+            if table.in_library { "" } else { " (left out of the library)" }
+        );
+    }
+}
+
+fn run(options: &Options) -> Result<bool> {
+    let project = super::project()?;
+    let corners = project.corners(&options.corners)?;
+    let cells = project.cells(&options.cells)?;
+    let report = constraint::constraints(&project, &corners, &cells, options.jobs)?;
+
+    // every cell of the library, not only those bisected here
+    let library = project.cells(&[])?;
+    for corner in &corners {
+        let params = ParamFile::read(&project.params_file(&corner.name))?;
+        library::write_liberty(&project, corner, &library, &params)?;
+    }
+
+    print_report(&report);
+    let path = super::write_check(&project, "constraints", &report)?;
+    for failure in &report.failures {
+        eprintln!("constraints: {failure}");
+    }
+    println!("constraints: {} ({})", if report.passed { "pass" } else { "FAIL" }, path.display());
+    Ok(report.passed)
+}

@@ -1,0 +1,398 @@
+// Setup and hold: jobs of every constrained pin, and the tables fitted from their bisections.
+
+pub mod bisect;
+pub mod rule;
+pub mod run;
+
+use crate::cell::CellSpec;
+use crate::deck;
+use crate::edge::Edge;
+use crate::flow::{self, write_if_changed, Prepared};
+use crate::kit::Corner;
+use crate::params::{ConstraintParams, ParamFile};
+use crate::pool;
+use crate::project::{Pending, Project};
+use crate::record::{ConstraintJob, ConstraintKind, ConstraintPoint, ConstraintRecord, EdgeSeparation, JobResult};
+use crate::stimulus::{self, Job, Stimulus};
+use crate::surface::{self, Sample};
+use anyhow::{anyhow, bail, Context, Result};
+use minijinja::context;
+use serde::Serialize;
+
+/// Fit set: data slews by clock slews, in ps.
+pub const FIT_SLEWS_PS: [f64; 4] = [5.0, 20.0, 80.0, 320.0];
+
+/// Unseen points, data by clock slew: off both grids in both axes, and one in the last interval
+/// of each axis.
+pub const UNSEEN_POINTS_PS: [(f64, f64); 4] = [(28.0, 226.0), (226.0, 28.0), (14.0, 56.6), (113.0, 113.0)];
+
+/// Template of the written tables.
+pub const TEMPLATE: &str = "constraint_template_7x7";
+
+/// Fit points row by row of clock slew, then the unseen points.
+pub fn points() -> Vec<ConstraintPoint> {
+    let mut points = Vec::new();
+    for clock_slew_ps in FIT_SLEWS_PS {
+        for data_slew_ps in FIT_SLEWS_PS {
+            points.push(ConstraintPoint { data_slew_ps, clock_slew_ps });
+        }
+    }
+    points.extend(UNSEEN_POINTS_PS.iter().map(|&(data_slew_ps, clock_slew_ps)| ConstraintPoint { data_slew_ps, clock_slew_ps }));
+    points
+}
+
+/// One constraint job's place: a pin's kind at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct JobPlace {
+    pub cell: String,
+    pub corner: String,
+    pub pin: String,
+    pub related: String,
+    pub kind: ConstraintKind,
+    pub clock_edge: Edge,
+}
+
+impl JobPlace {
+    pub fn timing_type(&self) -> String {
+        self.kind.timing_type(self.clock_edge)
+    }
+}
+
+fn kind_of(timing_type: &str) -> Result<(ConstraintKind, Edge)> {
+    let (kind, edge) = timing_type.split_once('_').ok_or_else(|| anyhow!("timing_type {timing_type} has no edge"))?;
+    let kind = match kind {
+        "setup" => ConstraintKind::Setup,
+        "hold" => ConstraintKind::Hold,
+        other => bail!("timing_type {timing_type}: {other} is neither setup nor hold"),
+    };
+    let edge = match edge {
+        "rising" => Edge::Rise,
+        "falling" => Edge::Fall,
+        other => bail!("timing_type {timing_type}: {other} is no clock edge"),
+    };
+    Ok((kind, edge))
+}
+
+/// The clock-to-output arc whose capture a constraint of `related` judges.
+fn flop_stimulus(spec: &CellSpec, related: &str) -> Result<Stimulus> {
+    let arc = spec
+        .arcs
+        .iter()
+        .find(|arc| arc.related == related && arc.stimulus == "flop")
+        .ok_or_else(|| anyhow!("{}: constraints are built for flip-flops only, and the cell has no flop arc from {related}", spec.name))?;
+    flow::stimulus(spec, arc)
+}
+
+/// Jobs of every constraint of `cells` at one corner, each served by the result cache.
+pub fn corner_jobs(project: &Project, corner: &Corner, cells: &[CellSpec], prepared: &Prepared) -> Result<Vec<(JobPlace, Job)>> {
+    let mut jobs = Vec::new();
+    let settle_factor = stimulus::settle_factor(&corner.process, corner.vdd, corner.temp);
+    for spec in cells {
+        let netlist = &prepared.netlists[&spec.name];
+        let nodes = flow::nodes(netlist, &spec.name)?;
+        let template = prepared
+            .header
+            .template(&spec.template)
+            .ok_or_else(|| anyhow!("{}: template {} is not in the kit header", spec.name, spec.template))?;
+        let smallest = template.index_2.as_ref().and_then(|loads| loads.first().copied()).ok_or_else(|| anyhow!("template {} has no index_2", template.name))?;
+        for entry in &spec.constraints {
+            let Stimulus::Flop { clock, data, output, inverting } = flop_stimulus(spec, &entry.related)? else {
+                bail!("{}: the arc from {} is no flip-flop arc", spec.name, entry.related);
+            };
+            if data != entry.pin {
+                bail!("{}: a constraint of {} against {clock} needs {} as the flip-flop's data pin", spec.name, entry.pin, data);
+            }
+            let held: Vec<String> = spec
+                .inputs()
+                .filter(|pin| pin.name != entry.pin && pin.name != entry.related)
+                .map(|pin| pin.name.to_lowercase())
+                .collect();
+            for timing_type in &entry.kinds {
+                let (kind, clock_edge) = kind_of(timing_type)?;
+                let id = format!("{}-{}-{timing_type}", entry.pin, entry.related);
+                let run_dir = project.run_dir("constraints", &corner.name, &format!("{}-{id}", spec.name));
+                let text = deck::render(
+                    &project.decks_dir().join("constraint.sp"),
+                    context! {
+                        cell => spec.name, corner => corner.name, model_card => prepared.model_card,
+                        netlist => netlist, temp => corner.temp, vdd => corner.vdd,
+                        nodes => nodes.join(" "), output => output.to_lowercase(),
+                        clock => clock.to_lowercase(), pin => entry.pin.to_lowercase(), held => held,
+                        options => spec.option_text(),
+                    },
+                )?;
+                let deck_path = run_dir.join("deck.sp");
+                write_if_changed(&deck_path, &text)?;
+                let constraint = ConstraintJob {
+                    kind,
+                    pin: entry.pin.clone(),
+                    clock: clock.clone(),
+                    clock_edge,
+                    output: output.clone(),
+                    inverting,
+                    load_ff: smallest * spec.load_scale,
+                    points: points(),
+                    fit_count: FIT_SLEWS_PS.len() * FIT_SLEWS_PS.len(),
+                };
+                let job = Job {
+                    id: format!("{}/{}/{id}", corner.name, spec.name),
+                    cell: spec.name.clone(),
+                    corner: corner.name.clone(),
+                    vdd: corner.vdd,
+                    settle_factor,
+                    deck: deck_path,
+                    run_dir,
+                    osdi: project.kit.osdi(),
+                    thresholds: prepared.header.thresholds.clone(),
+                    stimulus: Stimulus::Flop { clock: clock.clone(), data: data.clone(), output: output.clone(), inverting },
+                    points: Vec::new(),
+                    point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
+                    first_rung: 0,
+                    cache: Some(project.cache_dir()),
+                    settle_scale: 1.0,
+                    mismatch: None,
+                    constraint: Some(constraint),
+                };
+                let place = JobPlace {
+                    cell: spec.name.clone(),
+                    corner: corner.name.clone(),
+                    pin: entry.pin.clone(),
+                    related: entry.related.clone(),
+                    kind,
+                    clock_edge,
+                };
+                jobs.push((place, job));
+            }
+        }
+    }
+    Ok(jobs)
+}
+
+/// The value a bisected separation gives the table, in ps: setup as the clock's 50 % time less the
+/// data's, hold as the data's less the clock's, both as bisected.
+pub fn reported(edge: &EdgeSeparation) -> f64 {
+    edge.separation_ps
+}
+
+/// One table of a job: its entry for the parameter file.
+pub fn table_entry(place: &JobPlace, records: &[ConstraintRecord], fit_count: usize, load_ff: f64, index_1: &[f64], index_2: &[f64], data_edge: Edge) -> Result<ConstraintParams> {
+    let name = format!("{} {} {} {data_edge} at {}", place.cell, place.pin, place.timing_type(), place.corner);
+    let mut samples = Vec::new();
+    for record in records {
+        let edge = record
+            .edges
+            .iter()
+            .find(|edge| edge.data_edge == data_edge)
+            .ok_or_else(|| anyhow!("{name}: no {data_edge} edge at {} by {} ps", record.point.data_slew_ps, record.point.clock_slew_ps))?;
+        samples.push(Sample {
+            data_slew_ps: record.point.data_slew_ps,
+            clock_slew_ps: record.point.clock_slew_ps,
+            value_ps: reported(edge),
+        });
+    }
+    if fit_count > samples.len() {
+        bail!("{name}: {fit_count} fit points of {}", samples.len());
+    }
+    let (fit, unseen) = samples.split_at(fit_count);
+    let surface = surface::fit(fit).with_context(|| format!("{name}: surface fit"))?;
+    let table = surface::table(&surface.coefficients, index_1, index_2);
+    let judged = surface::judge(&surface.coefficients, &table, unseen).with_context(|| name.clone())?;
+    Ok(ConstraintParams {
+        cell: place.cell.clone(),
+        pin: place.pin.clone(),
+        related: place.related.clone(),
+        timing_type: place.timing_type(),
+        constrained_edge: data_edge,
+        when: None,
+        load_ff,
+        form: surface::SEVEN_TERM.to_string(),
+        coefficients: surface.coefficients,
+        worst_fit_ratio: surface.worst_fit_ratio,
+        worst_unseen_ratio: judged.worst_surface_ratio,
+        worst_table_ratio: judged.worst_table_ratio,
+        highest_rung: records.iter().map(|record| record.highest_rung).max().unwrap_or(0),
+        runs: records.iter().map(|record| record.runs).sum(),
+        fit_points: fit.iter().map(|sample| [sample.data_slew_ps, sample.clock_slew_ps, sample.value_ps]).collect(),
+        unseen_points: unseen
+            .iter()
+            .zip(&judged.points)
+            .map(|(sample, point)| [sample.data_slew_ps, sample.clock_slew_ps, sample.value_ps, point.surface_ps, point.table_ps])
+            .collect(),
+    })
+}
+
+/// One table's verdict, as the check file and the printed table give it.
+#[derive(Clone, Debug, Serialize)]
+pub struct TableVerdict {
+    pub corner: String,
+    pub cell: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub constrained_edge: Edge,
+    pub worst_fit_ratio: f64,
+    pub worst_unseen_ratio: f64,
+    pub worst_table_ratio: f64,
+    pub in_library: bool,
+    pub runs: usize,
+    pub highest_rung: usize,
+    /// Values at 5 by 5, 20 by 20 and 320 by 320 ps, bisected
+    pub at_grid: Vec<[f64; 3]>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Report {
+    pub passed: bool,
+    pub simulated: usize,
+    pub served: usize,
+    pub tables: Vec<TableVerdict>,
+    pub failures: Vec<String>,
+}
+
+/// Key of a table left out of its corner's library.
+pub fn pending_key(entry: &ConstraintParams, corner: &str) -> String {
+    format!("constraint:{}/{corner}/{}/{}/{}", entry.cell, entry.pin, entry.timing_type, entry.constrained_edge)
+}
+
+/// A table that misses must be listed as left out, and a listed one must miss.
+pub fn judge(entry: &ConstraintParams, corner: &str, pending: &Pending) -> Option<String> {
+    let listed = pending.constraint_left_out(&entry.cell, corner, &entry.pin, &entry.timing_type, entry.constrained_edge);
+    let worst = entry.worst_unseen_ratio.max(entry.worst_table_ratio);
+    match (entry.passes(), listed) {
+        (true, true) => Some(format!("{} passes its unseen points (worst {worst:.3}), so its pending row must go", pending_key(entry, corner))),
+        (false, false) => Some(format!(
+            "{} misses its unseen points: surface {:.3}, table {:.3} of the bound; list it in signoff/pending to leave it out",
+            pending_key(entry, corner),
+            entry.worst_unseen_ratio,
+            entry.worst_table_ratio
+        )),
+        _ => None,
+    }
+}
+
+/// Bisects every constraint of `cells` at `corners`, fits the tables and writes them into each
+/// corner's parameter file in place of the entries they replace.
+pub fn constraints(project: &Project, corners: &[Corner], cells: &[CellSpec], workers: usize) -> Result<Report> {
+    let prepared = flow::prepare_all(project, corners, cells)?;
+    let mut places = Vec::new();
+    let mut jobs = Vec::new();
+    for (corner, prepared) in corners.iter().zip(&prepared) {
+        for (place, job) in corner_jobs(project, corner, cells, prepared)? {
+            places.push(place);
+            jobs.push(job);
+        }
+    }
+    if jobs.is_empty() {
+        bail!("no cell of those asked for names a constraint");
+    }
+    let exe = pool::current_exe()?;
+    let planned = jobs.clone();
+    let results = pool::run(jobs, workers, &exe, "constraints")?;
+    let pending = project.pending()?;
+
+    let mut tables = Vec::new();
+    let mut failures = Vec::new();
+    for (corner, prepared) in corners.iter().zip(&prepared) {
+        let path = project.params_file(&corner.name);
+        let mut params = ParamFile::read(&path).with_context(|| format!("corner {}: run make first", corner.name))?;
+        let template = prepared.header.template(TEMPLATE).ok_or_else(|| anyhow!("the kit header has no {TEMPLATE}"))?;
+        let index_2 = template.index_2.clone().ok_or_else(|| anyhow!("{TEMPLATE} has no index_2"))?;
+
+        let mut entries = Vec::new();
+        for ((place, job), result) in places.iter().zip(&planned).zip(&results) {
+            if place.corner != corner.name {
+                continue;
+            }
+            let constraint = job.constraint.as_ref().expect("constraint jobs");
+            check_result(job, result)?;
+            for data_edge in run::DATA_EDGES {
+                let entry = table_entry(place, &result.constraints, constraint.fit_count, constraint.load_ff, &template.index_1, &index_2, data_edge)?;
+                if let Some(failure) = judge(&entry, &corner.name, &pending) {
+                    failures.push(failure);
+                }
+                let listed =
+                    pending.constraint_left_out(&entry.cell, &corner.name, &entry.pin, &entry.timing_type, data_edge);
+                let at_grid = [5.0, 20.0, 320.0]
+                    .iter()
+                    .filter_map(|&slew| entry.fit_points.iter().find(|p| p[0] == slew && p[1] == slew).copied())
+                    .collect();
+                tables.push(TableVerdict {
+                    corner: corner.name.clone(),
+                    cell: entry.cell.clone(),
+                    pin: entry.pin.clone(),
+                    timing_type: entry.timing_type.clone(),
+                    constrained_edge: data_edge,
+                    worst_fit_ratio: entry.worst_fit_ratio,
+                    worst_unseen_ratio: entry.worst_unseen_ratio,
+                    worst_table_ratio: entry.worst_table_ratio,
+                    in_library: entry.passes() && !listed,
+                    runs: entry.runs,
+                    highest_rung: entry.highest_rung,
+                    at_grid,
+                });
+                entries.push(entry);
+            }
+        }
+
+        // replace the entries of the same table, keep the others
+        params.constraints.retain(|old| {
+            !entries.iter().any(|new| {
+                new.cell == old.cell && new.pin == old.pin && new.related == old.related && new.timing_type == old.timing_type
+                    && new.constrained_edge == old.constrained_edge && new.when == old.when
+            })
+        });
+        params.constraints.extend(entries);
+        params.write(&path)?;
+    }
+
+    Ok(Report {
+        passed: failures.is_empty(),
+        simulated: results.iter().map(|result| result.simulated).sum(),
+        served: results.iter().map(|result| result.served).sum(),
+        tables,
+        failures,
+    })
+}
+
+fn check_result(job: &Job, result: &JobResult) -> Result<()> {
+    let constraint = job.constraint.as_ref().expect("constraint jobs");
+    if result.id != job.id || result.constraints.len() != constraint.points.len() {
+        bail!("job {} returned {} of {} constraint points", job.id, result.constraints.len(), constraint.points.len());
+    }
+    for (record, point) in result.constraints.iter().zip(&constraint.points) {
+        if record.point != *point {
+            bail!("job {} returned a point {:?} where {point:?} was asked for", job.id, record.point);
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn points_are_the_fit_set_then_the_unseen_ones() {
+        let points = points();
+        assert_eq!(points.len(), 20);
+        assert_eq!(points[1], ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 5.0 });
+        for point in &points[16..] {
+            assert!(!FIT_SLEWS_PS.contains(&point.data_slew_ps) && !FIT_SLEWS_PS.contains(&point.clock_slew_ps));
+            for slew in [point.data_slew_ps, point.clock_slew_ps] {
+                assert!(![5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0].contains(&slew), "{slew} is on the template grid");
+            }
+        }
+        assert!(points[16..].iter().any(|p| p.data_slew_ps > 160.0 && p.clock_slew_ps < 160.0));
+        assert!(points[16..].iter().any(|p| p.clock_slew_ps > 160.0 && p.data_slew_ps < 160.0));
+    }
+
+    #[test]
+    fn timing_types_read_both_ways() {
+        assert_eq!(kind_of("setup_rising").unwrap(), (ConstraintKind::Setup, Edge::Rise));
+        assert_eq!(kind_of("hold_falling").unwrap(), (ConstraintKind::Hold, Edge::Fall));
+        assert!(kind_of("removal_rising").is_err());
+        assert!(kind_of("setup").is_err());
+        for (kind, edge) in [(ConstraintKind::Setup, Edge::Fall), (ConstraintKind::Hold, Edge::Rise)] {
+            assert_eq!(kind_of(&kind.timing_type(edge)).unwrap(), (kind, edge));
+        }
+    }
+}

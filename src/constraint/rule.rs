@@ -1,0 +1,288 @@
+// What a test edge's output did, and whether that passes for setup or hold.
+
+use crate::edge::{Edge, Level, Thresholds};
+use crate::record::{CaptureRecord, ConstraintKind};
+use anyhow::{bail, ensure, Result};
+
+/// Distance from a rail, as a fraction of vdd, that counts as at the rail.
+pub const RAIL_FRACTION: f64 = 0.01;
+
+/// Largest rise of the delay over the reference delay.
+pub const PUSHOUT: f64 = 0.10;
+
+/// Farthest a hold run's output may come back from its rail, as a fraction of vdd.
+pub const GLITCH_FRACTION: f64 = 0.10;
+
+/// Text of the capture measurement for the cache key; change it whenever the measurement changes.
+pub const DEFINITION: &str = "capture 1: clock and output at their Liberty delay thresholds, rails within 0.01 of vdd";
+
+/// One test edge's window, in seconds. The output must start at the rail opposite `output_edge`
+/// and is meant to end at the other one.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CaptureWindow {
+    pub data_edge: Edge,
+    pub clock_edge: Edge,
+    pub output_edge: Edge,
+    pub start: f64,
+    pub end: f64,
+}
+
+fn rail(edge: Edge, vdd: f64) -> f64 {
+    match edge {
+        Edge::Rise => vdd,
+        Edge::Fall => 0.0,
+    }
+}
+
+// value of a trace at a time inside it
+fn at(time: &[f64], trace: &[f64], when: f64) -> f64 {
+    let index = time.partition_point(|&t| t <= when).clamp(1, time.len() - 1);
+    let (t0, t1) = (time[index - 1], time[index]);
+    let share = if t1 > t0 { ((when - t0) / (t1 - t0)).clamp(0.0, 1.0) } else { 1.0 };
+    trace[index - 1] + share * (trace[index] - trace[index - 1])
+}
+
+// first crossing of `level` in the direction of `edge` within the window
+fn crossing(time: &[f64], trace: &[f64], level: f64, edge: Edge, start: f64, end: f64) -> Option<f64> {
+    let beyond = |value: f64| match edge {
+        Edge::Rise => value >= level,
+        Edge::Fall => value <= level,
+    };
+    for index in 1..time.len() {
+        if time[index] <= start || time[index - 1] >= end {
+            continue;
+        }
+        let (before, after) = (trace[index - 1], trace[index]);
+        if !beyond(before) && beyond(after) {
+            let when = time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1]);
+            if when >= start && when <= end {
+                return Some(when);
+            }
+        }
+    }
+    None
+}
+
+/// Measures one window. A trace that is malformed, a window outside it, an output that does not
+/// start at its rail or a clock edge that never comes is an error of the run, never a failing
+/// separation.
+pub fn measure(
+    time: &[f64],
+    clock: &[f64],
+    output: &[f64],
+    vdd: f64,
+    thresholds: &Thresholds,
+    window: &CaptureWindow,
+) -> Result<CaptureRecord> {
+    ensure!(time.len() >= 2, "the trace has {} samples", time.len());
+    ensure!(clock.len() == time.len() && output.len() == time.len(), "clock and output are not as long as time");
+    ensure!(vdd.is_finite() && vdd > 0.0, "vdd {vdd} is not a positive number");
+    for (name, trace) in [("time", time), ("clock", clock), ("output", output)] {
+        if let Some(bad) = trace.iter().find(|value| !value.is_finite()) {
+            bail!("{name} holds {bad}");
+        }
+    }
+    ensure!(time.windows(2).all(|pair| pair[1] > pair[0]), "time does not increase");
+    let CaptureWindow { data_edge, clock_edge, output_edge, start, end } = *window;
+    ensure!(
+        start < end && start >= time[0] && end <= time[time.len() - 1],
+        "window {:.4} to {:.4} ps lies outside the trace",
+        start * 1e12,
+        end * 1e12
+    );
+
+    let target = rail(output_edge, vdd);
+    let from = rail(output_edge.opposite(), vdd);
+    let first = at(time, output, start);
+    ensure!(
+        (first - from).abs() <= RAIL_FRACTION * vdd,
+        "the output is at {first:.4} V at the start of the {data_edge} window ({:.4} ps), not at its {from} V rail",
+        start * 1e12
+    );
+
+    let clock_level = thresholds.level(Level::Input, clock_edge) / 100.0 * vdd;
+    let Some(clocked) = crossing(time, clock, clock_level, clock_edge, start, end) else {
+        bail!("the clock never crosses {clock_level:.4} V in the {data_edge} window");
+    };
+    let output_level = thresholds.level(Level::Output, output_edge) / 100.0 * vdd;
+    let delay_ps = match crossing(time, output, output_level, output_edge, start, end) {
+        Some(when) if when < clocked => {
+            bail!("the output crosses {output_level:.4} V {:.4} ps before the clock", (clocked - when) * 1e12)
+        }
+        Some(when) => Some((when - clocked) * 1e12),
+        None => None,
+    };
+
+    // farthest excursion once at the rail, the window's end included
+    let mut largest_return: Option<f64> = None;
+    for index in 0..time.len() {
+        if time[index] < start || time[index] > end {
+            continue;
+        }
+        let offset = (output[index] - target).abs() / vdd;
+        if largest_return.is_some() || offset <= RAIL_FRACTION {
+            largest_return = Some(largest_return.map_or(offset, |largest: f64| largest.max(offset)));
+        }
+    }
+    let final_offset = (at(time, output, end) - target).abs() / vdd;
+    if let Some(largest) = &mut largest_return {
+        *largest = largest.max(final_offset);
+    }
+    Ok(CaptureRecord { data_edge, delay_ps, final_offset, largest_return })
+}
+
+/// Why a run misses the pass rule, None when it passes.
+pub fn miss(kind: ConstraintKind, capture: &CaptureRecord, reference_delay_ps: f64) -> Option<String> {
+    let Some(delay) = capture.delay_ps else {
+        return Some("the output never crossed".into());
+    };
+    if capture.final_offset > RAIL_FRACTION {
+        return Some(format!("the output ends {:.2} % of vdd off its rail", 100.0 * capture.final_offset));
+    }
+    if delay > (1.0 + PUSHOUT) * reference_delay_ps {
+        return Some(format!("delay {delay:.4} ps is over 1.1 times the reference {reference_delay_ps:.4} ps"));
+    }
+    if kind == ConstraintKind::Hold {
+        match capture.largest_return {
+            Some(largest) if largest <= GLITCH_FRACTION => {}
+            Some(largest) => return Some(format!("the output came back {:.2} % of vdd from its rail", 100.0 * largest)),
+            None => return Some("the output never came within 1 % of its rail".into()),
+        }
+    }
+    None
+}
+
+/// The reference delay of a run whose data edge is a settle time away, which must pass on its
+/// own rails.
+pub fn reference_delay(kind: ConstraintKind, capture: &CaptureRecord) -> Result<f64> {
+    let Some(delay) = capture.delay_ps else {
+        bail!("the {} reference run's output never crossed", capture.data_edge);
+    };
+    ensure!(delay > 0.0, "the {} reference delay is {delay} ps", capture.data_edge);
+    if let Some(reason) = miss(kind, capture, delay) {
+        bail!("the {} reference run misses: {reason}", capture.data_edge);
+    }
+    Ok(delay)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const VDD: f64 = 0.7;
+
+    fn capture(delay: Option<f64>, final_offset: f64, largest_return: Option<f64>) -> CaptureRecord {
+        CaptureRecord { data_edge: Edge::Rise, delay_ps: delay, final_offset, largest_return }
+    }
+
+    #[test]
+    fn pushout_just_inside_and_just_past() {
+        for (reference, delay) in [(40.0, 43.99), (50.0, 54.99)] {
+            assert_eq!(miss(ConstraintKind::Setup, &capture(Some(delay), 0.001, Some(0.001)), reference), None);
+        }
+        for (reference, delay) in [(40.0, 44.01), (50.0, 55.01)] {
+            let reason = miss(ConstraintKind::Setup, &capture(Some(delay), 0.001, Some(0.001)), reference).unwrap();
+            assert!(reason.contains("over 1.1 times"), "{reason}");
+        }
+
+        // a faster run than the reference passes; the reference slower than the run too
+        assert_eq!(miss(ConstraintKind::Hold, &capture(Some(38.0), 0.0, Some(0.0)), 44.0), None);
+        assert!(miss(ConstraintKind::Hold, &capture(Some(44.0), 0.0, Some(0.0)), 38.0).is_some());
+    }
+
+    #[test]
+    fn glitch_just_inside_and_just_past() {
+        assert_eq!(miss(ConstraintKind::Hold, &capture(Some(40.0), 0.002, Some(0.0999)), 40.0), None);
+        let reason = miss(ConstraintKind::Hold, &capture(Some(40.0), 0.002, Some(0.1001)), 40.0).unwrap();
+        assert!(reason.contains("came back 10.01 %"), "{reason}");
+
+        // setup has no glitch limit
+        assert_eq!(miss(ConstraintKind::Setup, &capture(Some(40.0), 0.002, Some(0.4)), 40.0), None);
+        assert!(miss(ConstraintKind::Hold, &capture(Some(40.0), 0.002, None), 40.0).is_some());
+    }
+
+    #[test]
+    fn final_value_off_the_rail_fails() {
+        let reason = miss(ConstraintKind::Setup, &capture(Some(40.0), 0.012, Some(0.012)), 40.0).unwrap();
+        assert!(reason.contains("1.20 % of vdd"), "{reason}");
+        assert_eq!(miss(ConstraintKind::Setup, &capture(Some(40.0), 0.0099, Some(0.0099)), 40.0), None);
+        assert!(miss(ConstraintKind::Setup, &capture(None, 0.0, None), 40.0).unwrap().contains("never crossed"));
+    }
+
+    // output falling from vdd at 50 ps after a clock rising at 20 ps, with a bump back up
+    fn traces(bump: f64, end_level: f64) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=200).map(|i| i as f64 * 1e-12).collect();
+        let clock = time.iter().map(|&t| if t < 10e-12 { 0.0 } else if t > 30e-12 { VDD } else { VDD * (t - 10e-12) / 20e-12 }).collect();
+        let output = time
+            .iter()
+            .map(|&t| {
+                let ps = t * 1e12;
+                if ps < 40.0 {
+                    VDD
+                } else if ps < 60.0 {
+                    VDD * (60.0 - ps) / 20.0
+                } else if (100.0..=120.0).contains(&ps) {
+                    bump * VDD * (1.0 - (ps - 110.0).abs() / 10.0)
+                } else if ps > 150.0 {
+                    end_level * VDD * (ps - 150.0) / 50.0
+                } else {
+                    0.0
+                }
+            })
+            .collect();
+        (time, clock, output)
+    }
+
+    fn window() -> CaptureWindow {
+        CaptureWindow { data_edge: Edge::Rise, clock_edge: Edge::Rise, output_edge: Edge::Fall, start: 5e-12, end: 200e-12 }
+    }
+
+    #[test]
+    fn measures_delay_final_value_and_return() {
+        let thresholds = Thresholds::both_edges(50.0, 10.0, 90.0);
+        let (time, clock, output) = traces(0.08, 0.005);
+        let found = measure(&time, &clock, &output, VDD, &thresholds, &window()).unwrap();
+
+        // clock half way at 20 ps, output at 50 ps
+        assert!((found.delay_ps.unwrap() - 30.0).abs() < 1e-9, "{found:?}");
+        assert!((found.final_offset - 0.005).abs() < 1e-12);
+        assert!((found.largest_return.unwrap() - 0.08).abs() < 1e-12);
+
+        // a late flip past the glitch limit, and one that stays
+        let (time, clock, output) = traces(0.3, 0.005);
+        let found = measure(&time, &clock, &output, VDD, &thresholds, &window()).unwrap();
+        assert!(miss(ConstraintKind::Hold, &found, 30.0).unwrap().contains("came back"));
+        let (time, clock, output) = traces(0.0, 1.0);
+        let found = measure(&time, &clock, &output, VDD, &thresholds, &window()).unwrap();
+        assert!((found.final_offset - 1.0).abs() < 1e-12);
+        assert!(miss(ConstraintKind::Setup, &found, 30.0).is_some());
+    }
+
+    #[test]
+    fn a_broken_trace_is_an_error() {
+        let thresholds = Thresholds::both_edges(50.0, 10.0, 90.0);
+        let (time, clock, output) = traces(0.0, 0.0);
+
+        // output not at its starting rail
+        let wrong = CaptureWindow { output_edge: Edge::Rise, ..window() };
+        assert!(format!("{:#}", measure(&time, &clock, &output, VDD, &thresholds, &wrong).unwrap_err()).contains("not at its 0 V rail"));
+
+        // no clock edge, a garbled sample, a window past the trace
+        let flat = vec![0.0; time.len()];
+        assert!(measure(&time, &flat, &output, VDD, &thresholds, &window()).is_err());
+        let mut garbled = output.clone();
+        garbled[70] = f64::NAN;
+        assert!(measure(&time, &clock, &garbled, VDD, &thresholds, &window()).is_err());
+        let late = CaptureWindow { end: 300e-12, ..window() };
+        assert!(measure(&time, &clock, &output, VDD, &thresholds, &late).is_err());
+        assert!(measure(&time[..100], &clock, &output, VDD, &thresholds, &window()).is_err());
+    }
+
+    #[test]
+    fn the_reference_must_pass_its_rails() {
+        assert_eq!(reference_delay(ConstraintKind::Setup, &capture(Some(41.5), 0.0, Some(0.0))).unwrap(), 41.5);
+        assert!(reference_delay(ConstraintKind::Setup, &capture(None, 0.0, None)).is_err());
+        assert!(reference_delay(ConstraintKind::Setup, &capture(Some(41.5), 0.02, Some(0.02))).is_err());
+        assert!(reference_delay(ConstraintKind::Hold, &capture(Some(41.5), 0.0, Some(0.2))).is_err());
+    }
+}
