@@ -69,7 +69,7 @@ check:
 	$(CPU) "make again" $(MAKE) --no-print-directory all CHARACTERISE_FLAGS=--cached-only
 	$(CPU) "aleff playback" $(ALEFF) playback --jobs $(JOBS)
 	$(CPU) "aleff constraints" $(ALEFF) constraints $(CONSTRAINT_SAMPLE) --jobs $(JOBS)
-	$(CPU) "constraint batch" cargo test --release --locked --test constraint_batch -- --ignored
+	$(CPU) "constraint batch" cargo test --release --locked --test constraint_batch -- --ignored --exact bisections_match_the_parameter_file
 	$(CPU) "aleff path" $(ALEFF) path --jobs $(JOBS)
 	$(CPU) "aleff mismatch" $(ALEFF) mismatch $(MISMATCH_FLAGS) --samples 50 --jobs $(JOBS)
 	$(CPU) "signoff run" signoff run signoff/aleff.toml

@@ -206,7 +206,7 @@ mod tests {
         let error = format!("{}", run(words("playback --cached-only")).unwrap_err());
         assert!(error.starts_with("playback does not take --cached-only (characterise does)\n\nusage: aleff playback"), "{error}");
         let error = format!("{}", parse_as("fit", "--jobs 2").unwrap_err());
-        assert_eq!(error, "fit does not take --jobs (characterise, playback, path and mismatch do)");
+        assert_eq!(error, "fit does not take --jobs (characterise, playback, constraints, path and mismatch do)");
         let error = format!("{}", parse_as("fit", "--seed 1").unwrap_err());
         assert_eq!(error, "fit does not take --seed (mismatch does)");
     }

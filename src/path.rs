@@ -291,7 +291,29 @@ fn row(line: &str) -> Result<StaRow> {
     Ok(StaRow { pin, cell, edge, cap_ff, slew_ps, delay_ps, time_ps })
 }
 
-/// The one path of a `report_checks -format full_clock_expanded -fields {slew cap}` report.
+/// Whether a report line is one of the clock lines that open a constrained path, such as
+/// `0.0000 0.0000 clock clk (rise edge)` or `0.0000 0.0000 clock source latency`.
+fn clock_line(line: &str) -> Result<bool> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let Some(at) = words.iter().position(|word| *word == "clock") else {
+        return Ok(false);
+    };
+    let description = words[at..].join(" ");
+    let known = description == "clock source latency"
+        || (words.len() == at + 4 && ["(rise edge)", "(fall edge)"].contains(&words[at + 2..].join(" ").as_str()));
+    if !known {
+        return Ok(false);
+    }
+    ensure!(at == 2, "clock line '{}' does not hold a delay and a time", line.trim());
+    for word in &words[..at] {
+        number(word, line)?;
+    }
+    Ok(true)
+}
+
+/// The one path of a `report_checks -format full_clock_expanded -fields {slew cap}` report. A path
+/// that ends at a setup check has clock lines before its first pin, and its required time after
+/// the arrival is not read.
 pub fn parse_report(text: &str) -> Result<StaPath> {
     if text.lines().any(|line| line.trim() == "No paths found.") {
         bail!("OpenSTA found no path");
@@ -330,6 +352,9 @@ pub fn parse_report(text: &str) -> Result<StaPath> {
             break;
         }
         ensure!(!trimmed.is_empty() && !trimmed.starts_with("---"), "the path ends before its data arrival time line");
+        if clock_line(line)? {
+            continue;
+        }
         rows.push(row(line)?);
     }
     let arrival_ps = arrival.ok_or_else(|| anyhow!("the report has no data arrival time line"))?;
@@ -430,7 +455,13 @@ pub fn stages(path: &StaPath, cells: &PathCells) -> Result<[StaStage; 2]> {
         shown(&path.rows)
     );
     ensure!(path.startpoint == cells.launch, "the path starts at {}, not {}", path.startpoint, cells.launch);
-    ensure!(path.endpoint == format!("{}/D", cells.capture), "the path ends at {}, not {}/D", path.endpoint, cells.capture);
+    // an unconstrained path ends at the pin, a checked one at the flip-flop
+    ensure!(
+        path.endpoint == format!("{}/D", cells.capture) || path.endpoint == cells.capture,
+        "the path ends at {}, not {}/D",
+        path.endpoint,
+        cells.capture
+    );
 
     let rows = &path.rows;
     let stage = |name: &str, input: &StaRow, output: &StaRow| -> Result<StaStage> {
@@ -1125,6 +1156,27 @@ mod tests {
         assert!(error(parse_reports(&stray)).contains("'sta.tcl done' before its first report"));
         let elsewhere = REPORT.replace("Through: ff15/QN fall", "Through: ff5/QN fall");
         assert!(error(parse_reports(&elsewhere)).contains("does not pass ff5/QN"));
+    }
+
+    const SETUP_REPORT: &str = include_str!("../tests/cases/path/sta_tt_setup.txt");
+
+    #[test]
+    fn report_of_a_checked_path_reads_as_the_unconstrained_one() {
+        let unconstrained = parse_reports(REPORT).unwrap();
+        let checked = parse_reports(SETUP_REPORT).unwrap();
+        for (plain, setup) in unconstrained.iter().zip(&checked) {
+            assert_eq!(plain.rows, setup.rows);
+            assert_eq!(plain.arrival_ps, setup.arrival_ps);
+            assert_eq!(setup.endpoint, "ff5");
+        }
+
+        // a clock line that does not read, and one of another shape
+        let garbled = SETUP_REPORT.replacen("0.0000    0.0000   clock clk (rise edge)", "0.0000    0.00x0   clock clk (rise edge)", 1);
+        assert!(error(parse_reports(&garbled)).contains("0.00x0"));
+        let sideways = SETUP_REPORT.replacen("clock clk (rise edge)", "clock clk (side edge)", 1);
+        assert!(error(parse_reports(&sideways)).contains("no edge"));
+        let bare = SETUP_REPORT.replacen("0.0000    0.0000   clock source latency", "clock source latency", 1);
+        assert!(error(parse_reports(&bare)).contains("does not hold a delay and a time"));
     }
 
     #[test]

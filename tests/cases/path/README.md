@@ -6,6 +6,8 @@
 - `mapped.json` and `mapped.v`, the shift register mapped onto it by `designs/shift_register/synth.ys`;
 - `sta_tt.txt`, OpenSTA's two reports of the path from ff15 to ff5 on that netlist by `sta.tcl`, through ff15/QN rising and then falling.
 
+`sta_tt_setup.txt` holds the same two reports on the tt Liberty that `aleff constraints` wrote at commit f0fee40, where DFFHQNx1 carries setup groups. Each report then ends at a check, opens with clock lines and goes on to the required time.
+
 The other four are edited copies:
 
 - `plain_chain.v`, the RTL written as a plain chain, which leaves `$_NOT_` cells after mapping;
