@@ -396,6 +396,52 @@ Findings
        their ramps together and passed with SI 1.5 ps later, and at tt_m40c (20 ps, 92.16 fF)
        stopped 7.6 ps after they ended 1.5 ps apart. Signoff's own runs of SDFHx2 at tt_m40c
        stop on the same node, which stands as a tool row on the pending list.
+   * - DR-31
+     - high
+     - A review of the constraints: OpenSTA's setup-limited shortest period of the shift register
+       is 61.0 ps at tt, while a DFFHQNx1 chain in ngspice fails at 74 ps because its 37 ps high
+       phase ends before the slave has switched QN. The limit is pulse width, which the library
+       does not carry.
+     - The setup model is checked on a pair of flip-flops behind their own ICGx2s, with the
+       capturing clock offset by d, and both views' smallest d are compared.
+     - Not built yet: ``designs/setup_pair`` stands on the pending list as
+       ``unbuilt:setup_pair``. The timed path now reads its reports where the capturing D is a
+       setup check (``path::tests::report_of_a_checked_path_reads_as_the_unconstrained_one``).
+   * - DR-32
+     - high
+     - A review of the constraints: one pin at one corner takes 408 to 436 runs, the first points
+       of a table 14 to 18 each, and a sample with SDFHx2's select pin came to 29.8 CPU minutes
+       against its line of 15.
+     - CI's sample is DFFHQNx1 D at tt and ss (and ICGx2 ENA at tt, once built), SDFHx2 stays out
+       of CI, and lines are set from counted and timed runs.
+     - The CPU line of ``aleff constraints`` in the CI log, and its count of runs. Our first
+       run of DFFHQNx1 D at tt took 406 runs for its two timing types, 15 for the first point of
+       each and 9 to 13 for the others. The runs use a maximum step of at least 2.5 ps, because a
+       setup run at tt (20 by 20 ps, 0.72 fF) took 2.43 CPU s in batch ngspice at a 1 ps step and
+       0.63 s at 2.5 ps, and its two clock-to-QN delays moved by 0.015 and 0.024 ps.
+   * - DR-33
+     - medium
+     - A review of the constraints: a hold fault that takes the separation as clock minus data
+       inverts the bracket, so the bisection reaches its run limit and the job fails, a crash and
+       no catch. A setup value 40 % low is caught only at one grid point.
+     - hold_sign_flipped negates each hold value after its bisection and leaves the stimulus
+       alone. setup_from_ramp_start writes each setup value half a data ramp (slew / 1.6) too
+       small.
+     - Both ``[[fault]]`` entries of ``signoff/aleff.toml``. The hold fault rebuilds with
+       ``aleff constraints`` on DFFHQNx1 at tt, every run served from the copied cache. The setup
+       fault is planted in the Liberty writer, because the seven-term form cannot follow a term
+       linear in the data slew: on the tt values the shifted tables missed their own fit points
+       by 2.42 and 2.41 times the bound, so ``aleff constraints`` would have left them out and
+       failed the build.
+   * - DR-34
+     - medium
+     - A review of the constraints: the ladder's first rung and the breakpoint retry move the data
+       edges by 0.06 to 0.37 ps, more than the bisection's 0.1 ps resolution.
+     - In constraint runs no rung or retry moves an edge. The maximum step is scaled by 0.97 from
+       rung 1 up, and by 0.94, 0.91 and 0.88 on the three retries.
+     - ``constraint::run::tests::every_rung_and_retry_keeps_the_separations`` (every rung and
+       retry places both separations within 0.001 ps and changes its step or method). Two runs of
+       DFFHQNx1 at tt stopped with a timestep too small at rung 0 and passed at rung 1.
 
 Second review
 -------------

@@ -727,20 +727,25 @@ mod tests {
         assert_eq!(file.forms.seven_term, None);
     }
 
-    // samples/ holds a file that `make samples` took after playback, which signoff compares with
-    // each new build, so arcs alone must still write it byte for byte
+    // samples/ holds a file that `make samples` took after playback and constraints, which
+    // signoff compares with each new build, so it must write back byte for byte
     #[test]
     fn sample_file_writes_back_unchanged() {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("samples/params_tt.toml");
         let sample = std::fs::read_to_string(&path).unwrap();
         let file = ParamFile::parse(&sample).unwrap();
-        assert!(file.constraints.is_empty());
+        assert_eq!(file.constraints.len(), 4);
         let dir = std::env::temp_dir().join(format!("aleff-params-sample-{}", std::process::id()));
         file.write(&dir.join("tt.toml")).unwrap();
         let written = std::fs::read_to_string(dir.join("tt.toml")).unwrap();
-        std::fs::remove_dir_all(&dir).unwrap();
         assert!(written == sample, "the sample and its rewrite differ");
-        assert!(!written.contains("\nconstraints") && !written.contains("[[constraints]]") && !written.contains("seven_term"));
+
+        // arcs alone write no constraint table
+        let arcs_only = ParamFile { constraints: Vec::new(), ..file };
+        arcs_only.write(&dir.join("arcs.toml")).unwrap();
+        let written = std::fs::read_to_string(dir.join("arcs.toml")).unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert!(!written.contains("[[constraints]]"));
     }
 
     #[test]

@@ -9,15 +9,16 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | Command | What it does |
 |---|---|
 | `make` | builds aleff, characterises every cell at every corner, fits the model and writes `build/params/<corner>.toml` and `build/lib/<corner>/aleff_<corner>.lib` |
+| `make constraints` | setup and hold of every constrained pin at every corner by bisection, with their tables in the parameter files and the Liberty; it runs after `make` |
 | `make path` | the timed path: the shift register of `designs/shift_register` mapped by Yosys onto each corner's Liberty, timed by OpenSTA and simulated at transistor level in ngspice, at every corner |
 | `make mismatch` | the mismatch Monte Carlo: 200 samples of DFFHQNx1 and of ICGx2 at tt, seed 1, each sample in session and as a batch deck |
-| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff path`, `aleff mismatch` with 50 samples a cell (the low end of the 50 to 200 the users asked for), `signoff run signoff/aleff.toml` and `aleff report`, printing the CPU time of every step and the pending list |
+| `make check` | `cargo test`, `make`, `make` again with nothing changed (it fails if a point would be simulated), `aleff playback`, `aleff constraints` on DFFHQNx1 at tt and ss with the batch check of its tt values, `aleff path`, `aleff mismatch` with 50 samples a cell (the low end of the 50 to 200 the users asked for), `signoff run signoff/aleff.toml` and `aleff report`, printing the CPU time of every step and the pending list |
 | `make report` | the study's report, `reports/summary.md` and its SVG plots, from the parameter files, playback's comparison and signoff's report of the last `make check` |
-| `make samples` | copies `build/lib/tt/aleff_tt.lib` and `build/params/tt.toml` (taken after playback) to `samples/`, where signoff's rebuilt check compares them with every new build |
+| `make samples` | copies `build/lib/tt/aleff_tt.lib` and `build/params/tt.toml` (taken after playback and constraints) to `samples/`, where signoff's rebuilt check compares them with every new build |
 | `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point, then our fit set against a full 7 by 7 grid of batch decks for DFFHQNx1 and SDFHx2 at tt, in CPU time and error; it needs the parameter file of `make` |
 | `.ci/run` | what CI runs: checks the tools, installs the Debian packages it uses, builds with `cargo build --release --locked` and runs `make check` |
 
-`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `path`, `mismatch`, `report`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff path` takes `--corner` (repeatable, default all) and `--jobs N`. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
+`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `constraints`, `path`, `mismatch`, `report`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff path` takes `--corner` (repeatable, default all) and `--jobs N`. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
 
 ## What the project needs
 
@@ -79,6 +80,24 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 `aleff playback` simulates the unseen points afresh and fails when any arc written to a library misses max(5 %, 2 ps). A cell whose arcs miss is left out of that corner's library and stands on `signoff/pending` with its measured error, as `aleff:liberty:CELL/CORNER/present`. A single arc is left out the same way under the key `arc:CELL/CORNER/RELATED-OUTPUT` (for example `arc:DHLx2_ASAP7_75t_R/ss/D-Q`), and the Liberty writer then drops its timing group. A listed cell or arc that passes every unseen point fails playback, so that its row is removed.
 
+## Setup and hold
+
+`aleff constraints` finds setup and hold by bisection. Each cell file names its constrained pins in `[[constraint]]` tables, with the clock pin and the timing types (DFFHQNx1 and DFFHQNx3: D against CLK, `setup_rising` and `hold_rising`). A job is one timing type of one pin at one corner. Its points are data slew by clock slew, the 4 by 4 fit set of 5, 20, 80 and 320 ps on both axes and then four unseen points (28 by 226, 226 by 28, 14 by 56.6 and 113 by 113 ps), run one after the other in one session at the cell's smallest load (0.72 fF, 1.44 fF for DFFHQNx3).
+
+A run (`decks/constraint.sp`) clocks the cell four times, with a period of three settle times and a high phase of half of it. The second clock edge tests the rising data edge and the fourth the falling one, each with its own separation, so both tables of a timing type share every run. The first and third edges store the value opposite to the one the test edge means to leave. For setup, D rises before the second edge and falls before the fourth. For hold, D changes after the second and fourth edges, having been set in the low phases before them. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both.
+
+A test edge passes when its output ends within 1 % of vdd of the rail that the intended capture gives (the new value for setup, the old one for hold) and its delay from the clock's 50 % point is at most 1.1 times the reference delay of the point, which is that of a run with the data edge one settle time away on the passing side. A hold output must also never come back more than 10 % of vdd from its rail once it has come within 1 % of it. An output that does not start at the opposite rail, or a clock edge that never comes, is an error of the run and fails the job, never a failing separation.
+
+The bisection checks the passing end of its bracket and then the failing end, widens a wrong end by doubling the bracket outward, and halves the bracket until it is narrower than 0.1 ps. The value is the passing end. The first point starts from half a settle time after the clock to one settle time before it (setup) or from one settle time before to half one after (hold). Every later point starts from the seven-term surface fitted on the points before it, plus and minus 2 ps, with fewer terms while the points so far cannot support seven. A point may take 40 runs, its reference run included. Every run goes through the result cache and the retry ladder, so a second `aleff constraints` simulates nothing. In these runs no rung moves an edge, because that would move the separation being bisected (Design review, DR-34). The maximum step is scaled instead, by 0.97 from rung 1 up and by 0.94, 0.91 and 0.88 on the breakpoint retries. It is also at least 2.5 ps, where the sweep's rule would give 1 ps at small slews: a setup run at tt in batch ngspice took 2.43 CPU s at 1 ps and 0.63 s at 2.5 ps, and its delays moved by 0.015 and 0.024 ps.
+
+Each table (timing type by data edge) is fitted on its 16 fit points with
+
+    value = k1 + k2·c + k3·sqrt(p) + k4·sqrt(p·c) + k5·ln(p) + k6·ln(p)·ln(c) + k7·c·ln(c)
+
+where p is the data slew and c the clock slew in ps, weighted by 1 / max(5 %, 2 ps). A rank-deficient fit fails. The table is judged at the four unseen points against max(5 %, 2 ps), both as the fitted surface and as the bilinear lookup of the written table. The parameter file holds each table with its form, coefficients, fit and unseen values, worst ratios, run count and highest rung. The Liberty gets one `timing ()` group per timing type on the constrained pin, with `related_pin : "CLK"` and `rise_constraint` and `fall_constraint` on `constraint_template_7x7`, valued from the surface at the template's points. A table that misses its unseen points is left out of the Liberty and fails the run unless `signoff/pending` lists it as `constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE`.
+
+`aleff fit` writes the parameter file afresh, so `make constraints` runs after `make`, and `make check` runs `aleff constraints` after playback on its fixed sample, DFFHQNx1 at tt and ss (Design review, DR-32). Then `tests/constraint_batch.rs` bisects one setup value (rise_constraint) and one hold value (fall_constraint) of DFFHQNx1 at tt, 20 by 20 ps, in batch ngspice decks measured with ngspice's own `meas`, with code of its own. Both must agree with the in-session bisections in the parameter file within 0.2 ps, and the written table with the batch values within max(5 %, 2 ps). The latches, the clock gate and the scan flip-flop have no constraints yet, and signoff notes their groups as missing. They stand on the pending list.
+
 ## Mismatch
 
 `aleff mismatch` varies PHIG, the BSIM-CMG gate work function that sets each card's threshold, per instance. Netlist prep gives every transistor of the cell its own copy of its model card (`nmos_rvt_nm0`, `pmos_rvt_nm12` and so on, 24 copies for DFFHQNx1 and 28 for ICGx2), and a sample sets each copy's PHIG to gauss(nom, 0.05, 3) = nom + nom · 0.05 / 3 · z, the form of section B.1.1 of the clock-mesh thesis appendix (Monte Carlo Simulation in NGSPICE, Appendix B). The z values come from `StandardNormal` on one `ChaCha8Rng` seeded once with the `--seed` number, sample after sample and copy after copy in netlist order. ngspice's own generator is never called. Every draw of a run is written to `build/mismatch/<cell>/draws.csv`, with z and PHIG in Rust's shortest exact form, before anything is simulated.
@@ -93,7 +112,7 @@ The results go to `build/checks/mismatch.json` and a printed table per cell, arc
 
 `aleff path` checks the written libraries on a design. `designs/shift_register` holds a 16-bit shift register in four banks of four DFFHQNx1, each bank clocked through its own ICGx2 with its own enable. The RTL is an inverting chain: each stage stores the complement of the one before, the serial input is stored as it arrives and the output is the last stage's QN. DFFHQNx1 has QN only, so `dfflibmap` puts an inverter on every Q, and `opt -full` folds each pair into a wire. `synth.ys` runs `synth -noabc`, `dfflibmap -liberty` and `opt -full`. There is no `abc -liberty`, because ABC refuses a library with fewer than three combinational cell classes (Design review, DR-2). `synth` runs without its own abc pass too, because on the 16 internal NOT cells ABC warns that the network is combinational. It then names the flip-flops `ff0` to `ff15` and writes the netlist as Verilog for OpenSTA and as JSON for the deck. The mapping fails on any warning or error line in Yosys's whole log, which is read without `-q` because `-q` drops the lines a pass relays from another tool. It also fails when any cell outside the corner's Liberty remains, such as a `$_NOT_` or a kit cell that our library does not hold.
 
-Each corner runs in `build/path/<corner>/`, with a copy of the design files and of the corner's Liberty. The flip-flop whose D is the serial input launches the path and the flip-flop its QN drives captures it. `sta.tcl` reads the Liberty, the mapped netlist and `constraints.sdc` (propagated clock, 20 ps input transition on every input, 2.88 fF on the output), and reports that path once for each edge of QN, with `report_checks -unconstrained -rise_through <launch>/QN` and then `-fall_through`, each `-to <capture>/D -format full_clock_expanded` and after a line `Through: <launch>/QN rise` or `fall`. The library has no setup groups, so D is no check endpoint and the arrival is read from the unconstrained report (DR-4). The ICG sits in the clock network, so a `-through` on its pins finds no path, and the ICG shows only in the clock part of the expanded report (DR-21). The step fails unless both reports are there, each takes QN on the edge asked for, and each runs from the clock port through the ICGx2's CLK and GCLK to the launching flip-flop's CLK, then its QN and the capturing D, and through nothing else. It also fails on any warning or error line that OpenSTA prints.
+Each corner runs in `build/path/<corner>/`, with a copy of the design files and of the corner's Liberty. The flip-flop whose D is the serial input launches the path and the flip-flop its QN drives captures it. `sta.tcl` reads the Liberty, the mapped netlist and `constraints.sdc` (propagated clock, 20 ps input transition on every input, 2.88 fF on the output), and reports that path once for each edge of QN, with `report_checks -unconstrained -rise_through <launch>/QN` and then `-fall_through`, each `-to <capture>/D -format full_clock_expanded` and after a line `Through: <launch>/QN rise` or `fall`. Where the library has no setup groups for DFFHQNx1, D is no check endpoint and the arrival is read from the unconstrained report (DR-4). Where it has them (CI's tt and ss), the path ends at the capturing flip-flop's setup check, and each report opens with the launching clock's lines and goes on to the required time, which is not read. The ICG sits in the clock network, so a `-through` on its pins finds no path, and the ICG shows only in the clock part of the expanded report (DR-21). The step fails unless both reports are there, each takes QN on the edge asked for, and each runs from the clock port through the ICGx2's CLK and GCLK to the launching flip-flop's CLK, then its QN and the capturing D, and through nothing else. It also fails on any warning or error line that OpenSTA prints.
 
 The mapped netlist is then written as a transistor-level deck from the prepared kit subcircuits that characterisation uses. Every instance appears once, its nodes in the order of its `.subckt` line, with no multiplier, and the wires are ideal as in STA. The clock and the serial input come from ideal sources whose ramps give the SDC's 20 ps between the library's slew thresholds. The enables are high and the output carries the SDC's load. The clock rises three times. The serial input is low at the first rise, so QN starts high, and it changes in the middle of each low phase after that, so QN falls at the second rise and rises at the third. The clock's half period is five times the later of the two STA arrivals, at least 150 ps, and the maximum step is that half period over 300, at least 1 ps, as in characterisation. `ngspice -b` measures with six `.meas` in the one deck, at the library's delay thresholds, the arrival at the capturing D and the delay of each stage, for each QN edge. On each edge the two stage delays must add up to the arrival within 0.01 ps, and the arrival must agree with OpenSTA's within 10 % of the ngspice value, at every corner. A report or measurement missing for either edge fails the corner. Both views of both edges, each stage's input slew and load as OpenSTA reports them, the errors and each corner's worst edge go to `build/checks/path.json`.
 
