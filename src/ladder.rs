@@ -65,6 +65,16 @@ pub(crate) fn breakpoint_failure(message: &str, breakpoints: &[f64]) -> Option<B
         .then_some(BreakpointFailure { time_ps: time * 1e12 })
 }
 
+/// The maximum step at `rung` from the one below the ladder, and the rung's option lines: a
+/// quarter of the step from rung 2, and gear at rung 3.
+pub fn rung_step(step: f64, rung: usize) -> (f64, Vec<String>) {
+    let mut options = Vec::new();
+    if rung >= 3 {
+        options.push("option method=gear".to_string());
+    }
+    (if rung >= 2 { step / 4.0 } else { step }, options)
+}
+
 /// Retries a point has within `rung`.
 pub fn retries(rung: usize) -> usize {
     if rung >= FIRST_RETRY_RUNG {

@@ -336,9 +336,20 @@ pub fn read_reference(text: &str) -> Result<Vec<ReferenceRow>> {
     Ok(rows)
 }
 
-/// Signed errors in percent of our tables against the kit's.
+/// Delay and slew tables, which the histogram of errors against the kit takes.
+const TIMING_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// Setup and hold tables, left out of that histogram: their values cross zero, so an error in
+/// percent of the kit's value means nothing there.
+const CONSTRAINT_TABLES: [&str; 2] = ["rise_constraint", "fall_constraint"];
+
+/// Signed errors in percent of our delay and slew tables against the kit's.
 pub fn reference_errors(cells: &[CellSpec], rows: &[ReferenceRow]) -> Result<Vec<Sample>> {
+    if let Some(row) = rows.iter().find(|row| !TIMING_TABLES.contains(&row.table.as_str()) && !CONSTRAINT_TABLES.contains(&row.table.as_str())) {
+        bail!("{} has a table {}, which is neither a delay, a slew nor a constraint table", row.cell, row.table);
+    }
     rows.iter()
+        .filter(|row| TIMING_TABLES.contains(&row.table.as_str()))
         .map(|row| {
             let spec = cells.iter().find(|spec| spec.name == row.cell).ok_or_else(|| anyhow!("{} has no cell file", row.cell))?;
             ensure!(row.kit_ps != 0.0, "{} {} has a kit value of 0 ps", row.cell, row.table);
@@ -721,7 +732,8 @@ pub fn write(dir: &Path, inputs: &Inputs, studies: &[EdgeStudy], run: &Run) -> R
          unseen points (signed error over the bound, delay and slew, every corner), our tables \
          against signoff's own ngspice runs (signed error over the bound, the items of its arcs \
          check, every corner), and our tables against the kit's at tt, ff and ss (signed error in \
-         percent of the kit's value, signoff's reference tables). Signoff gives a range over side \
+         percent of the kit's value, signoff's reference tables, delay and slew only, because setup \
+         and hold values cross zero). Signoff gives a range over side \
          states, so a delay is compared with its slowest state and a slew with the nearer end of \
          the range.\n"
     )?;
@@ -932,6 +944,13 @@ mod tests {
         assert_eq!(rows[0].related, "D");
         let samples = reference_errors(&cells(), &rows).unwrap();
         assert_eq!(samples, [Sample { class: Class::LatchData, value: 10.0 }]);
+
+        // a hold of 0 ps in the kit is left out with its table, an unknown table fails
+        let hold = format!("{text}DFFHQNx1_ASAP7_75t_R,CLK-D,hold_rising,fall_constraint,0 0,11.55,0\n");
+        let samples = reference_errors(&cells(), &read_reference(&hold).unwrap()).unwrap();
+        assert_eq!(samples, [Sample { class: Class::LatchData, value: 10.0 }]);
+        let odd = format!("{text}DLLx1_ASAP7_75t_R,D-Q,combinational,cell_sideways,0 0,1.0,1.0\n");
+        assert!(format!("{:#}", reference_errors(&cells(), &read_reference(&odd).unwrap()).unwrap_err()).contains("cell_sideways"));
         for bad in [
             "",
             "cell,arc,table,own_ps\nA,B-C,t,1\n",

@@ -1,7 +1,7 @@
 // Clock cycles and side states of a point, their windows, and the plan a point sends.
 
 use crate::edge::{Edge, Thresholds};
-use crate::ladder::{retries, NUDGE_PS, RETRY_MOVES_PS, RUNGS};
+use crate::ladder::{retries, rung_step, NUDGE_PS, RETRY_MOVES_PS, RUNGS};
 use crate::measure::{self, EdgeWindow};
 use crate::record::{ConstraintJob, JobResult, Measured, PointRecord, PointSpec, SampleJob};
 use anyhow::{bail, Context, Result};
@@ -454,14 +454,7 @@ pub fn plan_retry(job: &Job, point: &PointSpec, rung: usize, retry: usize) -> Re
 
     // rung changes, each kept by the rungs above it
     let stop = stop_ps + STOP_MARGIN_PS + nudge;
-    let mut max_step = nominal_step(settle);
-    let mut options = Vec::new();
-    if rung >= 2 {
-        max_step /= 4.0;
-    }
-    if rung >= 3 {
-        options.push("option method=gear".to_string());
-    }
+    let (max_step, options) = rung_step(nominal_step(settle), rung);
 
     // rounded, so that a multiple of n / steps gives a limit of exactly n
     let steps = stop / max_step;

@@ -4,7 +4,7 @@ use super::bisect::{self, Bracket, Limits, RUN_LIMIT};
 use super::rule::{self, CaptureWindow};
 use crate::cache::{self, Cache, JobKeys, Key};
 use crate::edge::Edge;
-use crate::ladder::{retries, with_retries, RUNGS};
+use crate::ladder::{retries, rung_step, with_retries, RUNGS};
 use crate::ngspice::Session;
 use crate::pool::Parent;
 use crate::record::{
@@ -213,14 +213,7 @@ pub fn plan_run(
         .collect();
 
     let stop = edges[3] + WINDOW_SETTLES * settle + STOP_MARGIN_PS;
-    let mut max_step = nominal_step(settle).max(LEAST_STEP_PS) * step_scale(rung, retry);
-    let mut options = Vec::new();
-    if rung >= 2 {
-        max_step /= 4.0;
-    }
-    if rung >= 3 {
-        options.push("option method=gear".to_string());
-    }
+    let (max_step, options) = rung_step(nominal_step(settle).max(LEAST_STEP_PS) * step_scale(rung, retry), rung);
     let steps = stop / max_step;
     Ok(Plan {
         alters: vec![format!("alter cload = {}f", constraint.load_ff), clock_alter, data_alter],

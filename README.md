@@ -338,6 +338,48 @@ Does one tau per corner carry g and p? `aleff report` answers from the parameter
 
 For the delay of every class, g and p hold across temperature and across supply once the slew terms a, b and c are free per corner: the joint model stays within 0.78 of the bound (DFFHQNx3 CLK to QN fall at tt_0p60v), where tt's whole model with only tau moved misses by 1.7 to 5.5 times. The output slew of the flip-flops' falling QN is the one place where the joint model misses: DFFHQNx1 at ss at 1.17, SDFHx2 at ss at 1.15 and SDFHx2 at tt_0p60v at 1.04. A tau factor of the arc's own brings them to 0.92, 0.94 and 0.87. The latches' CLK to Q slew holds even frozen across temperature and supply. The own-tau factors of the delay lie between 0.809 (INVx4 fall at tt_0p60v) and 1.214 (DFFHQNx3 fall at tt_0p60v), and each corner's own g in the parameter files lies between 11 % below and 13 % above the joint value for the flip-flops (both ends DFFHQNx3 CLK to QN fall). These are the unseen points of one run; the per-edge tables, the factors and the histograms of error against playback, signoff's own runs and the kit's tables are in the summary.
 
+### Setup and hold
+
+These figures come from one `aleff constraints` over both flip-flops at every corner, started at commit ec672b4 (2026-12-23) and run with the constraint code of commit 530ebb6. It simulated 5227 runs in 163.9 CPU min (35 min 46 s on 6 workers, beside a CI run). Every one of the 56 tables passed its unseen points. The values are the bisected ones at 5 by 5, 20 by 20 and 320 by 320 ps (data slew by clock slew), in ps.
+
+| Corner | Cell | setup, D rise | setup, D fall | hold, D rise | hold, D fall |
+|---|---|---|---|---|---|
+| tt | DFFHQNx1 | 10.09 / 9.62 / 9.72 | 2.78 / 1.21 / -14.02 | -3.88 / -4.51 / -5.12 | 11.55 / 12.25 / 43.21 |
+| tt | DFFHQNx3 | 9.16 / 9.21 / 10.63 | 2.84 / 1.34 / -13.57 | -3.66 / -4.23 / -4.68 | 11.66 / 12.46 / 45.13 |
+| ff | DFFHQNx1 | 6.52 / 6.20 / 6.31 | 2.01 / 0.45 / -5.80 | -3.00 / -3.33 / -4.10 | 7.76 / 9.47 / 29.11 |
+| ff | DFFHQNx3 | 6.08 / 6.13 / 6.94 | 1.96 / 0.48 / -5.87 | -2.78 / -3.09 / -3.90 | 8.26 / 9.76 / 30.41 |
+| ss | DFFHQNx1 | 17.53 / 16.60 / 17.62 | 5.95 / 4.12 / -26.65 | -5.95 / -6.68 / -8.37 | 17.66 / 18.11 / 71.88 |
+| ss | DFFHQNx3 | 15.62 / 15.47 / 18.67 | 6.31 / 4.56 / -25.77 | -5.59 / -6.26 / -7.76 | 17.81 / 18.41 / 74.83 |
+| tt_0p60v | DFFHQNx1 | 14.68 / 14.15 / 19.16 | 3.30 / 2.04 / -18.09 | -5.39 / -6.22 / -10.56 | 15.22 / 14.96 / 52.12 |
+| tt_0p60v | DFFHQNx3 | 13.14 / 13.41 / 20.63 | 3.45 / 2.29 / -17.45 | -5.23 / -6.00 / -9.98 | 15.19 / 14.96 / 54.89 |
+| tt_0p80v | DFFHQNx1 | 7.62 / 7.17 / 7.57 | 2.62 / 0.92 / -8.76 | -3.17 / -3.43 / -4.60 | 9.74 / 11.25 / 38.23 |
+| tt_0p80v | DFFHQNx3 | 7.18 / 7.01 / 8.15 | 2.56 / 0.99 / -8.55 | -2.95 / -3.15 / -4.29 | 10.02 / 11.56 / 39.49 |
+| tt_m40c | DFFHQNx1 | 9.10 / 8.83 / 10.21 | 1.57 / 0.37 / -9.85 | -3.72 / -4.44 / -5.78 | 11.00 / 11.35 / 33.22 |
+| tt_m40c | DFFHQNx3 | 8.23 / 8.50 / 11.29 | 1.58 / 0.52 / -9.49 | -3.54 / -4.18 / -5.43 | 11.00 / 11.42 / 34.98 |
+| tt_125c | DFFHQNx1 | 11.30 / 10.48 / 12.30 | 4.60 / 2.51 / -18.15 | -3.99 / -4.45 / -7.18 | 11.94 / 13.57 / 57.79 |
+| tt_125c | DFFHQNx3 | 10.60 / 10.25 / 13.12 | 4.70 / 2.78 / -17.45 | -3.71 / -4.12 / -6.80 | 12.41 / 14.14 / 60.42 |
+
+The worst unseen error of each table over max(5 %, 2 ps), as the fitted surface and then as the written table's bilinear lookup, with the runs of the pin at that corner and the highest rung any run needed:
+
+| Corner | Cell | setup, D rise | setup, D fall | hold, D rise | hold, D fall | runs | highest rung |
+|---|---|---|---|---|---|---|---|
+| tt | DFFHQNx1 | 0.656 / 0.294 | 0.313 / 0.320 | 0.281 / 0.091 | 0.488 / 0.585 | 406 | 1 |
+| tt | DFFHQNx3 | 0.562 / 0.254 | 0.312 / 0.354 | 0.281 / 0.091 | 0.539 / 0.545 | 402 | 1 |
+| ff | DFFHQNx1 | 0.500 / 0.258 | 0.375 / 0.399 | 0.313 / 0.152 | 0.781 / 0.432 | 402 | 1 |
+| ff | DFFHQNx3 | 0.469 / 0.257 | 0.375 / 0.366 | 0.313 / 0.154 | 0.813 / 0.413 | 398 | 1 |
+| ss | DFFHQNx1 | 0.906 / 0.396 | 0.406 / 0.665 | 0.344 / 0.107 | 0.344 / 0.441 | 408 | 0 |
+| ss | DFFHQNx3 | 0.719 / 0.300 | 0.406 / 0.666 | 0.312 / 0.131 | 0.375 / 0.444 | 406 | 1 |
+| tt_0p60v | DFFHQNx1 | 0.656 / 0.216 | 0.438 / 0.663 | 0.188 / 0.258 | 0.469 / 0.704 | 408 | 1 |
+| tt_0p60v | DFFHQNx3 | 0.500 / 0.202 | 0.438 / 0.658 | 0.219 / 0.252 | 0.500 / 0.732 | 408 | 0 |
+| tt_0p80v | DFFHQNx1 | 0.625 / 0.358 | 0.344 / 0.399 | 0.375 / 0.213 | 0.719 / 0.360 | 400 | 1 |
+| tt_0p80v | DFFHQNx3 | 0.562 / 0.326 | 0.375 / 0.335 | 0.375 / 0.215 | 0.781 / 0.312 | 402 | 1 |
+| tt_m40c | DFFHQNx1 | 0.500 / 0.265 | 0.344 / 0.350 | 0.250 / 0.220 | 0.469 / 0.600 | 402 | 1 |
+| tt_m40c | DFFHQNx3 | 0.406 / 0.230 | 0.344 / 0.352 | 0.250 / 0.219 | 0.500 / 0.649 | 402 | 0 |
+| tt_125c | DFFHQNx1 | 0.875 / 0.519 | 0.312 / 0.404 | 0.438 / 0.252 | 0.641 / 0.319 | 404 | 0 |
+| tt_125c | DFFHQNx3 | 0.781 / 0.471 | 0.313 / 0.341 | 0.438 / 0.254 | 0.660 / 0.220 | 408 | 0 |
+
+A run that fails at rung 0 has so far always passed at rung 1, where the maximum step is 0.97 of its nominal value. CI's sample, DFFHQNx1 at tt and ss, simulated 806 runs in 27.73 CPU min in the clean-clone CI run at commit 530ebb6 (2026-12-23), against the plan's line of 15 for the whole constraint sample and the 10 it gives this part. The run at tt gives the same values as the table above. Its batch check bisected the setup rise at 20 by 20 ps to 9.595 ps against 9.620 ps in session, and the hold fall to 12.268 against 12.255 ps, in 0.42 CPU min. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss, and both planted faults were caught, with the faults check at 6 of 6.
+
 ### Timed path
 
 The CI run on a clean clone at commit 996ac0f (2026-12-23) timed both QN edges. At every corner Yosys mapped the shift register onto 16 DFFHQNx1 and 4 ICGx2 and nothing else, with no warning in its log, OpenSTA printed no warning, and the path ran from `clk` through icg0 (CLK to GCLK) and ff15 (CLK to QN) to ff5/D. Arrivals and stage delays are in ps, and the error is (STA - ngspice) / ngspice.
