@@ -284,6 +284,14 @@ pub fn constraints(project: &Project, corners: &[Corner], cells: &[CellSpec], wo
     if jobs.is_empty() {
         bail!("no cell of those asked for names a constraint");
     }
+
+    // every parameter file is read before any run, so a missing one costs no simulation
+    let mut files = Vec::new();
+    for corner in corners {
+        let path = project.params_file(&corner.name);
+        let params = ParamFile::read(&path).with_context(|| format!("corner {}: run make first", corner.name))?;
+        files.push((path, params));
+    }
     let exe = pool::current_exe()?;
     let planned = jobs.clone();
     let results = pool::run(jobs, workers, &exe, "constraints")?;
@@ -291,9 +299,7 @@ pub fn constraints(project: &Project, corners: &[Corner], cells: &[CellSpec], wo
 
     let mut tables = Vec::new();
     let mut failures = Vec::new();
-    for (corner, prepared) in corners.iter().zip(&prepared) {
-        let path = project.params_file(&corner.name);
-        let mut params = ParamFile::read(&path).with_context(|| format!("corner {}: run make first", corner.name))?;
+    for ((corner, prepared), (path, mut params)) in corners.iter().zip(&prepared).zip(files) {
         let template = prepared.header.template(TEMPLATE).ok_or_else(|| anyhow!("the kit header has no {TEMPLATE}"))?;
         let index_2 = template.index_2.clone().ok_or_else(|| anyhow!("{TEMPLATE} has no index_2"))?;
 

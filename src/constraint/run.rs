@@ -228,35 +228,6 @@ pub fn plan_run(
     })
 }
 
-/// Separations of a plan's data edges against their test clock edges, rise then fall, in ps,
-/// read back from its alter lines.
-pub fn placed_separations(plan: &Plan, kind: ConstraintKind) -> Result<[f64; 2]> {
-    let numbers = |line: &str| -> Result<Vec<f64>> {
-        let inside = line
-            .split_once("= [")
-            .and_then(|(_, rest)| rest.trim_end().strip_suffix(']'))
-            .with_context(|| format!("alter line '{line}' has no list"))?;
-        inside
-            .split_whitespace()
-            .map(|word| {
-                let value = word.strip_suffix('p').map_or(word.parse::<f64>(), |ps| ps.parse::<f64>());
-                value.with_context(|| format!("'{word}' is not a number"))
-            })
-            .collect()
-    };
-    let clock = plan.alters.iter().find(|line| line.contains("[pulse]")).context("no clock pulse")?;
-    let data = plan.alters.iter().find(|line| line.contains("[pwl]")).context("no data pwl")?;
-    let clock = numbers(clock)?;
-    let data = numbers(data)?;
-    let (delay, ramp, period) = (clock[2], clock[3], clock[6]);
-    let edge = |k: usize| delay + 0.5 * ramp + k as f64 * period;
-    let middle = |change: usize| 0.5 * (data[2 + 4 * change] + data[4 + 4 * change]);
-    Ok(match kind {
-        ConstraintKind::Setup => [edge(1) - middle(0), edge(3) - middle(1)],
-        ConstraintKind::Hold => [middle(1) - edge(1), middle(4) - edge(3)],
-    })
-}
-
 /// The runs of one job in its session, the cache and the ladder behind each.
 struct Runner<'a> {
     session: &'a Session,
@@ -493,6 +464,35 @@ pub fn run_job(session: &Session, job: &Job, parent: &Parent) -> Result<JobResul
 mod tests {
     use super::*;
     use crate::stimulus::tests::{flop, job};
+
+    /// Separations of a plan's data edges against their test clock edges, rise then fall, in ps,
+    /// read back from its alter lines.
+    fn placed_separations(plan: &Plan, kind: ConstraintKind) -> Result<[f64; 2]> {
+        let numbers = |line: &str| -> Result<Vec<f64>> {
+            let inside = line
+                .split_once("= [")
+                .and_then(|(_, rest)| rest.trim_end().strip_suffix(']'))
+                .with_context(|| format!("alter line '{line}' has no list"))?;
+            inside
+                .split_whitespace()
+                .map(|word| {
+                    let value = word.strip_suffix('p').map_or(word.parse::<f64>(), |ps| ps.parse::<f64>());
+                    value.with_context(|| format!("'{word}' is not a number"))
+                })
+                .collect()
+        };
+        let clock = plan.alters.iter().find(|line| line.contains("[pulse]")).context("no clock pulse")?;
+        let data = plan.alters.iter().find(|line| line.contains("[pwl]")).context("no data pwl")?;
+        let clock = numbers(clock)?;
+        let data = numbers(data)?;
+        let (delay, ramp, period) = (clock[2], clock[3], clock[6]);
+        let edge = |k: usize| delay + 0.5 * ramp + k as f64 * period;
+        let middle = |change: usize| 0.5 * (data[2 + 4 * change] + data[4 + 4 * change]);
+        Ok(match kind {
+            ConstraintKind::Setup => [edge(1) - middle(0), edge(3) - middle(1)],
+            ConstraintKind::Hold => [middle(1) - edge(1), middle(4) - edge(3)],
+        })
+    }
 
     fn constraint(kind: ConstraintKind) -> ConstraintJob {
         ConstraintJob {
