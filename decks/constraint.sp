@@ -12,8 +12,8 @@ Vss vss 0 0
 V{{ clock }} {{ clock }} 0 pulse(0 {{ vdd }} 60p 25p 25p 100p 250p)
 V{{ pin }} {{ pin }} 0 pwl(0 0 1n 0)
 
-* other inputs held low
-{% for other in held %}V{{ other }} {{ other }} 0 0
+* other inputs held at their side state's levels
+{% for other in held %}V{{ other[0] }} {{ other[0] }} 0 {{ other[1] }}
 {% endfor %}
 * cell and load
 X1 {{ nodes }} {{ cell }}

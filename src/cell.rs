@@ -1,7 +1,9 @@
 // Cell descriptions from cells/<CELL>.toml.
 
+use crate::edge::Edge;
 use crate::fit::Form;
-use anyhow::{bail, Context, Result};
+use crate::record::CaptureRule;
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
@@ -56,6 +58,53 @@ pub struct ConstraintSpec {
     pub pin: String,
     pub related: String,
     pub kinds: Vec<String>,
+    /// Liberty's `when` of the groups, a product of pins that the runs hold at those levels
+    #[serde(default)]
+    pub when: Option<String>,
+    /// Side states, each a product of pins, that are judged one by one; each table holds the
+    /// larger value of them at every point
+    #[serde(default)]
+    pub states: Vec<String>,
+}
+
+/// Pins and levels of a product of pins, such as `!SE & SI`.
+pub fn product_levels(text: &str) -> Result<Vec<(String, bool)>> {
+    fn walk(expr: &crate::logic::Expr, out: &mut Vec<(String, bool)>) -> Result<()> {
+        use crate::logic::Expr;
+        match expr {
+            Expr::Name(name) => out.push((name.clone(), true)),
+            Expr::Not(inner) => match inner.as_ref() {
+                Expr::Name(name) => out.push((name.clone(), false)),
+                _ => bail!("only a pin can be negated"),
+            },
+            Expr::And(a, b) => {
+                walk(a, out)?;
+                walk(b, out)?;
+            }
+            _ => bail!("it is no product of pins"),
+        }
+        Ok(())
+    }
+    let expr = crate::logic::parse(text)?;
+    let mut levels = Vec::new();
+    walk(&expr, &mut levels).with_context(|| format!("{text:?}"))?;
+    for (index, (name, _)) in levels.iter().enumerate() {
+        ensure!(!levels[..index].iter().any(|(other, _)| other == name), "{text:?} names {name} twice");
+    }
+    Ok(levels)
+}
+
+/// How a constrained pin is judged in one side state.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintSetting {
+    pub rule: CaptureRule,
+    /// Clock edge that closes the cell
+    pub closing_edge: Edge,
+    pub output: String,
+    /// Levels of every input but the pin and its clock
+    pub held: Vec<(String, bool)>,
+    /// The output goes low when the pin's level is stored high
+    pub inverting: bool,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -164,6 +213,106 @@ impl CellSpec {
         Ok(())
     }
 
+    /// The rule that judges the cell's constraints: a clock gate's, a flip-flop's or a latch's.
+    pub fn capture_rule(&self) -> Option<CaptureRule> {
+        if self.clock_gating_integrated_cell.is_some() {
+            Some(CaptureRule::ClockGate)
+        } else if self.ff.is_some() {
+            Some(CaptureRule::Flop)
+        } else if self.latch.is_some() {
+            Some(CaptureRule::Latch)
+        } else {
+            None
+        }
+    }
+
+    /// Clock edge of `clock` that closes the cell: a flip-flop's active edge, the edge that ends
+    /// a latch's enable.
+    pub fn closing_edge(&self, clock: &str) -> Option<Edge> {
+        let (text, closes_on_high) = match (&self.ff, &self.latch) {
+            (Some(ff), _) => (ff.clocked_on.as_str(), true),
+            (None, Some(latch)) => (latch.enable.as_str(), false),
+            _ => return None,
+        };
+        let levels = product_levels(text).ok()?;
+        match levels.as_slice() {
+            [(name, high)] if name == clock => Some(if *high == closes_on_high { Edge::Rise } else { Edge::Fall }),
+            _ => None,
+        }
+    }
+
+    /// The setting of one constraint entry in one side state (None for an entry without states).
+    pub fn constraint_setting(&self, entry: &ConstraintSpec, state: Option<&str>) -> Result<ConstraintSetting> {
+        let what = format!("cell {}: constraint of {} against {}", self.name, entry.pin, entry.related);
+        let rule = self.capture_rule().ok_or_else(|| anyhow!("{what}: the cell has no ff or latch group"))?;
+        let closing_edge = self
+            .closing_edge(&entry.related)
+            .ok_or_else(|| anyhow!("{what}: {} does not clock the cell's state", entry.related))?;
+        let mut outputs = self.pins.iter().filter(|pin| pin.direction == "output");
+        let output = match (outputs.next(), outputs.next()) {
+            (Some(output), None) => output,
+            _ => bail!("{what}: the cell needs exactly one output"),
+        };
+
+        // held levels: the when's and the state's pins as given, every other input low
+        let mut given = Vec::new();
+        for text in entry.when.iter().map(String::as_str).chain(state) {
+            for (name, level) in product_levels(text).with_context(|| what.clone())? {
+                match self.pin(&name) {
+                    None => bail!("{what}: {text:?} names pin {name}, which the cell lacks"),
+                    Some(pin) if pin.direction != "input" || name == entry.pin || name == entry.related => {
+                        bail!("{what}: {text:?} names {name}, which is no side input")
+                    }
+                    Some(_) => {}
+                }
+                if given.iter().any(|(other, _): &(String, bool)| *other == name) {
+                    bail!("{what}: {name} is given twice by its when and state");
+                }
+                given.push((name, level));
+            }
+        }
+        let held: Vec<(String, bool)> = self
+            .inputs()
+            .filter(|pin| pin.name != entry.pin && pin.name != entry.related)
+            .map(|pin| {
+                let level = given.iter().find(|(name, _)| *name == pin.name).map_or(false, |(_, level)| *level);
+                (pin.name.clone(), level)
+            })
+            .collect();
+
+        // the pin must decide the stored value, and the stored value the output
+        let (next, iq, iqn) = match (&self.ff, &self.latch) {
+            (Some(ff), _) => (&ff.next_state, &ff.iq, &ff.iqn),
+            (None, Some(latch)) => (&latch.data_in, &latch.iq, &latch.iqn),
+            _ => unreachable!("the rule needs an ff or a latch"),
+        };
+        let next = crate::logic::parse(next).with_context(|| what.clone())?;
+        let stored = |level: bool| -> Result<bool> {
+            let mut levels: Vec<(&str, bool)> = held.iter().map(|(name, level)| (name.as_str(), *level)).collect();
+            levels.push((entry.pin.as_str(), level));
+            levels.push((entry.related.as_str(), closing_edge == Edge::Rise));
+            next.evaluate(&levels)
+        };
+        let (low, high) = (stored(false).with_context(|| what.clone())?, stored(true).with_context(|| what.clone())?);
+        ensure!(low != high, "{what}: the pin does not decide the stored value with {held:?}");
+        let function = output
+            .function
+            .as_ref()
+            .or(output.state_function.as_ref())
+            .ok_or_else(|| anyhow!("{what}: output {} has no function", output.name))?;
+        let function = crate::logic::parse(function).with_context(|| what.clone())?;
+        let shown = |value: bool| function.evaluate(&[(iq.as_str(), value), (iqn.as_str(), !value), (entry.related.as_str(), true)]);
+        let (shown_low, shown_high) = (shown(false).with_context(|| what.clone())?, shown(true).with_context(|| what.clone())?);
+        ensure!(shown_low != shown_high, "{what}: output {} does not show the stored value", output.name);
+        Ok(ConstraintSetting {
+            rule,
+            closing_edge,
+            output: output.name.clone(),
+            held,
+            inverting: high != shown_high,
+        })
+    }
+
     /// The cell's options as the deck's `.option` line carries them, with a leading space.
     pub fn option_text(&self) -> String {
         self.options.iter().map(|option| format!(" {option}")).collect()
@@ -257,6 +406,18 @@ impl CellSpec {
                 }
                 if constraint.kinds.iter().filter(|other| *other == kind).count() > 1 {
                     bail!("cell {}: {what} names {kind} twice", self.name);
+                }
+            }
+            let states: Vec<Option<&str>> =
+                if constraint.states.is_empty() { vec![None] } else { constraint.states.iter().map(|state| Some(state.as_str())).collect() };
+            for state in states {
+                let setting = self.constraint_setting(constraint, state)?;
+                let edge = match setting.closing_edge {
+                    Edge::Rise => "rising",
+                    Edge::Fall => "falling",
+                };
+                if let Some(kind) = constraint.kinds.iter().find(|kind| !kind.ends_with(edge)) {
+                    bail!("cell {}: {what} has kind {kind}, but {} closes the cell {edge}", self.name, constraint.related);
                 }
             }
         }
@@ -411,6 +572,8 @@ mod tests {
                 pin: "D".into(),
                 related: "CLK".into(),
                 kinds: vec!["setup_rising".into(), "hold_rising".into()],
+                when: None,
+                states: Vec::new(),
             };
             assert_eq!(spec.constraints, [expected], "{cell}");
         }

@@ -8,6 +8,7 @@ use std::process::ExitCode;
 struct Options {
     corners: Vec<String>,
     cells: Vec<String>,
+    only: Vec<String>,
     jobs: usize,
     points: Option<String>,
     bench: bool,
@@ -40,6 +41,7 @@ fn parse(command: &command::Command, args: &[String]) -> Result<Options> {
     let mut options = Options {
         corners: Vec::new(),
         cells: Vec::new(),
+        only: Vec::new(),
         jobs: pool::default_workers(),
         points: None,
         bench: false,
@@ -61,6 +63,7 @@ fn parse(command: &command::Command, args: &[String]) -> Result<Options> {
         match arg.as_str() {
             "--corner" => options.corners.push(value("--corner")?),
             "--cell" => options.cells.push(value("--cell")?),
+            "--only" => options.only.push(value("--only")?),
             "--jobs" => {
                 let text = value("--jobs")?;
                 options.jobs = text.parse().with_context(|| format!("--jobs {text} is not a count"))?;

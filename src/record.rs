@@ -167,6 +167,28 @@ impl ConstraintKind {
     }
 }
 
+/// The kind of cell a constraint judges, which sets its stimulus and pass rule.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum CaptureRule {
+    /// Output switches from the clock edge: a flip-flop
+    Flop,
+    /// Output follows the data while open and holds it once closed: a latch
+    Latch,
+    /// Output pulses with the clock while enabled and stays low while disabled: a clock gate
+    ClockGate,
+}
+
+impl CaptureRule {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            CaptureRule::Flop => "flop",
+            CaptureRule::Latch => "latch",
+            CaptureRule::ClockGate => "clock_gate",
+        }
+    }
+}
+
 /// Slews of one constraint point: index_1 and index_2 of constraint_template_7x7.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct ConstraintPoint {
@@ -182,6 +204,8 @@ pub struct ConstraintJob {
     pub clock: String,
     pub clock_edge: Edge,
     pub output: String,
+    pub rule: CaptureRule,
+    /// The output goes low when the pin's level is stored high
     pub inverting: bool,
     pub load_ff: f64,
     /// Fit points first, then the unseen ones
@@ -194,7 +218,8 @@ pub struct ConstraintJob {
 pub struct CaptureRecord {
     /// Edge of the constrained pin that the window tests
     pub data_edge: Edge,
-    /// Clock 50 % to the first output 50 % crossing towards the intended rail; None when it never came
+    /// Trigger 50 % (the clock's, or a latch's data) to the first output 50 % crossing towards the
+    /// intended rail; None when it never came, and in a window where the output is to stay
     pub delay_ps: Option<f64>,
     /// Distance of the output from the intended rail at the window's end, as a fraction of vdd
     pub final_offset: f64,
@@ -211,7 +236,8 @@ pub struct EdgeSeparation {
     pub separation_ps: f64,
     /// Largest failing separation, less than 0.1 ps below it
     pub failing_ps: f64,
-    pub reference_delay_ps: f64,
+    /// None where the output is to stay at its rail
+    pub reference_delay_ps: Option<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]

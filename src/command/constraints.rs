@@ -1,16 +1,22 @@
 // aleff constraints
 
-use super::{Command, CELL, CORNER, JOBS};
+use super::{Command, Flag, CELL, CORNER, JOBS};
 use crate::Options;
-use aleff::constraint::{self, Report};
+use aleff::constraint::{self, Report, Selection};
 use aleff::library;
 use aleff::params::ParamFile;
-use anyhow::Result;
+use anyhow::{bail, Result};
+
+const ONLY: Flag = Flag {
+    name: "--only",
+    usage: "[--only CELL/PIN/CORNER]...",
+    text: "--only CELL/PIN/CORNER  only this constrained pin at this corner (repeatable; not with --cell or --corner)",
+};
 
 pub const COMMAND: Command = Command {
     name: "constraints",
     summary: "bisect setup and hold of every constrained pin, fit their tables and write them",
-    flags: &[CORNER, CELL, JOBS],
+    flags: &[CORNER, CELL, ONLY, JOBS],
     help: "\
 Each [[constraint]] of a cell file names a pin, its clock pin and its timing types. Every
 point is one data slew by one clock slew, at the cell's smallest load, and both data edges of a
@@ -67,9 +73,33 @@ fn print_report(report: &Report) {
 
 fn run(options: &Options) -> Result<bool> {
     let project = super::project()?;
-    let corners = project.corners(&options.corners)?;
-    let cells = project.cells(&options.cells)?;
-    let report = constraint::constraints(&project, &corners, &cells, options.jobs)?;
+    let selection = Selection::parse(&options.only)?;
+    let (corners, cells) = if selection.only.is_empty() {
+        (project.corners(&options.corners)?, project.cells(&options.cells)?)
+    } else {
+        if !options.corners.is_empty() || !options.cells.is_empty() {
+            bail!("--only names its cells and corners; give no --cell or --corner with it");
+        }
+        let mut corner_names: Vec<String> = Vec::new();
+        let mut cell_names: Vec<String> = Vec::new();
+        for (cell, _, corner) in &selection.only {
+            if !corner_names.contains(corner) {
+                corner_names.push(corner.clone());
+            }
+            if !cell_names.contains(cell) {
+                cell_names.push(cell.clone());
+            }
+        }
+        let cells = project.cells(&cell_names)?;
+        for (cell, pin, _) in &selection.only {
+            let spec = cells.iter().find(|spec| spec.name == *cell).expect("loaded above");
+            if !spec.constraints.iter().any(|entry| entry.pin == *pin) {
+                bail!("--only {cell}/{pin}: the cell names no constraint of pin {pin}");
+            }
+        }
+        (project.corners(&corner_names)?, cells)
+    };
+    let report = constraint::constraints(&project, &corners, &cells, &selection, options.jobs)?;
 
     // every cell of the library, not only those bisected here
     let library = project.cells(&[])?;

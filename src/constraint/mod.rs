@@ -13,9 +13,9 @@ use crate::params::{ConstraintParams, ParamFile};
 use crate::pool;
 use crate::project::{Pending, Project};
 use crate::record::{ConstraintJob, ConstraintKind, ConstraintPoint, ConstraintRecord, EdgeSeparation, JobResult};
-use crate::stimulus::{self, Job, Stimulus};
+use crate::stimulus::{self, Job};
 use crate::surface::{self, Sample};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use minijinja::context;
 use serde::Serialize;
 
@@ -41,7 +41,8 @@ pub fn points() -> Vec<ConstraintPoint> {
     points
 }
 
-/// One constraint job's place: a pin's kind at one corner.
+/// One constraint job's place: a pin's kind at one corner, in one side state where the entry
+/// names several.
 #[derive(Clone, Debug, PartialEq)]
 pub struct JobPlace {
     pub cell: String,
@@ -50,12 +51,57 @@ pub struct JobPlace {
     pub related: String,
     pub kind: ConstraintKind,
     pub clock_edge: Edge,
+    pub when: Option<String>,
+    pub state: Option<String>,
 }
 
 impl JobPlace {
     pub fn timing_type(&self) -> String {
         self.kind.timing_type(self.clock_edge)
     }
+
+    /// The table the job's bisections go into; the states of one entry share it.
+    fn table(&self) -> (String, String, String, String) {
+        (self.corner.clone(), self.cell.clone(), self.pin.clone(), self.timing_type())
+    }
+}
+
+/// A selection of constrained pins: every one of the given cells and corners, or only the
+/// named cell, pin and corner triples.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Selection {
+    pub only: Vec<(String, String, String)>,
+}
+
+impl Selection {
+    /// Reads CELL/PIN/CORNER triples.
+    pub fn parse(items: &[String]) -> Result<Selection> {
+        let mut only = Vec::new();
+        for item in items {
+            let parts: Vec<&str> = item.split('/').collect();
+            let [cell, pin, corner] = parts.as_slice() else {
+                bail!("--only {item}: give CELL/PIN/CORNER");
+            };
+            if [cell, pin, corner].iter().any(|part| part.is_empty()) {
+                bail!("--only {item}: give CELL/PIN/CORNER");
+            }
+            only.push((cell.to_string(), pin.to_string(), corner.to_string()));
+        }
+        Ok(Selection { only })
+    }
+
+    pub fn takes(&self, cell: &str, pin: &str, corner: &str) -> bool {
+        self.only.is_empty() || self.only.iter().any(|(c, p, k)| c == cell && p == pin && k == corner)
+    }
+}
+
+/// Short label of a side state for run folders, such as D0_SI1 for "!D & SI".
+fn state_label(state: &str) -> Result<String> {
+    Ok(crate::cell::product_levels(state)?
+        .iter()
+        .map(|(name, level)| format!("{name}{}", u8::from(*level)))
+        .collect::<Vec<_>>()
+        .join("_"))
 }
 
 fn kind_of(timing_type: &str) -> Result<(ConstraintKind, Edge)> {
@@ -73,18 +119,14 @@ fn kind_of(timing_type: &str) -> Result<(ConstraintKind, Edge)> {
     Ok((kind, edge))
 }
 
-/// The clock-to-output arc whose capture a constraint of `related` judges.
-fn flop_stimulus(spec: &CellSpec, related: &str) -> Result<Stimulus> {
-    let arc = spec
-        .arcs
-        .iter()
-        .find(|arc| arc.related == related && arc.stimulus == "flop")
-        .ok_or_else(|| anyhow!("{}: constraints are built for flip-flops only, and the cell has no flop arc from {related}", spec.name))?;
-    flow::stimulus(spec, arc)
-}
-
-/// Jobs of every constraint of `cells` at one corner, each served by the result cache.
-pub fn corner_jobs(project: &Project, corner: &Corner, cells: &[CellSpec], prepared: &Prepared) -> Result<Vec<(JobPlace, Job)>> {
+/// Jobs of every selected constraint of `cells` at one corner, each served by the result cache.
+pub fn corner_jobs(
+    project: &Project,
+    corner: &Corner,
+    cells: &[CellSpec],
+    prepared: &Prepared,
+    selection: &Selection,
+) -> Result<Vec<(JobPlace, Job)>> {
     let mut jobs = Vec::new();
     let settle_factor = stimulus::settle_factor(&corner.process, corner.vdd, corner.temp);
     for spec in cells {
@@ -96,76 +138,120 @@ pub fn corner_jobs(project: &Project, corner: &Corner, cells: &[CellSpec], prepa
             .ok_or_else(|| anyhow!("{}: template {} is not in the kit header", spec.name, spec.template))?;
         let smallest = template.index_2.as_ref().and_then(|loads| loads.first().copied()).ok_or_else(|| anyhow!("template {} has no index_2", template.name))?;
         for entry in &spec.constraints {
-            let Stimulus::Flop { clock, data, output, inverting } = flop_stimulus(spec, &entry.related)? else {
-                bail!("{}: the arc from {} is no flip-flop arc", spec.name, entry.related);
-            };
-            if data != entry.pin {
-                bail!("{}: a constraint of {} against {clock} needs {} as the flip-flop's data pin", spec.name, entry.pin, data);
+            if !selection.takes(&spec.name, &entry.pin, &corner.name) {
+                continue;
             }
-            let held: Vec<String> = spec
-                .inputs()
-                .filter(|pin| pin.name != entry.pin && pin.name != entry.related)
-                .map(|pin| pin.name.to_lowercase())
-                .collect();
-            for timing_type in &entry.kinds {
-                let (kind, clock_edge) = kind_of(timing_type)?;
-                let id = format!("{}-{}-{timing_type}", entry.pin, entry.related);
-                let run_dir = project.run_dir("constraints", &corner.name, &format!("{}-{id}", spec.name));
-                let text = deck::render(
-                    &project.decks_dir().join("constraint.sp"),
-                    context! {
-                        cell => spec.name, corner => corner.name, model_card => prepared.model_card,
-                        netlist => netlist, temp => corner.temp, vdd => corner.vdd,
-                        nodes => nodes.join(" "), output => output.to_lowercase(),
-                        clock => clock.to_lowercase(), pin => entry.pin.to_lowercase(), held => held,
-                        options => spec.option_text(),
-                    },
-                )?;
-                let deck_path = run_dir.join("deck.sp");
-                write_if_changed(&deck_path, &text)?;
-                let constraint = ConstraintJob {
-                    kind,
-                    pin: entry.pin.clone(),
-                    clock: clock.clone(),
-                    clock_edge,
-                    output: output.clone(),
-                    inverting,
-                    load_ff: smallest * spec.load_scale,
-                    points: points(),
-                    fit_count: FIT_SLEWS_PS.len() * FIT_SLEWS_PS.len(),
-                };
-                let job = Job {
-                    id: format!("{}/{}/{id}", corner.name, spec.name),
-                    cell: spec.name.clone(),
-                    corner: corner.name.clone(),
-                    vdd: corner.vdd,
-                    settle_factor,
-                    deck: deck_path,
-                    run_dir,
-                    osdi: project.kit.osdi(),
-                    thresholds: prepared.header.thresholds.clone(),
-                    stimulus: Stimulus::Flop { clock: clock.clone(), data: data.clone(), output: output.clone(), inverting },
-                    points: Vec::new(),
-                    point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
-                    first_rung: 0,
-                    cache: Some(project.cache_dir()),
-                    settle_scale: 1.0,
-                    mismatch: None,
-                    constraint: Some(constraint),
-                };
-                let place = JobPlace {
-                    cell: spec.name.clone(),
-                    corner: corner.name.clone(),
-                    pin: entry.pin.clone(),
-                    related: entry.related.clone(),
-                    kind,
-                    clock_edge,
-                };
-                jobs.push((place, job));
+            let arc = spec
+                .arcs
+                .iter()
+                .find(|arc| arc.related == entry.related)
+                .ok_or_else(|| anyhow!("{}: no arc from {} to describe the runs by", spec.name, entry.related))?;
+            let states: Vec<Option<&str>> =
+                if entry.states.is_empty() { vec![None] } else { entry.states.iter().map(|state| Some(state.as_str())).collect() };
+            for state in states {
+                let setting = spec.constraint_setting(entry, state)?;
+                let held: Vec<(String, f64)> = setting
+                    .held
+                    .iter()
+                    .map(|(name, level)| (name.to_lowercase(), if *level { corner.vdd } else { 0.0 }))
+                    .collect();
+                for timing_type in &entry.kinds {
+                    let (kind, clock_edge) = kind_of(timing_type)?;
+                    if clock_edge != setting.closing_edge {
+                        bail!("{}: {timing_type} of {} is not at the edge that closes the cell", spec.name, entry.pin);
+                    }
+                    let mut id = format!("{}-{}-{timing_type}", entry.pin, entry.related);
+                    if let Some(state) = state {
+                        id = format!("{id}-{}", state_label(state)?);
+                    }
+                    let run_dir = project.run_dir("constraints", &corner.name, &format!("{}-{id}", spec.name));
+                    let text = deck::render(
+                        &project.decks_dir().join("constraint.sp"),
+                        context! {
+                            cell => spec.name, corner => corner.name, model_card => prepared.model_card,
+                            netlist => netlist, temp => corner.temp, vdd => corner.vdd,
+                            nodes => nodes.join(" "), output => setting.output.to_lowercase(),
+                            clock => entry.related.to_lowercase(), pin => entry.pin.to_lowercase(), held => held,
+                            options => spec.option_text(),
+                        },
+                    )?;
+                    let deck_path = run_dir.join("deck.sp");
+                    write_if_changed(&deck_path, &text)?;
+                    let constraint = ConstraintJob {
+                        kind,
+                        pin: entry.pin.clone(),
+                        clock: entry.related.clone(),
+                        clock_edge,
+                        output: setting.output.clone(),
+                        rule: setting.rule,
+                        inverting: setting.inverting,
+                        load_ff: smallest * spec.load_scale,
+                        points: points(),
+                        fit_count: FIT_SLEWS_PS.len() * FIT_SLEWS_PS.len(),
+                    };
+                    let job = Job {
+                        id: format!("{}/{}/{id}", corner.name, spec.name),
+                        cell: spec.name.clone(),
+                        corner: corner.name.clone(),
+                        vdd: corner.vdd,
+                        settle_factor,
+                        deck: deck_path,
+                        run_dir,
+                        osdi: project.kit.osdi(),
+                        thresholds: prepared.header.thresholds.clone(),
+                        stimulus: flow::stimulus(spec, arc)?,
+                        points: Vec::new(),
+                        point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
+                        first_rung: 0,
+                        cache: Some(project.cache_dir()),
+                        settle_scale: 1.0,
+                        mismatch: None,
+                        constraint: Some(constraint),
+                    };
+                    let place = JobPlace {
+                        cell: spec.name.clone(),
+                        corner: corner.name.clone(),
+                        pin: entry.pin.clone(),
+                        related: entry.related.clone(),
+                        kind,
+                        clock_edge,
+                        when: entry.when.clone(),
+                        state: state.map(str::to_string),
+                    };
+                    jobs.push((place, job));
+                }
             }
         }
     }
     Ok(jobs)
+}
+
+/// Bisections of the side states of one table, each point and edge taking the larger separation.
+/// Their runs add up.
+pub fn larger_of(states: &[&[ConstraintRecord]]) -> Result<Vec<ConstraintRecord>> {
+    let (first, rest) = states.split_first().ok_or_else(|| anyhow!("no side state to take the larger of"))?;
+    let mut combined = first.to_vec();
+    for other in rest {
+        ensure!(other.len() == combined.len(), "side states hold {} and {} points", combined.len(), other.len());
+        for (mine, theirs) in combined.iter_mut().zip(other.iter()) {
+            ensure!(mine.point == theirs.point, "side states disagree on a point: {:?} and {:?}", mine.point, theirs.point);
+            for edge in &mut mine.edges {
+                let their = theirs
+                    .edges
+                    .iter()
+                    .find(|their| their.data_edge == edge.data_edge)
+                    .ok_or_else(|| anyhow!("a side state has no {} edge at {:?}", edge.data_edge, mine.point))?;
+                if their.separation_ps > edge.separation_ps {
+                    *edge = their.clone();
+                }
+            }
+            mine.runs += theirs.runs;
+            mine.simulated += theirs.simulated;
+            mine.highest_rung = mine.highest_rung.max(theirs.highest_rung);
+            mine.settle_ps = mine.settle_ps.max(theirs.settle_ps);
+        }
+    }
+    Ok(combined)
 }
 
 /// The value a bisected separation gives the table, in ps: setup as the clock's 50 % time less the
@@ -203,7 +289,7 @@ pub fn table_entry(place: &JobPlace, records: &[ConstraintRecord], fit_count: us
         related: place.related.clone(),
         timing_type: place.timing_type(),
         constrained_edge: data_edge,
-        when: None,
+        when: place.when.clone(),
         load_ff,
         form: surface::SEVEN_TERM.to_string(),
         coefficients: surface.coefficients,
@@ -271,12 +357,12 @@ pub fn judge(entry: &ConstraintParams, corner: &str, pending: &Pending) -> Optio
 
 /// Bisects every constraint of `cells` at `corners`, fits the tables and writes them into each
 /// corner's parameter file in place of the entries they replace.
-pub fn constraints(project: &Project, corners: &[Corner], cells: &[CellSpec], workers: usize) -> Result<Report> {
+pub fn constraints(project: &Project, corners: &[Corner], cells: &[CellSpec], selection: &Selection, workers: usize) -> Result<Report> {
     let prepared = flow::prepare_all(project, corners, cells)?;
     let mut places = Vec::new();
     let mut jobs = Vec::new();
     for (corner, prepared) in corners.iter().zip(&prepared) {
-        for (place, job) in corner_jobs(project, corner, cells, prepared)? {
+        for (place, job) in corner_jobs(project, corner, cells, prepared, selection)? {
             places.push(place);
             jobs.push(job);
         }
@@ -303,15 +389,25 @@ pub fn constraints(project: &Project, corners: &[Corner], cells: &[CellSpec], wo
         let template = prepared.header.template(TEMPLATE).ok_or_else(|| anyhow!("the kit header has no {TEMPLATE}"))?;
         let index_2 = template.index_2.clone().ok_or_else(|| anyhow!("{TEMPLATE} has no index_2"))?;
 
-        let mut entries = Vec::new();
+        // the side states of one table side by side, in the order of their first job
+        let mut groups: Vec<(&JobPlace, &ConstraintJob, Vec<&[ConstraintRecord]>)> = Vec::new();
         for ((place, job), result) in places.iter().zip(&planned).zip(&results) {
             if place.corner != corner.name {
                 continue;
             }
             let constraint = job.constraint.as_ref().expect("constraint jobs");
             check_result(job, result)?;
+            match groups.iter_mut().find(|(first, _, _)| first.table() == place.table()) {
+                Some((_, _, states)) => states.push(&result.constraints),
+                None => groups.push((place, constraint, vec![&result.constraints])),
+            }
+        }
+
+        let mut entries = Vec::new();
+        for (place, constraint, states) in groups {
+            let records = larger_of(&states).with_context(|| format!("{} {} {} at {}", place.cell, place.pin, place.timing_type(), place.corner))?;
             for data_edge in run::DATA_EDGES {
-                let entry = table_entry(place, &result.constraints, constraint.fit_count, constraint.load_ff, &template.index_1, &index_2, data_edge)?;
+                let entry = table_entry(place, &records, constraint.fit_count, constraint.load_ff, &template.index_1, &index_2, data_edge)?;
                 if let Some(failure) = judge(&entry, &corner.name, &pending) {
                     failures.push(failure);
                 }

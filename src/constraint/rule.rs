@@ -1,7 +1,7 @@
 // What a test edge's output did, and whether that passes for setup or hold.
 
 use crate::edge::{Edge, Level, Thresholds};
-use crate::record::{CaptureRecord, ConstraintKind};
+use crate::record::CaptureRecord;
 use anyhow::{bail, ensure, Result};
 
 /// Distance from a rail, as a fraction of vdd, that counts as at the rail.
@@ -14,15 +14,48 @@ pub const PUSHOUT: f64 = 0.10;
 pub const GLITCH_FRACTION: f64 = 0.10;
 
 /// Text of the capture measurement for the cache key; change it whenever the measurement changes.
-pub const DEFINITION: &str = "capture 1: clock and output at their Liberty delay thresholds, rails within 0.01 of vdd";
+pub const DEFINITION: &str =
+    "capture 2: trigger and output at their Liberty delay thresholds, rails within 0.01 of vdd, switch or stay";
 
-/// One test edge's window, in seconds. The output must start at the rail opposite `output_edge`
-/// and is meant to end at the other one.
+/// What the output is meant to do in a window.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Expect {
+    /// From the rail opposite the edge to the edge's rail, after the trigger
+    Switch(Edge),
+    /// At the rail the edge ends at, from the window's start to its end
+    Stay(Edge),
+}
+
+impl Expect {
+    fn target(self) -> Edge {
+        match self {
+            Expect::Switch(edge) | Expect::Stay(edge) => edge,
+        }
+    }
+
+    fn start(self) -> Edge {
+        match self {
+            Expect::Switch(edge) => edge.opposite(),
+            Expect::Stay(edge) => edge,
+        }
+    }
+}
+
+/// How a window is judged: what the output is meant to do, and whether it may come back from its
+/// rail once there.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Judge {
+    pub expect: Expect,
+    pub glitch_limit: bool,
+}
+
+/// One test edge's window, in seconds. The trigger is the clock, or a latch's data where the delay
+/// runs from the data edge.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct CaptureWindow {
     pub data_edge: Edge,
-    pub clock_edge: Edge,
-    pub output_edge: Edge,
+    pub trigger_edge: Edge,
+    pub expect: Expect,
     pub start: f64,
     pub end: f64,
 }
@@ -64,26 +97,26 @@ fn crossing(time: &[f64], trace: &[f64], level: f64, edge: Edge, start: f64, end
 }
 
 /// Measures one window. A trace that is malformed, a window outside it, an output that does not
-/// start at its rail or a clock edge that never comes is an error of the run, never a failing
+/// start at its rail or a trigger edge that never comes is an error of the run, never a failing
 /// separation.
 pub fn measure(
     time: &[f64],
-    clock: &[f64],
+    trigger: &[f64],
     output: &[f64],
     vdd: f64,
     thresholds: &Thresholds,
     window: &CaptureWindow,
 ) -> Result<CaptureRecord> {
     ensure!(time.len() >= 2, "the trace has {} samples", time.len());
-    ensure!(clock.len() == time.len() && output.len() == time.len(), "clock and output are not as long as time");
+    ensure!(trigger.len() == time.len() && output.len() == time.len(), "trigger and output are not as long as time");
     ensure!(vdd.is_finite() && vdd > 0.0, "vdd {vdd} is not a positive number");
-    for (name, trace) in [("time", time), ("clock", clock), ("output", output)] {
+    for (name, trace) in [("time", time), ("trigger", trigger), ("output", output)] {
         if let Some(bad) = trace.iter().find(|value| !value.is_finite()) {
             bail!("{name} holds {bad}");
         }
     }
     ensure!(time.windows(2).all(|pair| pair[1] > pair[0]), "time does not increase");
-    let CaptureWindow { data_edge, clock_edge, output_edge, start, end } = *window;
+    let CaptureWindow { data_edge, trigger_edge, expect, start, end } = *window;
     ensure!(
         start < end && start >= time[0] && end <= time[time.len() - 1],
         "window {:.4} to {:.4} ps lies outside the trace",
@@ -91,8 +124,8 @@ pub fn measure(
         end * 1e12
     );
 
-    let target = rail(output_edge, vdd);
-    let from = rail(output_edge.opposite(), vdd);
+    let target = rail(expect.target(), vdd);
+    let from = rail(expect.start(), vdd);
     let first = at(time, output, start);
     ensure!(
         (first - from).abs() <= RAIL_FRACTION * vdd,
@@ -100,17 +133,22 @@ pub fn measure(
         start * 1e12
     );
 
-    let clock_level = thresholds.level(Level::Input, clock_edge) / 100.0 * vdd;
-    let Some(clocked) = crossing(time, clock, clock_level, clock_edge, start, end) else {
-        bail!("the clock never crosses {clock_level:.4} V in the {data_edge} window");
+    let trigger_level = thresholds.level(Level::Input, trigger_edge) / 100.0 * vdd;
+    let Some(triggered) = crossing(time, trigger, trigger_level, trigger_edge, start, end) else {
+        bail!("the trigger never crosses {trigger_level:.4} V in the {data_edge} window");
     };
-    let output_level = thresholds.level(Level::Output, output_edge) / 100.0 * vdd;
-    let delay_ps = match crossing(time, output, output_level, output_edge, start, end) {
-        Some(when) if when < clocked => {
-            bail!("the output crosses {output_level:.4} V {:.4} ps before the clock", (clocked - when) * 1e12)
+    let delay_ps = match expect {
+        Expect::Switch(output_edge) => {
+            let output_level = thresholds.level(Level::Output, output_edge) / 100.0 * vdd;
+            match crossing(time, output, output_level, output_edge, start, end) {
+                Some(when) if when < triggered => {
+                    bail!("the output crosses {output_level:.4} V {:.4} ps before the trigger", (triggered - when) * 1e12)
+                }
+                Some(when) => Some((when - triggered) * 1e12),
+                None => None,
+            }
         }
-        Some(when) => Some((when - clocked) * 1e12),
-        None => None,
+        Expect::Stay(_) => None,
     };
 
     // farthest excursion once at the rail, the window's end included
@@ -131,18 +169,26 @@ pub fn measure(
     Ok(CaptureRecord { data_edge, delay_ps, final_offset, largest_return })
 }
 
-/// Why a run misses the pass rule, None when it passes.
-pub fn miss(kind: ConstraintKind, capture: &CaptureRecord, reference_delay_ps: f64) -> Option<String> {
-    let Some(delay) = capture.delay_ps else {
-        return Some("the output never crossed".into());
-    };
-    if capture.final_offset > RAIL_FRACTION {
+/// Why a run misses the pass rule, None when it passes. A window where the output switches needs
+/// the reference delay.
+pub fn miss(judge: &Judge, capture: &CaptureRecord, reference_delay_ps: Option<f64>) -> Option<String> {
+    if let Expect::Switch(_) = judge.expect {
+        let Some(delay) = capture.delay_ps else {
+            return Some("the output never crossed".into());
+        };
+        let Some(reference) = reference_delay_ps else {
+            return Some("a switching window has no reference delay".into());
+        };
+        if capture.final_offset > RAIL_FRACTION {
+            return Some(format!("the output ends {:.2} % of vdd off its rail", 100.0 * capture.final_offset));
+        }
+        if delay > (1.0 + PUSHOUT) * reference {
+            return Some(format!("delay {delay:.4} ps is over 1.1 times the reference {reference:.4} ps"));
+        }
+    } else if capture.final_offset > RAIL_FRACTION {
         return Some(format!("the output ends {:.2} % of vdd off its rail", 100.0 * capture.final_offset));
     }
-    if delay > (1.0 + PUSHOUT) * reference_delay_ps {
-        return Some(format!("delay {delay:.4} ps is over 1.1 times the reference {reference_delay_ps:.4} ps"));
-    }
-    if kind == ConstraintKind::Hold {
+    if judge.glitch_limit {
         match capture.largest_return {
             Some(largest) if largest <= GLITCH_FRACTION => {}
             Some(largest) => return Some(format!("the output came back {:.2} % of vdd from its rail", 100.0 * largest)),
@@ -153,16 +199,22 @@ pub fn miss(kind: ConstraintKind, capture: &CaptureRecord, reference_delay_ps: f
 }
 
 /// The reference delay of a run whose data edge is a settle time away, which must pass on its
-/// own rails.
-pub fn reference_delay(kind: ConstraintKind, capture: &CaptureRecord) -> Result<f64> {
-    let Some(delay) = capture.delay_ps else {
-        bail!("the {} reference run's output never crossed", capture.data_edge);
+/// own rails; None where the output is to stay.
+pub fn reference_delay(judge: &Judge, capture: &CaptureRecord) -> Result<Option<f64>> {
+    let reference = match judge.expect {
+        Expect::Switch(_) => {
+            let Some(delay) = capture.delay_ps else {
+                bail!("the {} reference run's output never crossed", capture.data_edge);
+            };
+            ensure!(delay > 0.0, "the {} reference delay is {delay} ps", capture.data_edge);
+            Some(delay)
+        }
+        Expect::Stay(_) => None,
     };
-    ensure!(delay > 0.0, "the {} reference delay is {delay} ps", capture.data_edge);
-    if let Some(reason) = miss(kind, capture, delay) {
+    if let Some(reason) = miss(judge, capture, reference) {
         bail!("the {} reference run misses: {reason}", capture.data_edge);
     }
-    Ok(delay)
+    Ok(reference)
 }
 
 #[cfg(test)]
@@ -171,6 +223,10 @@ mod tests {
 
     const VDD: f64 = 0.7;
 
+    // a flip-flop's QN falling to store a 1
+    const SETUP: Judge = Judge { expect: Expect::Switch(Edge::Fall), glitch_limit: false };
+    const HOLD: Judge = Judge { expect: Expect::Switch(Edge::Fall), glitch_limit: true };
+
     fn capture(delay: Option<f64>, final_offset: f64, largest_return: Option<f64>) -> CaptureRecord {
         CaptureRecord { data_edge: Edge::Rise, delay_ps: delay, final_offset, largest_return }
     }
@@ -178,35 +234,35 @@ mod tests {
     #[test]
     fn pushout_just_inside_and_just_past() {
         for (reference, delay) in [(40.0, 43.99), (50.0, 54.99)] {
-            assert_eq!(miss(ConstraintKind::Setup, &capture(Some(delay), 0.001, Some(0.001)), reference), None);
+            assert_eq!(miss(&SETUP, &capture(Some(delay), 0.001, Some(0.001)), Some(reference)), None);
         }
         for (reference, delay) in [(40.0, 44.01), (50.0, 55.01)] {
-            let reason = miss(ConstraintKind::Setup, &capture(Some(delay), 0.001, Some(0.001)), reference).unwrap();
+            let reason = miss(&SETUP, &capture(Some(delay), 0.001, Some(0.001)), Some(reference)).unwrap();
             assert!(reason.contains("over 1.1 times"), "{reason}");
         }
 
         // a faster run than the reference passes; the reference slower than the run too
-        assert_eq!(miss(ConstraintKind::Hold, &capture(Some(38.0), 0.0, Some(0.0)), 44.0), None);
-        assert!(miss(ConstraintKind::Hold, &capture(Some(44.0), 0.0, Some(0.0)), 38.0).is_some());
+        assert_eq!(miss(&HOLD, &capture(Some(38.0), 0.0, Some(0.0)), Some(44.0)), None);
+        assert!(miss(&HOLD, &capture(Some(44.0), 0.0, Some(0.0)), Some(38.0)).is_some());
     }
 
     #[test]
     fn glitch_just_inside_and_just_past() {
-        assert_eq!(miss(ConstraintKind::Hold, &capture(Some(40.0), 0.002, Some(0.0999)), 40.0), None);
-        let reason = miss(ConstraintKind::Hold, &capture(Some(40.0), 0.002, Some(0.1001)), 40.0).unwrap();
+        assert_eq!(miss(&HOLD, &capture(Some(40.0), 0.002, Some(0.0999)), Some(40.0)), None);
+        let reason = miss(&HOLD, &capture(Some(40.0), 0.002, Some(0.1001)), Some(40.0)).unwrap();
         assert!(reason.contains("came back 10.01 %"), "{reason}");
 
         // setup has no glitch limit
-        assert_eq!(miss(ConstraintKind::Setup, &capture(Some(40.0), 0.002, Some(0.4)), 40.0), None);
-        assert!(miss(ConstraintKind::Hold, &capture(Some(40.0), 0.002, None), 40.0).is_some());
+        assert_eq!(miss(&SETUP, &capture(Some(40.0), 0.002, Some(0.4)), Some(40.0)), None);
+        assert!(miss(&HOLD, &capture(Some(40.0), 0.002, None), Some(40.0)).is_some());
     }
 
     #[test]
     fn final_value_off_the_rail_fails() {
-        let reason = miss(ConstraintKind::Setup, &capture(Some(40.0), 0.012, Some(0.012)), 40.0).unwrap();
+        let reason = miss(&SETUP, &capture(Some(40.0), 0.012, Some(0.012)), Some(40.0)).unwrap();
         assert!(reason.contains("1.20 % of vdd"), "{reason}");
-        assert_eq!(miss(ConstraintKind::Setup, &capture(Some(40.0), 0.0099, Some(0.0099)), 40.0), None);
-        assert!(miss(ConstraintKind::Setup, &capture(None, 0.0, None), 40.0).unwrap().contains("never crossed"));
+        assert_eq!(miss(&SETUP, &capture(Some(40.0), 0.0099, Some(0.0099)), Some(40.0)), None);
+        assert!(miss(&SETUP, &capture(None, 0.0, None), Some(40.0)).unwrap().contains("never crossed"));
     }
 
     // output falling from vdd at 50 ps after a clock rising at 20 ps, with a bump back up
@@ -234,7 +290,7 @@ mod tests {
     }
 
     fn window() -> CaptureWindow {
-        CaptureWindow { data_edge: Edge::Rise, clock_edge: Edge::Rise, output_edge: Edge::Fall, start: 5e-12, end: 200e-12 }
+        CaptureWindow { data_edge: Edge::Rise, trigger_edge: Edge::Rise, expect: Expect::Switch(Edge::Fall), start: 5e-12, end: 200e-12 }
     }
 
     #[test]
@@ -251,11 +307,11 @@ mod tests {
         // a late flip past the glitch limit, and one that stays
         let (time, clock, output) = traces(0.3, 0.005);
         let found = measure(&time, &clock, &output, VDD, &thresholds, &window()).unwrap();
-        assert!(miss(ConstraintKind::Hold, &found, 30.0).unwrap().contains("came back"));
+        assert!(miss(&HOLD, &found, Some(30.0)).unwrap().contains("came back"));
         let (time, clock, output) = traces(0.0, 1.0);
         let found = measure(&time, &clock, &output, VDD, &thresholds, &window()).unwrap();
         assert!((found.final_offset - 1.0).abs() < 1e-12);
-        assert!(miss(ConstraintKind::Setup, &found, 30.0).is_some());
+        assert!(miss(&SETUP, &found, Some(30.0)).is_some());
     }
 
     #[test]
@@ -264,7 +320,7 @@ mod tests {
         let (time, clock, output) = traces(0.0, 0.0);
 
         // output not at its starting rail
-        let wrong = CaptureWindow { output_edge: Edge::Rise, ..window() };
+        let wrong = CaptureWindow { expect: Expect::Switch(Edge::Rise), ..window() };
         assert!(format!("{:#}", measure(&time, &clock, &output, VDD, &thresholds, &wrong).unwrap_err()).contains("not at its 0 V rail"));
 
         // no clock edge, a garbled sample, a window past the trace
@@ -280,9 +336,86 @@ mod tests {
 
     #[test]
     fn the_reference_must_pass_its_rails() {
-        assert_eq!(reference_delay(ConstraintKind::Setup, &capture(Some(41.5), 0.0, Some(0.0))).unwrap(), 41.5);
-        assert!(reference_delay(ConstraintKind::Setup, &capture(None, 0.0, None)).is_err());
-        assert!(reference_delay(ConstraintKind::Setup, &capture(Some(41.5), 0.02, Some(0.02))).is_err());
-        assert!(reference_delay(ConstraintKind::Hold, &capture(Some(41.5), 0.0, Some(0.2))).is_err());
+        assert_eq!(reference_delay(&SETUP, &capture(Some(41.5), 0.0, Some(0.0))).unwrap(), Some(41.5));
+        assert!(reference_delay(&SETUP, &capture(None, 0.0, None)).is_err());
+        assert!(reference_delay(&SETUP, &capture(Some(41.5), 0.02, Some(0.02))).is_err());
+        assert!(reference_delay(&HOLD, &capture(Some(41.5), 0.0, Some(0.2))).is_err());
+    }
+
+    // an output held at `rail` (0 or 1 of vdd) with two bumps towards the other rail, of `first`
+    // and `second` of vdd, at 60 and 130 ps, under a clock rising at 20 ps
+    fn held(rail: f64, first: f64, second: f64) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=200).map(|i| i as f64 * 1e-12).collect();
+        let clock = time.iter().map(|&t| if t < 10e-12 { 0.0 } else if t > 30e-12 { VDD } else { VDD * (t - 10e-12) / 20e-12 }).collect();
+        let bump = |ps: f64, centre: f64, height: f64| height * (1.0 - (ps - centre).abs() / 10.0).max(0.0);
+        let toward = if rail > 0.5 { -1.0 } else { 1.0 };
+        let output = time
+            .iter()
+            .map(|&t| {
+                let ps = t * 1e12;
+                VDD * (rail + toward * (bump(ps, 60.0, first) + bump(ps, 130.0, second)))
+            })
+            .collect();
+        (time, clock, output)
+    }
+
+    fn stay(rail: Edge) -> CaptureWindow {
+        CaptureWindow { data_edge: Edge::Rise, trigger_edge: Edge::Rise, expect: Expect::Stay(rail), start: 5e-12, end: 200e-12 }
+    }
+
+    #[test]
+    fn clock_gate_runt_just_inside_and_just_past_either_peak_first() {
+        let thresholds = Thresholds::both_edges(50.0, 10.0, 90.0);
+        let disabled = Judge { expect: Expect::Stay(Edge::Fall), glitch_limit: true };
+        for (first, second) in [(0.0999, 0.05), (0.05, 0.0999)] {
+            let (time, clock, output) = held(0.0, first, second);
+            let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Fall)).unwrap();
+            assert!((found.largest_return.unwrap() - 0.0999).abs() < 1e-9, "{found:?}");
+            assert_eq!(found.delay_ps, None);
+            assert_eq!(miss(&disabled, &found, None), None, "peaks {first} then {second}");
+            assert_eq!(reference_delay(&disabled, &found).unwrap(), None);
+        }
+        for (first, second) in [(0.1001, 0.05), (0.05, 0.1001)] {
+            let (time, clock, output) = held(0.0, first, second);
+            let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Fall)).unwrap();
+            let reason = miss(&disabled, &found, None).unwrap();
+            assert!(reason.contains("came back 10.01 %"), "peaks {first} then {second}: {reason}");
+            assert!(reference_delay(&disabled, &found).is_err());
+        }
+
+        // a gated clock that starts high is an error of the run, not a runt
+        let (time, clock, output) = held(1.0, 0.0, 0.0);
+        assert!(measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Fall)).is_err());
+    }
+
+    #[test]
+    fn latch_hold_just_inside_and_just_past() {
+        let thresholds = Thresholds::both_edges(50.0, 10.0, 90.0);
+        let holding = Judge { expect: Expect::Stay(Edge::Rise), glitch_limit: true };
+        let (time, clock, output) = held(1.0, 0.0999, 0.02);
+        let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Rise)).unwrap();
+        assert_eq!(miss(&holding, &found, None), None);
+        let (time, clock, output) = held(1.0, 0.02, 0.1001);
+        let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Rise)).unwrap();
+        assert!(miss(&holding, &found, None).unwrap().contains("came back 10.01 %"));
+
+        // ending off the held rail fails even without a bump past the limit
+        let ended = CaptureRecord { data_edge: Edge::Rise, delay_ps: None, final_offset: 0.0101, largest_return: Some(0.0101) };
+        assert!(miss(&holding, &ended, None).unwrap().contains("1.01 % of vdd"));
+    }
+
+    #[test]
+    fn a_latch_setup_delay_runs_from_the_data_edge() {
+        // data rising through half of vdd at 20 ps as the trigger, Q rising at 50 ps
+        let thresholds = Thresholds::both_edges(50.0, 10.0, 90.0);
+        let (time, data, falling) = traces(0.0, 0.0);
+        let output: Vec<f64> = falling.iter().map(|value| VDD - value).collect();
+        let window = CaptureWindow { expect: Expect::Switch(Edge::Rise), ..window() };
+        let found = measure(&time, &data, &output, VDD, &thresholds, &window).unwrap();
+        assert!((found.delay_ps.unwrap() - 30.0).abs() < 1e-9, "{found:?}");
+        let latch_setup = Judge { expect: Expect::Switch(Edge::Rise), glitch_limit: true };
+        assert_eq!(miss(&latch_setup, &found, Some(28.0)), None);
+        assert!(miss(&latch_setup, &found, Some(27.0)).unwrap().contains("over 1.1 times"));
+        assert!(miss(&latch_setup, &found, None).is_some());
     }
 }

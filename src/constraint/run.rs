@@ -1,14 +1,14 @@
 // Constraint runs: the stimulus of one run, and a job's points bisected in one session.
 
 use super::bisect::{self, Bracket, Limits, RUN_LIMIT};
-use super::rule::{self, CaptureWindow};
+use super::rule::{self, CaptureWindow, Expect, Judge};
 use crate::cache::{self, Cache, JobKeys, Key};
 use crate::edge::Edge;
 use crate::ladder::{retries, rung_step, with_retries, RUNGS};
 use crate::ngspice::Session;
 use crate::pool::Parent;
 use crate::record::{
-    CaptureRecord, ConstraintJob, ConstraintKind, ConstraintPoint, ConstraintRecord, EdgeSeparation, JobResult,
+    CaptureRecord, CaptureRule, ConstraintJob, ConstraintKind, ConstraintPoint, ConstraintRecord, EdgeSeparation, JobResult,
     PointRecord, PointSpec,
 };
 use crate::stimulus::{nominal_step, settle_ps, Job, Plan, Window};
@@ -20,11 +20,19 @@ use std::collections::BTreeMap;
 /// Clock ramp start of the first cycle, after the supply ramp of 20 ps.
 const FIRST_EDGE_PS: f64 = 60.0;
 
-/// Clock period in settle times; the clock is high for half of it.
+/// Clock period in settle times; the clock is in each phase for half of it.
 const PERIOD_SETTLES: f64 = 3.0;
 
-/// Each window lasts this many settle times past its clock edge.
+/// A latch's period: open and closed for 2.5 settle times each, so that the output settles after
+/// the opening edge before the earliest data edge, and the latest one settles before it opens again.
+const LATCH_PERIOD_SETTLES: f64 = 5.0;
+
+/// A flip-flop's window lasts this many settle times past its clock edge.
 const WINDOW_SETTLES: f64 = 2.5;
+
+/// A latch's window starts this many settle times before its closing edge, after the output
+/// settled from the opening one and before the earliest data edge.
+const LATCH_LEAD_SETTLES: f64 = 1.5;
 
 const STOP_MARGIN_PS: f64 = 2.0;
 
@@ -57,10 +65,29 @@ pub fn settle(job: &Job, constraint: &ConstraintJob, point: &ConstraintPoint) ->
 }
 
 /// Separations the stimulus can place, in ps.
-pub fn limits(kind: ConstraintKind, settle: f64) -> Limits {
-    match kind {
-        ConstraintKind::Setup => Limits { lowest: -settle, highest: 1.5 * settle },
-        ConstraintKind::Hold => Limits { lowest: -settle, highest: settle },
+pub fn limits(rule: CaptureRule, kind: ConstraintKind, settle: f64) -> Limits {
+    match (rule, kind) {
+        (CaptureRule::Latch, _) | (_, ConstraintKind::Hold) => Limits { lowest: -settle, highest: settle },
+        (_, ConstraintKind::Setup) => Limits { lowest: -settle, highest: 1.5 * settle },
+    }
+}
+
+fn period_settles(rule: CaptureRule) -> f64 {
+    match rule {
+        CaptureRule::Latch => LATCH_PERIOD_SETTLES,
+        CaptureRule::Flop | CaptureRule::ClockGate => PERIOD_SETTLES,
+    }
+}
+
+/// Start and end of a test edge's window against its clock edge's 50 % time, in ps. A latch's
+/// window ends where it opens again and a clock gate's where the clock starts to fall, since both
+/// outputs then move for the next cycle.
+fn window_span(rule: CaptureRule, settle: f64, clock_ramp: f64) -> (f64, f64) {
+    let phase = 0.5 * period_settles(rule) * settle;
+    match rule {
+        CaptureRule::Flop => (-0.5 * clock_ramp, WINDOW_SETTLES * settle),
+        CaptureRule::ClockGate => (-0.5 * clock_ramp, phase - 0.5 * clock_ramp),
+        CaptureRule::Latch => (-LATCH_LEAD_SETTLES * settle, phase - 0.5 * clock_ramp),
     }
 }
 
@@ -77,20 +104,30 @@ pub fn reference_separation(settle: f64) -> f64 {
     settle
 }
 
-/// Value the output is meant to take at a test edge.
-fn captured(kind: ConstraintKind, data_edge: Edge) -> bool {
-    match kind {
+/// How a test edge is judged. Setup stores the value after the data edge and hold the one
+/// before. A flip-flop's output switches to it; a latch's switches for setup and, for hold,
+/// stays where it was at the close; a clock gate's pulses when enabled and stays low otherwise.
+pub fn judge(constraint: &ConstraintJob, data_edge: Edge) -> Judge {
+    let stored_high = match constraint.kind {
         ConstraintKind::Setup => data_edge == Edge::Rise,
         ConstraintKind::Hold => data_edge == Edge::Fall,
+    };
+    let high = stored_high != constraint.inverting;
+    let rail = if high { Edge::Rise } else { Edge::Fall };
+    match (constraint.rule, constraint.kind) {
+        (CaptureRule::Flop, kind) => Judge { expect: Expect::Switch(rail), glitch_limit: kind == ConstraintKind::Hold },
+        (CaptureRule::Latch, ConstraintKind::Setup) => Judge { expect: Expect::Switch(rail), glitch_limit: true },
+        (CaptureRule::Latch, ConstraintKind::Hold) => Judge { expect: Expect::Stay(rail), glitch_limit: true },
+        (CaptureRule::ClockGate, _) if high => Judge { expect: Expect::Switch(Edge::Rise), glitch_limit: true },
+        (CaptureRule::ClockGate, _) => Judge { expect: Expect::Stay(Edge::Fall), glitch_limit: true },
     }
 }
 
-/// Output edge of a test edge that captures as meant.
-pub fn output_edge(constraint: &ConstraintJob, data_edge: Edge) -> Edge {
-    if captured(constraint.kind, data_edge) != constraint.inverting {
-        Edge::Rise
-    } else {
-        Edge::Fall
+/// A latch's setup delay runs from its data edge; every other window's from the clock edge.
+fn trigger(constraint: &ConstraintJob, data_edge: Edge) -> (String, Edge) {
+    match (constraint.rule, constraint.kind) {
+        (CaptureRule::Latch, ConstraintKind::Setup) => (constraint.pin.to_lowercase(), data_edge),
+        _ => (constraint.clock.to_lowercase(), constraint.clock_edge),
     }
 }
 
@@ -99,8 +136,8 @@ fn spice_ps(value: f64) -> String {
 }
 
 /// Clock 50 % times of the four cycles, in ps.
-fn clock_edges(clock_ramp: f64, settle: f64) -> [f64; 4] {
-    std::array::from_fn(|k| FIRST_EDGE_PS + 0.5 * clock_ramp + k as f64 * PERIOD_SETTLES * settle)
+fn clock_edges(rule: CaptureRule, clock_ramp: f64, settle: f64) -> [f64; 4] {
+    std::array::from_fn(|k| FIRST_EDGE_PS + 0.5 * clock_ramp + k as f64 * period_settles(rule) * settle)
 }
 
 /// Data level changes of a run as (50 % time, level), from its starting level.
@@ -150,7 +187,7 @@ pub fn plan_run(
         bail!("retry {retry} is past the {} retries of rung {rung}", retries(rung));
     }
     let settle = settle(job, constraint, point);
-    let limits = limits(constraint.kind, settle);
+    let limits = limits(constraint.rule, constraint.kind, settle);
     for separation in separations {
         if !(separation >= limits.lowest && separation <= limits.highest) {
             bail!("separation {separation} ps lies outside {} to {} ps", limits.lowest, limits.highest);
@@ -159,10 +196,10 @@ pub fn plan_run(
     let vdd = job.vdd;
     let clock_ramp = clock_slew_ps / 0.8;
     let data_ramp = data_slew_ps / 0.8;
-    let period = PERIOD_SETTLES * settle;
-    let edges = clock_edges(clock_ramp, settle);
+    let period = period_settles(constraint.rule) * settle;
+    let edges = clock_edges(constraint.rule, clock_ramp, settle);
 
-    // clock high for half a period from the start of each rise ramp
+    // clock in each phase for half a period from the start of its ramp
     let clock = constraint.clock.to_lowercase();
     let (low, high) = match constraint.clock_edge {
         Edge::Rise => (0.0, vdd),
@@ -194,25 +231,40 @@ pub fn plan_run(
     let values: Vec<String> = corners.iter().map(|(time, value)| format!("{} {value}", spice_ps(*time))).collect();
     let data_alter = format!("alter @v{data}[pwl] = [ {} ]", values.join(" "));
 
-    // one window from each test edge's clock ramp
+    // one window around each test edge
     let output = constraint.output.to_lowercase();
+    let (lead, lag) = window_span(constraint.rule, settle, clock_ramp);
     let windows = DATA_EDGES
         .iter()
         .zip(TEST_CYCLES)
-        .map(|(&data_edge, cycle)| Window {
-            input: clock.clone(),
-            output: output.clone(),
-            edge: crate::measure::EdgeWindow {
-                input_edge: constraint.clock_edge,
-                output_edge: output_edge(constraint, data_edge),
-                start: (edges[cycle] - 0.5 * clock_ramp) * 1e-12,
-                end: (edges[cycle] + WINDOW_SETTLES * settle) * 1e-12,
-            },
-            side: format!("{} {} {data_edge}", constraint.kind.as_str(), constraint.pin),
+        .map(|(&data_edge, cycle)| {
+            let (input, input_edge) = trigger(constraint, data_edge);
+            let judge = judge(constraint, data_edge);
+            let output_edge = match judge.expect {
+                Expect::Switch(edge) | Expect::Stay(edge) => edge,
+            };
+            Window {
+                input,
+                output: output.clone(),
+                edge: crate::measure::EdgeWindow {
+                    input_edge,
+                    output_edge,
+                    start: (edges[cycle] + lead) * 1e-12,
+                    end: (edges[cycle] + lag) * 1e-12,
+                },
+                side: format!(
+                    "{} {} {} {data_edge} {:?} glitch limit {}",
+                    constraint.rule.as_str(),
+                    constraint.kind.as_str(),
+                    constraint.pin,
+                    judge.expect,
+                    judge.glitch_limit
+                ),
+            }
         })
         .collect();
 
-    let stop = edges[3] + WINDOW_SETTLES * settle + STOP_MARGIN_PS;
+    let stop = edges[3] + lag + STOP_MARGIN_PS;
     let (max_step, options) = rung_step(nominal_step(settle).max(LEAST_STEP_PS) * step_scale(rung, retry), rung);
     let steps = stop / max_step;
     Ok(Plan {
@@ -315,8 +367,8 @@ impl Runner<'_> {
         for (window, data_edge) in plan.windows.iter().zip(DATA_EDGES) {
             let capture = CaptureWindow {
                 data_edge,
-                clock_edge: window.edge.input_edge,
-                output_edge: window.edge.output_edge,
+                trigger_edge: window.edge.input_edge,
+                expect: judge(self.constraint, data_edge).expect,
                 start: window.edge.start,
                 end: window.edge.end,
             };
@@ -347,8 +399,8 @@ fn check_captures(record: &PointRecord) -> Result<()> {
 }
 
 /// The start bracket of one edge at a later point: the surface so far, plus and minus 2 ps.
-fn start_bracket(samples: &[Sample], point: &ConstraintPoint, kind: ConstraintKind, settle: f64) -> Bracket {
-    let limits = limits(kind, settle);
+fn start_bracket(samples: &[Sample], point: &ConstraintPoint, rule: CaptureRule, kind: ConstraintKind, settle: f64) -> Bracket {
+    let limits = limits(rule, kind, settle);
     match surface::predict(samples, point.data_slew_ps, point.clock_slew_ps) {
         Some(guess) if guess.is_finite() => {
             Bracket { fail: guess - START_HALF_WIDTH_PS, pass: guess + START_HALF_WIDTH_PS }.within(limits)
@@ -405,21 +457,25 @@ pub fn run_job(session: &Session, job: &Job, parent: &Parent) -> Result<JobResul
         };
         let reference = reference_separation(settle);
         let captures = execute(&mut runner, [reference, reference]).with_context(|| format!("{what}, reference run"))?;
-        let references: Vec<f64> = captures
+        let judges = DATA_EDGES.map(|edge| judge(constraint, edge));
+        let references: Vec<Option<f64>> = captures
             .iter()
-            .map(|capture| rule::reference_delay(constraint.kind, capture))
+            .zip(&judges)
+            .map(|(capture, judge)| rule::reference_delay(judge, capture))
             .collect::<Result<_>>()
             .with_context(|| what.clone())?;
 
         let starts = if index == 0 {
             [first_bracket(constraint.kind, settle); 2]
         } else {
-            [0, 1].map(|edge| start_bracket(&samples[edge][..index.min(constraint.fit_count)], point, constraint.kind, settle))
+            [0, 1].map(|edge| {
+                start_bracket(&samples[edge][..index.min(constraint.fit_count)], point, constraint.rule, constraint.kind, settle)
+            })
         };
-        let limit = limits(constraint.kind, settle);
+        let limit = limits(constraint.rule, constraint.kind, settle);
         let bisected = bisect::bisect(starts, [limit, limit], RUN_LIMIT - 1, |separations| {
             let captures = execute(&mut runner, separations)?;
-            Ok([0, 1].map(|edge| rule::miss(constraint.kind, &captures[edge], references[edge]).is_none()))
+            Ok([0, 1].map(|edge| rule::miss(&judges[edge], &captures[edge], references[edge]).is_none()))
         })
         .with_context(|| what.clone())?;
 
@@ -501,6 +557,7 @@ mod tests {
             clock: "CLK".into(),
             clock_edge: Edge::Rise,
             output: "QN".into(),
+            rule: CaptureRule::Flop,
             inverting: true,
             load_ff: 0.72,
             points: Vec::new(),
@@ -554,7 +611,63 @@ mod tests {
             assert_eq!(found, edges, "{kind:?}");
         }
         let plain = ConstraintJob { inverting: false, ..constraint(ConstraintKind::Setup) };
-        assert_eq!(output_edge(&plain, Edge::Rise), Edge::Rise);
+        assert_eq!(judge(&plain, Edge::Rise).expect, Expect::Switch(Edge::Rise));
+    }
+
+    #[test]
+    fn latches_and_clock_gates_switch_or_stay_as_the_stored_value_says() {
+        use Expect::{Stay, Switch};
+        let latch = |kind| ConstraintJob { rule: CaptureRule::Latch, inverting: false, output: "Q".into(), ..constraint(kind) };
+        let gate = |kind| ConstraintJob { rule: CaptureRule::ClockGate, inverting: false, output: "GCLK".into(), ..constraint(kind) };
+        for (job, rise, fall) in [
+            // Q takes the new value for setup and keeps the old one for hold
+            (latch(ConstraintKind::Setup), Switch(Edge::Rise), Switch(Edge::Fall)),
+            (latch(ConstraintKind::Hold), Stay(Edge::Fall), Stay(Edge::Rise)),
+            // an enable rising before the clock pulses GCLK; one rising after it leaves GCLK low
+            (gate(ConstraintKind::Setup), Switch(Edge::Rise), Stay(Edge::Fall)),
+            (gate(ConstraintKind::Hold), Stay(Edge::Fall), Switch(Edge::Rise)),
+        ] {
+            assert_eq!([judge(&job, Edge::Rise).expect, judge(&job, Edge::Fall).expect], [rise, fall], "{job:?}");
+            assert!(judge(&job, Edge::Rise).glitch_limit && judge(&job, Edge::Fall).glitch_limit);
+        }
+        assert!(!judge(&constraint(ConstraintKind::Setup), Edge::Rise).glitch_limit);
+        assert!(judge(&constraint(ConstraintKind::Hold), Edge::Rise).glitch_limit);
+
+        // a latch's setup window triggers on the data, its hold window on the clock
+        let job = job(flop());
+        let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
+        let setup = plan_run(&job, &latch(ConstraintKind::Setup), &point, [10.0, 10.0], 0, 0).unwrap();
+        assert_eq!([setup.windows[0].input.as_str(), setup.windows[1].input.as_str()], ["d", "d"]);
+        assert_eq!(setup.windows[1].edge.input_edge, Edge::Fall);
+        let hold = plan_run(&job, &latch(ConstraintKind::Hold), &point, [10.0, 10.0], 0, 0).unwrap();
+        assert_eq!(hold.windows[1].input, "clk");
+    }
+
+    #[test]
+    fn latch_and_clock_gate_runs_at_20_by_20_ps_by_hand() {
+        // settle 150 ps: a latch's period is 750 ps, its clock 50 % at 72.5, 822.5, 1572.5 and
+        // 2322.5 ps, each window from 225 ps before its closing edge to the next opening ramp
+        let job = job(flop());
+        let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
+        let latch = ConstraintJob { rule: CaptureRule::Latch, inverting: false, ..constraint(ConstraintKind::Setup) };
+        let plan = plan_run(&job, &latch, &point, [10.0, -5.0], 0, 0).unwrap();
+        assert_eq!(plan.alters[1], "alter @vclk[pulse] = [ 0 0.7 60.0000p 25.0000p 25.0000p 350.0000p 750.0000p ]");
+        assert_eq!(
+            plan.alters[2],
+            "alter @vd[pwl] = [ 0.0000p 0 800.0000p 0 825.0000p 0.7 2315.0000p 0.7 2340.0000p 0 ]"
+        );
+        assert!((plan.windows[0].edge.start - 597.5e-12).abs() < 1e-18);
+        assert!((plan.windows[0].edge.end - 1185e-12).abs() < 1e-18);
+        assert_eq!(plan.tran, "tran 1p 2687.0000p 0 2.5000p uic");
+        assert!(plan_run(&job, &latch, &point, [150.01, 0.0], 0, 0).is_err());
+        assert!(plan_run(&job, &latch, &point, [150.0, 0.0], 0, 0).is_ok());
+
+        // a clock gate's period is the flip-flop's, its window ends where the clock starts to fall
+        let gate = ConstraintJob { rule: CaptureRule::ClockGate, inverting: false, ..constraint(ConstraintKind::Setup) };
+        let plan = plan_run(&job, &gate, &point, [10.0, -5.0], 0, 0).unwrap();
+        assert!((plan.windows[0].edge.start - 510e-12).abs() < 1e-18);
+        assert!((plan.windows[0].edge.end - 735e-12).abs() < 1e-18);
+        assert_eq!(plan.tran, "tran 1p 1637.0000p 0 2.5000p uic");
     }
 
     #[test]
@@ -592,6 +705,6 @@ mod tests {
         assert_eq!(first_bracket(ConstraintKind::Setup, 150.0), Bracket { fail: -75.0, pass: 150.0 });
         assert_eq!(first_bracket(ConstraintKind::Hold, 150.0), Bracket { fail: -150.0, pass: 75.0 });
         let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 5.0 };
-        assert_eq!(start_bracket(&[], &point, ConstraintKind::Setup, 150.0), first_bracket(ConstraintKind::Setup, 150.0));
+        assert_eq!(start_bracket(&[], &point, CaptureRule::Flop, ConstraintKind::Setup, 150.0), first_bracket(ConstraintKind::Setup, 150.0));
     }
 }
