@@ -14,7 +14,8 @@ JOBS ?= $(shell nproc)
 CHARACTERISE_FLAGS ?=
 CPU := scripts/cpu
 MISMATCH_FLAGS := --cell DFFHQNx1_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --corner tt --seed 1
-CONSTRAINT_SAMPLE := --cell DFFHQNx1_ASAP7_75t_R --corner tt --corner ss
+CONSTRAINT_SAMPLE := --only DFFHQNx1_ASAP7_75t_R/D/tt --only DFFHQNx1_ASAP7_75t_R/D/ss --only ICGx2_ASAP7_75t_R/ENA/tt
+CONSTRAINT_BATCH := bisections_match_the_parameter_file clock_gate_setup_matches_the_parameter_file latch_setup_matches_the_committed_parameter_file
 
 .PHONY: all build characterise fit liberty playback constraints path mismatch report samples check test signoff pending bench clean
 
@@ -69,7 +70,7 @@ check:
 	$(CPU) "make again" $(MAKE) --no-print-directory all CHARACTERISE_FLAGS=--cached-only
 	$(CPU) "aleff playback" $(ALEFF) playback --jobs $(JOBS)
 	$(CPU) "aleff constraints" $(ALEFF) constraints $(CONSTRAINT_SAMPLE) --jobs $(JOBS)
-	$(CPU) "constraint batch" cargo test --release --locked --test constraint_batch -- --ignored --exact bisections_match_the_parameter_file
+	$(CPU) "constraint batch" cargo test --release --locked --test constraint_batch -- --ignored --exact $(CONSTRAINT_BATCH)
 	$(CPU) "aleff path" $(ALEFF) path --jobs $(JOBS)
 	$(CPU) "aleff mismatch" $(ALEFF) mismatch $(MISMATCH_FLAGS) --samples 50 --jobs $(JOBS)
 	$(CPU) "signoff run" signoff run signoff/aleff.toml

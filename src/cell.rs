@@ -588,6 +588,59 @@ mod tests {
         assert!(error.contains("names pin SI, which the cell lacks"), "{error}");
         let error = format!("{:#}", case("constraint_on_output.toml").unwrap_err());
         assert!(error.contains("QN is no data input"), "{error}");
+        let error = format!("{:#}", case("constraint_unknown_when_pin.toml").unwrap_err());
+        assert!(error.contains("DFFHQNx1_ASAP7_75t_R") && error.contains("\"!SE\" names pin SE, which the cell lacks"), "{error}");
+        let error = format!("{:#}", case("constraint_wrong_edge.toml").unwrap_err());
+        assert!(error.contains("kind setup_falling, but CLK closes the cell rising"), "{error}");
+        let error = format!("{:#}", case("constraint_state_on_clock.toml").unwrap_err());
+        assert!(error.contains("names CLK, which is no side input"), "{error}");
+    }
+
+    #[test]
+    fn constraint_settings_of_the_shipped_cells() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        let setting = |cell: &str, pin: &str, state: Option<&str>| {
+            let spec = load(&dir, cell).unwrap();
+            let entry = spec.constraints.iter().find(|entry| entry.pin == pin).unwrap().clone();
+            spec.constraint_setting(&entry, state).unwrap()
+        };
+        let held = |pairs: &[(&str, bool)]| pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect::<Vec<_>>();
+
+        let latch = setting("DHLx2_ASAP7_75t_R", "D", None);
+        assert_eq!((latch.rule, latch.closing_edge, latch.inverting), (CaptureRule::Latch, Edge::Fall, false));
+        let latch = setting("DLLx1_ASAP7_75t_R", "D", None);
+        assert_eq!((latch.rule, latch.closing_edge, latch.output.as_str()), (CaptureRule::Latch, Edge::Rise, "Q"));
+
+        // each enable with the other low
+        let gate = setting("ICGx2_ASAP7_75t_R", "ENA", None);
+        assert_eq!((gate.rule, gate.closing_edge, gate.inverting), (CaptureRule::ClockGate, Edge::Rise, false));
+        assert_eq!(gate.held, held(&[("SE", false)]));
+        assert_eq!(setting("ICGx2_ASAP7_75t_R", "SE", None).held, held(&[("ENA", false)]));
+
+        // the scan flip-flop's data pins by their select, and the select storing either level
+        let scan = setting("SDFHx2_ASAP7_75t_R", "SI", None);
+        assert_eq!((scan.rule, scan.inverting), (CaptureRule::Flop, true));
+        assert_eq!(scan.held, held(&[("SE", true), ("D", false)]));
+        assert_eq!(setting("SDFHx2_ASAP7_75t_R", "D", None).held, held(&[("SE", false), ("SI", false)]));
+        let ones = setting("SDFHx2_ASAP7_75t_R", "SE", Some("!D & SI"));
+        assert_eq!((ones.inverting, ones.held), (true, held(&[("D", false), ("SI", true)])));
+        let zeros = setting("SDFHx2_ASAP7_75t_R", "SE", Some("D & !SI"));
+        assert_eq!((zeros.inverting, zeros.held), (false, held(&[("D", true), ("SI", false)])));
+
+        // a state where the select decides nothing
+        let spec = load(&dir, "SDFHx2_ASAP7_75t_R").unwrap();
+        let entry = spec.constraints.iter().find(|entry| entry.pin == "SE").unwrap().clone();
+        let error = format!("{:#}", spec.constraint_setting(&entry, Some("D & SI")).unwrap_err());
+        assert!(error.contains("does not decide the stored value"), "{error}");
+    }
+
+    #[test]
+    fn products_of_pins() {
+        assert_eq!(product_levels("!D & SI").unwrap(), [("D".to_string(), false), ("SI".to_string(), true)]);
+        assert_eq!(product_levels("SE").unwrap(), [("SE".to_string(), true)]);
+        for bad in ["D | SI", "!(D & SI)", "D & D", "", "D &"] {
+            assert!(product_levels(bad).is_err(), "{bad}");
+        }
     }
 
     #[test]

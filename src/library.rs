@@ -90,7 +90,7 @@ pub fn constraint_groups(
         if !entry.passes() || pending.constraint_left_out(cell, corner, pin, &entry.timing_type, entry.constrained_edge) {
             continue;
         }
-        let table = surface::table(&entry.coefficients, &template.index_1, index_2);
+        let table = surface::table(&entry.surfaces(), &template.index_1, index_2);
         let group = &mut groups[index];
         match entry.constrained_edge {
             Edge::Rise => group.rise_constraint = Some(table),
@@ -450,8 +450,8 @@ mod tests {
         assert_eq!((group.related_pin.as_str(), group.timing_type.as_str()), ("CLK", "setup_rising"));
         assert_eq!((group.template.as_str(), &group.when, &group.sdf_cond), (CONSTRAINT_TEMPLATE, &None, &None));
         let [rise, fall] = params.constraints.as_slice() else { unreachable!() };
-        assert_eq!(group.rise_constraint, Some(surface::table(&rise.coefficients, &INDEX_1, &INDEX_1)));
-        assert_eq!(group.fall_constraint, Some(surface::table(&fall.coefficients, &INDEX_1, &INDEX_1)));
+        assert_eq!(group.rise_constraint, Some(surface::table(&rise.surfaces(), &INDEX_1, &INDEX_1)));
+        assert_eq!(group.fall_constraint, Some(surface::table(&fall.surfaces(), &INDEX_1, &INDEX_1)));
 
         let other = constraint_groups(&params, &Pending::parse("").unwrap(), "tt", FLOP, "CLK", &constraint_template());
         assert!(other.unwrap().is_empty());
@@ -513,6 +513,23 @@ mod tests {
     }
 
     // the kit's own template passes the writer's check, and the tables carry no index of their own
+    #[test]
+    fn a_when_goes_with_its_sdf_cond() {
+        let header = Kit::from_env().unwrap().header("SEQ", "tt").unwrap();
+        let template = header.template(CONSTRAINT_TEMPLATE).unwrap();
+        let mut params = seven_term_case();
+        for entry in &mut params.constraints {
+            entry.when = Some("!SE".into());
+        }
+        let groups = constraint_groups(&params, &Pending::parse("").unwrap(), "tt", FLOP, "D", template).unwrap();
+        assert!(!groups.is_empty());
+        for group in &groups {
+            assert_eq!((group.when.as_deref(), group.sdf_cond.as_deref()), (Some("!SE"), Some("SE == 1'b0")), "{group:?}");
+        }
+        params.constraints[0].when = Some("!SE | SI".into());
+        assert!(constraint_groups(&params, &Pending::parse("").unwrap(), "tt", FLOP, "D", template).is_err());
+    }
+
     #[test]
     fn constraint_groups_write_on_the_kit_template() {
         let header = Kit::from_env().unwrap().header("SEQ", "tt").unwrap();

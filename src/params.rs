@@ -187,6 +187,16 @@ fn arc_name(index: usize, value: &toml::Value) -> String {
     )
 }
 
+/// A further side state's surface of a table that holds the larger of several.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StateSurface {
+    pub state: String,
+    pub coefficients: Coefficients,
+    /// Worst error of the state's surface on its own fit points over the bound
+    pub worst_fit_ratio: f64,
+}
+
 /// One setup or hold surface of a constrained pin at one data edge.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -204,6 +214,13 @@ pub struct ConstraintParams {
     pub load_ff: f64,
     pub form: String,
     pub coefficients: Coefficients,
+    /// Side state of `coefficients` where the table holds the larger of several states' surfaces
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub state: Option<String>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub other_states: Vec<StateSurface>,
+    /// Worst error of the surface, the larger of the states' where there are several, on the fit
+    /// points over the bound
     pub worst_fit_ratio: f64,
     /// Worst error of the fitted surface at the unseen points over the bound
     pub worst_unseen_ratio: f64,
@@ -211,13 +228,19 @@ pub struct ConstraintParams {
     pub worst_table_ratio: f64,
     pub highest_rung: usize,
     pub runs: usize,
-    /// data slew (ps), clock slew (ps), bisected value (ps)
+    /// data slew (ps), clock slew (ps), bisected value (ps), the larger of the states' where
+    /// there are several
     pub fit_points: Vec<[f64; 3]>,
     /// data slew (ps), clock slew (ps), bisected value, surface value, table value (ps)
     pub unseen_points: Vec<[f64; 5]>,
 }
 
 impl ConstraintParams {
+    /// Every state's surface; the table holds the larger of them at each point.
+    pub fn surfaces(&self) -> Vec<Coefficients> {
+        std::iter::once(self.coefficients).chain(self.other_states.iter().map(|other| other.coefficients)).collect()
+    }
+
     pub fn id(&self) -> String {
         format!("{}:{}:{}:{}", self.cell, self.pin, self.timing_type, self.constrained_edge)
     }
@@ -238,9 +261,19 @@ impl ConstraintParams {
         if let Some(when) = &self.when {
             ensure!(!when.trim().is_empty(), "when is empty");
         }
-        let coefficients: [f64; 7] = self.coefficients.into();
-        for (name, value) in surface::TERMS.iter().zip(coefficients) {
-            ensure!(value.is_finite(), "coefficient {name} is not a finite number ({value})");
+        for coefficients in self.surfaces() {
+            let coefficients: [f64; 7] = coefficients.into();
+            for (name, value) in surface::TERMS.iter().zip(coefficients) {
+                ensure!(value.is_finite(), "coefficient {name} is not a finite number ({value})");
+            }
+        }
+        ensure!(
+            self.state.is_some() == !self.other_states.is_empty(),
+            "a table of several side states names each state, and one of a single state none"
+        );
+        for other in &self.other_states {
+            ensure!(!other.state.trim().is_empty(), "a side state is empty");
+            ensure!(other.worst_fit_ratio.is_finite() && other.worst_fit_ratio >= 0.0, "state {}: worst_fit_ratio {} is not a finite ratio of zero or more", other.state, other.worst_fit_ratio);
         }
         ensure!(
             self.load_ff.is_finite() && self.load_ff > 0.0,
@@ -708,9 +741,9 @@ mod tests {
             }
             assert!((fitted.worst_fit_ratio - entry.worst_fit_ratio).abs() < 1e-9);
 
-            let table = surface::table(&entry.coefficients, &TEMPLATE, &TEMPLATE);
+            let table = surface::table(&entry.surfaces(), &TEMPLATE, &TEMPLATE);
             let unseen: Vec<_> = entry.unseen_points.iter().map(|point| sample(point)).collect();
-            let judged = surface::judge(&entry.coefficients, &table, &unseen).unwrap();
+            let judged = surface::judge(&entry.surfaces(), &table, &unseen).unwrap();
             for (point, written) in judged.points.iter().zip(&entry.unseen_points) {
                 assert!((point.surface_ps - written[3]).abs() < 1e-9, "{point:?} against {written:?}");
                 assert!((point.table_ps - written[4]).abs() < 1e-9, "{point:?} against {written:?}");
@@ -805,6 +838,12 @@ mod tests {
         let mut file = ParamFile::parse(&seven_term_case()).unwrap();
         file.constraints[1].when = Some("!SE".into());
         file.constraints[1].timing_type = "hold_falling".into();
+        file.constraints[0].state = Some("!D & SI".into());
+        file.constraints[0].other_states = vec![StateSurface {
+            state: "D & !SI".into(),
+            coefficients: Coefficients::from([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.5]),
+            worst_fit_ratio: 0.25,
+        }];
         let dir = std::env::temp_dir().join(format!("aleff-params-round-trip-{}", std::process::id()));
         let path = dir.join("tt.toml");
         file.write(&path).unwrap();
@@ -816,5 +855,19 @@ mod tests {
         assert_eq!(read.constraints, file.constraints);
         assert_eq!(read.forms.seven_term.as_deref(), Some(SEVEN_TERM_FORM));
         assert_eq!(read.arcs.len(), 1);
+    }
+
+    #[test]
+    fn a_table_of_states_names_each_state() {
+        let mut file = ParamFile::parse(&seven_term_case()).unwrap();
+        file.constraints[0].state = Some("!D & SI".into());
+        let error = format!("{:#}", file.constraints[0].check().unwrap_err());
+        assert!(error.contains("names each state"), "{error}");
+        file.constraints[0].other_states =
+            vec![StateSurface { state: "D & !SI".into(), coefficients: file.constraints[0].coefficients, worst_fit_ratio: f64::NAN }];
+        assert!(file.constraints[0].check().is_err());
+        file.constraints[0].other_states[0].worst_fit_ratio = 0.5;
+        file.constraints[0].check().unwrap();
+        assert_eq!(file.constraints[0].surfaces().len(), 2);
     }
 }

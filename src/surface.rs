@@ -178,17 +178,35 @@ pub fn predict(samples: &[Sample], data_slew_ps: f64, clock_slew_ps: f64) -> Opt
     None
 }
 
+/// The largest of the surfaces of a table's side states, each fitted on its own; a table of one
+/// state has one. Not finite with no surface.
+pub fn larger(surfaces: &[Coefficients], data_slew_ps: f64, clock_slew_ps: f64) -> f64 {
+    surfaces
+        .iter()
+        .map(|surface| surface.evaluate(data_slew_ps, clock_slew_ps))
+        .reduce(|largest, value| if value > largest || value.is_nan() { value } else { largest })
+        .unwrap_or(f64::NAN)
+}
+
+/// Worst |surface - value| over the bound, on samples.
+pub fn worst_ratio(surfaces: &[Coefficients], samples: &[Sample]) -> Result<f64> {
+    let values: Vec<f64> = samples.iter().map(|sample| sample.value_ps).collect();
+    let model: Vec<f64> = samples.iter().map(|sample| larger(surfaces, sample.data_slew_ps, sample.clock_slew_ps)).collect();
+    Ok(fit::worst(&values, &model)?.ratio)
+}
+
 /// The surface at the template's points, with the data slew on index_1 and the clock slew on index_2.
-pub fn table(coefficients: &Coefficients, index_1: &[f64], index_2: &[f64]) -> Table {
+pub fn table(surfaces: &[Coefficients], index_1: &[f64], index_2: &[f64]) -> Table {
     let values = index_1
         .iter()
-        .map(|&data| index_2.iter().map(|&clock| coefficients.evaluate(data, clock)).collect())
+        .map(|&data| index_2.iter().map(|&clock| larger(surfaces, data, clock)).collect())
         .collect();
     Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
 }
 
 /// The surface and the bilinear lookup of its table against bisected points that were not fitted.
-pub fn judge(coefficients: &Coefficients, table: &Table, unseen: &[Sample]) -> Result<Judged> {
+pub fn judge(surfaces: &[Coefficients], table: &Table, unseen: &[Sample]) -> Result<Judged> {
+    ensure!(!surfaces.is_empty(), "no surface to judge");
     ensure!(!unseen.is_empty(), "no unseen points to judge the surface on");
     table.check().context("constraint table")?;
 
@@ -196,7 +214,7 @@ pub fn judge(coefficients: &Coefficients, table: &Table, unseen: &[Sample]) -> R
     for (index, sample) in unseen.iter().enumerate() {
         check_sample(sample).with_context(|| format!("unseen point {index}"))?;
         let (data, clock) = (sample.data_slew_ps, sample.clock_slew_ps);
-        let surface_ps = coefficients.evaluate(data, clock);
+        let surface_ps = larger(surfaces, data, clock);
         ensure!(
             surface_ps.is_finite(),
             "unseen point {index}: the surface gives {surface_ps} at data slew {data} ps, clock slew {clock} ps"
@@ -365,7 +383,7 @@ mod tests {
     #[test]
     fn table_off_the_grid() {
         let surface = setup();
-        let table = table(&surface, &[20.0, 80.0, 320.0], &[5.0, 20.0, 80.0]);
+        let table = table(&[surface], &[20.0, 80.0, 320.0], &[5.0, 20.0, 80.0]);
         let corners = [
             [21.1878471889, 19.5073116461, 15.4121364560],
             [30.3020089147, 28.4532015635, 24.3097545650],
@@ -409,13 +427,13 @@ mod tests {
     const PAST: Sample = Sample { data_slew_ps: 100.0, clock_slew_ps: 40.0, value_ps: 12.02 };
 
     fn template(surface: &Coefficients) -> Table {
-        table(surface, &[5.0, 20.0, 80.0, 320.0], &[5.0, 20.0, 80.0, 320.0])
+        table(std::slice::from_ref(surface), &[5.0, 20.0, 80.0, 320.0], &[5.0, 20.0, 80.0, 320.0])
     }
 
     #[test]
     fn judge_picks_the_worse_surface_point_in_either_order() {
         for unseen in [[INSIDE, PAST], [PAST, INSIDE]] {
-            let judged = judge(&flat(), &template(&clock_line()), &unseen).unwrap();
+            let judged = judge(&[flat()], &template(&clock_line()), &unseen).unwrap();
             assert!((judged.worst_surface_ratio - 1.01).abs() < 1e-9, "{judged:?}");
             assert!(judged.worst_table_ratio < 1e-9, "{judged:?}");
             assert_eq!(judged.worst_ratio, judged.worst_surface_ratio);
@@ -428,7 +446,7 @@ mod tests {
     #[test]
     fn judge_picks_the_worse_table_point_in_either_order() {
         for unseen in [[INSIDE, PAST], [PAST, INSIDE]] {
-            let judged = judge(&clock_line(), &template(&flat()), &unseen).unwrap();
+            let judged = judge(&[clock_line()], &template(&flat()), &unseen).unwrap();
             assert!((judged.worst_table_ratio - 1.01).abs() < 1e-9, "{judged:?}");
             assert!(judged.worst_surface_ratio < 1e-9, "{judged:?}");
             assert_eq!(judged.worst_ratio, judged.worst_table_ratio);
@@ -440,16 +458,38 @@ mod tests {
 
     #[test]
     fn judge_needs_good_unseen_points() {
-        let error = judge(&flat(), &template(&flat()), &[]).unwrap_err();
+        let error = judge(&[flat()], &template(&flat()), &[]).unwrap_err();
         assert!(format!("{error:#}").contains("no unseen points"), "{error:#}");
 
         let garbled = Sample { clock_slew_ps: 0.0, ..INSIDE };
-        let error = judge(&flat(), &template(&flat()), &[INSIDE, garbled]).unwrap_err();
+        let error = judge(&[flat()], &template(&flat()), &[INSIDE, garbled]).unwrap_err();
         assert!(format!("{error:#}").contains("unseen point 1"), "{error:#}");
 
         let mut broken = template(&flat());
         broken.values[2][1] = f64::NAN;
-        let error = judge(&flat(), &broken, &[INSIDE]).unwrap_err();
+        let error = judge(&[flat()], &broken, &[INSIDE]).unwrap_err();
         assert!(format!("{error:#}").contains("constraint table"), "{error:#}");
+    }
+
+    #[test]
+    fn a_table_of_two_states_holds_the_larger_in_either_order() {
+        // 10 ps flat against 11.94 + 0.002 c: the line is larger from c = -970 ps, so everywhere
+        for surfaces in [[flat(), clock_line()], [clock_line(), flat()]] {
+            let table = template(&clock_line());
+            assert_eq!(super::table(&surfaces, &[5.0, 20.0, 80.0, 320.0], &[5.0, 20.0, 80.0, 320.0]), table);
+            assert!((larger(&surfaces, 25.0, 20.0) - 11.98).abs() < 1e-12);
+            let judged = judge(&surfaces, &table, &[INSIDE]).unwrap();
+            assert!(judged.worst_ratio < 1e-9, "{judged:?}");
+        }
+
+        // crossing states: each point takes its own larger
+        let falling = Coefficients::from([20.0, -0.05, 0.0, 0.0, 0.0, 0.0, 0.0]);
+        for surfaces in [[falling, flat()], [flat(), falling]] {
+            assert_eq!(larger(&surfaces, 5.0, 100.0), 15.0);
+            assert_eq!(larger(&surfaces, 5.0, 300.0), 10.0);
+            assert!((worst_ratio(&surfaces, &[Sample { data_slew_ps: 5.0, clock_slew_ps: 300.0, value_ps: 11.0 }]).unwrap() - 0.5).abs() < 1e-12);
+        }
+        assert!(larger(&[], 5.0, 5.0).is_nan());
+        assert!(judge(&[], &template(&flat()), &[INSIDE]).is_err());
     }
 }

@@ -18,12 +18,18 @@ pub const COMMAND: Command = Command {
     summary: "bisect setup and hold of every constrained pin, fit their tables and write them",
     flags: &[CORNER, CELL, ONLY, JOBS],
     help: "\
-Each [[constraint]] of a cell file names a pin, its clock pin and its timing types. Every
-point is one data slew by one clock slew, at the cell's smallest load, and both data edges of a
-timing type share each run. A run passes when the output ends within 1 % of vdd of the rail
-that the intended capture gives and its clock-to-output delay is at most 1.1 times the
-reference delay of the point, taken with the data edge one settle time away. A hold run must
-also never come back more than 10 % of vdd from that rail. The bisection checks both ends of its
+Each [[constraint]] of a cell file names a pin, its clock pin, its timing types and, where the
+pin is judged in one side state, its when; the other side pins are held low. A select pin
+judged in several states lists them as states, and its table holds the larger of their
+surfaces. Every point is one data slew by one clock slew, at the cell's smallest load, and both
+data edges of a timing type share each run. The reference of a point is the run with the data
+edge one settle time away on the passing side. A flip-flop passes when its output ends within
+1 % of vdd of the intended rail with its clock-to-output delay at most 1.1 times the
+reference, and for hold never comes back more than 10 % of vdd once there. A latch's setup
+passes on the same terms with the delay taken from the data edge, and its hold when Q never
+moves more than 10 % of vdd from the value held at the close. A clock gate passes when GCLK
+pulses with its delay at most 1.1 times the reference, or, where the latched enable is low,
+stays within 10 % of vdd of ground for the whole cycle. The bisection checks both ends of its
 bracket first, widens a wrong bracket by doubling, and halves it until it is narrower than
 0.1 ps; the value is the passing end. The first point starts from one settle time before the
 clock edge to half one after it, later points from the surface fitted so far, plus and minus
@@ -40,8 +46,8 @@ go into the corner's parameter file in place of those they replace, and the corn
 is written again. A table that misses is left out of the Liberty and fails the run unless
 signoff/pending lists it as constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE, and a listed table
 that passes fails too. `aleff fit` writes the parameter file afresh without constraints, so run
-this command again after it; its runs are then served from the cache. The figures go to
-build/checks/constraints.json.
+this command again after it; its runs are then served from the cache. --only picks single pins
+at single corners, as CI's sample does. The figures go to build/checks/constraints.json.
 ",
     run,
 };

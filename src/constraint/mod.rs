@@ -9,7 +9,7 @@ use crate::deck;
 use crate::edge::Edge;
 use crate::flow::{self, write_if_changed, Prepared};
 use crate::kit::Corner;
-use crate::params::{ConstraintParams, ParamFile};
+use crate::params::{ConstraintParams, ParamFile, StateSurface};
 use crate::pool;
 use crate::project::{Pending, Project};
 use crate::record::{ConstraintJob, ConstraintKind, ConstraintPoint, ConstraintRecord, EdgeSeparation, JobResult};
@@ -260,29 +260,55 @@ pub fn reported(edge: &EdgeSeparation) -> f64 {
     edge.separation_ps
 }
 
-/// One table of a job: its entry for the parameter file.
-pub fn table_entry(place: &JobPlace, records: &[ConstraintRecord], fit_count: usize, load_ff: f64, index_1: &[f64], index_2: &[f64], data_edge: Edge) -> Result<ConstraintParams> {
+/// One table: its entry for the parameter file. Each side state is fitted on its own bisections,
+/// and the table holds the larger of the states' surfaces, judged against the larger bisected
+/// value at each unseen point.
+pub fn table_entry(
+    place: &JobPlace,
+    states: &[(Option<String>, &[ConstraintRecord])],
+    fit_count: usize,
+    load_ff: f64,
+    index_1: &[f64],
+    index_2: &[f64],
+    data_edge: Edge,
+) -> Result<ConstraintParams> {
     let name = format!("{} {} {} {data_edge} at {}", place.cell, place.pin, place.timing_type(), place.corner);
-    let mut samples = Vec::new();
-    for record in records {
-        let edge = record
-            .edges
-            .iter()
-            .find(|edge| edge.data_edge == data_edge)
-            .ok_or_else(|| anyhow!("{name}: no {data_edge} edge at {} by {} ps", record.point.data_slew_ps, record.point.clock_slew_ps))?;
-        samples.push(Sample {
-            data_slew_ps: record.point.data_slew_ps,
-            clock_slew_ps: record.point.clock_slew_ps,
-            value_ps: reported(edge),
-        });
+    let samples = |records: &[ConstraintRecord]| -> Result<Vec<Sample>> {
+        let mut samples = Vec::new();
+        for record in records {
+            let edge = record
+                .edges
+                .iter()
+                .find(|edge| edge.data_edge == data_edge)
+                .ok_or_else(|| anyhow!("{name}: no {data_edge} edge at {} by {} ps", record.point.data_slew_ps, record.point.clock_slew_ps))?;
+            samples.push(Sample {
+                data_slew_ps: record.point.data_slew_ps,
+                clock_slew_ps: record.point.clock_slew_ps,
+                value_ps: reported(edge),
+            });
+        }
+        ensure!(samples.len() >= fit_count, "{name}: {fit_count} fit points of {}", samples.len());
+        Ok(samples)
+    };
+
+    // each state's surface
+    let mut fits = Vec::new();
+    for (state, records) in states {
+        let samples = samples(records)?;
+        let fitted = surface::fit(&samples[..fit_count])
+            .with_context(|| format!("{name}{}: surface fit", state.as_ref().map(|state| format!(" in state {state}")).unwrap_or_default()))?;
+        fits.push((state.clone(), fitted));
     }
-    if fit_count > samples.len() {
-        bail!("{name}: {fit_count} fit points of {}", samples.len());
-    }
+    let ((state, first), others) = fits.split_first().ok_or_else(|| anyhow!("{name}: no side state"))?;
+    let surfaces: Vec<_> = fits.iter().map(|(_, fitted)| fitted.coefficients).collect();
+
+    // the larger state at every point
+    let lists: Vec<&[ConstraintRecord]> = states.iter().map(|(_, records)| *records).collect();
+    let records = larger_of(&lists).with_context(|| name.clone())?;
+    let samples = samples(&records)?;
     let (fit, unseen) = samples.split_at(fit_count);
-    let surface = surface::fit(fit).with_context(|| format!("{name}: surface fit"))?;
-    let table = surface::table(&surface.coefficients, index_1, index_2);
-    let judged = surface::judge(&surface.coefficients, &table, unseen).with_context(|| name.clone())?;
+    let table = surface::table(&surfaces, index_1, index_2);
+    let judged = surface::judge(&surfaces, &table, unseen).with_context(|| name.clone())?;
     Ok(ConstraintParams {
         cell: place.cell.clone(),
         pin: place.pin.clone(),
@@ -292,8 +318,19 @@ pub fn table_entry(place: &JobPlace, records: &[ConstraintRecord], fit_count: us
         when: place.when.clone(),
         load_ff,
         form: surface::SEVEN_TERM.to_string(),
-        coefficients: surface.coefficients,
-        worst_fit_ratio: surface.worst_fit_ratio,
+        coefficients: first.coefficients,
+        state: if others.is_empty() { None } else { state.clone() },
+        other_states: others
+            .iter()
+            .map(|(state, fitted)| {
+                Ok(StateSurface {
+                    state: state.clone().ok_or_else(|| anyhow!("{name}: a table of several states has one without a name"))?,
+                    coefficients: fitted.coefficients,
+                    worst_fit_ratio: fitted.worst_fit_ratio,
+                })
+            })
+            .collect::<Result<_>>()?,
+        worst_fit_ratio: surface::worst_ratio(&surfaces, fit).with_context(|| name.clone())?,
         worst_unseen_ratio: judged.worst_surface_ratio,
         worst_table_ratio: judged.worst_table_ratio,
         highest_rung: records.iter().map(|record| record.highest_rung).max().unwrap_or(0),
@@ -390,24 +427,24 @@ pub fn constraints(project: &Project, corners: &[Corner], cells: &[CellSpec], se
         let index_2 = template.index_2.clone().ok_or_else(|| anyhow!("{TEMPLATE} has no index_2"))?;
 
         // the side states of one table side by side, in the order of their first job
-        let mut groups: Vec<(&JobPlace, &ConstraintJob, Vec<&[ConstraintRecord]>)> = Vec::new();
+        let mut groups: Vec<(&JobPlace, &ConstraintJob, Vec<(Option<String>, &[ConstraintRecord])>)> = Vec::new();
         for ((place, job), result) in places.iter().zip(&planned).zip(&results) {
             if place.corner != corner.name {
                 continue;
             }
             let constraint = job.constraint.as_ref().expect("constraint jobs");
             check_result(job, result)?;
+            let state = (place.state.clone(), result.constraints.as_slice());
             match groups.iter_mut().find(|(first, _, _)| first.table() == place.table()) {
-                Some((_, _, states)) => states.push(&result.constraints),
-                None => groups.push((place, constraint, vec![&result.constraints])),
+                Some((_, _, states)) => states.push(state),
+                None => groups.push((place, constraint, vec![state])),
             }
         }
 
         let mut entries = Vec::new();
         for (place, constraint, states) in groups {
-            let records = larger_of(&states).with_context(|| format!("{} {} {} at {}", place.cell, place.pin, place.timing_type(), place.corner))?;
             for data_edge in run::DATA_EDGES {
-                let entry = table_entry(place, &records, constraint.fit_count, constraint.load_ff, &template.index_1, &index_2, data_edge)?;
+                let entry = table_entry(place, &states, constraint.fit_count, constraint.load_ff, &template.index_1, &index_2, data_edge)?;
                 if let Some(failure) = judge(&entry, &corner.name, &pending) {
                     failures.push(failure);
                 }
@@ -485,6 +522,113 @@ mod tests {
         }
         assert!(points[16..].iter().any(|p| p.data_slew_ps > 160.0 && p.clock_slew_ps < 160.0));
         assert!(points[16..].iter().any(|p| p.clock_slew_ps > 160.0 && p.data_slew_ps < 160.0));
+    }
+
+    fn record(data_slew_ps: f64, rise: f64, fall: f64, runs: usize) -> ConstraintRecord {
+        let edge = |data_edge, separation_ps: f64| EdgeSeparation {
+            data_edge,
+            separation_ps,
+            failing_ps: separation_ps - 0.05,
+            reference_delay_ps: Some(40.0),
+        };
+        ConstraintRecord {
+            point: ConstraintPoint { data_slew_ps, clock_slew_ps: 20.0 },
+            settle_ps: 150.0,
+            edges: vec![edge(Edge::Rise, rise), edge(Edge::Fall, fall)],
+            runs,
+            simulated: runs,
+            highest_rung: 0,
+        }
+    }
+
+    #[test]
+    fn a_select_table_takes_the_larger_state_in_either_order() {
+        let ones = [record(5.0, 12.0, -3.0, 9), record(20.0, 14.5, 6.0, 8)];
+        let zeros = [record(5.0, 11.0, -2.5, 10), record(20.0, 15.0, 5.0, 7)];
+        for states in [[&ones[..], &zeros[..]], [&zeros[..], &ones[..]]] {
+            let larger = larger_of(&states).unwrap();
+            let values: Vec<[f64; 2]> = larger.iter().map(|record| [record.edges[0].separation_ps, record.edges[1].separation_ps]).collect();
+            assert_eq!(values, [[12.0, -2.5], [15.0, 6.0]]);
+            assert_eq!(larger.iter().map(|record| record.runs).collect::<Vec<_>>(), [19, 15]);
+        }
+
+        // states at other points, or none
+        let elsewhere = [record(80.0, 1.0, 1.0, 1), record(20.0, 1.0, 1.0, 1)];
+        assert!(larger_of(&[&ones[..], &elsewhere[..]]).is_err());
+        assert!(larger_of(&[&ones[..], &ones[..1]]).is_err());
+        assert!(larger_of(&[]).is_err());
+    }
+
+    // bisections of one edge pair from a surface of each edge, at every point of a job
+    fn bisected(rise: &crate::surface::Coefficients, fall: &crate::surface::Coefficients) -> Vec<ConstraintRecord> {
+        points()
+            .iter()
+            .map(|point| {
+                let (p, c) = (point.data_slew_ps, point.clock_slew_ps);
+                ConstraintRecord { point: *point, ..record(p, rise.evaluate(p, c), fall.evaluate(p, c), 8) }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn a_select_table_holds_the_larger_state_surface_in_either_order() {
+        use crate::surface::Coefficients;
+        // crossing near 80 ps of clock slew, as the select pin's two levels do
+        let ones = Coefficients::from([12.0, -0.1, 0.5, 0.0, 0.0, 0.0, 0.0]);
+        let zeros = Coefficients::from([4.0, 0.05, 0.2, 0.0, 0.0, 0.0, 0.0]);
+        let place = JobPlace {
+            cell: "SDFHx2_ASAP7_75t_R".into(),
+            corner: "tt".into(),
+            pin: "SE".into(),
+            related: "CLK".into(),
+            kind: ConstraintKind::Setup,
+            clock_edge: Edge::Rise,
+            when: None,
+            state: Some("!D & SI".into()),
+        };
+        let (a, b) = (bisected(&ones, &zeros), bisected(&zeros, &ones));
+        let index = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
+        let mut tables = Vec::new();
+        for states in [
+            vec![(Some("!D & SI".to_string()), a.as_slice()), (Some("D & !SI".to_string()), b.as_slice())],
+            vec![(Some("D & !SI".to_string()), b.as_slice()), (Some("!D & SI".to_string()), a.as_slice())],
+        ] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let entry = table_entry(&place, &states, 16, 1.44, &index, &index, edge).unwrap();
+                assert_eq!(entry.other_states.len(), 1);
+                assert!(entry.worst_fit_ratio < 1e-9 && entry.worst_unseen_ratio < 1e-9, "{entry:?}");
+                let table = crate::surface::table(&entry.surfaces(), &index, &index);
+                for (row, &p) in index.iter().enumerate() {
+                    for (column, &c) in index.iter().enumerate() {
+                        let larger = ones.evaluate(p, c).max(zeros.evaluate(p, c));
+                        assert!((table.values[row][column] - larger).abs() < 1e-9, "{p} by {c}");
+                    }
+                }
+                let larger_point = entry.fit_points.iter().find(|point| point[0] == 5.0 && point[1] == 320.0).unwrap();
+                assert!((larger_point[2] - zeros.evaluate(5.0, 320.0)).abs() < 1e-9);
+                assert_eq!(entry.runs, 20 * 16);
+                tables.push((edge, table));
+            }
+        }
+        assert_eq!(tables[0], tables[2]);
+        assert_eq!(tables[1], tables[3]);
+
+        // a single state names none
+        let single = table_entry(&place, &[(None, a.as_slice())], 16, 1.44, &index, &index, Edge::Rise).unwrap();
+        assert_eq!((single.state, single.other_states.len()), (None, 0));
+    }
+
+    #[test]
+    fn only_takes_cell_pin_corner_triples() {
+        let selection = Selection::parse(&["ICGx2_ASAP7_75t_R/ENA/tt".to_string()]).unwrap();
+        assert!(selection.takes("ICGx2_ASAP7_75t_R", "ENA", "tt"));
+        assert!(!selection.takes("ICGx2_ASAP7_75t_R", "ENA", "ss"));
+        assert!(!selection.takes("ICGx2_ASAP7_75t_R", "SE", "tt"));
+        assert!(Selection::default().takes("any", "pin", "corner"));
+        for bad in ["ICGx2_ASAP7_75t_R/ENA", "ICGx2_ASAP7_75t_R//tt", "a/b/c/d"] {
+            assert!(Selection::parse(&[bad.to_string()]).is_err(), "{bad}");
+        }
+        assert_eq!(state_label("!D & SI").unwrap(), "D0_SI1");
     }
 
     #[test]

@@ -80,14 +80,16 @@ fn period_settles(rule: CaptureRule) -> f64 {
 }
 
 /// Start and end of a test edge's window against its clock edge's 50 % time, in ps. A latch's
-/// window ends where it opens again and a clock gate's where the clock starts to fall, since both
-/// outputs then move for the next cycle.
-fn window_span(rule: CaptureRule, settle: f64, clock_ramp: f64) -> (f64, f64) {
+/// window ends where it opens again, since its output then moves for the next cycle. A clock
+/// gate's enabled pulse is judged up to the start of the clock's fall, and a disabled cycle up to
+/// the start of the next rise.
+fn window_span(rule: CaptureRule, expect: Expect, settle: f64, clock_ramp: f64) -> (f64, f64) {
     let phase = 0.5 * period_settles(rule) * settle;
-    match rule {
-        CaptureRule::Flop => (-0.5 * clock_ramp, WINDOW_SETTLES * settle),
-        CaptureRule::ClockGate => (-0.5 * clock_ramp, phase - 0.5 * clock_ramp),
-        CaptureRule::Latch => (-LATCH_LEAD_SETTLES * settle, phase - 0.5 * clock_ramp),
+    match (rule, expect) {
+        (CaptureRule::Flop, _) => (-0.5 * clock_ramp, WINDOW_SETTLES * settle),
+        (CaptureRule::ClockGate, Expect::Switch(_)) => (-0.5 * clock_ramp, phase - 0.5 * clock_ramp),
+        (CaptureRule::ClockGate, Expect::Stay(_)) => (-0.5 * clock_ramp, 2.0 * phase - 0.5 * clock_ramp),
+        (CaptureRule::Latch, _) => (-LATCH_LEAD_SETTLES * settle, phase - 0.5 * clock_ramp),
     }
 }
 
@@ -233,13 +235,13 @@ pub fn plan_run(
 
     // one window around each test edge
     let output = constraint.output.to_lowercase();
-    let (lead, lag) = window_span(constraint.rule, settle, clock_ramp);
-    let windows = DATA_EDGES
+    let windows: Vec<Window> = DATA_EDGES
         .iter()
         .zip(TEST_CYCLES)
         .map(|(&data_edge, cycle)| {
             let (input, input_edge) = trigger(constraint, data_edge);
             let judge = judge(constraint, data_edge);
+            let (lead, lag) = window_span(constraint.rule, judge.expect, settle, clock_ramp);
             let output_edge = match judge.expect {
                 Expect::Switch(edge) | Expect::Stay(edge) => edge,
             };
@@ -264,7 +266,8 @@ pub fn plan_run(
         })
         .collect();
 
-    let stop = edges[3] + lag + STOP_MARGIN_PS;
+    let last = windows.iter().map(|window| window.edge.end).fold(f64::NEG_INFINITY, f64::max) * 1e12;
+    let stop = last + STOP_MARGIN_PS;
     let (max_step, options) = rung_step(nominal_step(settle).max(LEAST_STEP_PS) * step_scale(rung, retry), rung);
     let steps = stop / max_step;
     Ok(Plan {
@@ -662,11 +665,18 @@ mod tests {
         assert!(plan_run(&job, &latch, &point, [150.01, 0.0], 0, 0).is_err());
         assert!(plan_run(&job, &latch, &point, [150.0, 0.0], 0, 0).is_ok());
 
-        // a clock gate's period is the flip-flop's, its window ends where the clock starts to fall
+        // a clock gate's period is the flip-flop's; its enabled window ends where the clock starts
+        // to fall, its disabled one where it starts to rise again
         let gate = ConstraintJob { rule: CaptureRule::ClockGate, inverting: false, ..constraint(ConstraintKind::Setup) };
         let plan = plan_run(&job, &gate, &point, [10.0, -5.0], 0, 0).unwrap();
         assert!((plan.windows[0].edge.start - 510e-12).abs() < 1e-18);
         assert!((plan.windows[0].edge.end - 735e-12).abs() < 1e-18);
+        assert!((plan.windows[1].edge.start - 1410e-12).abs() < 1e-18);
+        assert!((plan.windows[1].edge.end - 1860e-12).abs() < 1e-18);
+        assert_eq!(plan.tran, "tran 1p 1862.0000p 0 2.5000p uic");
+        let hold = ConstraintJob { kind: ConstraintKind::Hold, ..gate };
+        let plan = plan_run(&job, &hold, &point, [10.0, -5.0], 0, 0).unwrap();
+        assert!((plan.windows[0].edge.end - 960e-12).abs() < 1e-18);
         assert_eq!(plan.tran, "tran 1p 1637.0000p 0 2.5000p uic");
     }
 

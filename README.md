@@ -82,11 +82,33 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 ## Setup and hold
 
-`aleff constraints` finds setup and hold by bisection. Each cell file names its constrained pins in `[[constraint]]` tables, with the clock pin and the timing types (DFFHQNx1 and DFFHQNx3: D against CLK, `setup_rising` and `hold_rising`). A job is one timing type of one pin at one corner. Its points are data slew by clock slew, the 4 by 4 fit set of 5, 20, 80 and 320 ps on both axes and then four unseen points (28 by 226, 226 by 28, 14 by 56.6 and 113 by 113 ps), run one after the other in one session at the cell's smallest load (0.72 fF, 1.44 fF for DFFHQNx3).
+`aleff constraints` finds setup and hold by bisection. Each cell file names its constrained pins in `[[constraint]]` tables, with the clock pin, the timing types and, where the pin is judged in one side state, its `when`:
 
-A run (`decks/constraint.sp`) clocks the cell four times, with a period of three settle times and a high phase of half of it. The second clock edge tests the rising data edge and the fourth the falling one, each with its own separation, so both tables of a timing type share every run. The first and third edges store the value opposite to the one the test edge means to leave. For setup, D rises before the second edge and falls before the fourth. For hold, D changes after the second and fourth edges, having been set in the low phases before them. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both.
+| Cell | Pin | Timing types | Side pins held |
+|---|---|---|---|
+| DFFHQNx1, DFFHQNx3, DLLx1 | D | `setup_rising`, `hold_rising` | none |
+| DHLx2 | D | `setup_falling`, `hold_falling` | none |
+| ICGx2 | ENA | `setup_rising`, `hold_rising` | SE low (`when : "!SE"`) |
+| ICGx2 | SE | `setup_rising`, `hold_rising` | ENA low (`when : "!ENA"`) |
+| SDFHx2 | D | `setup_rising`, `hold_rising` | SE low, SI low (`when : "!SE"`) |
+| SDFHx2 | SI | `setup_rising`, `hold_rising` | SE high, D low (`when : "SE"`) |
+| SDFHx2 | SE | `setup_rising`, `hold_rising` | D low and SI high, then D high and SI low |
 
-A test edge passes when its output ends within 1 % of vdd of the rail that the intended capture gives (the new value for setup, the old one for hold) and its delay from the clock's 50 % point is at most 1.1 times the reference delay of the point, which is that of a run with the data edge one settle time away on the passing side. A hold output must also never come back more than 10 % of vdd from its rail once it has come within 1 % of it. An output that does not start at the opposite rail, or a clock edge that never comes, is an error of the run and fails the job, never a failing separation.
+The cell file is checked against the cell's own functions. The timing types must be at the clock edge that closes the cell (the flip-flop's `clocked_on`, the end of the latch's `enable`), the `when` and state pins must be side inputs of the cell, and in each state the pin must decide the stored value. A job is one timing type of one pin (in one state) at one corner. Its points are data slew by clock slew, the 4 by 4 fit set of 5, 20, 80 and 320 ps on both axes and then four unseen points (28 by 226, 226 by 28, 14 by 56.6 and 113 by 113 ps), run one after the other in one session at the cell's smallest load (0.72 fF, 1.44 fF for the cells with `load_scale = 2`). SDFHx2's runs carry its cell file's `abstol=1e-10` (Design review, DR-32).
+
+A run (`decks/constraint.sp`) clocks the cell four times. The second clock edge tests the rising data edge and the fourth the falling one, each with its own separation, so both tables of a timing type share every run. The first and third edges store the value opposite to the one the test edge means to leave. For setup, the pin rises before the second edge and falls before the fourth. For hold, it changes after the second and fourth edges, having been set in the cycles before them. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both. A flip-flop and the clock gate are clocked with a period of three settle times, half of it in each phase. A latch gets five settle times, open and closed for half of it each, so that its output has settled from the opening edge before the earliest data edge and the latest data edge has settled before the latch opens again.
+
+What passes depends on the cell:
+
+| Cell | Intended capture | Passes when |
+|---|---|---|
+| flip-flop | the new value (setup) or the old one (hold) | the output switches to it, its delay from the clock is at most 1.1 times the reference, it ends within 1 % of vdd of its rail, and for hold it never comes back more than 10 % of vdd once there |
+| latch, setup | the new value | Q switches to it with its delay from the data edge at most 1.1 times the transparent reference, ends within 1 % of its rail before the latch opens again, and never comes back more than 10 % of vdd once there |
+| latch, hold | the value held at the close | Q never moves more than 10 % of vdd from it until the latch opens again, and ends within 1 % of it |
+| clock gate, enabled | GCLK pulses | GCLK rises with its delay from the clock at most 1.1 times the reference, is within 1 % of vdd when the clock starts to fall, and never comes back more than 10 % of vdd once there |
+| clock gate, disabled | GCLK stays low | GCLK stays within 10 % of vdd of ground from the clock's rise to the start of its next rise, and ends within 1 % of it |
+
+The reference of a point is a run with the data edge one settle time away on the passing side, and it must pass on its own. An output that does not start at its rail, or a trigger edge that never comes, is an error of the run and fails the job, never a failing separation. The disabled clock gate is judged for the whole cycle, also after the clock falls and the latch opens for the next one. At tt that low phase held GCLK within 1.2 mV of ground at 20 ps and 0.25 mV at 320 ps when ENA was high across the opening (our own batch decks of ICGx2's hold reference).
 
 The bisection checks the passing end of its bracket and then the failing end, widens a wrong end by doubling the bracket outward, and halves the bracket until it is narrower than 0.1 ps. The value is the passing end. The first point starts from half a settle time after the clock to one settle time before it (setup) or from one settle time before to half one after (hold). Every later point starts from the seven-term surface fitted on the points before it, plus and minus 2 ps, with fewer terms while the points so far cannot support seven. A point may take 40 runs, its reference run included. Every run goes through the result cache and the retry ladder, so a second `aleff constraints` simulates nothing. In these runs no rung moves an edge, because that would move the separation being bisected (Design review, DR-34). The maximum step is scaled instead, by 0.97 from rung 1 up and by 0.94, 0.91 and 0.88 on the breakpoint retries. It is also at least 2.5 ps, where the sweep's rule would give 1 ps at small slews: a setup run at tt in batch ngspice took 2.43 CPU s at 1 ps and 0.63 s at 2.5 ps, and its delays moved by 0.015 and 0.024 ps.
 
@@ -94,9 +116,9 @@ Each table (timing type by data edge) is fitted on its 16 fit points with
 
     value = k1 + k2·c + k3·sqrt(p) + k4·sqrt(p·c) + k5·ln(p) + k6·ln(p)·ln(c) + k7·c·ln(c)
 
-where p is the data slew and c the clock slew in ps, weighted by 1 / max(5 %, 2 ps). A rank-deficient fit fails. The table is judged at the four unseen points against max(5 %, 2 ps), both as the fitted surface and as the bilinear lookup of the written table. The parameter file holds each table with its form, coefficients, fit and unseen values, worst ratios, run count and highest rung. The Liberty gets one `timing ()` group per timing type on the constrained pin, with `related_pin : "CLK"` and `rise_constraint` and `fall_constraint` on `constraint_template_7x7`, valued from the surface at the template's points. A table that misses its unseen points is left out of the Liberty and fails the run unless `signoff/pending` lists it as `constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE`.
+where p is the data slew and c the clock slew in ps, weighted by 1 / max(5 %, 2 ps). A rank-deficient fit fails. SDFHx2's SE is bisected in both of its states, and each state is fitted on its own bisections. Its table holds the larger of the two surfaces at every point, because the two states cross (at tt the hold of the rising SE edge is larger storing a 1 at slow data and larger storing a 0 at slow clocks), and a single surface through the larger bisections would have to follow that kink. The table is judged at the four unseen points against max(5 %, 2 ps), both as the fitted surface and as the bilinear lookup of the written table. The parameter file holds each table with its form, coefficients (a state's name and coefficients for each further state), fit and unseen values, worst ratios, run count and highest rung. The Liberty gets one `timing ()` group per timing type on the constrained pin, with `related_pin : "CLK"`, the entry's `when` with the matching `sdf_cond` (`when : "!SE"` goes with `sdf_cond : "SE == 1'b0"`), and `rise_constraint` and `fall_constraint` on `constraint_template_7x7`, valued from the surface at the template's points. A table that misses its unseen points is left out of the Liberty and fails the run unless `signoff/pending` lists it as `constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE`.
 
-`aleff fit` writes the parameter file afresh, so `make constraints` runs after `make`, and `make check` runs `aleff constraints` after playback on its fixed sample, DFFHQNx1 at tt and ss (Design review, DR-32). Then `tests/constraint_batch.rs` bisects one setup value (rise_constraint) and one hold value (fall_constraint) of DFFHQNx1 at tt, 20 by 20 ps, in batch ngspice decks measured with ngspice's own `meas`, with code of its own. Both must agree with the in-session bisections in the parameter file within 0.2 ps, and the written table with the batch values within max(5 %, 2 ps). The latches, the clock gate and the scan flip-flop have no constraints yet, and signoff notes their groups as missing. They stand on the pending list.
+`aleff fit` writes the parameter file afresh, so `make constraints` runs after `make`, and `make check` runs `aleff constraints` after playback on its fixed sample, DFFHQNx1 D at tt and ss and ICGx2 ENA at tt (`--only CELL/PIN/CORNER`, Design review, DR-32). Then `tests/constraint_batch.rs` bisects values at 20 by 20 ps and tt in batch ngspice decks measured with ngspice's own `meas`, with code of its own: one setup (rise_constraint) and one hold (fall_constraint) of DFFHQNx1 and the setup of ICGx2 ENA against CI's own parameter file, and the setup of DHLx2 D against the committed excerpt `tests/cases/constraint/params_tt_DHLx2.toml` of the full run's tt file. Each must agree with the in-session bisection within 0.2 ps.
 
 ## Mismatch
 
