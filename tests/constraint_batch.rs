@@ -1,4 +1,5 @@
-// Setup and hold of DFFHQNx1 at tt, bisected over batch ngspice decks and held against the Liberty.
+// Setup and hold at tt, bisected over batch ngspice decks and held against the parameter files
+// and the Liberty that aleff wrote.
 
 mod common;
 
@@ -7,16 +8,15 @@ use aleff::edge::Edge;
 use aleff::kit::header::{self, Item};
 use aleff::kit::Kit;
 use aleff::mismatch::batch;
-use aleff::params::ParamFile;
-use anyhow::{anyhow, bail, Context, Result};
+use aleff::params::{ConstraintParams, ParamFile};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use minijinja::context;
+use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
-const CELL: &str = "DFFHQNx1_ASAP7_75t_R";
 const CORNER: &str = "tt";
 const VDD: f64 = 0.7;
 const TEMP: f64 = 25.0;
-const LOAD_FF: f64 = 0.72;
 
 /// Data and clock slew of the compared point, in ps.
 const SLEW_PS: f64 = 20.0;
@@ -30,9 +30,10 @@ const DELAY_LIMIT: f64 = 1.10;
 const RESOLUTION_PS: f64 = 0.1;
 const RUN_LIMIT: usize = 40;
 
-// Liberty
+// Liberty and parameter files
 const TEMPLATE: &str = "constraint_template_7x7";
 const TOLERANCE_PS: f64 = 0.2;
+const LATCH_EXCERPT: &str = "tests/cases/constraint/params_tt_DHLx2.toml";
 
 const DECK: &str = r#"* {{ cell }} {{ kind }} run at {{ corner }}, data slew {{ data_slew }} ps, clock slew {{ clock_slew }} ps
 .include "{{ model_card }}"
@@ -40,34 +41,86 @@ const DECK: &str = r#"* {{ cell }} {{ kind }} run at {{ corner }}, data slew {{ 
 .option klu
 .temp {{ temp }}
 
-* supplies, ramped from zero because the flip-flop has no DC operating point
+* supplies, ramped from zero because the cell has no DC operating point
 Vdd vdd 0 pwl(0 0 20p {{ vdd }})
 Vss vss 0 0
 
-* four rising clock edges and the data around them
-Vclk clk 0 pulse(0 {{ vdd }} 60p {{ clock_ramp }}p {{ clock_ramp }}p {{ clock_high }}p {{ period }}p)
-Vd d 0 pwl({{ data }})
+* four clock edges and the data around them
+Vclk clk 0 pulse({{ clock }})
+V{{ pin }} {{ pin }} 0 pwl({{ data }})
+{%- for name in held %}
+V{{ name }} {{ name }} 0 0
+{%- endfor %}
 
 * cell and load
 X1 {{ nodes }} {{ cell }}
-Cload qn 0 {{ load }}f
+Cload {{ output }} 0 {{ load }}f
 
 * analysis
 .tran 1p {{ stop }}p 0 {{ max_step }}p uic
 
-* clock edge {{ edge }}, measured in the control block so the glitch search can start where QN reached its rail
+* measured in the control block so that a glitch search can start where the output reached its rail
 .control
 {{ model }}run
-meas tran delay trig v(clk) val={{ half }} rise=1 td={{ start }}p targ v(qn) val={{ half }} {{ toward }}=1 td={{ clock_edge }}p
-meas tran level find v(qn) at={{ end }}p
-{%- if hold %}
-meas tran reached when v(qn)={{ near }} {{ toward }}=1 td={{ start }}p
-meas tran excursion {{ extreme }} v(qn) from=$&reached to={{ end }}p
-{%- endif %}
+{%- for line in measures %}
+{{ line }}
+{%- endfor %}
 quit
 .endc
 .end
 "#;
+
+/// How the cell takes its data: on a rising clock edge, through a latch that closes at a falling
+/// one, or as a clock gate whose latch is open while the clock is low.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Rule {
+    Flop,
+    Latch,
+    ClockGate,
+}
+
+/// A cell on the bench, its pins named as in its cell file.
+#[derive(Clone, Copy, Debug)]
+struct Rig {
+    cell: &'static str,
+    ports: &'static [&'static str],
+    pin: &'static str,
+    output: &'static str,
+    held_low: &'static [&'static str],
+    load_ff: f64,
+    rule: Rule,
+}
+
+const FLOP: Rig = Rig {
+    cell: "DFFHQNx1_ASAP7_75t_R",
+    ports: &["VSS", "VDD", "CLK", "D", "QN"],
+    pin: "D",
+    output: "QN",
+    held_low: &[],
+    load_ff: 0.72,
+    rule: Rule::Flop,
+};
+
+const LATCH: Rig = Rig {
+    cell: "DHLx2_ASAP7_75t_R",
+    ports: &["VSS", "VDD", "CLK", "D", "Q"],
+    pin: "D",
+    output: "Q",
+    held_low: &[],
+    load_ff: 1.44,
+    rule: Rule::Latch,
+};
+
+// SE low, so that ENA alone decides the latched enable
+const GATE: Rig = Rig {
+    cell: "ICGx2_ASAP7_75t_R",
+    ports: &["VSS", "VDD", "ENA", "SE", "CLK", "GCLK"],
+    pin: "ENA",
+    output: "GCLK",
+    held_low: &["SE"],
+    load_ff: 1.44,
+    rule: Rule::ClockGate,
+};
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum Kind {
@@ -104,19 +157,12 @@ impl Kind {
             VDD
         }
     }
-
-    fn search(self, settle: f64) -> Search {
-        let (fail, pass, lowest, highest) = match self {
-            Kind::Setup => (-0.5 * settle, settle, -settle, 1.5 * settle),
-            Kind::Hold => (-settle, 0.5 * settle, -settle, settle),
-        };
-        Search { fail, pass, lowest, highest, resolution: RESOLUTION_PS, run_limit: RUN_LIMIT }
-    }
 }
 
 // stimulus timing in ps
 #[derive(Clone, Copy, Debug)]
 struct Timing {
+    rule: Rule,
     data_slew: f64,
     clock_slew: f64,
     data_ramp: f64,
@@ -125,30 +171,72 @@ struct Timing {
 }
 
 impl Timing {
-    fn new(data_slew: f64, clock_slew: f64) -> Timing {
+    fn new(rig: &Rig, data_slew: f64, clock_slew: f64) -> Timing {
         let data_ramp = data_slew / 0.8;
         let clock_ramp = clock_slew / 0.8;
 
         // the sweep's settle estimate, with the settle factor of tt
-        let settle = (data_ramp.max(clock_ramp) + 80.0 + 30.0 * LOAD_FF).max(150.0).ceil();
-        Timing { data_slew, clock_slew, data_ramp, clock_ramp, settle }
+        let settle = (data_ramp.max(clock_ramp) + 80.0 + 30.0 * rig.load_ff).max(150.0).ceil();
+        Timing { rule: rig.rule, data_slew, clock_slew, data_ramp, clock_ramp, settle }
     }
 
     fn max_step(&self) -> f64 {
         (self.settle / 300.0).clamp(2.5, 5.0)
     }
 
-    fn clock_edge(&self, edge: usize) -> f64 {
-        60.0 + 0.5 * self.clock_ramp + 3.0 * self.settle * edge as f64
+    // A latch stays open and closed for 2.5 settle times each, so that Q settles after opening
+    // before the earliest data edge, and after the latest one before it opens again.
+    fn period(&self) -> f64 {
+        match self.rule {
+            Rule::Flop | Rule::ClockGate => 3.0 * self.settle,
+            Rule::Latch => 5.0 * self.settle,
+        }
     }
 
+    /// The clock's 50 % time at a clock edge: rising for a flip-flop or a clock gate, falling
+    /// (closing) for the latch.
+    fn clock_edge(&self, edge: usize) -> f64 {
+        60.0 + 0.5 * self.clock_ramp + self.period() * edge as f64
+    }
+
+    /// Pulse source arguments, each phase lasting half a period from the start of its ramp.
+    fn clock_pulse(&self) -> String {
+        let (from, to) = match self.rule {
+            Rule::Flop | Rule::ClockGate => (0.0, VDD),
+            Rule::Latch => (VDD, 0.0),
+        };
+        let (ramp, period) = (self.clock_ramp, self.period());
+        format!("{from} {to} 60p {ramp}p {ramp}p {}p {period}p", 0.5 * period - ramp)
+    }
+
+    // A latch's window opens before its earliest data edge; a latch's and a clock gate's end
+    // where the clock starts its next phase, since the output then moves for the next cycle.
     fn window(&self, edge: usize) -> (f64, f64) {
         let clock = self.clock_edge(edge);
-        (clock - 0.5 * self.clock_ramp, clock + 2.5 * self.settle)
+        let next_phase = clock + 0.5 * self.period() - 0.5 * self.clock_ramp;
+        match self.rule {
+            Rule::Flop => (clock - 0.5 * self.clock_ramp, clock + 2.5 * self.settle),
+            Rule::ClockGate => (clock - 0.5 * self.clock_ramp, next_phase),
+            Rule::Latch => (clock - 1.5 * self.settle, next_phase),
+        }
     }
 
     fn stop(&self) -> f64 {
-        self.clock_edge(3) + 2.5 * self.settle + 2.0
+        self.window(3).1 + 2.0
+    }
+
+    /// The bracket and limits of one kind. The reference run is one of a point's runs.
+    fn search(&self, kind: Kind) -> Search {
+        let settle = self.settle;
+        let highest_setup = match self.rule {
+            Rule::Flop | Rule::ClockGate => 1.5 * settle,
+            Rule::Latch => settle,
+        };
+        let (fail, pass, lowest, highest) = match kind {
+            Kind::Setup => (-0.5 * settle, settle, -settle, highest_setup),
+            Kind::Hold => (-settle, 0.5 * settle, -settle, settle),
+        };
+        Search { fail, pass, lowest, highest, resolution: RESOLUTION_PS, run_limit: RUN_LIMIT - 1 }
     }
 
     /// Data level at the start and the 50 % times of its edges, each edge the opposite of the last.
@@ -308,6 +396,168 @@ fn failure(kind: Kind, timing: &Timing, measured: &Measured, reference: Option<f
     }
 }
 
+/// What a latch's or a clock gate's output must do in the window of a test edge.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Expect {
+    /// Leave the other rail for `rail` after `trigger` crosses half way in its own direction
+    Switch { trigger: &'static str, trigger_rises: bool, rail: f64 },
+    /// Stay at `rail` all through
+    Stay { rail: f64 },
+}
+
+/// Setup of a latch or a clock gate at a test edge. The latch's D-to-Q delay runs from the data
+/// edge; an enable rising before the clock pulses GCLK, and one falling before it leaves GCLK low.
+fn setup_expect(rig: &Rig, edge: usize) -> Result<Expect> {
+    let data_rises = match edge {
+        1 => true,
+        3 => false,
+        _ => bail!("clock edge {edge} tests no data edge"),
+    };
+    Ok(match rig.rule {
+        Rule::Latch => Expect::Switch { trigger: rig.pin, trigger_rises: data_rises, rail: if data_rises { VDD } else { 0.0 } },
+        Rule::ClockGate if data_rises => Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD },
+        Rule::ClockGate => Expect::Stay { rail: 0.0 },
+        Rule::Flop => bail!("{} is a flip-flop, judged by its delay and level alone", rig.cell),
+    })
+}
+
+/// The measurements of one window, named after its clock edge.
+fn window_measures(timing: &Timing, output: &str, edge: usize, expect: Expect) -> Vec<String> {
+    let (start, end) = timing.window(edge);
+    let output = output.to_lowercase();
+    let volts = |value: f64| (value * 1e6).round() / 1e6;
+    let half = volts(0.5 * VDD);
+    let direction = |rises: bool| if rises { "rise" } else { "fall" };
+    let extreme = |rail: f64| if rail > 0.0 { "min" } else { "max" };
+    match expect {
+        Expect::Switch { trigger, trigger_rises, rail } => {
+            let toward = direction(rail > 0.0);
+            let near = volts((rail - RAIL_BAND * VDD).abs());
+            vec![
+                format!("meas tran first{edge} find v({output}) at={start}p"),
+                format!(
+                    "meas tran trigger{edge} when v({})={half} {}=1 td={start}p",
+                    trigger.to_lowercase(),
+                    direction(trigger_rises)
+                ),
+                format!("meas tran arrival{edge} when v({output})={half} {toward}=1 td={start}p"),
+                format!("meas tran last{edge} find v({output}) at={end}p"),
+                format!("meas tran reached{edge} when v({output})={near} {toward}=1 td={start}p"),
+                format!("meas tran excursion{edge} {} v({output}) from=$&reached{edge} to={end}p", extreme(rail)),
+            ]
+        }
+        Expect::Stay { rail } => vec![
+            format!("meas tran last{edge} find v({output}) at={end}p"),
+            format!("meas tran peak{edge} {} v({output}) from={start}p to={end}p", extreme(rail)),
+        ],
+    }
+}
+
+// what one window showed, in ps and V
+#[derive(Clone, Debug, PartialEq)]
+struct Switched {
+    first: f64,
+    trigger: f64,
+    arrival: Option<f64>,
+    last: f64,
+    excursion: Option<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Seen {
+    Switch(Switched),
+    Stay { last: f64, peak: f64 },
+}
+
+fn seen(stdout: &str, edge: usize, expect: Expect) -> Result<Seen> {
+    let named = |names: &[&str]| -> Result<Vec<Option<f64>>> {
+        let names: Vec<String> = names.iter().map(|name| format!("{name}{edge}")).collect();
+        let names: Vec<&str> = names.iter().map(String::as_str).collect();
+        Ok(readings(stdout, &names)?
+            .into_iter()
+            .map(|reading| match reading {
+                Reading::Value { value, .. } => Some(value),
+                Reading::Failed => None,
+            })
+            .collect())
+    };
+    let found = |value: Option<f64>, name: &str| value.ok_or_else(|| anyhow!("{name}{edge} failed, and no rule expects it to"));
+    match expect {
+        Expect::Switch { .. } => {
+            let values = named(&["first", "trigger", "arrival", "last", "reached", "excursion"])?;
+            let excursion = match (values[4], values[5]) {
+                (Some(_), Some(excursion)) => Some(excursion),
+                (Some(_), None) => bail!("the output reached its rail at edge {edge} but its excursion was not measured"),
+                (None, _) => None,
+            };
+            Ok(Seen::Switch(Switched {
+                first: found(values[0], "first")?,
+                trigger: found(values[1], "trigger")? * 1e12,
+                arrival: values[2].map(|arrival| arrival * 1e12),
+                last: found(values[3], "last")?,
+                excursion,
+            }))
+        }
+        Expect::Stay { .. } => {
+            let values = named(&["last", "peak"])?;
+            Ok(Seen::Stay { last: found(values[0], "last")?, peak: found(values[1], "peak")? })
+        }
+    }
+}
+
+/// Why a latch or clock gate window fails, or None when it passes. The reference run has no
+/// reference delay to meet.
+fn missed(expect: Expect, window: (f64, f64), seen: &Seen, reference: Option<f64>) -> Result<Option<String>> {
+    match (expect, seen) {
+        (Expect::Switch { rail, .. }, Seen::Switch(switched)) => Ok(switch_missed(rail, window.1, switched, reference)),
+        (Expect::Stay { rail }, &Seen::Stay { last, peak }) => Ok(if away(peak, rail, GLITCH_BAND) {
+            Some(format!("the output reaches {peak:.4} V, more than {} % of vdd from {rail} V", 100.0 * GLITCH_BAND))
+        } else if away(last, rail, RAIL_BAND) {
+            Some(format!("the output ends at {last:.4} V, away from {rail} V"))
+        } else {
+            None
+        }),
+        _ => bail!("a window expected as {expect:?} was read as {seen:?}"),
+    }
+}
+
+fn away(level: f64, rail: f64, band: f64) -> bool {
+    (level - rail).abs() > band * VDD
+}
+
+fn switch_missed(rail: f64, end: f64, switched: &Switched, reference: Option<f64>) -> Option<String> {
+    let &Switched { first, trigger, arrival, last, excursion } = switched;
+    let from = VDD - rail;
+    if away(first, from, RAIL_BAND) {
+        return Some(format!("the output starts the window at {first:.4} V, away from {from} V"));
+    }
+    let Some(arrival) = arrival else {
+        return Some(format!("the output never crosses 50 % towards {rail} V"));
+    };
+    let delay = arrival - trigger;
+    if delay < 0.0 {
+        return Some(format!("the output crosses 50 % at {arrival:.3} ps, before the trigger at {trigger:.3} ps"));
+    }
+    if arrival > end {
+        return Some(format!("the output crosses 50 % at {arrival:.3} ps, after the window ends at {end} ps"));
+    }
+    if away(last, rail, RAIL_BAND) {
+        return Some(format!("the output ends at {last:.4} V, away from {rail} V"));
+    }
+    let Some(excursion) = excursion else {
+        return Some(format!("the output never comes within {} % of {rail} V", 100.0 * RAIL_BAND));
+    };
+    if away(excursion, rail, GLITCH_BAND) {
+        return Some(format!("the output goes back to {excursion:.4} V after reaching {rail} V"));
+    }
+    match reference {
+        Some(reference) if delay > DELAY_LIMIT * reference => {
+            Some(format!("delay {delay:.3} ps is above {DELAY_LIMIT} times the reference {reference:.3} ps"))
+        }
+        _ => None,
+    }
+}
+
 // bisection over the separation, in ps
 #[derive(Clone, Copy, Debug)]
 struct Search {
@@ -374,8 +624,9 @@ fn bisect(search: &Search, mut passes: impl FnMut(f64) -> Result<bool>) -> Resul
     Ok(Found { value: pass, runs })
 }
 
-// one flop, its decks and their runs
+// one cell, its decks and their runs
 struct Bench {
+    rig: Rig,
     dir: PathBuf,
     card: PathBuf,
     netlist: PathBuf,
@@ -387,18 +638,22 @@ struct Bench {
 }
 
 impl Bench {
-    fn new(kit_dir: &Path, timing: Timing) -> Result<Bench> {
+    /// A bench whose decks go to a folder of `case`'s own, since the ignored tests may run at once.
+    fn new(kit_dir: &Path, rig: Rig, case: &str) -> Result<Bench> {
+        let cell = rig.cell;
         let card = kit_dir.join(format!("models_{CORNER}.pm"));
-        let netlist = kit_dir.join(format!("{CELL}.sp"));
+        let netlist = kit_dir.join(format!("{cell}.sp"));
         if !card.is_file() {
             bail!("model card {} is missing; aleff characterise prepares it", card.display());
         }
         let text = std::fs::read_to_string(&netlist).with_context(|| format!("cannot read the cell netlist {}", netlist.display()))?;
-        let ports: Vec<String> = deck::subckt_ports(&text, CELL)?.iter().map(|port| port.to_lowercase()).collect();
+        let ports: Vec<String> = deck::subckt_ports(&text, cell)?.iter().map(|port| port.to_lowercase()).collect();
         let mut sorted = ports.clone();
         sorted.sort();
-        if sorted != ["clk", "d", "qn", "vdd", "vss"] {
-            bail!("{CELL} has the ports {ports:?}, not the flop's VSS, VDD, CLK, D and QN");
+        let mut expected: Vec<String> = rig.ports.iter().map(|port| port.to_lowercase()).collect();
+        expected.sort();
+        if sorted != expected {
+            bail!("{cell} has the ports {ports:?}, not {}", rig.ports.join(", "));
         }
 
         // the OSDI loading lines of the mismatch batch decks, without their .control and .endc
@@ -411,51 +666,78 @@ impl Bench {
             .to_string();
 
         Ok(Bench {
-            dir: common::scratch("constraint_batch", CORNER),
+            rig,
+            dir: common::scratch("constraint_batch", &format!("{CORNER}_{case}")),
             card,
             netlist,
             nodes: ports.join(" "),
             model,
-            timing,
+            timing: Timing::new(&rig, SLEW_PS, SLEW_PS),
             runs: 0,
             log: Vec::new(),
         })
     }
 
-    fn deck(&self, kind: Kind, rise: f64, fall: f64) -> Result<String> {
+    fn deck(&self, kind: Kind, rise: f64, fall: f64, measures: &[String]) -> Result<String> {
         let timing = &self.timing;
-        let edge = kind.edge();
-        let rail = kind.rail(edge);
-        let (start, end) = timing.window(edge);
-        let hold = kind == Kind::Hold;
         let number = |value: f64| value.to_string();
-        let volts = |value: f64| number((value * 1e6).round() / 1e6);
+        let lower = |name: &str| name.to_lowercase();
+        let held: Vec<String> = self.rig.held_low.iter().map(|name| lower(name)).collect();
         deck::render_text(
             DECK,
             context! {
-                cell => CELL, kind => kind.name(), corner => CORNER, temp => number(TEMP), vdd => number(VDD),
-                load => number(LOAD_FF), data_slew => number(timing.data_slew), clock_slew => number(timing.clock_slew),
+                cell => self.rig.cell, kind => kind.name(), corner => CORNER, temp => number(TEMP), vdd => number(VDD),
+                load => number(self.rig.load_ff), data_slew => number(timing.data_slew), clock_slew => number(timing.clock_slew),
                 model_card => self.card, netlist => self.netlist, nodes => self.nodes, model => self.model,
-                clock_ramp => number(timing.clock_ramp), clock_high => number(1.5 * timing.settle - timing.clock_ramp),
-                period => number(3.0 * timing.settle), data => timing.data_pwl(kind, rise, fall)?,
-                stop => number(timing.stop()), max_step => number(timing.max_step()),
-                edge => edge, start => number(start), end => number(end), clock_edge => number(timing.clock_edge(edge)),
-                half => volts(0.5 * VDD), toward => if rail > 0.0 { "rise" } else { "fall" },
-                hold => hold, near => volts((rail - RAIL_BAND * VDD).abs()),
-                extreme => if rail > 0.0 { "min" } else { "max" },
+                clock => timing.clock_pulse(), pin => lower(self.rig.pin), data => timing.data_pwl(kind, rise, fall)?,
+                held => held, output => lower(self.rig.output),
+                stop => number(timing.stop()), max_step => number(timing.max_step()), measures => measures,
             },
         )
     }
 
-    fn run(&mut self, kind: Kind, rise: f64, fall: f64) -> Result<Measured> {
+    /// The flop's measurements at the clock edge of `kind`, the glitch search for hold only.
+    fn flop_measures(&self, kind: Kind) -> Vec<String> {
+        let timing = &self.timing;
+        let edge = kind.edge();
+        let rail = kind.rail(edge);
+        let (start, end) = timing.window(edge);
+        let output = self.rig.output.to_lowercase();
+        let volts = |value: f64| (value * 1e6).round() / 1e6;
+        let half = volts(0.5 * VDD);
+        let toward = if rail > 0.0 { "rise" } else { "fall" };
+        let mut lines = vec![
+            format!(
+                "meas tran delay trig v(clk) val={half} rise=1 td={start}p targ v({output}) val={half} {toward}=1 td={}p",
+                timing.clock_edge(edge)
+            ),
+            format!("meas tran level find v({output}) at={end}p"),
+        ];
+        if kind == Kind::Hold {
+            let near = volts((rail - RAIL_BAND * VDD).abs());
+            let extreme = if rail > 0.0 { "min" } else { "max" };
+            lines.push(format!("meas tran reached when v({output})={near} {toward}=1 td={start}p"));
+            lines.push(format!("meas tran excursion {extreme} v({output}) from=$&reached to={end}p"));
+        }
+        lines
+    }
+
+    /// Runs one deck and returns what ngspice printed.
+    fn simulate(&mut self, kind: Kind, rise: f64, fall: f64, measures: &[String]) -> Result<(PathBuf, String)> {
         let deck = self.dir.join(format!("{}_{:02}.sp", kind.name(), self.runs));
         self.runs += 1;
-        std::fs::write(&deck, self.deck(kind, rise, fall)?).with_context(|| format!("cannot write {}", deck.display()))?;
+        std::fs::write(&deck, self.deck(kind, rise, fall, measures)?).with_context(|| format!("cannot write {}", deck.display()))?;
         let stdout = batch::run_decks(std::slice::from_ref(&deck), 1).remove(0)?;
+        Ok((deck, stdout))
+    }
+
+    fn run(&mut self, kind: Kind, rise: f64, fall: f64) -> Result<Measured> {
+        let measures = self.flop_measures(kind);
+        let (deck, stdout) = self.simulate(kind, rise, fall, &measures)?;
         measured(&stdout, kind == Kind::Hold).with_context(|| format!("{}", deck.display()))
     }
 
-    /// The reference delay and the bisected separation of one kind at its clock edge.
+    /// The reference delay and the bisected separation of one kind at the flop's clock edge.
     fn constraint(&mut self, kind: Kind) -> Result<(f64, Found)> {
         let settle = self.timing.settle;
         self.runs = 0;
@@ -466,7 +748,7 @@ impl Bench {
         let reference = reference_run.delay.unwrap_or_default();
         self.log.push(format!("{} reference at {settle} ps: delay {reference:.3} ps", kind.name()));
 
-        let found = bisect(&kind.search(settle), |separation| {
+        let found = bisect(&self.timing.search(kind), |separation| {
             let (rise, fall) = match kind {
                 Kind::Setup => (separation, settle),
                 Kind::Hold => (settle, separation),
@@ -483,6 +765,75 @@ impl Bench {
         })
         .with_context(|| format!("{} at {SLEW_PS} by {SLEW_PS} ps", kind.name()))?;
         Ok((reference, found))
+    }
+
+    /// A latch or clock gate run with its data edges `rise` and `fall` before their clock edges,
+    /// read at the windows of `edges`.
+    fn watch(&mut self, edges: &[usize], rise: f64, fall: f64) -> Result<Vec<Seen>> {
+        let mut expects = Vec::new();
+        let mut measures = Vec::new();
+        for &edge in edges {
+            let expect = setup_expect(&self.rig, edge)?;
+            measures.extend(window_measures(&self.timing, self.rig.output, edge, expect));
+            expects.push(expect);
+        }
+        let (deck, stdout) = self.simulate(Kind::Setup, rise, fall, &measures)?;
+        edges
+            .iter()
+            .zip(expects)
+            .map(|(&edge, expect)| seen(&stdout, edge, expect))
+            .collect::<Result<_>>()
+            .with_context(|| format!("{}", deck.display()))
+    }
+
+    /// Setup of a latch or clock gate at both data edges: the reference delay of each, where its
+    /// output switches, and the bisected separation. One reference run serves both.
+    fn setups(&mut self) -> Result<Vec<(Option<f64>, Found)>> {
+        let settle = self.timing.settle;
+        let edges = [1, 3];
+        self.runs = 0;
+        let reference_runs = self.watch(&edges, settle, settle)?;
+        let mut references = Vec::new();
+        for (&edge, seen) in edges.iter().zip(&reference_runs) {
+            let expect = setup_expect(&self.rig, edge)?;
+            if let Some(reason) = missed(expect, self.timing.window(edge), seen, None)? {
+                bail!("the setup reference run fails at clock edge {edge}: {reason}");
+            }
+            let reference = match seen {
+                Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => {
+                    let delay = arrival - trigger;
+                    ensure!(delay > 0.0, "the reference delay at clock edge {edge} is {delay} ps");
+                    self.log.push(format!("setup reference at {settle} ps, clock edge {edge}: delay {delay:.3} ps"));
+                    Some(delay)
+                }
+                _ => {
+                    self.log.push(format!("setup reference at {settle} ps, clock edge {edge}: the output stays"));
+                    None
+                }
+            };
+            references.push(reference);
+        }
+
+        let mut found = Vec::new();
+        for (&edge, reference) in edges.iter().zip(references) {
+            let expect = setup_expect(&self.rig, edge)?;
+            let window = self.timing.window(edge);
+            let result = bisect(&self.timing.search(Kind::Setup), |separation| {
+                let (rise, fall) = if edge == 1 { (separation, settle) } else { (settle, separation) };
+                let seen = self.watch(&[edge], rise, fall)?.remove(0);
+                let verdict = missed(expect, window, &seen, reference)?;
+                let delay = match &seen {
+                    Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => format!("delay {:.3} ps", arrival - trigger),
+                    Seen::Switch(_) => "no crossing".to_string(),
+                    Seen::Stay { peak, .. } => format!("peak {peak:.4} V"),
+                };
+                self.log.push(format!("setup at {separation} ps, clock edge {edge}: {delay}, {}", verdict.as_deref().unwrap_or("passes")));
+                Ok(verdict.is_none())
+            })
+            .with_context(|| format!("setup at clock edge {edge}, {SLEW_PS} by {SLEW_PS} ps"))?;
+            found.push((reference, result));
+        }
+        Ok(found)
     }
 }
 
@@ -527,8 +878,8 @@ fn complex_lists(items: &[Item], name: &str) -> Option<Vec<String>> {
 fn liberty_constraint(text: &str, timing_type: &str, table: &str, data_slew: f64, clock_slew: f64) -> Result<f64> {
     let library = header::parse(text)?;
     let Item::Group { items: top, .. } = &library else { bail!("the text holds no library group") };
-    let cell = only_group(top, "cell", &[CELL], "the library")?;
-    let pin = only_group(cell, "pin", &["D"], &format!("cell {CELL}"))?;
+    let cell = only_group(top, "cell", &[FLOP.cell], "the library")?;
+    let pin = only_group(cell, "pin", &[FLOP.pin], &format!("cell {}", FLOP.cell))?;
     let timings: Vec<&[Item]> = groups(pin, "timing")
         .map(|(_, items)| items)
         .filter(|items| simple_value(items, "related_pin") == Some("CLK") && simple_value(items, "timing_type") == Some(timing_type))
@@ -568,28 +919,82 @@ struct Bisected {
     log: Vec<String>,
 }
 
-fn batch_constraints(kit_dir: &Path) -> Result<Bisected> {
-    let mut bench = Bench::new(kit_dir, Timing::new(SLEW_PS, SLEW_PS))?;
+fn batch_constraints(root: &Path, case: &str) -> Result<Bisected> {
+    let mut bench = Bench::new(&root.join(format!("build/kit/{CORNER}")), FLOP, case)?;
     let setup = bench.constraint(Kind::Setup)?;
     let hold = bench.constraint(Kind::Hold)?;
     Ok(Bisected { setup, hold, log: bench.log })
 }
 
-/// The bisected value of one table at the compared point, from the tt parameter file.
-fn bisected_in_params(root: &Path, timing_type: &str, edge: Edge) -> Result<f64> {
-    let path = root.join(format!("build/params/{CORNER}.toml"));
-    let params = ParamFile::read(&path)?;
-    let entry = params
-        .constraints
+/// The bisected value at the compared point of one table of `rig`'s data pin.
+fn fit_point(entries: &[ConstraintParams], rig: &Rig, timing_type: &str, edge: Edge) -> Result<f64> {
+    let (cell, pin) = (rig.cell, rig.pin);
+    let entry = entries
         .iter()
-        .find(|entry| entry.cell == CELL && entry.pin == "D" && entry.timing_type == timing_type && entry.constrained_edge == edge)
-        .ok_or_else(|| anyhow!("{} has no {timing_type} {edge} entry of {CELL} D", path.display()))?;
+        .find(|entry| entry.cell == cell && entry.pin == pin && entry.timing_type == timing_type && entry.constrained_edge == edge)
+        .ok_or_else(|| anyhow!("no {timing_type} {edge} entry of {cell} {pin}"))?;
     entry
         .fit_points
         .iter()
         .find(|point| point[0] == SLEW_PS && point[1] == SLEW_PS)
         .map(|point| point[2])
-        .ok_or_else(|| anyhow!("{} {timing_type} {edge} has no fit point at {SLEW_PS} by {SLEW_PS} ps", path.display()))
+        .ok_or_else(|| anyhow!("{cell} {pin} {timing_type} {edge} has no fit point at {SLEW_PS} by {SLEW_PS} ps"))
+}
+
+/// The constraint entries of the tt parameter file that aleff wrote.
+fn params_constraints(root: &Path) -> Result<(PathBuf, Vec<ConstraintParams>)> {
+    let path = root.join(format!("build/params/{CORNER}.toml"));
+    let params = ParamFile::read(&path)?;
+    Ok((path, params.constraints))
+}
+
+// constraint entries alone, which the parameter file reader refuses for want of arcs
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Excerpt {
+    constraints: Vec<ConstraintParams>,
+}
+
+fn read_excerpt(path: &Path) -> Result<Vec<ConstraintParams>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let excerpt: Excerpt = toml::from_str(&text).with_context(|| format!("{} does not parse", path.display()))?;
+    Ok(excerpt.constraints)
+}
+
+/// Bisects setup at both data edges of a latch or clock gate and holds each within the
+/// tolerance of the fit point of `entries`, read from `source`.
+fn setups_match(root: &Path, rig: Rig, timing_type: &str, source: &Path, entries: &[ConstraintParams], case: &str) -> Result<()> {
+    let edges = [Edge::Rise, Edge::Fall];
+    let in_params: Vec<f64> = edges
+        .iter()
+        .map(|&edge| fit_point(entries, &rig, timing_type, edge).with_context(|| format!("{}", source.display())))
+        .collect::<Result<_>>()?;
+
+    let mut bench = Bench::new(&root.join(format!("build/kit/{CORNER}")), rig, case)?;
+    let found = bench.setups()?;
+    for line in &bench.log {
+        println!("{line}");
+    }
+    println!("{} runs in all, the shared reference run included", bench.runs);
+    let mut missed = Vec::new();
+    for ((edge, session), (reference, found)) in edges.iter().zip(&in_params).zip(&found) {
+        let name = format!("{} {} {timing_type} {edge}", rig.cell, rig.pin);
+        let reference = reference.map_or("none".to_string(), |delay| format!("{delay:.3} ps"));
+        println!(
+            "{name} at {SLEW_PS} by {SLEW_PS} ps: batch {} ps ({} runs after the reference run, reference delay \
+             {reference}), in session {session} ps, {:.3} ps apart",
+            found.value,
+            found.runs,
+            found.value - session
+        );
+        if (session - found.value).abs() > TOLERANCE_PS {
+            missed.push(format!("{name}: in session {session} ps, batch {} ps, more than {TOLERANCE_PS} ps apart", found.value));
+        }
+    }
+    if !missed.is_empty() {
+        bail!("{}", missed.join("; "));
+    }
+    Ok(())
 }
 
 // The in-session bisection and this one share the pass rule but not the code, so they must agree
@@ -608,10 +1013,13 @@ fn bisections_match_the_parameter_file() -> Result<()> {
         ("setup rise_constraint", "setup_rising", Edge::Rise, lookup("setup_rising", "rise_constraint")?),
         ("hold fall_constraint", "hold_rising", Edge::Fall, lookup("hold_rising", "fall_constraint")?),
     ];
-    let in_params: Vec<f64> =
-        cases.iter().map(|(_, timing_type, edge, _)| bisected_in_params(root, timing_type, *edge)).collect::<Result<_>>()?;
+    let (params, entries) = params_constraints(root)?;
+    let in_params: Vec<f64> = cases
+        .iter()
+        .map(|(_, timing_type, edge, _)| fit_point(&entries, &FLOP, timing_type, *edge).with_context(|| format!("{}", params.display())))
+        .collect::<Result<_>>()?;
 
-    let bisected = batch_constraints(&root.join(format!("build/kit/{CORNER}")))?;
+    let bisected = batch_constraints(root, "flop_parameter_file")?;
     for line in &bisected.log {
         println!("{line}");
     }
@@ -652,7 +1060,7 @@ fn setup_and_hold_match_the_liberty() -> Result<()> {
     let liberty_setup = lookup("setup_rising", "rise_constraint")?;
     let liberty_hold = lookup("hold_rising", "fall_constraint")?;
 
-    let bisected = batch_constraints(&root.join(format!("build/kit/{CORNER}")))?;
+    let bisected = batch_constraints(root, "flop_liberty")?;
     for line in &bisected.log {
         println!("{line}");
     }
@@ -675,8 +1083,27 @@ fn setup_and_hold_match_the_liberty() -> Result<()> {
     Ok(())
 }
 
+// The latch is not in CI's constraint sample, so its figures come from a committed excerpt of
+// the tt parameter file rather than from build/params.
+#[test]
+#[ignore = "needs build/kit/tt from aleff characterise; run by make check"]
+fn latch_setup_matches_the_committed_parameter_file() -> Result<()> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let path = root.join(LATCH_EXCERPT);
+    let entries = read_excerpt(&path)?;
+    setups_match(root, LATCH, "setup_falling", &path, &entries, "latch_setup")
+}
+
+#[test]
+#[ignore = "needs the tt build of aleff constraints; run by make check"]
+fn clock_gate_setup_matches_the_parameter_file() -> Result<()> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let (path, entries) = params_constraints(root)?;
+    setups_match(root, GATE, "setup_rising", &path, &entries, "clock_gate_setup")
+}
+
 fn search(kind: Kind) -> Search {
-    kind.search(Timing::new(SLEW_PS, SLEW_PS).settle)
+    Timing::new(&FLOP, SLEW_PS, SLEW_PS).search(kind)
 }
 
 fn threshold_found(kind: Kind, threshold: f64) -> Result<Found> {
@@ -685,7 +1112,7 @@ fn threshold_found(kind: Kind, threshold: f64) -> Result<Found> {
 
 #[test]
 fn timing_at_twenty_by_twenty() {
-    let timing = Timing::new(SLEW_PS, SLEW_PS);
+    let timing = Timing::new(&FLOP, SLEW_PS, SLEW_PS);
     assert_eq!((timing.settle, timing.max_step(), timing.clock_ramp), (150.0, 2.5, 25.0));
     assert_eq!([0, 1, 2, 3].map(|edge| timing.clock_edge(edge)), [72.5, 522.5, 972.5, 1422.5]);
     assert_eq!(timing.window(3), (1410.0, 1797.5));
@@ -776,7 +1203,7 @@ fn hold_output_reads() {
     assert!((measured.delay.unwrap() - 57.86351).abs() < 1e-9);
     assert!((measured.arrival.unwrap() - 1480.364).abs() < 1e-9);
     assert_eq!((measured.level, measured.excursion), (3.131034e-6, Some(6.988755e-3)));
-    let timing = Timing::new(SLEW_PS, SLEW_PS);
+    let timing = Timing::new(&FLOP, SLEW_PS, SLEW_PS);
     assert_eq!(failure(Kind::Hold, &timing, &measured, Some(52.667)), None);
     assert!(failure(Kind::Hold, &timing, &measured, Some(52.0)).unwrap().contains("above 1.1 times"));
     let glitch = Measured { excursion: Some(0.0701), ..measured.clone() };
@@ -791,7 +1218,7 @@ fn hold_output_reads() {
 fn failed_measurements_fail_the_run() {
     let measured = measured(HOLD_FAILS, true).unwrap();
     assert_eq!((measured.delay, measured.reached, measured.level), (None, None, 0.6999999));
-    let reason = failure(Kind::Hold, &Timing::new(SLEW_PS, SLEW_PS), &measured, Some(52.667)).unwrap();
+    let reason = failure(Kind::Hold, &Timing::new(&FLOP, SLEW_PS, SLEW_PS), &measured, Some(52.667)).unwrap();
     assert!(reason.contains("never crosses"), "{reason}");
 }
 
@@ -805,6 +1232,217 @@ fn unreadable_output_fails() {
     assert!(error("delay = 5.2e-11 targ= 5e-10\nlevel = 0.7\nlevel = 0.7\n", false).contains("printed twice"));
     assert!(error("delay = 5.2e-11 targ= 5e-10\nlevel = 0.7\nreached = 1e-9\n", true).contains("excursion is neither"));
     assert!(error("delay = 5.2e-11 targ= 5e-10\nlevel = 0.7\nsomething failed!\n", false).contains("names no measurement"));
+}
+
+#[test]
+fn latch_and_clock_gate_timing_at_twenty_by_twenty() {
+    let latch = Timing::new(&LATCH, SLEW_PS, SLEW_PS);
+    assert_eq!((latch.settle, latch.period(), latch.max_step()), (150.0, 750.0, 2.5));
+    assert_eq!([0, 1, 2, 3].map(|edge| latch.clock_edge(edge)), [72.5, 822.5, 1572.5, 2322.5]);
+    assert_eq!(latch.clock_pulse(), "0.7 0 60p 25p 25p 350p 750p");
+    assert_eq!((latch.window(1), latch.window(3), latch.stop()), ((597.5, 1185.0), (2097.5, 2685.0), 2687.0));
+    assert_eq!(latch.data_pwl(Kind::Setup, 10.0, -5.0).unwrap(), "0 0 800p 0 825p 0.7 2315p 0.7 2340p 0");
+    let search = latch.search(Kind::Setup);
+    assert_eq!((search.fail, search.pass, search.lowest, search.highest, search.run_limit), (-75.0, 150.0, -150.0, 150.0, 39));
+
+    let gate = Timing::new(&GATE, SLEW_PS, SLEW_PS);
+    assert_eq!((gate.settle, gate.period()), (150.0, 450.0));
+    assert_eq!([0, 1, 2, 3].map(|edge| gate.clock_edge(edge)), [72.5, 522.5, 972.5, 1422.5]);
+    assert_eq!(gate.clock_pulse(), "0 0.7 60p 25p 25p 200p 450p");
+    assert_eq!((gate.window(1), gate.window(3), gate.stop()), ((510.0, 735.0), (1410.0, 1635.0), 1637.0));
+    let search = gate.search(Kind::Setup);
+    assert_eq!((search.fail, search.pass, search.lowest, search.highest), (-75.0, 150.0, -150.0, 225.0));
+
+    // the flop keeps its own clock and window
+    let flop = Timing::new(&FLOP, SLEW_PS, SLEW_PS);
+    assert_eq!((flop.clock_pulse(), flop.window(1)), ("0 0.7 60p 25p 25p 200p 450p".to_string(), (510.0, 897.5)));
+}
+
+#[test]
+fn setup_windows_by_cell_and_edge() {
+    assert_eq!(setup_expect(&LATCH, 1).unwrap(), Expect::Switch { trigger: "D", trigger_rises: true, rail: VDD });
+    assert_eq!(setup_expect(&LATCH, 3).unwrap(), Expect::Switch { trigger: "D", trigger_rises: false, rail: 0.0 });
+    assert_eq!(setup_expect(&GATE, 1).unwrap(), Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD });
+    assert_eq!(setup_expect(&GATE, 3).unwrap(), Expect::Stay { rail: 0.0 });
+    assert!(setup_expect(&FLOP, 1).is_err());
+    assert!(setup_expect(&LATCH, 2).is_err());
+}
+
+#[test]
+fn window_measures_at_twenty_by_twenty() {
+    let latch = Timing::new(&LATCH, SLEW_PS, SLEW_PS);
+    assert_eq!(
+        window_measures(&latch, LATCH.output, 3, setup_expect(&LATCH, 3).unwrap()),
+        [
+            "meas tran first3 find v(q) at=2097.5p",
+            "meas tran trigger3 when v(d)=0.35 fall=1 td=2097.5p",
+            "meas tran arrival3 when v(q)=0.35 fall=1 td=2097.5p",
+            "meas tran last3 find v(q) at=2685p",
+            "meas tran reached3 when v(q)=0.007 fall=1 td=2097.5p",
+            "meas tran excursion3 max v(q) from=$&reached3 to=2685p",
+        ]
+    );
+    let gate = Timing::new(&GATE, SLEW_PS, SLEW_PS);
+    let enabling = window_measures(&gate, GATE.output, 1, setup_expect(&GATE, 1).unwrap());
+    assert_eq!(enabling[1], "meas tran trigger1 when v(clk)=0.35 rise=1 td=510p");
+    assert_eq!(enabling[5], "meas tran excursion1 min v(gclk) from=$&reached1 to=735p");
+    assert_eq!(
+        window_measures(&gate, GATE.output, 3, setup_expect(&GATE, 3).unwrap()),
+        ["meas tran last3 find v(gclk) at=1635p", "meas tran peak3 max v(gclk) from=1410p to=1635p"]
+    );
+}
+
+// what ngspice-45 printed for DHLx2's reference run, both windows passing, and for a run whose
+// data fell too late at clock edge 3
+const LATCH_REFERENCE: &str = "
+No. of Data Rows : 1147
+first1              =  6.267343e-07
+trigger1            =  6.725000e-10
+arrival1            =  7.015638e-10
+last1               =  6.999996e-01
+reached1            =  7.174745e-10
+excursion1          =  6.949554e-01 at=  7.187500e-10
+first3              =  6.999998e-01
+trigger3            =  2.172500e-09
+arrival3            =  2.206558e-09
+last3               =  1.483285e-07
+reached3            =  2.220061e-09
+excursion3          =  5.132912e-03 at=  2.221250e-09
+ngspice-45 done
+";
+
+const LATCH_LATE: &str = "
+No. of Data Rows : 1147
+first3              =  6.999998e-01
+trigger3            =  2.397500e-09
+ meas tran arrival3 when v(q)=0.35 fall=1 td=2097.5p failed!
+
+last3               =  6.999998e-01
+ meas tran reached3 when v(q)=0.007 fall=1 td=2097.5p failed!
+
+ meas tran excursion3 max v(q) from=vexprint1 to=2685p failed!
+
+ngspice-45 done
+";
+
+// and for ICGx2's reference run
+const GATE_REFERENCE: &str = "
+No. of Data Rows : 727
+first1              =  -1.374987e-07
+trigger1            =  5.225000e-10
+arrival1            =  5.418160e-10
+last1               =  7.000004e-01
+reached1            =  5.546697e-10
+excursion1          =  6.961279e-01 at=  5.562500e-10
+last3               =  3.187754e-07
+peak3               =  1.041646e-03 at=  1.411750e-09
+ngspice-45 done
+";
+
+fn switched(seen: &Seen) -> Switched {
+    match seen {
+        Seen::Switch(switched) => switched.clone(),
+        Seen::Stay { .. } => panic!("{seen:?} is no switching window"),
+    }
+}
+
+#[test]
+fn latch_output_reads_and_passes() {
+    let timing = Timing::new(&LATCH, SLEW_PS, SLEW_PS);
+    for (edge, delay) in [(1, 29.0638), (3, 34.058)] {
+        let expect = setup_expect(&LATCH, edge).unwrap();
+        let seen = seen(LATCH_REFERENCE, edge, expect).unwrap();
+        let read = switched(&seen);
+        assert!((read.arrival.unwrap() - read.trigger - delay).abs() < 1e-6, "edge {edge}: {read:?}");
+        assert_eq!(missed(expect, timing.window(edge), &seen, None).unwrap(), None);
+        assert_eq!(missed(expect, timing.window(edge), &seen, Some(delay / 1.1 + 1e-3)).unwrap(), None);
+        let reason = missed(expect, timing.window(edge), &seen, Some(delay / 1.1 - 1e-3)).unwrap().unwrap();
+        assert!(reason.contains("above 1.1 times"), "{reason}");
+    }
+
+    // Q rising at clock edge 1, changed one reading at a time
+    let expect = setup_expect(&LATCH, 1).unwrap();
+    let window = timing.window(1);
+    let read = switched(&seen(LATCH_REFERENCE, 1, expect).unwrap());
+    for (changed, expected) in [
+        (Switched { first: 0.0071, ..read.clone() }, "starts the window"),
+        (Switched { arrival: Some(read.trigger - 0.1), ..read.clone() }, "before the trigger"),
+        (Switched { arrival: Some(1185.1), ..read.clone() }, "after the window"),
+        (Switched { last: 0.6929, ..read.clone() }, "ends at"),
+        (Switched { excursion: None, ..read.clone() }, "never comes within"),
+        (Switched { excursion: Some(0.6299), ..read.clone() }, "goes back"),
+    ] {
+        let reason = missed(expect, window, &Seen::Switch(changed), Some(29.0638)).unwrap().unwrap();
+        assert!(reason.contains(expected), "{expected}: {reason}");
+    }
+    assert_eq!(missed(expect, window, &Seen::Switch(Switched { excursion: Some(0.6301), ..read }), Some(29.0638)).unwrap(), None);
+}
+
+#[test]
+fn a_latch_that_never_switches_fails_the_run() {
+    let expect = setup_expect(&LATCH, 3).unwrap();
+    let read = switched(&seen(LATCH_LATE, 3, expect).unwrap());
+    assert_eq!((read.arrival, read.excursion, read.last), (None, None, 0.6999998));
+    let reason = missed(expect, Timing::new(&LATCH, SLEW_PS, SLEW_PS).window(3), &Seen::Switch(read), Some(34.058)).unwrap();
+    assert!(reason.unwrap().contains("never crosses"));
+}
+
+#[test]
+fn clock_gate_output_reads_and_passes() {
+    let timing = Timing::new(&GATE, SLEW_PS, SLEW_PS);
+    let enabling = setup_expect(&GATE, 1).unwrap();
+    let seen_enabled = seen(GATE_REFERENCE, 1, enabling).unwrap();
+    let read = switched(&seen_enabled);
+    assert!((read.arrival.unwrap() - read.trigger - 19.316).abs() < 1e-6, "{read:?}");
+    assert_eq!(missed(enabling, timing.window(1), &seen_enabled, Some(19.316)).unwrap(), None);
+
+    let disabling = setup_expect(&GATE, 3).unwrap();
+    let window = timing.window(3);
+    let seen_disabled = seen(GATE_REFERENCE, 3, disabling).unwrap();
+    assert_eq!(seen_disabled, Seen::Stay { last: 3.187754e-7, peak: 1.041646e-3 });
+    assert_eq!(missed(disabling, window, &seen_disabled, None).unwrap(), None);
+    assert_eq!(missed(disabling, window, &Seen::Stay { last: 0.0, peak: 0.0699 }, None).unwrap(), None);
+    let runt = missed(disabling, window, &Seen::Stay { last: 0.0, peak: 0.0701 }, None).unwrap().unwrap();
+    assert!(runt.contains("more than 10 %"), "{runt}");
+    let high = missed(disabling, window, &Seen::Stay { last: 0.0071, peak: 0.0071 }, None).unwrap().unwrap();
+    assert!(high.contains("ends at"), "{high}");
+
+    // a window read the wrong way is an error, not a verdict
+    assert!(missed(disabling, window, &seen_enabled, None).is_err());
+}
+
+#[test]
+fn unreadable_window_output_fails() {
+    let error = |text: &str, edge: usize, cell: &Rig| format!("{:#}", seen(text, edge, setup_expect(cell, edge).unwrap()).unwrap_err());
+    assert!(error(&LATCH_REFERENCE.replace("trigger1 ", "trigger2 "), 1, &LATCH).contains("trigger1 is neither printed"));
+    let lost_trigger = LATCH_REFERENCE.replace(
+        "trigger1            =  6.725000e-10",
+        " meas tran trigger1 when v(d)=0.35 rise=1 td=597.5p failed!",
+    );
+    assert!(error(&lost_trigger, 1, &LATCH).contains("trigger1 failed"));
+    let lost_excursion = LATCH_REFERENCE.replace(
+        "excursion3          =  5.132912e-03 at=  2.221250e-09",
+        " meas tran excursion3 max v(q) from=vexprint1 to=2685p failed!",
+    );
+    assert!(error(&lost_excursion, 3, &LATCH).contains("excursion was not measured"));
+    assert!(error(&GATE_REFERENCE.replace("1.041646e-03", "1.04x-03"), 3, &GATE).contains("'1.04x-03'"));
+    assert!(error(&GATE_REFERENCE.replace("last3 ", "level3 "), 3, &GATE).contains("last3 is neither printed"));
+}
+
+#[test]
+fn committed_latch_excerpt_reads() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let entries = read_excerpt(&root.join(LATCH_EXCERPT)).unwrap();
+    assert_eq!(entries.len(), 4);
+    assert!(entries.iter().all(|entry| entry.cell == LATCH.cell && entry.pin == LATCH.pin));
+    for edge in [Edge::Rise, Edge::Fall] {
+        let value = fit_point(&entries, &LATCH, "setup_falling", edge).unwrap();
+        assert!((-150.0..=150.0).contains(&value), "{edge}: {value}");
+    }
+    let error = fit_point(&entries, &LATCH, "setup_rising", Edge::Rise).unwrap_err().to_string();
+    assert!(error.contains("no setup_rising rise entry"), "{error}");
+    assert!(read_excerpt(&root.join("tests/cases/constraint/missing.toml")).is_err());
+    assert!(toml::from_str::<Excerpt>("generator = \"aleff fit\"\nconstraints = []\n").is_err());
 }
 
 const LIBRARY: &str = r#"library (aleff_tt) {
