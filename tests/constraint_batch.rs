@@ -209,13 +209,15 @@ impl Timing {
         format!("{from} {to} 60p {ramp}p {ramp}p {}p {period}p", 0.5 * period - ramp)
     }
 
-    // A latch's window opens before its earliest data edge; a latch's and a clock gate's end
-    // where the clock starts its next phase, since the output then moves for the next cycle.
+    // A latch's window opens before its earliest data edge and ends where the latch opens again.
+    // A clock gate's enabled pulse (setup's second edge) is judged up to the clock's fall, its
+    // disabled cycle (setup's fourth edge) up to the next rise.
     fn window(&self, edge: usize) -> (f64, f64) {
         let clock = self.clock_edge(edge);
         let next_phase = clock + 0.5 * self.period() - 0.5 * self.clock_ramp;
         match self.rule {
             Rule::Flop => (clock - 0.5 * self.clock_ramp, clock + 2.5 * self.settle),
+            Rule::ClockGate if edge == 3 => (clock - 0.5 * self.clock_ramp, clock + self.period() - 0.5 * self.clock_ramp),
             Rule::ClockGate => (clock - 0.5 * self.clock_ramp, next_phase),
             Rule::Latch => (clock - 1.5 * self.settle, next_phase),
         }
@@ -1249,7 +1251,7 @@ fn latch_and_clock_gate_timing_at_twenty_by_twenty() {
     assert_eq!((gate.settle, gate.period()), (150.0, 450.0));
     assert_eq!([0, 1, 2, 3].map(|edge| gate.clock_edge(edge)), [72.5, 522.5, 972.5, 1422.5]);
     assert_eq!(gate.clock_pulse(), "0 0.7 60p 25p 25p 200p 450p");
-    assert_eq!((gate.window(1), gate.window(3), gate.stop()), ((510.0, 735.0), (1410.0, 1635.0), 1637.0));
+    assert_eq!((gate.window(1), gate.window(3), gate.stop()), ((510.0, 735.0), (1410.0, 1860.0), 1862.0));
     let search = gate.search(Kind::Setup);
     assert_eq!((search.fail, search.pass, search.lowest, search.highest), (-75.0, 150.0, -150.0, 225.0));
 
@@ -1288,7 +1290,7 @@ fn window_measures_at_twenty_by_twenty() {
     assert_eq!(enabling[5], "meas tran excursion1 min v(gclk) from=$&reached1 to=735p");
     assert_eq!(
         window_measures(&gate, GATE.output, 3, setup_expect(&GATE, 3).unwrap()),
-        ["meas tran last3 find v(gclk) at=1635p", "meas tran peak3 max v(gclk) from=1410p to=1635p"]
+        ["meas tran last3 find v(gclk) at=1860p", "meas tran peak3 max v(gclk) from=1410p to=1860p"]
     );
 }
 
