@@ -1,6 +1,7 @@
 # Excerpt of build/params/tt.toml: the [[constraints]] entries of DHLx2_ASAP7_75t_R as
 # `aleff constraints` wrote them at commit 93bf7cd, in its tt run over DHLx2, DLLx1, ICGx2 and
-# SDFHx2. The arcs are left out.
+# SDFHx2, and as `make constraints` wrote them again, unchanged, at commit 6a4660e. The arcs are
+# left out.
 
 [[constraints]]
 cell = "DHLx2_ASAP7_75t_R"

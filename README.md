@@ -400,6 +400,74 @@ The worst unseen error of each table over max(5 %, 2 ps), as the fitted surface 
 | tt_125c | DFFHQNx1 | 0.875 / 0.519 | 0.312 / 0.404 | 0.438 / 0.252 | 0.641 / 0.319 | 404 | 0 |
 | tt_125c | DFFHQNx3 | 0.781 / 0.471 | 0.313 / 0.341 | 0.438 / 0.254 | 0.660 / 0.220 | 408 | 0 |
 
+The latches, the clock gate and the scan flip-flop come from `make constraints` on the tree of commit 525cdc9 (2026-12-23), which bisected every constrained pin of all six sequential cells at all seven corners. It simulated 21400 runs in 405.88 CPU min (53 min 36 s on 8 workers). The rest of its 28916 runs were served from the cache, filled by a trial of the new cells at tt (2525 runs, 36.38 CPU min) and by a first `make constraints` that we stopped after 19 min on 8 workers to change the clock gate's disabled window, whose CPU was not measured. At the measured 1.14 CPU s a run, a run from an empty cache would take about 550 CPU min. `make constraints` again at commit 6a4660e served all 28916 runs from the cache in 1.39 CPU min and wrote the same figures, and the flip-flops' 56 tables came out as in the tables above. Of the 252 tables, 237 pass their unseen points and go into the Liberty. The bisected values at 5 by 5, 20 by 20 and 320 by 320 ps, in ps, are:
+
+| Cell | Pin | Table | tt | ss | ff |
+|---|---|---|---|---|---|
+| DHLx2 | D | setup_falling, D rise | 3.61 / 2.33 / -7.47 | 4.22 / 3.61 / -0.08 | 3.33 / 1.48 / -9.79 |
+| DHLx2 | D | setup_falling, D fall | 18.71 / 18.94 / 37.90 (left out) | 29.13 / 29.17 / 50.43 (left out) | 13.11 / 13.55 / 28.38 |
+| DHLx2 | D | hold_falling, D rise | 1.01 / 2.04 / 15.05 | 2.73 / 3.16 / 11.17 | -0.04 / 1.46 / 16.23 |
+| DHLx2 | D | hold_falling, D fall | -11.57 / -12.34 / -24.93 | -17.66 / -18.21 / -31.36 | -8.22 / -8.97 / -18.98 |
+| DLLx1 | D | setup_rising, D rise | 10.31 / 11.56 / 25.61 | 15.73 / 16.62 / 36.05 (left out) | 7.56 / 8.75 / 18.77 |
+| DLLx1 | D | setup_rising, D fall | 4.93 / 3.80 / 0.34 | 9.70 / 8.12 / -9.80 | 3.11 / 2.09 / 5.50 |
+| DLLx1 | D | hold_rising, D rise | -6.85 / -8.08 / -16.27 | -9.86 / -11.12 / -21.58 | -4.87 / -6.19 / -12.30 |
+| DLLx1 | D | hold_rising, D fall | 0.40 / 1.50 / 10.64 | -0.18 / 0.96 / 25.64 | 0.68 / 1.43 / 3.41 |
+| ICGx2 | ENA | setup_rising, ENA rise | 38.05 / 44.48 / 131.67 | 60.20 / 66.23 / 169.59 | 26.95 / 32.75 / 97.02 |
+| ICGx2 | ENA | setup_rising, ENA fall | 32.89 / 34.27 / 73.48 | 51.41 / 51.31 / 87.78 | 23.49 / 25.67 / 62.69 |
+| ICGx2 | ENA | hold_rising, ENA rise | -29.21 / -36.62 / -117.58 | -44.27 / -51.21 / -151.04 | -21.19 / -28.19 / -84.08 |
+| ICGx2 | ENA | hold_rising, ENA fall | -21.51 / -24.59 / -63.82 | -32.99 / -34.96 / -72.09 | -15.91 / -19.54 / -56.00 |
+| ICGx2 | SE | setup_rising, SE rise | 38.54 / 45.06 / 135.55 | 60.79 / 66.92 / 173.72 | 27.34 / 33.38 / 101.07 |
+| ICGx2 | SE | setup_rising, SE fall | 33.33 / 34.27 / 67.09 | 52.00 / 51.99 / 79.79 | 23.88 / 25.25 / 56.19 |
+| ICGx2 | SE | hold_rising, SE rise | -29.64 / -37.26 / -121.38 | -44.86 / -52.00 / -155.18 | -21.62 / -28.85 / -88.15 |
+| ICGx2 | SE | hold_rising, SE fall | -21.95 / -24.59 / -57.50 | -33.58 / -35.53 / -64.20 | -16.30 / -18.96 / -49.54 |
+| SDFHx2 | D | setup_rising, D rise | 21.73 / 20.33 / 32.98 | 35.55 / 33.87 / 45.96 (left out) | 15.31 / 14.34 / 26.44 |
+| SDFHx2 | D | setup_rising, D fall | 10.42 / 9.30 / -1.26 | 18.90 / 17.65 / -6.82 | 7.29 / 6.24 / 2.11 |
+| SDFHx2 | D | hold_rising, D rise | -12.34 / -12.57 / -26.79 | -18.11 / -17.82 / -33.16 | -9.43 / -9.98 / -23.07 |
+| SDFHx2 | D | hold_rising, D fall | 3.42 / 4.30 / 23.82 | 4.50 / 5.18 / 41.40 (left out) | 2.11 / 3.23 / 14.48 |
+| SDFHx2 | SI | setup_rising, SI rise | 16.85 / 15.52 / 22.14 | 28.14 / 26.34 / 33.08 (left out) | 11.46 / 10.74 / 16.94 |
+| SDFHx2 | SI | setup_rising, SI fall | 8.11 / 7.05 / -4.05 | 15.30 / 13.89 / -11.98 | 5.58 / 4.56 / 1.59 |
+| SDFHx2 | SI | hold_rising, SI rise | -8.83 / -9.00 / -15.54 | -13.20 / -12.92 / -20.08 | -6.41 / -6.87 / -13.48 |
+| SDFHx2 | SI | hold_rising, SI fall | 6.23 / 6.45 / 28.92 | 8.83 / 8.69 / 50.75 | 3.81 / 4.99 / 16.66 |
+| SDFHx2 | SE | setup_rising, SE rise | 27.89 / 27.13 / 25.44 | 44.86 / 44.10 / 40.77 (left out) | 20.09 / 19.61 / 17.58 |
+| SDFHx2 | SE | setup_rising, SE fall | 37.12 / 36.95 / 67.35 | 60.20 / 59.35 / 84.14 | 25.85 / 26.47 / 54.72 |
+| SDFHx2 | SE | hold_rising, SE rise | -8.66 / -8.38 / -12.00 | -13.20 / -13.21 / -16.64 (left out) | -6.90 / -6.59 / -8.32 |
+| SDFHx2 | SE | hold_rising, SE fall | 7.60 / 7.27 / 28.49 | 11.06 / 10.20 / 50.27 | 4.74 / 5.40 / 16.26 |
+
+The worst unseen error of each table over max(5 %, 2 ps), the larger of the surface's and the table's, at every corner. The 15 in bold miss, are left out of the Liberty and stand on the pending list with their figures (SDFHx2 D setup rise at tt_125c by 2e-14 of the bound):
+
+| Cell | Pin | Table | tt | ss | ff | tt_0p60v | tt_0p80v | tt_m40c | tt_125c |
+|---|---|---|---|---|---|---|---|---|---|
+| DHLx2 | D | setup_falling, D rise | 0.715 | 0.820 | 0.450 | 0.920 | 0.459 | 0.659 | 0.635 |
+| DHLx2 | D | setup_falling, D fall | **1.250** | **2.031** | 0.563 | **2.531** | 0.656 | **1.344** | **1.062** |
+| DHLx2 | D | hold_falling, D rise | 0.601 | 0.733 | 0.428 | 0.809 | 0.466 | 0.580 | 0.545 |
+| DHLx2 | D | hold_falling, D fall | 0.406 | 0.469 | 0.406 | 0.438 | 0.406 | 0.375 | 0.406 |
+| DLLx1 | D | setup_rising, D rise | 0.531 | **1.187** | 0.482 | **1.313** | 0.389 | 0.531 | 0.656 |
+| DLLx1 | D | setup_rising, D fall | 0.371 | 0.647 | 0.298 | 0.497 | 0.281 | 0.370 | 0.362 |
+| DLLx1 | D | hold_rising, D rise | 0.312 | 0.406 | 0.219 | 0.312 | 0.281 | 0.228 | 0.344 |
+| DLLx1 | D | hold_rising, D fall | 0.293 | 0.566 | 0.344 | 0.605 | 0.375 | 0.363 | 0.344 |
+| ICGx2 | ENA | setup_rising, ENA rise | 0.814 | 0.734 | 0.774 | 0.707 | 0.778 | 0.766 | 0.879 |
+| ICGx2 | ENA | setup_rising, ENA fall | 0.547 | 0.532 | 0.500 | 0.527 | 0.531 | 0.544 | 0.500 |
+| ICGx2 | ENA | hold_rising, ENA rise | 0.741 | 0.751 | 0.624 | 0.634 | 0.698 | 0.674 | 0.817 |
+| ICGx2 | ENA | hold_rising, ENA fall | 0.538 | 0.621 | 0.210 | 0.509 | 0.200 | 0.522 | 0.320 |
+| ICGx2 | SE | setup_rising, SE rise | 0.816 | 0.718 | 0.741 | 0.702 | 0.746 | 0.756 | 0.819 |
+| ICGx2 | SE | setup_rising, SE fall | 0.563 | 0.385 | 0.531 | 0.646 | 0.563 | 0.594 | 0.562 |
+| ICGx2 | SE | hold_rising, SE rise | 0.745 | 0.729 | 0.632 | 0.632 | 0.665 | 0.666 | 0.766 |
+| ICGx2 | SE | hold_rising, SE fall | 0.378 | 0.434 | 0.141 | 0.356 | 0.187 | 0.369 | 0.248 |
+| SDFHx2 | D | setup_rising, D rise | 0.875 | **1.281** | 0.625 | **1.031** | 0.719 | 0.719 | **1.000** |
+| SDFHx2 | D | setup_rising, D fall | 0.591 | 0.848 | 0.406 | 0.561 | 0.371 | 0.449 | 0.435 |
+| SDFHx2 | D | hold_rising, D rise | 0.375 | 0.625 | 0.281 | 0.437 | 0.312 | 0.297 | 0.469 |
+| SDFHx2 | D | hold_rising, D fall | 0.666 | **1.212** | 0.429 | 0.865 | 0.453 | 0.595 | 0.678 |
+| SDFHx2 | SI | setup_rising, SI rise | 0.719 | **1.063** | 0.562 | 0.781 | 0.656 | 0.562 | 0.875 |
+| SDFHx2 | SI | setup_rising, SI fall | 0.468 | 0.818 | 0.352 | 0.639 | 0.321 | 0.500 | 0.358 |
+| SDFHx2 | SI | hold_rising, SI rise | 0.344 | 0.469 | 0.281 | 0.281 | 0.312 | 0.221 | 0.406 |
+| SDFHx2 | SI | hold_rising, SI fall | 0.481 | 0.886 | 0.563 | 0.878 | 0.625 | 0.589 | 0.563 |
+| SDFHx2 | SE | setup_rising, SE rise | 0.813 | **1.094** | 0.594 | 0.875 | 0.719 | 0.656 | 0.938 |
+| SDFHx2 | SE | setup_rising, SE fall | 0.691 | 0.625 | 0.652 | 0.562 | 0.676 | 0.540 | 0.707 |
+| SDFHx2 | SE | hold_rising, SE rise | 0.972 | **1.051** | 0.649 | 0.799 | 0.553 | **1.072** | 0.523 |
+| SDFHx2 | SE | hold_rising, SE fall | 0.452 | 0.868 | 0.594 | 0.855 | 0.656 | 0.569 | 0.563 |
+
+The misses gather in two places. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews (DLLx1 at tt: 8.61 ps at 5 by 80 ps, 22.46 ps at 5 by 320 ps), and the seven-term surface misses even its own fit points there at every corner (1.06 to 1.93 of the bound). The scan flip-flop misses at ss and in a few tables at the slow supply and temperature corners, by 1.00 to 1.28. We tried eight-term forms on the fit points alone, each adding one term to the seven, and judged each by leaving every fit point out in turn over the 280 bisected series of this run (140 jobs, two data edges). The seven-term form left 73 points over the bound, adding p left 63 (worst 3.01 against 3.42), and every other term tried left more (c ln p 96, c sqrt p 108, sqrt c ln p 88, ln c sqrt p 84, c / sqrt p 160, c / p 169, p c 221, c squared over p 214). The gain of p is small and has not been judged on any corner, so the form stands for this release, the misses are listed, and the eight-term form stands on the pending list as the next candidate. The SE tables fitted per state: at tt the hold of SE rising, fitted as one surface through the larger bisections in the trial, missed by 2.26, and as the larger of two surfaces it passes at 0.97.
+
 A run that fails at rung 0 has so far always passed at rung 1, where the maximum step is 0.97 of its nominal value. CI's sample, DFFHQNx1 at tt and ss, simulated 806 runs in 27.73 CPU min in the clean-clone CI run at commit 530ebb6 (2026-12-23), against the plan's line of 15 for the whole constraint sample and the 10 it gives this part. The run at tt gives the same values as the table above. Its batch check bisected the setup rise at 20 by 20 ps to 9.595 ps against 9.620 ps in session, and the hold fall to 12.268 against 12.255 ps, in 0.42 CPU min. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss, and both planted faults were caught, with the faults check at 6 of 6.
 
 ### Timed path
