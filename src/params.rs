@@ -767,7 +767,9 @@ mod tests {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("samples/params_tt.toml");
         let sample = std::fs::read_to_string(&path).unwrap();
         let file = ParamFile::parse(&sample).unwrap();
-        assert_eq!(file.constraints.len(), 4);
+        // DFFHQNx1 D and ICGx2 ENA, setup and hold, both data edges
+        assert_eq!(file.constraints.len(), 8);
+        assert_eq!(file.constraints.iter().filter(|entry| entry.when.as_deref() == Some("!SE")).count(), 4);
         let dir = std::env::temp_dir().join(format!("aleff-params-sample-{}", std::process::id()));
         file.write(&dir.join("tt.toml")).unwrap();
         let written = std::fs::read_to_string(dir.join("tt.toml")).unwrap();
