@@ -1327,7 +1327,7 @@ last3               =  6.999998e-01
 ngspice-45 done
 ";
 
-// and for ICGx2's reference run
+// and for ICGx2's reference run, when the disabled window still ended where the clock starts to fall (1635 ps)
 const GATE_REFERENCE: &str = "
 No. of Data Rows : 727
 first1              =  -1.374987e-07

@@ -18,7 +18,7 @@ The corners are those of the locked limits (`signoff/aleff.limits.toml`): tt, ff
 | `make bench` | one worker through 50 DFFHQNx1 points at tt, printing its resident memory at the 10th and 50th point and the CPU seconds per point, then our fit set against a full 7 by 7 grid of batch decks for DFFHQNx1 and SDFHx2 at tt, in CPU time and error; it needs the parameter file of `make` |
 | `.ci/run` | what CI runs: checks the tools, installs the Debian packages it uses, builds with `cargo build --release --locked` and runs `make check` |
 
-`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `constraints`, `path`, `mismatch`, `report`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff path` takes `--corner` (repeatable, default all) and `--jobs N`. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
+`aleff` itself takes `characterise`, `fit`, `liberty`, `playback`, `constraints`, `path`, `mismatch`, `report`, `bench` and `pending`. The first four take `--corner` and `--cell` to narrow them, and `characterise` and `playback` take `--jobs N` for the number of worker processes (default: the available cores). `aleff playback --points FILE` adds (slew, load) points per arc to the unseen set, `aleff bench --points N` sets the bench's count of points, and `aleff characterise --cached-only` fails before simulating anything when a job cannot be served whole from the result cache. `aleff constraints` takes `--corner`, `--cell` and `--jobs N`, or `--only CELL/PIN/CORNER` (repeatable) for single pins at single corners. `aleff path` takes `--corner` (repeatable, default all) and `--jobs N`. `aleff mismatch` needs `--cell` (repeatable), one `--corner`, `--samples N` and `--seed S`, and takes `--slew PS` and `--load FF` for its point and `--jobs N`. `aleff help` lists the commands, and `aleff help COMMAND` prints what one of them does. A command takes only the options and arguments its help lists, besides `--help`, and fails on any other, naming it, before it does anything. Each command is one file under `src/command/`, with its help text.
 
 ## What the project needs
 
@@ -468,7 +468,26 @@ The worst unseen error of each table over max(5 %, 2 ps), the larger of the surf
 
 The misses gather in two places. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews (DLLx1 at tt: 8.61 ps at 5 by 80 ps, 22.46 ps at 5 by 320 ps), and the seven-term surface misses even its own fit points there at every corner (1.06 to 1.93 of the bound). The scan flip-flop misses at ss and in a few tables at the slow supply and temperature corners, by 1.00 to 1.28. We tried eight-term forms on the fit points alone, each adding one term to the seven, and judged each by leaving every fit point out in turn over the 280 bisected series of this run (140 jobs, two data edges). The seven-term form left 73 points over the bound, adding p left 63 (worst 3.01 against 3.42), and every other term tried left more (c ln p 96, c sqrt p 108, sqrt c ln p 88, ln c sqrt p 84, c / sqrt p 160, c / p 169, p c 221, c squared over p 214). The gain of p is small and has not been judged on any corner, so the form stands for this release, the misses are listed, and the eight-term form stands on the pending list as the next candidate. The SE tables fitted per state: at tt the hold of SE rising, fitted as one surface through the larger bisections in the trial, missed by 2.26, and as the larger of two surfaces it passes at 0.97.
 
-A run that fails at rung 0 has so far always passed at rung 1, where the maximum step is 0.97 of its nominal value. CI's sample, DFFHQNx1 at tt and ss, simulated 806 runs in 27.73 CPU min in the clean-clone CI run at commit 530ebb6 (2026-12-23), against the plan's line of 15 for the whole constraint sample and the 10 it gives this part. The run at tt gives the same values as the table above. Its batch check bisected the setup rise at 20 by 20 ps to 9.595 ps against 9.620 ps in session, and the hold fall to 12.268 against 12.255 ps, in 0.42 CPU min. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss, and both planted faults were caught, with the faults check at 6 of 6.
+A run that fails at rung 0 has so far always passed at rung 1, where the maximum step is 0.97 of its nominal value. CI's sample is DFFHQNx1 D at tt and ss and ICGx2 ENA at tt. In the clean-clone CI run at commit e8891b3 (2026-12-23) it simulated 1227 runs in 21.03 CPU min (4 min 18 s on 8 workers), over the plan's line of 15 for the whole constraint sample, and it stands on the pending list. Its tables match those of `make constraints` above to the last digit. Its batch check took 0.81 CPU min for the three comparisons, which print their figures with `--nocapture` (the same tests run so on the same tree): DFFHQNx1's setup rise at 20 by 20 ps bisected to 9.595 ps against 9.620 ps in session and its hold fall to 12.268 against 12.255 ps, ICGx2 ENA's setup to 44.476 ps (rise) and 34.259 ps (fall) against 44.482 and 34.266 ps, and DHLx2 D's setup to 2.344 ps (rise) and 18.933 ps (fall) against 2.332 and 18.943 ps in the committed excerpt. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss and the four of ICGx2 ENA at tt. Its faults check caught all seven faults, among them constraint_edges_swapped, which writes every table under the other data edge and fails ICGx2 ENA's hold items at tt.
+
+The CPU of each step of that run, against the plan's lines:
+
+| Step | CPU minutes | Budget line |
+|---|---|---|
+| cargo build | 3.20 | 8 (build and test) |
+| cargo test | 4.84 | |
+| make | 26.79 | 25 |
+| make again | 0.05 | |
+| aleff playback | 14.33 | 15 |
+| aleff constraints | 21.03 | 15 (constraint sample) |
+| constraint batch | 0.81 | |
+| aleff path | 3.00 | 2 |
+| aleff mismatch (50 samples a cell) | 5.81 | 6 |
+| signoff run (seven faults included) | 16.77 | 10 + 8 |
+| aleff report | 0.01 | |
+| total | 96.64 | 100 |
+
+The whole run took 17 min 50 s on 8 cores. The same machine ran the same `make` in 53.22 CPU min earlier that day (commit 1fa1dd6), so these figures move by about a factor of two from run to run, and the lines still crossed here stand on the pending list with this run's figures.
 
 ### Timed path
 
