@@ -412,9 +412,12 @@ Findings
      - A review of the constraints: one pin at one corner takes 408 to 436 runs, the first points
        of a table 14 to 18 each, and a sample with SDFHx2's select pin came to 29.8 CPU minutes
        against its line of 15.
-     - CI's sample is DFFHQNx1 D at tt and ss (and ICGx2 ENA at tt, once built), SDFHx2 stays out
-       of CI, and lines are set from counted and timed runs.
-     - The CPU line of ``aleff constraints`` in the CI log, and its count of runs. Our first
+     - CI's sample is DFFHQNx1 D at tt and ss and ICGx2 ENA at tt, SDFHx2 stays out of CI, and
+       lines are set from counted and timed runs.
+     - The CPU line of ``aleff constraints`` in the CI log, and its count of runs: 1227 runs in
+       21.03 CPU min in the clean-clone run at e8891b3, over the line, so it stands on the
+       pending list. SDFHx2's SE took 400 to 424 runs a corner for its two states in
+       ``make constraints``, against 196 to 222 for every other pin. Our first
        run of DFFHQNx1 D at tt took 406 runs for its two timing types, 15 for the first point of
        each and 9 to 13 for the others. The runs use a maximum step of at least 2.5 ps, because a
        setup run at tt (20 by 20 ps, 0.72 fF) took 2.43 CPU s in batch ngspice at a 1 ps step and
