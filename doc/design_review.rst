@@ -416,8 +416,8 @@ Findings
        lines are set from counted and timed runs.
      - The CPU line of ``aleff constraints`` in the CI log, and its count of runs: 1227 runs in
        21.03 CPU min in the clean-clone run at e8891b3, over the line, so it stands on the
-       pending list. SDFHx2's SE took 400 to 424 runs a corner for its two states in
-       ``make constraints``, against 196 to 222 for every other pin. Our first
+       pending list. In ``make constraints`` a timing type of SDFHx2's SE took 400 to 424 runs
+       at one corner for its two states, against 194 to 222 for every other pin. Our first
        run of DFFHQNx1 D at tt took 406 runs for its two timing types, 15 for the first point of
        each and 9 to 13 for the others. The runs use a maximum step of at least 2.5 ps, because a
        setup run at tt (20 by 20 ps, 0.72 fF) took 2.43 CPU s in batch ngspice at a 1 ps step and
