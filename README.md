@@ -487,7 +487,7 @@ The CPU of each step of that run, against the plan's lines:
 | aleff report | 0.01 | |
 | total | 96.64 | 100 |
 
-The whole run took 17 min 50 s on 8 cores. The same machine ran the same `make` in 53.22 CPU min earlier that day (commit 1fa1dd6), so these figures move by about a factor of two from run to run, and the lines still crossed here stand on the pending list with this run's figures.
+The whole run took 17 min 50 s on 8 cores. The next clean-clone run, at commit c5ee35d, did the same work in 100.36 CPU min (playback 15.71, constraints 23.68, path 3.35, mismatch 5.35, signoff 16.77), crossing the total and playback's line as well. The same machine ran the same `make` in 53.22 CPU min earlier that day (commit 1fa1dd6), so these figures move by up to a factor of two from run to run. Every line that either run crossed stands on the pending list with its figures.
 
 ### Timed path
 
