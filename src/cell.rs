@@ -67,6 +67,17 @@ pub struct ConstraintSpec {
     pub states: Vec<String>,
 }
 
+impl ConstraintSpec {
+    /// The side states judged one by one, or one None for an entry without states.
+    pub fn side_states(&self) -> Vec<Option<&str>> {
+        if self.states.is_empty() {
+            vec![None]
+        } else {
+            self.states.iter().map(|state| Some(state.as_str())).collect()
+        }
+    }
+}
+
 /// Pins and levels of a product of pins, such as `!SE & SI`.
 pub fn product_levels(text: &str) -> Result<Vec<(String, bool)>> {
     fn walk(expr: &crate::logic::Expr, out: &mut Vec<(String, bool)>) -> Result<()> {
@@ -275,7 +286,7 @@ impl CellSpec {
             .inputs()
             .filter(|pin| pin.name != entry.pin && pin.name != entry.related)
             .map(|pin| {
-                let level = given.iter().find(|(name, _)| *name == pin.name).map_or(false, |(_, level)| *level);
+                let level = given.iter().any(|(name, level)| *name == pin.name && *level);
                 (pin.name.clone(), level)
             })
             .collect();
@@ -408,9 +419,7 @@ impl CellSpec {
                     bail!("cell {}: {what} names {kind} twice", self.name);
                 }
             }
-            let states: Vec<Option<&str>> =
-                if constraint.states.is_empty() { vec![None] } else { constraint.states.iter().map(|state| Some(state.as_str())).collect() };
-            for state in states {
+            for state in constraint.side_states() {
                 let setting = self.constraint_setting(constraint, state)?;
                 let edge = match setting.closing_edge {
                     Edge::Rise => "rising",

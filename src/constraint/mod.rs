@@ -146,9 +146,8 @@ pub fn corner_jobs(
                 .iter()
                 .find(|arc| arc.related == entry.related)
                 .ok_or_else(|| anyhow!("{}: no arc from {} to describe the runs by", spec.name, entry.related))?;
-            let states: Vec<Option<&str>> =
-                if entry.states.is_empty() { vec![None] } else { entry.states.iter().map(|state| Some(state.as_str())).collect() };
-            for state in states {
+            let described = flow::stimulus(spec, arc)?;
+            for state in entry.side_states() {
                 let setting = spec.constraint_setting(entry, state)?;
                 let held: Vec<(String, f64)> = setting
                     .held
@@ -157,9 +156,6 @@ pub fn corner_jobs(
                     .collect();
                 for timing_type in &entry.kinds {
                     let (kind, clock_edge) = kind_of(timing_type)?;
-                    if clock_edge != setting.closing_edge {
-                        bail!("{}: {timing_type} of {} is not at the edge that closes the cell", spec.name, entry.pin);
-                    }
                     let mut id = format!("{}-{}-{timing_type}", entry.pin, entry.related);
                     if let Some(state) = state {
                         id = format!("{id}-{}", state_label(state)?);
@@ -199,7 +195,7 @@ pub fn corner_jobs(
                         run_dir,
                         osdi: project.kit.osdi(),
                         thresholds: prepared.header.thresholds.clone(),
-                        stimulus: flow::stimulus(spec, arc)?,
+                        stimulus: described.clone(),
                         points: Vec::new(),
                         point_limit_multiple: stimulus::POINT_LIMIT_MULTIPLE,
                         first_rung: 0,

@@ -169,33 +169,35 @@ pub fn measure(
     Ok(CaptureRecord { data_edge, delay_ps, final_offset, largest_return })
 }
 
-/// Why a run misses the pass rule, None when it passes. A window where the output switches needs
-/// the reference delay.
-pub fn miss(judge: &Judge, capture: &CaptureRecord, reference_delay_ps: Option<f64>) -> Option<String> {
-    if let Expect::Switch(_) = judge.expect {
-        let Some(delay) = capture.delay_ps else {
-            return Some("the output never crossed".into());
-        };
-        let Some(reference) = reference_delay_ps else {
-            return Some("a switching window has no reference delay".into());
-        };
-        if capture.final_offset > RAIL_FRACTION {
-            return Some(format!("the output ends {:.2} % of vdd off its rail", 100.0 * capture.final_offset));
+/// Why a run misses the pass rule, None when it passes. A switching window without its
+/// reference delay is an error, never a miss.
+pub fn miss(judge: &Judge, capture: &CaptureRecord, reference_delay_ps: Option<f64>) -> Result<Option<String>> {
+    let delay = match (judge.expect, capture.delay_ps) {
+        (Expect::Switch(_), None) => return Ok(Some("the output never crossed".into())),
+        (Expect::Switch(_), Some(delay)) => {
+            let Some(reference) = reference_delay_ps else {
+                bail!("the {} window switches and has no reference delay", capture.data_edge);
+            };
+            Some((delay, reference))
         }
+        (Expect::Stay(_), _) => None,
+    };
+    if capture.final_offset > RAIL_FRACTION {
+        return Ok(Some(format!("the output ends {:.2} % of vdd off its rail", 100.0 * capture.final_offset)));
+    }
+    if let Some((delay, reference)) = delay {
         if delay > (1.0 + PUSHOUT) * reference {
-            return Some(format!("delay {delay:.4} ps is over 1.1 times the reference {reference:.4} ps"));
+            return Ok(Some(format!("delay {delay:.4} ps is over 1.1 times the reference {reference:.4} ps")));
         }
-    } else if capture.final_offset > RAIL_FRACTION {
-        return Some(format!("the output ends {:.2} % of vdd off its rail", 100.0 * capture.final_offset));
     }
     if judge.glitch_limit {
         match capture.largest_return {
             Some(largest) if largest <= GLITCH_FRACTION => {}
-            Some(largest) => return Some(format!("the output came back {:.2} % of vdd from its rail", 100.0 * largest)),
-            None => return Some("the output never came within 1 % of its rail".into()),
+            Some(largest) => return Ok(Some(format!("the output came back {:.2} % of vdd from its rail", 100.0 * largest))),
+            None => return Ok(Some("the output never came within 1 % of its rail".into())),
         }
     }
-    None
+    Ok(None)
 }
 
 /// The reference delay of a run whose data edge is a settle time away, which must pass on its
@@ -211,7 +213,7 @@ pub fn reference_delay(judge: &Judge, capture: &CaptureRecord) -> Result<Option<
         }
         Expect::Stay(_) => None,
     };
-    if let Some(reason) = miss(judge, capture, reference) {
+    if let Some(reason) = miss(judge, capture, reference)? {
         bail!("the {} reference run misses: {reason}", capture.data_edge);
     }
     Ok(reference)
@@ -227,6 +229,10 @@ mod tests {
     const SETUP: Judge = Judge { expect: Expect::Switch(Edge::Fall), glitch_limit: false };
     const HOLD: Judge = Judge { expect: Expect::Switch(Edge::Fall), glitch_limit: true };
 
+    fn verdict(judge: &Judge, capture: &CaptureRecord, reference_delay_ps: Option<f64>) -> Option<String> {
+        miss(judge, capture, reference_delay_ps).unwrap()
+    }
+
     fn capture(delay: Option<f64>, final_offset: f64, largest_return: Option<f64>) -> CaptureRecord {
         CaptureRecord { data_edge: Edge::Rise, delay_ps: delay, final_offset, largest_return }
     }
@@ -234,35 +240,35 @@ mod tests {
     #[test]
     fn pushout_just_inside_and_just_past() {
         for (reference, delay) in [(40.0, 43.99), (50.0, 54.99)] {
-            assert_eq!(miss(&SETUP, &capture(Some(delay), 0.001, Some(0.001)), Some(reference)), None);
+            assert_eq!(verdict(&SETUP, &capture(Some(delay), 0.001, Some(0.001)), Some(reference)), None);
         }
         for (reference, delay) in [(40.0, 44.01), (50.0, 55.01)] {
-            let reason = miss(&SETUP, &capture(Some(delay), 0.001, Some(0.001)), Some(reference)).unwrap();
+            let reason = verdict(&SETUP, &capture(Some(delay), 0.001, Some(0.001)), Some(reference)).unwrap();
             assert!(reason.contains("over 1.1 times"), "{reason}");
         }
 
         // a faster run than the reference passes; the reference slower than the run too
-        assert_eq!(miss(&HOLD, &capture(Some(38.0), 0.0, Some(0.0)), Some(44.0)), None);
-        assert!(miss(&HOLD, &capture(Some(44.0), 0.0, Some(0.0)), Some(38.0)).is_some());
+        assert_eq!(verdict(&HOLD, &capture(Some(38.0), 0.0, Some(0.0)), Some(44.0)), None);
+        assert!(verdict(&HOLD, &capture(Some(44.0), 0.0, Some(0.0)), Some(38.0)).is_some());
     }
 
     #[test]
     fn glitch_just_inside_and_just_past() {
-        assert_eq!(miss(&HOLD, &capture(Some(40.0), 0.002, Some(0.0999)), Some(40.0)), None);
-        let reason = miss(&HOLD, &capture(Some(40.0), 0.002, Some(0.1001)), Some(40.0)).unwrap();
+        assert_eq!(verdict(&HOLD, &capture(Some(40.0), 0.002, Some(0.0999)), Some(40.0)), None);
+        let reason = verdict(&HOLD, &capture(Some(40.0), 0.002, Some(0.1001)), Some(40.0)).unwrap();
         assert!(reason.contains("came back 10.01 %"), "{reason}");
 
         // setup has no glitch limit
-        assert_eq!(miss(&SETUP, &capture(Some(40.0), 0.002, Some(0.4)), Some(40.0)), None);
-        assert!(miss(&HOLD, &capture(Some(40.0), 0.002, None), Some(40.0)).is_some());
+        assert_eq!(verdict(&SETUP, &capture(Some(40.0), 0.002, Some(0.4)), Some(40.0)), None);
+        assert!(verdict(&HOLD, &capture(Some(40.0), 0.002, None), Some(40.0)).is_some());
     }
 
     #[test]
     fn final_value_off_the_rail_fails() {
-        let reason = miss(&SETUP, &capture(Some(40.0), 0.012, Some(0.012)), Some(40.0)).unwrap();
+        let reason = verdict(&SETUP, &capture(Some(40.0), 0.012, Some(0.012)), Some(40.0)).unwrap();
         assert!(reason.contains("1.20 % of vdd"), "{reason}");
-        assert_eq!(miss(&SETUP, &capture(Some(40.0), 0.0099, Some(0.0099)), Some(40.0)), None);
-        assert!(miss(&SETUP, &capture(None, 0.0, None), Some(40.0)).unwrap().contains("never crossed"));
+        assert_eq!(verdict(&SETUP, &capture(Some(40.0), 0.0099, Some(0.0099)), Some(40.0)), None);
+        assert!(verdict(&SETUP, &capture(None, 0.0, None), Some(40.0)).unwrap().contains("never crossed"));
     }
 
     // output falling from vdd at 50 ps after a clock rising at 20 ps, with a bump back up
@@ -307,11 +313,11 @@ mod tests {
         // a late flip past the glitch limit, and one that stays
         let (time, clock, output) = traces(0.3, 0.005);
         let found = measure(&time, &clock, &output, VDD, &thresholds, &window()).unwrap();
-        assert!(miss(&HOLD, &found, Some(30.0)).unwrap().contains("came back"));
+        assert!(verdict(&HOLD, &found, Some(30.0)).unwrap().contains("came back"));
         let (time, clock, output) = traces(0.0, 1.0);
         let found = measure(&time, &clock, &output, VDD, &thresholds, &window()).unwrap();
         assert!((found.final_offset - 1.0).abs() < 1e-12);
-        assert!(miss(&SETUP, &found, Some(30.0)).is_some());
+        assert!(verdict(&SETUP, &found, Some(30.0)).is_some());
     }
 
     #[test]
@@ -372,13 +378,13 @@ mod tests {
             let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Fall)).unwrap();
             assert!((found.largest_return.unwrap() - 0.0999).abs() < 1e-9, "{found:?}");
             assert_eq!(found.delay_ps, None);
-            assert_eq!(miss(&disabled, &found, None), None, "peaks {first} then {second}");
+            assert_eq!(verdict(&disabled, &found, None), None, "peaks {first} then {second}");
             assert_eq!(reference_delay(&disabled, &found).unwrap(), None);
         }
         for (first, second) in [(0.1001, 0.05), (0.05, 0.1001)] {
             let (time, clock, output) = held(0.0, first, second);
             let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Fall)).unwrap();
-            let reason = miss(&disabled, &found, None).unwrap();
+            let reason = verdict(&disabled, &found, None).unwrap();
             assert!(reason.contains("came back 10.01 %"), "peaks {first} then {second}: {reason}");
             assert!(reference_delay(&disabled, &found).is_err());
         }
@@ -394,14 +400,14 @@ mod tests {
         let holding = Judge { expect: Expect::Stay(Edge::Rise), glitch_limit: true };
         let (time, clock, output) = held(1.0, 0.0999, 0.02);
         let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Rise)).unwrap();
-        assert_eq!(miss(&holding, &found, None), None);
+        assert_eq!(verdict(&holding, &found, None), None);
         let (time, clock, output) = held(1.0, 0.02, 0.1001);
         let found = measure(&time, &clock, &output, VDD, &thresholds, &stay(Edge::Rise)).unwrap();
-        assert!(miss(&holding, &found, None).unwrap().contains("came back 10.01 %"));
+        assert!(verdict(&holding, &found, None).unwrap().contains("came back 10.01 %"));
 
         // ending off the held rail fails even without a bump past the limit
         let ended = CaptureRecord { data_edge: Edge::Rise, delay_ps: None, final_offset: 0.0101, largest_return: Some(0.0101) };
-        assert!(miss(&holding, &ended, None).unwrap().contains("1.01 % of vdd"));
+        assert!(verdict(&holding, &ended, None).unwrap().contains("1.01 % of vdd"));
     }
 
     #[test]
@@ -414,8 +420,8 @@ mod tests {
         let found = measure(&time, &data, &output, VDD, &thresholds, &window).unwrap();
         assert!((found.delay_ps.unwrap() - 30.0).abs() < 1e-9, "{found:?}");
         let latch_setup = Judge { expect: Expect::Switch(Edge::Rise), glitch_limit: true };
-        assert_eq!(miss(&latch_setup, &found, Some(28.0)), None);
-        assert!(miss(&latch_setup, &found, Some(27.0)).unwrap().contains("over 1.1 times"));
-        assert!(miss(&latch_setup, &found, None).is_some());
+        assert_eq!(verdict(&latch_setup, &found, Some(28.0)), None);
+        assert!(verdict(&latch_setup, &found, Some(27.0)).unwrap().contains("over 1.1 times"));
+        assert!(miss(&latch_setup, &found, None).is_err());
     }
 }

@@ -478,7 +478,11 @@ pub fn run_job(session: &Session, job: &Job, parent: &Parent) -> Result<JobResul
         let limit = limits(constraint.rule, constraint.kind, settle);
         let bisected = bisect::bisect(starts, [limit, limit], RUN_LIMIT - 1, |separations| {
             let captures = execute(&mut runner, separations)?;
-            Ok([0, 1].map(|edge| rule::miss(&judges[edge], &captures[edge], references[edge]).is_none()))
+            let mut passed = [false; 2];
+            for edge in 0..2 {
+                passed[edge] = rule::miss(&judges[edge], &captures[edge], references[edge])?.is_none();
+            }
+            Ok(passed)
         })
         .with_context(|| what.clone())?;
 
