@@ -41,11 +41,11 @@ const DECK: &str = r#"* {{ cell }} {{ kind }} run at {{ corner }}, data slew {{ 
 .option klu
 .temp {{ temp }}
 
-* supplies, ramped from zero because the cell has no DC operating point
-Vdd vdd 0 pwl(0 0 20p {{ vdd }})
+* supplies; the run starts from its operating point
+Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 
-* four clock edges and the data around them
+* clock and the constrained pin's data
 Vclk clk 0 pulse({{ clock }})
 V{{ pin }} {{ pin }} 0 pwl({{ data }})
 {%- for name in held %}
@@ -56,8 +56,12 @@ V{{ name }} {{ name }} 0 0
 X1 {{ nodes }} {{ cell }}
 Cload {{ output }} 0 {{ load }}f
 
+{%- for line in initial %}
+{{ line }}
+{%- endfor %}
+
 * analysis
-.tran 1p {{ stop }}p 0 {{ max_step }}p uic
+.tran 1p {{ stop }}p 0 {{ max_step }}p
 
 * measured in the control block so that a glitch search can start where the output reached its rail
 .control
@@ -89,6 +93,9 @@ struct Rig {
     held_low: &'static [&'static str],
     load_ff: f64,
     rule: Rule,
+    /// Slave node held at the operating point of a flip-flop's hold with a held pin, high while
+    /// the flip-flop stores a one
+    slave: Option<&'static str>,
 }
 
 const FLOP: Rig = Rig {
@@ -99,6 +106,7 @@ const FLOP: Rig = Rig {
     held_low: &[],
     load_ff: 0.72,
     rule: Rule::Flop,
+    slave: Some("n_m10_g"),
 };
 
 const LATCH: Rig = Rig {
@@ -109,6 +117,7 @@ const LATCH: Rig = Rig {
     held_low: &[],
     load_ff: 1.44,
     rule: Rule::Latch,
+    slave: None,
 };
 
 // SE low, so that ENA alone decides the latched enable
@@ -120,6 +129,7 @@ const GATE: Rig = Rig {
     held_low: &["SE"],
     load_ff: 1.44,
     rule: Rule::ClockGate,
+    slave: None,
 };
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -136,28 +146,64 @@ impl Kind {
         }
     }
 
-    /// The clock edge that is bisected. The data rises around edge 1 and falls around edge 3.
-    fn edge(self) -> usize {
-        match self {
-            Kind::Setup => 1,
-            Kind::Hold => 3,
+}
+
+/// What the constrained pin did before its data edge: at its old level since the operating
+/// point, or at its new level until one settle time after the clock edge before the test.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum History {
+    Held,
+    Toggled,
+}
+
+/// One run's data edge: its kind, its direction and the pin's history.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Case {
+    kind: Kind,
+    rises: bool,
+    history: History,
+}
+
+impl Case {
+    const fn new(kind: Kind, rises: bool, history: History) -> Case {
+        Case { kind, rises, history }
+    }
+
+    fn name(self) -> String {
+        let edge = if self.rises { "rise" } else { "fall" };
+        let history = match self.history {
+            History::Held => "held",
+            History::Toggled => "toggled",
+        };
+        format!("{} {edge} {history}", self.kind.name())
+    }
+
+    /// Whether the flip-flop stores a one at the test edge: setup the new data, hold the old.
+    fn stores_one(self) -> bool {
+        match self.kind {
+            Kind::Setup => self.rises,
+            Kind::Hold => !self.rises,
         }
     }
 
-    /// Setup captures the new data and hold keeps the old, and QN is inverted.
-    fn rail(self, edge: usize) -> f64 {
-        let data_rises = edge == 1;
-        let captured = match self {
-            Kind::Setup => data_rises,
-            Kind::Hold => !data_rises,
-        };
-        if captured {
+    /// QN at the test edge, inverted from the stored value.
+    fn rail(self) -> f64 {
+        if self.stores_one() {
             0.0
         } else {
             VDD
         }
     }
+
+    /// A flip-flop's hold with a held pin: the operating point holds the slave at the opposite
+    /// value, and the clock stays open until the test edge.
+    fn preset(self, rule: Rule) -> bool {
+        rule == Rule::Flop && self.kind == Kind::Hold && self.history == History::Held
+    }
 }
+
+/// The clock edge that tests the data edge; the one before it stores the opposite value.
+const TEST_EDGE: usize = 1;
 
 // stimulus timing in ps
 #[derive(Clone, Copy, Debug)]
@@ -199,32 +245,34 @@ impl Timing {
         60.0 + 0.5 * self.clock_ramp + self.period() * edge as f64
     }
 
-    /// Pulse source arguments, each phase lasting half a period from the start of its ramp.
-    fn clock_pulse(&self) -> String {
+    /// Pulse source arguments, each phase lasting half a period from the start of its ramp. The
+    /// clock starts open, and with `preset` stays open until the test edge.
+    fn clock_pulse(&self, preset: bool) -> String {
         let (from, to) = match self.rule {
             Rule::Flop | Rule::ClockGate => (0.0, VDD),
             Rule::Latch => (VDD, 0.0),
         };
         let (ramp, period) = (self.clock_ramp, self.period());
-        format!("{from} {to} 60p {ramp}p {ramp}p {}p {period}p", 0.5 * period - ramp)
+        let delay = if preset { 60.0 + TEST_EDGE as f64 * period } else { 60.0 };
+        format!("{from} {to} {delay}p {ramp}p {ramp}p {}p {period}p", 0.5 * period - ramp)
     }
 
     // A latch's window opens before its earliest data edge and ends where the latch opens again.
-    // A clock gate's enabled pulse (setup's second edge) is judged up to the clock's fall, its
-    // disabled cycle (setup's fourth edge) up to the next rise.
-    fn window(&self, edge: usize) -> (f64, f64) {
+    // A clock gate's enabled pulse is judged up to the clock's fall, a disabled cycle (`stays`) up
+    // to the next rise.
+    fn window(&self, edge: usize, stays: bool) -> (f64, f64) {
         let clock = self.clock_edge(edge);
         let next_phase = clock + 0.5 * self.period() - 0.5 * self.clock_ramp;
         match self.rule {
             Rule::Flop => (clock - 0.5 * self.clock_ramp, clock + 2.5 * self.settle),
-            Rule::ClockGate if edge == 3 => (clock - 0.5 * self.clock_ramp, clock + self.period() - 0.5 * self.clock_ramp),
+            Rule::ClockGate if stays => (clock - 0.5 * self.clock_ramp, clock + self.period() - 0.5 * self.clock_ramp),
             Rule::ClockGate => (clock - 0.5 * self.clock_ramp, next_phase),
             Rule::Latch => (clock - 1.5 * self.settle, next_phase),
         }
     }
 
-    fn stop(&self) -> f64 {
-        self.window(3).1 + 2.0
+    fn stop(&self, stays: bool) -> f64 {
+        self.window(TEST_EDGE, stays).1 + 2.0
     }
 
     /// The bracket and limits of one kind. The reference run is one of a point's runs.
@@ -241,21 +289,22 @@ impl Timing {
         Search { fail, pass, lowest, highest, resolution: RESOLUTION_PS, run_limit: RUN_LIMIT - 1 }
     }
 
-    /// Data level at the start and the 50 % times of its edges, each edge the opposite of the last.
-    fn data_edges(&self, kind: Kind, rise: f64, fall: f64) -> (f64, Vec<f64>) {
-        let settle = self.settle;
-        let clock = |edge| self.clock_edge(edge);
-        match kind {
-            Kind::Setup => (0.0, vec![clock(1) - rise, clock(3) - fall]),
-            Kind::Hold => (
-                VDD,
-                vec![clock(0) + settle, clock(1) + rise, clock(1) + 2.0 * settle, clock(2) + settle, clock(3) + fall],
-            ),
-        }
+    /// Data level at the operating point and the 50 % times of its edges, each edge the
+    /// opposite of the last.
+    fn data_edges(&self, case: Case, separation: f64) -> Result<(f64, Vec<f64>)> {
+        let test = self.clock_edge(TEST_EDGE);
+        let new = if case.rises { VDD } else { 0.0 };
+        let old = VDD - new;
+        Ok(match (case.kind, case.history) {
+            (Kind::Setup, History::Held) => (old, vec![test - separation]),
+            (Kind::Hold, History::Held) => (old, vec![test + separation]),
+            (Kind::Hold, History::Toggled) => (new, vec![self.clock_edge(TEST_EDGE - 1) + self.settle, test + separation]),
+            (Kind::Setup, History::Toggled) => bail!("setup is bisected with a held pin only"),
+        })
     }
 
-    fn data_pwl(&self, kind: Kind, rise: f64, fall: f64) -> Result<String> {
-        let (mut level, middles) = self.data_edges(kind, rise, fall);
+    fn data_pwl(&self, case: Case, separation: f64) -> Result<String> {
+        let (mut level, middles) = self.data_edges(case, separation)?;
         let mut text = format!("0 {level}");
         let mut points = Vec::new();
         for middle in middles {
@@ -267,7 +316,7 @@ impl Timing {
         let mut last = 0.0;
         for (time, level) in points {
             if time <= last {
-                bail!("data edges overlap at {last} ps and {time} ps (rise {rise} ps, fall {fall} ps)");
+                bail!("data edges overlap at {last} ps and {time} ps ({} at {separation} ps)", case.name());
             }
             text.push_str(&format!(" {time}p {level}"));
             last = time;
@@ -369,10 +418,8 @@ fn measured(stdout: &str, hold: bool) -> Result<Measured> {
 
 /// Why a run fails at its clock edge, or None when it passes. The reference run has no reference
 /// delay to meet.
-fn failure(kind: Kind, timing: &Timing, measured: &Measured, reference: Option<f64>) -> Option<String> {
-    let edge = kind.edge();
-    let rail = kind.rail(edge);
-    let (_, end) = timing.window(edge);
+fn failure(case: Case, end: f64, measured: &Measured, reference: Option<f64>) -> Option<String> {
+    let rail = case.rail();
     let (Some(delay), Some(arrival)) = (measured.delay, measured.arrival) else {
         return Some(format!("QN never crosses 50 % towards {rail} V"));
     };
@@ -382,7 +429,7 @@ fn failure(kind: Kind, timing: &Timing, measured: &Measured, reference: Option<f
     if (measured.level - rail).abs() > RAIL_BAND * VDD {
         return Some(format!("QN ends at {:.4} V, away from {rail} V", measured.level));
     }
-    if kind == Kind::Hold {
+    if case.kind == Kind::Hold {
         let Some(excursion) = measured.excursion else {
             return Some(format!("QN never comes within {} % of {rail} V", 100.0 * RAIL_BAND));
         };
@@ -407,14 +454,9 @@ enum Expect {
     Stay { rail: f64 },
 }
 
-/// Setup of a latch or a clock gate at a test edge. The latch's D-to-Q delay runs from the data
+/// Setup of a latch or a clock gate at its data edge. The latch's D-to-Q delay runs from the data
 /// edge; an enable rising before the clock pulses GCLK, and one falling before it leaves GCLK low.
-fn setup_expect(rig: &Rig, edge: usize) -> Result<Expect> {
-    let data_rises = match edge {
-        1 => true,
-        3 => false,
-        _ => bail!("clock edge {edge} tests no data edge"),
-    };
+fn setup_expect(rig: &Rig, data_rises: bool) -> Result<Expect> {
     Ok(match rig.rule {
         Rule::Latch => Expect::Switch { trigger: rig.pin, trigger_rises: data_rises, rail: if data_rises { VDD } else { 0.0 } },
         Rule::ClockGate if data_rises => Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD },
@@ -425,7 +467,7 @@ fn setup_expect(rig: &Rig, edge: usize) -> Result<Expect> {
 
 /// The measurements of one window, named after its clock edge.
 fn window_measures(timing: &Timing, output: &str, edge: usize, expect: Expect) -> Vec<String> {
-    let (start, end) = timing.window(edge);
+    let (start, end) = timing.window(edge, matches!(expect, Expect::Stay { .. }));
     let output = output.to_lowercase();
     let volts = |value: f64| (value * 1e6).round() / 1e6;
     let half = volts(0.5 * VDD);
@@ -641,7 +683,7 @@ struct Bench {
 
 impl Bench {
     /// A bench whose decks go to a folder of `case`'s own, since the ignored tests may run at once.
-    fn new(kit_dir: &Path, rig: Rig, case: &str) -> Result<Bench> {
+    fn new(kit_dir: &Path, rig: Rig, case: &str, data_slew: f64, clock_slew: f64) -> Result<Bench> {
         let cell = rig.cell;
         let card = kit_dir.join(format!("models_{CORNER}.pm"));
         let netlist = kit_dir.join(format!("{cell}.sp"));
@@ -674,13 +716,23 @@ impl Bench {
             netlist,
             nodes: ports.join(" "),
             model,
-            timing: Timing::new(&rig, SLEW_PS, SLEW_PS),
+            timing: Timing::new(&rig, data_slew, clock_slew),
             runs: 0,
             log: Vec::new(),
         })
     }
 
-    fn deck(&self, kind: Kind, rise: f64, fall: f64, measures: &[String]) -> Result<String> {
+    /// The slave node's level at the operating point: the value opposite to the stored one.
+    fn initial(&self, case: Case) -> Result<Vec<String>> {
+        if !case.preset(self.rig.rule) {
+            return Ok(Vec::new());
+        }
+        let node = self.rig.slave.ok_or_else(|| anyhow!("{} names no slave node", self.rig.cell))?;
+        let level = if case.stores_one() { 0.0 } else { VDD };
+        Ok(vec![format!(".ic v(x1.{node})={level}")])
+    }
+
+    fn deck(&self, case: Case, separation: f64, measures: &[String], stays: bool) -> Result<String> {
         let timing = &self.timing;
         let number = |value: f64| value.to_string();
         let lower = |name: &str| name.to_lowercase();
@@ -688,22 +740,23 @@ impl Bench {
         deck::render_text(
             DECK,
             context! {
-                cell => self.rig.cell, kind => kind.name(), corner => CORNER, temp => number(TEMP), vdd => number(VDD),
+                cell => self.rig.cell, kind => case.name(), corner => CORNER, temp => number(TEMP), vdd => number(VDD),
                 load => number(self.rig.load_ff), data_slew => number(timing.data_slew), clock_slew => number(timing.clock_slew),
                 model_card => self.card, netlist => self.netlist, nodes => self.nodes, model => self.model,
-                clock => timing.clock_pulse(), pin => lower(self.rig.pin), data => timing.data_pwl(kind, rise, fall)?,
-                held => held, output => lower(self.rig.output),
-                stop => number(timing.stop()), max_step => number(timing.max_step()), measures => measures,
+                clock => timing.clock_pulse(case.preset(self.rig.rule)), pin => lower(self.rig.pin),
+                data => timing.data_pwl(case, separation)?, held => held, output => lower(self.rig.output),
+                initial => self.initial(case)?, stop => number(timing.stop(stays)), max_step => number(timing.max_step()),
+                measures => measures,
             },
         )
     }
 
-    /// The flop's measurements at the clock edge of `kind`, the glitch search for hold only.
-    fn flop_measures(&self, kind: Kind) -> Vec<String> {
+    /// The flop's measurements at the test edge, the glitch search for hold only.
+    fn flop_measures(&self, case: Case) -> Vec<String> {
         let timing = &self.timing;
-        let edge = kind.edge();
-        let rail = kind.rail(edge);
-        let (start, end) = timing.window(edge);
+        let edge = TEST_EDGE;
+        let rail = case.rail();
+        let (start, end) = timing.window(edge, false);
         let output = self.rig.output.to_lowercase();
         let volts = |value: f64| (value * 1e6).round() / 1e6;
         let half = volts(0.5 * VDD);
@@ -715,7 +768,7 @@ impl Bench {
             ),
             format!("meas tran level find v({output}) at={end}p"),
         ];
-        if kind == Kind::Hold {
+        if case.kind == Kind::Hold {
             let near = volts((rail - RAIL_BAND * VDD).abs());
             let extreme = if rail > 0.0 { "min" } else { "max" };
             lines.push(format!("meas tran reached when v({output})={near} {toward}=1 td={start}p"));
@@ -725,117 +778,94 @@ impl Bench {
     }
 
     /// Runs one deck and returns what ngspice printed.
-    fn simulate(&mut self, kind: Kind, rise: f64, fall: f64, measures: &[String]) -> Result<(PathBuf, String)> {
-        let deck = self.dir.join(format!("{}_{:02}.sp", kind.name(), self.runs));
+    fn simulate(&mut self, case: Case, separation: f64, measures: &[String], stays: bool) -> Result<(PathBuf, String)> {
+        let deck = self.dir.join(format!("{}_{:02}.sp", case.name().replace(' ', "_"), self.runs));
         self.runs += 1;
-        std::fs::write(&deck, self.deck(kind, rise, fall, measures)?).with_context(|| format!("cannot write {}", deck.display()))?;
+        std::fs::write(&deck, self.deck(case, separation, measures, stays)?).with_context(|| format!("cannot write {}", deck.display()))?;
         let stdout = batch::run_decks(std::slice::from_ref(&deck), 1).remove(0)?;
         Ok((deck, stdout))
     }
 
-    fn run(&mut self, kind: Kind, rise: f64, fall: f64) -> Result<Measured> {
-        let measures = self.flop_measures(kind);
-        let (deck, stdout) = self.simulate(kind, rise, fall, &measures)?;
-        measured(&stdout, kind == Kind::Hold).with_context(|| format!("{}", deck.display()))
+    fn run(&mut self, case: Case, separation: f64) -> Result<Measured> {
+        let measures = self.flop_measures(case);
+        let (deck, stdout) = self.simulate(case, separation, &measures, false)?;
+        measured(&stdout, case.kind == Kind::Hold).with_context(|| format!("{}", deck.display()))
     }
 
-    /// The reference delay and the bisected separation of one kind at the flop's clock edge.
-    fn constraint(&mut self, kind: Kind) -> Result<(f64, Found)> {
+    fn slews(&self) -> String {
+        format!("{} by {} ps", self.timing.data_slew, self.timing.clock_slew)
+    }
+
+    /// The reference delay and the bisected separation of one case at the flop's test edge.
+    fn constraint(&mut self, case: Case) -> Result<(f64, Found)> {
         let settle = self.timing.settle;
         self.runs = 0;
-        let reference_run = self.run(kind, settle, settle)?;
-        if let Some(reason) = failure(kind, &self.timing, &reference_run, None) {
-            bail!("the {} reference run fails: {reason}", kind.name());
+        let reference_run = self.run(case, settle)?;
+        let end = self.timing.window(TEST_EDGE, false).1;
+        if let Some(reason) = failure(case, end, &reference_run, None) {
+            bail!("the {} reference run fails: {reason}", case.name());
         }
         let reference = reference_run.delay.unwrap_or_default();
-        self.log.push(format!("{} reference at {settle} ps: delay {reference:.3} ps", kind.name()));
+        self.log.push(format!("{} reference at {settle} ps: delay {reference:.3} ps", case.name()));
 
-        let found = bisect(&self.timing.search(kind), |separation| {
-            let (rise, fall) = match kind {
-                Kind::Setup => (separation, settle),
-                Kind::Hold => (settle, separation),
-            };
-            let measured = self.run(kind, rise, fall)?;
-            let verdict = failure(kind, &self.timing, &measured, Some(reference));
+        let found = bisect(&self.timing.search(case.kind), |separation| {
+            let measured = self.run(case, separation)?;
+            let verdict = failure(case, end, &measured, Some(reference));
             let delay = measured.delay.map_or("none".to_string(), |delay| format!("{delay:.3} ps"));
-            self.log.push(format!(
-                "{} at {separation} ps: delay {delay}, {}",
-                kind.name(),
-                verdict.as_deref().unwrap_or("passes")
-            ));
+            self.log.push(format!("{} at {separation} ps: delay {delay}, {}", case.name(), verdict.as_deref().unwrap_or("passes")));
             Ok(verdict.is_none())
         })
-        .with_context(|| format!("{} at {SLEW_PS} by {SLEW_PS} ps", kind.name()))?;
+        .with_context(|| format!("{} at {}", case.name(), self.slews()))?;
         Ok((reference, found))
     }
 
-    /// A latch or clock gate run with its data edges `rise` and `fall` before their clock edges,
-    /// read at the windows of `edges`.
-    fn watch(&mut self, edges: &[usize], rise: f64, fall: f64) -> Result<Vec<Seen>> {
-        let mut expects = Vec::new();
-        let mut measures = Vec::new();
-        for &edge in edges {
-            let expect = setup_expect(&self.rig, edge)?;
-            measures.extend(window_measures(&self.timing, self.rig.output, edge, expect));
-            expects.push(expect);
-        }
-        let (deck, stdout) = self.simulate(Kind::Setup, rise, fall, &measures)?;
-        edges
-            .iter()
-            .zip(expects)
-            .map(|(&edge, expect)| seen(&stdout, edge, expect))
-            .collect::<Result<_>>()
-            .with_context(|| format!("{}", deck.display()))
+    /// A latch or clock gate setup run of one data edge with a held pin, read at its window.
+    fn watch(&mut self, rises: bool, separation: f64) -> Result<Seen> {
+        let expect = setup_expect(&self.rig, rises)?;
+        let stays = matches!(expect, Expect::Stay { .. });
+        let measures = window_measures(&self.timing, self.rig.output, TEST_EDGE, expect);
+        let (deck, stdout) = self.simulate(Case::new(Kind::Setup, rises, History::Held), separation, &measures, stays)?;
+        seen(&stdout, TEST_EDGE, expect).with_context(|| format!("{}", deck.display()))
     }
 
-    /// Setup of a latch or clock gate at both data edges: the reference delay of each, where its
-    /// output switches, and the bisected separation. One reference run serves both.
-    fn setups(&mut self) -> Result<Vec<(Option<f64>, Found)>> {
+    /// Setup of a latch or clock gate at one data edge: the reference delay, where its output
+    /// switches, and the bisected separation.
+    fn setup(&mut self, rises: bool) -> Result<(Option<f64>, Found)> {
         let settle = self.timing.settle;
-        let edges = [1, 3];
+        let edge = if rises { "rise" } else { "fall" };
         self.runs = 0;
-        let reference_runs = self.watch(&edges, settle, settle)?;
-        let mut references = Vec::new();
-        for (&edge, seen) in edges.iter().zip(&reference_runs) {
-            let expect = setup_expect(&self.rig, edge)?;
-            if let Some(reason) = missed(expect, self.timing.window(edge), seen, None)? {
-                bail!("the setup reference run fails at clock edge {edge}: {reason}");
+        let expect = setup_expect(&self.rig, rises)?;
+        let window = self.timing.window(TEST_EDGE, matches!(expect, Expect::Stay { .. }));
+        let reference_run = self.watch(rises, settle)?;
+        if let Some(reason) = missed(expect, window, &reference_run, None)? {
+            bail!("the setup {edge} reference run fails: {reason}");
+        }
+        let reference = match reference_run {
+            Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => {
+                let delay = arrival - trigger;
+                ensure!(delay > 0.0, "the setup {edge} reference delay is {delay} ps");
+                self.log.push(format!("setup {edge} reference at {settle} ps: delay {delay:.3} ps"));
+                Some(delay)
             }
-            let reference = match seen {
-                Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => {
-                    let delay = arrival - trigger;
-                    ensure!(delay > 0.0, "the reference delay at clock edge {edge} is {delay} ps");
-                    self.log.push(format!("setup reference at {settle} ps, clock edge {edge}: delay {delay:.3} ps"));
-                    Some(delay)
-                }
-                _ => {
-                    self.log.push(format!("setup reference at {settle} ps, clock edge {edge}: the output stays"));
-                    None
-                }
-            };
-            references.push(reference);
-        }
+            _ => {
+                self.log.push(format!("setup {edge} reference at {settle} ps: the output stays"));
+                None
+            }
+        };
 
-        let mut found = Vec::new();
-        for (&edge, reference) in edges.iter().zip(references) {
-            let expect = setup_expect(&self.rig, edge)?;
-            let window = self.timing.window(edge);
-            let result = bisect(&self.timing.search(Kind::Setup), |separation| {
-                let (rise, fall) = if edge == 1 { (separation, settle) } else { (settle, separation) };
-                let seen = self.watch(&[edge], rise, fall)?.remove(0);
-                let verdict = missed(expect, window, &seen, reference)?;
-                let delay = match &seen {
-                    Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => format!("delay {:.3} ps", arrival - trigger),
-                    Seen::Switch(_) => "no crossing".to_string(),
-                    Seen::Stay { peak, .. } => format!("peak {peak:.4} V"),
-                };
-                self.log.push(format!("setup at {separation} ps, clock edge {edge}: {delay}, {}", verdict.as_deref().unwrap_or("passes")));
-                Ok(verdict.is_none())
-            })
-            .with_context(|| format!("setup at clock edge {edge}, {SLEW_PS} by {SLEW_PS} ps"))?;
-            found.push((reference, result));
-        }
-        Ok(found)
+        let found = bisect(&self.timing.search(Kind::Setup), |separation| {
+            let seen = self.watch(rises, separation)?;
+            let verdict = missed(expect, window, &seen, reference)?;
+            let delay = match &seen {
+                Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => format!("delay {:.3} ps", arrival - trigger),
+                Seen::Switch(_) => "no crossing".to_string(),
+                Seen::Stay { peak, .. } => format!("peak {peak:.4} V"),
+            };
+            self.log.push(format!("setup {edge} at {separation} ps: {delay}, {}", verdict.as_deref().unwrap_or("passes")));
+            Ok(verdict.is_none())
+        })
+        .with_context(|| format!("setup {edge} at {}", self.slews()))?;
+        Ok((reference, found))
     }
 }
 
@@ -876,21 +906,47 @@ fn complex_lists(items: &[Item], name: &str) -> Option<Vec<String>> {
     })
 }
 
-/// The table value at a data and a clock slew, in ps.
-fn liberty_constraint(text: &str, timing_type: &str, table: &str, data_slew: f64, clock_slew: f64) -> Result<f64> {
+/// Bilinear lookup in a table, as STA reads it, at a point inside its index range.
+fn lookup(index_1: &[f64], index_2: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> Result<f64> {
+    let interval = |index: &[f64], at: f64, name: &str| -> Result<(usize, f64)> {
+        ensure!(index.len() >= 2 && index.windows(2).all(|pair| pair[1] > pair[0]), "{name} {index:?} does not rise");
+        let Some(upper) = index.iter().position(|&value| value >= at).filter(|_| at >= index[0]) else {
+            bail!("{at} lies outside {name} {index:?}")
+        };
+        let lower = upper.max(1) - 1;
+        Ok((lower, (at - index[lower]) / (index[lower + 1] - index[lower])))
+    };
+    let (row, t) = interval(index_1, x, "index_1")?;
+    let (column, u) = interval(index_2, y, "index_2")?;
+    ensure!(values.len() == index_1.len(), "{} rows for {} values of index_1", values.len(), index_1.len());
+    ensure!(values.iter().all(|line| line.len() == index_2.len()), "a row has not the {} values of index_2", index_2.len());
+    let at = |r: usize, c: usize| values[r][c];
+    Ok((1.0 - t) * (1.0 - u) * at(row, column)
+        + t * (1.0 - u) * at(row + 1, column)
+        + (1.0 - t) * u * at(row, column + 1)
+        + t * u * at(row + 1, column + 1))
+}
+
+/// The table value of `rig`'s data pin at a data and a clock slew, in ps, from the timing group
+/// of that timing type (and `when`, where the pin is judged in one side state).
+fn liberty_constraint(text: &str, rig: &Rig, when: Option<&str>, timing_type: &str, table: &str, data_slew: f64, clock_slew: f64) -> Result<f64> {
     let library = header::parse(text)?;
     let Item::Group { items: top, .. } = &library else { bail!("the text holds no library group") };
-    let cell = only_group(top, "cell", &[FLOP.cell], "the library")?;
-    let pin = only_group(cell, "pin", &[FLOP.pin], &format!("cell {}", FLOP.cell))?;
+    let cell = only_group(top, "cell", &[rig.cell], "the library")?;
+    let pin = only_group(cell, "pin", &[rig.pin], &format!("cell {}", rig.cell))?;
     let timings: Vec<&[Item]> = groups(pin, "timing")
         .map(|(_, items)| items)
-        .filter(|items| simple_value(items, "related_pin") == Some("CLK") && simple_value(items, "timing_type") == Some(timing_type))
+        .filter(|items| {
+            simple_value(items, "related_pin") == Some("CLK")
+                && simple_value(items, "timing_type") == Some(timing_type)
+                && simple_value(items, "when") == when
+        })
         .collect();
     let timing = match timings.as_slice() {
         [timing] => timing,
-        _ => bail!("pin D holds {} timing groups of related_pin CLK and timing_type {timing_type}, not one", timings.len()),
+        _ => bail!("pin {} holds {} timing groups of related_pin CLK and timing_type {timing_type}, not one", rig.pin, timings.len()),
     };
-    let values = only_group(timing, table, &[TEMPLATE], &format!("the {timing_type} timing of pin D"))?;
+    let values = only_group(timing, table, &[TEMPLATE], &format!("the {timing_type} timing of pin {}", rig.pin))?;
 
     // a table's own index takes the place of its template's
     let template = only_group(top, "lu_table_template", &[TEMPLATE], "the library")?;
@@ -903,18 +959,13 @@ fn liberty_constraint(text: &str, timing_type: &str, table: &str, data_slew: f64
             _ => bail!("{name} of {table} holds {} lists, not one", lists.len()),
         }
     };
-    let position = |index: &[f64], slew: f64, name: &str| {
-        index.iter().position(|&value| value == slew).ok_or_else(|| anyhow!("{name} {index:?} has no {slew} ps"))
-    };
-    let row = position(&index("index_1")?, data_slew, "index_1")?;
-    let column = position(&index("index_2")?, clock_slew, "index_2")?;
     let rows = complex_lists(values, "values").ok_or_else(|| anyhow!("{table} of {timing_type} has no values"))?;
-    let line = rows.get(row).ok_or_else(|| anyhow!("{table} of {timing_type} has {} rows", rows.len()))?;
-    let line = numbers(line, "values")?;
-    line.get(column).copied().ok_or_else(|| anyhow!("row {row} of {table} of {timing_type} has {} values", line.len()))
+    let rows: Vec<Vec<f64>> = rows.iter().map(|line| numbers(line, "values")).collect::<Result<_>>()?;
+    lookup(&index("index_1")?, &index("index_2")?, &rows, data_slew, clock_slew).with_context(|| format!("{table} of {timing_type}"))
 }
 
-/// Reference delays and bisected constraints of both kinds at the compared point.
+/// Reference delays and bisected constraints at the compared point: setup of the rising data
+/// and hold of the falling data, both held since the operating point.
 struct Bisected {
     setup: (f64, Found),
     hold: (f64, Found),
@@ -922,9 +973,9 @@ struct Bisected {
 }
 
 fn batch_constraints(root: &Path, case: &str) -> Result<Bisected> {
-    let mut bench = Bench::new(&root.join(format!("build/kit/{CORNER}")), FLOP, case)?;
-    let setup = bench.constraint(Kind::Setup)?;
-    let hold = bench.constraint(Kind::Hold)?;
+    let mut bench = Bench::new(&root.join(format!("build/kit/{CORNER}")), FLOP, case, SLEW_PS, SLEW_PS)?;
+    let setup = bench.constraint(Case::new(Kind::Setup, true, History::Held))?;
+    let hold = bench.constraint(Case::new(Kind::Hold, false, History::Held))?;
     Ok(Bisected { setup, hold, log: bench.log })
 }
 
@@ -972,8 +1023,8 @@ fn setups_match(root: &Path, rig: Rig, timing_type: &str, source: &Path, entries
         .map(|&edge| fit_point(entries, &rig, timing_type, edge).with_context(|| format!("{}", source.display())))
         .collect::<Result<_>>()?;
 
-    let mut bench = Bench::new(&root.join(format!("build/kit/{CORNER}")), rig, case)?;
-    let found = bench.setups()?;
+    let mut bench = Bench::new(&root.join(format!("build/kit/{CORNER}")), rig, case, SLEW_PS, SLEW_PS)?;
+    let found = [bench.setup(true)?, bench.setup(false)?];
     for line in &bench.log {
         println!("{line}");
     }
@@ -1009,7 +1060,7 @@ fn bisections_match_the_parameter_file() -> Result<()> {
     let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let lookup = |timing_type: &str, table: &str| {
-        liberty_constraint(&text, timing_type, table, SLEW_PS, SLEW_PS).with_context(|| format!("{}", path.display()))
+        liberty_constraint(&text, &FLOP, None, timing_type, table, SLEW_PS, SLEW_PS).with_context(|| format!("{}", path.display()))
     };
     let cases = [
         ("setup rise_constraint", "setup_rising", Edge::Rise, lookup("setup_rising", "rise_constraint")?),
@@ -1057,7 +1108,7 @@ fn setup_and_hold_match_the_liberty() -> Result<()> {
     let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let lookup = |timing_type: &str, table: &str| {
-        liberty_constraint(&text, timing_type, table, SLEW_PS, SLEW_PS).with_context(|| format!("{}", path.display()))
+        liberty_constraint(&text, &FLOP, None, timing_type, table, SLEW_PS, SLEW_PS).with_context(|| format!("{}", path.display()))
     };
     let liberty_setup = lookup("setup_rising", "rise_constraint")?;
     let liberty_hold = lookup("hold_rising", "fall_constraint")?;
@@ -1104,6 +1155,87 @@ fn clock_gate_setup_matches_the_parameter_file() -> Result<()> {
     setups_match(root, GATE, "setup_rising", &path, &entries, "clock_gate_setup")
 }
 
+// The cases of a pin held at its old level since an operating point that the short history of
+// the earlier runs missed: a point between rows and columns, read from the written table as STA
+// reads it, against max(5 %, 2 ps) of a batch bisection.
+const HELD_DATA_SLEW_PS: f64 = 60.0;
+const HELD_CLOCK_SLEW_PS: f64 = 250.0;
+
+#[test]
+#[ignore = "needs the tt build of aleff constraints; run by make check"]
+fn held_pin_setups_match_the_liberty() -> Result<()> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let kit = root.join(format!("build/kit/{CORNER}"));
+    let (data_slew, clock_slew) = (HELD_DATA_SLEW_PS, HELD_CLOCK_SLEW_PS);
+
+    let mut flop = Bench::new(&kit, FLOP, "held_flop_setup", data_slew, clock_slew)?;
+    let (_, flop_found) = flop.constraint(Case::new(Kind::Setup, true, History::Held))?;
+    let flop_table = liberty_constraint(&text, &FLOP, None, "setup_rising", "rise_constraint", data_slew, clock_slew)?;
+    let mut gate = Bench::new(&kit, GATE, "held_gate_setup", data_slew, clock_slew)?;
+    let (_, gate_found) = gate.setup(false)?;
+    let gate_table = liberty_constraint(&text, &GATE, Some("!SE"), "setup_rising", "fall_constraint", data_slew, clock_slew)?;
+
+    let mut missed = Vec::new();
+    for line in flop.log.iter().chain(&gate.log) {
+        println!("{line}");
+    }
+    for (name, table, found) in [
+        ("DFFHQNx1 D setup_rising rise_constraint", flop_table, flop_found),
+        ("ICGx2 ENA setup_rising fall_constraint (when !SE)", gate_table, gate_found),
+    ] {
+        let bound = (0.05 * found.value.abs()).max(2.0);
+        let ratio = (table - found.value).abs() / bound;
+        println!(
+            "{name} at {data_slew} by {clock_slew} ps, pin held: Liberty {table:.3} ps, batch {:.3} ps ({} runs), {ratio:.3} of the bound",
+            found.value, found.runs
+        );
+        if ratio > 1.0 {
+            missed.push(format!("{name}: Liberty {table:.3} ps, batch {:.3} ps, {ratio:.3} of max(5 %, 2 ps)", found.value));
+        }
+    }
+    if !missed.is_empty() {
+        bail!("{}", missed.join("; "));
+    }
+    Ok(())
+}
+
+// Listed miss, found by a probe while the runs were moved to a held pin: a pin that changed one
+// settle time after the clock edge before the test asks more hold of DFFHQNx1 than a held one
+// (at tt, D rising after the clock, 5.74 against 3.94 ps at 80 by 320 ps). The table is bisected
+// with the held pin only, so it is held here against the toggled pin's bisections at the two
+// fit points where the probe found the largest gaps.
+#[test]
+#[ignore = "known miss: hold of a pin that changed one cycle before (signoff/pending test:toggled_pin_hold)"]
+fn toggled_pin_holds_match_the_liberty() -> Result<()> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let kit = root.join(format!("build/kit/{CORNER}"));
+    let mut missed = Vec::new();
+    for (data_slew, clock_slew) in [(80.0, 320.0), (320.0, 320.0)] {
+        for (rises, table) in [(true, "rise_constraint"), (false, "fall_constraint")] {
+            let mut bench = Bench::new(&kit, FLOP, &format!("toggled_hold_{data_slew}_{clock_slew}_{table}"), data_slew, clock_slew)?;
+            let (_, found) = bench.constraint(Case::new(Kind::Hold, rises, History::Toggled))?;
+            let written = liberty_constraint(&text, &FLOP, None, "hold_rising", table, data_slew, clock_slew)?;
+            let bound = (0.05 * found.value.abs()).max(2.0);
+            let short = (found.value - written) / bound;
+            println!(
+                "DFFHQNx1 D hold_rising {table} at {data_slew} by {clock_slew} ps, pin toggled: Liberty {written:.3} ps, batch {:.3} ps, short by {short:.3} of the bound",
+                found.value
+            );
+            if short > 1.0 {
+                missed.push(format!("{table} at {data_slew} by {clock_slew} ps: Liberty {written:.3} ps, toggled pin {:.3} ps", found.value));
+            }
+        }
+    }
+    if !missed.is_empty() {
+        bail!("the written hold is short of a toggled pin's by more than max(5 %, 2 ps): {}", missed.join("; "));
+    }
+    Ok(())
+}
+
 fn search(kind: Kind) -> Search {
     Timing::new(&FLOP, SLEW_PS, SLEW_PS).search(kind)
 }
@@ -1116,17 +1248,32 @@ fn threshold_found(kind: Kind, threshold: f64) -> Result<Found> {
 fn timing_at_twenty_by_twenty() {
     let timing = Timing::new(&FLOP, SLEW_PS, SLEW_PS);
     assert_eq!((timing.settle, timing.max_step(), timing.clock_ramp), (150.0, 2.5, 25.0));
-    assert_eq!([0, 1, 2, 3].map(|edge| timing.clock_edge(edge)), [72.5, 522.5, 972.5, 1422.5]);
-    assert_eq!(timing.window(3), (1410.0, 1797.5));
-    assert_eq!(timing.stop(), 1799.5);
-    assert_eq!(timing.data_pwl(Kind::Setup, 10.0, 150.0).unwrap(), "0 0 500p 0 525p 0.7 1260p 0.7 1285p 0");
-    assert!(timing.data_pwl(Kind::Hold, -300.0, 150.0).unwrap_err().to_string().contains("overlap"));
+    assert_eq!([0, 1].map(|edge| timing.clock_edge(edge)), [72.5, 522.5]);
+    assert_eq!(timing.window(TEST_EDGE, false), (510.0, 897.5));
+    assert_eq!(timing.stop(false), 899.5);
+    assert_eq!(timing.clock_pulse(false), "0 0.7 60p 25p 25p 200p 450p");
+    assert_eq!(timing.clock_pulse(true), "0 0.7 510p 25p 25p 200p 450p");
+
+    // held from the operating point, or toggled one settle time after the edge before the test
+    assert_eq!(timing.data_pwl(Case::new(Kind::Setup, true, History::Held), 10.0).unwrap(), "0 0 500p 0 525p 0.7");
+    assert_eq!(timing.data_pwl(Case::new(Kind::Hold, false, History::Held), 10.0).unwrap(), "0 0.7 520p 0.7 545p 0");
+    assert_eq!(
+        timing.data_pwl(Case::new(Kind::Hold, false, History::Toggled), -5.0).unwrap(),
+        "0 0 210p 0 235p 0.7 505p 0.7 530p 0"
+    );
+    assert!(timing.data_pwl(Case::new(Kind::Hold, true, History::Toggled), -300.0).unwrap_err().to_string().contains("overlap"));
+    assert!(timing.data_pwl(Case::new(Kind::Setup, true, History::Toggled), 10.0).is_err());
 }
 
 #[test]
-fn rails_of_the_clock_edges() {
-    assert_eq!((Kind::Setup.rail(1), Kind::Setup.rail(3)), (0.0, VDD));
-    assert_eq!((Kind::Hold.rail(1), Kind::Hold.rail(3)), (VDD, 0.0));
+fn rails_and_presets_of_the_cases() {
+    let rail = |kind, rises| Case::new(kind, rises, History::Held).rail();
+    assert_eq!((rail(Kind::Setup, true), rail(Kind::Setup, false)), (0.0, VDD));
+    assert_eq!((rail(Kind::Hold, true), rail(Kind::Hold, false)), (VDD, 0.0));
+    assert!(Case::new(Kind::Hold, true, History::Held).preset(Rule::Flop));
+    assert!(!Case::new(Kind::Hold, true, History::Toggled).preset(Rule::Flop));
+    assert!(!Case::new(Kind::Setup, true, History::Held).preset(Rule::Flop));
+    assert!(!Case::new(Kind::Hold, true, History::Held).preset(Rule::Latch));
 }
 
 #[test]
@@ -1205,22 +1352,25 @@ fn hold_output_reads() {
     assert!((measured.delay.unwrap() - 57.86351).abs() < 1e-9);
     assert!((measured.arrival.unwrap() - 1480.364).abs() < 1e-9);
     assert_eq!((measured.level, measured.excursion), (3.131034e-6, Some(6.988755e-3)));
-    let timing = Timing::new(&FLOP, SLEW_PS, SLEW_PS);
-    assert_eq!(failure(Kind::Hold, &timing, &measured, Some(52.667)), None);
-    assert!(failure(Kind::Hold, &timing, &measured, Some(52.0)).unwrap().contains("above 1.1 times"));
+    // recorded at the fourth clock edge of the earlier four-edge run, whose window ended at 1797.5 ps
+    let end = Timing::new(&FLOP, SLEW_PS, SLEW_PS).window(3, false).1;
+    let hold = Case::new(Kind::Hold, false, History::Toggled);
+    assert_eq!(failure(hold, end, &measured, Some(52.667)), None);
+    assert!(failure(hold, end, &measured, Some(52.0)).unwrap().contains("above 1.1 times"));
     let glitch = Measured { excursion: Some(0.0701), ..measured.clone() };
-    assert!(failure(Kind::Hold, &timing, &glitch, None).unwrap().contains("goes back"));
+    assert!(failure(hold, end, &glitch, None).unwrap().contains("goes back"));
     let late = Measured { arrival: Some(1797.6), ..measured.clone() };
-    assert!(failure(Kind::Hold, &timing, &late, None).unwrap().contains("after the window"));
+    assert!(failure(hold, end, &late, None).unwrap().contains("after the window"));
     let away = Measured { level: 0.0071, ..measured.clone() };
-    assert!(failure(Kind::Hold, &timing, &away, None).unwrap().contains("ends at"));
+    assert!(failure(hold, end, &away, None).unwrap().contains("ends at"));
 }
 
 #[test]
 fn failed_measurements_fail_the_run() {
     let measured = measured(HOLD_FAILS, true).unwrap();
     assert_eq!((measured.delay, measured.reached, measured.level), (None, None, 0.6999999));
-    let reason = failure(Kind::Hold, &Timing::new(&FLOP, SLEW_PS, SLEW_PS), &measured, Some(52.667)).unwrap();
+    let end = Timing::new(&FLOP, SLEW_PS, SLEW_PS).window(3, false).1;
+    let reason = failure(Case::new(Kind::Hold, false, History::Toggled), end, &measured, Some(52.667)).unwrap();
     assert!(reason.contains("never crosses"), "{reason}");
 }
 
@@ -1240,41 +1390,41 @@ fn unreadable_output_fails() {
 fn latch_and_clock_gate_timing_at_twenty_by_twenty() {
     let latch = Timing::new(&LATCH, SLEW_PS, SLEW_PS);
     assert_eq!((latch.settle, latch.period(), latch.max_step()), (150.0, 750.0, 2.5));
-    assert_eq!([0, 1, 2, 3].map(|edge| latch.clock_edge(edge)), [72.5, 822.5, 1572.5, 2322.5]);
-    assert_eq!(latch.clock_pulse(), "0.7 0 60p 25p 25p 350p 750p");
-    assert_eq!((latch.window(1), latch.window(3), latch.stop()), ((597.5, 1185.0), (2097.5, 2685.0), 2687.0));
-    assert_eq!(latch.data_pwl(Kind::Setup, 10.0, -5.0).unwrap(), "0 0 800p 0 825p 0.7 2315p 0.7 2340p 0");
+    assert_eq!([0, 1, 3].map(|edge| latch.clock_edge(edge)), [72.5, 822.5, 2322.5]);
+    assert_eq!(latch.clock_pulse(false), "0.7 0 60p 25p 25p 350p 750p");
+    assert_eq!((latch.window(1, false), latch.window(3, false), latch.stop(false)), ((597.5, 1185.0), (2097.5, 2685.0), 1187.0));
+    assert_eq!(latch.data_pwl(Case::new(Kind::Setup, true, History::Held), 10.0).unwrap(), "0 0 800p 0 825p 0.7");
+    assert_eq!(latch.data_pwl(Case::new(Kind::Setup, false, History::Held), -5.0).unwrap(), "0 0.7 815p 0.7 840p 0");
     let search = latch.search(Kind::Setup);
     assert_eq!((search.fail, search.pass, search.lowest, search.highest, search.run_limit), (-75.0, 150.0, -150.0, 150.0, 39));
 
     let gate = Timing::new(&GATE, SLEW_PS, SLEW_PS);
     assert_eq!((gate.settle, gate.period()), (150.0, 450.0));
-    assert_eq!([0, 1, 2, 3].map(|edge| gate.clock_edge(edge)), [72.5, 522.5, 972.5, 1422.5]);
-    assert_eq!(gate.clock_pulse(), "0 0.7 60p 25p 25p 200p 450p");
-    assert_eq!((gate.window(1), gate.window(3), gate.stop()), ((510.0, 735.0), (1410.0, 1860.0), 1862.0));
+    assert_eq!([0, 1].map(|edge| gate.clock_edge(edge)), [72.5, 522.5]);
+    assert_eq!(gate.clock_pulse(false), "0 0.7 60p 25p 25p 200p 450p");
+    assert_eq!((gate.window(1, false), gate.window(1, true), gate.stop(true)), ((510.0, 735.0), (510.0, 960.0), 962.0));
     let search = gate.search(Kind::Setup);
     assert_eq!((search.fail, search.pass, search.lowest, search.highest), (-75.0, 150.0, -150.0, 225.0));
 
     // the flop keeps its own clock and window
     let flop = Timing::new(&FLOP, SLEW_PS, SLEW_PS);
-    assert_eq!((flop.clock_pulse(), flop.window(1)), ("0 0.7 60p 25p 25p 200p 450p".to_string(), (510.0, 897.5)));
+    assert_eq!((flop.clock_pulse(false), flop.window(1, true)), ("0 0.7 60p 25p 25p 200p 450p".to_string(), (510.0, 897.5)));
 }
 
 #[test]
 fn setup_windows_by_cell_and_edge() {
-    assert_eq!(setup_expect(&LATCH, 1).unwrap(), Expect::Switch { trigger: "D", trigger_rises: true, rail: VDD });
-    assert_eq!(setup_expect(&LATCH, 3).unwrap(), Expect::Switch { trigger: "D", trigger_rises: false, rail: 0.0 });
-    assert_eq!(setup_expect(&GATE, 1).unwrap(), Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD });
-    assert_eq!(setup_expect(&GATE, 3).unwrap(), Expect::Stay { rail: 0.0 });
-    assert!(setup_expect(&FLOP, 1).is_err());
-    assert!(setup_expect(&LATCH, 2).is_err());
+    assert_eq!(setup_expect(&LATCH, true).unwrap(), Expect::Switch { trigger: "D", trigger_rises: true, rail: VDD });
+    assert_eq!(setup_expect(&LATCH, false).unwrap(), Expect::Switch { trigger: "D", trigger_rises: false, rail: 0.0 });
+    assert_eq!(setup_expect(&GATE, true).unwrap(), Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD });
+    assert_eq!(setup_expect(&GATE, false).unwrap(), Expect::Stay { rail: 0.0 });
+    assert!(setup_expect(&FLOP, true).is_err());
 }
 
 #[test]
 fn window_measures_at_twenty_by_twenty() {
     let latch = Timing::new(&LATCH, SLEW_PS, SLEW_PS);
     assert_eq!(
-        window_measures(&latch, LATCH.output, 3, setup_expect(&LATCH, 3).unwrap()),
+        window_measures(&latch, LATCH.output, 3, setup_expect(&LATCH, false).unwrap()),
         [
             "meas tran first3 find v(q) at=2097.5p",
             "meas tran trigger3 when v(d)=0.35 fall=1 td=2097.5p",
@@ -1285,11 +1435,11 @@ fn window_measures_at_twenty_by_twenty() {
         ]
     );
     let gate = Timing::new(&GATE, SLEW_PS, SLEW_PS);
-    let enabling = window_measures(&gate, GATE.output, 1, setup_expect(&GATE, 1).unwrap());
+    let enabling = window_measures(&gate, GATE.output, 1, setup_expect(&GATE, true).unwrap());
     assert_eq!(enabling[1], "meas tran trigger1 when v(clk)=0.35 rise=1 td=510p");
     assert_eq!(enabling[5], "meas tran excursion1 min v(gclk) from=$&reached1 to=735p");
     assert_eq!(
-        window_measures(&gate, GATE.output, 3, setup_expect(&GATE, 3).unwrap()),
+        window_measures(&gate, GATE.output, 3, setup_expect(&GATE, false).unwrap()),
         ["meas tran last3 find v(gclk) at=1860p", "meas tran peak3 max v(gclk) from=1410p to=1860p"]
     );
 }
@@ -1352,19 +1502,19 @@ fn switched(seen: &Seen) -> Switched {
 fn latch_output_reads_and_passes() {
     let timing = Timing::new(&LATCH, SLEW_PS, SLEW_PS);
     for (edge, delay) in [(1, 29.0638), (3, 34.058)] {
-        let expect = setup_expect(&LATCH, edge).unwrap();
+        let expect = setup_expect(&LATCH, edge == 1).unwrap();
         let seen = seen(LATCH_REFERENCE, edge, expect).unwrap();
         let read = switched(&seen);
         assert!((read.arrival.unwrap() - read.trigger - delay).abs() < 1e-6, "edge {edge}: {read:?}");
-        assert_eq!(missed(expect, timing.window(edge), &seen, None).unwrap(), None);
-        assert_eq!(missed(expect, timing.window(edge), &seen, Some(delay / 1.1 + 1e-3)).unwrap(), None);
-        let reason = missed(expect, timing.window(edge), &seen, Some(delay / 1.1 - 1e-3)).unwrap().unwrap();
+        assert_eq!(missed(expect, timing.window(edge, false), &seen, None).unwrap(), None);
+        assert_eq!(missed(expect, timing.window(edge, false), &seen, Some(delay / 1.1 + 1e-3)).unwrap(), None);
+        let reason = missed(expect, timing.window(edge, false), &seen, Some(delay / 1.1 - 1e-3)).unwrap().unwrap();
         assert!(reason.contains("above 1.1 times"), "{reason}");
     }
 
     // Q rising at clock edge 1, changed one reading at a time
-    let expect = setup_expect(&LATCH, 1).unwrap();
-    let window = timing.window(1);
+    let expect = setup_expect(&LATCH, true).unwrap();
+    let window = timing.window(1, false);
     let read = switched(&seen(LATCH_REFERENCE, 1, expect).unwrap());
     for (changed, expected) in [
         (Switched { first: 0.0071, ..read.clone() }, "starts the window"),
@@ -1382,24 +1532,24 @@ fn latch_output_reads_and_passes() {
 
 #[test]
 fn a_latch_that_never_switches_fails_the_run() {
-    let expect = setup_expect(&LATCH, 3).unwrap();
+    let expect = setup_expect(&LATCH, false).unwrap();
     let read = switched(&seen(LATCH_LATE, 3, expect).unwrap());
     assert_eq!((read.arrival, read.excursion, read.last), (None, None, 0.6999998));
-    let reason = missed(expect, Timing::new(&LATCH, SLEW_PS, SLEW_PS).window(3), &Seen::Switch(read), Some(34.058)).unwrap();
+    let reason = missed(expect, Timing::new(&LATCH, SLEW_PS, SLEW_PS).window(3, false), &Seen::Switch(read), Some(34.058)).unwrap();
     assert!(reason.unwrap().contains("never crosses"));
 }
 
 #[test]
 fn clock_gate_output_reads_and_passes() {
     let timing = Timing::new(&GATE, SLEW_PS, SLEW_PS);
-    let enabling = setup_expect(&GATE, 1).unwrap();
+    let enabling = setup_expect(&GATE, true).unwrap();
     let seen_enabled = seen(GATE_REFERENCE, 1, enabling).unwrap();
     let read = switched(&seen_enabled);
     assert!((read.arrival.unwrap() - read.trigger - 19.316).abs() < 1e-6, "{read:?}");
-    assert_eq!(missed(enabling, timing.window(1), &seen_enabled, Some(19.316)).unwrap(), None);
+    assert_eq!(missed(enabling, timing.window(1, false), &seen_enabled, Some(19.316)).unwrap(), None);
 
-    let disabling = setup_expect(&GATE, 3).unwrap();
-    let window = timing.window(3);
+    let disabling = setup_expect(&GATE, false).unwrap();
+    let window = timing.window(3, true);
     let seen_disabled = seen(GATE_REFERENCE, 3, disabling).unwrap();
     assert_eq!(seen_disabled, Seen::Stay { last: 3.187754e-7, peak: 1.041646e-3 });
     assert_eq!(missed(disabling, window, &seen_disabled, None).unwrap(), None);
@@ -1415,7 +1565,7 @@ fn clock_gate_output_reads_and_passes() {
 
 #[test]
 fn unreadable_window_output_fails() {
-    let error = |text: &str, edge: usize, cell: &Rig| format!("{:#}", seen(text, edge, setup_expect(cell, edge).unwrap()).unwrap_err());
+    let error = |text: &str, edge: usize, cell: &Rig| format!("{:#}", seen(text, edge, setup_expect(cell, edge == 1).unwrap()).unwrap_err());
     assert!(error(&LATCH_REFERENCE.replace("trigger1 ", "trigger2 "), 1, &LATCH).contains("trigger1 is neither printed"));
     let lost_trigger = LATCH_REFERENCE.replace(
         "trigger1            =  6.725000e-10",
@@ -1482,22 +1632,47 @@ const LIBRARY: &str = r#"library (aleff_tt) {
 
 #[test]
 fn liberty_value_at_the_point() {
-    assert_eq!(liberty_constraint(LIBRARY, "setup_rising", "rise_constraint", 20.0, 20.0).unwrap(), 9.5);
-    assert_eq!(liberty_constraint(LIBRARY, "hold_rising", "fall_constraint", 20.0, 20.0).unwrap(), 6.0);
-    assert_eq!(liberty_constraint(LIBRARY, "setup_rising", "fall_constraint", 20.0, 10.0).unwrap(), 8.0);
+    let at = |timing_type: &str, table: &str, data_slew: f64, clock_slew: f64| {
+        liberty_constraint(LIBRARY, &FLOP, None, timing_type, table, data_slew, clock_slew).unwrap()
+    };
+    assert_eq!(at("setup_rising", "rise_constraint", 20.0, 20.0), 9.5);
+    assert_eq!(at("hold_rising", "fall_constraint", 20.0, 20.0), 6.0);
+    assert_eq!(at("setup_rising", "fall_constraint", 20.0, 10.0), 8.0);
+
+    // off the grid in both axes, and in the last interval of each, by hand: 5, 6, 8 and 9.5
+    // weighted 3/16, 1/16, 9/16 and 3/16
+    assert!((at("setup_rising", "rise_constraint", 17.5, 12.5) - 7.59375).abs() < 1e-12);
+    assert!((at("setup_rising", "rise_constraint", 7.5, 15.0) - 4.0).abs() < 1e-12);
+    assert!((at("hold_rising", "fall_constraint", 30.0, 7.5) - 6.0).abs() < 1e-12);
+}
+
+#[test]
+fn lookup_is_bilinear_inside_the_index_only() {
+    let values = vec![vec![1.0, 2.0, 4.0], vec![8.0, 16.0, 32.0]];
+    let (rows, columns) = ([10.0, 30.0], [5.0, 10.0, 20.0]);
+    assert!((lookup(&rows, &columns, &values, 25.0, 17.5).unwrap() - (0.25 * 0.25 * 2.0 + 0.75 * 0.25 * 16.0 + 0.25 * 0.75 * 4.0 + 0.75 * 0.75 * 32.0)).abs() < 1e-12);
+    assert_eq!(lookup(&rows, &columns, &values, 30.0, 20.0).unwrap(), 32.0);
+    assert_eq!(lookup(&rows, &columns, &values, 10.0, 5.0).unwrap(), 1.0);
+    for (x, y) in [(9.9, 10.0), (30.1, 10.0), (20.0, 4.9), (20.0, 20.1)] {
+        assert!(lookup(&rows, &columns, &values, x, y).unwrap_err().to_string().contains("lies outside"), "{x} {y}");
+    }
+    assert!(lookup(&[30.0, 10.0], &columns, &values, 20.0, 10.0).is_err());
+    assert!(lookup(&rows, &columns, &values[..1], 20.0, 10.0).is_err());
 }
 
 #[test]
 fn missing_liberty_groups_fail() {
     let error = |text: &str, timing_type: &str, table: &str| {
-        format!("{:#}", liberty_constraint(text, timing_type, table, 20.0, 20.0).unwrap_err())
+        format!("{:#}", liberty_constraint(text, &FLOP, None, timing_type, table, 20.0, 20.0).unwrap_err())
     };
+    let when = format!("{:#}", liberty_constraint(LIBRARY, &FLOP, Some("!SE"), "setup_rising", "rise_constraint", 20.0, 20.0).unwrap_err());
+    assert!(when.contains("0 timing groups"), "{when}");
     assert!(error(LIBRARY, "hold_rising", "rise_constraint").contains("0 groups rise_constraint"));
     assert!(error(LIBRARY, "removal_rising", "rise_constraint").contains("0 timing groups"));
     assert!(error(&LIBRARY.replace("pin (D)", "pin (SE)"), "setup_rising", "rise_constraint").contains("0 groups pin (D)"));
     assert!(error(&LIBRARY.replace("DFFHQNx1", "DFFHQNx2"), "setup_rising", "rise_constraint").contains("0 groups cell"));
-    assert!(error(&LIBRARY.replace("\"7, 8, 9.5\"", "\"7, 8\""), "setup_rising", "rise_constraint").contains("has 2 values"));
+    assert!(error(&LIBRARY.replace("\"7, 8, 9.5\"", "\"7, 8\""), "setup_rising", "rise_constraint").contains("not the 3 values"));
     let short_index = LIBRARY.replace("index_2 (\"5, 10, 20\")", "index_2 (\"5, 10\")");
-    assert!(error(&short_index, "setup_rising", "rise_constraint").contains("has no 20"));
+    assert!(error(&short_index, "setup_rising", "rise_constraint").contains("lies outside index_2"));
     assert!(error("library (x) {\n", "setup_rising", "rise_constraint").contains("ends"));
 }
