@@ -4,8 +4,8 @@
 .option klu{% if options is defined %}{{ options }}{% endif %}
 .temp {{ temp }}
 
-* supplies, ramped from zero because the cell has no DC operating point
-Vdd vdd 0 pwl(0 0 20p {{ vdd }})
+* supplies; every run starts from the operating point at the sources' levels at t = 0
+Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 
 * clock and constrained pin, retimed for every run by alter

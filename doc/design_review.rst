@@ -445,6 +445,12 @@ Findings
      - ``constraint::run::tests::every_rung_and_retry_keeps_the_separations`` (every rung and
        retry places both separations within 0.001 ps and changes its step or method). Two runs of
        DFFHQNx1 at tt stopped with a timestep too small at rung 0 and passed at rung 1.
+   * - DR-47
+     - high
+     - Constraint runs met a pin held only since a 0 V power-up, so DFFHQNx1 D setup read 1.5 ps
+       short at tt.
+     - Every run starts from an open-phase operating point; a flip-flop's hold presets its slave.
+     - ``held_pin_setups_match_the_liberty``. Open: the shunted stand-in at tt_m40c.
 
 Second review
 -------------

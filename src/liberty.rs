@@ -339,6 +339,7 @@ fn write_cell(out: &mut Writer, header: &KitHeader, cell: &Cell) -> Result<()> {
             iqn,
             clocked_on,
             next_state,
+            ..
         })) => {
             out.open(&format!(
                 "ff ({}, {})",
@@ -692,6 +693,7 @@ mod tests {
                 iqn: "IQN".into(),
                 clocked_on: "CLK".into(),
                 next_state: "D".into(),
+                slave: None,
             })),
         }
     }

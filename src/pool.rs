@@ -1,6 +1,7 @@
 // Worker processes: one libngspice session and one run folder each.
 
 use crate::cache;
+use crate::edge::Edge;
 use crate::ladder::RUNGS;
 use crate::ngspice::Session;
 use crate::record::{ConstraintPoint, JobResult, PointRecord, PointSpec};
@@ -166,8 +167,8 @@ impl Parent<'_> {
         say(&line);
     }
 
-    /// Like `start`, for one run of a constraint point at `separations` (ps, rise and fall).
-    pub fn constraint_start(&self, index: usize, point: &ConstraintPoint, load_ff: f64, separations: [f64; 2], rung: usize) -> Result<()> {
+    /// Like `start`, for one run of a constraint point with its data edge at `separation` ps.
+    pub fn constraint_start(&self, index: usize, point: &ConstraintPoint, load_ff: f64, data_edge: Edge, separation: f64, rung: usize) -> Result<()> {
         let total = self.job.constraint.as_ref().map_or(0, |constraint| constraint.points.len());
         let current = CurrentPoint {
             cell: self.job.cell.clone(),
@@ -182,12 +183,10 @@ impl Parent<'_> {
         write_point(&self.job.run_dir, &current)?;
         self.session.flush_log();
         say(&format!(
-            "start {}/{total} {} ps by clock {} ps at {:.4} and {:.4} ps rung {rung}",
+            "start {}/{total} {} ps by clock {} ps, data {data_edge} at {separation:.4} ps rung {rung}",
             index + 1,
             point.data_slew_ps,
-            point.clock_slew_ps,
-            separations[0],
-            separations[1]
+            point.clock_slew_ps
         ));
         Ok(())
     }

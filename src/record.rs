@@ -106,6 +106,9 @@ pub struct JobResult {
     /// Bisected points of a constraint job, in the order of the job
     #[serde(default)]
     pub constraints: Vec<ConstraintRecord>,
+    /// Data edges of a constraint job whose operating point took a stand-in, and its options
+    #[serde(default)]
+    pub stand_ins: Vec<String>,
 }
 
 /// Points that passed only on a retry within their rung.
@@ -196,7 +199,7 @@ pub struct ConstraintPoint {
     pub clock_slew_ps: f64,
 }
 
-/// Bisection of one constrained pin against its clock, both data edges sharing each run.
+/// Bisection of one constrained pin against its clock, each data edge in runs of its own.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct ConstraintJob {
     pub kind: ConstraintKind,
@@ -208,6 +211,8 @@ pub struct ConstraintJob {
     /// The output goes low when the pin's level is stored high
     pub inverting: bool,
     pub load_ff: f64,
+    /// Deck lines that set the operating point of the rising and the falling edge's runs
+    pub operating_point: [Vec<String>; 2],
     /// Fit points first, then the unseen ones
     pub points: Vec<ConstraintPoint>,
     pub fit_count: usize,

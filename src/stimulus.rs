@@ -129,6 +129,7 @@ impl JobResult {
             points,
             samples: Vec::new(),
             constraints: Vec::new(),
+            stand_ins: Vec::new(),
         }
     }
 }

@@ -300,6 +300,7 @@ mod tests {
             points: Vec::new(),
             samples: Vec::new(),
             constraints: Vec::new(),
+            stand_ins: Vec::new(),
         };
         let results = [result(16, 0), result(3, 13), result(0, 1)];
         assert_eq!(count_line("characterise", &results), "characterise: 19 points simulated, 14 served from the cache");
@@ -343,6 +344,7 @@ mod tests {
             }],
             samples: Vec::new(),
             constraints: Vec::new(),
+            stand_ins: Vec::new(),
         };
         let job_of = |id: &str, cell: &str| Job { id: id.into(), cell: cell.into(), ..job(flop()) };
         let (low, high) = ((0.9 * steps) as usize, (1.1 * steps) as usize);

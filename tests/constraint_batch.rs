@@ -994,6 +994,13 @@ fn fit_point(entries: &[ConstraintParams], rig: &Rig, timing_type: &str, edge: E
         .ok_or_else(|| anyhow!("{cell} {pin} {timing_type} {edge} has no fit point at {SLEW_PS} by {SLEW_PS} ps"))
 }
 
+/// The tt Liberty that aleff wrote, with its path.
+fn tt_liberty(root: &Path) -> Result<(PathBuf, String)> {
+    let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    Ok((path, text))
+}
+
 /// The constraint entries of the tt parameter file that aleff wrote.
 fn params_constraints(root: &Path) -> Result<(PathBuf, Vec<ConstraintParams>)> {
     let path = root.join(format!("build/params/{CORNER}.toml"));
@@ -1057,8 +1064,7 @@ fn setups_match(root: &Path, rig: Rig, timing_type: &str, source: &Path, entries
 #[ignore = "needs the tt build of aleff constraints; run by make check"]
 fn bisections_match_the_parameter_file() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
-    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let (path, text) = tt_liberty(root)?;
     let lookup = |timing_type: &str, table: &str| {
         liberty_constraint(&text, &FLOP, None, timing_type, table, SLEW_PS, SLEW_PS).with_context(|| format!("{}", path.display()))
     };
@@ -1105,8 +1111,7 @@ fn bisections_match_the_parameter_file() -> Result<()> {
 #[ignore = "known miss: a fitted table is not within 0.2 ps of a bisection (signoff/pending test:constraint_table_within_0p2_ps)"]
 fn setup_and_hold_match_the_liberty() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
-    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let (path, text) = tt_liberty(root)?;
     let lookup = |timing_type: &str, table: &str| {
         liberty_constraint(&text, &FLOP, None, timing_type, table, SLEW_PS, SLEW_PS).with_context(|| format!("{}", path.display()))
     };
@@ -1165,8 +1170,7 @@ const HELD_CLOCK_SLEW_PS: f64 = 250.0;
 #[ignore = "needs the tt build of aleff constraints; run by make check"]
 fn held_pin_setups_match_the_liberty() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
-    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let (_, text) = tt_liberty(root)?;
     let kit = root.join(format!("build/kit/{CORNER}"));
     let (data_slew, clock_slew) = (HELD_DATA_SLEW_PS, HELD_CLOCK_SLEW_PS);
 
@@ -1210,8 +1214,7 @@ fn held_pin_setups_match_the_liberty() -> Result<()> {
 #[ignore = "known miss: hold of a pin that changed one cycle before (signoff/pending test:toggled_pin_hold)"]
 fn toggled_pin_holds_match_the_liberty() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let path = root.join(format!("build/lib/{CORNER}/aleff_{CORNER}.lib"));
-    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let (_, text) = tt_liberty(root)?;
     let kit = root.join(format!("build/kit/{CORNER}"));
     let mut missed = Vec::new();
     for (data_slew, clock_slew) in [(80.0, 320.0), (320.0, 320.0)] {

@@ -75,6 +75,9 @@ fn print_report(report: &Report) {
             if table.in_library { "" } else { " (left out of the library)" }
         );
     }
+    for stand_in in &report.stand_ins {
+        println!("operating point with a shunt: {stand_in}");
+    }
 }
 
 fn run(options: &Options) -> Result<bool> {

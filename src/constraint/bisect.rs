@@ -1,4 +1,4 @@
-// Bisection of the two data edges' separations, which share every run.
+// Bisection of separations, one or more searches sharing every run.
 
 use anyhow::{bail, Result};
 
@@ -111,24 +111,27 @@ impl Search {
     }
 }
 
-/// Brackets of both edges once done, and the runs they took.
+/// Brackets of every search once done, and the runs they took.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Bisected {
-    pub brackets: [Bracket; 2],
+pub struct Bisected<const N: usize> {
+    pub brackets: [Bracket; N],
     pub runs: usize,
 }
 
-/// Bisects both edges at once. `run` takes one separation per edge and says which passed. An edge
-/// already done sits at its passing end and its verdict is not read. More than `limit` runs, or
-/// an edge that cannot be bracketed, fails; so does any error of `run`, which is never taken as a
-/// failing separation.
-pub fn bisect(
-    starts: [Bracket; 2],
-    limits: [Limits; 2],
+/// Bisects `N` searches at once. `run` takes one separation per search and says which passed. A
+/// search already done sits at its passing end and its verdict is not read. More than `limit`
+/// runs, or a search that cannot be bracketed, fails; so does any error of `run`, which is never
+/// taken as a failing separation.
+pub fn bisect<const N: usize>(
+    starts: [Bracket; N],
+    limits: [Limits; N],
     limit: usize,
-    mut run: impl FnMut([f64; 2]) -> Result<[bool; 2]>,
-) -> Result<Bisected> {
-    let mut searches = [Search::new(starts[0], limits[0])?, Search::new(starts[1], limits[1])?];
+    mut run: impl FnMut([f64; N]) -> Result<[bool; N]>,
+) -> Result<Bisected<N>> {
+    let mut searches = Vec::with_capacity(N);
+    for (start, limits) in starts.into_iter().zip(limits) {
+        searches.push(Search::new(start, limits)?);
+    }
     let mut runs = 0;
     while searches.iter().any(|search| search.step != Step::Done) {
         if runs >= limit {
@@ -138,7 +141,7 @@ pub fn bisect(
                 .collect();
             bail!("no result within {limit} runs; the brackets stand at {}", open.join(" and "));
         }
-        let separations = [searches[0].next(), searches[1].next()];
+        let separations: [f64; N] = std::array::from_fn(|index| searches[index].next());
         let verdicts = run(separations)?;
         runs += 1;
         for (index, search) in searches.iter_mut().enumerate() {
@@ -147,7 +150,7 @@ pub fn bisect(
             }
         }
     }
-    Ok(Bisected { brackets: [searches[0].bracket, searches[1].bracket], runs })
+    Ok(Bisected { brackets: std::array::from_fn(|index| searches[index].bracket), runs })
 }
 
 #[cfg(test)]
@@ -264,6 +267,14 @@ mod tests {
         .unwrap();
         assert!(asked[3..].iter().all(|pair| pair[0] == found.brackets[0].pass), "{asked:?}");
         assert!((found.brackets[0].pass - 9.1).abs() < RESOLUTION_PS);
+    }
+
+    #[test]
+    fn a_single_search_converges() {
+        let start = Bracket { fail: -75.0, pass: 150.0 };
+        let found = bisect([start], [WIDE], RUN_LIMIT, |[separation]| Ok([separation >= -3.21])).unwrap();
+        assert!(found.brackets[0].pass >= -3.21 && found.brackets[0].pass + 3.21 < RESOLUTION_PS, "{found:?}");
+        assert_eq!(found.runs, 14);
     }
 
     #[test]

@@ -14,10 +14,10 @@ use crate::record::{
 use crate::stimulus::{nominal_step, settle_ps, Job, Plan, Window};
 use crate::surface::{self, Sample};
 use crate::sweep::{plan_vectors, run_plan, send_plan};
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 
-/// Clock ramp start of the first cycle, after the supply ramp of 20 ps.
+/// Clock ramp start of the first cycle.
 const FIRST_EDGE_PS: f64 = 60.0;
 
 /// Clock period in settle times; the clock is in each phase for half of it.
@@ -45,19 +45,28 @@ pub const START_HALF_WIDTH_PS: f64 = 2.0;
 pub const LEAST_STEP_PS: f64 = 2.5;
 
 /// Maximum step of a constraint run at rung 1 and above, against the nominal one. Moving the
-/// data edges, as the sweep's first rung does, would change the separation being bisected, so
+/// data edge, as the sweep's first rung does, would change the separation being bisected, so
 /// the step lattice is moved instead.
 pub const RUNG_STEP_SCALE: f64 = 0.97;
 
 /// The same for each retry of a run that fails at a breakpoint within rungs 2 and 3.
 pub const RETRY_STEP_SCALES: [f64; 3] = [0.94, 0.91, 0.88];
 
-/// Data edges of a run: rise then fall.
+/// Data edges of a job, each bisected in runs of its own: rise then fall.
 pub const DATA_EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 
-/// Cycles of a run: the second and fourth clock edges test the rising and falling data edge, and
-/// the first and third store the value opposite to the one each test edge means to leave.
-const TEST_CYCLES: [usize; 2] = [1, 3];
+/// Closing edge that tests the data edge; the one before it stores the opposite value.
+const TEST_CYCLE: usize = 1;
+
+/// Shunts on every node, with more iterations, that find an operating point where the deck alone
+/// finds none, tried in this order. At tt_m40c the plain deck finds none for most cells, and one
+/// of these three served every cell, pin level and side state in batch trials. A shunt also moves
+/// the state it finds: at tt, 1e12 ohm leaves some stack nodes up to 55 mV from the plain
+/// operating point.
+pub const OPERATING_POINT_SHUNTS: [&str; 3] = ["rshunt=1e12 itl1=1000", "rshunt=5e11 itl1=1000", "rshunt=2e11 itl1=1000"];
+
+/// Transient that finds a deck's operating point and nothing more.
+const OPERATING_POINT_PROBE: &str = "tran 1p 2p 0 1p";
 
 /// Settle time of a point, from the slower of its two ramps.
 pub fn settle(job: &Job, constraint: &ConstraintJob, point: &ConstraintPoint) -> f64 {
@@ -110,11 +119,7 @@ pub fn reference_separation(settle: f64) -> f64 {
 /// before. A flip-flop's output switches to it; a latch's switches for setup and, for hold,
 /// stays where it was at the close; a clock gate's pulses when enabled and stays low otherwise.
 pub fn judge(constraint: &ConstraintJob, data_edge: Edge) -> Judge {
-    let stored_high = match constraint.kind {
-        ConstraintKind::Setup => data_edge == Edge::Rise,
-        ConstraintKind::Hold => data_edge == Edge::Fall,
-    };
-    let high = stored_high != constraint.inverting;
+    let high = stores_high(constraint.kind, data_edge) != constraint.inverting;
     let rail = if high { Edge::Rise } else { Edge::Fall };
     match (constraint.rule, constraint.kind) {
         (CaptureRule::Flop, kind) => Judge { expect: Expect::Switch(rail), glitch_limit: kind == ConstraintKind::Hold },
@@ -123,6 +128,22 @@ pub fn judge(constraint: &ConstraintJob, data_edge: Edge) -> Judge {
         (CaptureRule::ClockGate, _) if high => Judge { expect: Expect::Switch(Edge::Rise), glitch_limit: true },
         (CaptureRule::ClockGate, _) => Judge { expect: Expect::Stay(Edge::Fall), glitch_limit: true },
     }
+}
+
+/// Whether the test edge means to store the pin high: setup the level after the data edge,
+/// hold the one before it.
+pub fn stores_high(kind: ConstraintKind, data_edge: Edge) -> bool {
+    match kind {
+        ConstraintKind::Setup => data_edge == Edge::Rise,
+        ConstraintKind::Hold => data_edge == Edge::Fall,
+    }
+}
+
+/// Whether the operating point itself holds the value opposite to the one the test edge
+/// stores. A flip-flop's hold needs it, since no clock edge can store the opposite of a pin
+/// that holds its old level; its clock then stays open from the operating point to the test edge.
+pub fn preset_by_operating_point(constraint: &ConstraintJob) -> bool {
+    constraint.rule == CaptureRule::Flop && constraint.kind == ConstraintKind::Hold
 }
 
 /// A latch's setup delay runs from its data edge; every other window's from the clock edge.
@@ -137,26 +158,18 @@ fn spice_ps(value: f64) -> String {
     format!("{value:.4}p")
 }
 
-/// Clock 50 % times of the four cycles, in ps.
-fn clock_edges(rule: CaptureRule, clock_ramp: f64, settle: f64) -> [f64; 4] {
+/// Closing edges' 50 % times, in ps, up to the test edge.
+fn closing_edges(rule: CaptureRule, clock_ramp: f64, settle: f64) -> [f64; TEST_CYCLE + 1] {
     std::array::from_fn(|k| FIRST_EDGE_PS + 0.5 * clock_ramp + k as f64 * period_settles(rule) * settle)
 }
 
-/// Data level changes of a run as (50 % time, level), from its starting level.
-fn data_changes(kind: ConstraintKind, edges: &[f64; 4], settle: f64, separations: [f64; 2]) -> (bool, Vec<(f64, bool)>) {
-    let [rise, fall] = separations;
+/// The pin's level at the operating point, which it holds until its data edge, and that edge's
+/// 50 % time in ps.
+fn data_edge_time(kind: ConstraintKind, data_edge: Edge, test: f64, separation: f64) -> (bool, f64) {
+    let old = data_edge == Edge::Fall;
     match kind {
-        ConstraintKind::Setup => (false, vec![(edges[1] - rise, true), (edges[3] - fall, false)]),
-        ConstraintKind::Hold => (
-            true,
-            vec![
-                (edges[0] + settle, false),
-                (edges[1] + rise, true),
-                (edges[1] + 2.0 * settle, false),
-                (edges[2] + settle, true),
-                (edges[3] + fall, false),
-            ],
-        ),
+        ConstraintKind::Setup => (old, test - separation),
+        ConstraintKind::Hold => (old, test + separation),
     }
 }
 
@@ -169,12 +182,33 @@ pub fn step_scale(rung: usize, retry: usize) -> f64 {
     }
 }
 
-/// The plan of one run at `separations` (rise, fall) in ps.
+/// The deck of one data edge's runs: the job's deck with the lines that set its operating point
+/// and, where ngspice needs one, a shunt's options, all before `.end`.
+pub fn edge_deck(deck: &str, operating_point: &[String], stand_in: Option<&str>) -> Result<String> {
+    let lines: Vec<&str> = deck.lines().collect();
+    let end = lines
+        .iter()
+        .rposition(|line| line.trim().eq_ignore_ascii_case(".end"))
+        .context("the constraint deck has no .end line")?;
+    let mut text: Vec<String> = lines[..end].iter().map(|line| line.to_string()).collect();
+    if !operating_point.is_empty() || stand_in.is_some() {
+        text.push("* operating point".to_string());
+    }
+    text.extend(operating_point.iter().cloned());
+    if let Some(options) = stand_in {
+        text.push(format!(".option {options}"));
+    }
+    text.extend(lines[end..].iter().map(|line| line.to_string()));
+    Ok(text.join("\n") + "\n")
+}
+
+/// The plan of one run of `data_edge` at `separation` ps.
 pub fn plan_run(
     job: &Job,
     constraint: &ConstraintJob,
     point: &ConstraintPoint,
-    separations: [f64; 2],
+    data_edge: Edge,
+    separation: f64,
     rung: usize,
     retry: usize,
 ) -> Result<Plan> {
@@ -190,26 +224,26 @@ pub fn plan_run(
     }
     let settle = settle(job, constraint, point);
     let limits = limits(constraint.rule, constraint.kind, settle);
-    for separation in separations {
-        if !(separation >= limits.lowest && separation <= limits.highest) {
-            bail!("separation {separation} ps lies outside {} to {} ps", limits.lowest, limits.highest);
-        }
+    if !(separation >= limits.lowest && separation <= limits.highest) {
+        bail!("separation {separation} ps lies outside {} to {} ps", limits.lowest, limits.highest);
     }
     let vdd = job.vdd;
     let clock_ramp = clock_slew_ps / 0.8;
     let data_ramp = data_slew_ps / 0.8;
     let period = period_settles(constraint.rule) * settle;
-    let edges = clock_edges(constraint.rule, clock_ramp, settle);
+    let edges = closing_edges(constraint.rule, clock_ramp, settle);
 
-    // clock in each phase for half a period from the start of its ramp
+    // clock open from the operating point, closing once before the test edge unless the
+    // operating point holds the stored value
     let clock = constraint.clock.to_lowercase();
-    let (low, high) = match constraint.clock_edge {
+    let (open, closed) = match constraint.clock_edge {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
+    let delay = if preset_by_operating_point(constraint) { FIRST_EDGE_PS + TEST_CYCLE as f64 * period } else { FIRST_EDGE_PS };
     let clock_alter = format!(
-        "alter @v{clock}[pulse] = [ {low} {high} {} {} {} {} {} ]",
-        spice_ps(FIRST_EDGE_PS),
+        "alter @v{clock}[pulse] = [ {open} {closed} {} {} {} {} {} ]",
+        spice_ps(delay),
         spice_ps(clock_ramp),
         spice_ps(clock_ramp),
         spice_ps(0.5 * period - clock_ramp),
@@ -218,67 +252,50 @@ pub fn plan_run(
 
     // data ramps centred on their 50 % times
     let level = |on: bool| if on { vdd } else { 0.0 };
-    let (first, changes) = data_changes(constraint.kind, &edges, settle, separations);
-    let mut corners = vec![(0.0, level(first))];
-    let mut now = first;
-    for (middle, next) in changes {
-        corners.push((middle - 0.5 * data_ramp, level(now)));
-        corners.push((middle + 0.5 * data_ramp, level(next)));
-        now = next;
-    }
-    if let Some(pair) = corners.windows(2).find(|pair| pair[1].0 <= pair[0].0) {
-        bail!("data ramps overlap at {:.4} ps", pair[1].0);
+    let (old, middle) = data_edge_time(constraint.kind, data_edge, edges[TEST_CYCLE], separation);
+    let corners = [(0.0, level(old)), (middle - 0.5 * data_ramp, level(old)), (middle + 0.5 * data_ramp, level(!old))];
+    if corners[1].0 <= 0.0 {
+        bail!("the data ramp would start at {:.4} ps, before the operating point", corners[1].0);
     }
     let data = constraint.pin.to_lowercase();
     let values: Vec<String> = corners.iter().map(|(time, value)| format!("{} {value}", spice_ps(*time))).collect();
     let data_alter = format!("alter @v{data}[pwl] = [ {} ]", values.join(" "));
 
-    // one window around each test edge
+    // the test edge's window
     let output = constraint.output.to_lowercase();
-    let windows: Vec<Window> = DATA_EDGES
-        .iter()
-        .zip(TEST_CYCLES)
-        .map(|(&data_edge, cycle)| {
-            let (input, input_edge) = trigger(constraint, data_edge);
-            let judge = judge(constraint, data_edge);
-            let (lead, lag) = window_span(constraint.rule, judge.expect, settle, clock_ramp);
-            let output_edge = match judge.expect {
-                Expect::Switch(edge) | Expect::Stay(edge) => edge,
-            };
-            Window {
-                input,
-                output: output.clone(),
-                edge: crate::measure::EdgeWindow {
-                    input_edge,
-                    output_edge,
-                    start: (edges[cycle] + lead) * 1e-12,
-                    end: (edges[cycle] + lag) * 1e-12,
-                },
-                side: format!(
-                    "{} {} {} {data_edge} {:?} glitch limit {}",
-                    constraint.rule.as_str(),
-                    constraint.kind.as_str(),
-                    constraint.pin,
-                    judge.expect,
-                    judge.glitch_limit
-                ),
-            }
-        })
-        .collect();
+    let (input, input_edge) = trigger(constraint, data_edge);
+    let judge = judge(constraint, data_edge);
+    let (lead, lag) = window_span(constraint.rule, judge.expect, settle, clock_ramp);
+    let output_edge = match judge.expect {
+        Expect::Switch(edge) | Expect::Stay(edge) => edge,
+    };
+    let test = edges[TEST_CYCLE];
+    let window = Window {
+        input,
+        output: output.clone(),
+        edge: crate::measure::EdgeWindow { input_edge, output_edge, start: (test + lead) * 1e-12, end: (test + lag) * 1e-12 },
+        side: format!(
+            "{} {} {} {data_edge} {:?} glitch limit {} from operating point",
+            constraint.rule.as_str(),
+            constraint.kind.as_str(),
+            constraint.pin,
+            judge.expect,
+            judge.glitch_limit
+        ),
+    };
 
-    let last = windows.iter().map(|window| window.edge.end).fold(f64::NEG_INFINITY, f64::max) * 1e12;
-    let stop = last + STOP_MARGIN_PS;
+    let stop = test + lag + STOP_MARGIN_PS;
     let (max_step, options) = rung_step(nominal_step(settle).max(LEAST_STEP_PS) * step_scale(rung, retry), rung);
     let steps = stop / max_step;
     Ok(Plan {
         alters: vec![format!("alter cload = {}f", constraint.load_ff), clock_alter, data_alter],
         saves: vec![clock, data, output],
         options,
-        tran: format!("tran 1p {} 0 {} uic", spice_ps(stop), spice_ps(max_step)),
+        tran: format!("tran 1p {} 0 {}", spice_ps(stop), spice_ps(max_step)),
         steps,
         point_limit: (job.point_limit_multiple * steps).round() as usize,
         stop: stop * 1e-12,
-        windows,
+        windows: vec![window],
         charges: Vec::new(),
     })
 }
@@ -289,24 +306,57 @@ struct Runner<'a> {
     job: &'a Job,
     constraint: &'a ConstraintJob,
     parent: &'a Parent<'a>,
-    deck: String,
+    /// The job's deck as rendered, before any edge's operating point
+    base: String,
+    ngspice: Option<String>,
+    /// Keys of the loaded deck, that of the edge being bisected
     cached: Option<(Cache, JobKeys)>,
-    loaded: bool,
     simulated: usize,
+    stand_ins: Vec<String>,
 }
 
 struct Run {
-    captures: Vec<CaptureRecord>,
+    capture: CaptureRecord,
     rung: usize,
     simulated: bool,
 }
 
 impl Runner<'_> {
-    fn keys(&self, keys: &JobKeys, point: &ConstraintPoint, separations: [f64; 2], rung: usize) -> Result<Vec<Key>> {
+    /// Loads the deck of `data_edge`'s runs: as rendered where ngspice finds its operating point,
+    /// else with the first shunt that finds one.
+    fn load_edge(&mut self, data_edge: Edge) -> Result<()> {
+        let lines = &self.constraint.operating_point[edge_index(data_edge)];
+        let point = self.constraint.points.first().context("the job has no points")?;
+        let reference = plan_run(self.job, self.constraint, point, data_edge, reference_separation(settle(self.job, self.constraint, point)), 0, 0)?;
+        let mut failures = Vec::new();
+        for shunt in std::iter::once(None).chain(OPERATING_POINT_SHUNTS.iter().map(|options| Some(*options))) {
+            let deck = edge_deck(&self.base, lines, shunt)?;
+            self.session.load_circuit(&deck)?;
+
+            // the first reference run's commands, so that ngspice meets the circuit as the runs do
+            let probed = send_plan(self.session, &reference, &[]).and_then(|_| self.session.run(OPERATING_POINT_PROBE, 1000, &["time".to_string()]));
+            let _ = self.session.command("destroy all");
+            if let Err(error) = probed {
+                failures.push(format!("{}: {error:#}", shunt.unwrap_or("as rendered")));
+                continue;
+            }
+            if let Some(options) = shunt {
+                self.stand_ins.push(format!("{data_edge}: {options}"));
+            }
+            self.cached = match (&self.job.cache, &self.ngspice) {
+                (Some(dir), Some(ngspice)) => Some((Cache::new(dir), JobKeys::new(self.job, &deck, ngspice)?)),
+                _ => None,
+            };
+            return Ok(());
+        }
+        bail!("ngspice finds no operating point for the {data_edge} edge's deck: {}", failures.join("; "))
+    }
+
+    fn keys(&self, keys: &JobKeys, point: &ConstraintPoint, data_edge: Edge, separation: f64, rung: usize) -> Result<Vec<Key>> {
         let spec = PointSpec { slew_ps: point.data_slew_ps, load_ff: self.constraint.load_ff };
         (0..=retries(rung))
             .map(|retry| {
-                let plan = plan_run(self.job, self.constraint, point, separations, rung, retry)?;
+                let plan = plan_run(self.job, self.constraint, point, data_edge, separation, rung, retry)?;
                 let extra = [("constraint", rule::DEFINITION.to_string()), ("clock slew", format!("{:?}", point.clock_slew_ps))];
                 Ok(keys.plan_key_with(&spec, rung, &plan, &extra))
             })
@@ -314,26 +364,22 @@ impl Runner<'_> {
     }
 
     /// One run: served from the lowest rung with an entry, else simulated up the ladder.
-    fn run(&mut self, index: usize, point: &ConstraintPoint, separations: [f64; 2]) -> Result<Run> {
+    fn run(&mut self, index: usize, point: &ConstraintPoint, data_edge: Edge, separation: f64) -> Result<Run> {
         if let Some((cache, keys)) = &self.cached {
             for rung in self.job.first_rung..RUNGS.len() {
-                if let Some(record) = cache.lookup_first(&self.keys(keys, point, separations, rung)?)? {
-                    check_captures(&record)?;
-                    return Ok(Run { captures: record.captures, rung, simulated: false });
+                if let Some(record) = cache.lookup_first(&self.keys(keys, point, data_edge, separation, rung)?)? {
+                    let capture = the_capture(record, data_edge)?;
+                    return Ok(Run { capture, rung, simulated: false });
                 }
             }
         }
 
-        if !self.loaded {
-            self.session.load_circuit(&self.deck)?;
-            self.loaded = true;
-        }
         let mut failures = Vec::new();
         for rung in self.job.first_rung..RUNGS.len() {
             let outcome = with_retries(rung, |retry| {
-                self.parent.constraint_start(index, point, self.constraint.load_ff, separations, rung)?;
+                self.parent.constraint_start(index, point, self.constraint.load_ff, data_edge, separation, rung)?;
                 self.simulated += 1;
-                let outcome = self.simulate(point, separations, rung, retry);
+                let outcome = self.simulate(point, data_edge, separation, rung, retry);
                 if outcome.is_err() {
                     let _ = self.session.command("destroy all");
                 }
@@ -342,43 +388,36 @@ impl Runner<'_> {
             match outcome {
                 Ok(record) => {
                     if let Some((cache, keys)) = &self.cached {
-                        let key_list = self.keys(keys, point, separations, rung)?;
+                        let key_list = self.keys(keys, point, data_edge, separation, rung)?;
                         let key = key_list.get(record.retries).context("run passed past its rung's retries")?;
                         cache.store(key, &self.job.id, rung, &record)?;
                     }
-                    return Ok(Run { captures: record.captures, rung, simulated: true });
+                    let capture = the_capture(record, data_edge)?;
+                    return Ok(Run { capture, rung, simulated: true });
                 }
                 Err(error) => failures.push(format!("rung {rung} ({}): {error:#}", RUNGS[rung])),
             }
         }
-        bail!(
-            "the run at {:.4} and {:.4} ps finished at no rung: {}",
-            separations[0],
-            separations[1],
-            failures.join("; ")
-        )
+        bail!("the {data_edge} run at {separation:.4} ps finished at no rung: {}", failures.join("; "))
     }
 
-    fn simulate(&self, point: &ConstraintPoint, separations: [f64; 2], rung: usize, retry: usize) -> Result<PointRecord> {
-        let plan = plan_run(self.job, self.constraint, point, separations, rung, retry)?;
+    fn simulate(&self, point: &ConstraintPoint, data_edge: Edge, separation: f64, rung: usize, retry: usize) -> Result<PointRecord> {
+        let plan = plan_run(self.job, self.constraint, point, data_edge, separation, rung, retry)?;
         send_plan(self.session, &plan, &[])?;
         let accepted_points = run_plan(self.session, &plan)?;
         let vectors = plan_vectors(self.session, &plan)?;
         let trace = |name: &str| vectors.get(name).map(Vec::as_slice).with_context(|| format!("vector {name} was not copied"));
         let time = trace("time")?;
-        let mut captures = Vec::new();
-        for (window, data_edge) in plan.windows.iter().zip(DATA_EDGES) {
-            let capture = CaptureWindow {
-                data_edge,
-                trigger_edge: window.edge.input_edge,
-                expect: judge(self.constraint, data_edge).expect,
-                start: window.edge.start,
-                end: window.edge.end,
-            };
-            let measured = rule::measure(time, trace(&window.input)?, trace(&window.output)?, self.job.vdd, &self.job.thresholds, &capture)
-                .with_context(|| format!("{} {data_edge} window", self.constraint.kind.as_str()))?;
-            captures.push(measured);
-        }
+        let window = &plan.windows[0];
+        let capture = CaptureWindow {
+            data_edge,
+            trigger_edge: window.edge.input_edge,
+            expect: judge(self.constraint, data_edge).expect,
+            start: window.edge.start,
+            end: window.edge.end,
+        };
+        let measured = rule::measure(time, trace(&window.input)?, trace(&window.output)?, self.job.vdd, &self.job.thresholds, &capture)
+            .with_context(|| format!("{} {data_edge} window", self.constraint.kind.as_str()))?;
         self.session.command("destroy all")?;
         Ok(PointRecord {
             slew_ps: point.data_slew_ps,
@@ -388,17 +427,23 @@ impl Runner<'_> {
             capacitance_rise_ff: None,
             capacitance_fall_ff: None,
             retries: retry,
-            captures,
+            captures: vec![measured],
         })
     }
 }
 
-fn check_captures(record: &PointRecord) -> Result<()> {
-    let edges: Vec<Edge> = record.captures.iter().map(|capture| capture.data_edge).collect();
-    if edges != DATA_EDGES {
-        bail!("a cached constraint run holds windows {edges:?} where rise and fall are measured");
+fn edge_index(data_edge: Edge) -> usize {
+    match data_edge {
+        Edge::Rise => 0,
+        Edge::Fall => 1,
     }
-    Ok(())
+}
+
+/// The one window of a run, which must test `data_edge`.
+fn the_capture(record: PointRecord, data_edge: Edge) -> Result<CaptureRecord> {
+    let edges: Vec<Edge> = record.captures.iter().map(|capture| capture.data_edge).collect();
+    ensure!(edges == [data_edge], "a constraint run holds windows {edges:?} where the {data_edge} edge alone is measured");
+    Ok(record.captures.into_iter().next().expect("one capture"))
 }
 
 /// The start bracket of one edge at a later point: the surface so far, plus and minus 2 ps.
@@ -412,99 +457,106 @@ fn start_bracket(samples: &[Sample], point: &ConstraintPoint, rule: CaptureRule,
     }
 }
 
-/// Runs a constraint job: each point's reference run, then both edges bisected together, every
-/// run through the cache and the ladder. A run that fails at every rung fails the job.
+/// One data edge bisected at one point.
+struct Found {
+    edge: EdgeSeparation,
+    runs: usize,
+    simulated: usize,
+    highest_rung: usize,
+}
+
+/// Runs a constraint job: for each data edge, its deck's operating point, then each point's
+/// reference run and bisection, every run through the cache and the ladder. A run that fails at
+/// every rung fails the job.
 pub fn run_job(session: &Session, job: &Job, parent: &Parent) -> Result<JobResult> {
     let constraint = job.constraint.as_ref().context("the job holds no constraint")?;
     if constraint.fit_count > constraint.points.len() {
         bail!("{} fit points of {}", constraint.fit_count, constraint.points.len());
     }
-    let deck = std::fs::read_to_string(&job.deck).with_context(|| format!("cannot read deck {}", job.deck.display()))?;
-    let cached = match &job.cache {
-        Some(dir) => {
-            let ngspice = cache::ngspice_version(session)?;
-            Some((Cache::new(dir), JobKeys::new(job, &deck, &ngspice)?))
-        }
+    let base = std::fs::read_to_string(&job.deck).with_context(|| format!("cannot read deck {}", job.deck.display()))?;
+    let ngspice = match &job.cache {
+        Some(_) => Some(cache::ngspice_version(session)?),
         None => None,
     };
-    let mut runner = Runner { session, job, constraint, parent, deck, cached, loaded: false, simulated: 0 };
+    let mut runner =
+        Runner { session, job, constraint, parent, base, ngspice, cached: None, simulated: 0, stand_ins: Vec::new() };
 
-    let mut samples: [Vec<Sample>; 2] = [Vec::new(), Vec::new()];
+    let mut found: Vec<Vec<Found>> = Vec::new();
+    for data_edge in DATA_EDGES {
+        runner.load_edge(data_edge).with_context(|| format!("{} {} {}", job.cell, constraint.pin, constraint.kind.as_str()))?;
+        let mut samples: Vec<Sample> = Vec::new();
+        let mut points = Vec::new();
+        for (index, point) in constraint.points.iter().enumerate() {
+            let settle = settle(job, constraint, point);
+            let what = format!(
+                "{} {} {} {data_edge} at {}, {} by clock {} ps",
+                job.cell,
+                constraint.pin,
+                constraint.kind.as_str(),
+                job.corner,
+                point.data_slew_ps,
+                point.clock_slew_ps
+            );
+
+            // reference, then the bisection
+            let mut memo: BTreeMap<u64, Run> = BTreeMap::new();
+            let mut highest_rung = 0;
+            let mut simulated = 0;
+            let mut execute = |runner: &mut Runner, separation: f64| -> Result<CaptureRecord> {
+                let key = separation.to_bits();
+                if !memo.contains_key(&key) {
+                    let run = runner.run(index, point, data_edge, separation)?;
+                    highest_rung = highest_rung.max(run.rung);
+                    simulated += usize::from(run.simulated);
+                    memo.insert(key, run);
+                }
+                Ok(memo[&key].capture.clone())
+            };
+            let capture = execute(&mut runner, reference_separation(settle)).with_context(|| format!("{what}, reference run"))?;
+            let judge = judge(constraint, data_edge);
+            let reference = rule::reference_delay(&judge, &capture).with_context(|| what.clone())?;
+
+            let start = if index == 0 {
+                first_bracket(constraint.kind, settle)
+            } else {
+                start_bracket(&samples[..index.min(constraint.fit_count)], point, constraint.rule, constraint.kind, settle)
+            };
+            let limit = limits(constraint.rule, constraint.kind, settle);
+            let bisected = bisect::bisect([start], [limit], RUN_LIMIT - 1, |[separation]| {
+                let capture = execute(&mut runner, separation)?;
+                Ok([rule::miss(&judge, &capture, reference)?.is_none()])
+            })
+            .with_context(|| what.clone())?;
+
+            let [bracket] = bisected.brackets;
+            samples.push(Sample { data_slew_ps: point.data_slew_ps, clock_slew_ps: point.clock_slew_ps, value_ps: bracket.pass });
+            points.push(Found {
+                edge: EdgeSeparation { data_edge, separation_ps: bracket.pass, failing_ps: bracket.fail, reference_delay_ps: reference },
+                runs: 1 + bisected.runs,
+                simulated,
+                highest_rung,
+            });
+            parent.constraint_point(index, point);
+        }
+        found.push(points);
+    }
+
+    // both edges of each point in one record
     let mut records = Vec::new();
     let mut served = 0;
     for (index, point) in constraint.points.iter().enumerate() {
-        let settle = settle(job, constraint, point);
-        let what = format!(
-            "{} {} {} at {}, {} by clock {} ps",
-            job.cell,
-            constraint.pin,
-            constraint.kind.as_str(),
-            job.corner,
-            point.data_slew_ps,
-            point.clock_slew_ps
-        );
-
-        // reference, then the bisection with the runs it shares
-        let mut memo: BTreeMap<[u64; 2], Run> = BTreeMap::new();
-        let mut highest_rung = 0;
-        let mut simulated = 0;
-        let mut execute = |runner: &mut Runner, separations: [f64; 2]| -> Result<Vec<CaptureRecord>> {
-            let key = [separations[0].to_bits(), separations[1].to_bits()];
-            if !memo.contains_key(&key) {
-                let run = runner.run(index, point, separations)?;
-                highest_rung = highest_rung.max(run.rung);
-                simulated += usize::from(run.simulated);
-                memo.insert(key, run);
-            }
-            Ok(memo[&key].captures.clone())
-        };
-        let reference = reference_separation(settle);
-        let captures = execute(&mut runner, [reference, reference]).with_context(|| format!("{what}, reference run"))?;
-        let judges = DATA_EDGES.map(|edge| judge(constraint, edge));
-        let references: Vec<Option<f64>> = captures
-            .iter()
-            .zip(&judges)
-            .map(|(capture, judge)| rule::reference_delay(judge, capture))
-            .collect::<Result<_>>()
-            .with_context(|| what.clone())?;
-
-        let starts = if index == 0 {
-            [first_bracket(constraint.kind, settle); 2]
-        } else {
-            [0, 1].map(|edge| {
-                start_bracket(&samples[edge][..index.min(constraint.fit_count)], point, constraint.rule, constraint.kind, settle)
-            })
-        };
-        let limit = limits(constraint.rule, constraint.kind, settle);
-        let bisected = bisect::bisect(starts, [limit, limit], RUN_LIMIT - 1, |separations| {
-            let captures = execute(&mut runner, separations)?;
-            let mut passed = [false; 2];
-            for edge in 0..2 {
-                passed[edge] = rule::miss(&judges[edge], &captures[edge], references[edge])?.is_none();
-            }
-            Ok(passed)
-        })
-        .with_context(|| what.clone())?;
-
-        let edges: Vec<EdgeSeparation> = (0..2)
-            .map(|edge| EdgeSeparation {
-                data_edge: DATA_EDGES[edge],
-                separation_ps: bisected.brackets[edge].pass,
-                failing_ps: bisected.brackets[edge].fail,
-                reference_delay_ps: references[edge],
-            })
-            .collect();
-        for (edge, found) in edges.iter().enumerate() {
-            samples[edge].push(Sample {
-                data_slew_ps: point.data_slew_ps,
-                clock_slew_ps: point.clock_slew_ps,
-                value_ps: found.separation_ps,
-            });
-        }
-        let runs = 1 + bisected.runs;
+        let edges: Vec<&Found> = found.iter().map(|points| &points[index]).collect();
+        let runs = edges.iter().map(|found| found.runs).sum::<usize>();
+        let simulated = edges.iter().map(|found| found.simulated).sum::<usize>();
         served += runs - simulated;
-        records.push(ConstraintRecord { point: *point, settle_ps: settle, edges, runs, simulated, highest_rung });
-        parent.constraint_point(index, point);
+        records.push(ConstraintRecord {
+            point: *point,
+            settle_ps: settle(job, constraint, point),
+            edges: edges.iter().map(|found| found.edge.clone()).collect(),
+            runs,
+            simulated,
+            highest_rung: edges.iter().map(|found| found.highest_rung).max().unwrap_or(0),
+        });
     }
 
     let highest = records.iter().map(|record| record.highest_rung).max().unwrap_or(0);
@@ -520,6 +572,7 @@ pub fn run_job(session: &Session, job: &Job, parent: &Parent) -> Result<JobResul
         points: Vec::new(),
         samples: Vec::new(),
         constraints: records,
+        stand_ins: runner.stand_ins,
     })
 }
 
@@ -528,33 +581,24 @@ mod tests {
     use super::*;
     use crate::stimulus::tests::{flop, job};
 
-    /// Separations of a plan's data edges against their test clock edges, rise then fall, in ps,
-    /// read back from its alter lines.
-    fn placed_separations(plan: &Plan, kind: ConstraintKind) -> Result<[f64; 2]> {
-        let numbers = |line: &str| -> Result<Vec<f64>> {
-            let inside = line
-                .split_once("= [")
-                .and_then(|(_, rest)| rest.trim_end().strip_suffix(']'))
-                .with_context(|| format!("alter line '{line}' has no list"))?;
-            inside
-                .split_whitespace()
-                .map(|word| {
-                    let value = word.strip_suffix('p').map_or(word.parse::<f64>(), |ps| ps.parse::<f64>());
-                    value.with_context(|| format!("'{word}' is not a number"))
-                })
-                .collect()
-        };
-        let clock = plan.alters.iter().find(|line| line.contains("[pulse]")).context("no clock pulse")?;
-        let data = plan.alters.iter().find(|line| line.contains("[pwl]")).context("no data pwl")?;
-        let clock = numbers(clock)?;
-        let data = numbers(data)?;
+    fn numbers(line: &str) -> Vec<f64> {
+        let inside = line.split_once("= [").and_then(|(_, rest)| rest.trim_end().strip_suffix(']')).unwrap();
+        inside.split_whitespace().map(|word| word.strip_suffix('p').unwrap_or(word).parse::<f64>().unwrap()).collect()
+    }
+
+    /// Separation of a plan's last data edge against its test clock edge, in ps, read back from
+    /// its alter lines.
+    fn placed_separation(plan: &Plan, kind: ConstraintKind) -> f64 {
+        let clock = numbers(plan.alters.iter().find(|line| line.contains("[pulse]")).unwrap());
+        let data = numbers(plan.alters.iter().find(|line| line.contains("[pwl]")).unwrap());
         let (delay, ramp, period) = (clock[2], clock[3], clock[6]);
-        let edge = |k: usize| delay + 0.5 * ramp + k as f64 * period;
-        let middle = |change: usize| 0.5 * (data[2 + 4 * change] + data[4 + 4 * change]);
-        Ok(match kind {
-            ConstraintKind::Setup => [edge(1) - middle(0), edge(3) - middle(1)],
-            ConstraintKind::Hold => [middle(1) - edge(1), middle(4) - edge(3)],
-        })
+        let first = FIRST_EDGE_PS + 0.5 * ramp;
+        let test = if delay > FIRST_EDGE_PS { delay + 0.5 * ramp } else { first + period };
+        let middle = 0.5 * (data[data.len() - 4] + data[data.len() - 2]);
+        match kind {
+            ConstraintKind::Setup => test - middle,
+            ConstraintKind::Hold => middle - test,
+        }
     }
 
     fn constraint(kind: ConstraintKind) -> ConstraintJob {
@@ -567,38 +611,40 @@ mod tests {
             rule: CaptureRule::Flop,
             inverting: true,
             load_ff: 0.72,
+            operating_point: [vec![".ic v(x1.n_m10_g)=0.7".into()], vec![".ic v(x1.n_m10_g)=0".into()]],
             points: Vec::new(),
             fit_count: 0,
         }
     }
 
+    const KINDS: [ConstraintKind; 2] = [ConstraintKind::Setup, ConstraintKind::Hold];
+
     #[test]
-    fn every_rung_and_retry_keeps_the_separations() {
+    fn every_rung_and_retry_keeps_the_separation() {
         let job = job(flop());
-        for kind in [ConstraintKind::Setup, ConstraintKind::Hold] {
+        for kind in KINDS {
             let constraint = constraint(kind);
             for point in [ConstraintPoint { data_slew_ps: 5.0, clock_slew_ps: 320.0 }, ConstraintPoint { data_slew_ps: 226.0, clock_slew_ps: 28.0 }] {
-                let separations = [12.3456, -7.891];
-                let nominal = plan_run(&job, &constraint, &point, separations, 0, 0).unwrap();
-                let mut steps = Vec::new();
-                for rung in 0..RUNGS.len() {
-                    for retry in 0..=retries(rung) {
-                        let plan = plan_run(&job, &constraint, &point, separations, rung, retry).unwrap();
-                        let placed = placed_separations(&plan, kind).unwrap();
-                        for (placed, asked) in placed.iter().zip(separations) {
-                            assert!((placed - asked).abs() < 1e-3, "{kind:?} rung {rung} retry {retry}: {placed} for {asked}");
+                for (data_edge, separation) in [(Edge::Rise, 12.3456), (Edge::Fall, -7.891)] {
+                    let nominal = plan_run(&job, &constraint, &point, data_edge, separation, 0, 0).unwrap();
+                    let mut steps = Vec::new();
+                    for rung in 0..RUNGS.len() {
+                        for retry in 0..=retries(rung) {
+                            let plan = plan_run(&job, &constraint, &point, data_edge, separation, rung, retry).unwrap();
+                            let placed = placed_separation(&plan, kind);
+                            assert!((placed - separation).abs() < 1e-3, "{kind:?} rung {rung} retry {retry}: {placed}");
+                            assert_eq!(plan.alters, nominal.alters, "rung {rung} retry {retry}");
+                            assert_eq!(plan.stop, nominal.stop);
+                            steps.push((plan.options.clone(), plan.tran.clone()));
                         }
-                        assert_eq!(plan.alters, nominal.alters, "rung {rung} retry {retry}");
-                        assert_eq!(plan.stop, nominal.stop);
-                        steps.push((plan.options.clone(), plan.tran.clone()));
                     }
-                }
 
-                // the step lattice or the method changes at every rung and retry instead
-                let mut distinct = steps.clone();
-                distinct.sort();
-                distinct.dedup();
-                assert_eq!(distinct.len(), steps.len(), "{steps:?}");
+                    // the step lattice or the method changes at every rung and retry instead
+                    let mut distinct = steps.clone();
+                    distinct.sort();
+                    distinct.dedup();
+                    assert_eq!(distinct.len(), steps.len(), "{steps:?}");
+                }
             }
         }
         assert_eq!(step_scale(0, 0), 1.0);
@@ -612,9 +658,15 @@ mod tests {
         let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
 
         // QN is inverted: setup stores the new value, hold keeps the old one
-        for (kind, edges) in [(ConstraintKind::Setup, [Edge::Fall, Edge::Rise]), (ConstraintKind::Hold, [Edge::Rise, Edge::Fall])] {
-            let plan = plan_run(&job, &constraint(kind), &point, [10.0, 10.0], 0, 0).unwrap();
-            let found: Vec<Edge> = plan.windows.iter().map(|window| window.edge.output_edge).collect();
+        for (kind, edges) in KINDS.into_iter().zip([[Edge::Fall, Edge::Rise], [Edge::Rise, Edge::Fall]]) {
+            let found: Vec<Edge> = DATA_EDGES
+                .iter()
+                .map(|&data_edge| {
+                    let plan = plan_run(&job, &constraint(kind), &point, data_edge, 10.0, 0, 0).unwrap();
+                    assert_eq!(plan.windows.len(), 1);
+                    plan.windows[0].edge.output_edge
+                })
+                .collect();
             assert_eq!(found, edges, "{kind:?}");
         }
         let plain = ConstraintJob { inverting: false, ..constraint(ConstraintKind::Setup) };
@@ -643,61 +695,94 @@ mod tests {
         // a latch's setup window triggers on the data, its hold window on the clock
         let job = job(flop());
         let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
-        let setup = plan_run(&job, &latch(ConstraintKind::Setup), &point, [10.0, 10.0], 0, 0).unwrap();
-        assert_eq!([setup.windows[0].input.as_str(), setup.windows[1].input.as_str()], ["d", "d"]);
-        assert_eq!(setup.windows[1].edge.input_edge, Edge::Fall);
-        let hold = plan_run(&job, &latch(ConstraintKind::Hold), &point, [10.0, 10.0], 0, 0).unwrap();
-        assert_eq!(hold.windows[1].input, "clk");
+        let setup = plan_run(&job, &latch(ConstraintKind::Setup), &point, Edge::Fall, 10.0, 0, 0).unwrap();
+        assert_eq!((setup.windows[0].input.as_str(), setup.windows[0].edge.input_edge), ("d", Edge::Fall));
+        let hold = plan_run(&job, &latch(ConstraintKind::Hold), &point, Edge::Rise, 10.0, 0, 0).unwrap();
+        assert_eq!(hold.windows[0].input, "clk");
+    }
+
+    #[test]
+    fn only_a_flip_flop_s_held_hold_is_preset_by_its_operating_point() {
+        for rule in [CaptureRule::Flop, CaptureRule::Latch, CaptureRule::ClockGate] {
+            for kind in KINDS {
+                let job = ConstraintJob { rule, ..constraint(kind) };
+                let expected = rule == CaptureRule::Flop && kind == ConstraintKind::Hold;
+                assert_eq!(preset_by_operating_point(&job), expected, "{rule:?} {kind:?}");
+            }
+        }
+        assert_eq!([stores_high(ConstraintKind::Setup, Edge::Rise), stores_high(ConstraintKind::Hold, Edge::Rise)], [true, false]);
+        assert_eq!([stores_high(ConstraintKind::Setup, Edge::Fall), stores_high(ConstraintKind::Hold, Edge::Fall)], [false, true]);
+    }
+
+    #[test]
+    fn setup_runs_at_20_by_20_ps_by_hand() {
+        // settle 150 ps: the clock closes at 72.5 ps, storing the held level, and tests at 522.5 ps
+        let job = job(flop());
+        let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
+        let setup = constraint(ConstraintKind::Setup);
+        let plan = plan_run(&job, &setup, &point, Edge::Rise, 10.0, 0, 0).unwrap();
+        assert_eq!(plan.alters[1], "alter @vclk[pulse] = [ 0 0.7 60.0000p 25.0000p 25.0000p 200.0000p 450.0000p ]");
+        assert_eq!(plan.alters[2], "alter @vd[pwl] = [ 0.0000p 0 500.0000p 0 525.0000p 0.7 ]");
+        assert_eq!(plan.tran, "tran 1p 899.5000p 0 2.5000p");
+        assert!((plan.windows[0].edge.start - 510e-12).abs() < 1e-18);
+        assert!((plan.windows[0].edge.end - 897.5e-12).abs() < 1e-18);
+        assert!(plan.windows[0].side.ends_with("from operating point"), "{}", plan.windows[0].side);
+
+        // the falling edge's pin is high from the operating point
+        let plan = plan_run(&job, &setup, &point, Edge::Fall, -5.0, 0, 0).unwrap();
+        assert_eq!(plan.alters[2], "alter @vd[pwl] = [ 0.0000p 0.7 515.0000p 0.7 540.0000p 0 ]");
+
+        // a separation whose data ramp would start before the operating point
+        let wide = ConstraintPoint { data_slew_ps: 320.0, clock_slew_ps: 5.0 };
+        assert!(plan_run(&job, &setup, &wide, Edge::Rise, 1.5 * settle(&job, &setup, &wide), 0, 0).is_ok());
+    }
+
+    #[test]
+    fn hold_runs_at_20_by_20_ps_by_hand() {
+        let job = job(flop());
+        let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
+
+        // held: the clock stays open from the operating point until it closes at 522.5 ps
+        let held = plan_run(&job, &constraint(ConstraintKind::Hold), &point, Edge::Rise, 10.0, 0, 0).unwrap();
+        assert_eq!(held.alters[1], "alter @vclk[pulse] = [ 0 0.7 510.0000p 25.0000p 25.0000p 200.0000p 450.0000p ]");
+        assert_eq!(held.alters[2], "alter @vd[pwl] = [ 0.0000p 0 520.0000p 0 545.0000p 0.7 ]");
+        assert_eq!(held.tran, "tran 1p 899.5000p 0 2.5000p");
+
+        let fall = plan_run(&job, &constraint(ConstraintKind::Hold), &point, Edge::Fall, -5.0, 0, 0).unwrap();
+        assert_eq!(fall.alters[2], "alter @vd[pwl] = [ 0.0000p 0.7 505.0000p 0.7 530.0000p 0 ]");
+        assert_eq!((held.windows[0].edge.start, held.windows[0].edge.end), (fall.windows[0].edge.start, fall.windows[0].edge.end));
     }
 
     #[test]
     fn latch_and_clock_gate_runs_at_20_by_20_ps_by_hand() {
-        // settle 150 ps: a latch's period is 750 ps, its clock 50 % at 72.5, 822.5, 1572.5 and
-        // 2322.5 ps, each window from 225 ps before its closing edge to the next opening ramp
+        // settle 150 ps: a latch's period is 750 ps, its clock 50 % at 72.5 and 822.5 ps, the
+        // window from 225 ps before the test edge to the next opening ramp
         let job = job(flop());
         let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
         let latch = ConstraintJob { rule: CaptureRule::Latch, inverting: false, ..constraint(ConstraintKind::Setup) };
-        let plan = plan_run(&job, &latch, &point, [10.0, -5.0], 0, 0).unwrap();
+        let plan = plan_run(&job, &latch, &point, Edge::Rise, 10.0, 0, 0).unwrap();
         assert_eq!(plan.alters[1], "alter @vclk[pulse] = [ 0 0.7 60.0000p 25.0000p 25.0000p 350.0000p 750.0000p ]");
-        assert_eq!(
-            plan.alters[2],
-            "alter @vd[pwl] = [ 0.0000p 0 800.0000p 0 825.0000p 0.7 2315.0000p 0.7 2340.0000p 0 ]"
-        );
+        assert_eq!(plan.alters[2], "alter @vd[pwl] = [ 0.0000p 0 800.0000p 0 825.0000p 0.7 ]");
         assert!((plan.windows[0].edge.start - 597.5e-12).abs() < 1e-18);
         assert!((plan.windows[0].edge.end - 1185e-12).abs() < 1e-18);
-        assert_eq!(plan.tran, "tran 1p 2687.0000p 0 2.5000p uic");
-        assert!(plan_run(&job, &latch, &point, [150.01, 0.0], 0, 0).is_err());
-        assert!(plan_run(&job, &latch, &point, [150.0, 0.0], 0, 0).is_ok());
+        assert_eq!(plan.tran, "tran 1p 1187.0000p 0 2.5000p");
+        assert!(plan_run(&job, &latch, &point, Edge::Rise, 150.01, 0, 0).is_err());
+        assert!(plan_run(&job, &latch, &point, Edge::Rise, 150.0, 0, 0).is_ok());
 
-        // a clock gate's period is the flip-flop's; its enabled window ends where the clock starts
-        // to fall, its disabled one where it starts to rise again
+        // a latch's held hold is stored by its first close like setup, not by the operating point
+        let hold = ConstraintJob { kind: ConstraintKind::Hold, ..latch.clone() };
+        let plan = plan_run(&job, &hold, &point, Edge::Rise, 10.0, 0, 0).unwrap();
+        assert_eq!(plan.alters[1], "alter @vclk[pulse] = [ 0 0.7 60.0000p 25.0000p 25.0000p 350.0000p 750.0000p ]");
+
+        // a clock gate's enabled window ends where the clock starts to fall, its disabled one
+        // where it starts to rise again
         let gate = ConstraintJob { rule: CaptureRule::ClockGate, inverting: false, ..constraint(ConstraintKind::Setup) };
-        let plan = plan_run(&job, &gate, &point, [10.0, -5.0], 0, 0).unwrap();
+        let plan = plan_run(&job, &gate, &point, Edge::Rise, 10.0, 0, 0).unwrap();
         assert!((plan.windows[0].edge.start - 510e-12).abs() < 1e-18);
         assert!((plan.windows[0].edge.end - 735e-12).abs() < 1e-18);
-        assert!((plan.windows[1].edge.start - 1410e-12).abs() < 1e-18);
-        assert!((plan.windows[1].edge.end - 1860e-12).abs() < 1e-18);
-        assert_eq!(plan.tran, "tran 1p 1862.0000p 0 2.5000p uic");
-        let hold = ConstraintJob { kind: ConstraintKind::Hold, ..gate };
-        let plan = plan_run(&job, &hold, &point, [10.0, -5.0], 0, 0).unwrap();
+        let plan = plan_run(&job, &gate, &point, Edge::Fall, -5.0, 0, 0).unwrap();
         assert!((plan.windows[0].edge.end - 960e-12).abs() < 1e-18);
-        assert_eq!(plan.tran, "tran 1p 1637.0000p 0 2.5000p uic");
-    }
-
-    #[test]
-    fn setup_run_at_20_by_20_ps_by_hand() {
-        // settle 150 ps, clock 50 % at 72.5, 522.5, 972.5 and 1422.5 ps
-        let job = job(flop());
-        let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
-        let plan = plan_run(&job, &constraint(ConstraintKind::Setup), &point, [10.0, -5.0], 0, 0).unwrap();
-        assert_eq!(plan.alters[1], "alter @vclk[pulse] = [ 0 0.7 60.0000p 25.0000p 25.0000p 200.0000p 450.0000p ]");
-        assert_eq!(
-            plan.alters[2],
-            "alter @vd[pwl] = [ 0.0000p 0 500.0000p 0 525.0000p 0.7 1415.0000p 0.7 1440.0000p 0 ]"
-        );
-        assert_eq!(plan.tran, "tran 1p 1799.5000p 0 2.5000p uic");
-        assert!((plan.windows[0].edge.start - 510e-12).abs() < 1e-18);
-        assert!((plan.windows[1].edge.end - 1797.5e-12).abs() < 1e-18);
+        assert_eq!(plan.tran, "tran 1p 962.0000p 0 2.5000p");
     }
 
     #[test]
@@ -705,13 +790,34 @@ mod tests {
         let job = job(flop());
         let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
         for (kind, inside, outside) in [(ConstraintKind::Setup, 225.0, 225.01), (ConstraintKind::Hold, 150.0, 150.01)] {
-            assert!(plan_run(&job, &constraint(kind), &point, [inside, 0.0], 0, 0).is_ok());
-            assert!(plan_run(&job, &constraint(kind), &point, [0.0, outside], 0, 0).is_err());
-            assert!(plan_run(&job, &constraint(kind), &point, [-150.0, 0.0], 0, 0).is_ok());
-            assert!(plan_run(&job, &constraint(kind), &point, [-150.01, 0.0], 0, 0).is_err());
+            let constraint = constraint(kind);
+            assert!(plan_run(&job, &constraint, &point, Edge::Rise, inside, 0, 0).is_ok());
+            assert!(plan_run(&job, &constraint, &point, Edge::Fall, outside, 0, 0).is_err());
+            assert!(plan_run(&job, &constraint, &point, Edge::Rise, -150.0, 0, 0).is_ok());
+            assert!(plan_run(&job, &constraint, &point, Edge::Fall, -150.01, 0, 0).is_err());
         }
-        assert!(plan_run(&job, &constraint(ConstraintKind::Setup), &point, [0.0, 0.0], 4, 0).is_err());
-        assert!(plan_run(&job, &constraint(ConstraintKind::Setup), &point, [0.0, 0.0], 1, 1).is_err());
+        let setup = constraint(ConstraintKind::Setup);
+        assert!(plan_run(&job, &setup, &point, Edge::Rise, 0.0, 4, 0).is_err());
+        assert!(plan_run(&job, &setup, &point, Edge::Rise, 0.0, 1, 1).is_err());
+    }
+
+    #[test]
+    fn an_edge_deck_sets_its_operating_point_before_end() {
+        let deck = "* title\nX1 a b c\n.end\n";
+        assert_eq!(edge_deck(deck, &[], None).unwrap(), deck);
+        let held = edge_deck(deck, &[".ic v(x1.n_m10_g)=0.7".to_string()], Some(OPERATING_POINT_SHUNTS[0])).unwrap();
+        assert_eq!(held, "* title\nX1 a b c\n* operating point\n.ic v(x1.n_m10_g)=0.7\n.option rshunt=1e12 itl1=1000\n.end\n");
+        assert!(edge_deck("* title\nX1 a b c\n", &[], None).is_err());
+    }
+
+    #[test]
+    fn a_run_holds_exactly_its_own_edge() {
+        let capture = |data_edge| CaptureRecord { data_edge, delay_ps: Some(40.0), final_offset: 0.0, largest_return: Some(0.0) };
+        let record = |captures| PointRecord { captures, ..crate::record::tests::passed(0) };
+        assert!(the_capture(record(vec![capture(Edge::Fall)]), Edge::Fall).is_ok());
+        assert!(the_capture(record(vec![capture(Edge::Rise)]), Edge::Fall).is_err());
+        assert!(the_capture(record(vec![capture(Edge::Fall), capture(Edge::Fall)]), Edge::Fall).is_err());
+        assert!(the_capture(record(Vec::new()), Edge::Fall).is_err());
     }
 
     #[test]

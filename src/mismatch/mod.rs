@@ -216,6 +216,7 @@ pub fn run_samples(session: &Session, job: &Job, samples: &SampleJob, mut on_sta
         points: Vec::new(),
         samples: records,
         constraints: Vec::new(),
+        stand_ins: Vec::new(),
     })
 }
 

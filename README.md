@@ -96,7 +96,11 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 The cell file is checked against the cell's own functions. The timing types must be at the clock edge that closes the cell (the flip-flop's `clocked_on`, the end of the latch's `enable`), the `when` and state pins must be side inputs of the cell, and in each state the pin must decide the stored value. A job is one timing type of one pin (in one state) at one corner. Its points are data slew by clock slew, the 4 by 4 fit set of 5, 20, 80 and 320 ps on both axes and then four unseen points (28 by 226, 226 by 28, 14 by 56.6 and 113 by 113 ps), run one after the other in one session at the cell's smallest load (0.72 fF, 1.44 fF for the cells with `load_scale = 2`). SDFHx2's runs carry its cell file's `abstol=1e-10` (Design review, DR-32).
 
-A run (`decks/constraint.sp`) clocks the cell four times. The second clock edge tests the rising data edge and the fourth the falling one, each with its own separation, so both tables of a timing type share every run. The first and third edges store the value opposite to the one the test edge means to leave. For setup, the pin rises before the second edge and falls before the fourth. For hold, it changes after the second and fourth edges, having been set in the cycles before them. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both. A flip-flop and the clock gate are clocked with a period of three settle times, half of it in each phase. A latch gets five settle times, open and closed for half of it each, so that its output has settled from the opening edge before the earliest data edge and the latest data edge has settled before the latch opens again.
+Each run (`decks/constraint.sp`) tests one data edge and starts from ngspice's DC operating point, with the supply at vdd, the clock in its open phase (the level before the closing edge), the constrained pin at the level it holds before its data edge and the side pins at their levels. The pin has therefore held its old level as long as an operating point assumes, and every internal node has settled to it, as on a chip where a data pin keeps its value for many cycles. The first closing edge stores that level, the clock opens again, and the second closing edge is the test edge. For setup the stored level is the value opposite to the one the test edge means to leave. A latch and the clock gate are transparent in the open phase, so for hold as well they hold the old level when the test edge closes them. A flip-flop's hold needs its slave to store the opposite of the pin's old level, which no clock edge can give while the pin keeps that level. There the operating point itself holds the slave node that the cell file's `ff` group names (`slave = "N_M10_g"` for DFFHQNx1 and DFFHQNx3, `N_M13_g` for SDFHx2, each carrying IQ) at that value with `.ic`, and the clock stays open until the test edge, which is then the first closing edge. A wrong node or sense leaves the output away from its rail at the start of the window, which fails the job. The two data edges need the pin at opposite levels from the operating point, so each has runs of its own, and a job bisects every point of the rising edge and then every point of the falling edge. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both. A flip-flop and the clock gate are clocked with a period of three settle times, half of it in each phase. A latch gets five settle times, open and closed for half of it each, so that its output has settled from the opening edge before the earliest data edge and the latest data edge has settled before the latch opens again.
+
+A short transient finds each edge's operating point before its first run. Where ngspice finds none, the deck takes `.option rshunt=1e12 itl1=1000`, then 5e11 and then 2e11 ohm in its place, and the first that converges serves every run of that edge. The output of `aleff constraints` and each job's result name the edges that took a shunt. A `singular matrix` line fails a probe as it fails any run. In batch trials over every cell, pin level and side state the plain deck found none at tt_m40c for most of them, and elsewhere for ICGx2 with ENA and SE equal at tt, DLLx1 with D low at ss and one state of SDFHx2 each at ff and tt_125c. One of the three shunts served every one of them. A shunt does not leave the state exactly as a plain operating point would. At tt, 1e12 ohm leaves the stack node between DFFHQNx1's two D-side PMOS devices (N_M16_d) 37 mV below its plain value with D high, and at tt_m40c the same node, held from the shunted state without the shunt, moved 0.45 V within 10 ms and was still moving (our own batch decks). A review's bisection of SDFHx2 SE hold with SE falling at tt_m40c, 20 by 20 ps, gave 3.75 ps from the shunted state and 3.98 ps from a state held without the shunt. The stand-in stays on the pending list until it reaches the held state.
+
+Hold is bisected with the held pin only. A trial build of this method, which bisected DFFHQNx1 D at tt in both histories, found that a pin which changed one settle time after the clock edge before the test asks more hold than a held one, by 0.60 to 1.80 ps at 5 by 5, 20 by 20, 80 by 320 and 320 by 320 ps (5.74 against 3.94 ps for D rising at 80 by 320 ps). Such a pin asks less setup: our batch decks bisected D rising at 60 by 250 ps to -1.95 ps after a 0 V start and -0.47 ps from the operating point. `toggled_pin_holds_match_the_liberty` in `tests/constraint_batch.rs` holds the written hold tables against that pin at two points.
 
 What passes depends on the cell:
 
@@ -110,7 +114,7 @@ What passes depends on the cell:
 
 The reference of a point is a run with the data edge one settle time away on the passing side, and it must pass on its own. An output that does not start at its rail, or a trigger edge that never comes, is an error of the run and fails the job, never a failing separation. The disabled clock gate is judged for the whole cycle, also after the clock falls and the latch opens for the next one. At tt that low phase held GCLK within 1.2 mV of ground at 20 ps and 0.25 mV at 320 ps when ENA was high across the opening (our own batch decks of ICGx2's hold reference).
 
-The bisection checks the passing end of its bracket and then the failing end, widens a wrong end by doubling the bracket outward, and halves the bracket until it is narrower than 0.1 ps. The value is the passing end. The first point starts from half a settle time after the clock to one settle time before it (setup) or from one settle time before to half one after (hold). Every later point starts from the seven-term surface fitted on the points before it, plus and minus 2 ps, with fewer terms while the points so far cannot support seven. A point may take 40 runs, its reference run included. Every run goes through the result cache and the retry ladder, so a second `aleff constraints` simulates nothing. In these runs no rung moves an edge, because that would move the separation being bisected (Design review, DR-34). The maximum step is scaled instead, by 0.97 from rung 1 up and by 0.94, 0.91 and 0.88 on the breakpoint retries. It is also at least 2.5 ps, where the sweep's rule would give 1 ps at small slews: a setup run at tt in batch ngspice took 2.43 CPU s at 1 ps and 0.63 s at 2.5 ps, and its delays moved by 0.015 and 0.024 ps.
+The bisection checks the passing end of its bracket and then the failing end, widens a wrong end by doubling the bracket outward, and halves the bracket until it is narrower than 0.1 ps. The value is the passing end. The first point starts from half a settle time after the clock to one settle time before it (setup) or from one settle time before to half one after (hold). Every later point starts from the seven-term surface fitted on the points before it, plus and minus 2 ps, with fewer terms while the points so far cannot support seven. A point may take 40 runs for each data edge, its reference run included. Every run goes through the result cache and the retry ladder, so a second `aleff constraints` runs no constraint run again, only the short transients that find each edge's operating point. In these runs no rung moves an edge, because that would move the separation being bisected (Design review, DR-34). The maximum step is scaled instead, by 0.97 from rung 1 up and by 0.94, 0.91 and 0.88 on the breakpoint retries. It is also at least 2.5 ps, where the sweep's rule would give 1 ps at small slews: a setup run at tt in batch ngspice took 2.43 CPU s at 1 ps and 0.63 s at 2.5 ps, and its delays moved by 0.015 and 0.024 ps.
 
 Each table (timing type by data edge) is fitted on its 16 fit points with
 
@@ -118,7 +122,7 @@ Each table (timing type by data edge) is fitted on its 16 fit points with
 
 where p is the data slew and c the clock slew in ps, weighted by 1 / max(5 %, 2 ps). A rank-deficient fit fails. SDFHx2's SE is bisected in both of its states, and each state is fitted on its own bisections. Its table holds the larger of the two surfaces at every point, because the two states cross (at tt the hold of the rising SE edge is larger storing a 1 at slow data and larger storing a 0 at slow clocks), and a single surface through the larger bisections would have to follow that kink. The table is judged at the four unseen points against max(5 %, 2 ps), both as the fitted surface and as the bilinear lookup of the written table. The parameter file holds each table with its form, coefficients (a state's name and coefficients for each further state), fit and unseen values, worst ratios, run count and highest rung. The Liberty gets one `timing ()` group per timing type on the constrained pin, with `related_pin : "CLK"`, the entry's `when` with the matching `sdf_cond` (`when : "!SE"` goes with `sdf_cond : "SE == 1'b0"`), and `rise_constraint` and `fall_constraint` on `constraint_template_7x7`, valued from the surface at the template's points. A table that misses its unseen points is left out of the Liberty and fails the run unless `signoff/pending` lists it as `constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE`.
 
-`aleff fit` writes the parameter file afresh, so `make constraints` runs after `make`, and `make check` runs `aleff constraints` after playback on its fixed sample, DFFHQNx1 D at tt and ss and ICGx2 ENA at tt (`--only CELL/PIN/CORNER`, Design review, DR-32). Then `tests/constraint_batch.rs` bisects values at 20 by 20 ps and tt in batch ngspice decks measured with ngspice's own `meas`, with code of its own: one setup (rise_constraint) and one hold (fall_constraint) of DFFHQNx1 and the setup of ICGx2 ENA against CI's own parameter file, and the setup of DHLx2 D against the committed excerpt `tests/cases/constraint/params_tt_DHLx2.toml` of the full run's tt file. Each must agree with the in-session bisection within 0.2 ps.
+`aleff fit` writes the parameter file afresh, so `make constraints` runs after `make`, and `make check` runs `aleff constraints` after playback on its fixed sample, DFFHQNx1 D at tt and ss and ICGx2 ENA at tt (`--only CELL/PIN/CORNER`, Design review, DR-32). Then `tests/constraint_batch.rs` bisects values at tt in batch ngspice decks measured with ngspice's own `meas`, with code of its own and each deck starting from its operating point with the pin held as in the session. At 20 by 20 ps, one setup (rise_constraint) and one hold (fall_constraint) of DFFHQNx1 and the setup of ICGx2 ENA are held against CI's own parameter file, and the setup of DHLx2 D against the committed excerpt `tests/cases/constraint/params_tt_DHLx2.toml` of the full run's tt file, each within 0.2 ps of the in-session bisection. At 60 by 250 ps, between the grid's rows and columns, `held_pin_setups_match_the_liberty` holds DFFHQNx1 D's rising setup and ICGx2 ENA's falling setup (SE low) as the written Liberty gives them by bilinear lookup against max(5 %, 2 ps) of its own bisections.
 
 ## Mismatch
 
