@@ -1,7 +1,6 @@
 # Excerpt of build/params/tt.toml: the [[constraints]] entries of DHLx2_ASAP7_75t_R as
-# `aleff constraints` wrote them at commit 93bf7cd, in its tt run over DHLx2, DLLx1, ICGx2 and
-# SDFHx2, and as `make constraints` wrote them again, unchanged, at commit 6a4660e. The arcs are
-# left out.
+# `make constraints` wrote them on the tree of commit 1990c8e, written by
+# scripts/constraint_excerpt. The arcs are left out.
 
 [[constraints]]
 cell = "DHLx2_ASAP7_75t_R"
@@ -11,22 +10,22 @@ timing_type = "setup_falling"
 constrained_edge = "rise"
 load_ff = 1.44
 form = "seven_term"
-worst_fit_ratio = 0.48280431192154083
-worst_unseen_ratio = 0.46875000000000533
-worst_table_ratio = 0.7149835669049196
+worst_fit_ratio = 0.5497118757081552
+worst_unseen_ratio = 0.5
+worst_table_ratio = 0.7451842310699792
 highest_rung = 0
-runs = 214
-fit_points = [[5.0, 5.0, 3.607177734375], [20.0, 5.0, 7.107177734375], [80.0, 5.0, 19.982177734375], [320.0, 5.0, 48.705392020089285], [5.0, 20.0, -0.91749817636639], [20.0, 20.0, 2.331992975603896], [80.0, 20.0, 14.957647208784966], [320.0, 20.0, 43.7106276043876], [5.0, 80.0, -16.316328687245054], [20.0, 80.0, -12.805488322097592], [80.0, 80.0, -1.5376356507277125], [320.0, 80.0, 26.919809366813887], [5.0, 320.0, -45.261680535331806], [20.0, 320.0, -42.057997571666505], [80.0, 320.0, -33.447785432885496], [320.0, 320.0, -7.474684115182754]]
-unseen_points = [[28.0, 226.0, -31.972707626618345, -32.472707626618345, -31.304382268818017], [226.0, 28.0, 32.15799861480255, 31.22049861480254, 30.728031480992712], [14.0, 56.6, -8.940776104677038, -9.128276104677031, -8.830817716149166], [113.0, 113.0, -2.838655710183673, -2.651155710183687, -2.38168231309597]]
+runs = 412
+fit_points = [[5.0, 5.0, 3.826904296875], [20.0, 5.0, 7.451904296875], [80.0, 5.0, 20.389404296874996], [320.0, 5.0, 49.045654296875], [5.0, 20.0, -0.7475178894325634], [20.0, 20.0, 2.6274499107887586], [80.0, 20.0, 15.314991310504215], [320.0, 20.0, 44.06517990920793], [5.0, 80.0, -16.20231483178896], [20.0, 80.0, -12.688245152048436], [80.0, 80.0, -1.3191949218337315], [320.0, 80.0, 27.23800554232197], [5.0, 320.0, -45.23268628731435], [20.0, 320.0, -42.04595628172907], [80.0, 320.0, -33.57712773155737], [320.0, 320.0, -7.3362985592033]]
+unseen_points = [[28.0, 226.0, -31.985797730106015, -32.423297730105986, -31.255923936021127], [226.0, 28.0, 32.53629073229086, 31.53629073229086, 31.0459222701509], [14.0, 56.6, -8.689942704632315, -8.939942704632319, -8.642053069780744], [113.0, 113.0, -2.586564024727714, -2.4615640247277213, -2.191622194133748]]
 
 [constraints.coefficients]
-one = 4.4063067709329315
-c = -0.6897842443892002
-sqrt_p = 4.055606530099408
-sqrt_pc = -0.044678124761277624
-ln_p = -4.31255746753556
-ln_p_ln_c = 0.1974357851336711
-c_ln_c = 0.09135224155670617
+one = 4.556767677462233
+c = -0.689279170120238
+sqrt_p = 4.050888320019789
+sqrt_pc = -0.04360804372289232
+ln_p = -4.225012523504354
+ln_p_ln_c = 0.17979564149533245
+c_ln_c = 0.09114943159547638
 
 [[constraints]]
 cell = "DHLx2_ASAP7_75t_R"
@@ -36,22 +35,22 @@ timing_type = "setup_falling"
 constrained_edge = "fall"
 load_ff = 1.44
 form = "seven_term"
-worst_fit_ratio = 1.0573158616269396
-worst_unseen_ratio = 1.25
-worst_table_ratio = 0.7986382504390317
+worst_fit_ratio = 1.1021405228058327
+worst_unseen_ratio = 1.21875
+worst_table_ratio = 0.7719887229103968
 highest_rung = 0
-runs = 214
-fit_points = [[5.0, 5.0, 18.71337890625], [20.0, 5.0, 22.21337890625], [80.0, 5.0, 34.83837890624999], [320.0, 5.0, 64.84730747767856], [5.0, 20.0, 15.440793117902324], [20.0, 20.0, 18.943081064134727], [80.0, 20.0, 31.341925133264496], [320.0, 20.0, 60.59638144818898], [5.0, 80.0, 14.184652817668804], [20.0, 80.0, 16.77229593999916], [80.0, 80.0, 24.971171660757], [320.0, 80.0, 51.37270455701889], [5.0, 320.0, 27.666874307053803], [20.0, 320.0, 27.89920393003314], [80.0, 320.0, 26.178535129742784], [320.0, 320.0, 37.895978725359434]]
-unseen_points = [[28.0, 226.0, 23.16308118113225, 20.66308118113225, 21.565804680254185], [226.0, 28.0, 49.426028539576905, 49.1760285395769, 48.7759689739469], [14.0, 56.6, 15.304823338178757, 16.054823338178757, 16.31262134115469], [113.0, 113.0, 27.49746238908552, 27.684962389085506, 28.024207527102583]]
+runs = 412
+fit_points = [[5.0, 5.0, 18.8232421875], [20.0, 5.0, 22.3857421875], [80.0, 5.0, 35.0107421875], [320.0, 5.0, 64.85002790178572], [5.0, 20.0, 15.538694466060022], [20.0, 20.0, 19.1100430269123], [80.0, 20.0, 31.500452020102273], [320.0, 20.0, 60.591481877967595], [5.0, 80.0, 14.492195240845742], [20.0, 80.0, 17.08639866671591], [80.0, 80.0, 25.164608168055683], [320.0, 80.0, 51.33569947071224], [5.0, 320.0, 28.54723051516008], [20.0, 320.0, 28.67601775638431], [80.0, 320.0, 26.610347864804595], [320.0, 320.0, 37.99121303278301]]
+unseen_points = [[28.0, 226.0, 23.66801832519682, 21.23051832519682, 22.124040879376025], [226.0, 28.0, 49.50010955313136, 49.18760955313134, 48.79610157817291], [14.0, 56.6, 15.56093166078973, 16.310931660789738, 16.567342055724463], [113.0, 113.0, 27.63060182639715, 27.880601826397154, 28.223372046181325]]
 
 [constraints.coefficients]
-one = 16.70597471720163
-c = -0.2564959674027071
-sqrt_p = 4.823190034835938
-sqrt_pc = -0.178051074094258
-ln_p = -5.231914050171545
-ln_p_ln_c = 0.2689523607713485
-c_ln_c = 0.051543511061897175
+one = 16.68267008305361
+c = -0.24587740644839273
+sqrt_p = 4.807136091164261
+sqrt_pc = -0.18000121707124583
+ln_p = -5.1277845259711095
+ln_p_ln_c = 0.2519043986685572
+c_ln_c = 0.050230879752442684
 
 [[constraints]]
 cell = "DHLx2_ASAP7_75t_R"
@@ -61,22 +60,22 @@ timing_type = "hold_falling"
 constrained_edge = "rise"
 load_ff = 1.44
 form = "seven_term"
-worst_fit_ratio = 0.36747788655497526
-worst_unseen_ratio = 0.37499999999999645
-worst_table_ratio = 0.60102718734767
-highest_rung = 1
-runs = 204
-fit_points = [[5.0, 5.0, 1.007080078125], [20.0, 5.0, -2.492919921875], [80.0, 5.0, -14.742919921875], [320.0, 5.0, -40.430419921875], [5.0, 20.0, 5.406834404158179], [20.0, 20.0, 2.03891852834491], [80.0, 20.0, -9.854118202752325], [320.0, 20.0, -35.422396644417475], [5.0, 80.0, 20.627308665567497], [20.0, 80.0, 17.03113192018901], [80.0, 80.0, 6.413636412065321], [320.0, 80.0, -19.030512168710064], [5.0, 320.0, 49.75504435063099], [20.0, 320.0, 46.352993075974496], [80.0, 320.0, 37.90487931047565], [320.0, 320.0, 15.054844855657535]]
-unseen_points = [[28.0, 226.0, 36.01210848668356, 36.57460848668356, 35.45217669624674], [226.0, 28.0, -24.891812694561537, -24.141812694561544, -23.689758319866197], [14.0, 56.6, 13.231280218478368, 13.293780218478368, 13.037122079544927], [113.0, 113.0, 8.062066288426735, 7.937066288426713, 7.6690547091917844]]
+worst_fit_ratio = 0.3859806187858359
+worst_unseen_ratio = 0.4374999999999982
+worst_table_ratio = 0.6648099059388013
+highest_rung = 0
+runs = 404
+fit_points = [[5.0, 5.0, 0.677490234375], [20.0, 5.0, -2.822509765625], [80.0, 5.0, -15.322509765625], [320.0, 5.0, -41.03679547991071], [5.0, 20.0, 5.124196376661576], [20.0, 20.0, 1.6467659103192185], [80.0, 20.0, -10.3554663472406], [320.0, 20.0, -36.03230218723533], [5.0, 80.0, 20.407318371051268], [20.0, 80.0, 16.701627035143705], [80.0, 80.0, 6.037521969718108], [320.0, 80.0, -19.603092842012728], [5.0, 320.0, 49.77913083899551], [20.0, 320.0, 46.34646341020695], [80.0, 320.0, 37.945047748988486], [320.0, 320.0, 14.82974440089592]]
+unseen_points = [[28.0, 226.0, 35.93719461837871, 36.43719461837874, 35.325029770627324], [226.0, 28.0, -25.57117080646297, -24.696170806462973, -24.241550994585367], [14.0, 56.6, 12.911905390962096, 12.974405390962097, 12.720723557326156], [113.0, 113.0, 7.735492670597893, 7.547992670597893, 7.285823473322834]]
 
 [constraints.coefficients]
-one = 0.6987199341831212
-c = 0.6837803685767537
-sqrt_p = -3.545196074046002
-sqrt_pc = 0.04245260088754231
-ln_p = 3.3746765385512476
-ln_p_ln_c = -0.21800771946181444
-c_ln_c = -0.09026922665074065
+one = 0.5009930841313526
+c = 0.6803454638155404
+sqrt_p = -3.554351966928796
+sqrt_pc = 0.041961734931861845
+ln_p = 3.308116395840141
+ln_p_ln_c = -0.2066360485227105
+c_ln_c = -0.08950150472024225
 
 [[constraints]]
 cell = "DHLx2_ASAP7_75t_R"
@@ -86,19 +85,20 @@ timing_type = "hold_falling"
 constrained_edge = "fall"
 load_ff = 1.44
 form = "seven_term"
-worst_fit_ratio = 0.4088213919916086
-worst_unseen_ratio = 0.40625000000000355
-worst_table_ratio = 0.217222017419469
-highest_rung = 1
-runs = 204
-fit_points = [[5.0, 5.0, -11.572265625], [20.0, 5.0, -15.072265625], [80.0, 5.0, -26.447265625], [320.0, 5.0, -50.384765625], [5.0, 20.0, -8.987911536794435], [20.0, 20.0, -12.341857857419274], [80.0, 20.0, -23.163569730901624], [320.0, 20.0, -46.42081271009901], [5.0, 80.0, -4.509825985588911], [20.0, 80.0, -7.818390010115269], [80.0, 80.0, -16.943044481135665], [320.0, 80.0, -38.06468330508966], [5.0, 320.0, 5.501173997147248], [20.0, 320.0, 2.003166675494576], [80.0, 320.0, -6.984852015154374], [320.0, 320.0, -24.925971050466856]]
-unseen_points = [[28.0, 226.0, -2.7474559277481063, -1.9349559277480992, -2.3130118929091683], [226.0, 28.0, -37.3958797726177, -37.458379772617675, -37.05121807541852], [14.0, 56.6, -8.115778925344522, -7.9282789253445225, -8.00788470829349], [113.0, 113.0, -18.511883752216267, -18.511883752216267, -18.484984486064054]]
+worst_fit_ratio = 0.4190304102386797
+worst_unseen_ratio = 0.40624999999999645
+worst_table_ratio = 0.22360858801085337
+highest_rung = 0
+runs = 404
+fit_points = [[5.0, 5.0, -11.7919921875], [20.0, 5.0, -15.3544921875], [80.0, 5.0, -26.6669921875], [320.0, 5.0, -50.475027901785715], [5.0, 20.0, -9.190550627812597], [20.0, 20.0, -12.64193929790899], [80.0, 20.0, -23.43658243635649], [320.0, 20.0, -46.48023451150617], [5.0, 80.0, -4.943345004493269], [20.0, 80.0, -8.289556265665105], [80.0, 80.0, -17.283389745890755], [320.0, 80.0, -38.16056299399671], [5.0, 320.0, 4.7201808487227055], [20.0, 320.0, 1.2432392184636996], [80.0, 320.0, -7.594062490374057], [320.0, 320.0, -25.00252516927507]]
+unseen_points = [[28.0, 226.0, -3.404082205171015, -2.5915822051710222, -2.9568650291493084], [226.0, 28.0, -37.54164757186409, -37.60414757186408, -37.20058275246298], [14.0, 56.6, -8.514869084429675, -8.327369084429675, -8.400737293533627], [113.0, 113.0, -18.810367835451785, -18.872867835451785, -18.844863499231536]]
 
 [constraints.coefficients]
-one = -7.928848736649741
-c = 0.22412036699010024
-sqrt_p = -2.9366913572026125
-sqrt_pc = 0.030026586662667647
-ln_p = 1.318411178398949
-ln_p_ln_c = 0.09243122976422968
-c_ln_c = -0.030667641971072503
+one = -8.00565705729962
+c = 0.2157760040827566
+sqrt_p = -2.910152467744772
+sqrt_pc = 0.032563265955463445
+ln_p = 1.2259524468292569
+ln_p_ln_c = 0.09052748448844684
+c_ln_c = -0.02960133853781213
+

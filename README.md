@@ -100,7 +100,7 @@ Each run (`decks/constraint.sp`) tests one data edge and starts from ngspice's D
 
 A short transient finds each edge's operating point before its first run. Where ngspice finds none, the deck takes `.option rshunt=1e12 itl1=1000`, then 5e11 and then 2e11 ohm in its place, and the first that converges serves every run of that edge. The output of `aleff constraints` and each job's result name the edges that took a shunt. A `singular matrix` line fails a probe as it fails any run. In batch trials over every cell, pin level and side state the plain deck found none at tt_m40c for most of them, and elsewhere for ICGx2 with ENA and SE equal at tt, DLLx1 with D low at ss and one state of SDFHx2 each at ff and tt_125c. One of the three shunts served every one of them. A shunt does not leave the state exactly as a plain operating point would. At tt, 1e12 ohm leaves the stack node between DFFHQNx1's two D-side PMOS devices (N_M16_d) 37 mV below its plain value with D high, and at tt_m40c the same node, held from the shunted state without the shunt, moved 0.45 V within 10 ms and was still moving (our own batch decks). A review's bisection of SDFHx2 SE hold with SE falling at tt_m40c, 20 by 20 ps, gave 3.75 ps from the shunted state and 3.98 ps from a state held without the shunt. The stand-in stays on the pending list until it reaches the held state.
 
-Hold is bisected with the held pin only. A trial build of this method, which bisected DFFHQNx1 D at tt in both histories, found that a pin which changed one settle time after the clock edge before the test asks more hold than a held one, by 0.60 to 1.80 ps at 5 by 5, 20 by 20, 80 by 320 and 320 by 320 ps (5.74 against 3.94 ps for D rising at 80 by 320 ps). Such a pin asks less setup: our batch decks bisected D rising at 60 by 250 ps to -1.95 ps after a 0 V start and -0.47 ps from the operating point. `toggled_pin_holds_match_the_liberty` in `tests/constraint_batch.rs` holds the written hold tables against that pin at two points.
+Hold is bisected with the held pin only. A trial build of this method, which bisected DFFHQNx1 D at tt in both histories, found that a pin which changed one settle time after the clock edge before the test asks more hold than a held one, by 0.60 to 1.80 ps at 5 by 5, 20 by 20, 80 by 320 and 320 by 320 ps (5.74 against 3.94 ps for D rising at 80 by 320 ps). Such a pin asks less setup: our batch decks bisected D rising at 60 by 250 ps to -1.95 ps after a 0 V start and -0.47 ps from the operating point. `toggled_pin_holds_match_the_liberty` in `tests/constraint_batch.rs`, part of `make check`, holds the written hold tables against that pin at 80 by 320 and 320 by 320 ps. On the tt tables of `make constraints` at commit 1990c8e (2026-12-24) the toggled pin asked 0.96 to 1.90 ps more hold than the Liberty, 0.40 to 0.88 of max(5 %, 2 ps), the most for D falling at 320 by 320 ps (43.263 against 41.365 ps).
 
 What passes depends on the cell:
 
@@ -366,111 +366,93 @@ For the delay of every class, g and p hold across temperature and across supply 
 
 ### Setup and hold
 
-These figures come from one `aleff constraints` over both flip-flops at every corner, started at commit ec672b4 (2026-12-23) and run with the constraint code of commit 530ebb6. It simulated 5227 runs in 163.9 CPU min (35 min 46 s on 6 workers, beside a CI run). Every one of the 56 tables passed its unseen points. The values are the bisected ones at 5 by 5, 20 by 20 and 320 by 320 ps (data slew by clock slew), in ps.
+These figures come from one `make constraints` at commit 1990c8e (2026-12-24), which bisected every constrained pin of all six sequential cells at all seven corners from an empty constraint cache, each run from its operating point. It ran 56656 runs, of which 47175 were simulated and the rest shared within a point, in 494.19 CPU min (64 min 44 s on 8 workers). Of the 280 edge decks, 43 took a shunt to find their operating point (34 at tt_m40c, 5 at tt, 2 at ss and 1 each at tt_0p60v and tt_125c). A second `make constraints` simulated no run and took 1.50 CPU min for the operating points. Of the 252 tables, 239 pass their unseen points and go into the Liberty.
 
-| Corner | Cell | setup, D rise | setup, D fall | hold, D rise | hold, D fall |
-|---|---|---|---|---|---|
-| tt | DFFHQNx1 | 10.09 / 9.62 / 9.72 | 2.78 / 1.21 / -14.02 | -3.88 / -4.51 / -5.12 | 11.55 / 12.25 / 43.21 |
-| tt | DFFHQNx3 | 9.16 / 9.21 / 10.63 | 2.84 / 1.34 / -13.57 | -3.66 / -4.23 / -4.68 | 11.66 / 12.46 / 45.13 |
-| ff | DFFHQNx1 | 6.52 / 6.20 / 6.31 | 2.01 / 0.45 / -5.80 | -3.00 / -3.33 / -4.10 | 7.76 / 9.47 / 29.11 |
-| ff | DFFHQNx3 | 6.08 / 6.13 / 6.94 | 1.96 / 0.48 / -5.87 | -2.78 / -3.09 / -3.90 | 8.26 / 9.76 / 30.41 |
-| ss | DFFHQNx1 | 17.53 / 16.60 / 17.62 | 5.95 / 4.12 / -26.65 | -5.95 / -6.68 / -8.37 | 17.66 / 18.11 / 71.88 |
-| ss | DFFHQNx3 | 15.62 / 15.47 / 18.67 | 6.31 / 4.56 / -25.77 | -5.59 / -6.26 / -7.76 | 17.81 / 18.41 / 74.83 |
-| tt_0p60v | DFFHQNx1 | 14.68 / 14.15 / 19.16 | 3.30 / 2.04 / -18.09 | -5.39 / -6.22 / -10.56 | 15.22 / 14.96 / 52.12 |
-| tt_0p60v | DFFHQNx3 | 13.14 / 13.41 / 20.63 | 3.45 / 2.29 / -17.45 | -5.23 / -6.00 / -9.98 | 15.19 / 14.96 / 54.89 |
-| tt_0p80v | DFFHQNx1 | 7.62 / 7.17 / 7.57 | 2.62 / 0.92 / -8.76 | -3.17 / -3.43 / -4.60 | 9.74 / 11.25 / 38.23 |
-| tt_0p80v | DFFHQNx3 | 7.18 / 7.01 / 8.15 | 2.56 / 0.99 / -8.55 | -2.95 / -3.15 / -4.29 | 10.02 / 11.56 / 39.49 |
-| tt_m40c | DFFHQNx1 | 9.10 / 8.83 / 10.21 | 1.57 / 0.37 / -9.85 | -3.72 / -4.44 / -5.78 | 11.00 / 11.35 / 33.22 |
-| tt_m40c | DFFHQNx3 | 8.23 / 8.50 / 11.29 | 1.58 / 0.52 / -9.49 | -3.54 / -4.18 / -5.43 | 11.00 / 11.42 / 34.98 |
-| tt_125c | DFFHQNx1 | 11.30 / 10.48 / 12.30 | 4.60 / 2.51 / -18.15 | -3.99 / -4.45 / -7.18 | 11.94 / 13.57 / 57.79 |
-| tt_125c | DFFHQNx3 | 10.60 / 10.25 / 13.12 | 4.70 / 2.78 / -17.45 | -3.71 / -4.12 / -6.80 | 12.41 / 14.14 / 60.42 |
-
-The worst unseen error of each table over max(5 %, 2 ps), as the fitted surface and then as the written table's bilinear lookup, with the runs of the pin at that corner and the highest rung any run needed:
-
-| Corner | Cell | setup, D rise | setup, D fall | hold, D rise | hold, D fall | runs | highest rung |
-|---|---|---|---|---|---|---|---|
-| tt | DFFHQNx1 | 0.656 / 0.294 | 0.313 / 0.320 | 0.281 / 0.091 | 0.488 / 0.585 | 406 | 1 |
-| tt | DFFHQNx3 | 0.562 / 0.254 | 0.312 / 0.354 | 0.281 / 0.091 | 0.539 / 0.545 | 402 | 1 |
-| ff | DFFHQNx1 | 0.500 / 0.258 | 0.375 / 0.399 | 0.313 / 0.152 | 0.781 / 0.432 | 402 | 1 |
-| ff | DFFHQNx3 | 0.469 / 0.257 | 0.375 / 0.366 | 0.313 / 0.154 | 0.813 / 0.413 | 398 | 1 |
-| ss | DFFHQNx1 | 0.906 / 0.396 | 0.406 / 0.665 | 0.344 / 0.107 | 0.344 / 0.441 | 408 | 0 |
-| ss | DFFHQNx3 | 0.719 / 0.300 | 0.406 / 0.666 | 0.312 / 0.131 | 0.375 / 0.444 | 406 | 1 |
-| tt_0p60v | DFFHQNx1 | 0.656 / 0.216 | 0.438 / 0.663 | 0.188 / 0.258 | 0.469 / 0.704 | 408 | 1 |
-| tt_0p60v | DFFHQNx3 | 0.500 / 0.202 | 0.438 / 0.658 | 0.219 / 0.252 | 0.500 / 0.732 | 408 | 0 |
-| tt_0p80v | DFFHQNx1 | 0.625 / 0.358 | 0.344 / 0.399 | 0.375 / 0.213 | 0.719 / 0.360 | 400 | 1 |
-| tt_0p80v | DFFHQNx3 | 0.562 / 0.326 | 0.375 / 0.335 | 0.375 / 0.215 | 0.781 / 0.312 | 402 | 1 |
-| tt_m40c | DFFHQNx1 | 0.500 / 0.265 | 0.344 / 0.350 | 0.250 / 0.220 | 0.469 / 0.600 | 402 | 1 |
-| tt_m40c | DFFHQNx3 | 0.406 / 0.230 | 0.344 / 0.352 | 0.250 / 0.219 | 0.500 / 0.649 | 402 | 0 |
-| tt_125c | DFFHQNx1 | 0.875 / 0.519 | 0.312 / 0.404 | 0.438 / 0.252 | 0.641 / 0.319 | 404 | 0 |
-| tt_125c | DFFHQNx3 | 0.781 / 0.471 | 0.313 / 0.341 | 0.438 / 0.254 | 0.660 / 0.220 | 408 | 0 |
-
-The latches, the clock gate and the scan flip-flop come from `make constraints` on the tree of commit 525cdc9 (2026-12-23), which bisected every constrained pin of all six sequential cells at all seven corners. It simulated 21400 runs in 405.88 CPU min (53 min 36 s on 8 workers). The rest of its 28916 runs were served from the cache, filled by a trial of the new cells at tt (2525 runs, 36.38 CPU min) and by a first `make constraints` that we stopped after 19 min on 8 workers to change the clock gate's disabled window, whose CPU was not measured. At the measured 1.14 CPU s a run, a run from an empty cache would take about 550 CPU min. `make constraints` again at commit 6a4660e served all 28916 runs from the cache in 1.39 CPU min and wrote the same figures, and the flip-flops' 56 tables came out as in the tables above. Of the 252 tables, 237 pass their unseen points and go into the Liberty. The bisected values at 5 by 5, 20 by 20 and 320 by 320 ps, in ps, are:
-
-| Cell | Pin | Table | tt | ss | ff |
-|---|---|---|---|---|---|
-| DHLx2 | D | setup_falling, D rise | 3.61 / 2.33 / -7.47 | 4.22 / 3.61 / -0.08 | 3.33 / 1.48 / -9.79 |
-| DHLx2 | D | setup_falling, D fall | 18.71 / 18.94 / 37.90 (left out) | 29.13 / 29.17 / 50.43 (left out) | 13.11 / 13.55 / 28.38 |
-| DHLx2 | D | hold_falling, D rise | 1.01 / 2.04 / 15.05 | 2.73 / 3.16 / 11.17 | -0.04 / 1.46 / 16.23 |
-| DHLx2 | D | hold_falling, D fall | -11.57 / -12.34 / -24.93 | -17.66 / -18.21 / -31.36 | -8.22 / -8.97 / -18.98 |
-| DLLx1 | D | setup_rising, D rise | 10.31 / 11.56 / 25.61 | 15.73 / 16.62 / 36.05 (left out) | 7.56 / 8.75 / 18.77 |
-| DLLx1 | D | setup_rising, D fall | 4.93 / 3.80 / 0.34 | 9.70 / 8.12 / -9.80 | 3.11 / 2.09 / 5.50 |
-| DLLx1 | D | hold_rising, D rise | -6.85 / -8.08 / -16.27 | -9.86 / -11.12 / -21.58 | -4.87 / -6.19 / -12.30 |
-| DLLx1 | D | hold_rising, D fall | 0.40 / 1.50 / 10.64 | -0.18 / 0.96 / 25.64 | 0.68 / 1.43 / 3.41 |
-| ICGx2 | ENA | setup_rising, ENA rise | 38.05 / 44.48 / 131.67 | 60.20 / 66.23 / 169.59 | 26.95 / 32.75 / 97.02 |
-| ICGx2 | ENA | setup_rising, ENA fall | 32.89 / 34.27 / 73.48 | 51.41 / 51.31 / 87.78 | 23.49 / 25.67 / 62.69 |
-| ICGx2 | ENA | hold_rising, ENA rise | -29.21 / -36.62 / -117.58 | -44.27 / -51.21 / -151.04 | -21.19 / -28.19 / -84.08 |
-| ICGx2 | ENA | hold_rising, ENA fall | -21.51 / -24.59 / -63.82 | -32.99 / -34.96 / -72.09 | -15.91 / -19.54 / -56.00 |
-| ICGx2 | SE | setup_rising, SE rise | 38.54 / 45.06 / 135.55 | 60.79 / 66.92 / 173.72 | 27.34 / 33.38 / 101.07 |
-| ICGx2 | SE | setup_rising, SE fall | 33.33 / 34.27 / 67.09 | 52.00 / 51.99 / 79.79 | 23.88 / 25.25 / 56.19 |
-| ICGx2 | SE | hold_rising, SE rise | -29.64 / -37.26 / -121.38 | -44.86 / -52.00 / -155.18 | -21.62 / -28.85 / -88.15 |
-| ICGx2 | SE | hold_rising, SE fall | -21.95 / -24.59 / -57.50 | -33.58 / -35.53 / -64.20 | -16.30 / -18.96 / -49.54 |
-| SDFHx2 | D | setup_rising, D rise | 21.73 / 20.33 / 32.98 | 35.55 / 33.87 / 45.96 (left out) | 15.31 / 14.34 / 26.44 |
-| SDFHx2 | D | setup_rising, D fall | 10.42 / 9.30 / -1.26 | 18.90 / 17.65 / -6.82 | 7.29 / 6.24 / 2.11 |
-| SDFHx2 | D | hold_rising, D rise | -12.34 / -12.57 / -26.79 | -18.11 / -17.82 / -33.16 | -9.43 / -9.98 / -23.07 |
-| SDFHx2 | D | hold_rising, D fall | 3.42 / 4.30 / 23.82 | 4.50 / 5.18 / 41.40 (left out) | 2.11 / 3.23 / 14.48 |
-| SDFHx2 | SI | setup_rising, SI rise | 16.85 / 15.52 / 22.14 | 28.14 / 26.34 / 33.08 (left out) | 11.46 / 10.74 / 16.94 |
-| SDFHx2 | SI | setup_rising, SI fall | 8.11 / 7.05 / -4.05 | 15.30 / 13.89 / -11.98 | 5.58 / 4.56 / 1.59 |
-| SDFHx2 | SI | hold_rising, SI rise | -8.83 / -9.00 / -15.54 | -13.20 / -12.92 / -20.08 | -6.41 / -6.87 / -13.48 |
-| SDFHx2 | SI | hold_rising, SI fall | 6.23 / 6.45 / 28.92 | 8.83 / 8.69 / 50.75 | 3.81 / 4.99 / 16.66 |
-| SDFHx2 | SE | setup_rising, SE rise | 27.89 / 27.13 / 25.44 | 44.86 / 44.10 / 40.77 (left out) | 20.09 / 19.61 / 17.58 |
-| SDFHx2 | SE | setup_rising, SE fall | 37.12 / 36.95 / 67.35 | 60.20 / 59.35 / 84.14 | 25.85 / 26.47 / 54.72 |
-| SDFHx2 | SE | hold_rising, SE rise | -8.66 / -8.38 / -12.00 | -13.20 / -13.21 / -16.64 (left out) | -6.90 / -6.59 / -8.32 |
-| SDFHx2 | SE | hold_rising, SE fall | 7.60 / 7.27 / 28.49 | 11.06 / 10.20 / 50.27 | 4.74 / 5.40 / 16.26 |
-
-The worst unseen error of each table over max(5 %, 2 ps), the larger of the surface's and the table's, at every corner. The 15 in bold miss, are left out of the Liberty and stand on the pending list with their figures (SDFHx2 D setup rise at tt_125c by 2e-14 of the bound):
+The worst unseen error of each table over max(5 %, 2 ps), the larger of the surface's and the table's. The 13 in bold miss, are left out of the Liberty and stand on the pending list with their figures:
 
 | Cell | Pin | Table | tt | ss | ff | tt_0p60v | tt_0p80v | tt_m40c | tt_125c |
 |---|---|---|---|---|---|---|---|---|---|
-| DHLx2 | D | setup_falling, D rise | 0.715 | 0.820 | 0.450 | 0.920 | 0.459 | 0.659 | 0.635 |
-| DHLx2 | D | setup_falling, D fall | **1.250** | **2.031** | 0.563 | **2.531** | 0.656 | **1.344** | **1.062** |
-| DHLx2 | D | hold_falling, D rise | 0.601 | 0.733 | 0.428 | 0.809 | 0.466 | 0.580 | 0.545 |
-| DHLx2 | D | hold_falling, D fall | 0.406 | 0.469 | 0.406 | 0.438 | 0.406 | 0.375 | 0.406 |
-| DLLx1 | D | setup_rising, D rise | 0.531 | **1.187** | 0.482 | **1.313** | 0.389 | 0.531 | 0.656 |
-| DLLx1 | D | setup_rising, D fall | 0.371 | 0.647 | 0.298 | 0.497 | 0.281 | 0.370 | 0.362 |
-| DLLx1 | D | hold_rising, D rise | 0.312 | 0.406 | 0.219 | 0.312 | 0.281 | 0.228 | 0.344 |
-| DLLx1 | D | hold_rising, D fall | 0.293 | 0.566 | 0.344 | 0.605 | 0.375 | 0.363 | 0.344 |
-| ICGx2 | ENA | setup_rising, ENA rise | 0.814 | 0.734 | 0.774 | 0.707 | 0.778 | 0.766 | 0.879 |
-| ICGx2 | ENA | setup_rising, ENA fall | 0.547 | 0.532 | 0.500 | 0.527 | 0.531 | 0.544 | 0.500 |
-| ICGx2 | ENA | hold_rising, ENA rise | 0.741 | 0.751 | 0.624 | 0.634 | 0.698 | 0.674 | 0.817 |
-| ICGx2 | ENA | hold_rising, ENA fall | 0.538 | 0.621 | 0.210 | 0.509 | 0.200 | 0.522 | 0.320 |
-| ICGx2 | SE | setup_rising, SE rise | 0.816 | 0.718 | 0.741 | 0.702 | 0.746 | 0.756 | 0.819 |
-| ICGx2 | SE | setup_rising, SE fall | 0.563 | 0.385 | 0.531 | 0.646 | 0.563 | 0.594 | 0.562 |
-| ICGx2 | SE | hold_rising, SE rise | 0.745 | 0.729 | 0.632 | 0.632 | 0.665 | 0.666 | 0.766 |
-| ICGx2 | SE | hold_rising, SE fall | 0.378 | 0.434 | 0.141 | 0.356 | 0.187 | 0.369 | 0.248 |
-| SDFHx2 | D | setup_rising, D rise | 0.875 | **1.281** | 0.625 | **1.031** | 0.719 | 0.719 | **1.000** |
-| SDFHx2 | D | setup_rising, D fall | 0.591 | 0.848 | 0.406 | 0.561 | 0.371 | 0.449 | 0.435 |
-| SDFHx2 | D | hold_rising, D rise | 0.375 | 0.625 | 0.281 | 0.437 | 0.312 | 0.297 | 0.469 |
-| SDFHx2 | D | hold_rising, D fall | 0.666 | **1.212** | 0.429 | 0.865 | 0.453 | 0.595 | 0.678 |
-| SDFHx2 | SI | setup_rising, SI rise | 0.719 | **1.063** | 0.562 | 0.781 | 0.656 | 0.562 | 0.875 |
-| SDFHx2 | SI | setup_rising, SI fall | 0.468 | 0.818 | 0.352 | 0.639 | 0.321 | 0.500 | 0.358 |
-| SDFHx2 | SI | hold_rising, SI rise | 0.344 | 0.469 | 0.281 | 0.281 | 0.312 | 0.221 | 0.406 |
-| SDFHx2 | SI | hold_rising, SI fall | 0.481 | 0.886 | 0.563 | 0.878 | 0.625 | 0.589 | 0.563 |
-| SDFHx2 | SE | setup_rising, SE rise | 0.813 | **1.094** | 0.594 | 0.875 | 0.719 | 0.656 | 0.938 |
-| SDFHx2 | SE | setup_rising, SE fall | 0.691 | 0.625 | 0.652 | 0.562 | 0.676 | 0.540 | 0.707 |
-| SDFHx2 | SE | hold_rising, SE rise | 0.972 | **1.051** | 0.649 | 0.799 | 0.553 | **1.072** | 0.523 |
-| SDFHx2 | SE | hold_rising, SE fall | 0.452 | 0.868 | 0.594 | 0.855 | 0.656 | 0.569 | 0.563 |
+| DFFHQNx1 | D | hold_rising, D fall | 0.604 | 0.463 | 0.750 | 0.714 | 0.781 | 0.515 | 0.613 |
+| DFFHQNx1 | D | hold_rising, D rise | 0.250 | 0.281 | 0.313 | 0.302 | 0.344 | 0.312 | 0.438 |
+| DFFHQNx1 | D | setup_rising, D fall | 0.320 | 0.665 | 0.406 | 0.660 | 0.375 | 0.382 | 0.374 |
+| DFFHQNx1 | D | setup_rising, D rise | 0.625 | 0.875 | 0.531 | 0.656 | 0.625 | 0.469 | 0.875 |
+| DFFHQNx3 | D | hold_rising, D fall | 0.594 | 0.456 | 0.812 | 0.715 | 0.813 | 0.526 | 0.663 |
+| DFFHQNx3 | D | hold_rising, D rise | 0.250 | 0.281 | 0.312 | 0.298 | 0.375 | 0.313 | 0.438 |
+| DFFHQNx3 | D | setup_rising, D fall | 0.321 | 0.666 | 0.406 | 0.656 | 0.375 | 0.383 | 0.342 |
+| DFFHQNx3 | D | setup_rising, D rise | 0.531 | 0.688 | 0.469 | 0.469 | 0.562 | 0.375 | 0.781 |
+| DHLx2 | D | hold_falling, D fall | 0.406 | 0.438 | 0.437 | 0.469 | 0.437 | 0.406 | 0.375 |
+| DHLx2 | D | hold_falling, D rise | 0.665 | 0.772 | 0.458 | 0.897 | 0.465 | 0.645 | 0.545 |
+| DHLx2 | D | setup_falling, D fall | **1.219** | **2.031** | 0.563 | **2.594** | 0.656 | **1.375** | **1.062** |
+| DHLx2 | D | setup_falling, D rise | 0.745 | 0.851 | 0.481 | 0.952 | 0.487 | 0.660 | 0.634 |
+| DLLx1 | D | hold_rising, D fall | 0.333 | 0.608 | 0.344 | 0.668 | 0.344 | 0.404 | 0.315 |
+| DLLx1 | D | hold_rising, D rise | 0.312 | 0.406 | 0.219 | 0.312 | 0.281 | 0.263 | 0.344 |
+| DLLx1 | D | setup_rising, D fall | 0.399 | 0.677 | 0.281 | 0.518 | 0.281 | 0.403 | 0.362 |
+| DLLx1 | D | setup_rising, D rise | 0.500 | **1.156** | 0.507 | **1.375** | 0.420 | 0.473 | 0.656 |
+| ICGx2 | ENA | hold_rising, ENA fall | 0.523 | 0.629 | 0.243 | 0.496 | 0.233 | 0.510 | 0.345 |
+| ICGx2 | ENA | hold_rising, ENA rise | 0.779 | 0.770 | 0.686 | 0.670 | 0.751 | 0.714 | 0.853 |
+| ICGx2 | ENA | setup_rising, ENA fall | 0.584 | 0.526 | 0.500 | 0.559 | 0.531 | 0.559 | 0.500 |
+| ICGx2 | ENA | setup_rising, ENA rise | 0.824 | 0.723 | 0.770 | 0.704 | 0.793 | 0.761 | 0.878 |
+| ICGx2 | SE | hold_rising, SE fall | 0.378 | 0.448 | 0.143 | 0.352 | 0.188 | 0.395 | 0.245 |
+| ICGx2 | SE | hold_rising, SE rise | 0.782 | 0.759 | 0.654 | 0.651 | 0.698 | 0.719 | 0.820 |
+| ICGx2 | SE | setup_rising, SE fall | 0.594 | 0.378 | 0.531 | 0.670 | 0.594 | 0.625 | 0.562 |
+| ICGx2 | SE | setup_rising, SE rise | 0.812 | 0.718 | 0.738 | 0.699 | 0.743 | 0.766 | 0.833 |
+| SDFHx2 | D | hold_rising, D fall | 0.881 | **1.387** | 0.535 | 0.883 | 0.589 | 0.656 | 0.727 |
+| SDFHx2 | D | hold_rising, D rise | 0.344 | 0.625 | 0.281 | 0.469 | 0.344 | 0.294 | 0.469 |
+| SDFHx2 | D | setup_rising, D fall | 0.689 | 0.876 | 0.455 | 0.555 | 0.452 | 0.418 | 0.486 |
+| SDFHx2 | D | setup_rising, D rise | 0.875 | **1.281** | 0.625 | **1.062** | 0.750 | 0.719 | 1.000 |
+| SDFHx2 | SE | hold_rising, SE fall | 0.570 | 0.941 | 0.562 | 0.797 | 0.625 | 0.553 | 0.531 |
+| SDFHx2 | SE | hold_rising, SE rise | 0.648 | 0.849 | 0.467 | **1.041** | 0.437 | 0.653 | 0.427 |
+| SDFHx2 | SE | setup_rising, SE fall | 0.709 | 0.594 | 0.686 | 0.562 | 0.671 | 0.562 | 0.705 |
+| SDFHx2 | SE | setup_rising, SE rise | 0.812 | **1.125** | 0.594 | 0.875 | 0.719 | 0.687 | 0.938 |
+| SDFHx2 | SI | hold_rising, SI fall | 0.588 | 0.990 | 0.500 | 0.850 | 0.594 | 0.600 | 0.500 |
+| SDFHx2 | SI | hold_rising, SI rise | 0.313 | 0.469 | 0.313 | 0.281 | 0.312 | 0.252 | 0.406 |
+| SDFHx2 | SI | setup_rising, SI fall | 0.563 | 0.838 | 0.375 | 0.643 | 0.344 | 0.502 | 0.380 |
+| SDFHx2 | SI | setup_rising, SI rise | 0.719 | **1.063** | 0.563 | 0.781 | 0.656 | 0.562 | 0.875 |
 
-The misses gather in two places. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews (DLLx1 at tt: 8.61 ps at 5 by 80 ps, 22.46 ps at 5 by 320 ps), and the seven-term surface misses even its own fit points there at every corner (1.06 to 1.93 of the bound). The scan flip-flop misses at ss and in a few tables at the slow supply and temperature corners, by 1.00 to 1.28. We tried eight-term forms on the fit points alone, each adding one term to the seven, and judged each by leaving every fit point out in turn over the 280 bisected series of this run (140 jobs, two data edges). The seven-term form left 73 points over the bound, adding p left 63 (worst 3.01 against 3.42), and every other term tried left more (c ln p 96, c sqrt p 108, sqrt c ln p 88, ln c sqrt p 84, c / sqrt p 160, c / p 169, p c 221, c squared over p 214). The gain of p is small and has not been judged on any corner, so the form stands for this release, the misses are listed, and the eight-term form stands on the pending list as the next candidate. The SE tables fitted per state: at tt the hold of SE rising, fitted as one surface through the larger bisections in the trial, missed by 2.26, and as the larger of two surfaces it passes at 0.97.
+The bisected values at 5 by 5, 20 by 20 and 320 by 320 ps (data slew by clock slew), in ps:
+
+| Cell | Pin | Table | tt | ss | ff |
+|---|---|---|---|---|---|
+| DFFHQNx1 | D | hold_rising, D fall | 10.95 / 11.33 / 41.47 | 17.17 / 17.40 / 70.38 | 7.43 / 8.78 / 27.80 |
+| DFFHQNx1 | D | hold_rising, D rise | -4.54 / -5.46 / -6.18 | -6.54 / -7.57 / -9.63 | -3.33 / -3.95 / -4.24 |
+| DFFHQNx1 | D | setup_rising, D fall | 2.89 / 1.33 / -14.06 | 5.84 / 4.07 / -26.86 | 2.07 / 0.55 / -5.84 |
+| DFFHQNx1 | D | setup_rising, D rise | 10.53 / 10.28 / 10.52 | 17.91 / 17.17 / 18.51 | 6.74 / 6.65 / 6.39 |
+| DFFHQNx3 | D | hold_rising, D fall | 11.00 / 11.48 / 43.09 | 17.28 / 17.70 / 73.11 | 7.60 / 9.05 / 28.88 |
+| DFFHQNx3 | D | hold_rising, D rise | -4.27 / -5.15 / -5.76 | -6.18 / -7.11 / -8.96 | -3.17 / -3.75 / -3.99 |
+| DFFHQNx3 | D | setup_rising, D fall | 2.89 / 1.48 / -13.66 | 6.18 / 4.51 / -25.90 | 2.01 / 0.55 / -5.88 |
+| DFFHQNx3 | D | setup_rising, D rise | 9.59 / 9.92 / 11.44 | 16.08 / 16.08 / 19.51 | 6.41 / 6.59 / 7.03 |
+| DHLx2 | D | hold_falling, D fall | -11.79 / -12.64 / -25.00 | -17.72 / -18.28 / -31.48 | -8.33 / -9.14 / -19.03 |
+| DHLx2 | D | hold_falling, D rise | 0.68 / 1.65 / 14.83 | 2.47 / 2.86 / 11.02 | -0.31 / 1.31 / 16.12 |
+| DHLx2 | D | setup_falling, D fall | 18.82 / 19.11 / 37.99 (left out) | 29.13 / 29.18 / 50.43 (left out) | 13.22 / 13.66 / 28.34 |
+| DHLx2 | D | setup_falling, D rise | 3.83 / 2.63 / -7.34 | 4.41 / 3.78 / -0.04 | 3.50 / 1.64 / -9.73 |
+| DLLx1 | D | hold_rising, D fall | -0.75 / 0.17 / 8.24 | -1.87 / -0.83 / 22.53 | -0.26 / 0.64 / 1.62 |
+| DLLx1 | D | hold_rising, D rise | -7.34 / -8.73 / -17.06 | -10.24 / -11.73 / -22.37 | -5.26 / -6.63 / -12.38 |
+| DLLx1 | D | setup_rising, D fall | 4.93 / 3.91 / 0.34 | 9.75 / 8.13 / -9.81 | 3.17 / 2.17 / 5.51 |
+| DLLx1 | D | setup_rising, D rise | 10.69 / 12.14 / 26.20 | 16.12 / 17.18 / 36.67 (left out) | 7.84 / 9.06 / 18.88 |
+| ICGx2 | ENA | hold_rising, ENA fall | -22.61 / -25.74 / -66.00 | -34.17 / -36.22 / -74.16 | -16.52 / -20.27 / -57.33 |
+| ICGx2 | ENA | hold_rising, ENA rise | -31.24 / -38.41 / -120.95 | -47.35 / -53.95 / -154.99 | -22.56 / -29.39 / -86.83 |
+| ICGx2 | ENA | setup_rising, ENA fall | 33.54 / 34.91 / 75.05 | 52.00 / 51.94 / 88.88 | 23.88 / 26.10 / 63.63 |
+| ICGx2 | ENA | setup_rising, ENA rise | 38.43 / 44.82 / 132.53 | 60.40 / 66.42 / 169.94 | 27.17 / 33.04 / 97.73 |
+| ICGx2 | SE | hold_rising, SE fall | -23.16 / -25.95 / -59.60 | -34.83 / -36.86 / -66.17 | -17.01 / -19.88 / -50.83 |
+| ICGx2 | SE | hold_rising, SE rise | -31.68 / -39.05 / -124.73 | -48.01 / -54.68 / -159.11 | -22.94 / -30.02 / -90.86 |
+| ICGx2 | SE | setup_rising, SE fall | 34.15 / 35.15 / 68.58 | 52.66 / 52.62 / 80.88 | 24.37 / 25.73 / 57.11 |
+| ICGx2 | SE | setup_rising, SE rise | 38.87 / 45.45 / 136.30 | 61.05 / 67.16 / 174.03 | 27.50 / 33.67 / 101.76 |
+| SDFHx2 | D | hold_rising, D fall | 1.06 / 1.48 / 18.05 | 2.14 / 2.83 / 36.60 (left out) | 0.46 / 1.12 / 12.28 |
+| SDFHx2 | D | hold_rising, D rise | -12.67 / -13.00 / -26.97 | -18.44 / -18.15 / -33.36 | -9.65 / -10.23 / -23.10 |
+| SDFHx2 | D | setup_rising, D fall | 11.85 / 10.95 / 1.25 | 19.88 / 18.65 / -5.58 | 8.33 / 7.45 / 2.84 |
+| SDFHx2 | D | setup_rising, D rise | 22.01 / 20.64 / 33.13 | 35.75 / 34.09 / 46.07 (left out) | 15.53 / 14.58 / 26.48 |
+| SDFHx2 | SE | hold_rising, SE fall | 5.35 / 5.21 / 25.35 | 9.02 / 8.37 / 47.57 | 3.37 / 3.82 / 14.80 |
+| SDFHx2 | SE | hold_rising, SE rise | -9.87 / -9.63 / -12.53 | -14.38 / -13.99 / -17.11 | -7.23 / -7.02 / -8.38 |
+| SDFHx2 | SE | setup_rising, SE fall | 37.61 / 37.48 / 68.19 | 60.59 / 59.67 / 84.60 | 26.18 / 26.77 / 55.30 |
+| SDFHx2 | SE | setup_rising, SE rise | 30.19 / 29.38 / 27.95 | 47.09 / 46.19 / 42.29 (left out) | 21.57 / 21.04 / 19.37 |
+| SDFHx2 | SI | hold_rising, SI fall | 3.75 / 4.38 / 25.89 | 6.47 / 7.05 / 48.12 | 2.55 / 3.44 / 15.31 |
+| SDFHx2 | SI | hold_rising, SI rise | -9.16 / -9.40 / -15.73 | -13.53 / -13.29 / -20.29 | -6.74 / -7.12 / -13.52 |
+| SDFHx2 | SI | setup_rising, SI fall | 8.83 / 7.93 / -3.31 | 15.62 / 14.26 / -11.79 | 6.08 / 5.30 / 1.67 |
+| SDFHx2 | SI | setup_rising, SI rise | 17.07 / 15.80 / 22.22 | 28.34 / 26.60 / 33.12 (left out) | 11.63 / 10.94 / 16.93 |
+
+A pin held since an operating point asks more setup than the earlier runs' pin, which had reached its level from a 0 V start: DFFHQNx1's D rising setup at 20 by 20 ps at tt went from 9.62 to 10.28 ps, and SDFHx2's SE rising setup from 27.13 to 29.38 ps. It asks less hold, as the earlier runs set the pin one cycle before the test: DFFHQNx1's D rising hold at 20 by 20 ps went from -4.51 to -5.46 ps and SDFHx2's SE falling hold from 7.27 to 5.21 ps.
+
+The misses gather where they did before. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews, and the seven-term surface misses even its own fit points there at most corners (1.09 to 2.22 of the bound). The scan flip-flop misses at ss and in a few tables at 0.60 V, by 1.04 to 1.39. The eight-term form with p added, tried on the earlier runs' bisections, stands on the pending list as the next candidate.
 
 A run that fails at rung 0 has so far always passed at rung 1, where the maximum step is 0.97 of its nominal value. CI's sample is DFFHQNx1 D at tt and ss and ICGx2 ENA at tt. In the clean-clone CI run at commit e8891b3 (2026-12-23) it simulated 1227 runs in 21.03 CPU min (4 min 18 s on 8 workers), over the plan's line of 15 for the whole constraint sample, and it stands on the pending list. Its tables match those of `make constraints` above to the last digit. Its batch check took 0.81 CPU min for the three comparisons, which print their figures with `--nocapture` (the same tests run so on the same tree): DFFHQNx1's setup rise at 20 by 20 ps bisected to 9.595 ps against 9.620 ps in session and its hold fall to 12.268 against 12.255 ps, ICGx2 ENA's setup to 44.476 ps (rise) and 34.259 ps (fall) against 44.482 and 34.266 ps, and DHLx2 D's setup to 2.344 ps (rise) and 18.933 ps (fall) against 2.332 and 18.943 ps in the committed excerpt. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss and the four of ICGx2 ENA at tt. Its faults check caught all seven faults, among them constraint_edges_swapped, which writes every table under the other data edge and fails ICGx2 ENA's hold items at tt.
 
