@@ -452,28 +452,28 @@ The bisected values at 5 by 5, 20 by 20 and 320 by 320 ps (data slew by clock sl
 
 A pin held since an operating point asks more setup than the earlier runs' pin, which had reached its level from a 0 V start: DFFHQNx1's D rising setup at 20 by 20 ps at tt went from 9.62 to 10.28 ps, and SDFHx2's SE rising setup from 27.13 to 29.38 ps. It asks less hold, as the earlier runs set the pin one cycle before the test: DFFHQNx1's D rising hold at 20 by 20 ps went from -4.51 to -5.46 ps and SDFHx2's SE falling hold from 7.27 to 5.21 ps.
 
-The misses gather where they did before. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews, and the seven-term surface misses even its own fit points there at most corners (1.09 to 2.22 of the bound). The scan flip-flop misses at ss and in a few tables at 0.60 V, by 1.04 to 1.39. The eight-term form with p added, tried on the earlier runs' bisections, stands on the pending list as the next candidate.
+The misses gather where they did before. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews, and the seven-term surface misses even its own fit points there at most corners (1.09 to 2.22 of the bound). The scan flip-flop misses at ss and in a few tables at 0.60 V, by 1.04 to 1.39. One of those passed before the runs moved to the operating point: SDFHx2's SE rising hold at tt_0p60v, 0.799 of the bound in `make constraints` on the tree of 525cdc9 and 1.041 now. Its surface passes (0.344). The written table's lookup at 113 by 113 ps is 2.08 ps above the bisection, because at 80 by 160 ps the surface of the other side state (D high, SI low) lies above, 1.61 against -6.44 ps, and the bilinear lookup carries that corner into the middle of the cell. The eight-term form with p added, tried on the earlier runs' bisections, stands on the pending list as the next candidate.
 
-A run that fails at rung 0 has so far always passed at rung 1, where the maximum step is 0.97 of its nominal value. CI's sample is DFFHQNx1 D at tt and ss and ICGx2 ENA at tt. In the clean-clone CI run at commit e8891b3 (2026-12-23) it simulated 1227 runs in 21.03 CPU min (4 min 18 s on 8 workers), over the plan's line of 15 for the whole constraint sample, and it stands on the pending list. Its tables match those of `make constraints` above to the last digit. Its batch check took 0.81 CPU min for the three comparisons, which print their figures with `--nocapture` (the same tests run so on the same tree): DFFHQNx1's setup rise at 20 by 20 ps bisected to 9.595 ps against 9.620 ps in session and its hold fall to 12.268 against 12.255 ps, ICGx2 ENA's setup to 44.476 ps (rise) and 34.259 ps (fall) against 44.482 and 34.266 ps, and DHLx2 D's setup to 2.344 ps (rise) and 18.933 ps (fall) against 2.332 and 18.943 ps in the committed excerpt. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss and the four of ICGx2 ENA at tt. Its faults check caught all seven faults, among them constraint_edges_swapped, which writes every table under the other data edge and fails ICGx2 ENA's hold items at tt.
+In `make constraints` at commit 1990c8e, 224 of the 252 tables needed no run above rung 0. The rest are SDFHx2's: at ff its D tables and SI hold reached rung 1 (the maximum step at 0.97 of its nominal value) and its SI setup rung 2, and its SE tables reached rung 2 at ff, tt, tt_0p80v, tt_m40c and tt_125c. No run needed a rung above 2. CI's sample is DFFHQNx1 D at tt and ss and ICGx2 ENA at tt. In the clean-clone CI run at commit 14224fb (2026-12-24) it simulated 2383 runs in 24.89 CPU min (4 min 39 s on 8 workers), over the plan's line of 15 for the whole constraint sample, and it stands on the pending list. Each data edge runs from its own operating point, so the two edges of a point no longer share runs: about 800 runs a pin and corner against the plan's 420, at 0.63 CPU s a run. Its tables match those of `make constraints` above to the last digit. Its batch check took 1.96 CPU min for five comparisons, which print their figures with `--nocapture` (the same tests run so on the same tree, 2026-12-24): DFFHQNx1's setup rise at 20 by 20 ps bisected to 10.254 ps against 10.283 ps in session and its hold fall to 11.334 against 11.332 ps, ICGx2 ENA's setup to 44.806 ps (rise) and 34.918 ps (fall) against 44.821 and 34.911 ps, and DHLx2 D's setup to 2.618 ps (rise) and 19.098 ps (fall) against 2.627 and 19.110 ps in the committed excerpt. With the pin held from its operating point, DFFHQNx1 D's rising setup at 60 by 250 ps bisected to -0.431 ps against -1.428 ps in the Liberty and ICGx2 ENA's falling setup with SE low to 42.977 against 41.603 ps, 0.499 and 0.640 of max(5 %, 2 ps), and the toggled-pin holds stood at 0.40 to 0.88 of it. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss and the four of ICGx2 ENA at tt. Its faults check caught all seven faults, among them constraint_edges_swapped, which writes every table under the other data edge and fails ICGx2 ENA's hold items at tt.
 
 The CPU of each step of that run, against the plan's lines:
 
 | Step | CPU minutes | Budget line |
 |---|---|---|
-| cargo build | 3.20 | 8 (build and test) |
-| cargo test | 4.84 | |
-| make | 26.79 | 25 |
+| cargo build | 4.05 | 8 (build and test) |
+| cargo test | 5.65 | |
+| make | 27.12 | 25 |
 | make again | 0.05 | |
-| aleff playback | 14.33 | 15 |
-| aleff constraints | 21.03 | 15 (constraint sample) |
-| constraint batch | 0.81 | |
-| aleff path | 3.00 | 2 |
-| aleff mismatch (50 samples a cell) | 5.81 | 6 |
-| signoff run (seven faults included) | 16.77 | 10 + 8 |
+| aleff playback | 15.99 | 15 |
+| aleff constraints | 24.89 | 15 (constraint sample) |
+| constraint batch | 1.96 | |
+| aleff path | 5.37 | 2 |
+| aleff mismatch (50 samples a cell) | 7.47 | 6 |
+| signoff run (seven faults included) | 23.90 | 10 + 8 |
 | aleff report | 0.01 | |
-| total | 96.64 | 100 |
+| total | 116.46 | 100 |
 
-The whole run took 17 min 50 s on 8 cores. The next clean-clone run, at commit c5ee35d, did the same work in 100.36 CPU min (playback 15.71, constraints 23.68, path 3.35, mismatch 5.35, signoff 16.77), crossing the total and playback's line as well. The same machine ran the same `make` in 53.22 CPU min earlier that day (commit 1fa1dd6), so these figures move by up to a factor of two from run to run. Every line that either run crossed stands on the pending list with its figures.
+The whole run took 22 min 40 s on 8 cores. Path and mismatch did the same work as in the clean-clone runs at e8891b3 and c5ee35d (2026-12-23), which took 3.00 and 3.35 CPU min for path and 5.81 and 5.35 for mismatch, so these figures move by up to a factor of two from run to run on this machine. Every line that the run crossed stands on the pending list with its figures.
 
 ### Timed path
 
