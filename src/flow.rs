@@ -125,8 +125,12 @@ pub fn prepare(project: &Project, corner: &Corner, cells: &[CellSpec]) -> Result
 }
 
 pub(crate) fn nodes(netlist: &Path, cell: &str) -> Result<Vec<String>> {
-    let text = std::fs::read_to_string(netlist)?;
-    Ok(deck::subckt_ports(&text, cell)?.iter().map(|p| p.to_lowercase()).collect())
+    nodes_of(&std::fs::read_to_string(netlist)?, cell)
+}
+
+/// The same, from the netlist's text.
+pub(crate) fn nodes_of(netlist: &str, cell: &str) -> Result<Vec<String>> {
+    Ok(deck::subckt_ports(netlist, cell)?.iter().map(|p| p.to_lowercase()).collect())
 }
 
 /// Whether an output of a sequential cell gives the inverted state.

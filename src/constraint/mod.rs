@@ -151,8 +151,8 @@ pub fn corner_jobs(
     let settle_factor = stimulus::settle_factor(&corner.process, corner.vdd, corner.temp);
     for spec in cells {
         let netlist = &prepared.netlists[&spec.name];
-        let nodes = flow::nodes(netlist, &spec.name)?;
         let netlist_text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+        let nodes = flow::nodes_of(&netlist_text, &spec.name)?;
         let template = prepared
             .header
             .template(&spec.template)

@@ -58,11 +58,9 @@ pub const DATA_EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 /// Closing edge that tests the data edge; the one before it stores the opposite value.
 const TEST_CYCLE: usize = 1;
 
-/// Shunts on every node, with more iterations, that find an operating point where the deck alone
-/// finds none, tried in this order. At tt_m40c the plain deck finds none for most cells, and one
-/// of these three served every cell, pin level and side state in batch trials. A shunt also moves
-/// the state it finds: at tt, 1e12 ohm leaves some stack nodes up to 55 mV from the plain
-/// operating point.
+/// Shunts on every node, with more iterations, for a deck whose operating point ngspice cannot
+/// find, tried in this order. A shunt moves the state it finds: at tt, 1e12 ohm leaves
+/// DFFHQNx1's D-side PMOS stack node 39 mV below the plain operating point with D high.
 pub const OPERATING_POINT_SHUNTS: [&str; 3] = ["rshunt=1e12 itl1=1000", "rshunt=5e11 itl1=1000", "rshunt=2e11 itl1=1000"];
 
 /// Transient that finds a deck's operating point and nothing more.
@@ -732,7 +730,7 @@ mod tests {
         let plan = plan_run(&job, &setup, &point, Edge::Fall, -5.0, 0, 0).unwrap();
         assert_eq!(plan.alters[2], "alter @vd[pwl] = [ 0.0000p 0.7 515.0000p 0.7 540.0000p 0 ]");
 
-        // a separation whose data ramp would start before the operating point
+        // the widest setup separation still starts its data ramp after the operating point
         let wide = ConstraintPoint { data_slew_ps: 320.0, clock_slew_ps: 5.0 };
         assert!(plan_run(&job, &setup, &wide, Edge::Rise, 1.5 * settle(&job, &setup, &wide), 0, 0).is_ok());
     }

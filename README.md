@@ -98,7 +98,7 @@ The cell file is checked against the cell's own functions. The timing types must
 
 Each run (`decks/constraint.sp`) tests one data edge and starts from ngspice's DC operating point, with the supply at vdd, the clock in its open phase (the level before the closing edge), the constrained pin at the level it holds before its data edge and the side pins at their levels. The pin has therefore held its old level as long as an operating point assumes, and every internal node has settled to it, as on a chip where a data pin keeps its value for many cycles. The first closing edge stores that level, the clock opens again, and the second closing edge is the test edge. For setup the stored level is the value opposite to the one the test edge means to leave. A latch and the clock gate are transparent in the open phase, so for hold as well they hold the old level when the test edge closes them. A flip-flop's hold needs its slave to store the opposite of the pin's old level, which no clock edge can give while the pin keeps that level. There the operating point itself holds the slave node that the cell file's `ff` group names (`slave = "N_M10_g"` for DFFHQNx1 and DFFHQNx3, `N_M13_g` for SDFHx2, each carrying IQ) at that value with `.ic`, and the clock stays open until the test edge, which is then the first closing edge. A wrong node or sense leaves the output away from its rail at the start of the window, which fails the job. The two data edges need the pin at opposite levels from the operating point, so each has runs of its own, and a job bisects every point of the rising edge and then every point of the falling edge. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both. A flip-flop and the clock gate are clocked with a period of three settle times, half of it in each phase. A latch gets five settle times, open and closed for half of it each, so that its output has settled from the opening edge before the earliest data edge and the latest data edge has settled before the latch opens again.
 
-A short transient finds each edge's operating point before its first run. Where ngspice finds none, the deck takes `.option rshunt=1e12 itl1=1000`, then 5e11 and then 2e11 ohm in its place, and the first that converges serves every run of that edge. The output of `aleff constraints` and each job's result name the edges that took a shunt. A `singular matrix` line fails a probe as it fails any run. In batch trials over every cell, pin level and side state the plain deck found none at tt_m40c for most of them, and elsewhere for ICGx2 with ENA and SE equal at tt, DLLx1 with D low at ss and one state of SDFHx2 each at ff and tt_125c. One of the three shunts served every one of them. A shunt does not leave the state exactly as a plain operating point would. At tt, 1e12 ohm leaves the stack node between DFFHQNx1's two D-side PMOS devices (N_M16_d) 37 mV below its plain value with D high, and at tt_m40c the same node, held from the shunted state without the shunt, moved 0.45 V within 10 ms and was still moving (our own batch decks). A review's bisection of SDFHx2 SE hold with SE falling at tt_m40c, 20 by 20 ps, gave 3.75 ps from the shunted state and 3.98 ps from a state held without the shunt. A trial on a copy of commit b5ee1cd (2026-12-24) tried 1e13 ohm before 1e12 and bisected DFFHQNx1 D and SDFHx2 SE at tt_m40c and ICGx2 ENA at tt again (3254 runs). Where 1e13 converged, the tables moved little: DFFHQNx1's setup of D falling, whose deck holds D high and where our batch decks put N_M16_d at 0.121 V with 1e13 against 0.016 V with 1e12, came out 0.19 to 0.51 ps lower over its 20 points (0.26 of max(5 %, 2 ps) at most), its holds and SDFHx2's SE tables moved by 0.08 ps at most, and ICGx2 ENA's came out the same to the last digit. DFFHQNx1's setup of D rising, whose deck still took 1e12, gave the same values to the last digit. The stand-in stays on the pending list until it reaches the held state.
+A short transient finds each edge's operating point before its first run. Where ngspice finds none, the deck takes `.option rshunt=1e12 itl1=1000`, then 5e11 and then 2e11 ohm in its place, and the first that converges serves every run of that edge. The output of `aleff constraints` and each job's result name the edges that took a shunt. A `singular matrix` line fails a probe as it fails any run. In batch trials over every cell, pin level and side state the plain deck found none at tt_m40c for most of them, and elsewhere for ICGx2 with ENA and SE equal at tt, DLLx1 with D low at ss and one state of SDFHx2 each at ff and tt_125c. One of the three shunts served every one of them. A shunt does not leave the state exactly as a plain operating point would. At tt, 1e12 ohm leaves the stack node between DFFHQNx1's two D-side PMOS devices (N_M16_d) 39 mV below its plain value with D high (0.632 against 0.670 V, clock low), and at tt_m40c the same node, held from the shunted state without the shunt, moved 0.45 V within 10 ms and was still moving (our own batch decks). A review's bisection of SDFHx2 SE hold with SE falling at tt_m40c, 20 by 20 ps, gave 3.75 ps from the shunted state and 3.98 ps from a state held without the shunt. A trial on a copy of commit b5ee1cd (2026-12-24) tried 1e13 ohm before 1e12 and bisected DFFHQNx1 D and SDFHx2 SE at tt_m40c and ICGx2 ENA at tt again (3254 runs). Where 1e13 converged, the tables moved little: DFFHQNx1's setup of D falling, whose deck holds D high and where our batch decks put N_M16_d at 0.121 V with 1e13 against 0.016 V with 1e12, came out 0.19 to 0.51 ps lower over its 20 points (0.26 of max(5 %, 2 ps) at most), its holds and SDFHx2's SE tables moved by 0.08 ps at most, and ICGx2 ENA's came out the same to the last digit. DFFHQNx1's setup of D rising, whose deck still took 1e12, gave the same values to the last digit. The stand-in stays on the pending list until it reaches the held state.
 
 Hold is bisected with the held pin only. A trial build of this method, which bisected DFFHQNx1 D at tt in both histories, found that a pin which changed one settle time after the clock edge before the test asks more hold than a held one, by 0.60 to 1.80 ps at 5 by 5, 20 by 20, 80 by 320 and 320 by 320 ps (5.74 against 3.94 ps for D rising at 80 by 320 ps). Such a pin asks less setup: our batch decks bisected D rising at 60 by 250 ps to -1.95 ps after a 0 V start and -0.47 ps from the operating point. `toggled_pin_holds_match_the_liberty` in `tests/constraint_batch.rs`, part of `make check`, holds the written hold tables against that pin at 80 by 320 and 320 by 320 ps. On the tt tables of `make constraints` at commit 1990c8e (2026-12-24) the toggled pin asked 0.96 to 1.90 ps more hold than the Liberty, 0.40 to 0.88 of max(5 %, 2 ps), the most for D falling at 320 by 320 ps (43.263 against 41.365 ps).
 
