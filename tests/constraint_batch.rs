@@ -149,12 +149,17 @@ impl Kind {
 }
 
 /// What the constrained pin did before its data edge: at its old level since the operating
-/// point, or at its new level until one settle time after the clock edge before the test.
+/// point, or at its new level through the clock edge before the test and moved to its old one
+/// after it, its 50 % point one settle time (Toggled) or 20 ps (Changed) past that edge.
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum History {
     Held,
     Toggled,
+    Changed,
 }
+
+/// 50 % point of a changed pin's move to its old level after the clock edge before the test, in ps.
+const CHANGED_LAG_PS: f64 = 20.0;
 
 /// One run's data edge: its kind, its direction and the pin's history.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -174,6 +179,7 @@ impl Case {
         let history = match self.history {
             History::Held => "held",
             History::Toggled => "toggled",
+            History::Changed => "changed",
         };
         format!("{} {edge} {history}", self.kind.name())
     }
@@ -299,7 +305,8 @@ impl Timing {
             (Kind::Setup, History::Held) => (old, vec![test - separation]),
             (Kind::Hold, History::Held) => (old, vec![test + separation]),
             (Kind::Hold, History::Toggled) => (new, vec![self.clock_edge(TEST_EDGE - 1) + self.settle, test + separation]),
-            (Kind::Setup, History::Toggled) => bail!("setup is bisected with a held pin only"),
+            (Kind::Hold, History::Changed) => (new, vec![self.clock_edge(TEST_EDGE - 1) + CHANGED_LAG_PS, test + separation]),
+            (Kind::Setup, _) => bail!("setup is bisected with a held pin only"),
         })
     }
 
@@ -457,11 +464,19 @@ enum Expect {
 /// Setup of a latch or a clock gate at its data edge. The latch's D-to-Q delay runs from the data
 /// edge; an enable rising before the clock pulses GCLK, and one falling before it leaves GCLK low.
 fn setup_expect(rig: &Rig, data_rises: bool) -> Result<Expect> {
-    Ok(match rig.rule {
-        Rule::Latch => Expect::Switch { trigger: rig.pin, trigger_rises: data_rises, rail: if data_rises { VDD } else { 0.0 } },
-        Rule::ClockGate if data_rises => Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD },
-        Rule::ClockGate => Expect::Stay { rail: 0.0 },
-        Rule::Flop => bail!("{} is a flip-flop, judged by its delay and level alone", rig.cell),
+    window_expect(rig, Case::new(Kind::Setup, data_rises, History::Held))
+}
+
+/// The window of a latch or a clock gate at one case. Hold keeps the old level: the latch's Q stays
+/// at it, and a clock gate pulses GCLK for an old enable and leaves it low for an old disable.
+fn window_expect(rig: &Rig, case: Case) -> Result<Expect> {
+    let rail = if case.stores_one() { VDD } else { 0.0 };
+    Ok(match (rig.rule, case.kind) {
+        (Rule::Latch, Kind::Setup) => Expect::Switch { trigger: rig.pin, trigger_rises: case.rises, rail },
+        (Rule::Latch, Kind::Hold) => Expect::Stay { rail },
+        (Rule::ClockGate, _) if case.stores_one() => Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD },
+        (Rule::ClockGate, _) => Expect::Stay { rail: 0.0 },
+        (Rule::Flop, _) => bail!("{} is a flip-flop, judged by its delay and level alone", rig.cell),
     })
 }
 
@@ -819,52 +834,57 @@ impl Bench {
         Ok((reference, found))
     }
 
-    /// A latch or clock gate setup run of one data edge with a held pin, read at its window.
-    fn watch(&mut self, rises: bool, separation: f64) -> Result<Seen> {
-        let expect = setup_expect(&self.rig, rises)?;
+    /// A latch or clock gate run of one case, read at its window.
+    fn watch(&mut self, case: Case, separation: f64) -> Result<Seen> {
+        let expect = window_expect(&self.rig, case)?;
         let stays = matches!(expect, Expect::Stay { .. });
         let measures = window_measures(&self.timing, self.rig.output, TEST_EDGE, expect);
-        let (deck, stdout) = self.simulate(Case::new(Kind::Setup, rises, History::Held), separation, &measures, stays)?;
+        let (deck, stdout) = self.simulate(case, separation, &measures, stays)?;
         seen(&stdout, TEST_EDGE, expect).with_context(|| format!("{}", deck.display()))
     }
 
-    /// Setup of a latch or clock gate at one data edge: the reference delay, where its output
-    /// switches, and the bisected separation.
+    /// Setup of a latch or clock gate at one data edge, with a held pin.
     fn setup(&mut self, rises: bool) -> Result<(Option<f64>, Found)> {
+        self.windowed(Case::new(Kind::Setup, rises, History::Held))
+    }
+
+    /// One case of a latch or clock gate: the reference delay, where its output switches, and the
+    /// bisected separation.
+    fn windowed(&mut self, case: Case) -> Result<(Option<f64>, Found)> {
         let settle = self.timing.settle;
-        let edge = if rises { "rise" } else { "fall" };
+        let name = case.name();
         self.runs = 0;
-        let expect = setup_expect(&self.rig, rises)?;
+        let expect = window_expect(&self.rig, case)?;
         let window = self.timing.window(TEST_EDGE, matches!(expect, Expect::Stay { .. }));
-        let reference_run = self.watch(rises, settle)?;
+        let reference_run = self.watch(case, settle)?;
         if let Some(reason) = missed(expect, window, &reference_run, None)? {
-            bail!("the setup {edge} reference run fails: {reason}");
+            bail!("the {name} reference run fails: {reason}");
         }
         let reference = match reference_run {
             Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => {
                 let delay = arrival - trigger;
-                ensure!(delay > 0.0, "the setup {edge} reference delay is {delay} ps");
-                self.log.push(format!("setup {edge} reference at {settle} ps: delay {delay:.3} ps"));
+                ensure!(delay > 0.0, "the {name} reference delay is {delay} ps");
+                self.log.push(format!("{name} reference at {settle} ps: delay {delay:.3} ps"));
                 Some(delay)
             }
             _ => {
-                self.log.push(format!("setup {edge} reference at {settle} ps: the output stays"));
+                self.log.push(format!("{name} reference at {settle} ps: the output stays"));
                 None
             }
         };
 
-        let found = bisect(&self.timing.search(Kind::Setup), |separation| {
-            let seen = self.watch(rises, separation)?;
+        let found = bisect(&self.timing.search(case.kind), |separation| {
+            let seen = self.watch(case, separation)?;
             let verdict = missed(expect, window, &seen, reference)?;
             let delay = match &seen {
                 Seen::Switch(Switched { trigger, arrival: Some(arrival), .. }) => format!("delay {:.3} ps", arrival - trigger),
                 Seen::Switch(_) => "no crossing".to_string(),
                 Seen::Stay { peak, .. } => format!("peak {peak:.4} V"),
             };
-            self.log.push(format!("setup {edge} at {separation} ps: {delay}, {}", verdict.as_deref().unwrap_or("passes")));
+            self.log.push(format!("{name} at {separation} ps: {delay}, {}", verdict.as_deref().unwrap_or("passes")));
             Ok(verdict.is_none())
         })
-        .with_context(|| format!("setup {edge} at {}", self.slews()))?;
+        .with_context(|| format!("{name} at {}", self.slews()))?;
         Ok((reference, found))
     }
 }
@@ -1238,6 +1258,50 @@ fn toggled_pin_holds_match_the_liberty() -> Result<()> {
     Ok(())
 }
 
+// The cases of a pin that changed in the cycle before the test edge: set to its new level through
+// the clock edge before, which stores it, and moved to its old level 20 ps after that edge. Each
+// is read from the written table between rows and columns, as STA reads it, against max(5 %,
+// 2 ps) of a batch bisection.
+#[test]
+#[ignore = "known miss: the hold tables are bisected with a held pin (signoff/pending test:changed_pin_holds_match_the_liberty)"]
+fn changed_pin_holds_match_the_liberty() -> Result<()> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let (_, text) = tt_liberty(root)?;
+    let kit = root.join(format!("build/kit/{CORNER}"));
+
+    let (data_slew, clock_slew) = (150.0, 180.0);
+    let mut flop = Bench::new(&kit, FLOP, "changed_flop_hold", data_slew, clock_slew)?;
+    let (_, flop_found) = flop.constraint(Case::new(Kind::Hold, false, History::Changed))?;
+    let flop_table = liberty_constraint(&text, &FLOP, None, "hold_rising", "fall_constraint", data_slew, clock_slew)?;
+    let flop_case = ("DFFHQNx1 D hold_rising fall_constraint", data_slew, clock_slew, flop_table, flop_found);
+
+    let (data_slew, clock_slew) = (7.0, 40.0);
+    let mut gate = Bench::new(&kit, GATE, "changed_gate_hold", data_slew, clock_slew)?;
+    let (_, gate_found) = gate.windowed(Case::new(Kind::Hold, true, History::Changed))?;
+    let gate_table = liberty_constraint(&text, &GATE, Some("!SE"), "hold_rising", "rise_constraint", data_slew, clock_slew)?;
+    let gate_case = ("ICGx2 ENA hold_rising rise_constraint (when !SE)", data_slew, clock_slew, gate_table, gate_found);
+
+    for line in flop.log.iter().chain(&gate.log) {
+        println!("{line}");
+    }
+    let mut missed = Vec::new();
+    for (name, data_slew, clock_slew, table, found) in [flop_case, gate_case] {
+        let bound = (0.05 * found.value.abs()).max(2.0);
+        let ratio = (table - found.value).abs() / bound;
+        println!(
+            "{name} at {data_slew} by {clock_slew} ps, pin changed: Liberty {table:.3} ps, batch {:.3} ps ({} runs), {ratio:.3} of the bound",
+            found.value, found.runs
+        );
+        if ratio > 1.0 {
+            missed.push(format!("{name} at {data_slew} by {clock_slew} ps: Liberty {table:.3} ps, batch {:.3} ps, {ratio:.3} of max(5 %, 2 ps)", found.value));
+        }
+    }
+    if !missed.is_empty() {
+        bail!("{}", missed.join("; "));
+    }
+    Ok(())
+}
+
 fn search(kind: Kind) -> Search {
     Timing::new(&FLOP, SLEW_PS, SLEW_PS).search(kind)
 }
@@ -1262,6 +1326,10 @@ fn timing_at_twenty_by_twenty() {
     assert_eq!(
         timing.data_pwl(Case::new(Kind::Hold, false, History::Toggled), -5.0).unwrap(),
         "0 0 210p 0 235p 0.7 505p 0.7 530p 0"
+    );
+    assert_eq!(
+        timing.data_pwl(Case::new(Kind::Hold, false, History::Changed), -5.0).unwrap(),
+        "0 0 80p 0 105p 0.7 505p 0.7 530p 0"
     );
     assert!(timing.data_pwl(Case::new(Kind::Hold, true, History::Toggled), -300.0).unwrap_err().to_string().contains("overlap"));
     assert!(timing.data_pwl(Case::new(Kind::Setup, true, History::Toggled), 10.0).is_err());
@@ -1420,6 +1488,14 @@ fn setup_windows_by_cell_and_edge() {
     assert_eq!(setup_expect(&GATE, true).unwrap(), Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD });
     assert_eq!(setup_expect(&GATE, false).unwrap(), Expect::Stay { rail: 0.0 });
     assert!(setup_expect(&FLOP, true).is_err());
+
+    // hold keeps the old level: an old enable pulses GCLK, an old disable leaves it low
+    let hold = |rises| Case::new(Kind::Hold, rises, History::Changed);
+    assert_eq!(window_expect(&LATCH, hold(true)).unwrap(), Expect::Stay { rail: 0.0 });
+    assert_eq!(window_expect(&LATCH, hold(false)).unwrap(), Expect::Stay { rail: VDD });
+    assert_eq!(window_expect(&GATE, hold(true)).unwrap(), Expect::Stay { rail: 0.0 });
+    assert_eq!(window_expect(&GATE, hold(false)).unwrap(), Expect::Switch { trigger: "CLK", trigger_rises: true, rail: VDD });
+    assert!(window_expect(&FLOP, hold(true)).is_err());
 }
 
 #[test]
