@@ -143,27 +143,6 @@ pub struct FfSpec {
     pub iqn: String,
     pub clocked_on: String,
     pub next_state: String,
-    /// A node of the slave latch in the kit's netlist, carrying IQ, or IQN when written "!NODE"
-    #[serde(default)]
-    pub slave: Option<String>,
-}
-
-impl FfSpec {
-    /// The slave node's name, and whether it is high while the flip-flop stores a one.
-    pub fn slave_node(&self) -> Result<Option<(&str, bool)>> {
-        let Some(text) = self.slave.as_deref() else {
-            return Ok(None);
-        };
-        let (name, carries_iq) = match text.strip_prefix('!') {
-            Some(name) => (name, false),
-            None => (text, true),
-        };
-        ensure!(
-            !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_'),
-            "slave node {text:?} is not a node name, or one with a leading !"
-        );
-        Ok(Some((name, carries_iq)))
-    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -454,14 +433,6 @@ impl CellSpec {
                 }
             }
         }
-        // a flip-flop's hold starts from an operating point that holds its slave
-        if let Some(ff) = &self.ff {
-            ff.slave_node().with_context(|| format!("cell {}", self.name))?;
-            let hold = self.constraints.iter().any(|constraint| constraint.kinds.iter().any(|kind| kind.starts_with("hold")));
-            if hold && ff.slave.is_none() {
-                bail!("cell {}: hold of a flip-flop needs the slave node in its ff group", self.name);
-            }
-        }
         for (index, constraint) in self.constraints.iter().enumerate() {
             if self.constraints[..index].iter().any(|other| other.pin == constraint.pin && other.related == constraint.related) {
                 bail!("cell {}: pin {} has two constraint entries against {}", self.name, constraint.pin, constraint.related);
@@ -676,33 +647,6 @@ mod tests {
         let entry = spec.constraints.iter().find(|entry| entry.pin == "SE").unwrap().clone();
         let error = format!("{:#}", spec.constraint_setting(&entry, Some("D & SI")).unwrap_err());
         assert!(error.contains("does not decide the stored value"), "{error}");
-    }
-
-    #[test]
-    fn slave_nodes_read_with_their_sense() {
-        let ff = |slave: Option<&str>| FfSpec {
-            iq: "IQ".into(),
-            iqn: "IQN".into(),
-            clocked_on: "CLK".into(),
-            next_state: "D".into(),
-            slave: slave.map(str::to_string),
-        };
-        assert_eq!(ff(Some("N_M10_g")).slave_node().unwrap(), Some(("N_M10_g", true)));
-        assert_eq!(ff(Some("!N_M9_g")).slave_node().unwrap(), Some(("N_M9_g", false)));
-        assert_eq!(ff(None).slave_node().unwrap(), None);
-        for bad in ["", "!", "x1.N_M10_g", "N M10", "!!N_M10_g"] {
-            assert!(ff(Some(bad)).slave_node().is_err(), "{bad}");
-        }
-
-        // a flip-flop's hold needs one, and the shipped flip-flops name theirs
-        let error = format!("{:#}", case("hold_without_slave.toml").unwrap_err());
-        assert!(error.contains("needs the slave node"), "{error}");
-        let error = format!("{:#}", case("garbled_slave.toml").unwrap_err());
-        assert!(error.contains("is not a node name"), "{error}");
-        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
-        for cell in ["DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R", "SDFHx2_ASAP7_75t_R"] {
-            assert!(load(&dir, cell).unwrap().ff.unwrap().slave_node().unwrap().is_some(), "{cell}");
-        }
     }
 
     #[test]

@@ -1,6 +1,6 @@
 // Rendering of the SPICE deck templates in decks/.
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, Context, Result};
 use minijinja::{Environment, UndefinedBehavior, Value};
 use std::path::Path;
 
@@ -43,55 +43,10 @@ pub fn subckt_ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
     Err(anyhow!("netlist has no .subckt {cell}"))
 }
 
-/// Whether a node of that name, in any case, is a word of the cell's `.subckt` body, its
-/// ports included.
-pub fn subckt_has_node(netlist: &str, cell: &str, node: &str) -> Result<bool> {
-    let mut inside = false;
-    for line in netlist.lines() {
-        let mut words = line.split_whitespace();
-        let first = words.next();
-        if !inside {
-            if first.is_some_and(|w| w.eq_ignore_ascii_case(".subckt")) && words.next() == Some(cell) {
-                inside = true;
-                if words.any(|word| word.eq_ignore_ascii_case(node)) {
-                    return Ok(true);
-                }
-            }
-            continue;
-        }
-        match first {
-            Some(word) if word.eq_ignore_ascii_case(".ends") => return Ok(false),
-            Some(word) if word.starts_with('*') => {}
-            Some(_) => {
-                if line.split_whitespace().skip(1).any(|word| word.eq_ignore_ascii_case(node)) {
-                    return Ok(true);
-                }
-            }
-            None => {}
-        }
-    }
-    if inside {
-        bail!("the .subckt {cell} has no .ends");
-    }
-    Err(anyhow!("netlist has no .subckt {cell}"))
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
     use minijinja::context;
-
-    #[test]
-    fn nodes_of_one_subckt_only() {
-        let netlist = ".subckt PM_A vss 3 1\nc1 n_m9_g vss 1f\n.ends\n.subckt A VSS VDD D Q\n* n_m7_g\nNM0 Q N_M10_g VSS VSS nmos_rvt\n.ends\n";
-        assert!(subckt_has_node(netlist, "A", "n_m10_g").unwrap());
-        assert!(subckt_has_node(netlist, "A", "D").unwrap());
-        assert!(!subckt_has_node(netlist, "A", "n_m9_g").unwrap());
-        assert!(!subckt_has_node(netlist, "A", "n_m7_g").unwrap());
-        assert!(!subckt_has_node(netlist, "A", "NM0").unwrap());
-        assert!(subckt_has_node(netlist, "B", "Q").is_err());
-        assert!(subckt_has_node(".subckt A VSS\nNM0 X Y VSS VSS n\n", "A", "Z").is_err());
-    }
 
     #[test]
     fn undefined_placeholder_fails() {

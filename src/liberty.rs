@@ -693,7 +693,6 @@ mod tests {
                 iqn: "IQN".into(),
                 clocked_on: "CLK".into(),
                 next_state: "D".into(),
-                slave: None,
             })),
         }
     }

@@ -211,8 +211,6 @@ pub struct ConstraintJob {
     /// The output goes low when the pin's level is stored high
     pub inverting: bool,
     pub load_ff: f64,
-    /// Deck lines that set the operating point of the rising and the falling edge's runs
-    pub operating_point: [Vec<String>; 2],
     /// Fit points first, then the unseen ones
     pub points: Vec<ConstraintPoint>,
     pub fit_count: usize,

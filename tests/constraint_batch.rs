@@ -56,10 +56,6 @@ V{{ name }} {{ name }} 0 0
 X1 {{ nodes }} {{ cell }}
 Cload {{ output }} 0 {{ load }}f
 
-{%- for line in initial %}
-{{ line }}
-{%- endfor %}
-
 * analysis
 .tran 1p {{ stop }}p 0 {{ max_step }}p
 
@@ -93,9 +89,6 @@ struct Rig {
     held_low: &'static [&'static str],
     load_ff: f64,
     rule: Rule,
-    /// Slave node held at the operating point of a flip-flop's hold with a held pin, high while
-    /// the flip-flop stores a one
-    slave: Option<&'static str>,
 }
 
 const FLOP: Rig = Rig {
@@ -106,7 +99,6 @@ const FLOP: Rig = Rig {
     held_low: &[],
     load_ff: 0.72,
     rule: Rule::Flop,
-    slave: Some("n_m10_g"),
 };
 
 const LATCH: Rig = Rig {
@@ -117,7 +109,6 @@ const LATCH: Rig = Rig {
     held_low: &[],
     load_ff: 1.44,
     rule: Rule::Latch,
-    slave: None,
 };
 
 // SE low, so that ENA alone decides the latched enable
@@ -129,7 +120,6 @@ const GATE: Rig = Rig {
     held_low: &["SE"],
     load_ff: 1.44,
     rule: Rule::ClockGate,
-    slave: None,
 };
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -200,12 +190,6 @@ impl Case {
             VDD
         }
     }
-
-    /// A flip-flop's hold with a held pin: the operating point holds the slave at the opposite
-    /// value, and the clock stays open until the test edge.
-    fn preset(self, rule: Rule) -> bool {
-        rule == Rule::Flop && self.kind == Kind::Hold && self.history == History::Held
-    }
 }
 
 /// The clock edge that tests the data edge; the one before it stores the opposite value.
@@ -252,15 +236,14 @@ impl Timing {
     }
 
     /// Pulse source arguments, each phase lasting half a period from the start of its ramp. The
-    /// clock starts open, and with `preset` stays open until the test edge.
-    fn clock_pulse(&self, preset: bool) -> String {
+    /// clock starts open.
+    fn clock_pulse(&self) -> String {
         let (from, to) = match self.rule {
             Rule::Flop | Rule::ClockGate => (0.0, VDD),
             Rule::Latch => (VDD, 0.0),
         };
         let (ramp, period) = (self.clock_ramp, self.period());
-        let delay = if preset { 60.0 + TEST_EDGE as f64 * period } else { 60.0 };
-        format!("{from} {to} {delay}p {ramp}p {ramp}p {}p {period}p", 0.5 * period - ramp)
+        format!("{from} {to} 60p {ramp}p {ramp}p {}p {period}p", 0.5 * period - ramp)
     }
 
     // A latch's window opens before its earliest data edge and ends where the latch opens again.
@@ -298,6 +281,9 @@ impl Timing {
     /// Data level at the operating point and the 50 % times of its edges, each edge the
     /// opposite of the last.
     fn data_edges(&self, case: Case, separation: f64) -> Result<(f64, Vec<f64>)> {
+        if self.rule == Rule::Flop && case.kind == Kind::Hold && case.history == History::Held {
+            bail!("a flip-flop's hold needs the pin changed in the cycle before, which stores the other value");
+        }
         let test = self.clock_edge(TEST_EDGE);
         let new = if case.rises { VDD } else { 0.0 };
         let old = VDD - new;
@@ -737,16 +723,6 @@ impl Bench {
         })
     }
 
-    /// The slave node's level at the operating point: the value opposite to the stored one.
-    fn initial(&self, case: Case) -> Result<Vec<String>> {
-        if !case.preset(self.rig.rule) {
-            return Ok(Vec::new());
-        }
-        let node = self.rig.slave.ok_or_else(|| anyhow!("{} names no slave node", self.rig.cell))?;
-        let level = if case.stores_one() { 0.0 } else { VDD };
-        Ok(vec![format!(".ic v(x1.{node})={level}")])
-    }
-
     fn deck(&self, case: Case, separation: f64, measures: &[String], stays: bool) -> Result<String> {
         let timing = &self.timing;
         let number = |value: f64| value.to_string();
@@ -758,9 +734,9 @@ impl Bench {
                 cell => self.rig.cell, kind => case.name(), corner => CORNER, temp => number(TEMP), vdd => number(VDD),
                 load => number(self.rig.load_ff), data_slew => number(timing.data_slew), clock_slew => number(timing.clock_slew),
                 model_card => self.card, netlist => self.netlist, nodes => self.nodes, model => self.model,
-                clock => timing.clock_pulse(case.preset(self.rig.rule)), pin => lower(self.rig.pin),
+                clock => timing.clock_pulse(), pin => lower(self.rig.pin),
                 data => timing.data_pwl(case, separation)?, held => held, output => lower(self.rig.output),
-                initial => self.initial(case)?, stop => number(timing.stop(stays)), max_step => number(timing.max_step()),
+                stop => number(timing.stop(stays)), max_step => number(timing.max_step()),
                 measures => measures,
             },
         )
@@ -985,7 +961,8 @@ fn liberty_constraint(text: &str, rig: &Rig, when: Option<&str>, timing_type: &s
 }
 
 /// Reference delays and bisected constraints at the compared point: setup of the rising data
-/// and hold of the falling data, both held since the operating point.
+/// with the pin held since the operating point, and hold of the falling data with the pin changed
+/// one settle time after the clock edge before, as aleff constraints runs them.
 struct Bisected {
     setup: (f64, Found),
     hold: (f64, Found),
@@ -995,7 +972,7 @@ struct Bisected {
 fn batch_constraints(root: &Path, case: &str) -> Result<Bisected> {
     let mut bench = Bench::new(&root.join(format!("build/kit/{CORNER}")), FLOP, case, SLEW_PS, SLEW_PS)?;
     let setup = bench.constraint(Case::new(Kind::Setup, true, History::Held))?;
-    let hold = bench.constraint(Case::new(Kind::Hold, false, History::Held))?;
+    let hold = bench.constraint(Case::new(Kind::Hold, false, History::Toggled))?;
     Ok(Bisected { setup, hold, log: bench.log })
 }
 
@@ -1225,10 +1202,9 @@ fn held_pin_setups_match_the_liberty() -> Result<()> {
     Ok(())
 }
 
-// A pin that changed one settle time after the clock edge before the test asks more hold of
-// DFFHQNx1 than a held one (at tt, D rising, 5.74 against 3.94 ps at 80 by 320 ps in a trial
-// bisection). The table is bisected with the held pin only, so it is held here against the
-// toggled pin's bisections at the two fit points with the largest gaps in that trial.
+// The Liberty at two fit points of DFFHQNx1's hold, bisected with the pin changed one settle time
+// after the clock edge before the test, as aleff constraints runs it: the points where tables
+// bisected with a held pin were shortest.
 #[test]
 #[ignore = "needs the tt build of aleff constraints; run by make check"]
 fn toggled_pin_holds_match_the_liberty() -> Result<()> {
@@ -1317,12 +1293,11 @@ fn timing_at_twenty_by_twenty() {
     assert_eq!([0, 1].map(|edge| timing.clock_edge(edge)), [72.5, 522.5]);
     assert_eq!(timing.window(TEST_EDGE, false), (510.0, 897.5));
     assert_eq!(timing.stop(false), 899.5);
-    assert_eq!(timing.clock_pulse(false), "0 0.7 60p 25p 25p 200p 450p");
-    assert_eq!(timing.clock_pulse(true), "0 0.7 510p 25p 25p 200p 450p");
+    assert_eq!(timing.clock_pulse(), "0 0.7 60p 25p 25p 200p 450p");
 
     // held from the operating point, or toggled one settle time after the edge before the test
     assert_eq!(timing.data_pwl(Case::new(Kind::Setup, true, History::Held), 10.0).unwrap(), "0 0 500p 0 525p 0.7");
-    assert_eq!(timing.data_pwl(Case::new(Kind::Hold, false, History::Held), 10.0).unwrap(), "0 0.7 520p 0.7 545p 0");
+    assert!(timing.data_pwl(Case::new(Kind::Hold, false, History::Held), 10.0).unwrap_err().to_string().contains("changed in the cycle before"));
     assert_eq!(
         timing.data_pwl(Case::new(Kind::Hold, false, History::Toggled), -5.0).unwrap(),
         "0 0 210p 0 235p 0.7 505p 0.7 530p 0"
@@ -1336,14 +1311,10 @@ fn timing_at_twenty_by_twenty() {
 }
 
 #[test]
-fn rails_and_presets_of_the_cases() {
+fn rails_of_the_cases() {
     let rail = |kind, rises| Case::new(kind, rises, History::Held).rail();
     assert_eq!((rail(Kind::Setup, true), rail(Kind::Setup, false)), (0.0, VDD));
     assert_eq!((rail(Kind::Hold, true), rail(Kind::Hold, false)), (VDD, 0.0));
-    assert!(Case::new(Kind::Hold, true, History::Held).preset(Rule::Flop));
-    assert!(!Case::new(Kind::Hold, true, History::Toggled).preset(Rule::Flop));
-    assert!(!Case::new(Kind::Setup, true, History::Held).preset(Rule::Flop));
-    assert!(!Case::new(Kind::Hold, true, History::Held).preset(Rule::Latch));
 }
 
 #[test]
@@ -1461,7 +1432,7 @@ fn latch_and_clock_gate_timing_at_twenty_by_twenty() {
     let latch = Timing::new(&LATCH, SLEW_PS, SLEW_PS);
     assert_eq!((latch.settle, latch.period(), latch.max_step()), (150.0, 750.0, 2.5));
     assert_eq!([0, 1, 3].map(|edge| latch.clock_edge(edge)), [72.5, 822.5, 2322.5]);
-    assert_eq!(latch.clock_pulse(false), "0.7 0 60p 25p 25p 350p 750p");
+    assert_eq!(latch.clock_pulse(), "0.7 0 60p 25p 25p 350p 750p");
     assert_eq!((latch.window(1, false), latch.window(3, false), latch.stop(false)), ((597.5, 1185.0), (2097.5, 2685.0), 1187.0));
     assert_eq!(latch.data_pwl(Case::new(Kind::Setup, true, History::Held), 10.0).unwrap(), "0 0 800p 0 825p 0.7");
     assert_eq!(latch.data_pwl(Case::new(Kind::Setup, false, History::Held), -5.0).unwrap(), "0 0.7 815p 0.7 840p 0");
@@ -1471,14 +1442,14 @@ fn latch_and_clock_gate_timing_at_twenty_by_twenty() {
     let gate = Timing::new(&GATE, SLEW_PS, SLEW_PS);
     assert_eq!((gate.settle, gate.period()), (150.0, 450.0));
     assert_eq!([0, 1].map(|edge| gate.clock_edge(edge)), [72.5, 522.5]);
-    assert_eq!(gate.clock_pulse(false), "0 0.7 60p 25p 25p 200p 450p");
+    assert_eq!(gate.clock_pulse(), "0 0.7 60p 25p 25p 200p 450p");
     assert_eq!((gate.window(1, false), gate.window(1, true), gate.stop(true)), ((510.0, 735.0), (510.0, 960.0), 962.0));
     let search = gate.search(Kind::Setup);
     assert_eq!((search.fail, search.pass, search.lowest, search.highest), (-75.0, 150.0, -150.0, 225.0));
 
     // the flop keeps its own clock and window
     let flop = Timing::new(&FLOP, SLEW_PS, SLEW_PS);
-    assert_eq!((flop.clock_pulse(false), flop.window(1, true)), ("0 0.7 60p 25p 25p 200p 450p".to_string(), (510.0, 897.5)));
+    assert_eq!((flop.clock_pulse(), flop.window(1, true)), ("0 0.7 60p 25p 25p 200p 450p".to_string(), (510.0, 897.5)));
 }
 
 #[test]

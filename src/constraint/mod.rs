@@ -12,7 +12,7 @@ use crate::kit::Corner;
 use crate::params::{ConstraintParams, ParamFile, StateSurface};
 use crate::pool;
 use crate::project::{Pending, Project};
-use crate::record::{CaptureRule, ConstraintJob, ConstraintKind, ConstraintPoint, ConstraintRecord, EdgeSeparation, JobResult};
+use crate::record::{ConstraintJob, ConstraintKind, ConstraintPoint, ConstraintRecord, EdgeSeparation, JobResult};
 use crate::stimulus::{self, Job};
 use crate::surface::{self, Sample};
 use anyhow::{anyhow, bail, ensure, Context, Result};
@@ -119,26 +119,6 @@ fn kind_of(timing_type: &str) -> Result<(ConstraintKind, Edge)> {
     Ok((kind, edge))
 }
 
-/// The `.ic` lines that hold a flip-flop's slave, for the rising and the falling data edge's
-/// runs, at the value opposite to the one each test edge stores. The node must be in the cell's
-/// netlist.
-fn slave_presets(spec: &CellSpec, setting: &crate::cell::ConstraintSetting, kind: ConstraintKind, vdd: f64, netlist: &str) -> Result<[Vec<String>; 2]> {
-    ensure!(setting.rule == CaptureRule::Flop, "{}: only a flip-flop's slave is held", spec.name);
-    let ff = spec.ff.as_ref().ok_or_else(|| anyhow!("{}: a flip-flop without an ff group", spec.name))?;
-    let (node, carries_iq) =
-        ff.slave_node()?.ok_or_else(|| anyhow!("{}: hold of a flip-flop needs the slave node in its ff group", spec.name))?;
-    ensure!(
-        deck::subckt_has_node(netlist, &spec.name, node)?,
-        "{}: slave node {node} is not in the cell's netlist",
-        spec.name
-    );
-    Ok(run::DATA_EDGES.map(|data_edge| {
-        let stored = run::stores_high(kind, data_edge) == setting.stores_pin;
-        let high = !stored == carries_iq;
-        vec![format!(".ic v(x1.{})={}", node.to_lowercase(), if high { vdd } else { 0.0 })]
-    }))
-}
-
 /// Jobs of every selected constraint of `cells` at one corner, each served by the result cache.
 pub fn corner_jobs(
     project: &Project,
@@ -194,7 +174,7 @@ pub fn corner_jobs(
                     )?;
                     let deck_path = run_dir.join("deck.sp");
                     write_if_changed(&deck_path, &text)?;
-                    let mut constraint = ConstraintJob {
+                    let constraint = ConstraintJob {
                         kind,
                         pin: entry.pin.clone(),
                         clock: entry.related.clone(),
@@ -203,13 +183,9 @@ pub fn corner_jobs(
                         rule: setting.rule,
                         inverting: setting.inverting,
                         load_ff: smallest * spec.load_scale,
-                        operating_point: [Vec::new(), Vec::new()],
                         points: points(),
                         fit_count: FIT_SLEWS_PS.len() * FIT_SLEWS_PS.len(),
                     };
-                    if run::preset_by_operating_point(&constraint) {
-                        constraint.operating_point = slave_presets(spec, &setting, kind, corner.vdd, &netlist_text)?;
-                    }
                     let job = Job {
                         id: format!("{}/{}/{id}", corner.name, spec.name),
                         cell: spec.name.clone(),
@@ -643,35 +619,6 @@ mod tests {
         // a single state names none
         let single = table_entry(&place, &[(None, a.as_slice())], 16, 1.44, &index, &index, Edge::Rise).unwrap();
         assert_eq!((single.state, single.other_states.len()), (None, 0));
-    }
-
-    #[test]
-    fn slave_presets_hold_the_value_opposite_to_the_stored_one() {
-        let dir = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
-        let netlist = |cell: &str, node: &str| format!(".subckt {cell} VSS VDD CLK D QN\nNM10 VSS {node} X VSS nmos_rvt\n.ends\n");
-        let presets = |cell: &str, pin: &str, state: Option<&str>, netlist: &str| {
-            let spec = crate::cell::load(&dir, cell).unwrap();
-            let entry = spec.constraints.iter().find(|entry| entry.pin == pin).unwrap().clone();
-            let setting = spec.constraint_setting(&entry, state).unwrap();
-            slave_presets(&spec, &setting, ConstraintKind::Hold, 0.7, netlist)
-        };
-
-        // D rising after the clock keeps a 0, so the slave holds a 1 before; falling, the reverse
-        let flop = "DFFHQNx1_ASAP7_75t_R";
-        let found = presets(flop, "D", None, &netlist(flop, "N_M10_g")).unwrap();
-        assert_eq!(found, [vec![".ic v(x1.n_m10_g)=0.7".to_string()], vec![".ic v(x1.n_m10_g)=0".to_string()]]);
-
-        // a select whose high level stores SI low holds the opposite sense
-        let scan = "SDFHx2_ASAP7_75t_R";
-        let found = presets(scan, "SE", Some("D & !SI"), &netlist(scan, "N_M13_g")).unwrap();
-        assert_eq!(found, [vec![".ic v(x1.n_m13_g)=0".to_string()], vec![".ic v(x1.n_m13_g)=0.7".to_string()]]);
-
-        // a node the netlist lacks, and a cell that is no flip-flop
-        assert!(format!("{:#}", presets(flop, "D", None, &netlist(flop, "N_M11_g")).unwrap_err()).contains("not in the cell's netlist"));
-        let latch = crate::cell::load(&dir, "DLLx1_ASAP7_75t_R").unwrap();
-        let entry = latch.constraints[0].clone();
-        let setting = latch.constraint_setting(&entry, None).unwrap();
-        assert!(slave_presets(&latch, &setting, ConstraintKind::Hold, 0.7, "").is_err());
     }
 
     #[test]

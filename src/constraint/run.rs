@@ -137,13 +137,6 @@ pub fn stores_high(kind: ConstraintKind, data_edge: Edge) -> bool {
     }
 }
 
-/// Whether the operating point itself holds the value opposite to the one the test edge
-/// stores. A flip-flop's hold needs it, since no clock edge can store the opposite of a pin
-/// that holds its old level; its clock then stays open from the operating point to the test edge.
-pub fn preset_by_operating_point(constraint: &ConstraintJob) -> bool {
-    constraint.rule == CaptureRule::Flop && constraint.kind == ConstraintKind::Hold
-}
-
 /// A latch's setup delay runs from its data edge; every other window's from the clock edge.
 fn trigger(constraint: &ConstraintJob, data_edge: Edge) -> (String, Edge) {
     match (constraint.rule, constraint.kind) {
@@ -161,13 +154,16 @@ fn closing_edges(rule: CaptureRule, clock_ramp: f64, settle: f64) -> [f64; TEST_
     std::array::from_fn(|k| FIRST_EDGE_PS + 0.5 * clock_ramp + k as f64 * period_settles(rule) * settle)
 }
 
-/// The pin's level at the operating point, which it holds until its data edge, and that edge's
-/// 50 % time in ps.
-fn data_edge_time(kind: ConstraintKind, data_edge: Edge, test: f64, separation: f64) -> (bool, f64) {
+/// The pin's level at the operating point and its edges' 50 % times in ps, each edge to the
+/// other level. Setup: the pin holds its old level until the data edge. Hold: the pin holds the
+/// new level through the closing edge before the test, which stores it, and takes its old level
+/// one reference separation after that edge.
+fn data_edges(kind: ConstraintKind, data_edge: Edge, edges: &[f64; TEST_CYCLE + 1], settle: f64, separation: f64) -> (bool, Vec<f64>) {
     let old = data_edge == Edge::Fall;
+    let test = edges[TEST_CYCLE];
     match kind {
-        ConstraintKind::Setup => (old, test - separation),
-        ConstraintKind::Hold => (old, test + separation),
+        ConstraintKind::Setup => (old, vec![test - separation]),
+        ConstraintKind::Hold => (!old, vec![edges[TEST_CYCLE - 1] + reference_separation(settle), test + separation]),
     }
 }
 
@@ -180,20 +176,17 @@ pub fn step_scale(rung: usize, retry: usize) -> f64 {
     }
 }
 
-/// The deck of one data edge's runs: the job's deck with the lines that set its operating point
-/// and, where ngspice needs one, a shunt's options, all before `.end`.
-pub fn edge_deck(deck: &str, operating_point: &[String], stand_in: Option<&str>) -> Result<String> {
+/// The deck of one data edge's runs: the job's deck with, where ngspice needs one, a shunt's
+/// options before `.end`.
+pub fn edge_deck(deck: &str, stand_in: Option<&str>) -> Result<String> {
     let lines: Vec<&str> = deck.lines().collect();
     let end = lines
         .iter()
         .rposition(|line| line.trim().eq_ignore_ascii_case(".end"))
         .context("the constraint deck has no .end line")?;
     let mut text: Vec<String> = lines[..end].iter().map(|line| line.to_string()).collect();
-    if !operating_point.is_empty() || stand_in.is_some() {
-        text.push("* operating point".to_string());
-    }
-    text.extend(operating_point.iter().cloned());
     if let Some(options) = stand_in {
+        text.push("* operating point".to_string());
         text.push(format!(".option {options}"));
     }
     text.extend(lines[end..].iter().map(|line| line.to_string()));
@@ -231,17 +224,15 @@ pub fn plan_run(
     let period = period_settles(constraint.rule) * settle;
     let edges = closing_edges(constraint.rule, clock_ramp, settle);
 
-    // clock open from the operating point, closing once before the test edge unless the
-    // operating point holds the stored value
+    // clock open from the operating point, closing once before the test edge
     let clock = constraint.clock.to_lowercase();
     let (open, closed) = match constraint.clock_edge {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
-    let delay = if preset_by_operating_point(constraint) { FIRST_EDGE_PS + TEST_CYCLE as f64 * period } else { FIRST_EDGE_PS };
     let clock_alter = format!(
         "alter @v{clock}[pulse] = [ {open} {closed} {} {} {} {} {} ]",
-        spice_ps(delay),
+        spice_ps(FIRST_EDGE_PS),
         spice_ps(clock_ramp),
         spice_ps(clock_ramp),
         spice_ps(0.5 * period - clock_ramp),
@@ -250,10 +241,17 @@ pub fn plan_run(
 
     // data ramps centred on their 50 % times
     let level = |on: bool| if on { vdd } else { 0.0 };
-    let (old, middle) = data_edge_time(constraint.kind, data_edge, edges[TEST_CYCLE], separation);
-    let corners = [(0.0, level(old)), (middle - 0.5 * data_ramp, level(old)), (middle + 0.5 * data_ramp, level(!old))];
-    if corners[1].0 <= 0.0 {
-        bail!("the data ramp would start at {:.4} ps, before the operating point", corners[1].0);
+    let (mut high, middles) = data_edges(constraint.kind, data_edge, &edges, settle, separation);
+    let mut corners = vec![(0.0, level(high))];
+    for middle in middles {
+        let (start, end) = (middle - 0.5 * data_ramp, middle + 0.5 * data_ramp);
+        let last = corners[corners.len() - 1].0;
+        if start <= last {
+            bail!("the data ramp would start at {start:.4} ps, not after {last:.4} ps");
+        }
+        corners.push((start, level(high)));
+        high = !high;
+        corners.push((end, level(high)));
     }
     let data = constraint.pin.to_lowercase();
     let values: Vec<String> = corners.iter().map(|(time, value)| format!("{} {value}", spice_ps(*time))).collect();
@@ -323,12 +321,11 @@ impl Runner<'_> {
     /// Loads the deck of `data_edge`'s runs: as rendered where ngspice finds its operating point,
     /// else with the first shunt that finds one.
     fn load_edge(&mut self, data_edge: Edge) -> Result<()> {
-        let lines = &self.constraint.operating_point[edge_index(data_edge)];
         let point = self.constraint.points.first().context("the job has no points")?;
         let reference = plan_run(self.job, self.constraint, point, data_edge, reference_separation(settle(self.job, self.constraint, point)), 0, 0)?;
         let mut failures = Vec::new();
         for shunt in std::iter::once(None).chain(OPERATING_POINT_SHUNTS.iter().map(|options| Some(*options))) {
-            let deck = edge_deck(&self.base, lines, shunt)?;
+            let deck = edge_deck(&self.base, shunt)?;
             self.session.load_circuit(&deck)?;
 
             // the first reference run's commands, so that ngspice meets the circuit as the runs do
@@ -427,13 +424,6 @@ impl Runner<'_> {
             retries: retry,
             captures: vec![measured],
         })
-    }
-}
-
-fn edge_index(data_edge: Edge) -> usize {
-    match data_edge {
-        Edge::Rise => 0,
-        Edge::Fall => 1,
     }
 }
 
@@ -590,8 +580,7 @@ mod tests {
         let clock = numbers(plan.alters.iter().find(|line| line.contains("[pulse]")).unwrap());
         let data = numbers(plan.alters.iter().find(|line| line.contains("[pwl]")).unwrap());
         let (delay, ramp, period) = (clock[2], clock[3], clock[6]);
-        let first = FIRST_EDGE_PS + 0.5 * ramp;
-        let test = if delay > FIRST_EDGE_PS { delay + 0.5 * ramp } else { first + period };
+        let test = delay + 0.5 * ramp + period;
         let middle = 0.5 * (data[data.len() - 4] + data[data.len() - 2]);
         match kind {
             ConstraintKind::Setup => test - middle,
@@ -609,7 +598,6 @@ mod tests {
             rule: CaptureRule::Flop,
             inverting: true,
             load_ff: 0.72,
-            operating_point: [vec![".ic v(x1.n_m10_g)=0.7".into()], vec![".ic v(x1.n_m10_g)=0".into()]],
             points: Vec::new(),
             fit_count: 0,
         }
@@ -700,14 +688,7 @@ mod tests {
     }
 
     #[test]
-    fn only_a_flip_flop_s_held_hold_is_preset_by_its_operating_point() {
-        for rule in [CaptureRule::Flop, CaptureRule::Latch, CaptureRule::ClockGate] {
-            for kind in KINDS {
-                let job = ConstraintJob { rule, ..constraint(kind) };
-                let expected = rule == CaptureRule::Flop && kind == ConstraintKind::Hold;
-                assert_eq!(preset_by_operating_point(&job), expected, "{rule:?} {kind:?}");
-            }
-        }
+    fn setup_stores_the_level_after_its_edge_and_hold_the_one_before() {
         assert_eq!([stores_high(ConstraintKind::Setup, Edge::Rise), stores_high(ConstraintKind::Hold, Edge::Rise)], [true, false]);
         assert_eq!([stores_high(ConstraintKind::Setup, Edge::Fall), stores_high(ConstraintKind::Hold, Edge::Fall)], [false, true]);
     }
@@ -740,15 +721,27 @@ mod tests {
         let job = job(flop());
         let point = ConstraintPoint { data_slew_ps: 20.0, clock_slew_ps: 20.0 };
 
-        // held: the clock stays open from the operating point until it closes at 522.5 ps
-        let held = plan_run(&job, &constraint(ConstraintKind::Hold), &point, Edge::Rise, 10.0, 0, 0).unwrap();
-        assert_eq!(held.alters[1], "alter @vclk[pulse] = [ 0 0.7 510.0000p 25.0000p 25.0000p 200.0000p 450.0000p ]");
-        assert_eq!(held.alters[2], "alter @vd[pwl] = [ 0.0000p 0 520.0000p 0 545.0000p 0.7 ]");
-        assert_eq!(held.tran, "tran 1p 899.5000p 0 2.5000p");
+        // settle 150 ps: the pin holds the new level through the close at 72.5 ps, which stores
+        // it, takes its old level with its 50 % point at 222.5 ps, and the test edge is at 522.5 ps
+        let hold = constraint(ConstraintKind::Hold);
+        let rise = plan_run(&job, &hold, &point, Edge::Rise, 10.0, 0, 0).unwrap();
+        assert_eq!(rise.alters[1], "alter @vclk[pulse] = [ 0 0.7 60.0000p 25.0000p 25.0000p 200.0000p 450.0000p ]");
+        assert_eq!(rise.alters[2], "alter @vd[pwl] = [ 0.0000p 0.7 210.0000p 0.7 235.0000p 0 520.0000p 0 545.0000p 0.7 ]");
+        assert_eq!(rise.tran, "tran 1p 899.5000p 0 2.5000p");
 
-        let fall = plan_run(&job, &constraint(ConstraintKind::Hold), &point, Edge::Fall, -5.0, 0, 0).unwrap();
-        assert_eq!(fall.alters[2], "alter @vd[pwl] = [ 0.0000p 0.7 505.0000p 0.7 530.0000p 0 ]");
-        assert_eq!((held.windows[0].edge.start, held.windows[0].edge.end), (fall.windows[0].edge.start, fall.windows[0].edge.end));
+        let fall = plan_run(&job, &hold, &point, Edge::Fall, -5.0, 0, 0).unwrap();
+        assert_eq!(fall.alters[2], "alter @vd[pwl] = [ 0.0000p 0 210.0000p 0 235.0000p 0.7 505.0000p 0.7 530.0000p 0 ]");
+        assert_eq!((rise.windows[0].edge.start, rise.windows[0].edge.end), (fall.windows[0].edge.start, fall.windows[0].edge.end));
+
+        // the earliest test edge's ramp starts after the one before ends, at both slew extremes
+        for (data_slew_ps, clock_slew_ps) in [(320.0, 5.0), (5.0, 320.0), (320.0, 320.0)] {
+            let wide = ConstraintPoint { data_slew_ps, clock_slew_ps };
+            let settle = settle(&job, &hold, &wide);
+            let plan = plan_run(&job, &hold, &wide, Edge::Rise, -settle, 0, 0).unwrap();
+            let data = numbers(&plan.alters[2]);
+            let times: Vec<f64> = data.iter().step_by(2).copied().collect();
+            assert!(times.windows(2).all(|pair| pair[1] > pair[0]), "{data_slew_ps} by {clock_slew_ps}: {times:?}");
+        }
     }
 
     #[test]
@@ -767,10 +760,12 @@ mod tests {
         assert!(plan_run(&job, &latch, &point, Edge::Rise, 150.01, 0, 0).is_err());
         assert!(plan_run(&job, &latch, &point, Edge::Rise, 150.0, 0, 0).is_ok());
 
-        // a latch's held hold is stored by its first close like setup, not by the operating point
+        // a latch's hold: the first close stores the new level, and the pin takes its old one
+        // at 222.5 ps, before the latch opens again
         let hold = ConstraintJob { kind: ConstraintKind::Hold, ..latch.clone() };
         let plan = plan_run(&job, &hold, &point, Edge::Rise, 10.0, 0, 0).unwrap();
         assert_eq!(plan.alters[1], "alter @vclk[pulse] = [ 0 0.7 60.0000p 25.0000p 25.0000p 350.0000p 750.0000p ]");
+        assert_eq!(plan.alters[2], "alter @vd[pwl] = [ 0.0000p 0.7 210.0000p 0.7 235.0000p 0 820.0000p 0 845.0000p 0.7 ]");
 
         // a clock gate's enabled window ends where the clock starts to fall, its disabled one
         // where it starts to rise again
@@ -802,10 +797,10 @@ mod tests {
     #[test]
     fn an_edge_deck_sets_its_operating_point_before_end() {
         let deck = "* title\nX1 a b c\n.end\n";
-        assert_eq!(edge_deck(deck, &[], None).unwrap(), deck);
-        let held = edge_deck(deck, &[".ic v(x1.n_m10_g)=0.7".to_string()], Some(OPERATING_POINT_SHUNTS[0])).unwrap();
-        assert_eq!(held, "* title\nX1 a b c\n* operating point\n.ic v(x1.n_m10_g)=0.7\n.option rshunt=1e12 itl1=1000\n.end\n");
-        assert!(edge_deck("* title\nX1 a b c\n", &[], None).is_err());
+        assert_eq!(edge_deck(deck, None).unwrap(), deck);
+        let shunted = edge_deck(deck, Some(OPERATING_POINT_SHUNTS[0])).unwrap();
+        assert_eq!(shunted, "* title\nX1 a b c\n* operating point\n.option rshunt=1e12 itl1=1000\n.end\n");
+        assert!(edge_deck("* title\nX1 a b c\n", None).is_err());
     }
 
     #[test]
