@@ -15,7 +15,7 @@ CHARACTERISE_FLAGS ?=
 CPU := scripts/cpu
 MISMATCH_FLAGS := --cell DFFHQNx1_ASAP7_75t_R --cell ICGx2_ASAP7_75t_R --corner tt --seed 1
 CONSTRAINT_SAMPLE := --only DFFHQNx1_ASAP7_75t_R/D/tt --only DFFHQNx1_ASAP7_75t_R/D/ss --only ICGx2_ASAP7_75t_R/ENA/tt
-CONSTRAINT_BATCH := bisections_match_the_parameter_file clock_gate_setup_matches_the_parameter_file latch_setup_matches_the_committed_parameter_file held_pin_setups_match_the_liberty toggled_pin_holds_match_the_liberty
+CONSTRAINT_BATCH := bisections_match_the_parameter_file clock_gate_setup_matches_the_parameter_file latch_setup_matches_the_committed_parameter_file held_pin_setups_match_the_liberty toggled_pin_holds_match_the_liberty changed_pin_holds_match_the_liberty
 
 .PHONY: all build characterise fit liberty playback constraints path mismatch report samples check test signoff pending bench clean
 

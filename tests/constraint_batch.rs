@@ -281,15 +281,12 @@ impl Timing {
     /// Data level at the operating point and the 50 % times of its edges, each edge the
     /// opposite of the last.
     fn data_edges(&self, case: Case, separation: f64) -> Result<(f64, Vec<f64>)> {
-        if self.rule == Rule::Flop && case.kind == Kind::Hold && case.history == History::Held {
-            bail!("a flip-flop's hold needs the pin changed in the cycle before, which stores the other value");
-        }
         let test = self.clock_edge(TEST_EDGE);
         let new = if case.rises { VDD } else { 0.0 };
         let old = VDD - new;
         Ok(match (case.kind, case.history) {
             (Kind::Setup, History::Held) => (old, vec![test - separation]),
-            (Kind::Hold, History::Held) => (old, vec![test + separation]),
+            (Kind::Hold, History::Held) => bail!("hold is bisected with the pin changed in the cycle before, which stores the other value"),
             (Kind::Hold, History::Toggled) => (new, vec![self.clock_edge(TEST_EDGE - 1) + self.settle, test + separation]),
             (Kind::Hold, History::Changed) => (new, vec![self.clock_edge(TEST_EDGE - 1) + CHANGED_LAG_PS, test + separation]),
             (Kind::Setup, _) => bail!("setup is bisected with a held pin only"),
@@ -1101,9 +1098,7 @@ fn bisections_match_the_parameter_file() -> Result<()> {
 }
 
 // Listed miss: the written value is the surface's, not the bisection's, so it can stand up to the
-// fit's error away from the batch figure. At tt, 20 by 20 ps, aleff constraints at commit f0fee40
-// wrote 10.190 (setup rise) and 12.585 ps (hold fall) where the batch bisection found 9.595 and
-// 12.268 ps.
+// fit's error away from the batch figure (signoff/pending gives the last run's figures).
 #[test]
 #[ignore = "known miss: a fitted table is not within 0.2 ps of a bisection (signoff/pending test:constraint_table_within_0p2_ps)"]
 fn setup_and_hold_match_the_liberty() -> Result<()> {
@@ -1218,18 +1213,18 @@ fn toggled_pin_holds_match_the_liberty() -> Result<()> {
             let (_, found) = bench.constraint(Case::new(Kind::Hold, rises, History::Toggled))?;
             let written = liberty_constraint(&text, &FLOP, None, "hold_rising", table, data_slew, clock_slew)?;
             let bound = (0.05 * found.value.abs()).max(2.0);
-            let short = (found.value - written) / bound;
+            let ratio = (written - found.value).abs() / bound;
             println!(
-                "DFFHQNx1 D hold_rising {table} at {data_slew} by {clock_slew} ps, pin toggled: Liberty {written:.3} ps, batch {:.3} ps, short by {short:.3} of the bound",
+                "DFFHQNx1 D hold_rising {table} at {data_slew} by {clock_slew} ps, pin toggled: Liberty {written:.3} ps, batch {:.3} ps, {ratio:.3} of the bound",
                 found.value
             );
-            if short > 1.0 {
+            if ratio > 1.0 {
                 missed.push(format!("{table} at {data_slew} by {clock_slew} ps: Liberty {written:.3} ps, toggled pin {:.3} ps", found.value));
             }
         }
     }
     if !missed.is_empty() {
-        bail!("the written hold is short of a toggled pin's by more than max(5 %, 2 ps): {}", missed.join("; "));
+        bail!("the written hold differs from a toggled pin's by more than max(5 %, 2 ps): {}", missed.join("; "));
     }
     Ok(())
 }
@@ -1239,7 +1234,7 @@ fn toggled_pin_holds_match_the_liberty() -> Result<()> {
 // is read from the written table between rows and columns, as STA reads it, against max(5 %,
 // 2 ps) of a batch bisection.
 #[test]
-#[ignore = "known miss: the hold tables are bisected with a held pin (signoff/pending test:changed_pin_holds_match_the_liberty)"]
+#[ignore = "needs the tt build of aleff constraints; run by make check"]
 fn changed_pin_holds_match_the_liberty() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let (_, text) = tt_liberty(root)?;

@@ -302,7 +302,7 @@ struct Runner<'a> {
     job: &'a Job,
     constraint: &'a ConstraintJob,
     parent: &'a Parent<'a>,
-    /// The job's deck as rendered, before any edge's operating point
+    /// The job's deck as rendered, before any shunt
     base: String,
     ngspice: Option<String>,
     /// Keys of the loaded deck, that of the edge being bisected
@@ -733,14 +733,28 @@ mod tests {
         assert_eq!(fall.alters[2], "alter @vd[pwl] = [ 0.0000p 0 210.0000p 0 235.0000p 0.7 505.0000p 0.7 530.0000p 0 ]");
         assert_eq!((rise.windows[0].edge.start, rise.windows[0].edge.end), (fall.windows[0].edge.start, fall.windows[0].edge.end));
 
-        // the earliest test edge's ramp starts after the one before ends, at both slew extremes
-        for (data_slew_ps, clock_slew_ps) in [(320.0, 5.0), (5.0, 320.0), (320.0, 320.0)] {
-            let wide = ConstraintPoint { data_slew_ps, clock_slew_ps };
-            let settle = settle(&job, &hold, &wide);
-            let plan = plan_run(&job, &hold, &wide, Edge::Rise, -settle, 0, 0).unwrap();
-            let data = numbers(&plan.alters[2]);
-            let times: Vec<f64> = data.iter().step_by(2).copied().collect();
-            assert!(times.windows(2).all(|pair| pair[1] > pair[0]), "{data_slew_ps} by {clock_slew_ps}: {times:?}");
+        // ramps apart at the slew extremes, and the move to old over before the test window opens
+        // and by the end of the clock's reopening ramp
+        for rule in [CaptureRule::Flop, CaptureRule::Latch, CaptureRule::ClockGate] {
+            let hold = ConstraintJob { rule, ..constraint(ConstraintKind::Hold) };
+            for (data_slew_ps, clock_slew_ps) in [(320.0, 5.0), (5.0, 320.0), (320.0, 320.0)] {
+                let wide = ConstraintPoint { data_slew_ps, clock_slew_ps };
+                let settle = settle(&job, &hold, &wide);
+                for data_edge in DATA_EDGES {
+                    for separation in [-settle, settle] {
+                        let what = format!("{rule:?} {data_edge} at {separation} ps, {data_slew_ps} by {clock_slew_ps} ps");
+                        let plan = plan_run(&job, &hold, &wide, data_edge, separation, 0, 0).unwrap();
+                        let data = numbers(&plan.alters[2]);
+                        let times: Vec<f64> = data.iter().step_by(2).copied().collect();
+                        assert_eq!(times.len(), 5, "{what}");
+                        assert!(times.windows(2).all(|pair| pair[1] > pair[0]), "{what}: {times:?}");
+                        assert!(times[2] * 1e-12 < plan.windows[0].edge.start, "{what}: {times:?}");
+                        let clock = numbers(&plan.alters[1]);
+                        let reopening = clock[2] + 0.5 * clock[6];
+                        assert!(times[2] < reopening + clock[4], "{what}: {times:?} against {reopening} ps");
+                    }
+                }
+            }
         }
     }
 
@@ -795,7 +809,7 @@ mod tests {
     }
 
     #[test]
-    fn an_edge_deck_sets_its_operating_point_before_end() {
+    fn an_edge_deck_puts_its_shunt_before_end() {
         let deck = "* title\nX1 a b c\n.end\n";
         assert_eq!(edge_deck(deck, None).unwrap(), deck);
         let shunted = edge_deck(deck, Some(OPERATING_POINT_SHUNTS[0])).unwrap();
