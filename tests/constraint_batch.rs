@@ -1152,6 +1152,35 @@ fn clock_gate_setup_matches_the_parameter_file() -> Result<()> {
     setups_match(root, GATE, "setup_rising", &path, &entries, "clock_gate_setup")
 }
 
+/// One written table value read between rows and columns, with the batch bisection at that point.
+struct Compared {
+    name: String,
+    data_slew: f64,
+    clock_slew: f64,
+    table: f64,
+    found: Found,
+}
+
+/// Prints each comparison and fails on any beyond max(5 %, 2 ps) of its bisection.
+fn within_bound(history: &str, compared: &[Compared]) -> Result<()> {
+    let mut missed = Vec::new();
+    for Compared { name, data_slew, clock_slew, table, found } in compared {
+        let bound = (0.05 * found.value.abs()).max(2.0);
+        let ratio = (table - found.value).abs() / bound;
+        println!(
+            "{name} at {data_slew} by {clock_slew} ps, pin {history}: Liberty {table:.3} ps, batch {:.3} ps ({} runs), {ratio:.3} of the bound",
+            found.value, found.runs
+        );
+        if ratio > 1.0 {
+            missed.push(format!("{name} at {data_slew} by {clock_slew} ps: Liberty {table:.3} ps, batch {:.3} ps, {ratio:.3} of max(5 %, 2 ps)", found.value));
+        }
+    }
+    if !missed.is_empty() {
+        bail!("pin {history}: {}", missed.join("; "));
+    }
+    Ok(())
+}
+
 // The cases of a pin held at its old level since an operating point that the short history of
 // the earlier runs missed: a point between rows and columns, read from the written table as STA
 // reads it, against max(5 %, 2 ps) of a batch bisection.
@@ -1173,28 +1202,22 @@ fn held_pin_setups_match_the_liberty() -> Result<()> {
     let (_, gate_found) = gate.setup(false)?;
     let gate_table = liberty_constraint(&text, &GATE, Some("!SE"), "setup_rising", "fall_constraint", data_slew, clock_slew)?;
 
-    let mut missed = Vec::new();
     for line in flop.log.iter().chain(&gate.log) {
         println!("{line}");
     }
-    for (name, table, found) in [
-        ("DFFHQNx1 D setup_rising rise_constraint", flop_table, flop_found),
-        ("ICGx2 ENA setup_rising fall_constraint (when !SE)", gate_table, gate_found),
-    ] {
-        let bound = (0.05 * found.value.abs()).max(2.0);
-        let ratio = (table - found.value).abs() / bound;
-        println!(
-            "{name} at {data_slew} by {clock_slew} ps, pin held: Liberty {table:.3} ps, batch {:.3} ps ({} runs), {ratio:.3} of the bound",
-            found.value, found.runs
-        );
-        if ratio > 1.0 {
-            missed.push(format!("{name}: Liberty {table:.3} ps, batch {:.3} ps, {ratio:.3} of max(5 %, 2 ps)", found.value));
-        }
-    }
-    if !missed.is_empty() {
-        bail!("{}", missed.join("; "));
-    }
-    Ok(())
+    within_bound(
+        "held",
+        &[
+            Compared { name: "DFFHQNx1 D setup_rising rise_constraint".into(), data_slew, clock_slew, table: flop_table, found: flop_found },
+            Compared {
+                name: "ICGx2 ENA setup_rising fall_constraint (when !SE)".into(),
+                data_slew,
+                clock_slew,
+                table: gate_table,
+                found: gate_found,
+            },
+        ],
+    )
 }
 
 // The Liberty at two fit points of DFFHQNx1's hold, bisected with the pin changed one settle time
@@ -1206,27 +1229,16 @@ fn toggled_pin_holds_match_the_liberty() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let (_, text) = tt_liberty(root)?;
     let kit = root.join(format!("build/kit/{CORNER}"));
-    let mut missed = Vec::new();
+    let mut compared = Vec::new();
     for (data_slew, clock_slew) in [(80.0, 320.0), (320.0, 320.0)] {
         for (rises, table) in [(true, "rise_constraint"), (false, "fall_constraint")] {
             let mut bench = Bench::new(&kit, FLOP, &format!("toggled_hold_{data_slew}_{clock_slew}_{table}"), data_slew, clock_slew)?;
             let (_, found) = bench.constraint(Case::new(Kind::Hold, rises, History::Toggled))?;
             let written = liberty_constraint(&text, &FLOP, None, "hold_rising", table, data_slew, clock_slew)?;
-            let bound = (0.05 * found.value.abs()).max(2.0);
-            let ratio = (written - found.value).abs() / bound;
-            println!(
-                "DFFHQNx1 D hold_rising {table} at {data_slew} by {clock_slew} ps, pin toggled: Liberty {written:.3} ps, batch {:.3} ps, {ratio:.3} of the bound",
-                found.value
-            );
-            if ratio > 1.0 {
-                missed.push(format!("{table} at {data_slew} by {clock_slew} ps: Liberty {written:.3} ps, toggled pin {:.3} ps", found.value));
-            }
+            compared.push(Compared { name: format!("DFFHQNx1 D hold_rising {table}"), data_slew, clock_slew, table: written, found });
         }
     }
-    if !missed.is_empty() {
-        bail!("the written hold differs from a toggled pin's by more than max(5 %, 2 ps): {}", missed.join("; "));
-    }
-    Ok(())
+    within_bound("toggled", &compared)
 }
 
 // The cases of a pin that changed in the cycle before the test edge: set to its new level through
@@ -1244,33 +1256,24 @@ fn changed_pin_holds_match_the_liberty() -> Result<()> {
     let mut flop = Bench::new(&kit, FLOP, "changed_flop_hold", data_slew, clock_slew)?;
     let (_, flop_found) = flop.constraint(Case::new(Kind::Hold, false, History::Changed))?;
     let flop_table = liberty_constraint(&text, &FLOP, None, "hold_rising", "fall_constraint", data_slew, clock_slew)?;
-    let flop_case = ("DFFHQNx1 D hold_rising fall_constraint", data_slew, clock_slew, flop_table, flop_found);
+    let flop_case = Compared { name: "DFFHQNx1 D hold_rising fall_constraint".into(), data_slew, clock_slew, table: flop_table, found: flop_found };
 
     let (data_slew, clock_slew) = (7.0, 40.0);
     let mut gate = Bench::new(&kit, GATE, "changed_gate_hold", data_slew, clock_slew)?;
     let (_, gate_found) = gate.windowed(Case::new(Kind::Hold, true, History::Changed))?;
     let gate_table = liberty_constraint(&text, &GATE, Some("!SE"), "hold_rising", "rise_constraint", data_slew, clock_slew)?;
-    let gate_case = ("ICGx2 ENA hold_rising rise_constraint (when !SE)", data_slew, clock_slew, gate_table, gate_found);
+    let gate_case = Compared {
+        name: "ICGx2 ENA hold_rising rise_constraint (when !SE)".into(),
+        data_slew,
+        clock_slew,
+        table: gate_table,
+        found: gate_found,
+    };
 
     for line in flop.log.iter().chain(&gate.log) {
         println!("{line}");
     }
-    let mut missed = Vec::new();
-    for (name, data_slew, clock_slew, table, found) in [flop_case, gate_case] {
-        let bound = (0.05 * found.value.abs()).max(2.0);
-        let ratio = (table - found.value).abs() / bound;
-        println!(
-            "{name} at {data_slew} by {clock_slew} ps, pin changed: Liberty {table:.3} ps, batch {:.3} ps ({} runs), {ratio:.3} of the bound",
-            found.value, found.runs
-        );
-        if ratio > 1.0 {
-            missed.push(format!("{name} at {data_slew} by {clock_slew} ps: Liberty {table:.3} ps, batch {:.3} ps, {ratio:.3} of max(5 %, 2 ps)", found.value));
-        }
-    }
-    if !missed.is_empty() {
-        bail!("{}", missed.join("; "));
-    }
-    Ok(())
+    within_bound("changed", &[flop_case, gate_case])
 }
 
 fn search(kind: Kind) -> Search {
