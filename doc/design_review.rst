@@ -449,8 +449,14 @@ Findings
      - high
      - Constraint runs met a pin held only since a 0 V power-up, so DFFHQNx1 D setup read 1.5 ps
        short at tt.
-     - Every run starts from an open-phase operating point; a flip-flop's hold presets its slave.
+     - Every run starts from an open-phase operating point.
      - ``held_pin_setups_match_the_liberty``. Open: the shunted stand-in at tt_m40c.
+   * - DR-48
+     - high
+     - Hold was bisected with the pin held since the operating point. A pin changed in the cycle
+       before asked 0.3 to 6 ps more.
+     - Every hold run follows a cycle that stores the other value.
+     - ``changed_pin_holds_match_the_liberty``.
 
 Second review
 -------------

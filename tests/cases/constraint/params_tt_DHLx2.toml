@@ -1,5 +1,5 @@
 # Excerpt of build/params/tt.toml: the [[constraints]] entries of DHLx2_ASAP7_75t_R as
-# `make constraints` wrote them on the tree of commit 1990c8e, written by
+# `make constraints` wrote them on the tree of commit f9320ee, written by
 # scripts/constraint_excerpt. The arcs are left out.
 
 [[constraints]]
@@ -60,22 +60,22 @@ timing_type = "hold_falling"
 constrained_edge = "rise"
 load_ff = 1.44
 form = "seven_term"
-worst_fit_ratio = 0.3859806187858359
-worst_unseen_ratio = 0.4374999999999982
-worst_table_ratio = 0.6648099059388013
+worst_fit_ratio = 0.36747788655497526
+worst_unseen_ratio = 0.37499999999999645
+worst_table_ratio = 0.60102718734767
 highest_rung = 0
-runs = 404
-fit_points = [[5.0, 5.0, 0.677490234375], [20.0, 5.0, -2.822509765625], [80.0, 5.0, -15.322509765625], [320.0, 5.0, -41.03679547991071], [5.0, 20.0, 5.124196376661576], [20.0, 20.0, 1.6467659103192185], [80.0, 20.0, -10.3554663472406], [320.0, 20.0, -36.03230218723533], [5.0, 80.0, 20.407318371051268], [20.0, 80.0, 16.701627035143705], [80.0, 80.0, 6.037521969718108], [320.0, 80.0, -19.603092842012728], [5.0, 320.0, 49.77913083899551], [20.0, 320.0, 46.34646341020695], [80.0, 320.0, 37.945047748988486], [320.0, 320.0, 14.82974440089592]]
-unseen_points = [[28.0, 226.0, 35.93719461837871, 36.43719461837874, 35.325029770627324], [226.0, 28.0, -25.57117080646297, -24.696170806462973, -24.241550994585367], [14.0, 56.6, 12.911905390962096, 12.974405390962097, 12.720723557326156], [113.0, 113.0, 7.735492670597893, 7.547992670597893, 7.285823473322834]]
+runs = 402
+fit_points = [[5.0, 5.0, 1.007080078125], [20.0, 5.0, -2.492919921875], [80.0, 5.0, -14.742919921875], [320.0, 5.0, -40.430419921875], [5.0, 20.0, 5.406834404158179], [20.0, 20.0, 2.03891852834491], [80.0, 20.0, -9.854118202752325], [320.0, 20.0, -35.422396644417475], [5.0, 80.0, 20.627308665567497], [20.0, 80.0, 17.03113192018901], [80.0, 80.0, 6.413636412065321], [320.0, 80.0, -19.030512168710064], [5.0, 320.0, 49.75504435063099], [20.0, 320.0, 46.352993075974496], [80.0, 320.0, 37.90487931047565], [320.0, 320.0, 15.054844855657535]]
+unseen_points = [[28.0, 226.0, 36.01210848668356, 36.57460848668356, 35.45217669624674], [226.0, 28.0, -24.891812694561537, -24.141812694561544, -23.689758319866197], [14.0, 56.6, 13.231280218478368, 13.293780218478368, 13.037122079544927], [113.0, 113.0, 8.062066288426735, 7.937066288426713, 7.6690547091917844]]
 
 [constraints.coefficients]
-one = 0.5009930841313526
-c = 0.6803454638155404
-sqrt_p = -3.554351966928796
-sqrt_pc = 0.041961734931861845
-ln_p = 3.308116395840141
-ln_p_ln_c = -0.2066360485227105
-c_ln_c = -0.08950150472024225
+one = 0.6987199341831212
+c = 0.6837803685767537
+sqrt_p = -3.545196074046002
+sqrt_pc = 0.04245260088754231
+ln_p = 3.3746765385512476
+ln_p_ln_c = -0.21800771946181444
+c_ln_c = -0.09026922665074065
 
 [[constraints]]
 cell = "DHLx2_ASAP7_75t_R"
@@ -85,20 +85,20 @@ timing_type = "hold_falling"
 constrained_edge = "fall"
 load_ff = 1.44
 form = "seven_term"
-worst_fit_ratio = 0.4190304102386797
-worst_unseen_ratio = 0.40624999999999645
-worst_table_ratio = 0.22360858801085337
+worst_fit_ratio = 0.4088213919916086
+worst_unseen_ratio = 0.40625000000000355
+worst_table_ratio = 0.217222017419469
 highest_rung = 0
-runs = 404
-fit_points = [[5.0, 5.0, -11.7919921875], [20.0, 5.0, -15.3544921875], [80.0, 5.0, -26.6669921875], [320.0, 5.0, -50.475027901785715], [5.0, 20.0, -9.190550627812597], [20.0, 20.0, -12.64193929790899], [80.0, 20.0, -23.43658243635649], [320.0, 20.0, -46.48023451150617], [5.0, 80.0, -4.943345004493269], [20.0, 80.0, -8.289556265665105], [80.0, 80.0, -17.283389745890755], [320.0, 80.0, -38.16056299399671], [5.0, 320.0, 4.7201808487227055], [20.0, 320.0, 1.2432392184636996], [80.0, 320.0, -7.594062490374057], [320.0, 320.0, -25.00252516927507]]
-unseen_points = [[28.0, 226.0, -3.404082205171015, -2.5915822051710222, -2.9568650291493084], [226.0, 28.0, -37.54164757186409, -37.60414757186408, -37.20058275246298], [14.0, 56.6, -8.514869084429675, -8.327369084429675, -8.400737293533627], [113.0, 113.0, -18.810367835451785, -18.872867835451785, -18.844863499231536]]
+runs = 402
+fit_points = [[5.0, 5.0, -11.572265625], [20.0, 5.0, -15.072265625], [80.0, 5.0, -26.447265625], [320.0, 5.0, -50.384765625], [5.0, 20.0, -8.987911536794435], [20.0, 20.0, -12.341857857419274], [80.0, 20.0, -23.163569730901624], [320.0, 20.0, -46.42081271009901], [5.0, 80.0, -4.509825985588911], [20.0, 80.0, -7.818390010115269], [80.0, 80.0, -16.943044481135665], [320.0, 80.0, -38.06468330508966], [5.0, 320.0, 5.501173997147248], [20.0, 320.0, 2.003166675494576], [80.0, 320.0, -6.984852015154374], [320.0, 320.0, -24.925971050466856]]
+unseen_points = [[28.0, 226.0, -2.7474559277481063, -1.9349559277480992, -2.3130118929091683], [226.0, 28.0, -37.3958797726177, -37.458379772617675, -37.05121807541852], [14.0, 56.6, -8.115778925344522, -7.9282789253445225, -8.00788470829349], [113.0, 113.0, -18.511883752216267, -18.511883752216267, -18.484984486064054]]
 
 [constraints.coefficients]
-one = -8.00565705729962
-c = 0.2157760040827566
-sqrt_p = -2.910152467744772
-sqrt_pc = 0.032563265955463445
-ln_p = 1.2259524468292569
-ln_p_ln_c = 0.09052748448844684
-c_ln_c = -0.02960133853781213
+one = -7.928848736649741
+c = 0.22412036699010024
+sqrt_p = -2.9366913572026125
+sqrt_pc = 0.030026586662667647
+ln_p = 1.318411178398949
+ln_p_ln_c = 0.09243122976422968
+c_ln_c = -0.030667641971072503
 

@@ -96,11 +96,22 @@ Each cell file names the form of its arcs (`form = "normalised"` on the inverter
 
 The cell file is checked against the cell's own functions. The timing types must be at the clock edge that closes the cell (the flip-flop's `clocked_on`, the end of the latch's `enable`), the `when` and state pins must be side inputs of the cell, and in each state the pin must decide the stored value. A job is one timing type of one pin (in one state) at one corner. Its points are data slew by clock slew, the 4 by 4 fit set of 5, 20, 80 and 320 ps on both axes and then four unseen points (28 by 226, 226 by 28, 14 by 56.6 and 113 by 113 ps), run one after the other in one session at the cell's smallest load (0.72 fF, 1.44 fF for the cells with `load_scale = 2`). SDFHx2's runs carry its cell file's `abstol=1e-10` (Design review, DR-32).
 
-Each run (`decks/constraint.sp`) tests one data edge and starts from ngspice's DC operating point, with the supply at vdd, the clock in its open phase (the level before the closing edge), the constrained pin at the level it holds before its data edge and the side pins at their levels. The pin has therefore held its old level as long as an operating point assumes, and every internal node has settled to it, as on a chip where a data pin keeps its value for many cycles. The first closing edge stores that level, the clock opens again, and the second closing edge is the test edge. For setup the stored level is the value opposite to the one the test edge means to leave. A latch and the clock gate are transparent in the open phase, so for hold as well they hold the old level when the test edge closes them. A flip-flop's hold needs its slave to store the opposite of the pin's old level, which no clock edge can give while the pin keeps that level. There the operating point itself holds the slave node that the cell file's `ff` group names (`slave = "N_M10_g"` for DFFHQNx1 and DFFHQNx3, `N_M13_g` for SDFHx2, each carrying IQ) at that value with `.ic`, and the clock stays open until the test edge, which is then the first closing edge. A wrong node or sense leaves the output away from its rail at the start of the window, which fails the job. The two data edges need the pin at opposite levels from the operating point, so each has runs of its own, and a job bisects every point of the rising edge and then every point of the falling edge. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both. A flip-flop and the clock gate are clocked with a period of three settle times, half of it in each phase. A latch gets five settle times, open and closed for half of it each, so that its output has settled from the opening edge before the earliest data edge and the latest data edge has settled before the latch opens again.
+Each run (`decks/constraint.sp`) tests one data edge and starts from ngspice's DC operating point, with the supply at vdd, the clock in its open phase (the level before the closing edge), the constrained pin at its level at the start and the side pins at their levels. Every internal node has then settled to those levels, as on a chip where the inputs keep their values for many cycles. The first closing edge stores a value, the clock opens again, and the second closing edge is the test edge. The first edge always stores the value opposite to the one the test edge means to leave. For setup the pin holds its old level from the operating point until its data edge, so the first edge stores the old level. For hold the pin holds its new level from the operating point through the first closing edge, which stores it, and takes its old level one settle time after that edge (the reference run's separation, which the cell is known to hold). This is a shift register's hold, where the pin changed in the cycle before, and it asks more hold than a pin held at its old level since the operating point (see below). The two data edges need the pin at opposite levels from the operating point, so each has runs of its own, and a job bisects every point of the rising edge and then every point of the falling edge. The separation is taken between the 50 % points (setup: clock less data, hold: data less clock), so a larger value is nearer passing for both. A flip-flop and the clock gate are clocked with a period of three settle times, half of it in each phase. A latch gets five settle times, open and closed for half of it each, so that its output has settled from the opening edge before the earliest data edge and the latest data edge has settled before the latch opens again.
 
 A short transient finds each edge's operating point before its first run. Where ngspice finds none, the deck takes `.option rshunt=1e12 itl1=1000`, then 5e11 and then 2e11 ohm in its place, and the first that converges serves every run of that edge. The output of `aleff constraints` and each job's result name the edges that took a shunt. A `singular matrix` line fails a probe as it fails any run. In batch trials over every cell, pin level and side state the plain deck found none at tt_m40c for most of them, and elsewhere for ICGx2 with ENA and SE equal at tt, DLLx1 with D low at ss and one state of SDFHx2 each at ff and tt_125c. One of the three shunts served every one of them. A shunt does not leave the state exactly as a plain operating point would. At tt, 1e12 ohm leaves the stack node between DFFHQNx1's two D-side PMOS devices (N_M16_d) 39 mV below its plain value with D high (0.632 against 0.670 V, clock low), and at tt_m40c the same node, held from the shunted state without the shunt, moved 0.45 V within 10 ms and was still moving (our own batch decks). A review's bisection of SDFHx2 SE hold with SE falling at tt_m40c, 20 by 20 ps, gave 3.75 ps from the shunted state and 3.98 ps from a state held without the shunt. A trial on a copy of commit b5ee1cd (2026-12-24) tried 1e13 ohm before 1e12 and bisected DFFHQNx1 D and SDFHx2 SE at tt_m40c and ICGx2 ENA at tt again (3254 runs). Where 1e13 converged, the tables moved little: DFFHQNx1's setup of D falling, whose deck holds D high and where our batch decks put N_M16_d at 0.121 V with 1e13 against 0.016 V with 1e12, came out 0.19 to 0.51 ps lower over its 20 points (0.26 of max(5 %, 2 ps) at most), its holds and SDFHx2's SE tables moved by 0.08 ps at most, and ICGx2 ENA's came out the same to the last digit. DFFHQNx1's setup of D rising, whose deck still took 1e12, gave the same values to the last digit. The stand-in stays on the pending list until it reaches the held state.
 
-Hold is bisected with the held pin only. A trial build of this method, which bisected DFFHQNx1 D at tt in both histories, found that a pin which changed one settle time after the clock edge before the test asks more hold than a held one, by 0.60 to 1.80 ps at 5 by 5, 20 by 20, 80 by 320 and 320 by 320 ps (5.74 against 3.94 ps for D rising at 80 by 320 ps). Such a pin asks less setup: our batch decks bisected D rising at 60 by 250 ps to -1.95 ps after a 0 V start and -0.47 ps from the operating point. `toggled_pin_holds_match_the_liberty` in `tests/constraint_batch.rs`, part of `make check`, holds the written hold tables against that pin at 80 by 320 and 320 by 320 ps. On the tt tables of `make constraints` at commit 1990c8e (2026-12-24) the toggled pin asked 0.96 to 1.90 ps more hold than the Liberty, 0.40 to 0.88 of max(5 %, 2 ps), the most for D falling at 320 by 320 ps (43.263 against 41.365 ps).
+Hold is bisected with a pin that changed in the cycle before, because that asks more hold than a pin held at its old level since the operating point. Batch bisections at tt on the bench of `tests/constraint_batch.rs` as of commit 4513901 (2026-12-24) found so in every case tried, and where in the cycle the pin moved made no difference at the bisection's 0.1 ps resolution. For a flip-flop the held pin needed its slave preset to the other value with `.ic`, since no clock edge stores it.
+
+| Cell | Data edge | Data by clock slew | Held since the operating point | Moved one settle time after the edge before | Moved 20 ps after it |
+|---|---|---|---|---|---|
+| DFFHQNx1 | D fall | 150 by 180 ps | 31.894 ps | 33.331 ps | 33.331 ps |
+| DFFHQNx1 | D rise | 20 by 20 ps | -5.475 ps | -4.541 ps | -4.541 ps |
+| DFFHQNx1 | D fall | 320 by 320 ps | 41.517 ps | 43.263 ps | 43.263 ps |
+| ICGx2, SE low | ENA rise | 7 by 40 ps | -39.868 ps | -38.275 ps | -38.275 ps |
+| DHLx2 | D rise | 20 by 20 ps | 1.666 ps | 2.051 ps | 2.051 ps |
+| DHLx2 | D fall | 150 by 180 ps | -18.681 ps | -18.362 ps | -18.362 ps |
+
+Setup is the other way round. A held pin asks the most setup (our batch decks bisected DFFHQNx1 D rising at 60 by 250 ps to -0.47 ps from the operating point and to -1.95 ps after a 0 V start), so setup keeps it.
 
 What passes depends on the cell:
 
@@ -122,7 +133,7 @@ Each table (timing type by data edge) is fitted on its 16 fit points with
 
 where p is the data slew and c the clock slew in ps, weighted by 1 / max(5 %, 2 ps). A rank-deficient fit fails. SDFHx2's SE is bisected in both of its states, and each state is fitted on its own bisections. Its table holds the larger of the two surfaces at every point, because the two states cross (at tt the hold of the rising SE edge is larger storing a 1 at slow data and larger storing a 0 at slow clocks), and a single surface through the larger bisections would have to follow that kink. The table is judged at the four unseen points against max(5 %, 2 ps), both as the fitted surface and as the bilinear lookup of the written table. The parameter file holds each table with its form, coefficients (a state's name and coefficients for each further state), fit and unseen values, worst ratios, run count and highest rung. The Liberty gets one `timing ()` group per timing type on the constrained pin, with `related_pin : "CLK"`, the entry's `when` with the matching `sdf_cond` (`when : "!SE"` goes with `sdf_cond : "SE == 1'b0"`), and `rise_constraint` and `fall_constraint` on `constraint_template_7x7`, valued from the surface at the template's points. A table that misses its unseen points is left out of the Liberty and fails the run unless `signoff/pending` lists it as `constraint:CELL/CORNER/PIN/TIMING_TYPE/EDGE`.
 
-`aleff fit` writes the parameter file afresh, so `make constraints` runs after `make`, and `make check` runs `aleff constraints` after playback on its fixed sample, DFFHQNx1 D at tt and ss and ICGx2 ENA at tt (`--only CELL/PIN/CORNER`, Design review, DR-32). Then `tests/constraint_batch.rs` bisects values at tt in batch ngspice decks measured with ngspice's own `meas`, with code of its own and each deck starting from its operating point with the pin held as in the session. At 20 by 20 ps, one setup (rise_constraint) and one hold (fall_constraint) of DFFHQNx1 and the setup of ICGx2 ENA are held against CI's own parameter file, and the setup of DHLx2 D against the committed excerpt `tests/cases/constraint/params_tt_DHLx2.toml` of the full run's tt file, each within 0.2 ps of the in-session bisection. At 60 by 250 ps, between the grid's rows and columns, `held_pin_setups_match_the_liberty` holds DFFHQNx1 D's rising setup and ICGx2 ENA's falling setup (SE low) as the written Liberty gives them by bilinear lookup against max(5 %, 2 ps) of its own bisections.
+`aleff fit` writes the parameter file afresh, so `make constraints` runs after `make`, and `make check` runs `aleff constraints` after playback on its fixed sample, DFFHQNx1 D at tt and ss and ICGx2 ENA at tt (`--only CELL/PIN/CORNER`, Design review, DR-32). Then `tests/constraint_batch.rs` bisects values at tt in batch ngspice decks measured with ngspice's own `meas`, with code of its own and each deck starting from its operating point with the pin's history as in the session. At 20 by 20 ps, one setup (rise_constraint) and one hold (fall_constraint) of DFFHQNx1 and the setup of ICGx2 ENA are held against CI's own parameter file, and the setup of DHLx2 D against the committed excerpt `tests/cases/constraint/params_tt_DHLx2.toml` of the full run's tt file, each within 0.2 ps of the in-session bisection. At 60 by 250 ps, between the grid's rows and columns, `held_pin_setups_match_the_liberty` holds DFFHQNx1 D's rising setup and ICGx2 ENA's falling setup (SE low) as the written Liberty gives them by bilinear lookup against max(5 %, 2 ps) of its own bisections. At 150 by 180 ps (DFFHQNx1 D's falling hold) and 7 by 40 ps (ICGx2 ENA's rising hold, SE low), `changed_pin_holds_match_the_liberty` does the same for hold with the pin moved to its old level 20 ps after the clock edge before the test, where the session moves it one settle time after that edge.
 
 ## Mismatch
 
@@ -366,46 +377,46 @@ For the delay of every class, g and p hold across temperature and across supply 
 
 ### Setup and hold
 
-These figures come from one `make constraints` at commit 1990c8e (2026-12-24), which bisected every constrained pin of all six sequential cells at all seven corners from an empty constraint cache, each run from its operating point. It ran 56656 runs, of which 47175 were simulated and the rest shared within a point, in 494.19 CPU min (64 min 44 s on 8 workers). Of the 280 edge decks, 43 took a shunt to find their operating point (34 at tt_m40c, 5 at tt, 2 at ss and 1 each at tt_0p60v and tt_125c). A second `make constraints` simulated no run and took 1.50 CPU min for the operating points. Of the 252 tables, 239 pass their unseen points and go into the Liberty.
+These figures come from one `make constraints` at commit d4504f7 (2026-12-24), which bisected every constrained pin of all six sequential cells at all seven corners, each run from its operating point and each hold run after a changed pin. It ran 57002 runs. 51874 were simulated in it, 4073 more by an earlier `aleff constraints` on four of its pins at tt whose results the cache served, and the rest were shared within a point. It took 953.99 CPU min in 147 min 21 s on 8 workers, both high because a clean-clone CI run shared the machine for its first 86 minutes (the same work took 494.19 CPU min at commit 1990c8e, alone on the machine). Of the 280 edge decks, 44 took a shunt to find their operating point (34 at tt_m40c, 6 at tt, 2 at ss and 2 at tt_0p60v). A second `make constraints` simulated no run and took 5.08 CPU min, mostly for the operating points. Of the 252 tables, 238 pass their unseen points and go into the Liberty.
 
-The worst unseen error of each table over max(5 %, 2 ps), the larger of the surface's and the table's. The 13 in bold miss, are left out of the Liberty and stand on the pending list with their figures:
+The worst unseen error of each table over max(5 %, 2 ps), the larger of the surface's and the table's. The 14 in bold miss, are left out of the Liberty and stand on the pending list with their figures:
 
 | Cell | Pin | Table | tt | ss | ff | tt_0p60v | tt_0p80v | tt_m40c | tt_125c |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx1 | D | hold_rising, D fall | 0.604 | 0.463 | 0.750 | 0.714 | 0.781 | 0.515 | 0.613 |
-| DFFHQNx1 | D | hold_rising, D rise | 0.250 | 0.281 | 0.313 | 0.302 | 0.344 | 0.312 | 0.438 |
+| DFFHQNx1 | D | hold_rising, D fall | 0.585 | 0.441 | 0.781 | 0.704 | 0.719 | 0.630 | 0.641 |
+| DFFHQNx1 | D | hold_rising, D rise | 0.281 | 0.344 | 0.313 | 0.258 | 0.375 | 0.250 | 0.438 |
 | DFFHQNx1 | D | setup_rising, D fall | 0.320 | 0.665 | 0.406 | 0.660 | 0.375 | 0.382 | 0.374 |
 | DFFHQNx1 | D | setup_rising, D rise | 0.625 | 0.875 | 0.531 | 0.656 | 0.625 | 0.469 | 0.875 |
-| DFFHQNx3 | D | hold_rising, D fall | 0.594 | 0.456 | 0.812 | 0.715 | 0.813 | 0.526 | 0.663 |
-| DFFHQNx3 | D | hold_rising, D rise | 0.250 | 0.281 | 0.312 | 0.298 | 0.375 | 0.313 | 0.438 |
+| DFFHQNx3 | D | hold_rising, D fall | 0.545 | 0.444 | 0.813 | 0.732 | 0.781 | 0.649 | 0.660 |
+| DFFHQNx3 | D | hold_rising, D rise | 0.281 | 0.312 | 0.313 | 0.252 | 0.375 | 0.250 | 0.438 |
 | DFFHQNx3 | D | setup_rising, D fall | 0.321 | 0.666 | 0.406 | 0.656 | 0.375 | 0.383 | 0.342 |
 | DFFHQNx3 | D | setup_rising, D rise | 0.531 | 0.688 | 0.469 | 0.469 | 0.562 | 0.375 | 0.781 |
-| DHLx2 | D | hold_falling, D fall | 0.406 | 0.438 | 0.437 | 0.469 | 0.437 | 0.406 | 0.375 |
-| DHLx2 | D | hold_falling, D rise | 0.665 | 0.772 | 0.458 | 0.897 | 0.465 | 0.645 | 0.545 |
+| DHLx2 | D | hold_falling, D fall | 0.406 | 0.437 | 0.406 | 0.437 | 0.406 | 0.344 | 0.406 |
+| DHLx2 | D | hold_falling, D rise | 0.601 | 0.733 | 0.428 | 0.809 | 0.466 | 0.580 | 0.546 |
 | DHLx2 | D | setup_falling, D fall | **1.219** | **2.031** | 0.563 | **2.594** | 0.656 | **1.375** | **1.062** |
 | DHLx2 | D | setup_falling, D rise | 0.745 | 0.851 | 0.481 | 0.952 | 0.487 | 0.660 | 0.634 |
-| DLLx1 | D | hold_rising, D fall | 0.333 | 0.608 | 0.344 | 0.668 | 0.344 | 0.404 | 0.315 |
-| DLLx1 | D | hold_rising, D rise | 0.312 | 0.406 | 0.219 | 0.312 | 0.281 | 0.263 | 0.344 |
+| DLLx1 | D | hold_rising, D fall | 0.292 | 0.566 | 0.344 | 0.605 | 0.375 | 0.363 | 0.344 |
+| DLLx1 | D | hold_rising, D rise | 0.312 | 0.406 | 0.219 | 0.313 | 0.281 | 0.228 | 0.344 |
 | DLLx1 | D | setup_rising, D fall | 0.399 | 0.677 | 0.281 | 0.518 | 0.281 | 0.403 | 0.362 |
 | DLLx1 | D | setup_rising, D rise | 0.500 | **1.156** | 0.507 | **1.375** | 0.420 | 0.473 | 0.656 |
-| ICGx2 | ENA | hold_rising, ENA fall | 0.523 | 0.629 | 0.243 | 0.496 | 0.233 | 0.510 | 0.345 |
-| ICGx2 | ENA | hold_rising, ENA rise | 0.779 | 0.770 | 0.686 | 0.670 | 0.751 | 0.714 | 0.853 |
+| ICGx2 | ENA | hold_rising, ENA fall | 0.538 | 0.621 | 0.210 | 0.509 | 0.200 | 0.522 | 0.320 |
+| ICGx2 | ENA | hold_rising, ENA rise | 0.741 | 0.751 | 0.624 | 0.634 | 0.698 | 0.674 | 0.817 |
 | ICGx2 | ENA | setup_rising, ENA fall | 0.584 | 0.526 | 0.500 | 0.559 | 0.531 | 0.559 | 0.500 |
 | ICGx2 | ENA | setup_rising, ENA rise | 0.824 | 0.723 | 0.770 | 0.704 | 0.793 | 0.761 | 0.878 |
-| ICGx2 | SE | hold_rising, SE fall | 0.378 | 0.448 | 0.143 | 0.352 | 0.188 | 0.395 | 0.245 |
-| ICGx2 | SE | hold_rising, SE rise | 0.782 | 0.759 | 0.654 | 0.651 | 0.698 | 0.719 | 0.820 |
+| ICGx2 | SE | hold_rising, SE fall | 0.378 | 0.434 | 0.141 | 0.356 | 0.188 | 0.369 | 0.248 |
+| ICGx2 | SE | hold_rising, SE rise | 0.745 | 0.729 | 0.632 | 0.632 | 0.665 | 0.666 | 0.766 |
 | ICGx2 | SE | setup_rising, SE fall | 0.594 | 0.378 | 0.531 | 0.670 | 0.594 | 0.625 | 0.562 |
 | ICGx2 | SE | setup_rising, SE rise | 0.812 | 0.718 | 0.738 | 0.699 | 0.743 | 0.766 | 0.833 |
-| SDFHx2 | D | hold_rising, D fall | 0.881 | **1.387** | 0.535 | 0.883 | 0.589 | 0.656 | 0.727 |
-| SDFHx2 | D | hold_rising, D rise | 0.344 | 0.625 | 0.281 | 0.469 | 0.344 | 0.294 | 0.469 |
+| SDFHx2 | D | hold_rising, D fall | 0.666 | **1.212** | 0.429 | 0.865 | 0.453 | 0.594 | 0.678 |
+| SDFHx2 | D | hold_rising, D rise | 0.375 | 0.625 | 0.250 | 0.437 | 0.312 | 0.297 | 0.469 |
 | SDFHx2 | D | setup_rising, D fall | 0.689 | 0.876 | 0.455 | 0.555 | 0.452 | 0.418 | 0.486 |
 | SDFHx2 | D | setup_rising, D rise | 0.875 | **1.281** | 0.625 | **1.062** | 0.750 | 0.719 | 1.000 |
-| SDFHx2 | SE | hold_rising, SE fall | 0.570 | 0.941 | 0.562 | 0.797 | 0.625 | 0.553 | 0.531 |
-| SDFHx2 | SE | hold_rising, SE rise | 0.648 | 0.849 | 0.467 | **1.041** | 0.437 | 0.653 | 0.427 |
+| SDFHx2 | SE | hold_rising, SE fall | 0.452 | 0.838 | 0.594 | 0.855 | 0.656 | 0.538 | 0.562 |
+| SDFHx2 | SE | hold_rising, SE rise | 0.986 | **1.051** | 0.649 | 0.799 | 0.528 | **1.070** | 0.523 |
 | SDFHx2 | SE | setup_rising, SE fall | 0.709 | 0.594 | 0.686 | 0.562 | 0.671 | 0.562 | 0.705 |
 | SDFHx2 | SE | setup_rising, SE rise | 0.812 | **1.125** | 0.594 | 0.875 | 0.719 | 0.687 | 0.938 |
-| SDFHx2 | SI | hold_rising, SI fall | 0.588 | 0.990 | 0.500 | 0.850 | 0.594 | 0.600 | 0.500 |
-| SDFHx2 | SI | hold_rising, SI rise | 0.313 | 0.469 | 0.313 | 0.281 | 0.312 | 0.252 | 0.406 |
+| SDFHx2 | SI | hold_rising, SI fall | 0.481 | 0.886 | 0.563 | 0.878 | 0.625 | 0.589 | 0.563 |
+| SDFHx2 | SI | hold_rising, SI rise | 0.344 | 0.469 | 0.281 | 0.281 | 0.344 | 0.251 | 0.406 |
 | SDFHx2 | SI | setup_rising, SI fall | 0.563 | 0.838 | 0.375 | 0.643 | 0.344 | 0.502 | 0.380 |
 | SDFHx2 | SI | setup_rising, SI rise | 0.719 | **1.063** | 0.563 | 0.781 | 0.656 | 0.562 | 0.875 |
 
@@ -413,48 +424,48 @@ The bisected values at 5 by 5, 20 by 20 and 320 by 320 ps (data slew by clock sl
 
 | Cell | Pin | Table | tt | ss | ff |
 |---|---|---|---|---|---|
-| DFFHQNx1 | D | hold_rising, D fall | 10.95 / 11.33 / 41.47 | 17.17 / 17.40 / 70.38 | 7.43 / 8.78 / 27.80 |
-| DFFHQNx1 | D | hold_rising, D rise | -4.54 / -5.46 / -6.18 | -6.54 / -7.57 / -9.63 | -3.33 / -3.95 / -4.24 |
+| DFFHQNx1 | D | hold_rising, D fall | 11.55 / 12.25 / 43.21 | 17.66 / 18.11 / 71.88 | 7.76 / 9.47 / 29.11 |
+| DFFHQNx1 | D | hold_rising, D rise | -3.88 / -4.51 / -5.12 | -5.95 / -6.68 / -8.37 | -3.00 / -3.33 / -4.10 |
 | DFFHQNx1 | D | setup_rising, D fall | 2.89 / 1.33 / -14.06 | 5.84 / 4.07 / -26.86 | 2.07 / 0.55 / -5.84 |
 | DFFHQNx1 | D | setup_rising, D rise | 10.53 / 10.28 / 10.52 | 17.91 / 17.17 / 18.51 | 6.74 / 6.65 / 6.39 |
-| DFFHQNx3 | D | hold_rising, D fall | 11.00 / 11.48 / 43.09 | 17.28 / 17.70 / 73.11 | 7.60 / 9.05 / 28.88 |
-| DFFHQNx3 | D | hold_rising, D rise | -4.27 / -5.15 / -5.76 | -6.18 / -7.11 / -8.96 | -3.17 / -3.75 / -3.99 |
+| DFFHQNx3 | D | hold_rising, D fall | 11.66 / 12.46 / 45.13 | 17.81 / 18.41 / 74.83 | 8.26 / 9.76 / 30.41 |
+| DFFHQNx3 | D | hold_rising, D rise | -3.66 / -4.23 / -4.68 | -5.59 / -6.26 / -7.76 | -2.78 / -3.09 / -3.90 |
 | DFFHQNx3 | D | setup_rising, D fall | 2.89 / 1.48 / -13.66 | 6.18 / 4.51 / -25.90 | 2.01 / 0.55 / -5.88 |
 | DFFHQNx3 | D | setup_rising, D rise | 9.59 / 9.92 / 11.44 | 16.08 / 16.08 / 19.51 | 6.41 / 6.59 / 7.03 |
-| DHLx2 | D | hold_falling, D fall | -11.79 / -12.64 / -25.00 | -17.72 / -18.28 / -31.48 | -8.33 / -9.14 / -19.03 |
-| DHLx2 | D | hold_falling, D rise | 0.68 / 1.65 / 14.83 | 2.47 / 2.86 / 11.02 | -0.31 / 1.31 / 16.12 |
+| DHLx2 | D | hold_falling, D fall | -11.57 / -12.34 / -24.93 | -17.66 / -18.21 / -31.40 | -8.22 / -8.97 / -18.98 |
+| DHLx2 | D | hold_falling, D rise | 1.01 / 2.04 / 15.05 | 2.73 / 3.16 / 11.17 | -0.04 / 1.46 / 16.23 |
 | DHLx2 | D | setup_falling, D fall | 18.82 / 19.11 / 37.99 (left out) | 29.13 / 29.18 / 50.43 (left out) | 13.22 / 13.66 / 28.34 |
 | DHLx2 | D | setup_falling, D rise | 3.83 / 2.63 / -7.34 | 4.41 / 3.78 / -0.04 | 3.50 / 1.64 / -9.73 |
-| DLLx1 | D | hold_rising, D fall | -0.75 / 0.17 / 8.24 | -1.87 / -0.83 / 22.53 | -0.26 / 0.64 / 1.62 |
-| DLLx1 | D | hold_rising, D rise | -7.34 / -8.73 / -17.06 | -10.24 / -11.73 / -22.37 | -5.26 / -6.63 / -12.38 |
+| DLLx1 | D | hold_rising, D fall | 0.40 / 1.50 / 10.63 | -0.18 / 0.96 / 25.64 | 0.68 / 1.43 / 3.40 |
+| DLLx1 | D | hold_rising, D rise | -6.85 / -8.08 / -16.27 | -9.86 / -11.12 / -21.58 | -4.87 / -6.19 / -12.31 |
 | DLLx1 | D | setup_rising, D fall | 4.93 / 3.91 / 0.34 | 9.75 / 8.13 / -9.81 | 3.17 / 2.17 / 5.51 |
 | DLLx1 | D | setup_rising, D rise | 10.69 / 12.14 / 26.20 | 16.12 / 17.18 / 36.67 (left out) | 7.84 / 9.06 / 18.88 |
-| ICGx2 | ENA | hold_rising, ENA fall | -22.61 / -25.74 / -66.00 | -34.17 / -36.22 / -74.16 | -16.52 / -20.27 / -57.33 |
-| ICGx2 | ENA | hold_rising, ENA rise | -31.24 / -38.41 / -120.95 | -47.35 / -53.95 / -154.99 | -22.56 / -29.39 / -86.83 |
+| ICGx2 | ENA | hold_rising, ENA fall | -21.51 / -24.59 / -63.82 | -32.99 / -34.96 / -72.09 | -15.91 / -19.54 / -56.01 |
+| ICGx2 | ENA | hold_rising, ENA rise | -29.21 / -36.62 / -117.58 | -44.27 / -51.21 / -151.04 | -21.19 / -28.19 / -84.08 |
 | ICGx2 | ENA | setup_rising, ENA fall | 33.54 / 34.91 / 75.05 | 52.00 / 51.94 / 88.88 | 23.88 / 26.10 / 63.63 |
 | ICGx2 | ENA | setup_rising, ENA rise | 38.43 / 44.82 / 132.53 | 60.40 / 66.42 / 169.94 | 27.17 / 33.04 / 97.73 |
-| ICGx2 | SE | hold_rising, SE fall | -23.16 / -25.95 / -59.60 | -34.83 / -36.86 / -66.17 | -17.01 / -19.88 / -50.83 |
-| ICGx2 | SE | hold_rising, SE rise | -31.68 / -39.05 / -124.73 | -48.01 / -54.68 / -159.11 | -22.94 / -30.02 / -90.86 |
+| ICGx2 | SE | hold_rising, SE fall | -21.95 / -24.59 / -57.50 | -33.58 / -35.53 / -64.20 | -16.30 / -18.96 / -49.54 |
+| ICGx2 | SE | hold_rising, SE rise | -29.64 / -37.26 / -121.38 | -44.86 / -52.00 / -155.18 | -21.62 / -28.85 / -88.15 |
 | ICGx2 | SE | setup_rising, SE fall | 34.15 / 35.15 / 68.58 | 52.66 / 52.62 / 80.88 | 24.37 / 25.73 / 57.11 |
 | ICGx2 | SE | setup_rising, SE rise | 38.87 / 45.45 / 136.30 | 61.05 / 67.16 / 174.03 | 27.50 / 33.67 / 101.76 |
-| SDFHx2 | D | hold_rising, D fall | 1.06 / 1.48 / 18.05 | 2.14 / 2.83 / 36.60 (left out) | 0.46 / 1.12 / 12.28 |
-| SDFHx2 | D | hold_rising, D rise | -12.67 / -13.00 / -26.97 | -18.44 / -18.15 / -33.36 | -9.65 / -10.23 / -23.10 |
+| SDFHx2 | D | hold_rising, D fall | 3.42 / 4.30 / 23.82 | 4.50 / 5.18 / 41.40 (left out) | 2.11 / 3.23 / 14.47 |
+| SDFHx2 | D | hold_rising, D rise | -12.34 / -12.57 / -26.79 | -18.11 / -17.82 / -33.16 | -9.43 / -9.98 / -23.10 |
 | SDFHx2 | D | setup_rising, D fall | 11.85 / 10.95 / 1.25 | 19.88 / 18.65 / -5.58 | 8.33 / 7.45 / 2.84 |
 | SDFHx2 | D | setup_rising, D rise | 22.01 / 20.64 / 33.13 | 35.75 / 34.09 / 46.07 (left out) | 15.53 / 14.58 / 26.48 |
-| SDFHx2 | SE | hold_rising, SE fall | 5.35 / 5.21 / 25.35 | 9.02 / 8.37 / 47.57 | 3.37 / 3.82 / 14.80 |
-| SDFHx2 | SE | hold_rising, SE rise | -9.87 / -9.63 / -12.53 | -14.38 / -13.99 / -17.11 | -7.23 / -7.02 / -8.38 |
+| SDFHx2 | SE | hold_rising, SE fall | 7.60 / 7.31 / 28.43 | 11.06 / 10.20 / 50.27 | 4.74 / 5.40 / 16.26 |
+| SDFHx2 | SE | hold_rising, SE rise | -8.66 / -8.40 / -11.98 | -13.20 / -13.21 / -16.64 (left out) | -6.90 / -6.59 / -8.32 |
 | SDFHx2 | SE | setup_rising, SE fall | 37.61 / 37.48 / 68.19 | 60.59 / 59.67 / 84.60 | 26.18 / 26.77 / 55.30 |
 | SDFHx2 | SE | setup_rising, SE rise | 30.19 / 29.38 / 27.95 | 47.09 / 46.19 / 42.29 (left out) | 21.57 / 21.04 / 19.37 |
-| SDFHx2 | SI | hold_rising, SI fall | 3.75 / 4.38 / 25.89 | 6.47 / 7.05 / 48.12 | 2.55 / 3.44 / 15.31 |
-| SDFHx2 | SI | hold_rising, SI rise | -9.16 / -9.40 / -15.73 | -13.53 / -13.29 / -20.29 | -6.74 / -7.12 / -13.52 |
+| SDFHx2 | SI | hold_rising, SI fall | 6.23 / 6.45 / 28.92 | 8.83 / 8.69 / 50.75 | 3.81 / 4.97 / 16.67 |
+| SDFHx2 | SI | hold_rising, SI rise | -8.83 / -9.00 / -15.54 | -13.20 / -12.92 / -20.08 | -6.41 / -6.87 / -13.47 |
 | SDFHx2 | SI | setup_rising, SI fall | 8.83 / 7.93 / -3.31 | 15.62 / 14.26 / -11.79 | 6.08 / 5.30 / 1.67 |
 | SDFHx2 | SI | setup_rising, SI rise | 17.07 / 15.80 / 22.22 | 28.34 / 26.60 / 33.12 (left out) | 11.63 / 10.94 / 16.93 |
 
-A pin held since an operating point asks more setup than the earlier runs' pin, which had reached its level from a 0 V start: DFFHQNx1's D rising setup at 20 by 20 ps at tt went from 9.62 to 10.28 ps, and SDFHx2's SE rising setup from 27.13 to 29.38 ps. It asks less hold, as the earlier runs set the pin one cycle before the test: DFFHQNx1's D rising hold at 20 by 20 ps went from -4.51 to -5.46 ps and SDFHx2's SE falling hold from 7.27 to 5.21 ps.
+A pin held since an operating point asks more setup than the earlier runs' pin, which had reached its level from a 0 V start: DFFHQNx1's D rising setup at 20 by 20 ps at tt went from 9.62 to 10.28 ps, and SDFHx2's SE rising setup from 27.13 to 29.38 ps.
 
-The misses gather where they did before. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews, and the seven-term surface misses even its own fit points there at most corners (1.09 to 2.22 of the bound). The scan flip-flop misses at ss and in a few tables at 0.60 V, by 1.04 to 1.39. One of those passed before the runs moved to the operating point: SDFHx2's SE rising hold at tt_0p60v, 0.799 of the bound in `make constraints` on the tree of 525cdc9 and 1.041 now. Its surface passes (0.344). The written table's lookup at 113 by 113 ps is 2.08 ps above the bisection, because at 80 by 160 ps the surface of the other side state (D high, SI low) lies above, 1.61 against -6.44 ps, and the bilinear lookup carries that corner into the middle of the cell. The eight-term form with p added, tried on the earlier runs' bisections, stands on the pending list as the next candidate.
+The misses gather where they did before. The setup of the latches' slower data edge (DHLx2's D fall, DLLx1's D rise) bends sharply between 80 and 320 ps of clock slew at small data slews, and the seven-term surface misses even its own fit points there at most corners (1.09 to 2.22 of the bound). The scan flip-flop misses at ss and in a few tables at 0.60 V and -40 C, by 1.05 to 1.28. SDFHx2's SE rising hold shows how the written table can miss where both side states' surfaces pass. Its table holds the larger of the two surfaces at each grid point, and at 113 by 113 ps the bilinear lookup carries a grid corner where the other state lies higher into the middle of the cell (at tt_0p60v in the run at commit 1990c8e, 2.08 ps above the bisection from the surface of D high and SI low at 80 by 160 ps). With hold bisected after a changed pin, that table at tt_0p60v passes again at 0.799 of the bound (1.041 at 1990c8e), while the same table at ss and tt_m40c, which passed at 1990c8e (0.849 and 0.653), now misses at 1.051 and 1.070 with its surfaces at 0.219 and 0.438. Nothing else was tried for them in this rebuild. The direct path of the plan, bisection at every point of the 7 by 7 grid, is the fix in view and is not built yet. The eight-term form with p added, tried on the earlier runs' bisections, stands on the pending list as the next candidate for the surfaces.
 
-In `make constraints` at commit 1990c8e, 224 of the 252 tables needed no run above rung 0. The rest are SDFHx2's: at ff its D tables and SI hold reached rung 1 (the maximum step at 0.97 of its nominal value) and its SI setup rung 2, and its SE tables reached rung 2 at ff, tt, tt_0p80v, tt_m40c and tt_125c. No run needed a rung above 2. CI's sample is DFFHQNx1 D at tt and ss and ICGx2 ENA at tt. In the clean-clone CI run at commit 14224fb (2026-12-24) it simulated 2383 runs in 24.89 CPU min (4 min 39 s on 8 workers), over the plan's line of 15 for the whole constraint sample, and it stands on the pending list. Each data edge runs from its own operating point, so the two edges of a point no longer share runs: about 800 runs a pin and corner against the plan's 420, at 0.63 CPU s a run. Its tables match those of `make constraints` above to the last digit. Its batch check took 1.96 CPU min for five comparisons, which print their figures with `--nocapture` (the same tests run so on the same tree, 2026-12-24): DFFHQNx1's setup rise at 20 by 20 ps bisected to 10.254 ps against 10.283 ps in session and its hold fall to 11.334 against 11.332 ps, ICGx2 ENA's setup to 44.806 ps (rise) and 34.918 ps (fall) against 44.821 and 34.911 ps, and DHLx2 D's setup to 2.618 ps (rise) and 19.098 ps (fall) against 2.627 and 19.110 ps in the committed excerpt. With the pin held from its operating point, DFFHQNx1 D's rising setup at 60 by 250 ps bisected to -0.431 ps against -1.428 ps in the Liberty and ICGx2 ENA's falling setup with SE low to 42.977 against 41.603 ps, 0.499 and 0.640 of max(5 %, 2 ps), and the toggled-pin holds stood at 0.40 to 0.88 of it. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss and the four of ICGx2 ENA at tt. Its faults check caught all seven faults, among them constraint_edges_swapped, which writes every table under the other data edge and fails ICGx2 ENA's hold items at tt.
+In `make constraints` at commit d4504f7, 218 of the 252 tables needed no run above rung 0. At ff DFFHQNx1's hold tables and SDFHx2's D tables and SI hold reached rung 1 (the maximum step at 0.97 of its nominal value), as did SDFHx2's D and SI hold at tt_0p80v, and SDFHx2's SI setup at ff and its SE tables at ff, tt, tt_0p80v, tt_m40c and tt_125c reached rung 2. No run needed a rung above 2. CI's sample is DFFHQNx1 D at tt and ss and ICGx2 ENA at tt. In the clean-clone CI run at commit 14224fb (2026-12-24) it simulated 2383 runs in 24.89 CPU min (4 min 39 s on 8 workers), over the plan's line of 15 for the whole constraint sample, and it stands on the pending list. Each data edge runs from its own operating point, so the two edges of a point no longer share runs: about 800 runs a pin and corner against the plan's 420, at 0.63 CPU s a run. Its tables match those of `make constraints` above to the last digit. Its batch check took 1.96 CPU min for five comparisons, which print their figures with `--nocapture` (the same tests run so on the same tree, 2026-12-24): DFFHQNx1's setup rise at 20 by 20 ps bisected to 10.254 ps against 10.283 ps in session and its hold fall to 11.334 against 11.332 ps, ICGx2 ENA's setup to 44.806 ps (rise) and 34.918 ps (fall) against 44.821 and 34.911 ps, and DHLx2 D's setup to 2.618 ps (rise) and 19.098 ps (fall) against 2.627 and 19.110 ps in the committed excerpt. With the pin held from its operating point, DFFHQNx1 D's rising setup at 60 by 250 ps bisected to -0.431 ps against -1.428 ps in the Liberty and ICGx2 ENA's falling setup with SE low to 42.977 against 41.603 ps, 0.499 and 0.640 of max(5 %, 2 ps). On the tt tables of `aleff constraints` at commit d4504f7, with hold bisected after a changed pin, `changed_pin_holds_match_the_liberty` bisected DFFHQNx1 D's falling hold at 150 by 180 ps to 33.331 ps against 32.431 ps in the Liberty and ICGx2 ENA's rising hold at 7 by 40 ps to -38.275 against -39.332 ps, 0.450 and 0.528 of the bound, and `toggled_pin_holds_match_the_liberty` stood at 0.047 to 0.291 of it (both run with `--nocapture`, 2026-12-24). Against the sample library of commit 1990c8e, bisected with a held pin, the first had missed at 1.217 and 1.401. Signoff's four setup and hold items of DFFHQNx1 passed at tt and ss and the four of ICGx2 ENA at tt. Its faults check caught all seven faults, among them constraint_edges_swapped, which writes every table under the other data edge and fails ICGx2 ENA's hold items at tt.
 
 The CPU of each step of that run, against the plan's lines:
 
