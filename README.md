@@ -486,6 +486,8 @@ The CPU of each step of that run, against the plan's lines:
 
 The whole run took 22 min 40 s on 8 cores. Path and mismatch did the same work as in the clean-clone runs at e8891b3 and c5ee35d (2026-12-23), which took 3.00 and 3.35 CPU min for path and 5.81 and 5.35 for mismatch, so these figures move by up to a factor of two from run to run on this machine. Every line that the run crossed stands on the pending list with its figures.
 
+The clean-clone CI run at commit 6b46dae (2026-12-24), the first with hold after a changed pin, took 166.85 CPU min (cargo build 5.74 and make check 161.11, 32 min on 8 cores). Steps whose work had not changed took 1.4 to 1.7 times their CPU at 14224fb (make 43.60, aleff playback 26.98, signoff run 34.23), so the machine ran slower that day. Its constraint sample simulated 2375 runs in 32.06 CPU min, and its batch check, now six comparisons, took 3.10. The pending rows carry both runs' figures.
+
 ### Timed path
 
 The CI run on a clean clone at commit 996ac0f (2026-12-23) timed both QN edges. At every corner Yosys mapped the shift register onto 16 DFFHQNx1 and 4 ICGx2 and nothing else, with no warning in its log, OpenSTA printed no warning, and the path ran from `clk` through icg0 (CLK to GCLK) and ff15 (CLK to QN) to ff5/D. Arrivals and stage delays are in ps, and the error is (STA - ngspice) / ngspice.
